@@ -1,0 +1,34 @@
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+CORNER ?= hbt_typ
+TEMP ?= 27
+
+.PHONY: run test model playback benchmark signoff venv
+
+$(BIN)/thex: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --quiet --upgrade pip
+	$(BIN)/python -m pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(BIN)/thex
+
+run: venv
+	$(BIN)/thex extract --corner $(CORNER) --temp $(TEMP)
+	$(BIN)/thex playback --corner $(CORNER) --temp $(TEMP)
+
+test: venv
+	$(BIN)/python -m pytest -q
+
+model: venv
+	$(BIN)/thex extract --corner $(CORNER) --temp $(TEMP)
+
+playback: venv
+	$(BIN)/thex playback --corner $(CORNER) --temp $(TEMP)
+
+benchmark: venv
+	$(BIN)/thex benchmark --corner $(CORNER) --temp $(TEMP)
+
+signoff: model
+	signoff run signoff/hybrid_pi.toml

@@ -1,0 +1,136 @@
+* THEX extraction session: {device} at {section}, {temp} C
+* The deck's own circuit is the self-heated device (bias search and self-heated AC).
+* The isothermal circuit (also the Gummel circuit) is loaded beside it, because two instances
+* in one netlist disturb each other's operating point.
+.lib cornerHBT.lib {section}
+.include {wrapper}
+.temp {temp}
+.param vce=1.0 vbe=0.8
+vc c 0 dc {{vce}} ac 0
+vb b 0 dc {{vbe}} ac 0
+ve e 0 dc 0
+vs s 0 dc 0
+xdut c b e s {device}
+
+.control
+set num_threads=1
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+source iso.cir
+* circuits: 1 isothermal, 2 self-heated
+setcirc 2
+
+set vces = ( {vces} )
+set ics = ( {ics} )
+set k = 0
+set vguess = {vbe_start}
+foreach vce $vces
+  alter vc dc = $vce
+  set vbe = $vguess
+  set first = 1
+  foreach target $ics
+    * bias search: secant on ln Ic, the first step on the device's own gm
+    set ok = 0
+    set steps = 0
+    set lnprev = 0
+    set vprev = 0
+    while $steps < {max_steps}
+      destroy all
+      alter vb dc = $vbe
+      op
+      let ic = -vc#branch
+      if ic <= 0
+        break
+      end
+      let err = abs(ic/$target - 1)
+      let stepsnext = $steps + 1
+      set steps = "$&stepsnext"
+      if err < {rel_tol}
+        set ok = 1
+        break
+      end
+      if $steps = 1
+        let slope = @{gm_param}/ic
+      else
+        let slope = (ln(ic) - $lnprev)/($vbe - $vprev)
+      end
+      if slope <= 0
+        break
+      end
+      let lnic = ln(ic)
+      set lnprev = "$&lnic"
+      set vprev = $vbe
+      let dv = (ln($target) - ln(ic))/slope
+      if dv > {max_step}
+        let dv = {max_step}
+      end
+      if dv < -{max_step}
+        let dv = -{max_step}
+      end
+      let vnext = $vbe + dv
+      if vnext > {vbe_limit}
+        break
+      end
+      set vbe = "$&vnext"
+    end
+    let ib = -vb#branch
+    let ie = ve#branch
+    let isub = vs#branch
+    let rise = v({thermal_node})
+    let vce_now = $vce
+    let vbe_now = $vbe
+    let tgt = $target
+    wrdata op_$k vce_now tgt vbe_now ic ib ie isub rise
+    echo THEX point $k ok $ok steps $steps
+    if $ok = 1
+      if $first = 1
+        set vguess = $vbe
+        set first = 0
+      end
+      set r = "$&rise"
+      * self-heated AC
+      alter vb ac = 1
+      ac dec {points_per_decade} {sh_start} {sh_stop}
+      wrdata sh_b_$k i(vb) i(vc)
+      alter vb ac = 0
+      alter vc ac = 1
+      ac dec {points_per_decade} {sh_start} {sh_stop}
+      wrdata sh_c_$k i(vb) i(vc)
+      alter vc ac = 0
+      * isothermal AC at the junction temperature
+      setcirc 1
+      alter @{iso_dtemp} = $r
+      alter ec gain = 0
+      alter vc dc = $vce
+      alter vb dc = $vbe
+      op
+      let ic_iso = -vc#branch
+      let ib_iso = -vb#branch
+      let ie_iso = ve#branch
+      wrdata iso_op_$k ic_iso ib_iso ie_iso
+      alter vb ac = 1
+      ac dec {points_per_decade} {iso_start} {iso_stop}
+      wrdata iso_b_$k i(vb) i(vc)
+      alter vb ac = 0
+      alter vc ac = 1
+      ac dec {points_per_decade} {iso_start} {iso_stop}
+      wrdata iso_c_$k i(vb) i(vc)
+      alter vc ac = 0
+      * isothermal forward Gummel, Vbc = 0
+      alter vc dc = 0
+      alter ec gain = 1
+      let vlo = $vbe - {gummel_span}
+      let vhi = $vbe + {gummel_span}
+      dc vb $&vlo $&vhi {gummel_step}
+      wrdata gummel_$k i(vb) i(vc) i(ve)
+      setcirc 2
+    end
+    let knext = $k + 1
+    set k = "$&knext"
+  end
+end
+echo THEX session done $k
+quit
+.endc
+.end

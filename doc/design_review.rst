@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan's review found nine failing cases, and a second reading of the plan and the specification
+added three. Each row gives the case, its severity as the review set it, what the design does about
+it, and the test or run that covers it. Parts not built yet say so; their rows stand in
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 1
+     - The fixed-slope bias search does not converge at (0.4 V, 3 mA), and one miss failed the whole
+       session.
+     - high
+     - Secant steps on ln Ic, the first on the device's own gm; 12 steps at most; an unreached point
+       is recorded with its last Ic and the session goes on.
+     - tests/test_benches.py: 3 mA reached within 0.1% in 6 steps; 5 mA recorded unreachable at
+       4.13 mA, the other rows kept.
+   * - 2
+     - With self-heating on, |Y22| differs from the isothermal device by 8% to 24% at 1 GHz, which no
+       Fig. 1 element can follow.
+     - high
+     - Extraction from an isothermal circuit at the junction's rise; playback against the self-heated
+       device from 4.88 GHz. The thermal residue finding below 5 GHz is not built yet.
+     - tests/test_benches.py (isothermal Ic within 1e-4 of the self-heated one);
+       tests/test_extraction.py at (1.2 V, 1 mA): P1 window spread at most 2%, every |Y| within 5% of
+       the self-heated device at 5 GHz. The run at (1.6 V, 2.4 mA) and at 125 C is not built yet.
+   * - 3
+     - At low current the omega squared term of (1) dominates P1 from 10 MHz, so a constant window
+       gives a negative go.
+     - high
+     - Sweep from 1 kHz; P1 read as the intercept of a line against omega squared.
+     - tests/test_benches.py: at 1 uA and 8 uA P1 within 1% of the 1 kHz value; from 10 MHz the
+       1 uA case has no flat constant window.
+   * - 4
+     - The open-collector flyback reads RE 20% low when the emitter current is inferred from Ib.
+     - high
+     - Substrate on its own source, emitter current measured; the intrinsic saturation voltage's
+       logarithmic drift fitted beside the slope (it is worth 1.1 ohm).
+     - tests/test_benches.py: 28.67, 20.96 and 36.40 ohm against 28.52, 20.82 and 36.22 ohm. The RE
+       mismatch finding is not built yet.
+   * - 5
+     - Log interpolation of a negative go gives NaN, so the Z12/Z21 fault would end in a simulator
+       error.
+     - high
+     - Log interpolation only where all four corners are positive; negative elements written as
+       they are; non-finite values rejected by the writer. A held-out point the model cannot serve
+       is played with no model, so a broken extraction fails on a value.
+     - tests/test_model.py (a table with one negative go); the z12_z21_exchanged fault fails
+       playback.y21_error_pct with 100% and no simulator error.
+   * - 6
+     - The kit writes npn13G2 without le or we, so a geometry check reads nothing.
+     - medium
+     - Every npn13G2 line carries le=0.9u we=0.07u (cells/npn13g2_1.sp). The geometry check and its
+       cases are not built yet (they come with the cells).
+     - pending: thex:cells:geometry.
+   * - 7
+     - In quasi-saturation (0.4 V to 0.6 V above 1.8 mA) bilinear interpolation misses |Y| by 64% to
+       114%.
+     - medium
+     - Not built yet: the grid stops at 0.6 V and 1.78 mA; refinement by curvature and the
+       saturation boundary come with the full grid.
+     - pending: thex:grid:refinement, thex:grid:full.
+   * - 8
+     - A 5% gap between NE and NF moves |Y21| by only 4.8%, so the NE-for-NF fault may not be caught.
+     - medium
+     - The fault entry names the held-out point (0.95 V, 1.334 mA), inside the model, where the
+       predicted change is 12.3%.
+     - tests/test_faults.py (the named point is a target; 1.33 uA is not, at 2.3%); the fault plays
+       the named point back at 11.9%.
+   * - 9
+     - Each statistical instance draws its own area, so benches on separate instances de-embed
+       another device.
+     - medium
+     - Not built yet: the Monte Carlo bench.
+     - pending: thex:montecarlo.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 10
+     - Sign-off plays back one corner (the locked hbt_typ_27C) while the plan ships nine models, so a
+       faulty hbt_wcs model at 125 C would ship unjudged.
+     - high
+     - Not built yet. signoff accepts [[corner]] entries in the project's configuration beside the
+       locked one, so each model gets its own corner there when it is built; until then the eight
+       models are not written and each stands in signoff/pending.
+     - pending: thex:corners:*.
+   * - 11
+     - Coverage counts only the grid's own cells, so trimming a failing region keeps it at 100%.
+     - high
+     - Coverage is the area, in ln Ic and Vce, of the cells the written model serves over the
+       planned region fixed beforehand (Vce 0.4 V to 2.2 V, Ic 1 uA to 4.22 mA). Every left-out
+       cell stands in models/left_out.csv and in signoff/pending with its measured error.
+     - the playback run: coverage_pct = 14.6 (pending); python -m thex.pending checks that each
+       left-out cell has its row and still fails.
+   * - 12
+     - The grid stops at 1.6 V, short of the card's 2.0 V validity.
+     - medium
+     - Not built yet: the planned region, against which coverage is measured, already runs to 2.2 V
+       and 4.22 mA, so the unbuilt part shows as missing coverage.
+     - pending: thex:grid:full, hybrid_pi:spec:coverage.
+
+Found while building
+--------------------
+
+* The Fig. 1 placement of Cbc and Cc in the plan is the other way round from the appendix: (14) to
+  (20) hold exactly with Cc at the inner base and Cbc at the outer base. doc/method.rst gives the
+  placement that the writer uses.
+* The printed (10) to (13) miss Cc by 21% to 47% and Cce by 72% to 100% on known circuits, so the
+  elements are solved so that the expressions match on their windows (doc/method.rst).
+* ngspice 45 steps ``ac dec`` differently over less than a decade; the held-out frequency list and the
+  playback's sweep follow its rule.
+* The card's weak avalanche leaves the Fig. 1 circuit from about 1.1 V; the grid was extended to
+  0.6 V to keep 30 held-out points inside the model.

@@ -1,0 +1,295 @@
+Method
+======
+
+THEX treats the kit's VBIC model of npn13G2 as a device on a probe station. One ngspice session per
+(device, corner, temperature) biases the device, runs its small-signal two-port, and hands the
+Y parameters to the extraction of Dousset et al., "Wideband closed-form expressions for direct
+extraction of HBT small-signal parameters for all amplifier bias classes" (sections 2 and 3). The
+result is an element table of the Fig. 1 hybrid-pi at every bias point, interpolated subcircuits
+between them, and a playback against the full VBIC model at bias points and frequencies that the
+extraction never read.
+
+This release covers npn13G2 with Nx = 1 at the hbt_typ section of cornerHBT.lib, 27 C.
+
+Device and benches
+------------------
+
+The device is ``cells/npn13g2_1.sp`` with ports c, b, e, s, and every instance carries
+``le=0.9u we=0.07u``. Each run folder gets the kit's ``.spiceinit``, ``PDK=ihp-sg13g2`` and the
+corner by section name; ngspice runs with one thread.
+
+========================  ====================================================================
+bench                     what it does
+========================  ====================================================================
+``flyback_re.sp``         open collector (0 A source), substrate on its own 0 V source, Ib
+                          from 0.1 mA to 1 mA; RE from Vce against the measured emitter
+                          current
+``flyback_rc.sp``         open emitter, collector held at 0 V; Rc from Ve against the
+                          collector current
+``hotz_rb.sp``            open collector, Ib of 1, 2 and 5 mA, Z at 1 MHz; Rb as the intercept
+                          of Re(Z11 - Z12) against 1/Ib
+``session.sp``            self-heated device: bias search, self-heated AC from 1 GHz to
+                          60 GHz; isothermal device (``iso.cir``, loaded as a second circuit):
+                          AC from 1 kHz to 200 GHz and the forward Gummel sweep
+========================  ====================================================================
+
+All three flyback and hot-Z benches run with self-heating off, so the resistances belong to the
+ambient temperature at which the card is compared.
+
+The open-collector flyback does not give RE as a plain slope. About a fifth of the base current
+leaves through the substrate (0.193 at hbt_typ), and the intrinsic saturation voltage moves by
+about 14 mV per e-fold of current, which a straight line reads as 1.1 ohm. We therefore fit
+``Vce = a + RE Ie + m VT ln Ie`` with the measured emitter current. ``thex extract`` gives
+
+=========  ============  ===========  =================
+section    flyback RE    card ``re``  hot-Z Rb / ``rbx``
+=========  ============  ===========  =================
+hbt_typ    28.67 ohm     28.52 ohm    23.15 / 25.86 ohm
+hbt_bcs    20.96 ohm     20.82 ohm    20.90 / 22.76 ohm
+hbt_wcs    36.40 ohm     36.22 ohm    25.42 / 28.97 ohm
+=========  ============  ===========  =================
+
+(tests/test_benches.py runs the same benches.) Rc comes out at 52.8 ohm against ``rcx`` = 52.0 ohm
+at hbt_typ. The card's values are read from the kit's files at run time and never written into a
+model.
+
+Bias search
+~~~~~~~~~~~
+
+Vce is held and Vbe is found in the control block by secant steps on ln Ic. The first step uses
+the device's own gm (``@q.xdut.x1.qnpn13g2[gm]``), later steps the slope over the last two
+iterates, each step at most 0.1 V and Vbe at most 1.3 V. The search stops at 0.1% or after 12
+steps. A point that is not reached is written with its last Ic and the session goes on; it gets no
+default value. At (0.4 V, 3 mA) the search reaches 2.9986 mA in 6 steps, and 5 mA there stops at
+4.13 mA and is recorded unreachable (tests/test_benches.py).
+
+Self-heating
+~~~~~~~~~~~~
+
+The bias search runs with the kit's self-heating, and gives the junction's rise from the thermal
+node. The extraction reads an isothermal device at that rise (``selft=0`` and ``dtemp`` set by
+``alter`` on the instance), in a circuit of its own, so that no Fig. 1 element has to follow the
+thermal pole. The isothermal device reproduces the self-heated Ic to within 1e-4.
+
+Grid
+~~~~
+
+========  ==========================================================
+axis      values
+========  ==========================================================
+Vce       0.6 V to 1.6 V in 0.1 V steps
+Ic        10 uA to 1.78 mA, four points per decade
+========  ==========================================================
+
+The request's first grid was 0.8 V to 1.6 V in 0.2 V steps. From about 1.1 V the card's weak
+avalanche takes the model out of the Fig. 1 circuit (see Findings below), and that grid put only
+12 held-out cells into the model, where the specification asks for 30. We therefore added the rows
+down to 0.6 V and halved the Vce step.
+
+Held-out bias points are the centres of the grid's cells (Vce midway, Ic at the geometric mean)
+and two more points, one inside the last interval of each axis and off the grid in the other. The
+held-out frequencies are the geometric midpoints of the self-heated sweep, from the last one at or
+below 5 GHz to the first one at or above 40 GHz: 38 frequencies from 4.88 GHz to 41.24 GHz. The
+model's metadata lists every bias point and frequency the extraction read, and the playback stops
+when a held-out point or frequency is among them.
+
+ngspice 45 steps ``ac dec`` sweeps by ``10**(1/N)`` over less than a decade, but stretches the step to
+end exactly on the stop frequency over a decade or more. ``thex.grid.sweep`` follows that rule,
+and the playback runs its sweep over a full decade from the first held-out frequency and keeps the
+first 38 points, so that it lands on the list.
+
+Extraction
+----------
+
+Intrinsic Z
+~~~~~~~~~~~
+
+Y comes from the two excitations (base, then collector), Z = inv(Y), and Rb, Rc and RE are taken
+off Z as series elements. Rbe and gmo come from DC (section 3.2): NE and NF are fitted with lmfit
+on ln Ib and ln Ic against the intrinsic Vbe (Vbe - Ib Rb - Ie RE) over 5 mV either side of the bias
+point, with VT at the junction temperature, and ``Rbe = NE VT / Ib``, ``gmo = Ic / (NF VT)``. Local NF
+rises from 1.03 at 10 uA to 1.39 at 1.78 mA as high injection sets in.
+
+The Fig. 1 circuit
+~~~~~~~~~~~~~~~~~~
+
+The text of the paper lost its equation layout, so the circuit behind the appendix was rebuilt
+from expressions (14) to (20). They hold exactly (to rounding, checked numerically) for this
+placement, which the subcircuit writer uses:
+
+=========  ========================================================
+element    between
+=========  ========================================================
+Rb         outer base terminal b and node b1
+Rbb        b1 and the inner base bi
+Cbc        b1 and the intrinsic collector ci
+Cc         bi and ci
+Rbe, Cbe   bi and the intrinsic emitter ei
+gm         ci to ei, gmo exp(-j omega tau_d) times v(bi, ei)
+go, Cce    ci and ei
+Rc, RE     c to ci, e to ei
+=========  ========================================================
+
+with ``C = Cbc Cc / (Cbc + Cc)`` in (14) to (20). Note that Cc, not Cbc, sits at the inner base; with
+the two exchanged the appendix's denominator is off by 2e-5 at 3 GHz on the Table 3 set.
+
+With ``Zbe = Rbe/(1 + j omega Rbe Cbe)`` and ``Yce = go + j omega Cce``, the appendix gives
+
+* ``Z22 - Z12 = 1/D`` with ``D = j omega [1 + Zbe (gm + Yce)] (Cbc + Cc)(1 + j omega Rbb C) + Yce (1 + j omega Rbb Cbc)``,
+* ``1/(Z12 - Z21) = D/(gm Zbe)``,
+* ``(Z11 - Z12)/(Z22 - Z12) = j omega Rbb Cc [1 + Zbe (gm + Yce)] + Yce (Rbb + Zbe)``,
+
+and from these the expressions we read:
+
+=====  ==================================================  ======================================
+no.    expression                                          read as
+=====  ==================================================  ======================================
+(1)    ``Re[1/(Z12 - Z21)]``                               P1, intercept against omega squared
+(2)    ``Im[1/(Z12 - Z21)] / omega``                       P2, constant
+(3)    ``omega^2 Re[Z22 - Z12]``                           P3, slope against omega squared
+(4)    ``Re[Z11 - Z12]``                                   P4, constant
+(7)    ``Re[(Z11 (Z22 - Z12) + Z12 (Z12 - Z21))/(Z22 - Z12)]``  Rbb, constant at high frequency
+(8)    ``Im[(Y22 + Y12) - j omega Rbb Cc (Y21 + Y11)] / omega``  Cce, constant
+(9)    ``-arg[(1 + j omega Rbe Cbe)(Z12 - Z21)/(Z22 - Z12)] / omega``  tau_d, constant
+=====  ==================================================  ======================================
+
+(8) and (9) are exact on the Fig. 1 circuit at every frequency: the inner node gives
+``Y22 + Y12 = Yce + j omega Cc Rbb (Y21 + Y11)``, and ``(Z12 - Z21)/(Z22 - Z12) = gm Zbe``. At low
+frequency ``D`` tends to go, so (1) tends to ``P1 = go/(gmo Rbe)`` exactly. In the range where
+``omega D1`` dominates go, (2) is ``Cbc + Cc`` plus terms in ``1/(gmo Rbe)``, (3) has slope
+``Re Cbe / (Cbc + Cc)`` with ``Re = Rbe/(1 + gmo Rbe)``, and (4) is ``Rbb Cc/(Cbc + Cc)`` plus
+``(Cce + go tau_d)/(gmo (Cbc + Cc))``.
+
+The printed closed forms (10) to (13), as they fit the paper's tables, are
+
+* (10) ``go = gmo Rbe P1``
+* (11) ``Cbe = P2 P3 / Re``
+* (12) ``Cbc = P2 - (Cc + 2 go Re Cbe)``
+* (13) ``Cc = (P2 P4/Rbb - go Re Cbe) / (1 + go Re Cbe/(P2 - 2 go Re Cbe))``
+
+``thex.closed_forms.paper_elements`` applies them to the P values, Rbb, gmo and Rbe printed in
+Tables 1, 2 and 3 (tests/fixtures/dousset_tables.csv), and each printed element is compared with
+the spread that the rounding of every printed input and of the output allows. Eight of the twelve
+columns agree. The other four are listed misses in signoff/pending: Table 1 at 4 V and 5 V and
+Table 2 at 3.0 V (Cbc or Cc 4 to 7 rounding bounds away), and Table 3 at 3 V, whose printed go is
+0.129 mS where gmo Rbe P1 gives 0.1177 mS. No single form of (13) fits all twelve columns; the
+form above fits Table 3 to 0.1%.
+
+Derived again for this kit
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The printed forms drop terms that are not small here. The largest is ``(Cce + go tau_d)/(gmo (Cbc +
+Cc))`` in (4), which on npn13G2 at 1 mA is about a third of P4 and at 10 uA nearly all of it. On a
+known circuit run in ngspice (tests/test_closed_forms.py) the printed forms return
+
+=========  =========================  ==========================
+element    Table 3 set (26.8 mA)      SG13G2-sized set (1 mA)
+=========  =========================  ==========================
+Cc         +20.9%                     +46.5%
+Cbc        -2.7%                      -22.7%
+Cce        -72.1%                     -100.5%
+Cbe        +0.5%                      -0.05%
+=========  =========================  ==========================
+
+so we keep the expressions and the windows and replace the approximations. Starting from the
+printed values, the seven elements go, Cbe, Cbc, Cc, Rbb, Cce and tau_d are solved so that the
+seven expressions, read on the same windows from the Fig. 1 circuit of those elements, equal the
+measured readings. The steps are Gauss-Newton with a truncated pseudo-inverse (singular values
+below 1e-5 of the largest are dropped), halved where they do not lower the residual, at most 20
+passes. Cc, Cbc and Cce trade almost freely against each other below 200 GHz on this device
+(condition numbers of 1e3 to 1e5), and the truncation keeps the steps off that direction.
+
+The windows are then chosen again on each expression less its defect on the circuit just found,
+in the element's own units; on a Fig. 1 circuit that corrected series is exactly flat at the
+element. The solve and this choice repeat until the windows settle, three times at most. A
+reading that the Fig. 1 circuit cannot match to 2% (its closure) gets no value, as does one whose
+corrected series has no flat window.
+
+On both known circuits run through ngspice the chain returns every element within 1%; a run of
+tests/test_closed_forms.py's circuits gave 1.8e-12 (Table 3 set) and 2.0e-9 (SG13G2-sized set) as
+the worst relative error.
+
+Windows
+~~~~~~~
+
+``thex.windows.choose`` takes, among all windows of at least 8 consecutive points, the one with
+the smallest spread, and ties go to the wider window. Every point gives its own estimate of the
+element (the value itself for a constant, the point less the fitted slope term for an intercept,
+the point less the intercept over omega squared for a slope), and the spread is their range over
+the element's value. A window is flat at 2% or less. The search ranges are: P1 up to 10 GHz; P3,
+P4 and Cce above 30 times the frequency where go stops dominating D; Rbb above 20 GHz; tau_d above
+1 GHz.
+
+The card has no excess phase (``td = sw_nqs * 0.28 ps`` with ``sw_nqs = 0``), so tau_d is zero to
+within a few fs and its own value cannot scale its spread. Its spread is taken over
+``max(|tau_d|, Re Cbe)``, the transit time whose phase tau_d adds to.
+
+Model views
+-----------
+
+``thex extract`` writes build/models/npn13g2_1/hbt_typ_27c.csv (the element table, SI units), .json
+(grid, what the extraction read, held-out points and frequencies, left-out regions, extrinsic
+resistances, the miss list) and .lib (one subcircuit per bias point). gm reads v(bi, ei) through a
+matched ideal delay line of tau_d; a negative tau_d cannot be a line, and is written to first order
+as ``gmo (1 - j omega tau_d)`` with a derivative branch, and says so in the subcircuit.
+``thex model --at VCE IC`` interpolates bilinearly in (ln Ic, Vce), on the logarithm of gmo, go,
+1/Rbe and Cbe where all four corners are positive and linearly otherwise. A query outside the grid,
+in a cell with a corner that has no value, or in a left-out region is an error.
+
+Playback
+--------
+
+The playback runs under signoff as the ``playback`` bench of signoff/hybrid_pi.toml. It biases the
+VBIC device from ``$SIGNOFF_NETLIST`` with the self-heating the kit ships at every held-out point, by
+the same bias search, runs its AC at the held-out frequencies, and compares it with the
+interpolated hybrid-pi in a second deck:
+
+``error = | |Y_hybrid| - |Y_vbic| | / max(|Y_vbic|, A/0.05)``
+
+with A = 1e-9 S in every class. The hybrid deck against the closed form agrees to 4e-13
+(tests/test_playback.py), so A only covers numerical noise; it is 0.0003% to 0.002% of the
+smallest |Y| of each class at the lowest-current grid points.
+
+A held-out point in a committed left-out region (models/left_out.csv) is played and reported but
+does not enter the figures. A held-out point outside every left-out region that the model cannot
+serve is played with no model at all (|Y| = 0), so a broken extraction fails the error rows with a
+value.
+
+The last CI run (``make model``, then ``signoff run signoff/hybrid_pi.toml``) printed:
+
+=======================  ========  ===========
+figure                   value     bound
+=======================  ========  ===========
+playback.y11_error_pct   0.82      at most 5
+playback.y12_error_pct   1.46      at most 5
+playback.y21_error_pct   1.59      at most 5
+playback.y22_error_pct   4.38      at most 5
+playback.holdout_points  39        at least 30
+holdout_frequencies      38        at least 30
+band                     4.88 to 41.24 GHz
+coverage_pct             14.6      at least 100 (pending)
+=======================  ========  ===========
+
+The three planted extraction faults (tests/faults/) are each caught by the playback rows:
+Z12 and Z21 exchanged and NE used for NF fail y21_error, Cbe written in pF as fF fails y11_error
+(61.7%). With NE for NF the named point (0.95 V, 1.334 mA), where the fault is predicted to move
+|Y21| by 12.3%, plays back at 11.9%.
+
+Findings so far
+---------------
+
+The full findings are not built yet. Two results of this release belong there:
+
+* From about 1.1 V the card's weak avalanche (``avc1``, ``avc2``) gives Y12 a real part: dIb/dVce
+  at 1 mA is -3.1e-9 S at 1.0 V, -4.4e-8 S at 1.2 V and -2.1e-6 S at 1.6 V. No Fig. 1 element
+  carries it, (10) puts it into go, and Y22 misses by up to 590% at 1.55 V. The figure's Rbc, which
+  the appendix leaves out, is the candidate element.
+* Cc, Cbc and Cce are hardly separable below 200 GHz on npn13G2: the solve often finds a small
+  negative Cbc or Cce while every |Y| plays back within 1% to 2%.
+
+Budgets
+-------
+
+``make benchmark`` ran one extraction over the grid (110 bias points) in 22.7 s on one core, against
+1.25 s of bare ngspice on the same decks, a ratio of 18; the target ratio of 1.2 is not met and
+stands in signoff/pending. Most of the time goes to the solve and the window search.

@@ -1,0 +1,143 @@
+"""The closed forms against the paper's tables and against a known circuit run in ngspice."""
+
+import csv
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from thex import closed_forms, extraction, grid, hybrid, kit, model, spice, twoport
+
+HERE = Path(__file__).parent
+TABLES = HERE / "fixtures" / "dousset_tables.csv"
+PENDING = HERE.parent / "signoff" / "pending"
+
+INPUTS = ("p1_1e6", "p2_fF", "p3_ohm", "p4_ohm", "rbb_ohm", "gmo_mS", "rbe_ohm")
+SCALE = {"p1_1e6": 1e-6, "p2_fF": 1e-15, "p3_ohm": 1.0, "p4_ohm": 1.0, "rbb_ohm": 1.0, "gmo_mS": 1e-3,
+         "rbe_ohm": 1.0}
+OUTPUTS = {"go": ("go_mS", 1e3), "cbe": ("cbe_pF", 1e12), "cbc": ("cbc_fF", 1e15), "cc": ("cc_fF", 1e15)}
+
+# Columns whose printed elements lie outside the rounding of their printed inputs: listed
+# misses, each with a row in signoff/pending (measured deviation over the rounding bound).
+LISTED_MISSES = {("1", "4"): "cbc", ("1", "5"): "cc", ("2", "3.0"): "cc", ("3", "3"): "go"}
+
+
+def half_unit(text):
+    decimals = len(text.split(".")[1]) if "." in text else 0
+    return 0.5 * 10 ** -decimals
+
+
+def table_rows():
+    lines = [line for line in TABLES.read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def paper(values):
+    return closed_forms.paper_elements(*[float(values[name]) * SCALE[name] for name in INPUTS])
+
+
+def deviations(row):
+    """Each printed element's deviation from (10) to (13), over the rounding of inputs and output."""
+    base = paper(row)
+    result = {}
+    for element, (column, unit) in OUTPUTS.items():
+        bound = half_unit(row[column])
+        for name in INPUTS:
+            nudged = dict(row, **{name: float(row[name]) + half_unit(row[name])})
+            bound += abs(paper(nudged)[element] - base[element]) * unit
+        result[element] = (base[element] * unit - float(row[column])) / bound
+    return result
+
+
+def test_printed_tables_within_rounding():
+    misses = {}
+    for row in table_rows():
+        worst = max(deviations(row).items(), key=lambda item: abs(item[1]))
+        if abs(worst[1]) > 1:
+            misses[(row["table"], row["vce_v"])] = worst[0]
+    assert misses == LISTED_MISSES
+    pending = PENDING.read_text()
+    for table, vce in LISTED_MISSES:
+        assert f"thex:paper:table{table}_{vce.replace('.', 'p')}v" in pending
+
+
+def test_rounding_bound_catches_a_factor_of_two():
+    row = table_rows()[8]
+    assert max(abs(value) for value in deviations(row).values()) <= 1
+    doubled = dict(row, cbe_pF=str(2 * float(row["cbe_pF"])))
+    assert abs(deviations(doubled)["cbe"]) > 1
+
+
+def test_forward_and_printed_forms_agree():
+    elements = {"go": 5e-6, "cbe": 40e-15, "cbc": 3e-15, "cc": 1.5e-15, "rbb": 60.0}
+    implied = extraction.paper_forward(elements, 0.038, 7000.0)
+    back = closed_forms.paper_elements(implied["p1"], implied["p2"], implied["p3"], implied["p4"], 60.0, 0.038, 7000.0)
+    for name in ("go", "cbe", "cbc", "cc"):
+        assert abs(back[name] - elements[name]) <= 1e-12 * abs(elements[name])
+
+
+SETS = {
+    # Table 3, 26.8 mA, with the paper's access resistances
+    "table3": dict(rb=1.6, rc=1.44, re=1.22, rbb=1.63, cbc=76.04e-15, cc=7.41e-15, cbe=3.005e-12, rbe=92.102,
+                   gmo=0.96968, tau_d=1.384e-12, go=0.5e-3, cce=3.32e-15),
+    # npn13G2 at about 1 mA
+    "sg13g2": dict(rb=23.2, rc=52.8, re=28.7, rbb=45.0, cbc=1.4e-15, cc=0.4e-15, cbe=9.0e-15, rbe=18000.0,
+                   gmo=0.038, tau_d=0.3e-12, go=3e-6, cce=1.1e-15),
+}
+
+TWO_PORT = """* known hybrid-pi run as a two-port
+{subckt}
+vb b 0 dc 0 ac 1
+vc c 0 dc 0 ac 0
+xdut c b 0 known
+.control
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 200g
+wrdata known_b i(vb) i(vc)
+alter vb ac = 0
+alter vc ac = 1
+ac dec 40 1k 200g
+wrdata known_c i(vb) i(vc)
+quit
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", SETS)
+def test_known_circuit_comes_back(tmp_path, name):
+    elements = SETS[name]
+    row = dict(elements, vce=1.0, ic_target=1e-3)
+    kit.prepare_run_folder(tmp_path)
+    (tmp_path / "known.sp").write_text(TWO_PORT.format(subckt=model.subckt_text("known", row)))
+    spice.run(tmp_path, "known.sp")
+    frequency, y = spice_y(tmp_path)
+    assert np.all(np.abs(frequency / grid.sweep(1e3, 200e9, 40) - 1) <= 1e-9)
+
+    z = twoport.deembed(twoport.z_from_y(y), elements["rb"], elements["rc"], elements["re"])
+    extracted = extraction.PointExtraction(frequency, z, elements["gmo"], elements["rbe"]).run()
+    assert extracted is not None
+    for element in extraction.INTRINSIC:
+        assert abs(extracted[element] - elements[element]) <= 0.01 * abs(elements[element]), element
+
+
+def spice_y(folder):
+    frequency, (base_b, collector_b) = spice.read_complex(folder / "known_b", 2)
+    _, (base_c, collector_c) = spice.read_complex(folder / "known_c", 2)
+    return frequency, twoport.y_from_excitations((-base_b, -base_c), (-collector_b, -collector_c))
+
+
+def test_printed_forms_miss_on_the_known_circuits():
+    """The printed (13) drops (Cce + go tau_d)/(gmo Csum) from (4); on these sets that is most of the miss."""
+    frequency = grid.sweep(1e3, 200e9, 40)
+    errors = {}
+    for name, elements in SETS.items():
+        intrinsic = {key: elements[key] for key in hybrid.ELEMENTS}
+        z = hybrid.intrinsic_z(frequency, **intrinsic)
+        extraction_run = extraction.PointExtraction(frequency, z, elements["gmo"], elements["rbe"])
+        assert extraction_run.run() is not None
+        errors[name] = extraction_run.printed["cc"] / elements["cc"] - 1
+    assert errors["table3"] > 0.1 and errors["sg13g2"] > 0.1

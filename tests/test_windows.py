@@ -1,0 +1,140 @@
+"""Window choice on synthetic extraction expressions."""
+
+import math
+
+import numpy as np
+import pytest
+
+from thex.windows import WindowError, choose
+
+FREQUENCY = np.logspace(3, 11, 81)
+OMEGA2 = (2 * np.pi * FREQUENCY) ** 2
+
+
+def disturbed(size, level=1.0):
+    index = np.arange(size)
+    return level * (1 + 0.1 * (1 + index % 3))
+
+
+def alternating(size, level, spread):
+    return level * (1 + 0.5 * spread * (-1) ** np.arange(size))
+
+
+def test_constant_picks_flat_stretch():
+    values = disturbed(FREQUENCY.size, 0.3)
+    values[30:50] = 0.3
+
+    window = choose(FREQUENCY, values, "constant")
+
+    assert (window.start, window.stop) == (30, 50)
+    assert window.flat
+    assert abs(window.value - np.mean(values[30:50])) <= 1e-12 * 0.3
+    assert window.f_lo == FREQUENCY[30] and window.f_hi == FREQUENCY[49]
+
+
+@pytest.mark.parametrize("depth, flat", [(0.0201, False), (0.0199, True)])
+def test_flat_limit(depth, flat):
+    # One low point in every eight, so every window of eight or more holds one
+    values = np.ones(40)
+    values[::8] = 1 - depth
+
+    window = choose(FREQUENCY[:40], values, "constant")
+
+    assert window.flat is flat
+    assert depth <= window.spread <= depth / (1 - depth / 8)
+    assert abs(window.best - 1) <= depth
+    if flat:
+        assert window.value == window.best
+    else:
+        assert math.isnan(window.value)
+
+
+@pytest.mark.parametrize("smaller_first", [True, False])
+def test_smaller_spread_wins(smaller_first):
+    values = disturbed(FREQUENCY.size)
+    low, high = (slice(10, 22), slice(50, 62)) if smaller_first else (slice(50, 62), slice(10, 22))
+    values[low] = alternating(12, 1.0, 0.005)
+    values[high] = alternating(12, 1.0, 0.01)
+
+    window = choose(FREQUENCY, values, "constant")
+
+    assert low.start <= window.start and window.stop <= low.stop
+    assert window.spread < 0.006
+
+
+def test_tie_goes_to_wider_window():
+    values = disturbed(FREQUENCY.size)
+    values[10:20] = 2.0
+    values[40:54] = 3.0
+    values[60:74] = 4.0
+
+    window = choose(FREQUENCY, values, "constant")
+
+    assert window.spread == 0
+    assert (window.start, window.stop) == (40, 54)
+
+
+def test_intercept_and_slope_of_a_line():
+    intercept = 20.0
+    slope = intercept / OMEGA2[40]
+    values = intercept + slope * OMEGA2
+    values[:30] *= disturbed(30)
+    values[55:] *= disturbed(FREQUENCY.size - 55)
+
+    for form, expected in (("intercept", intercept), ("slope", slope)):
+        window = choose(FREQUENCY, values, form)
+        assert 30 <= window.start and window.stop <= 55
+        assert abs(window.value - expected) <= 1e-9 * abs(expected)
+
+
+def test_intercept_under_a_large_slope_term():
+    # Like P1 of a transistor: the slope term passes the intercept above 10 MHz
+    frequency = np.logspace(3, np.log10(2e11), 333)
+    omega2 = (2 * np.pi * frequency) ** 2
+    intercept = 5e-8
+    slope = intercept / (2 * np.pi * 1e7) ** 2
+    values = intercept + slope * omega2
+
+    whole = choose(frequency, values, "intercept")
+    above = choose(frequency, values, "intercept", f_lo=1e7, f_hi=1e10)
+
+    assert abs(whole.value - intercept) <= 1e-9 * intercept
+    assert above.f_lo >= 1e7
+    assert abs(above.value - intercept) <= 1e-9 * intercept
+
+
+def test_range_restricts_search():
+    values = disturbed(FREQUENCY.size)
+    values[10:30] = 2.0
+    values[50:60] = alternating(10, 3.0, 0.01)
+    f_lo, f_hi = FREQUENCY[45], FREQUENCY[65]
+
+    everywhere = choose(FREQUENCY, values, "constant")
+    inside = choose(FREQUENCY, values, "constant", f_lo=f_lo, f_hi=f_hi)
+
+    assert (everywhere.start, everywhere.stop) == (10, 30)
+    assert 50 <= inside.start and inside.stop <= 60
+    assert f_lo <= inside.f_lo and inside.f_hi <= f_hi
+
+
+def test_max_points_limits_width():
+    values = np.full(FREQUENCY.size, 2.0)
+
+    window = choose(FREQUENCY, values, "constant", max_points=20)
+
+    assert (window.start, window.stop) == (0, 20)
+
+
+@pytest.mark.parametrize("frequency, values, form, options", [
+    (FREQUENCY, np.ones(80), "constant", {}),
+    (FREQUENCY, np.where(np.arange(81) == 5, np.nan, 1.0), "constant", {}),
+    (np.r_[FREQUENCY[:40], FREQUENCY[39:79]], np.ones(80), "constant", {}),
+    (-FREQUENCY[::-1], np.ones(81), "constant", {}),
+    (FREQUENCY[:7], np.ones(7), "constant", {}),
+    (FREQUENCY, np.ones(81), "constant", {"f_lo": 3e10}),
+    (FREQUENCY, np.ones(81), "quadratic", {}),
+    (FREQUENCY, np.ones(81), "constant", {"min_points": 2}),
+], ids=["length", "nan", "repeated", "negative", "short", "narrow range", "form", "min points"])
+def test_failures(frequency, values, form, options):
+    with pytest.raises(WindowError):
+        choose(frequency, values, form, **options)

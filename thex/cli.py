@@ -1,0 +1,123 @@
+"""The thex command."""
+
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+from . import grid, kit, model, run, session, spice
+
+
+def _corner_arguments(parser):
+    parser.add_argument("--device", default="npn13g2_1")
+    parser.add_argument("--corner", default="hbt_typ", help="section of cornerHBT.lib")
+    parser.add_argument("--temp", type=float, default=27.0, help="ambient temperature, C")
+
+
+def print_misses(metadata, stream=sys.stdout):
+    misses = metadata["misses"]
+    print(f"miss list, {metadata['section']} at {metadata['temp_c']:g} C: {len(misses)} rows", file=stream)
+    for miss in misses:
+        print(f"  Vce {miss['vce']:.2f} V  Ic {miss['ic_target'] * 1e6:9.2f} uA  {miss['element']:8s} {miss['reason']}",
+              file=stream)
+
+
+def command_extract(arguments):
+    table, metadata, paths = run.extract(arguments.device, arguments.corner, arguments.temp, jobs=arguments.jobs)
+    usable = int(table["reachable"].sum())
+    print(f"{arguments.device} {arguments.corner} {arguments.temp:g} C: {len(table)} bias points, {usable} reachable")
+    print_misses(metadata)
+    print(f"coverage of the planned region: {run.coverage_pct(table, metadata):.1f}%")
+    for kind, path in paths.items():
+        print(f"{kind}: {path}")
+    return 0
+
+
+def command_misses(arguments):
+    _, metadata = run.load(arguments.device, arguments.corner, arguments.temp)
+    print_misses(metadata)
+    return 0
+
+
+def command_model(arguments):
+    table, metadata = run.load(arguments.device, arguments.corner, arguments.temp)
+    vce, ic = arguments.at
+    for region in metadata["left_out"]:
+        if run.in_region(region, vce, ic):
+            raise model.ModelError(f"({vce:g} V, {ic:g} A) lies in a region left out of the model: {region['reason']}")
+    elements = model.interpolate(table, vce, ic)
+    row = dict(elements, vce=vce, ic_target=ic)
+    name = model.subckt_name(f"hpi_{run.corner_name(arguments.corner, arguments.temp)}", vce, ic)
+    print(model.subckt_text(name, row))
+    return 0
+
+
+def command_playback(arguments):
+    from . import playback
+    extra = ["--corner", arguments.corner, "--temp", f"{arguments.temp:g}"] + (["--survey"] if arguments.survey else [])
+    return playback.main([arguments.device] + extra)
+
+
+def bare_ngspice_seconds(device, section, temp_c):
+    """Wall time of ngspice alone on the decks that the last extraction wrote."""
+    runs = run.BUILD / "runs"
+    name = f"{device}_{run.corner_name(section, temp_c)}"
+    decks = [(runs / f"{name}_extrinsic", deck) for deck in ("flyback_re.sp", "flyback_rc.sp", "hotz_rb.sp")]
+    decks.append((runs / f"{name}_session", "session.sp"))
+    started = time.perf_counter()
+    for folder, deck in decks:
+        spice.run(folder, deck, log_name=f"{Path(deck).stem}.bench.out")
+    return time.perf_counter() - started
+
+
+def command_benchmark(arguments):
+    started = time.perf_counter()
+    run.extract(arguments.device, arguments.corner, arguments.temp, jobs=1)
+    total = time.perf_counter() - started
+    bare = bare_ngspice_seconds(arguments.device, arguments.corner, arguments.temp)
+    points = len(grid.FIRST_GRID.points())
+    print(f"extraction of {arguments.corner} at {arguments.temp:g} C over the first grid ({points} bias points), one core")
+    print(f"  thex extract wall time   {total:8.2f} s   (target 60 s)")
+    print(f"  bare ngspice, same decks {bare:8.2f} s")
+    print(f"  ratio                    {total / bare:8.2f}     (target 1.2)")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="thex", description="hybrid-pi extraction of npn13G2 from the kit's VBIC model")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    extract = commands.add_parser("extract", help="run the benches and write the element table and model views")
+    _corner_arguments(extract)
+    extract.add_argument("--jobs", type=int, default=None, help="sessions at once (default: cores)")
+    extract.set_defaults(handler=command_extract)
+
+    misses = commands.add_parser("misses", help="print the miss list of the last extraction")
+    _corner_arguments(misses)
+    misses.set_defaults(handler=command_misses)
+
+    at = commands.add_parser("model", help="print the interpolated hybrid-pi subcircuit at a bias point")
+    _corner_arguments(at)
+    at.add_argument("--at", nargs=2, type=float, required=True, metavar=("VCE", "IC"))
+    at.set_defaults(handler=command_model)
+
+    play = commands.add_parser("playback", help="play the model back against the VBIC device at held-out points")
+    _corner_arguments(play)
+    play.add_argument("--survey", action="store_true", help="also play points in left-out regions")
+    play.set_defaults(handler=command_playback)
+
+    bench = commands.add_parser("benchmark", help="time one extraction against bare ngspice")
+    _corner_arguments(bench)
+    bench.set_defaults(handler=command_benchmark)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (kit.KitError, spice.SpiceError, model.ModelError, FileNotFoundError, ValueError) as error:
+        print(f"thex: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,330 @@
+"""The element table: extrinsic de-embedding, DC Rbe and gmo, windows and closed forms."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import closed_forms as forms
+from . import gummel, hybrid, kit, twoport, windows
+
+# search ranges of the windows
+P1_TOP = 10e9
+RBB_BOTTOM = 20e9
+TAU_BOTTOM = 1e9
+# P3 and P4 are read where j omega D1 dominates go in the denominator of (19); a low-frequency
+# stretch where go dominates is also a straight line and would otherwise win.
+CROSSOVER_MARGIN = 30.0
+
+MAX_CORRECTIONS = 20
+CORRECTION_STOP = 1e-9
+HALVINGS = 10
+SINGULAR_CUT = 1e-5
+STALL = 1e-6
+WINDOW_PASSES = 3
+FLAT_LIMIT = 0.02
+INTRINSIC = ("go", "cbe", "cbc", "cc", "rbb", "cce", "tau_d")
+READINGS = ("p1", "p2", "p3", "p4", "rbb", "cce", "tau_d")
+EXPRESSION_NUMBER = {"p1": 1, "p2": 2, "p3": 3, "p4": 4, "rbb": 7, "cce": 8, "tau_d": 9}
+
+
+class ExtractionError(RuntimeError):
+    pass
+
+
+@dataclass
+class Reading:
+    name: str
+    expression: int
+    window: windows.Window
+
+
+@dataclass
+class PointResult:
+    row: dict
+    misses: list = field(default_factory=list)
+
+
+def window_value(frequency, values, form, start, stop):
+    """The value a given window gives, in its form."""
+    y = values[start:stop]
+    if form == "constant":
+        return float(np.mean(y))
+    omega2 = (2 * np.pi * frequency[start:stop]) ** 2
+    scale = omega2.mean()
+    slope, intercept = np.polyfit(omega2 / scale, y, 1)
+    return float(intercept) if form == "intercept" else float(slope / scale)
+
+
+def window_points(spans):
+    """The sweep indices that a set of windows covers, and each window's span within them.
+
+    Windows are laid end to end, so a point shared by two windows appears twice.
+    """
+    index, parts, at = [], {}, 0
+    for name, (start, stop) in spans.items():
+        index.extend(range(start, stop))
+        parts[name] = (at, at + stop - start)
+        at += stop - start
+    return np.array(index), parts
+
+
+def paper_forward(elements, gmo, rbe):
+    """The P1 to P4 that the printed forms (10) to (13) tie to a set of elements."""
+    re = forms.re_of(gmo, rbe)
+    coupling = elements["go"] * re * elements["cbe"]
+    p2 = elements["cbc"] + elements["cc"] + 2 * coupling
+    return {
+        "p1": elements["go"] / (gmo * rbe),
+        "p2": p2,
+        "p3": re * elements["cbe"] / p2,
+        "p4": elements["rbb"] * (elements["cc"] * (1 + coupling / (p2 - 2 * coupling)) + coupling) / p2,
+    }
+
+
+ELEMENT_OF = {"p1": "go", "p2": "cbc", "p3": "cbe", "p4": "cc", "rbb": "rbb", "cce": "cce", "tau_d": "tau_d"}
+
+
+class PointExtraction:
+    """Closed-form extraction at one bias point from its intrinsic Z."""
+
+    def __init__(self, frequency, z, gmo, rbe):
+        self.frequency = np.asarray(frequency, dtype=float)
+        self.omega2 = (2 * np.pi * self.frequency) ** 2
+        self.z = z
+        self.gmo = gmo
+        self.rbe = rbe
+        self.readings = {}
+        self.misses = []
+        self.passes = 0
+        self.window_passes = 0
+
+    def expressions(self, z, elements, index=slice(None)):
+        f = self.frequency[index]
+        return {
+            "p1": forms.expression_1(f, z),
+            "p2": forms.expression_2(f, z),
+            "p3": forms.expression_3(f, z),
+            "p4": forms.expression_4(f, z),
+            "rbb": forms.expression_7(f, z),
+            "cce": forms.expression_8(f, z, elements["rbb"], elements["cc"]),
+            "tau_d": forms.expression_9(f, z, self.rbe, elements["cbe"]),
+        }
+
+    def model_z(self, elements, index=slice(None)):
+        values = {name: elements[name] for name in INTRINSIC}
+        return hybrid.intrinsic_z(self.frequency[index], gmo=self.gmo, rbe=self.rbe, **values)
+
+    def implied(self, elements):
+        values = paper_forward(elements, self.gmo, self.rbe)
+        values.update({name: elements[name] for name in ("rbb", "cce", "tau_d")})
+        return values
+
+    def corrected(self, elements, index=slice(None)):
+        """Each expression less its defect on the Fig. 1 circuit of the elements, in the element's units.
+
+        On a Fig. 1 circuit every corrected series is exactly flat at the element's value.
+        """
+        measured = self.expressions(self.z[index], elements, index)
+        modelled = self.expressions(self.model_z(elements, index), elements, index)
+        implied = self.implied(elements)
+        series = {}
+        for name in READINGS:
+            difference = measured[name] - modelled[name]
+            if name == "p3":
+                difference = difference / self.omega2[index]
+            series[name] = difference + implied[name]
+        return series
+
+    def references(self, elements):
+        # tau_d is zero on a card without excess phase, so its spread is taken over the transit time
+        transit = abs(forms.re_of(self.gmo, self.rbe) * elements["cbe"])
+        return {name: (transit if name == "tau_d" else 0.0) for name in READINGS}
+
+    def limits(self, crossover):
+        return {"p1": {"f_hi": P1_TOP}, "p2": {}, "p3": {"f_lo": CROSSOVER_MARGIN * crossover},
+                "p4": {"f_lo": CROSSOVER_MARGIN * crossover}, "rbb": {"f_lo": RBB_BOTTOM},
+                "cce": {"f_lo": CROSSOVER_MARGIN * crossover}, "tau_d": {"f_lo": TAU_BOTTOM}}
+
+    def solve(self, elements, residual_of):
+        """Gauss-Newton steps on the seven readings, from the given elements.
+
+        The steps use a truncated pseudo-inverse: Cc, Cbc and Cce trade almost freely against each
+        other below 200 GHz on this device, and a plain Newton step walks along that direction
+        without lowering the residual. A reading that no Fig. 1 circuit matches keeps its residual,
+        which is recorded as the closure of that reading.
+        """
+        names = INTRINSIC
+        capacitance = abs(elements["cbc"] + elements["cc"]) or abs(elements["cbe"])
+        time = abs(forms.re_of(self.gmo, self.rbe) * elements["cbe"])
+        scale = np.array([abs(elements["go"]) or 1e-12, abs(elements["cbe"]), capacitance, capacitance,
+                          abs(elements["rbb"]), capacitance, time])
+        reading_scale = np.array([abs(self.implied(elements)[name]) for name in ("p1", "p2", "p3", "p4")]
+                                 + [abs(elements["rbb"]), capacitance, time])
+
+        def residual(vector):
+            trial = dict(zip(names, vector * scale))
+            return residual_of(trial) / reading_scale
+
+        vector = np.array([elements[name] for name in names]) / scale
+        current = residual(vector)
+        for count in range(1, MAX_CORRECTIONS + 1):
+            jacobian = np.empty((len(READINGS), len(names)))
+            for column in range(len(names)):
+                step = np.zeros(len(names))
+                step[column] = 1e-6
+                jacobian[:, column] = (residual(vector + step) - current) / 1e-6
+            delta = -np.linalg.pinv(jacobian, rcond=SINGULAR_CUT) @ current
+            # halve a step that does not lower the residual
+            for _ in range(HALVINGS):
+                trial = residual(vector + delta)
+                if np.all(np.isfinite(trial)) and np.linalg.norm(trial) < np.linalg.norm(current):
+                    break
+                delta = delta / 2
+            else:
+                break
+            improvement = 1 - np.linalg.norm(trial) / max(np.linalg.norm(current), 1e-300)
+            vector, current = vector + delta, trial
+            self.passes += 1
+            if not np.all(np.isfinite(vector)):
+                raise ExtractionError("the Newton steps left a non-finite element")
+            if np.max(np.abs(delta)) < CORRECTION_STOP or improvement < STALL:
+                break
+        self.condition = float(np.linalg.cond(jacobian))
+        self.closure = dict(zip(READINGS, current))
+        return dict(zip(names, vector * scale))
+
+    def start(self, printed, p):
+        """Newton's starting point: the printed forms, with P4 shared between Cc and Cce.
+
+        At low current Cce/(gmo Csum) is most of P4, and the printed (13) then puts a Cc of tens
+        of fF on a device whose whole base-collector capacitance is about 2 fF.
+        """
+        elements = dict(printed)
+        total = abs(p["p2"])
+        elements["cc"] = elements["cbc"] = total / 2
+        elements["cce"] = max((p["p4"] - p["rbb"] / 2) * self.gmo * total, 0.1 * total)
+        return elements
+
+    def run(self):
+        f, z = self.frequency, self.z
+
+        # first pass: each expression as printed, in its own form
+        first = {}
+        raw = {"p1": (forms.expression_1(f, z), "intercept", {"f_hi": P1_TOP}),
+               "p2": (forms.expression_2(f, z), "constant", {})}
+        for name, (values, form, limits) in raw.items():
+            first[name] = windows.choose(f, values, form, **limits)
+        p = {name: window.best for name, window in first.items()}
+        go_estimate = self.gmo * self.rbe * p["p1"]
+        crossover = abs(go_estimate) / (2 * math.pi * (1 + self.gmo * self.rbe) * abs(p["p2"]))
+        limits = self.limits(crossover)
+        first["p3"] = windows.choose(f, forms.expression_3(f, z), "slope", **limits["p3"])
+        first["p4"] = windows.choose(f, forms.expression_4(f, z), "constant", **limits["p4"])
+        first["rbb"] = windows.choose(f, forms.expression_7(f, z), "constant", **limits["rbb"])
+        p.update({name: first[name].best for name in ("p3", "p4", "rbb")})
+        printed = forms.paper_elements(p["p1"], p["p2"], p["p3"], p["p4"], p["rbb"], self.gmo, self.rbe)
+        printed["rbb"] = p["rbb"]
+        first["tau_d"] = windows.choose(f, forms.expression_9(f, z, self.rbe, printed["cbe"]), "constant",
+                                        reference=abs(forms.re_of(self.gmo, self.rbe) * printed["cbe"]), **limits["tau_d"])
+        printed["tau_d"] = first["tau_d"].best
+        first["cce"] = windows.choose(f, forms.expression_8(f, z, p["rbb"], printed["cc"]), "constant", **limits["cce"])
+        printed["cce"] = first["cce"].best
+        self.printed = printed
+        self.first = first
+        if not all(math.isfinite(printed[name]) for name in INTRINSIC):
+            self.misses.append(("printed", "the printed forms gave a non-finite element"))
+            return None
+
+        # residuals are evaluated on the windows' points only
+        index, parts = window_points({name: (first[name].start, first[name].stop) for name in READINGS})
+        sub_frequency = f[index]
+
+        def first_residual(trial):
+            measured = self.expressions(z[index], trial, index)
+            modelled = self.expressions(self.model_z(trial, index), trial, index)
+            return np.array([window_value(sub_frequency, modelled[name], first[name].form, *parts[name])
+                             - window_value(sub_frequency, measured[name], first[name].form, *parts[name])
+                             for name in READINGS])
+
+        try:
+            elements = self.solve(self.start(printed, p), first_residual)
+        except (ExtractionError, np.linalg.LinAlgError) as error:
+            self.misses.append(("correction", str(error)))
+            return None
+
+        # then each corrected expression, in constant form, until the windows settle
+        chosen = None
+        for self.window_passes in range(1, WINDOW_PASSES + 1):
+            series = self.corrected(elements)
+            references = self.references(elements)
+            picked = {name: windows.choose(f, series[name], "constant", reference=references[name], **limits[name])
+                      for name in READINGS}
+            spans = {name: (window.start, window.stop) for name, window in picked.items()}
+            if chosen is not None and spans == chosen:
+                break
+            chosen = spans
+
+            index, parts = window_points(spans)
+
+            def residual(trial):
+                series = self.corrected(trial, index)
+                implied = self.implied(trial)
+                return np.array([series[name][parts[name][0]:parts[name][1]].mean() - implied[name]
+                                 for name in READINGS])
+
+            try:
+                elements = self.solve(elements, residual)
+            except (ExtractionError, np.linalg.LinAlgError) as error:
+                self.misses.append(("correction", str(error)))
+                return None
+        self.readings = {name: Reading(name, EXPRESSION_NUMBER[name], window) for name, window in picked.items()}
+        for name, window in picked.items():
+            closure = abs(self.closure[name])
+            if closure > FLAT_LIMIT:
+                self.misses.append((ELEMENT_OF[name], f"reading {name} not matched by the Fig. 1 circuit "
+                                                      f"(closure {closure * 100:.2f}%)"))
+                elements[ELEMENT_OF[name]] = math.nan
+            elif not window.flat:
+                self.misses.append((ELEMENT_OF[name], f"no flat window (best spread {window.spread * 100:.2f}% "
+                                                      f"over {window.f_lo:.3g} to {window.f_hi:.3g} Hz)"))
+                elements[ELEMENT_OF[name]] = math.nan
+        self.measured = self.implied(elements) if all(math.isfinite(v) for v in elements.values()) else {}
+        return elements
+
+
+def extract_point(point, extrinsic, temp_c):
+    """One row of the element table from a bias point of the session."""
+    row = {"vce": point.vce, "ic_target": point.ic_target, "reachable": point.reachable,
+           "steps": point.steps, "vbe": point.vbe, "ic": point.ic, "ib": point.ib, "ie": point.ie,
+           "isub": point.isub, "rise": point.rise, "rb": extrinsic.rb, "rc": extrinsic.rc, "re": extrinsic.re}
+    for name in ("ne", "nf", "rbe", "gmo", "p1", "p2", "p3", "p4") + INTRINSIC:
+        row[name] = math.nan
+    if not point.reachable:
+        return PointResult(row, [("bias", f"unreachable, last Ic {point.ic:.4g} A after {point.steps} steps")])
+
+    tj = temp_c + point.rise
+    thermal = kit.thermal_voltage(tj)
+    ic, ib, ie = point.iso_op["ic"], point.iso_op["ib"], point.iso_op["ie"]
+    vbe_int = gummel.intrinsic_vbe(point.vbe, ib, ie, extrinsic.rb, extrinsic.re)
+    ne, nf, used = gummel.local_coefficients(point.gummel, vbe_int, extrinsic.rb, extrinsic.re, thermal)
+    rbe = ne * thermal / ib
+    gmo = ic / (nf * thermal)
+    row.update(tj=tj, vbe_int=vbe_int, ne=ne, nf=nf, rbe=rbe, gmo=gmo, gummel_points=used)
+
+    z = twoport.deembed(twoport.z_from_y(point.iso_y), extrinsic.rb, extrinsic.rc, extrinsic.re)
+    extraction = PointExtraction(point.iso_frequency, z, gmo, rbe)
+    elements = extraction.run()
+    for name, reading in extraction.readings.items():
+        window = reading.window
+        row[f"{name}_f_lo"], row[f"{name}_f_hi"] = window.f_lo, window.f_hi
+        row[f"{name}_spread"], row[f"{name}_flat"] = window.spread, window.flat
+        row[f"{name}_measured"] = window.best
+    if elements is not None:
+        row.update({name: extraction.measured.get(name, math.nan) for name in ("p1", "p2", "p3", "p4")})
+        row.update({name: elements[name] for name in INTRINSIC})
+        row["newton_steps"] = extraction.passes
+        row["window_passes"] = extraction.window_passes
+    if hasattr(extraction, "printed"):
+        row.update({f"{name}_printed": extraction.printed[name] for name in INTRINSIC})
+    return PointResult(row, extraction.misses)

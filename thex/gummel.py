@@ -1,0 +1,39 @@
+"""Local emission coefficients NE and NF from the isothermal forward Gummel sweep."""
+
+import numpy as np
+from lmfit.models import LinearModel
+
+HALF_WIDTH = 5e-3
+MIN_POINTS = 5
+
+
+class GummelError(ValueError):
+    pass
+
+
+def intrinsic_vbe(vbe, ib, ie, rb, re):
+    return vbe - ib * rb - ie * re
+
+
+def emission_coefficient(vbe_intrinsic, current, thermal_voltage):
+    """N from a straight line of ln I against the intrinsic Vbe."""
+    model = LinearModel()
+    log_current = np.log(current)
+    parameters = model.guess(log_current, x=vbe_intrinsic)
+    fit = model.fit(log_current, parameters, x=vbe_intrinsic)
+    if not fit.success:
+        raise GummelError(f"the Gummel fit did not converge: {fit.message}")
+    return 1 / (fit.params["slope"].value * thermal_voltage)
+
+
+def local_coefficients(sweep, vbe_point, rb, re, thermal_voltage, half_width=HALF_WIDTH):
+    """NE and NF over half_width either side of the bias point's intrinsic Vbe."""
+    vbe = intrinsic_vbe(sweep["vb"], sweep["ib"], sweep["ie"], rb, re)
+    near = np.abs(vbe - vbe_point) <= half_width
+    if near.sum() < MIN_POINTS:
+        raise GummelError(f"only {near.sum()} Gummel points within {half_width * 1e3:g} mV of {vbe_point:.4f} V")
+    if np.any(sweep["ib"][near] <= 0) or np.any(sweep["ic"][near] <= 0):
+        raise GummelError("non-positive current in the Gummel window")
+    ne = emission_coefficient(vbe[near], sweep["ib"][near], thermal_voltage)
+    nf = emission_coefficient(vbe[near], sweep["ic"][near], thermal_voltage)
+    return ne, nf, int(near.sum())

@@ -1,0 +1,43 @@
+"""Y and Z of the Fig. 1 hybrid-pi, in closed form.
+
+Node names follow the written subcircuit: the outer base b1 lies between Rb and Rbb, the
+inner base bi after Rbb, the intrinsic collector ci and emitter ei. Cbc joins b1 to ci and
+Cc joins bi to ci; with that placement the appendix expressions (14) to (20) of Dousset et
+al. hold exactly, with C the series value of Cbc and Cc.
+"""
+
+import numpy as np
+
+from . import twoport
+
+ELEMENTS = ("rbb", "cbc", "cc", "cbe", "rbe", "gmo", "tau_d", "go", "cce")
+
+
+def intrinsic_y(frequency, rbb, cbc, cc, cbe, rbe, gmo, tau_d, go, cce):
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    j = 1j
+    gm = gmo * np.exp(-j * omega * tau_d)
+    ybe = 1 / rbe + j * omega * cbe
+    g = 1 / rbb
+    y_outer = j * omega * cbc
+    y_inner = j * omega * cc
+    yce = go + j * omega * cce
+    s = g + ybe + y_inner
+    y = np.empty((omega.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = g + y_outer - g * g / s
+    y[:, 0, 1] = -y_outer - g * y_inner / s
+    y[:, 1, 0] = -y_outer + (gm - y_inner) * g / s
+    y[:, 1, 1] = y_outer + y_inner + yce + (gm - y_inner) * y_inner / s
+    return y
+
+
+def intrinsic_z(frequency, **elements):
+    return twoport.z_from_y(intrinsic_y(frequency, **{k: elements[k] for k in ELEMENTS}))
+
+
+def device_z(frequency, rb, rc, re, **elements):
+    return twoport.embed(intrinsic_z(frequency, **elements), rb, rc, re)
+
+
+def device_y(frequency, rb, rc, re, **elements):
+    return twoport.y_from_z(device_z(frequency, rb, rc, re, **elements))

@@ -1,0 +1,110 @@
+"""Checks of signoff/pending: no accuracy row on it, and the left-out regions true to the last playback."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+from . import run
+
+ACCURACY_ROWS = ("y11_error", "y12_error", "y21_error", "y22_error", "y11_floor", "y12_floor", "y21_floor",
+                 "y22_floor", "band_low", "band_high", "holdout_points", "holdout_frequencies")
+BOUND_PCT = 5.0
+
+
+def read(path):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not parts[1].strip():
+            raise ValueError(f"{path}:{number}: a pending row needs a key and a reason")
+        rows.append((parts[0], parts[1].strip(), number))
+    return rows
+
+
+def cell_key(corner, vce_lo, vce_hi, ic_lo, ic_hi):
+    def current(value):
+        micro = float(value) * 1e6
+        return f"{micro:.3g}u".replace(".", "p")
+    voltage = lambda value: f"{float(value):g}".replace(".", "p")
+    return f"thex:left_out:{corner}:v{voltage(vce_lo)}-{voltage(vce_hi)}_i{current(ic_lo)}-{current(ic_hi)}"
+
+
+def left_out_cells(path=run.LEFT_OUT):
+    cells = {}
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
+    for fields in csv.reader(lines):
+        section, temp, vce_lo, vce_hi, ic_lo, ic_hi, reason = fields
+        corner = run.corner_name(section, float(temp))
+        cells[cell_key(corner, vce_lo, vce_hi, ic_lo, ic_hi)] = (section, float(temp), float(vce_lo), float(vce_hi),
+                                                                 float(ic_lo), float(ic_hi), reason)
+    return cells
+
+
+def still_failing(cell, playback_rows):
+    """A left-out cell stands while a held-out point in it misses the bound or cannot be played."""
+    _, _, vce_lo, vce_hi, ic_lo, ic_hi, _ = cell
+    inside = [row for row in playback_rows
+              if row["vce_lo"] and abs(float(row["vce_lo"]) - vce_lo) < 1e-9 and abs(float(row["vce_hi"]) - vce_hi) < 1e-9
+              and abs(float(row["ic_lo"]) / ic_lo - 1) < 1e-6 and abs(float(row["ic_hi"]) / ic_hi - 1) < 1e-6]
+    if not inside:
+        return None
+    for row in inside:
+        if row["status"] != "played":
+            return True
+        if max(float(row[f"{name}_error_pct"]) for name in ("y11", "y12", "y21", "y22")) > BOUND_PCT:
+            return True
+    return False
+
+
+def check(pending_path, left_out_path=run.LEFT_OUT, playback_csv=None):
+    problems = []
+    rows = read(pending_path)
+    keys = {key for key, _, _ in rows}
+    for key, reason, number in rows:
+        parts = key.split(":")
+        if len(parts) >= 3 and parts[1] == "spec" and (parts[2] in ACCURACY_ROWS or parts[2] == "*"):
+            problems.append(f"{pending_path}:{number}: accuracy row {key} stands on the pending list")
+    cells = left_out_cells(left_out_path)
+    for key in cells:
+        if key not in keys:
+            problems.append(f"left-out region {key} has no pending row")
+    for key in keys:
+        if key.startswith("thex:left_out:") and key not in cells:
+            problems.append(f"pending row {key} names no left-out region")
+    if playback_csv is not None:
+        path = Path(playback_csv)
+        if not path.is_file():
+            problems.append(f"no playback report at {path}; the left-out regions cannot be checked")
+        else:
+            with open(path, newline="") as handle:
+                played = list(csv.DictReader(handle))
+            for key, cell in cells.items():
+                if cell[0] != "hbt_typ" or cell[1] != 27.0:
+                    continue
+                state = still_failing(cell, played)
+                if state is None:
+                    problems.append(f"{key}: no held-out point of the playback lies in it")
+                elif not state:
+                    problems.append(f"{key}: every held-out point in it passes now; take it off the list")
+    return problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m thex.pending", description=__doc__)
+    parser.add_argument("pending", type=Path)
+    parser.add_argument("--playback", type=Path, help="playback.csv of the last sign-off run")
+    options = parser.parse_args(argv)
+    try:
+        problems = check(options.pending, playback_csv=options.playback)
+    except (OSError, ValueError) as error:
+        problems = [str(error)]
+    for problem in problems:
+        print(f"pending: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

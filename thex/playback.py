@@ -1,0 +1,438 @@
+"""Playback of the hybrid-pi model against the kit's VBIC model at held-out bias and frequency."""
+
+import argparse
+import csv
+import io
+import os
+import re
+import shutil
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, model, run, session, spice
+
+FLOOR_SIEMENS = 1e-9  # the bound for numerical noise, in every class
+FLOOR_SHARE = 0.05
+MATCH = 1e-9
+CLASSES = {"y11": (0, 0), "y12": (0, 1), "y21": (1, 0), "y22": (1, 1)}
+METADATA_KEYS = ("grid", "extraction_bias", "extraction_frequencies", "holdout_points", "holdout_frequencies",
+                 "left_out", "planned_region")
+
+
+class PlaybackError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    label: str
+    section: str
+    temp_c: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+@dataclass
+class Point:
+    index: int
+    vce: float
+    ic: float
+    left_out: bool = False
+    cell: tuple = None
+    elements: dict = None
+    reason: str = None
+    unserved: bool = False
+    errors: dict = field(default_factory=dict)
+
+    @property
+    def label(self):
+        return f"point {self.vce:g} V {self.ic * 1e6:.4g} uA"
+
+
+# load
+
+def load(device, section, temp_c, build=run.BUILD):
+    try:
+        table, metadata = run.load(device, section, temp_c, build)
+    except (FileNotFoundError, model.ModelError) as error:
+        raise PlaybackError(str(error)) from error
+    missing = [key for key in METADATA_KEYS if key not in metadata]
+    if missing:
+        path = run.model_paths(device, section, temp_c, build)["json"]
+        raise PlaybackError(f"{path} has no {', '.join(missing)}; extract the model again")
+    return table, metadata
+
+
+def same(a, b):
+    return abs(a - b) <= MATCH * max(abs(a), abs(b))
+
+
+def check_disjoint(metadata):
+    """Held-out points and frequencies must be none of those the extraction read."""
+    clashes = []
+    for vce, ic in metadata["holdout_points"]:
+        for read_vce, read_ic in metadata["extraction_bias"]:
+            if same(vce, read_vce) and same(ic, read_ic):
+                clashes.append(f"held-out point (vce={vce:g} V, ic={ic:g} A) is an extraction point")
+    for frequency in metadata["holdout_frequencies"]:
+        if any(same(frequency, read) for read in metadata["extraction_frequencies"]):
+            clashes.append(f"held-out frequency {frequency:.6g} Hz is an extraction frequency")
+    if clashes:
+        raise PlaybackError("\n".join(clashes))
+
+
+def check_frequencies(frequency, expected, where):
+    frequency, expected = np.asarray(frequency), np.asarray(expected)
+    if frequency.shape != expected.shape or np.any(np.abs(frequency / expected - 1) > MATCH):
+        raise PlaybackError(f"{where}: ngspice ran {frequency.size} frequencies "
+                            f"({frequency[0]:.6g} to {frequency[-1]:.6g} Hz) where the held-out list has "
+                            f"{expected.size} ({expected[0]:.6g} to {expected[-1]:.6g} Hz)")
+
+
+# points
+
+def plan(table, metadata, survey=False):
+    """Held-out points with their cells and elements, or the reason they cannot be played."""
+    points = []
+    for index, (vce, ic) in enumerate(metadata["holdout_points"]):
+        point = Point(index, float(vce), float(ic))
+        point.left_out = any(run.in_region(region, point.vce, point.ic) for region in metadata["left_out"])
+        try:
+            point.cell = model.cell_of(table, point.vce, point.ic)
+            point.elements = model.interpolate(table, point.vce, point.ic)
+        except model.ModelError as error:
+            point.reason = str(error)
+        points.append(point)
+
+    # A point outside every left-out region that the model cannot serve is played with no
+    # model at all (|Y| = 0), so a broken extraction fails the error rows with a value.
+    if not survey:
+        for point in points:
+            if point.reason and not point.left_out:
+                point.unserved = True
+                print(f"{point.label}: outside every left-out region, and the model cannot serve it: "
+                      f"{point.reason}", file=sys.stderr)
+    return points
+
+
+def floor_points(metadata, start):
+    vces = metadata["grid"]["vce"]
+    lowest = min(metadata["grid"]["ic"])
+    return [Point(start + number, float(vce), float(lowest)) for number, vce in enumerate(vces)]
+
+
+# decks
+
+def _sweep(frequencies):
+    """An 'ac dec' that lands on the held-out frequencies.
+
+    ngspice 45 steps by exactly 10**(1/N) over less than a decade, but stretches the step to end
+    on the stop frequency over a decade or more. The held-out list keeps the session's stretched
+    step, so the sweep is run over at least a decade and the first points are kept.
+    """
+    ratio = float(frequencies[1]) / float(frequencies[0])
+    steps = max(len(frequencies) - 1, int(np.ceil(np.log(10) / np.log(ratio))))
+    return {"points_per_decade": session.SETTINGS["points_per_decade"],
+            "start": repr(float(frequencies[0])), "stop": repr(float(frequencies[0]) * ratio ** steps)}
+
+
+def _first(frequency, y, count):
+    return frequency[:count], y[:count]
+
+
+def vbic_deck(device, corner, points, frequencies):
+    """Points in the order given, which should be by vce then ic: each new vce starts a fresh search."""
+    fresh = [1 if number == 0 or point.vce != points[number - 1].vce else 0
+             for number, point in enumerate(points)]
+    return session.render(
+        "playback_vbic.sp", device=device, corner=corner.label, header=corner.header, netlist=corner.netlist,
+        count=len(points), indices=" ".join(str(point.index) for point in points),
+        vces=" ".join(f"{point.vce:.9g}" for point in points),
+        targets=" ".join(f"{point.ic:.9g}" for point in points), fresh=" ".join(map(str, fresh)),
+        gm_param=f"{session.DEVICES[device]['instance']}[gm]",
+        **{name: session.SETTINGS[name] for name in ("vbe_start", "max_steps", "rel_tol", "max_step", "vbe_limit")},
+        **_sweep(frequencies))
+
+
+def hybrid_deck(device, corner_label, points, frequencies):
+    subcircuits, fixtures = [], []
+    for point in points:
+        name = f"hpi_{point.index}"
+        row = dict(point.elements, vce=point.vce, ic_target=point.ic)
+        subcircuits.append(model.subckt_text(name, row))
+        fixtures += [f"vb_{point.index} b_{point.index} 0 dc 0 ac 0",
+                     f"vc_{point.index} c_{point.index} 0 dc 0 ac 0",
+                     f"x_{point.index} c_{point.index} b_{point.index} 0 {name}"]
+    return session.render(
+        "playback_hybrid.sp", device=device, corner=corner_label, count=len(points),
+        subcircuits="\n".join(subcircuits), fixtures="\n".join(fixtures),
+        points=" ".join(str(point.index) for point in points), **_sweep(frequencies))
+
+
+# runs
+
+def run_vbic(device, corner, points, frequencies):
+    """Bias search and self-heated AC at each point; Y by point index, None where unreached."""
+    points = sorted(points, key=lambda point: (point.vce, point.ic))
+    (corner.folder / "playback_vbic.sp").write_text(vbic_deck(device, corner, points, frequencies))
+    log = spice.run(corner.folder, "playback_vbic.sp")
+    status = {int(index): ok == "1" for index, ok in re.findall(r"THEX point (\d+) ok (\d) steps \d+", log)}
+    if f"THEX playback done {len(points)}" not in log or set(status) != {point.index for point in points}:
+        raise PlaybackError(f"VBIC run in {corner.folder} ended early: {len(status)} of {len(points)} points reported")
+
+    results = {}
+    for point in points:
+        _, op = spice.read_table(corner.folder / f"op_{point.index}", columns=5)
+        vce, target, vbe, ic = op[0, 1:]
+        if not (same(vce, point.vce) and abs(target / point.ic - 1) < 1e-6):
+            raise PlaybackError(f"{corner.folder}/op_{point.index}: bias ({vce:g} V, {target:g} A) where "
+                                f"{point.label} was expected")
+        if not status[point.index]:
+            results[point.index] = None
+            point.reason = f"the VBIC bias search did not reach it (last Vbe {vbe:.4f} V, Ic {ic:.4g} A)"
+            continue
+        frequency, y = _first(*session.read_two_port(corner.folder, "vbic", point.index), len(frequencies))
+        check_frequencies(frequency, frequencies, f"VBIC at {point.label}")
+        results[point.index] = y
+    return results
+
+
+def run_hybrid(device, corner_label, folder, points, frequencies):
+    (Path(folder) / "playback_hybrid.sp").write_text(hybrid_deck(device, corner_label, points, frequencies))
+    spice.run(folder, "playback_hybrid.sp")
+    results = {}
+    for point in points:
+        frequency, y = _first(*session.read_two_port(folder, "hybrid", point.index), len(frequencies))
+        check_frequencies(frequency, frequencies, f"hybrid-pi at {point.label}")
+        results[point.index] = y
+    return results
+
+
+# errors
+
+def class_errors(y_hybrid, y_vbic):
+    """Per class, | |Yh| - |Yv| | / max(|Yv|, A/0.05) at each frequency."""
+    errors = {}
+    for name, (i, j) in CLASSES.items():
+        hybrid_size, vbic_size = np.abs(y_hybrid[:, i, j]), np.abs(y_vbic[:, i, j])
+        errors[name] = np.abs(hybrid_size - vbic_size) / np.maximum(vbic_size, FLOOR_SIEMENS / FLOOR_SHARE)
+    return errors
+
+
+def worst_errors(y_hybrid, y_vbic):
+    return {name: float(np.max(values)) for name, values in class_errors(y_hybrid, y_vbic).items()}
+
+
+def floor_pct(y_floor):
+    """A as a share of each class's smallest |Y| over the band, across the lowest-current points."""
+    return {name: 100 * FLOOR_SIEMENS / min(float(np.min(np.abs(y[:, i, j]))) for y in y_floor)
+            for name, (i, j) in CLASSES.items()}
+
+
+def figures(points, y_floor, frequencies, table, metadata):
+    counted = [point for point in points if point.errors and not point.left_out]
+    if not counted:
+        raise PlaybackError("no held-out point was played back outside the left-out regions")
+    result = {f"{name}_error_pct": 100 * max(point.errors[name] for point in counted) for name in CLASSES}
+    result.update({f"{name}_floor_pct": value for name, value in floor_pct(y_floor).items()})
+    result.update({
+        "band_low_ghz": float(min(frequencies)) / 1e9,
+        "band_high_ghz": float(max(frequencies)) / 1e9,
+        "holdout_points": len(counted),
+        "holdout_frequencies": len(frequencies),
+        "coverage_pct": run.coverage_pct(table, metadata),
+    })
+    return result
+
+
+# report
+
+def error_text(point):
+    return " ".join(f"{name} {100 * point.errors[name]:.3f}%" for name in CLASSES)
+
+
+def cell_text(point):
+    if point.cell is None:
+        return "cell outside the grid"
+    (vce_lo, ic_lo), _, _, (vce_hi, ic_hi) = point.cell
+    return f"cell {vce_lo:g}-{vce_hi:g} V {ic_lo * 1e6:.4g}-{ic_hi * 1e6:.4g} uA"
+
+
+def status(point):
+    if point.unserved:
+        return "no model"
+    return "played" if point.errors else "not played"
+
+
+def write_csv(path, points):
+    """Every held-out point: its cell, whether it is left out, how it was played and its errors."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["vce", "ic", "vce_lo", "vce_hi", "ic_lo", "ic_hi", "left_out", "status"]
+                        + [f"{name}_error_pct" for name in CLASSES] + ["reason"])
+        for point in points:
+            if point.cell is not None:
+                (vce_lo, ic_lo), _, _, (vce_hi, ic_hi) = point.cell
+                cell = [f"{vce_lo:g}", f"{vce_hi:g}", f"{ic_lo:.6g}", f"{ic_hi:.6g}"]
+            else:
+                cell = ["", "", "", ""]
+            errors = [f"{100 * point.errors[name]:.6g}" if point.errors else "" for name in CLASSES]
+            writer.writerow([f"{point.vce:g}", f"{point.ic:.6g}"] + cell
+                            + ["true" if point.left_out else "false", status(point)] + errors
+                            + [point.reason or ""])
+
+
+def report(points, values, survey=False):
+    for point in points:
+        mark = " left out" if point.left_out else ""
+        if survey:
+            where = f"{point.label} {cell_text(point)}"
+            detail = error_text(point) if point.errors else f"cannot be played: {point.reason}"
+            print(f"{where}:{mark} {detail}")
+        elif point.errors:
+            note = " no model" if point.unserved else ""
+            print(f"{point.label}: {error_text(point)}{mark}{note}")
+        elif point.left_out:
+            print(f"{point.label}: not played, left out and not served: {point.reason}")
+    for name, value in (values or {}).items():
+        print(f"{name} = {value:.6g}")
+
+
+# main
+
+def playback(device, corner, table, metadata, survey=False):
+    check_disjoint(metadata)
+    frequencies = np.array(metadata["holdout_frequencies"], dtype=float)
+    points = plan(table, metadata, survey)
+
+    played = [point for point in points if point.reason is None or point.unserved]
+    floors = [] if survey else floor_points(metadata, len(points))
+    kit.prepare_run_folder(corner.folder)
+    y_vbic = run_vbic(device, corner, played + floors, frequencies)
+
+    unreached = [point for point in played + floors if y_vbic[point.index] is None]
+    if unreached and not survey:
+        raise PlaybackError("\n".join(f"{point.label}: {point.reason}" for point in unreached))
+    played = [point for point in played if y_vbic[point.index] is not None]
+    served = [point for point in played if not point.unserved]
+    y_hybrid = run_hybrid(device, corner.label, corner.folder, served, frequencies) if served else {}
+    for point in played:
+        hybrid = y_hybrid[point.index] if not point.unserved else np.zeros_like(y_vbic[point.index])
+        point.errors = worst_errors(hybrid, y_vbic[point.index])
+
+    write_csv(corner.folder / "playback.csv", points)
+    values = None if survey else figures(points, [y_vbic[point.index] for point in floors], frequencies,
+                                         table, metadata)
+    report(points, values, survey)
+    return points
+
+
+def left_out_cells(points, bound=0.05):
+    """Cells whose held-out points miss the bound or cannot be played, one row each."""
+    rows = {}
+    for point in points:
+        if point.cell is None:
+            continue
+        (vce_lo, ic_lo), _, _, (vce_hi, ic_hi) = point.cell
+        key = (vce_lo, vce_hi, ic_lo, ic_hi)
+        if point.errors and max(point.errors.values()) <= bound:
+            continue
+        if point.errors:
+            reason = f"playback at {point.vce:g} V {point.ic * 1e6:.4g} uA: {error_text(point)}"
+        else:
+            reason = f"no model at {point.vce:g} V {point.ic * 1e6:.4g} uA: {point.reason}"
+        rows.setdefault(key, reason)
+    return rows
+
+
+def write_left_out(points, section, temp_c, path=run.LEFT_OUT):
+    """Rewrite the corner's rows of the committed left-out list from a survey."""
+    path = Path(path)
+    kept = []
+    for line in path.read_text().splitlines():
+        fields = next(csv.reader([line])) if line.strip() and not line.startswith("#") else None
+        if fields and fields[0] == section and float(fields[1]) == float(temp_c):
+            continue
+        kept.append(line)
+    buffer = []
+    for (vce_lo, vce_hi, ic_lo, ic_hi), reason in sorted(left_out_cells(points).items()):
+        row = [section, f"{temp_c:g}", f"{vce_lo:g}", f"{vce_hi:g}", f"{ic_lo:.6g}", f"{ic_hi:.6g}", reason]
+        line = io.StringIO()
+        csv.writer(line, lineterminator="").writerow(row)
+        buffer.append(line.getvalue())
+    path.write_text("\n".join(kept + buffer) + "\n")
+    return len(buffer)
+
+
+def local_corner(section, temp_c, build=run.BUILD):
+    """Header and netlist of a run without signoff, in build/playback/CORNER."""
+    kit.check_section(section)
+    name = run.corner_name(section, temp_c)
+    folder = Path(build) / "playback" / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    models = kit.models_dir()
+    header = folder / "header.sp"
+    header.write_text(f"* THEX playback header: {section} at {temp_c:g} C\n"
+                      f".lib {models / 'cornerMOSlv.lib'} mos_tt\n"
+                      f".lib {models / kit.HBT_LIBRARY} {section}\n"
+                      f".temp {temp_c:g}\n")
+    netlist = folder / "netlist.sp"
+    netlist.write_text(f"* THEX playback netlist\n.include {session.CELLS / 'npn13g2_1.sp'}\n")
+    return Corner(name, section, temp_c, folder, header, netlist)
+
+
+SIGNOFF_NAMES = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_HBT", "SIGNOFF_TEMP")
+
+
+def signoff_section():
+    missing = [name for name in SIGNOFF_NAMES if not os.environ.get(name)]
+    if missing:
+        raise PlaybackError(f"not under signoff ({', '.join(missing)} unset): give --corner and --temp")
+    return f"hbt_{os.environ['SIGNOFF_HBT']}", float(os.environ["SIGNOFF_TEMP"])
+
+
+def signoff_corner(section, temp_c):
+    environment = os.environ
+    return Corner(environment.get("SIGNOFF_CORNER", run.corner_name(section, temp_c)), section, temp_c,
+                  Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]).resolve(),
+                  Path(environment["SIGNOFF_NETLIST"]).resolve())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m thex.playback", description=__doc__)
+    parser.add_argument("device")
+    parser.add_argument("--corner", help="HBT section, e.g. hbt_typ, for a run without signoff")
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--survey", action="store_true", help="play every point the model serves; no figures")
+    parser.add_argument("--build", type=Path, default=run.BUILD)
+    parser.add_argument("--write-left-out", action="store_true",
+                        help="with --survey: rewrite this corner's rows of models/left_out.csv")
+    options = parser.parse_args(argv)
+
+    try:
+        if options.device not in session.DEVICES:
+            raise PlaybackError(f"unknown device {options.device!r}")
+        section, temp_c = (options.corner, options.temp) if options.corner else signoff_section()
+        table, metadata = load(options.device, section, temp_c, options.build)
+        if options.corner:
+            corner = local_corner(section, temp_c, options.build)
+        else:
+            corner = signoff_corner(section, temp_c)
+        points = playback(options.device, corner, table, metadata, options.survey)
+        if options.survey and options.write_left_out:
+            count = write_left_out(points, section, temp_c)
+            print(f"{count} cells of {section} at {temp_c:g} C written to {run.LEFT_OUT}")
+    except (PlaybackError, spice.SpiceError, kit.KitError, model.ModelError, OSError) as error:
+        print(f"playback: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,81 @@
+"""Running ngspice on a deck in its own folder and reading what it wrote."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+ERROR_PATTERNS = [
+    re.compile(r"^\s*error\b", re.IGNORECASE),
+    re.compile(r"\berror:", re.IGNORECASE),
+    re.compile(r"fatal", re.IGNORECASE),
+    re.compile(r"warning from checkvalid", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"(analysis|simulation) (aborted|interrupted)", re.IGNORECASE),
+]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SpiceError("ngspice is not on the path")
+    return path
+
+
+def run(folder, deck, log_name=None, kit_name=kit.KIT):
+    """Run ngspice in batch mode on folder/deck; any error line fails the run."""
+    folder = Path(folder)
+    log_path = folder / (log_name or Path(deck).stem + ".out")
+    result = subprocess.run([ngspice(), "-b", deck], cwd=folder, env=kit.spice_env(kit_name),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            errors="replace")
+    log_path.write_text(result.stdout)
+    problems = [line.strip() for line in result.stdout.splitlines()
+                if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+    if result.returncode != 0 or problems:
+        detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
+        raise SpiceError(f"ngspice failed on {folder / deck}: {detail} (log {log_path})")
+    return result.stdout
+
+
+def read_table(path, columns=None):
+    """Read a wrdata file (one scale column, named header); returns (names, rows)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing simulator output {path}")
+    numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
+    if len(numbered) < 2:
+        raise SpiceError(f"{path}: no data rows")
+    names = numbered[0][1].split()
+    rows = []
+    for number, line in numbered[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise SpiceError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise SpiceError(f"{path}:{number}: unparsed line: {line.strip()}") from error
+        if not all(np.isfinite(row)):
+            raise SpiceError(f"{path}:{number}: non-finite value: {line.strip()}")
+        rows.append(row)
+    data = np.array(rows)
+    if columns is not None and len(names) != columns:
+        raise SpiceError(f"{path}: {len(names)} columns where {columns} were expected")
+    return names, data
+
+
+def read_complex(path, vectors):
+    """Read an AC wrdata file of complex vectors; returns (frequency, [vector arrays])."""
+    names, data = read_table(path, columns=1 + 2 * vectors)
+    return data[:, 0], [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(vectors)]

@@ -1,0 +1,269 @@
+"""Choosing the stretch of the sweep each element is read from."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+FORMS = ("constant", "intercept", "slope")
+TIE = 1e-12
+# spreads below this are rounding, and count as equal
+TIE_FLOOR = 1e-12
+SAMPLE = 8
+BLOCK = 32768
+
+
+@dataclass(frozen=True)
+class Window:
+    form: str
+    start: int
+    stop: int
+    f_lo: float
+    f_hi: float
+    value: float
+    best: float
+    spread: float
+    flat: bool
+
+
+class WindowError(ValueError):
+    pass
+
+
+def choose(frequency, values, form, min_points=8, flat_limit=0.02, max_points=None,
+           f_lo=None, f_hi=None, reference=0.0):
+    """The flattest window; its spread is taken over max(|value|, reference)."""
+    frequency, values = _checked(frequency, values)
+    if form not in FORMS:
+        raise WindowError(f"unknown form {form!r}; expected one of {', '.join(FORMS)}")
+    if min_points < 3:
+        raise WindowError(f"min_points is {min_points}; a window needs at least 3 points")
+    if max_points is not None and max_points < min_points:
+        raise WindowError(f"max_points {max_points} is below min_points {min_points}")
+
+    # points inside the range
+    inside = np.ones(frequency.size, dtype=bool)
+    if f_lo is not None:
+        inside &= frequency >= f_lo
+    if f_hi is not None:
+        inside &= frequency <= f_hi
+    count = int(inside.sum())
+    if count < min_points:
+        low = frequency[0] if f_lo is None else f_lo
+        high = frequency[-1] if f_hi is None else f_hi
+        raise WindowError(f"{count} points from {low:g} Hz to {high:g} Hz; "
+                          f"a window needs {min_points}")
+    first = int(np.argmax(inside))
+    widest = count if max_points is None else min(max_points, count)
+
+    # every window, ordered by width, then start
+    omega2 = (2 * np.pi * frequency[first:first + count]) ** 2
+    y = values[first:first + count]
+    widths = np.arange(min_points, widest + 1)
+    counts = count - widths + 1
+    width = np.repeat(widths, counts)
+    start = np.arange(width.size) - np.repeat(np.cumsum(counts) - counts, counts)
+    if form == "constant":
+        spread = _scan_constant(y, width, reference)
+    else:
+        spread = _scan_line(omega2, y, form, width, start, reference)
+
+    # smallest spread, then widest, then lowest start
+    lowest = spread.min()
+    if np.isfinite(lowest):
+        close = spread <= lowest + max(TIE * lowest, TIE_FLOOR)
+    else:
+        close = np.ones(spread.size, dtype=bool)
+    chosen = np.flatnonzero(close & (width == width[close].max()))[0]
+    begin = first + int(start[chosen])
+    end = begin + int(width[chosen])
+
+    best, estimates = _fit(omega2[begin - first:end - first], y[begin - first:end - first], form)
+    spread = _spread(estimates, best, reference)
+    flat = bool(spread <= flat_limit)
+    return Window(
+        form=form,
+        start=begin,
+        stop=end,
+        f_lo=float(frequency[begin]),
+        f_hi=float(frequency[end - 1]),
+        value=best if flat else float("nan"),
+        best=best,
+        spread=spread,
+        flat=flat,
+    )
+
+
+def _checked(frequency, values):
+    frequency = np.asarray(frequency)
+    values = np.asarray(values)
+    if np.iscomplexobj(frequency) or np.iscomplexobj(values):
+        raise WindowError("frequency and values must be real")
+    try:
+        frequency = frequency.astype(float)
+        values = values.astype(float)
+    except (TypeError, ValueError) as error:
+        raise WindowError(f"frequency and values must be numbers: {error}") from None
+    if frequency.ndim != 1 or values.ndim != 1:
+        raise WindowError("frequency and values must be one-dimensional")
+    if frequency.size != values.size:
+        raise WindowError(f"{frequency.size} frequencies but {values.size} values")
+    if not np.all(np.isfinite(frequency)):
+        raise WindowError("frequency has non-finite entries")
+    if not np.all(np.isfinite(values)):
+        raise WindowError("values have non-finite entries")
+    if frequency.size and frequency[0] <= 0:
+        raise WindowError("frequencies must be positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise WindowError("frequencies must be strictly increasing")
+    return frequency, values
+
+
+def _fit(omega2, y, form):
+    """The element read from one window and the estimate each point gives of it."""
+    if form == "constant":
+        return float(np.mean(y)), y
+
+    centre = omega2.mean()
+    scale = omega2[-1] - omega2[0]
+    x = (omega2 - centre) / scale
+    y_mean = y.mean()
+    slope = np.dot(x, y - y_mean) / np.dot(x, x) / scale
+    intercept = y_mean - slope * centre
+    if form == "intercept":
+        return float(intercept), y - slope * omega2
+    return float(slope), (y - intercept) / omega2
+
+
+def _spread(estimates, value, reference=0.0):
+    magnitude = max(abs(value), reference)
+    if magnitude == 0:
+        return float("inf")
+    return float((estimates.max() - estimates.min()) / magnitude)
+
+
+def _ratio(width, magnitude):
+    return np.divide(width, magnitude, out=np.full(width.shape, np.inf), where=magnitude != 0)
+
+
+def _scan_constant(y, width, reference=0.0):
+    """Spread of every window, each grown a point at a time from its start."""
+    size = y.size
+    min_points = int(width[0])
+    mean = y.copy()
+    high = y.copy()
+    low = y.copy()
+    means = np.empty(width.size)
+    ranges = np.empty(width.size)
+    at = 0
+    for points in range(2, int(width[-1]) + 1):
+        count = size - points + 1
+        mean, high, low = mean[:count], high[:count], low[:count]
+        added = y[points - 1:]
+        np.maximum(high, added, out=high)
+        np.minimum(low, added, out=low)
+        step = added - mean
+        step /= points
+        mean += step
+        if points >= min_points:
+            np.subtract(high, low, out=ranges[at:at + count])
+            means[at:at + count] = mean
+            at += count
+    return _ratio(ranges, np.maximum(np.abs(means), reference))
+
+
+def _scan_line(omega2, y, form, width, start, reference=0.0):
+    """Spread of every window for the line forms."""
+    slope, intercept = _line_fits(omega2, y, width)
+    if form == "intercept":
+        value, factor = intercept, slope
+        terms = (y, omega2)
+    else:
+        value, factor = slope, intercept
+        terms = (y / omega2, 1 / omega2)
+    magnitude = np.maximum(np.abs(value), reference)
+
+    # lower bounds from a few points of each window
+    widths = np.arange(width[0], width[-1] + 1)
+    rows = (np.arange(SAMPLE)[:, None] * (widths - 1)) // (SAMPLE - 1)
+    index = np.repeat(rows, y.size - widths + 1, axis=1)
+    index += start
+    bound = np.empty(width.size)
+    for begin in range(0, width.size, BLOCK // SAMPLE):
+        part = slice(begin, begin + BLOCK // SAMPLE)
+        bound[part] = _estimate_spreads(terms, factor[part], magnitude[part], index[:, part])
+
+    # The narrowest windows give a spread to beat; only windows whose bound could still
+    # tie with it get all their points.
+    spread = np.full(width.size, np.inf)
+    narrowest = np.flatnonzero(width == width[0])
+    spread[narrowest] = _full_spreads(terms, factor, magnitude, start, width, narrowest)
+    lowest = spread.min()
+    candidates = np.flatnonzero((bound <= lowest + TIE * lowest) & (width > width[0]))
+    spread[candidates] = _full_spreads(terms, factor, magnitude, start, width, candidates)
+    return spread
+
+
+def _line_fits(omega2, y, width):
+    """Slope and intercept of every window against omega**2.
+
+    Each fit is grown a point at a time with centred updates of the means and second
+    moments. Sums of raw powers would cancel: omega**2 spans seventeen decades over a
+    full sweep.
+    """
+    size = y.size
+    min_points = int(width[0])
+    slope = np.empty(width.size)
+    intercept = np.empty(width.size)
+    mean_x = omega2.copy()
+    mean_y = y.copy()
+    sxx = np.zeros(size)
+    sxy = np.zeros(size)
+    at = 0
+    for points in range(2, int(width[-1]) + 1):
+        count = size - points + 1
+        mean_x, mean_y, sxx, sxy = mean_x[:count], mean_y[:count], sxx[:count], sxy[:count]
+        dx = omega2[points - 1:] - mean_x
+        dy = y[points - 1:] - mean_y
+        weighted = dx * ((points - 1) / points)
+        sxx += weighted * dx
+        sxy += weighted * dy
+        dx /= points
+        dy /= points
+        mean_x += dx
+        mean_y += dy
+        if points >= min_points:
+            here = slice(at, at + count)
+            np.divide(sxy, sxx, out=slope[here])
+            np.multiply(slope[here], mean_x, out=intercept[here])
+            np.subtract(mean_y, intercept[here], out=intercept[here])
+            at += count
+    return slope, intercept
+
+
+def _full_spreads(terms, factor, magnitude, start, width, windows):
+    """Spreads of windows sorted by width, over all their points, in cache-sized blocks."""
+    spreads = np.empty(windows.size)
+    sizes = width[windows]
+    begin = 0
+    while begin < windows.size:
+        fits = np.arange(1, windows.size - begin + 1) * sizes[begin:] <= BLOCK
+        end = begin + max(1, int(np.count_nonzero(fits)))
+        chosen = windows[begin:end]
+        rows = int(sizes[end - 1])
+
+        # Rows spaced by at most one point reach every point of a narrower window.
+        index = np.arange(rows)[:, None] * (sizes[begin:end] - 1)
+        index //= rows - 1
+        index += start[chosen]
+        spreads[begin:end] = _estimate_spreads(terms, factor[chosen], magnitude[chosen], index)
+        begin = end
+    return spreads
+
+
+def _estimate_spreads(terms, factor, magnitude, index):
+    """Spread over the points in each column of index, one window per column."""
+    estimates = terms[0].take(index)
+    scaled = terms[1].take(index)
+    scaled *= factor
+    estimates -= scaled
+    return _ratio(estimates.max(axis=0) - estimates.min(axis=0), magnitude)

@@ -1,0 +1,45 @@
+# THEX
+
+THEX (Transistor Hybrid-pi EXtraction) checks the npn13G2 HBT of the IHP SG13G2 kit. It runs the
+kit's VBIC model in ngspice as if it were a device on a probe station, extracts the hybrid-pi
+equivalent circuit of Dousset et al. with its closed-form expressions at every bias point, writes
+the element table and SPICE subcircuits, and plays the model back against the full VBIC model at
+bias points and frequencies that the extraction never read. doc/method.rst describes the method as
+built, and doc/design_review.rst the faults found in the plan and how each is covered.
+
+## Set-up
+
+Two commands on a fresh machine, from the project's root:
+
+    make run     # creates .venv, extracts npn13G2 at hbt_typ, 27 C, and plays the model back
+    make test    # creates .venv and runs the tests
+
+`make run` prints where the results are: the element table, the model's metadata and the
+subcircuits in build/models/npn13g2_1/, and the playback's report in build/playback/.
+
+THEX needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3.11, and the machine's sign-off
+command `signoff`. Sign-off is `signoff run signoff/hybrid_pi.toml` after `make model`; its last
+line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in
+signoff/pending with its reason.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `thex extract --corner hbt_typ --temp 27` | runs the benches and writes the element table, metadata and subcircuits |
+| `thex misses` | prints the miss list of the last extraction (elements with no value and why) |
+| `thex model --at VCE IC` | prints the interpolated hybrid-pi subcircuit at a bias point |
+| `thex playback` | plays the model back against the VBIC device at the held-out points |
+| `thex benchmark` | times one extraction against bare ngspice on the same decks (`make benchmark`) |
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| thex/ | the package |
+| benches/ | ngspice deck templates |
+| cells/ | the device wrapper |
+| models/ | the committed list of regions left out of the model |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | method and design review |
+| tests/ | pytest; cases/ for inputs we write, fixtures/ for values taken from elsewhere, faults/ for planted bugs |
