@@ -103,8 +103,11 @@ Second review
      - high
      - Not built yet. signoff accepts [[corner]] entries in the project's configuration beside the
        locked one, so each model gets its own corner there when it is built; until then the eight
-       models are not written and each stands in signoff/pending.
-     - pending: thex:corners:*.
+       models are not shipped and each stands in signoff/pending.
+     - The case holds: ``thex extract --corner hbt_wcs --temp 125`` on this grid and
+       ``python -m thex.playback npn13g2_1 --corner hbt_wcs --temp 125 --survey`` played 24 of 92
+       held-out points within 5%, 7 missed (Y22 by up to 293% at 1.55 V) and 61 lie in cells with
+       a corner that has no value. Pending: thex:corners:*.
    * - 11
      - Coverage counts only the grid's own cells, so trimming a failing region keeps it at 100%.
      - high
@@ -118,7 +121,9 @@ Second review
      - medium
      - Not built yet: the planned region, against which coverage is measured, already runs to 2.2 V
        and 4.22 mA, so the unbuilt part shows as missing coverage.
-     - pending: thex:grid:full, hybrid_pi:spec:coverage.
+     - The case holds: a session at 1.8 V, 2.0 V and 2.2 V (100 uA to 4.22 mA, hbt_typ, 27 C) gives
+       negative go, Cbe, Cbc and Cce at 100 uA, and a negative Rbe because the base current reverses
+       (-0.13 uA at 1.8 V, -1.07 uA at 2.2 V). Pending: thex:grid:full, hybrid_pi:spec:coverage.
 
 Found while building
 --------------------

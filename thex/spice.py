@@ -16,8 +16,9 @@ ERROR_PATTERNS = [
     re.compile(r"warning from checkvalid", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"(analysis|simulation) (aborted|interrupted)", re.IGNORECASE),
+    re.compile(r"iteration limit reached", re.IGNORECASE),
+    re.compile(r"no convergence", re.IGNORECASE),
+    re.compile(r"\b(aborted|interrupted)\b", re.IGNORECASE),
 ]
 
 
@@ -33,14 +34,19 @@ def ngspice():
 
 
 def run(folder, deck, log_name=None, kit_name=kit.KIT):
-    """Run ngspice in batch mode on folder/deck; any error line fails the run."""
+    """Run ngspice in batch mode on folder/deck; any error line fails the run.
+
+    A 'singular matrix' warning or a failed gmin stepping is not an error: ngspice goes on to its
+    next way of finding the point, and reports the point as not converged only if all of them fail.
+    """
     folder = Path(folder)
     log_path = folder / (log_name or Path(deck).stem + ".out")
+    # stdout and stderr are kept apart: ngspice buffers one and not the other, and a warning
+    # could otherwise land inside one of the bench's own lines
     result = subprocess.run([ngspice(), "-b", deck], cwd=folder, env=kit.spice_env(kit_name),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                            errors="replace")
-    log_path.write_text(result.stdout)
-    problems = [line.strip() for line in result.stdout.splitlines()
+                            capture_output=True, text=True, errors="replace")
+    log_path.write_text(result.stdout + "\n---- stderr\n" + result.stderr)
+    problems = [line.strip() for line in (result.stdout + "\n" + result.stderr).splitlines()
                 if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
