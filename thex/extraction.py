@@ -49,11 +49,11 @@ def window_value(frequency, values, form, start, stop):
     """The value a given window gives, in its form."""
     y = values[start:stop]
     if form == "constant":
-        return float(np.mean(y))
+        return float(y.mean())
     omega2 = (2 * np.pi * frequency[start:stop]) ** 2
-    scale = omega2.mean()
-    slope, intercept = np.polyfit(omega2 / scale, y, 1)
-    return float(intercept) if form == "intercept" else float(slope / scale)
+    x = omega2 - omega2.mean()
+    slope = float(np.dot(x, y - y.mean()) / np.dot(x, x))
+    return float(y.mean() - slope * omega2.mean()) if form == "intercept" else slope
 
 
 def window_points(spans):
