@@ -290,6 +290,7 @@ The full findings are not built yet. Two results of this release belong there:
 Budgets
 -------
 
-``make benchmark`` ran one extraction over the grid (110 bias points) in 22.7 s on one core, against
-1.25 s of bare ngspice on the same decks, a ratio of 18; the target ratio of 1.2 is not met and
-stands in signoff/pending. Most of the time goes to the solve and the window search.
+``make benchmark`` ran one extraction over the grid (110 bias points) in 19.3 s on one core, against
+1.32 s of bare ngspice on the same decks, a ratio of 14.7; the 60 s target is met, the target ratio
+of 1.2 is not and stands in signoff/pending. Most of the time goes to the solve and the window
+search, and importing the Python stack alone takes about a second.

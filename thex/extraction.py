@@ -289,7 +289,6 @@ class PointExtraction:
                 self.misses.append((ELEMENT_OF[name], f"no flat window (best spread {window.spread * 100:.2f}% "
                                                       f"over {window.f_lo:.3g} to {window.f_hi:.3g} Hz)"))
                 elements[ELEMENT_OF[name]] = math.nan
-        self.measured = self.implied(elements) if all(math.isfinite(v) for v in elements.values()) else {}
         return elements
 
 
@@ -315,13 +314,16 @@ def extract_point(point, extrinsic, temp_c):
     z = twoport.deembed(twoport.z_from_y(point.iso_y), extrinsic.rb, extrinsic.rc, extrinsic.re)
     extraction = PointExtraction(point.iso_frequency, z, gmo, rbe)
     elements = extraction.run()
+    # P1 to P4 as the paper reads them, from the expressions as printed
+    for name, window in getattr(extraction, "first", {}).items():
+        if name in ("p1", "p2", "p3", "p4"):
+            row[name] = window.best
     for name, reading in extraction.readings.items():
         window = reading.window
         row[f"{name}_f_lo"], row[f"{name}_f_hi"] = window.f_lo, window.f_hi
         row[f"{name}_spread"], row[f"{name}_flat"] = window.spread, window.flat
-        row[f"{name}_measured"] = window.best
+        row[f"{name}_closure"] = extraction.closure[name]
     if elements is not None:
-        row.update({name: extraction.measured.get(name, math.nan) for name in ("p1", "p2", "p3", "p4")})
         row.update({name: elements[name] for name in INTRINSIC})
         row["newton_steps"] = extraction.passes
         row["window_passes"] = extraction.window_passes

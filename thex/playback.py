@@ -425,6 +425,8 @@ def main(argv=None):
         else:
             corner = signoff_corner(section, temp_c)
         points = playback(options.device, corner, table, metadata, options.survey)
+        if options.corner:
+            print(f"playback report: {corner.folder / 'playback.csv'}")
         if options.survey and options.write_left_out:
             count = write_left_out(points, section, temp_c)
             print(f"{count} cells of {section} at {temp_c:g} C written to {run.LEFT_OUT}")
