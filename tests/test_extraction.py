@@ -38,3 +38,14 @@ def test_every_element_has_a_value(one_milliamp):
     assert result.misses == []
     for name in extraction.INTRINSIC + ("rbe", "gmo"):
         assert np.isfinite(result.row[name])
+
+
+@pytest.mark.spice
+def test_gummel_failure_is_a_miss(one_milliamp):
+    point, measured, _ = one_milliamp
+    short = dict(point.gummel)
+    short.update({name: values[:3] for name, values in point.gummel.items()})
+    broken = session.BiasPoint(**{**point.__dict__, "gummel": short})
+    result = extraction.extract_point(broken, measured, 27.0)
+    assert result.misses and result.misses[0][0] == "gummel"
+    assert all(np.isnan(result.row[name]) for name in ("rbe", "gmo") + extraction.INTRINSIC)

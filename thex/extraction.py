@@ -306,7 +306,10 @@ def extract_point(point, extrinsic, temp_c):
     thermal = kit.thermal_voltage(tj)
     ic, ib, ie = point.iso_op["ic"], point.iso_op["ib"], point.iso_op["ie"]
     vbe_int = gummel.intrinsic_vbe(point.vbe, ib, ie, extrinsic.rb, extrinsic.re)
-    ne, nf, used = gummel.local_coefficients(point.gummel, vbe_int, extrinsic.rb, extrinsic.re, thermal)
+    try:
+        ne, nf, used = gummel.local_coefficients(point.gummel, vbe_int, extrinsic.rb, extrinsic.re, thermal)
+    except gummel.GummelError as error:
+        return PointResult(row, [("gummel", str(error))])
     rbe = ne * thermal / ib
     gmo = ic / (nf * thermal)
     row.update(tj=tj, vbe_int=vbe_int, ne=ne, nf=nf, rbe=rbe, gmo=gmo, gummel_points=used)
