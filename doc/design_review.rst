@@ -104,10 +104,11 @@ Second review
      - Not built yet. signoff accepts [[corner]] entries in the project's configuration beside the
        locked one, so each model gets its own corner there when it is built; until then the eight
        models are not shipped and each stands in signoff/pending.
-     - The case holds: ``thex extract --corner hbt_wcs --temp 125`` on this grid and
-       ``python -m thex.playback npn13g2_1 --corner hbt_wcs --temp 125 --survey`` played 24 of 92
-       held-out points within 5%, 7 missed (Y22 by up to 293% at 1.55 V) and 61 lie in cells with
-       a corner that has no value. Pending: thex:corners:*.
+     - The case holds: a trial extraction of hbt_wcs at 125 C on this grid, with ngspice's
+       singular-matrix warnings let through, played back with ``--survey`` gave 24 of 92 held-out
+       points within 5%, 7 misses (Y22 by up to 293% at 1.55 V) and 61 points in cells with a corner
+       that has no value. As built, ``thex extract --corner hbt_wcs --temp 125`` stops on those
+       warnings (Gummel sweeps at 1.6 V near 1.78 mA). Pending: thex:corners:*.
    * - 11
      - Coverage counts only the grid's own cells, so trimming a failing region keeps it at 100%.
      - high

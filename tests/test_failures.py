@@ -130,7 +130,7 @@ def test_clean_deck_returns_log(tmp_path):
     log = spice.run(tmp_path, "bench_clean.sp")
 
     assert "v(a) = 1.000000e+00" in log
-    assert (tmp_path / "bench_clean.out").read_text().startswith(log)
+    assert (tmp_path / "bench_clean.out").read_text().split("\n---- stderr\n")[0] == log
 
 
 # no overwrite

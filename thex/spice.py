@@ -16,6 +16,7 @@ ERROR_PATTERNS = [
     re.compile(r"warning from checkvalid", re.IGNORECASE),
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
     re.compile(r"iteration limit reached", re.IGNORECASE),
     re.compile(r"no convergence", re.IGNORECASE),
     re.compile(r"\b(aborted|interrupted)\b", re.IGNORECASE),
@@ -34,11 +35,7 @@ def ngspice():
 
 
 def run(folder, deck, log_name=None, kit_name=kit.KIT):
-    """Run ngspice in batch mode on folder/deck; any error line fails the run.
-
-    A 'singular matrix' warning or a failed gmin stepping is not an error: ngspice goes on to its
-    next way of finding the point, and reports the point as not converged only if all of them fail.
-    """
+    """Run ngspice in batch mode on folder/deck; any error line fails the run."""
     folder = Path(folder)
     log_path = folder / (log_name or Path(deck).stem + ".out")
     # stdout and stderr are kept apart: ngspice buffers one and not the other, and a warning
