@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CORNER ?= hbt_typ
 TEMP ?= 27
 
-.PHONY: run test model playback benchmark signoff venv
+.PHONY: run test model report playback benchmark signoff venv
 
 $(BIN)/thex: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -23,6 +23,9 @@ test: venv
 
 model: venv
 	$(BIN)/thex extract --corner $(CORNER) --temp $(TEMP)
+
+report: venv
+	$(BIN)/thex report --corner $(CORNER) --temp $(TEMP)
 
 playback: venv
 	$(BIN)/thex playback --corner $(CORNER) --temp $(TEMP)

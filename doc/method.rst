@@ -224,6 +224,72 @@ The card has no excess phase (``td = sw_nqs * 0.28 ps`` with ``sw_nqs = 0``), so
 within a few fs and its own value cannot scale its spread. Its spread is taken over
 ``max(|tau_d|, Re Cbe)``, the transit time whose phase tau_d adds to.
 
+Widening
+~~~~~~~~
+
+A flat window says nothing about the sweep just outside it, so every window that the chooser picks
+is widened by half its width on each side in log frequency, clipped to the sweep, and the seven
+elements are solved again from the widened readings, starting from the extracted ones. On the
+40 points per decade of the isothermal sweep an 8-point window gains 3 points on each side. The
+movement is the signed change over the element's value (for tau_d over the transit time, as for
+its spread). An element that moves by more than 5% is unstable. It keeps its value, because the
+playback judges the model as a whole, but it stands on the miss list with its bias point and
+movement, also where its window met the 2% flat rule, and in signoff/pending under
+``thex:unstable:CORNER:BIAS:ELEMENT``. ``thex misses --pending`` prints those rows, and CI fails
+when the pending list and the model disagree in either direction or in the movement. The
+element table holds, for each reading, the widened window's edges (``*_wide_f_lo``,
+``*_wide_f_hi``) beside the chosen one's, and for each element its movement (``*_move``). The
+first pass's windows, which only start the solve, are widened too (``*_first_move``).
+
+``make model`` and then ``make report`` on hbt_typ at 27 C (reports/windows_hbt_typ_27c.md, which
+also maps every element's movement over the grid) gave 60 unstable elements out of 770:
+
+=======  ========  ================  =====================
+element  unstable  worst movement    at
+=======  ========  ================  =====================
+go       1         -11.3%            1.5 V, 10 uA
+Cbe      3         -51.3%            1.4 V, 17.8 uA
+Cbc      17        -358.7%           1.5 V, 100 uA
+Cc       15        +505.5%           1.5 V, 100 uA
+Rbb      12        +1430%            1.4 V, 100 uA
+Cce      12        -452.6%           1.6 V, 31.6 uA
+tau_d    0         -3.7%             1.5 V, 31.6 uA
+=======  ========  ================  =====================
+
+Every unstable element lies at 1.0 V or above, 37 of them have a value in the table, and 46 sit on
+windows that met the flat rule. Most are Cbc, Cc and Cce, the three capacitances that trade against
+each other below 200 GHz (see Findings). Below 1.0 V the largest movement of any element is 3.1%
+(Cbc at 0.8 V, 316 uA). The printed first pass is less forgiving: its Rbb moves by more than 5%
+at 29 points, by up to 10.6% at 0.6 V, 31.6 uA, where the corrected reading moves by 0.3%.
+
+Sensitivity study
+~~~~~~~~~~~~~~~~~
+
+The paper's Tables 4 and 5 repeat its extraction over wider, non-optimum regions. ``thex report``
+does the same at 1.0 V, 1 mA: every reading is taken over its whole search range instead of its
+chosen window, the seven elements are solved again, and both sets are played back in ngspice
+against the self-heated VBIC run at that point, at the 36 frequencies of the session's sweep from
+5.03 GHz to 37.8 GHz. That point and those frequencies were read by the extraction, so the errors
+compare the two sets and are not playback figures. The run above gave
+
+=========  =================  =================  ========
+element    optimum windows    far-off windows    change
+=========  =================  =================  ========
+go         2.967 uS           2.866 uS           -3.4%
+Cbe        8.949 fF           9.052 fF           +1.2%
+Cbc        -0.795 fF          1.267 fF           sign
+Cc         2.652 fF           0.580 fF           -78%
+Rbb        39.56 ohm          47.69 ohm          +21%
+Cce        -0.604 fF          1.603 fF           sign
+tau_d      -4.0 fs            -84.3 fs           -26% of Re Cbe
+worst |Y|  0.84% (Y21)        0.93% (Y22)
+=========  =================  =================  ========
+
+As in the paper, the far-off windows hardly change the fit while they move the elements a long
+way. On npn13G2 it is the split of Cbc + Cc (about 1.85 fF either way) between the inner and outer base
+and Cce that moves, and both splits play back within 1%. The |Y| error alone therefore cannot
+choose between them, and the optimum set's negative Cbc and Cce stay a finding.
+
 Model views
 -----------
 
@@ -235,6 +301,17 @@ as ``gmo (1 - j omega tau_d)`` with a derivative branch, and says so in the subc
 ``thex model --at VCE IC`` interpolates bilinearly in (ln Ic, Vce), on the logarithm of gmo, go,
 1/Rbe and Cbe where all four corners are positive and linearly otherwise. A query outside the grid,
 in a cell with a corner that has no value, or in a left-out region is an error.
+
+Beside the table, ``thex extract`` writes Touchstone v1 files (S at 50 ohm, GHz, MA) into
+build/models/npn13g2_1/hbt_typ_27c_s2p/: ``vbic_*.s2p`` from the self-heated AC run at every
+reached grid point (1 GHz to 60 GHz), and ``hpi_*.s2p``, the hybrid-pi of the table at the same
+frequencies, at every grid point whose elements are complete (74 of 110 on the typical run).
+The hybrid-pi's S is computed in closed form. tests/test_views.py compares it with an ngspice run
+of the written subcircuit, and the VBIC file's S21 and S12 with the textbook conversion from Y.
+``thex report`` draws each expression (1) to (4) and (7) to (9) against frequency, as measured and
+less its defect, with the chosen and widened windows shaded, and S11, S22 on a Smith chart with
+S21, S12 on a polar plot, device against model. The PNG files go to
+build/plots/npn13g2_1/hbt_typ_27c/, for 1.0 V, 1 mA and for every point given with ``--at``.
 
 Playback
 --------
@@ -290,7 +367,9 @@ The full findings are not built yet. Two results of this release belong there:
 Budgets
 -------
 
-``make benchmark`` ran one extraction over the grid (110 bias points) in 19.3 s on one core, against
-1.32 s of bare ngspice on the same decks, a ratio of 14.7; the 60 s target is met, the target ratio
-of 1.2 is not and stands in signoff/pending. Most of the time goes to the solve and the window
-search, and importing the Python stack alone takes about a second.
+``make benchmark`` ran one extraction over the grid (110 bias points), with the widening and the
+Touchstone views, in 37.8 s on one core, against 2.42 s of bare ngspice on the same decks, a ratio
+of 15.6. The 60 s target is met, the target ratio of 1.2 is not and stands in signoff/pending.
+Most of the time goes to the solve and the window search. The widening's second solve adds about
+6%: the extraction loop alone took 45.8 s before it and 48.7 s with it on the same session data
+and machine.

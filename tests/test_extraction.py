@@ -1,17 +1,11 @@
 """The extraction on the kit's device at single bias points."""
 
+import math
+
 import numpy as np
 import pytest
 
-from thex import extraction, extrinsic, hybrid, session
-
-
-@pytest.fixture(scope="module")
-def one_milliamp(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("one_milliamp")
-    measured = extrinsic.measure("npn13g2_1", "hbt_typ", 27.0, folder / "extrinsic")
-    point, = session.run_session("npn13g2_1", "hbt_typ", 27.0, (1.2,), (1e-3,), folder / "session")
-    return point, measured, extraction.extract_point(point, measured, 27.0)
+from thex import extraction, hybrid, session
 
 
 @pytest.mark.spice
@@ -49,3 +43,18 @@ def test_gummel_failure_is_a_miss(one_milliamp):
     result = extraction.extract_point(broken, measured, 27.0)
     assert result.misses and result.misses[0][0] == "gummel"
     assert all(np.isnan(result.row[name]) for name in ("rbe", "gmo") + extraction.INTRINSIC)
+
+
+@pytest.mark.spice
+def test_every_element_has_a_movement_and_widened_window(one_milliamp):
+    point, _, result = one_milliamp
+    step = 10 ** (1 / 40)
+    frequency = point.iso_frequency
+    for name in extraction.READINGS:
+        assert np.isfinite(result.row[f"{extraction.ELEMENT_OF[name]}_move"])
+        low, high = result.row[f"{name}_f_lo"], result.row[f"{name}_f_hi"]
+        wide_low, wide_high = result.row[f"{name}_wide_f_lo"], result.row[f"{name}_wide_f_hi"]
+        expected_low = max(low / math.sqrt(high / low), frequency[0])
+        expected_high = min(high * math.sqrt(high / low), frequency[-1])
+        assert expected_low <= wide_low * (1 + 1e-9) and wide_low < expected_low * step * 1.01
+        assert expected_high >= wide_high * (1 - 1e-9) and wide_high > expected_high / step / 1.01

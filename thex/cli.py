@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import grid, kit, model, run, session, spice
+from . import grid, kit, model, pending, run, session, spice
 
 
 def _corner_arguments(parser):
@@ -15,12 +15,16 @@ def _corner_arguments(parser):
     parser.add_argument("--temp", type=float, default=27.0, help="ambient temperature, C")
 
 
-def print_misses(metadata, stream=sys.stdout):
+def print_misses(metadata, stream=None):
+    stream = stream or sys.stdout
     misses = metadata["misses"]
-    print(f"miss list, {metadata['section']} at {metadata['temp_c']:g} C: {len(misses)} rows", file=stream)
-    for miss in misses:
-        print(f"  Vce {miss['vce']:.2f} V  Ic {miss['ic_target'] * 1e6:9.2f} uA  {miss['element']:8s} {miss['reason']}",
-              file=stream)
+    kinds = {kind: [miss for miss in misses if miss.get("kind", "no value") == kind] for kind in ("no value", "unstable")}
+    print(f"miss list, {metadata['section']} at {metadata['temp_c']:g} C: {len(kinds['no value'])} elements with "
+          f"no value, {len(kinds['unstable'])} unstable", file=stream)
+    for kind, rows in kinds.items():
+        for miss in rows:
+            print(f"  Vce {miss['vce']:.2f} V  Ic {miss['ic_target'] * 1e6:9.2f} uA  {miss['element']:8s} "
+                  f"{kind:9s} {miss['reason']}", file=stream)
 
 
 def command_extract(arguments):
@@ -36,6 +40,10 @@ def command_extract(arguments):
 
 def command_misses(arguments):
     _, metadata = run.load(arguments.device, arguments.corner, arguments.temp)
+    if arguments.pending:
+        for key, (reason, _) in pending.unstable_rows(metadata).items():
+            print(f"{key}  {reason}")
+        return 0
     print_misses(metadata)
     return 0
 
@@ -57,6 +65,21 @@ def command_playback(arguments):
     from . import playback
     extra = ["--corner", arguments.corner, "--temp", f"{arguments.temp:g}"] + (["--survey"] if arguments.survey else [])
     return playback.main([arguments.device] + extra)
+
+
+def command_report(arguments):
+    from . import report, sensitivity
+    name = run.corner_name(arguments.corner, arguments.temp)
+    plots = run.BUILD / "plots" / arguments.device / name
+    try:
+        written = report.write(arguments.device, arguments.corner, arguments.temp, arguments.out, plots,
+                               at=arguments.at or ())
+    except (report.ReportError, sensitivity.StudyError) as error:
+        print(f"thex: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(path)
+    return 0
 
 
 def bare_ngspice_seconds(device, section, temp_c):
@@ -95,6 +118,7 @@ def main(argv=None):
 
     misses = commands.add_parser("misses", help="print the miss list of the last extraction")
     _corner_arguments(misses)
+    misses.add_argument("--pending", action="store_true", help="print the signoff/pending rows of the unstable elements")
     misses.set_defaults(handler=command_misses)
 
     at = commands.add_parser("model", help="print the interpolated hybrid-pi subcircuit at a bias point")
@@ -106,6 +130,13 @@ def main(argv=None):
     _corner_arguments(play)
     play.add_argument("--survey", action="store_true", help="also play points in left-out regions")
     play.set_defaults(handler=command_playback)
+
+    report = commands.add_parser("report", help="write the windows report and the plots of the study point")
+    _corner_arguments(report)
+    report.add_argument("--out", type=Path, default=run.BUILD / "reports", help="folder of the report")
+    report.add_argument("--at", nargs=2, type=float, action="append", metavar=("VCE", "IC"),
+                        help="also plot this grid point (repeatable)")
+    report.set_defaults(handler=command_report)
 
     bench = commands.add_parser("benchmark", help="time one extraction against bare ngspice")
     _corner_arguments(bench)

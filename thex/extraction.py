@@ -23,6 +23,7 @@ SINGULAR_CUT = 1e-5
 STALL = 1e-6
 WINDOW_PASSES = 3
 FLAT_LIMIT = 0.02
+UNSTABLE_LIMIT = 0.05
 INTRINSIC = ("go", "cbe", "cbc", "cc", "rbb", "cce", "tau_d")
 READINGS = ("p1", "p2", "p3", "p4", "rbb", "cce", "tau_d")
 EXPRESSION_NUMBER = {"p1": 1, "p2": 2, "p3": 3, "p4": 4, "rbb": 7, "cce": 8, "tau_d": 9}
@@ -43,6 +44,8 @@ class Reading:
 class PointResult:
     row: dict
     misses: list = field(default_factory=list)
+    unstable: list = field(default_factory=list)
+    extraction: object = None
 
 
 def window_value(frequency, values, form, start, stop):
@@ -85,6 +88,35 @@ def paper_forward(elements, gmo, rbe):
 ELEMENT_OF = {"p1": "go", "p2": "cbc", "p3": "cbe", "p4": "cc", "rbb": "rbb", "cce": "cce", "tau_d": "tau_d"}
 
 
+def unstable(moves, limit=UNSTABLE_LIMIT):
+    """Elements that move past the limit when widened, or could not be extracted again, worst first.
+
+    A flat window does not excuse a move: the flat rule looks only inside the window.
+    """
+    rows = [(element, move) for element, move in moves.items() if not abs(move) <= limit]
+    return sorted(rows, key=lambda row: -abs(row[1]) if np.isfinite(row[1]) else -math.inf)
+
+
+def frequency_text(value):
+    for unit, scale in (("GHz", 1e9), ("MHz", 1e6), ("kHz", 1e3)):
+        if value >= scale:
+            return f"{value / scale:.3g} {unit}"
+    return f"{value:.3g} Hz"
+
+
+READING_OF = {element: name for name, element in ELEMENT_OF.items()}
+
+
+def unstable_reason(row, element, move):
+    name = READING_OF[element]
+    window = f"{frequency_text(row[f'{name}_f_lo'])} to {frequency_text(row[f'{name}_f_hi'])}"
+    wide = f"{frequency_text(row[f'{name}_wide_f_lo'])} to {frequency_text(row[f'{name}_wide_f_hi'])}"
+    flat = "flat" if row[f"{name}_flat"] else "not flat"
+    if not np.isfinite(move):
+        return f"could not be extracted again when its window ({name}, {window}, {flat}) was widened to {wide}"
+    return f"moves {100 * move:+.2f}% when its window ({name}, {window}, {flat}) is widened to {wide}"
+
+
 class PointExtraction:
     """Closed-form extraction at one bias point from its intrinsic Z."""
 
@@ -98,6 +130,10 @@ class PointExtraction:
         self.misses = []
         self.passes = 0
         self.window_passes = 0
+        self.first_series = {}
+        self.widened = {}
+        self.moves = {}
+        self.first_moves = {}
 
     def expressions(self, z, elements, index=slice(None)):
         f = self.frequency[index]
@@ -194,6 +230,63 @@ class PointExtraction:
         self.closure = dict(zip(READINGS, current))
         return dict(zip(names, vector * scale))
 
+    def residual_on(self, spans):
+        """Residual of the seven readings, each the mean of its corrected series over its span."""
+        index, parts = window_points(spans)
+
+        def residual(trial):
+            series = self.corrected(trial, index)
+            implied = self.implied(trial)
+            return np.array([series[name][parts[name][0]:parts[name][1]].mean() - implied[name]
+                             for name in READINGS])
+        return residual
+
+    def solve_on(self, spans, elements):
+        """The seven elements solved again from readings on other windows, and their closure.
+
+        The extraction's own closure and step count are kept.
+        """
+        kept = self.closure, self.passes, self.condition
+        try:
+            solved = self.solve(elements, self.residual_on(spans))
+            return solved, self.closure
+        finally:
+            self.closure, self.passes, self.condition = kept
+
+    def widen(self, elements):
+        """Every chosen window widened, and the seven elements solved again from the widened readings."""
+        self.widened = {name: windows.widen(self.frequency, reading.window.start, reading.window.stop)
+                        for name, reading in self.readings.items()}
+        references = self.references(elements)
+        try:
+            wide, _ = self.solve_on(self.widened, elements)
+        except (ExtractionError, np.linalg.LinAlgError):
+            wide = {name: math.nan for name in INTRINSIC}
+        self.moves = {ELEMENT_OF[name]: windows.movement(elements[ELEMENT_OF[name]], wide[ELEMENT_OF[name]],
+                                                         references[name]) for name in READINGS}
+
+    def search_spans(self):
+        """Each reading's whole search range as a window."""
+        spans = {}
+        for name, limits in self.search.items():
+            inside = np.ones(self.frequency.size, dtype=bool)
+            if "f_lo" in limits:
+                inside &= self.frequency >= limits["f_lo"]
+            if "f_hi" in limits:
+                inside &= self.frequency <= limits["f_hi"]
+            chosen = np.flatnonzero(inside)
+            spans[name] = (int(chosen[0]), int(chosen[-1]) + 1)
+        return spans
+
+    def widen_first(self):
+        """The first pass's readings again on their widened windows, in their own forms."""
+        transit = abs(forms.re_of(self.gmo, self.rbe) * self.printed["cbe"])
+        for name, window in self.first.items():
+            span = windows.widen(self.frequency, window.start, window.stop)
+            value = window_value(self.frequency, self.first_series[name], window.form, *span)
+            reference = transit if name == "tau_d" else 0.0
+            self.first_moves[name] = (span, windows.movement(window.best, value, reference))
+
     def start(self, printed, p):
         """Newton's starting point: the printed forms, with P4 shared between Cc and Cce.
 
@@ -210,28 +303,32 @@ class PointExtraction:
         f, z = self.frequency, self.z
 
         # first pass: each expression as printed, in its own form
-        first = {}
-        raw = {"p1": (forms.expression_1(f, z), "intercept", {"f_hi": P1_TOP}),
-               "p2": (forms.expression_2(f, z), "constant", {})}
-        for name, (values, form, limits) in raw.items():
-            first[name] = windows.choose(f, values, form, **limits)
+        first, series = {}, self.first_series
+        series["p1"], series["p2"] = forms.expression_1(f, z), forms.expression_2(f, z)
+        first["p1"] = windows.choose(f, series["p1"], "intercept", f_hi=P1_TOP)
+        first["p2"] = windows.choose(f, series["p2"], "constant")
         p = {name: window.best for name, window in first.items()}
         go_estimate = self.gmo * self.rbe * p["p1"]
         crossover = abs(go_estimate) / (2 * math.pi * (1 + self.gmo * self.rbe) * abs(p["p2"]))
-        limits = self.limits(crossover)
-        first["p3"] = windows.choose(f, forms.expression_3(f, z), "slope", **limits["p3"])
-        first["p4"] = windows.choose(f, forms.expression_4(f, z), "constant", **limits["p4"])
-        first["rbb"] = windows.choose(f, forms.expression_7(f, z), "constant", **limits["rbb"])
+        limits = self.search = self.limits(crossover)
+        series["p3"], series["p4"], series["rbb"] = (forms.expression_3(f, z), forms.expression_4(f, z),
+                                                     forms.expression_7(f, z))
+        first["p3"] = windows.choose(f, series["p3"], "slope", **limits["p3"])
+        first["p4"] = windows.choose(f, series["p4"], "constant", **limits["p4"])
+        first["rbb"] = windows.choose(f, series["rbb"], "constant", **limits["rbb"])
         p.update({name: first[name].best for name in ("p3", "p4", "rbb")})
         printed = forms.paper_elements(p["p1"], p["p2"], p["p3"], p["p4"], p["rbb"], self.gmo, self.rbe)
         printed["rbb"] = p["rbb"]
-        first["tau_d"] = windows.choose(f, forms.expression_9(f, z, self.rbe, printed["cbe"]), "constant",
+        series["tau_d"] = forms.expression_9(f, z, self.rbe, printed["cbe"])
+        first["tau_d"] = windows.choose(f, series["tau_d"], "constant",
                                         reference=abs(forms.re_of(self.gmo, self.rbe) * printed["cbe"]), **limits["tau_d"])
         printed["tau_d"] = first["tau_d"].best
-        first["cce"] = windows.choose(f, forms.expression_8(f, z, p["rbb"], printed["cc"]), "constant", **limits["cce"])
+        series["cce"] = forms.expression_8(f, z, p["rbb"], printed["cc"])
+        first["cce"] = windows.choose(f, series["cce"], "constant", **limits["cce"])
         printed["cce"] = first["cce"].best
         self.printed = printed
         self.first = first
+        self.widen_first()
         if not all(math.isfinite(printed[name]) for name in INTRINSIC):
             self.misses.append(("printed", "the printed forms gave a non-finite element"))
             return None
@@ -264,21 +361,14 @@ class PointExtraction:
             if chosen is not None and spans == chosen:
                 break
             chosen = spans
-
-            index, parts = window_points(spans)
-
-            def residual(trial):
-                series = self.corrected(trial, index)
-                implied = self.implied(trial)
-                return np.array([series[name][parts[name][0]:parts[name][1]].mean() - implied[name]
-                                 for name in READINGS])
-
             try:
-                elements = self.solve(elements, residual)
+                elements = self.solve(elements, self.residual_on(spans))
             except (ExtractionError, np.linalg.LinAlgError) as error:
                 self.misses.append(("correction", str(error)))
                 return None
         self.readings = {name: Reading(name, EXPRESSION_NUMBER[name], window) for name, window in picked.items()}
+        self.solved = dict(elements)
+        self.widen(elements)
         for name, window in picked.items():
             closure = abs(self.closure[name])
             if closure > FLAT_LIMIT:
@@ -321,15 +411,26 @@ def extract_point(point, extrinsic, temp_c):
     for name, window in getattr(extraction, "first", {}).items():
         if name in ("p1", "p2", "p3", "p4"):
             row[name] = window.best
+    frequency = extraction.frequency
+    for name, ((start, stop), move) in extraction.first_moves.items():
+        window = extraction.first[name]
+        row[f"{name}_first_f_lo"], row[f"{name}_first_f_hi"] = window.f_lo, window.f_hi
+        row[f"{name}_first_spread"] = window.spread
+        row[f"{name}_first_wide_f_lo"], row[f"{name}_first_wide_f_hi"] = frequency[start], frequency[stop - 1]
+        row[f"{name}_first_move"] = move
     for name, reading in extraction.readings.items():
         window = reading.window
         row[f"{name}_f_lo"], row[f"{name}_f_hi"] = window.f_lo, window.f_hi
         row[f"{name}_spread"], row[f"{name}_flat"] = window.spread, window.flat
         row[f"{name}_closure"] = extraction.closure[name]
+        start, stop = extraction.widened[name]
+        row[f"{name}_wide_f_lo"], row[f"{name}_wide_f_hi"] = frequency[start], frequency[stop - 1]
+    row.update({f"{element}_move": move for element, move in extraction.moves.items()})
     if elements is not None:
         row.update({name: elements[name] for name in INTRINSIC})
         row["newton_steps"] = extraction.passes
         row["window_passes"] = extraction.window_passes
     if hasattr(extraction, "printed"):
         row.update({f"{name}_printed": extraction.printed[name] for name in INTRINSIC})
-    return PointResult(row, extraction.misses)
+    moved = [(element, move, unstable_reason(row, element, move)) for element, move in unstable(extraction.moves)]
+    return PointResult(row, extraction.misses, moved, extraction)

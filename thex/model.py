@@ -38,7 +38,7 @@ def _point(row):
 
 # atomic write
 
-def _write_atomic(path, text):
+def write_atomic(path, text):
     path = Path(path)
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     try:
@@ -82,7 +82,7 @@ def write_table(table, path):
             frame[name] = frame[name].map({True: "true", False: "false"})
 
     text = frame.to_csv(index=False, float_format="%.9e", na_rep="", lineterminator="\n")
-    _write_atomic(path, text)
+    write_atomic(path, text)
 
 
 def _parse_float(text, path, line, name):
@@ -227,7 +227,7 @@ def subckt_name(prefix, vce, ic_target):
     return name.replace(".", "p").replace("-", "m")
 
 
-def _complete(row):
+def complete(row):
     return bool(row["reachable"]) and all(math.isfinite(float(row[name])) for name in MODEL_ELEMENTS)
 
 
@@ -236,7 +236,7 @@ def write_library(table, path, prefix):
     blocks = []
     left_out = []
     for _, row in table.iterrows():
-        if not _complete(row):
+        if not complete(row):
             left_out.append(_point(row))
             continue
         blocks.append(subckt_text(subckt_name(prefix, row["vce"], row["ic_target"]), row))
@@ -244,7 +244,7 @@ def write_library(table, path, prefix):
     header = [f"* {prefix}: npn13G2 hybrid-pi subcircuits (c b e), one per bias point",
               "* left out (unreachable or incomplete): " + (", ".join(left_out) or "none")]
     text = "\n".join(header) + "\n\n" + "\n".join(blocks)
-    _write_atomic(path, text)
+    write_atomic(path, text)
 
 
 # grid

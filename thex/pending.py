@@ -1,7 +1,10 @@
-"""Checks of signoff/pending: no accuracy row on it, and the left-out regions true to the last playback."""
+"""Checks of signoff/pending: no accuracy row on it, and the left-out regions and unstable elements true to the last runs."""
 
 import argparse
 import csv
+import json
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -32,6 +35,52 @@ def cell_key(corner, vce_lo, vce_hi, ic_lo, ic_hi):
     return f"thex:left_out:{corner}:v{voltage(vce_lo)}-{voltage(vce_hi)}_i{current(ic_lo)}-{current(ic_hi)}"
 
 
+def unstable_key(corner, vce, ic, element):
+    current = f"{float(ic) * 1e6:.4g}u".replace(".", "p")
+    voltage = f"{float(vce):g}".replace(".", "p")
+    return f"thex:unstable:{corner}:v{voltage}_i{current}:{element}"
+
+
+def unstable_rows(metadata):
+    """Pending rows of a model's unstable elements: key, reason and the movement in %."""
+    corner = run.corner_name(metadata["section"], metadata["temp_c"])
+    rows = {}
+    for miss in metadata["misses"]:
+        if miss.get("kind") != "unstable":
+            continue
+        key = unstable_key(corner, miss["vce"], miss["ic_target"], miss["element"])
+        where = f"{miss['element']} at {miss['vce']:g} V, {miss['ic_target'] * 1e6:.4g} uA"
+        rows[key] = (f"{where} {miss['reason']}; thex extract --corner {metadata['section']} "
+                     f"--temp {metadata['temp_c']:g}", 100 * miss["movement"])
+    return rows
+
+
+MOVEMENT = re.compile(r" moves ([+-]\d+\.\d+)% ")
+
+
+def check_unstable(rows, metadata, pending_path):
+    """The model's unstable elements against the pending rows of its corner, both ways."""
+    corner = run.corner_name(metadata["section"], metadata["temp_c"])
+    if "widening" not in metadata:
+        return [f"the model of {corner} has no widening study; extract it again"]
+    problems = []
+    measured = unstable_rows(metadata)
+    listed = {key: (reason, number) for key, reason, number in rows if key.startswith(f"thex:unstable:{corner}:")}
+    for key in measured:
+        if key not in listed:
+            problems.append(f"unstable element {key} has no pending row")
+    for key, (reason, number) in listed.items():
+        if key not in measured:
+            problems.append(f"{pending_path}:{number}: {key} is stable now; take it off the list")
+            continue
+        found = MOVEMENT.search(f" {reason} ")
+        move = measured[key][1]
+        if math.isfinite(move) and (not found or abs(float(found.group(1)) - move) > 0.01):
+            problems.append(f"{pending_path}:{number}: {key} gives a movement other than the measured "
+                            f"{move:+.2f}%")
+    return problems
+
+
 def left_out_cells(path=run.LEFT_OUT):
     cells = {}
     lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
@@ -59,9 +108,15 @@ def still_failing(cell, playback_rows):
     return False
 
 
-def check(pending_path, left_out_path=run.LEFT_OUT, playback_csv=None):
+def check(pending_path, left_out_path=run.LEFT_OUT, playback_csv=None, models=()):
     problems = []
     rows = read(pending_path)
+    for path in models:
+        path = Path(path)
+        if not path.is_file():
+            problems.append(f"no model metadata at {path}; its unstable elements cannot be checked")
+            continue
+        problems += check_unstable(rows, json.loads(path.read_text()), pending_path)
     keys = {key for key, _, _ in rows}
     for key, reason, number in rows:
         parts = key.split(":")
@@ -96,11 +151,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m thex.pending", description=__doc__)
     parser.add_argument("pending", type=Path)
     parser.add_argument("--playback", type=Path, help="playback.csv of the last sign-off run")
+    parser.add_argument("--model", type=Path, action="append", default=[],
+                        help="a model's metadata (.json), whose unstable elements must each have a row")
     options = parser.parse_args(argv)
     try:
-        problems = check(options.pending, playback_csv=options.playback)
-    except (OSError, ValueError) as error:
-        problems = [str(error)]
+        problems = check(options.pending, playback_csv=options.playback, models=options.model)
+    except (OSError, ValueError, KeyError) as error:
+        problems = [f"cannot check: {error!r}"]
     for problem in problems:
         print(f"pending: {problem}", file=sys.stderr)
     return 1 if problems else 0

@@ -4,13 +4,14 @@ import csv
 import json
 import math
 import os
+import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pandas as pd
 
-from . import extraction, extrinsic, grid, kit, model, session
+from . import extraction, extrinsic, grid, hybrid, kit, model, session, touchstone, twoport, windows
 
 ROOT = session.ROOT
 BUILD = ROOT / "build"
@@ -23,7 +24,38 @@ def corner_name(section, temp_c):
 
 def model_paths(device, section, temp_c, build=BUILD):
     base = Path(build) / "models" / device / corner_name(section, temp_c)
-    return {kind: base.with_suffix(f".{kind}") for kind in ("csv", "json", "lib")}
+    paths = {kind: base.with_suffix(f".{kind}") for kind in ("csv", "json", "lib")}
+    paths["touchstone"] = base.parent / f"{base.name}_s2p"
+    return paths
+
+
+def write_touchstone(folder, points, table, device, section, temp_c):
+    """S at 50 ohm of the self-heated VBIC run and of the hybrid-pi at every reached grid point."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    rows = {(row["vce"], row["ic_target"]): row for _, row in table.iterrows()}
+    written = 0
+    for point in points:
+        if not point.reachable:
+            continue
+        where = f"{device} at {section}, {temp_c:g} C, Vce {point.vce:g} V, Ic {point.ic_target:g} A"
+        origin = f"thex extract --corner {section} --temp {temp_c:g}"
+        s_device = twoport.s_from_z(twoport.z_from_y(point.sh_y))
+        touchstone.write(folder / f"{model.subckt_name('vbic', point.vce, point.ic_target)}.s2p",
+                         point.sh_frequency, s_device,
+                         comments=[f"{where}: kit VBIC model with self-heating, ngspice AC", origin])
+        row = rows[(point.vce, point.ic_target)]
+        if not model.complete(row):
+            continue
+        elements = {name: float(row[name]) for name in model.MODEL_ELEMENTS}
+        s_model = twoport.s_from_z(hybrid.device_z(point.sh_frequency, **elements))
+        touchstone.write(folder / f"{model.subckt_name('hpi', point.vce, point.ic_target)}.s2p",
+                         point.sh_frequency, s_model,
+                         comments=[f"{where}: hybrid-pi of the element table, in closed form", origin])
+        written += 1
+    return written
 
 
 def read_left_out(section, temp_c, path=LEFT_OUT):
@@ -73,6 +105,15 @@ def simulate(device, section, temp_c, bias_grid, jobs=None, build=BUILD):
     return results["extrinsic"], results["session"], seconds
 
 
+def miss_rows(point, result):
+    """The miss list's rows of one bias point: elements with no value, then unstable ones."""
+    where = {"vce": point.vce, "ic_target": point.ic_target}
+    rows = [dict(where, element=element, kind="no value", reason=reason) for element, reason in result.misses]
+    rows += [dict(where, element=element, kind="unstable", movement=move, reason=reason)
+             for element, move, reason in result.unstable]
+    return rows
+
+
 def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.FIRST_GRID, jobs=None,
             build=BUILD):
     """Run one (device, corner, temperature) and write its element table and model views."""
@@ -83,14 +124,14 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     for point in points:
         result = extraction.extract_point(point, measured, temp_c)
         rows.append(result.row)
-        for element, reason in result.misses:
-            misses.append({"vce": point.vce, "ic_target": point.ic_target, "element": element, "reason": reason})
+        misses += miss_rows(point, result)
     table = pd.DataFrame(rows)
     paths = model_paths(device, section, temp_c, build)
     paths["csv"].parent.mkdir(parents=True, exist_ok=True)
     model.write_table(table, paths["csv"])
     prefix = f"hpi_{corner_name(section, temp_c)}"
     model.write_library(table, paths["lib"], prefix)
+    write_touchstone(paths["touchstone"], points, table, device, section, temp_c)
 
     frequencies = sorted({float(f) for point in points if point.reachable for f in point.iso_frequency})
     self_heated = sorted({float(f) for point in points if point.reachable for f in point.sh_frequency})
@@ -108,6 +149,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
         "left_out": read_left_out(section, temp_c),
         "extrinsic": {"rb": measured.rb, "rc": measured.rc, "re": measured.re, "card": measured.card,
                       "substrate_share": measured.substrate_share},
+        "widening": {"share": windows.WIDENING, "unstable_limit": extraction.UNSTABLE_LIMIT},
         "misses": misses,
         "seconds": {"simulation": seconds, "total": time.perf_counter() - started},
     }
@@ -116,10 +158,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
 
 
 def _write_json(path, data):
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.tmp{os.getpid()}")
-    temporary.write_text(json.dumps(data, indent=1, default=float) + "\n")
-    os.replace(temporary, path)
+    model.write_atomic(path, json.dumps(data, indent=1, default=float) + "\n")
 
 
 def load(device, section, temp_c, build=BUILD):

@@ -10,6 +10,9 @@ TIE = 1e-12
 TIE_FLOOR = 1e-12
 SAMPLE = 8
 BLOCK = 32768
+WIDENING = 0.5
+# sweep points on a widened edge count as inside; ngspice writes twelve digits
+EDGE = 1e-9
 
 
 @dataclass(frozen=True)
@@ -91,6 +94,27 @@ def choose(frequency, values, form, min_points=8, flat_limit=0.02, max_points=No
         spread=spread,
         flat=flat,
     )
+
+
+def widen(frequency, start, stop, share=WIDENING):
+    """Span of a window widened by share of its width on each side in log frequency, clipped to the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not 0 <= start < stop <= frequency.size:
+        raise WindowError(f"window {start}:{stop} does not lie in a sweep of {frequency.size} points")
+    ratio = (frequency[stop - 1] / frequency[start]) ** share
+    inside = np.flatnonzero((frequency >= frequency[start] / ratio * (1 - EDGE))
+                            & (frequency <= frequency[stop - 1] * ratio * (1 + EDGE)))
+    return int(inside[0]), int(inside[-1]) + 1
+
+
+def movement(before, after, reference=0.0):
+    """Signed change of an element over max(|before|, reference)."""
+    magnitude = max(abs(before), reference)
+    if not (np.isfinite(before) and np.isfinite(after)):
+        return float("nan")
+    if magnitude == 0:
+        return 0.0 if after == before else float("inf")
+    return float((after - before) / magnitude)
 
 
 def _checked(frequency, values):

@@ -14,8 +14,9 @@ Two commands on a fresh machine, from the project's root:
     make run     # creates .venv, extracts npn13G2 at hbt_typ, 27 C, and plays the model back
     make test    # creates .venv and runs the tests
 
-`make run` prints where the results are: the element table, the model's metadata and the
-subcircuits in build/models/npn13g2_1/, and the playback's report in build/playback/.
+`make run` prints where the results are: the element table, the model's metadata, the
+subcircuits and the Touchstone files in build/models/npn13g2_1/, and the playback's report in
+build/playback/.
 
 THEX needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3.11, and the machine's sign-off
 command `signoff`. Sign-off is `signoff run signoff/hybrid_pi.toml` after `make model`; its last
@@ -27,8 +28,9 @@ signoff/pending with its reason.
 | command | does |
 | --- | --- |
 | `thex extract --corner hbt_typ --temp 27` | runs the benches and writes the element table, metadata and subcircuits |
-| `thex misses` | prints the miss list of the last extraction (elements with no value and why) |
+| `thex misses` | prints the miss list of the last extraction: elements with no value and why, and unstable elements with their movement when their windows are widened (`--pending` prints their signoff/pending rows) |
 | `thex model --at VCE IC` | prints the interpolated hybrid-pi subcircuit at a bias point |
+| `thex report` | writes the windows report (widening and sensitivity study) to build/reports/ and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copy, `--at VCE IC` plots more points) |
 | `thex playback` | plays the model back against the VBIC device at the held-out points |
 | `thex benchmark` | times one extraction against bare ngspice on the same decks (`make benchmark`) |
 
@@ -40,6 +42,7 @@ signoff/pending with its reason.
 | benches/ | ngspice deck templates |
 | cells/ | the device wrapper |
 | models/ | the committed list of regions left out of the model |
+| reports/ | short committed reports, each written by the command named in its first lines |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | method and design review |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for values taken from elsewhere, faults/ for planted bugs |
