@@ -239,20 +239,21 @@ def plot_point(point, result, folder, title):
 def write(device, section, temp_c, out, plots_folder, at=(), build=run.BUILD):
     """The report as markdown in out, and the plots of the study point and of each point in at."""
     table, metadata = run.load(device, section, temp_c, build)
-    study = sensitivity.study(device, section, temp_c, build=build)
+    points, measured = sensitivity.session_points(device, metadata, build)
+    corner = run.corner_name(section, temp_c)
+    study = sensitivity.study(device, table, points, measured, temp_c,
+                              Path(build) / "runs" / f"{device}_{corner}_sensitivity")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / f"windows_{run.corner_name(section, temp_c)}.md"
+    path = out / f"windows_{corner}.md"
     model.write_atomic(path, markdown(device, section, temp_c, table, metadata, study))
 
     point, result, _, _ = study
     title = f"{device} {section} {temp_c:g} C"
     written = [path]
     written += plot_point(point, result, plots_folder, f"{title}, {point.vce:g} V, {point.ic_target * 1e3:g} mA")
-    if at:
-        points, measured, _ = sensitivity.session_points(device, section, temp_c, build)
-        for vce, ic in at:
-            other = sensitivity.find_point(points, vce, ic)
-            other_result = sensitivity.extract_again(other, measured, temp_c, table)
-            written += plot_point(other, other_result, plots_folder, f"{title}, {vce:g} V, {ic * 1e3:g} mA")
+    for vce, ic in at:
+        other = sensitivity.find_point(points, vce, ic)
+        other_result = sensitivity.extract_again(other, measured, temp_c, table)
+        written += plot_point(other, other_result, plots_folder, f"{title}, {vce:g} V, {ic * 1e3:g} mA")
     return written

@@ -29,19 +29,18 @@ class WindowSet:
     errors: dict = None
 
 
-def session_points(device, section, temp_c, build=run.BUILD):
+def session_points(device, metadata, build=run.BUILD):
     """The bias points of a corner's last extraction, read again from its run folder."""
-    _, metadata = run.load(device, section, temp_c, build)
+    section, temp_c = metadata["section"], metadata["temp_c"]
     folder = Path(build) / "runs" / f"{device}_{run.corner_name(section, temp_c)}_session"
     log = folder / "session.out"
     if not log.is_file():
         raise StudyError(f"no session log at {log}; run 'thex extract' for {section} at {temp_c:g} C")
-    vces, ics = metadata["grid"]["vce"], metadata["grid"]["ic"]
-    points = session.parse_session(folder, log.read_text(), vces, ics)
+    points = session.parse_session(folder, log.read_text(), metadata["grid"]["vce"], metadata["grid"]["ic"])
     extrinsics = metadata["extrinsic"]
     measured = extrinsic.Extrinsic(rb=extrinsics["rb"], rc=extrinsics["rc"], re=extrinsics["re"],
                                    card=extrinsics["card"], substrate_share=extrinsics["substrate_share"])
-    return points, measured, metadata
+    return points, measured
 
 
 def find_point(points, vce, ic):
@@ -96,15 +95,10 @@ def window_sets(result):
     return optimum, far
 
 
-def band_frequencies(point):
-    frequency = point.sh_frequency
-    inside = np.flatnonzero((frequency >= BAND[0] * (1 - SAME)) & (frequency <= BAND[1] * (1 + SAME)))
-    return inside
-
-
 def play(point, result, sets, folder, device="npn13g2_1"):
     """Each set's hybrid-pi in ngspice against the self-heated VBIC run at the point, over the band."""
-    inside = band_frequencies(point)
+    frequency = point.sh_frequency
+    inside = np.flatnonzero((frequency >= BAND[0] * (1 - SAME)) & (frequency <= BAND[1] * (1 + SAME)))
     frequencies = point.sh_frequency[inside]
     device_y = point.sh_y[inside]
     played = []
@@ -121,13 +115,10 @@ def play(point, result, sets, folder, device="npn13g2_1"):
     return frequencies
 
 
-def study(device, section, temp_c, at=STUDY_POINT, build=run.BUILD):
+def study(device, table, points, measured, temp_c, folder, at=STUDY_POINT):
     """Optimum and far-off window sets at one grid point, each with its played-back error."""
-    table, _ = run.load(device, section, temp_c, build)
-    points, measured, _ = session_points(device, section, temp_c, build)
     point = find_point(points, *at)
     result = extract_again(point, measured, temp_c, table)
     sets = window_sets(result)
-    folder = Path(build) / "runs" / f"{device}_{run.corner_name(section, temp_c)}_sensitivity"
     frequencies = play(point, result, sets, folder, device)
     return point, result, sets, frequencies
