@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan's review found nine failing cases, and a second reading of the plan and the specification
-added three. Each row gives the case, its severity as the review set it, what the design does about
+The plan's review found nine failing cases, a second reading of the plan and the specification
+added three, and a reading of the revised plan (parasitics, avalanche elements, full grid and
+corners) added five. Each row gives the case, its severity as the review set it, what the design does about
 it, and the test or run that covers it. Parts not built yet say so; their rows stand in
 signoff/pending.
 
@@ -27,13 +28,13 @@ First review
      - tests/test_benches.py: 3 mA reached within 0.1% in 6 steps; 5 mA recorded unreachable at
        4.13 mA, the other rows kept.
    * - 2
-     - With self-heating on, |Y22| differs from the isothermal device by 8% to 24% at 1 GHz, which no
+     - With self-heating on, \|Y22\| differs from the isothermal device by 8% to 24% at 1 GHz, which no
        Fig. 1 element can follow.
      - high
      - Extraction from an isothermal circuit at the junction's rise; playback against the self-heated
        device from 4.88 GHz. The thermal residue finding below 5 GHz is not built yet.
      - tests/test_benches.py (isothermal Ic within 1e-4 of the self-heated one);
-       tests/test_extraction.py at (1.2 V, 1 mA): P1 window spread at most 2%, every |Y| within 5% of
+       tests/test_extraction.py at (1.2 V, 1 mA): P1 window spread at most 2%, every \|Y\| within 5% of
        the self-heated device at 5 GHz. The run at (1.6 V, 2.4 mA) and at 125 C is not built yet.
    * - 3
      - At low current the omega squared term of (1) dominates P1 from 10 MHz, so a constant window
@@ -65,14 +66,14 @@ First review
        cases are not built yet (they come with the cells).
      - pending: thex:cells:geometry.
    * - 7
-     - In quasi-saturation (0.4 V to 0.6 V above 1.8 mA) bilinear interpolation misses |Y| by 64% to
+     - In quasi-saturation (0.4 V to 0.6 V above 1.8 mA) bilinear interpolation misses \|Y\| by 64% to
        114%.
      - medium
      - Not built yet: the grid stops at 0.6 V and 1.78 mA; refinement by curvature and the
        saturation boundary come with the full grid.
      - pending: thex:grid:refinement, thex:grid:full.
    * - 8
-     - A 5% gap between NE and NF moves |Y21| by only 4.8%, so the NE-for-NF fault may not be caught.
+     - A 5% gap between NE and NF moves \|Y21\| by only 4.8%, so the NE-for-NF fault may not be caught.
      - medium
      - The fault entry names the held-out point (0.95 V, 1.334 mA), inside the model, where the
        predicted change is 12.3%.
@@ -108,7 +109,7 @@ Second review
        singular-matrix warnings let through, played back with ``--survey`` gave 24 of 92 held-out
        points within 5%, 7 misses (Y22 by up to 293% at 1.55 V) and 61 points in cells with a corner
        that has no value. As built, ``thex extract --corner hbt_wcs --temp 125`` stops on those
-       warnings (Gummel sweeps at 1.6 V near 1.78 mA). Pending: thex:corners:*.
+       warnings (Gummel sweeps at 1.6 V near 1.78 mA). Pending: ``thex:corners:*``.
    * - 11
      - Coverage counts only the grid's own cells, so trimming a failing region keeps it at 100%.
      - high
@@ -125,6 +126,64 @@ Second review
      - The case holds: a session at 1.8 V, 2.0 V and 2.2 V (100 uA to 4.22 mA, hbt_typ, 27 C) gives
        negative go, Cbe, Cbc and Cce at 100 uA, and a negative Rbe because the base current reverses
        (-0.13 uA at 1.8 V, -1.07 uA at 2.2 V). Pending: thex:grid:full, hybrid_pi:spec:coverage.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 13
+     - Every 125 C session stops on ngspice's singular-matrix warnings (at 0.4 V, 4.22 mA, and for
+       hbt_wcs even at 1.2 V, 1 mA), and any warning fails the whole session, so no 125 C model can
+       be built.
+     - high
+     - Not built yet: continuation from the last converged operating point, a warned point retried
+       from its nearest converged neighbour and kept only when a repeated operating point is clean.
+       Warnings keep failing the run.
+     - pending: thex:corners:hbt_typ_125c, thex:corners:hbt_bcs_125c, thex:corners:hbt_wcs_125c.
+   * - 14
+     - At 125 C the cold bench's C(V) fit gives Cbcp = 1.48 fF (hbt_typ) and 1.59 fF (hbt_wcs) against
+       0.59 fF, because a sweep to +0.4 V passes the card's linearisation point fc p(T) (pc falls to
+       0.345 V), and de-embedding that would take off more than half of Cbc + Cc.
+     - high
+     - Each C(V) fit stops 0.1 V below fc p(T) at the run's temperature and at +0.1 V forward at
+       most; an rms error above 1e-5 of the reading fails the bench. The overlaps of every
+       temperature are compared with those at 27 C.
+     - tests/test_cold_bench.py: at -40, 27 and 125 C on hbt_typ and hbt_wcs Cbep and Cbcp lie within
+       0.07% of their 27 C values; the same 125 C readings fitted to +0.4 V fail on an rms error of
+       0.43%.
+   * - 15
+     - The substrate branch taken off as one capacitance and a constant 423 ohm misses the card's
+       Rsub parallel to Csub, whose real part falls to 207 ohm at 20 GHz and 36 ohm at 100 GHz; Rbb at
+       31.6 uA then has no flat window and Y22 misses by up to 3.2%.
+     - high
+     - The branch is taken off as its admittance measured by the cold bench at every frequency of
+       the sweep, at the bias point's collector-substrate voltage; the model carries a junction, a
+       series resistance and a parallel R and C fitted to it over 1 to 200 GHz.
+     - tests/test_cold_bench.py: a known circuit with overlaps and such a branch returns every
+       element within 1% through the cold bench and the chain; Rbb at 31.6 uA from 0.6 V to 0.8 V
+       is read from flat windows (spread 0.56% to 0.59%).
+   * - 16
+     - With Rbe and gmo from DC, the avalanche transconductance gav is over-determined: read from
+       Y21 at 2.2 V, 3 mA it has the opposite sign to the reading from Y11 and gives a negative go.
+     - medium
+     - Not built yet: gav from Re Y11 with the expressions rewritten for gbe' and gm', and the Re Y21
+       difference reported as the check on gmo; it comes with the avalanche elements.
+     - pending: thex:findings:avalanche.
+   * - 17
+     - The planned rectangle includes deep saturation (at hbt_wcs, 27 C the search at 0.4 V, 4.22 mA
+       stops at 3.28 mA with Ib = 1.89 mA), so coverage of the whole rectangle can never reach 100%.
+     - medium
+     - Not built yet: a saturation rule fixed before any run (forced gain Ic/Ib positive and below
+       10) cuts the planned region, and its boundary is reported for every corner and temperature.
+     - pending: thex:grid:full, hybrid_pi:spec:coverage.
 
 Found while building
 --------------------

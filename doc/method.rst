@@ -28,12 +28,17 @@ bench                     what it does
                           collector current
 ``hotz_rb.sp``            open collector, Ib of 1, 2 and 5 mA, Z at 1 MHz; Rb as the intercept
                           of Re(Z11 - Z12) against 1/Ib
+``cold.sp``               self-heating off; Vbe from -1.0 V to +0.4 V at Vce = 0, then Vce from
+                          0.1 V to 2.0 V at Vbe = 0, substrate on its own 0 V source, and the
+                          same again with the substrate tied to the collector
+                          (``cold_tied.sp``); the overlaps Cbep and Cbcp, the junctions and the
+                          substrate branch (see Parasitics)
 ``session.sp``            self-heated device: bias search, self-heated AC from 1 GHz to
                           60 GHz; isothermal device (``iso.cir``, loaded as a second circuit):
                           AC from 1 kHz to 200 GHz and the forward Gummel sweep
 ========================  ====================================================================
 
-All three flyback and hot-Z benches run with self-heating off, so the resistances belong to the
+The flyback, hot-Z and cold benches run with self-heating off, so the resistances belong to the
 ambient temperature at which the card is compared.
 
 The open-collector flyback does not give RE as a plain slope. About a fifth of the base current
@@ -52,6 +57,94 @@ hbt_wcs    36.40 ohm     36.22 ohm    25.42 / 28.97 ohm
 (tests/test_benches.py runs the same benches.) Rc comes out at 52.8 ohm against ``rcx`` = 52.0 ohm
 at hbt_typ. The card's values are read from the kit's files at run time and never written into a
 model.
+
+Parasitics
+~~~~~~~~~~
+
+The card is not free of pad-like elements. ngspice's VBIC puts the overlaps ``cbeo`` and ``cbco``
+between the outer terminals, where the paper puts Cbep and Cbcp, and its parasitic substrate
+transistor hangs a collector-substrate junction (``cjcp``) with ``rbp``, ``rs`` and the
+subcircuit's Rsub parallel to Csub (400 ohm, 21.5 fF) from the collector to the substrate, which
+our benches hold at the emitter's potential. The cold bench measures them, in the paper's order
+(its section 3.1), before any hot reading.
+
+Each capacitance is the zero-frequency intercept of Im(Y)/omega against omega squared over 0.1 to
+1 GHz: the base-emitter branch ``Y11 + Y12``, the base-collector branch ``-Y12``, and the substrate
+current over the voltage of the collector inside Rc. Each branch is then fitted with
+``Cov + Cj (1 - V/p)^-m`` (the substrate junction without Cov), the two linear terms solved for
+every (p, m). The law holds only below the card's linearisation point fc p(T), and p(T) falls
+with temperature (pc is 0.345 V at 125 C), so each fit stops 0.1 V below fc p(T) at the run's
+temperature, with p(T) read from the card by VBIC's own law. Forward readings above about 0.2 V
+also carry diffusion charge (at +0.4 V it moves Cbep by 0.12%), so no fit goes above +0.1 V. A fit
+whose rms error exceeds 1e-5 of the reading fails the bench.
+
+The base-emitter junction is weakly graded (m = 0.12), so its overlap hardly bends the curve. Each
+fit therefore reports its sensitivity, how far a change of 1e-4 of the readings can move each
+value, and the bound that its own largest residual gives. An overlap within its bound is not
+resolved and is taken as zero, and a negative overlap beyond it fails. With the substrate tied to
+the collector, the collector-emitter reading must fall below 1e-3 of its value, which shows that
+it is the substrate junction.
+
+``make model`` at hbt_typ, 27 C (reports/parasitics_hbt_typ_27c.md, written by ``make report``) gave
+
+===========================  ==========  =====================  ==========  ==============
+element                      measured    card                   ratio       sensitivity
+===========================  ==========  =====================  ==========  ==============
+Cbep                         0.20705 fF  ``cbeo`` 0.20705 fF    0.9999992   5.66 fF
+Cbcp                         0.59000 fF  ``cbco`` 0.59000 fF    1.0000002   0.570 fF
+substrate junction at 0 V    1.5042 fF   ``cjcp`` 1.5042 fF     0.99999995  0.0004 fF
+===========================  ==========  =====================  ==========  ==============
+
+A change of 1e-4 of the readings would move Cbep by 27 times its value. It is resolved only
+because ngspice writes twelve digits and the fit's rms error is 7e-13, which bounds Cbep to
+1.1e-7 fF. The overlaps stay within 0.07% of their 27 C values at -40 C and 125 C on hbt_typ and
+hbt_wcs, and the same 125 C readings fitted to +0.4 V fail on an rms error of 0.43%
+(tests/test_cold_bench.py).
+
+The substrate branch is not one capacitance and one resistance: through Rsub parallel to Csub its
+real part falls from about 423 ohm below 1 GHz to 207 ohm at 20 GHz and 36 ohm at 100 GHz. It is
+therefore kept as its admittance at every frequency of the extraction's sweep (1 kHz to 200 GHz),
+for each Vce of the collector sweep in 0.05 V steps, and read at a bias point's collector-substrate
+voltage ``Vce - Ic Rc`` by linear interpolation. A voltage outside the sweep is an error. For the
+model, a junction, a series resistance and a parallel R and C are fitted to that admittance over
+1 to 200 GHz at every bias point. At Vcs = 0.1 V the fit gives 1.4376 fF, 35.6 ohm, 398.7 ohm and
+21.47 fF, against the card's 1.4377 fF, 23 ohm (``rbp + rs``), 400 ohm and 21.5 fF, and its worst
+error over the band is 0.053% over the whole table. The series resistance is not the card's
+``rbp + rs``, because ``rbp`` also feeds the extrinsic base-collector junction ``cjep``, and seen
+from the collector the branch carries ``rbp cjep/cjcp`` (13.3 ohm at 0.1 V) beside it; the test
+compares the fit with that hand value.
+
+Taking the parasitics off changes the elements materially. The same ``make model`` run, against
+the run of the release before, gives (before / after)
+
+==============  ===================  =================  ===============  ==================
+bias point      Rbb                  Cbc                Cc               Cce
+==============  ===================  =================  ===============  ==================
+0.6 V, 31.6 uA  no value / 66.7 ohm  0.656 / 0.678 fF   1.26 / 0.648 fF  1.25 / -0.014 fF
+1.0 V, 31.6 uA  36.6 ohm / no value  0.651 / -2.30 fF   1.15 / 3.52 fF   1.17 / -0.349 fF
+0.6 V, 1 mA     39.0 / 53.2 ohm      -0.772 / 0.950 fF  2.81 / 0.494 fF  -0.500 / 0.035 fF
+1.0 V, 1 mA     39.6 / 53.3 ohm      -0.795 / 0.807 fF  2.65 / 0.457 fF  -0.604 / -0.003 fF
+==============  ===================  =================  ===============  ==================
+
+The false Cce of about 1.2 fF at low current is gone, Cbc is positive at 1 mA, and Rbb at
+31.6 uA is read from a flat window (spread 0.59% against 2.09%) from 0.6 V to 0.8 V. From 0.9 V at
+low current the solve drifts instead along the direction in which Cbc, Cc and Cce trade (at 1.0 V,
+31.6 uA the first pass reads 71.0 ohm, 0.81 fF, 0.40 fF and 0.001 fF, and the solve leaves Rbb
+without a flat window), where the card's avalanche starts to give Y12 a real part (see Findings).
+The miss list changes as follows:
+
+=======  ==========================  ==========================  ==================
+element  no flat window              reading not matched         unstable
+=======  ==========================  ==========================  ==================
+go       0 / 0                       5 / 1                       1 / 0
+Cbe      0 / 0                       8 / 3                       3 / 3
+Cbc      0 / 0                       9 / 2                       17 / 14
+Cc       6 / 3                       9 / 4                       15 / 15
+Rbb      17 / 22                     13 / 3                      12 / 14
+Cce      0 / 0                       13 / 3                      12 / 7
+tau_d    0 / 0                       6 / 3                       0 / 1
+total    23 / 25                     63 / 19                     60 / 54
+=======  ==========================  ==========================  ==================
 
 Bias search
 ~~~~~~~~~~~
@@ -104,8 +197,13 @@ Extraction
 Intrinsic Z
 ~~~~~~~~~~~
 
-Y comes from the two excitations (base, then collector), Z = inv(Y), and Rb, Rc and RE are taken
-off Z as series elements. Rbe and gmo come from DC (section 3.2): NE and NF are fitted with lmfit
+Y comes from the two excitations (base, then collector). The parasitics come off in the paper's
+order: Cbep and Cbcp off Y at the outer terminals, Rb and Rc off Z as series elements, the
+substrate branch off Y as a shunt from the collector inside Rc to the outer emitter (its measured
+admittance at the point's Vcs, at every frequency), and RE off Z last. On the kit at 1.2 V, 1 mA
+the Y with the measured overlaps taken off equals that of a card copy with ``cbeo = cbco = 0`` to
+1.7e-10 S at every frequency up to 200 GHz (tests/test_cold_bench.py builds that copy in a
+temporary folder). Rbe and gmo come from DC (section 3.2): NE and NF are fitted with lmfit
 on ln Ib and ln Ic against the intrinsic Vbe (Vbe - Ib Rb - Ie RE) over 5 mV either side of the bias
 point, with VT at the junction temperature, and ``Rbe = NE VT / Ib``, ``gmo = Ic / (NF VT)``. Local NF
 rises from 1.03 at 10 uA to 1.39 at 1.78 mA as high injection sets in.
@@ -141,17 +239,17 @@ With ``Zbe = Rbe/(1 + j omega Rbe Cbe)`` and ``Yce = go + j omega Cce``, the app
 
 and from these the expressions we read:
 
-=====  ==================================================  ======================================
-no.    expression                                          read as
-=====  ==================================================  ======================================
-(1)    ``Re[1/(Z12 - Z21)]``                               P1, intercept against omega squared
-(2)    ``Im[1/(Z12 - Z21)] / omega``                       P2, constant
-(3)    ``omega^2 Re[Z22 - Z12]``                           P3, slope against omega squared
-(4)    ``Re[Z11 - Z12]``                                   P4, constant
-(7)    ``Re[(Z11 (Z22 - Z12) + Z12 (Z12 - Z21))/(Z22 - Z12)]``  Rbb, constant at high frequency
-(8)    ``Im[(Y22 + Y12) - j omega Rbb Cc (Y21 + Y11)] / omega``  Cce, constant
-(9)    ``-arg[(1 + j omega Rbe Cbe)(Z12 - Z21)/(Z22 - Z12)] / omega``  tau_d, constant
-=====  ==================================================  ======================================
+===  ==============================================================  ===================================
+no.  expression                                                      read as
+===  ==============================================================  ===================================
+(1)  ``Re[1/(Z12 - Z21)]``                                           P1, intercept against omega squared
+(2)  ``Im[1/(Z12 - Z21)] / omega``                                   P2, constant
+(3)  ``omega^2 Re[Z22 - Z12]``                                       P3, slope against omega squared
+(4)  ``Re[Z11 - Z12]``                                               P4, constant
+(7)  ``Re[(Z11 (Z22 - Z12) + Z12 (Z12 - Z21))/(Z22 - Z12)]``         Rbb, constant at high frequency
+(8)  ``Im[(Y22 + Y12) - j omega Rbb Cc (Y21 + Y11)] / omega``        Cce, constant
+(9)  ``-arg[(1 + j omega Rbe Cbe)(Z12 - Z21)/(Z22 - Z12)] / omega``  tau_d, constant
+===  ==============================================================  ===================================
 
 (8) and (9) are exact on the Fig. 1 circuit at every frequency: the inner node gives
 ``Y22 + Y12 = Yce + j omega Cc Rbb (Y21 + Y11)``, and ``(Z12 - Z21)/(Z22 - Z12) = gm Zbe``. At low
@@ -205,9 +303,13 @@ element. The solve and this choice repeat until the windows settle, three times 
 reading that the Fig. 1 circuit cannot match to 2% (its closure) gets no value, as does one whose
 corrected series has no flat window.
 
-On both known circuits run through ngspice the chain returns every element within 1%; a run of
-tests/test_closed_forms.py's circuits gave 1.8e-12 (Table 3 set) and 2.0e-9 (SG13G2-sized set) as
-the worst relative error.
+On both known circuits run through ngspice, each with overlaps and a substrate branch around it,
+the chain returns every element within 1%. A run of tests/test_closed_forms.py's circuits, with
+the parasitics taken off at their known values, gave 1.3e-12 (Table 3 set) and 7.5e-10
+(SG13G2-sized set) as the worst relative error. In tests/test_cold_bench.py the parasitics of the
+SG13G2-sized circuit are measured instead, by the cold bench on a circuit with the same outer
+elements and junction diodes: it returns the overlaps and junctions within 6.4e-8, and the chain
+then returns every element within 5.1e-5 (Cc).
 
 Windows
 ~~~~~~~
@@ -242,25 +344,25 @@ element table holds, for each reading, the widened window's edges (``*_wide_f_lo
 first pass's windows, which only start the solve, are widened too (``*_first_move``).
 
 ``make model`` and then ``make report`` on hbt_typ at 27 C (reports/windows_hbt_typ_27c.md, which
-also maps every element's movement over the grid) gave 60 unstable elements out of 770:
+also maps every element's movement over the grid) gave 54 unstable elements out of 770:
 
 =======  ========  ================  =====================
 element  unstable  worst movement    at
 =======  ========  ================  =====================
-go       1         -11.3%            1.5 V, 10 uA
-Cbe      3         -51.3%            1.4 V, 17.8 uA
-Cbc      17        -358.7%           1.5 V, 100 uA
-Cc       15        +505.5%           1.5 V, 100 uA
-Rbb      12        +1430%            1.4 V, 100 uA
-Cce      12        -452.6%           1.6 V, 31.6 uA
-tau_d    0         -3.7%             1.5 V, 31.6 uA
+go       0         -0.34%            1.4 V, 17.8 uA
+Cbe      3         +5261%            1.4 V, 17.8 uA
+Cbc      14        -102.9%           1.4 V, 17.8 uA
+Cc       15        -114.8%           1.4 V, 17.8 uA
+Rbb      14        +1038%            1.5 V, 17.8 uA
+Cce      7         +1023%            1.5 V, 17.8 uA
+tau_d    1         -17.0%            1.5 V, 17.8 uA
 =======  ========  ================  =====================
 
-Every unstable element lies at 1.0 V or above, 37 of them have a value in the table, and 46 sit on
+Every unstable element lies at 0.9 V or above, 34 of them have a value in the table, and 39 sit on
 windows that met the flat rule. Most are Cbc, Cc and Cce, the three capacitances that trade against
-each other below 200 GHz (see Findings). Below 1.0 V the largest movement of any element is 3.1%
-(Cbc at 0.8 V, 316 uA). The printed first pass is less forgiving: its Rbb moves by more than 5%
-at 29 points, by up to 10.6% at 0.6 V, 31.6 uA, where the corrected reading moves by 0.3%.
+each other below 200 GHz (see Findings). Below 0.9 V the largest movement of any element is 2.9%
+(Cce at 0.6 V, 1.78 mA). The first pass, read on the expressions as printed, now moves by at most
+0.33% (Rbb at 1.6 V, 1.78 mA); before the parasitics were taken off its Rbb moved by up to 10.6%.
 
 Sensitivity study
 ~~~~~~~~~~~~~~~~~
@@ -272,40 +374,46 @@ against the self-heated VBIC run at that point, at the 36 frequencies of the ses
 5.03 GHz to 37.8 GHz. That point and those frequencies were read by the extraction, so the errors
 compare the two sets and are not playback figures. The run above gave
 
-=========  =================  =================  ========
-element    optimum windows    far-off windows    change
-=========  =================  =================  ========
-go         2.967 uS           2.866 uS           -3.4%
-Cbe        8.949 fF           9.052 fF           +1.2%
-Cbc        -0.795 fF          1.267 fF           sign
-Cc         2.652 fF           0.580 fF           -78%
-Rbb        39.56 ohm          47.69 ohm          +21%
-Cce        -0.604 fF          1.603 fF           sign
-tau_d      -4.0 fs            -84.3 fs           -26% of Re Cbe
-worst |Y|  0.84% (Y21)        0.93% (Y22)
-=========  =================  =================  ========
+===========  ===============  ===============  ==============
+element      optimum windows  far-off windows  change
+===========  ===============  ===============  ==============
+go           2.967 uS         2.718 uS         -8.4%
+Cbe          9.502 fF         9.598 fF         +1.0%
+Cbc          0.807 fF         0.708 fF         -12.3%
+Cc           0.457 fF         0.555 fF         +21.6%
+Rbb          53.34 ohm        52.97 ohm        -0.7%
+Cce          -0.003 fF        -0.148 fF        -5285%
+tau_d        22.1 fs          -77.6 fs         -30% of Re Cbe
+worst \|Y\|  0.36% (Y22)      0.45% (Y11)
+===========  ===============  ===============  ==============
 
-As in the paper, the far-off windows hardly change the fit while they move the elements a long
-way. On npn13G2 it is the split of Cbc + Cc (about 1.85 fF either way) between the inner and outer base
-and Cce that moves, and both splits play back within 1%. The |Y| error alone therefore cannot
-choose between them, and the optimum set's negative Cbc and Cce stay a finding.
+As in the paper, the far-off windows hardly change the fit while they move the elements. With the
+parasitics taken off, Rbb holds to 0.7% and the split of Cbc + Cc (1.26 fF either way) between
+the outer and inner base moves by about 0.1 fF; Cce is zero to within 0.15 fF on both sets.
+Before the parasitics came off, the same study moved Rbb by 21% and gave a negative Cbc and Cce
+on the optimum windows.
 
 Model views
 -----------
 
 ``thex extract`` writes build/models/npn13g2_1/hbt_typ_27c.csv (the element table, SI units), .json
 (grid, what the extraction read, held-out points and frequencies, left-out regions, extrinsic
-resistances, the miss list) and .lib (one subcircuit per bias point). gm reads v(bi, ei) through a
+resistances, the cold bench's fits with their ratios to the card, the miss list) and .lib (one
+subcircuit per bias point). The subcircuit carries Cbep (b to e) and Cbcp (b to c) at the outer
+terminals and the fitted substrate network from the collector inside Rc to the outer emitter
+(``Csj``, ``Rss``, then ``Rsp`` parallel to ``Csp``), so the playback compares like with like. An
+overlap that the cold bench could not resolve is zero and is left out of the subcircuit. gm reads v(bi, ei) through a
 matched ideal delay line of tau_d; a negative tau_d cannot be a line, and is written to first order
 as ``gmo (1 - j omega tau_d)`` with a derivative branch, and says so in the subcircuit.
 ``thex model --at VCE IC`` interpolates bilinearly in (ln Ic, Vce), on the logarithm of gmo, go,
-1/Rbe and Cbe where all four corners are positive and linearly otherwise. A query outside the grid,
+1/Rbe and Cbe where all four corners are positive and linearly otherwise; the overlaps and the
+access resistances are the same at every point and are kept as they are. A query outside the grid,
 in a cell with a corner that has no value, or in a left-out region is an error.
 
 Beside the table, ``thex extract`` writes Touchstone v1 files (S at 50 ohm, GHz, MA) into
 build/models/npn13g2_1/hbt_typ_27c_s2p/: ``vbic_*.s2p`` from the self-heated AC run at every
 reached grid point (1 GHz to 60 GHz), and ``hpi_*.s2p``, the hybrid-pi of the table at the same
-frequencies, at every grid point whose elements are complete (74 of 110 on the typical run).
+frequencies, at every grid point whose elements are complete (83 of 110 on the typical run).
 The hybrid-pi's S is computed in closed form. tests/test_views.py compares it with an ngspice run
 of the written subcircuit, and the VBIC file's S21 and S12 with the textbook conversion from Y.
 ``thex report`` draws each expression (1) to (4) and (7) to (9) against frequency, as measured and
@@ -325,51 +433,65 @@ interpolated hybrid-pi in a second deck:
 
 with A = 1e-9 S in every class. The hybrid deck against the closed form agrees to 4e-13
 (tests/test_playback.py), so A only covers numerical noise; it is 0.0003% to 0.002% of the
-smallest |Y| of each class at the lowest-current grid points.
+smallest \|Y\| of each class at the lowest-current grid points.
 
 A held-out point in a committed left-out region (models/left_out.csv) is played and reported but
 does not enter the figures. A held-out point outside every left-out region that the model cannot
-serve is played with no model at all (|Y| = 0), so a broken extraction fails the error rows with a
+serve is played with no model at all (\|Y\| = 0), so a broken extraction fails the error rows with a
 value.
 
-The last CI run (``make model``, then ``signoff run signoff/hybrid_pi.toml``) printed:
+``make model``, a survey (``python -m thex.playback npn13g2_1 --corner hbt_typ --temp 27 --survey
+--write-left-out``, which rewrote models/left_out.csv to 47 cells), ``make model`` again and
+``signoff run signoff/hybrid_pi.toml`` printed:
 
-=======================  ========  ===========
-figure                   value     bound
-=======================  ========  ===========
-playback.y11_error_pct   0.82      at most 5
-playback.y12_error_pct   1.46      at most 5
-playback.y21_error_pct   1.59      at most 5
-playback.y22_error_pct   4.38      at most 5
-playback.holdout_points  39        at least 30
-holdout_frequencies      38        at least 30
-band                     4.88 to 41.24 GHz
-coverage_pct             14.6      at least 100 (pending)
-=======================  ========  ===========
+=======================  =============  ======================  ==============================
+figure                   value          bound                   before the parasitics came off
+=======================  =============  ======================  ==============================
+playback.y11_error_pct   0.90           at most 5               0.82
+playback.y12_error_pct   1.79           at most 5               1.46
+playback.y21_error_pct   1.37           at most 5               1.59
+playback.y22_error_pct   3.83           at most 5               4.38
+playback.holdout_points  44             at least 30             39
+holdout_frequencies      38             at least 30             38
+band (GHz)               4.88 to 41.24                          4.88 to 41.24
+coverage_pct             16.5           at least 100 (pending)  14.6
+=======================  =============  ======================  ==============================
+
+The worst points are now the ones that the parasitics had kept out of the model: Y12 and Y21 at
+1.15 V, 133 uA and Y22 at 1.35 V, 1.33 mA, where the card's avalanche starts. Below 1.1 V every
+held-out point plays back within 1.5% in every class.
 
 The three planted extraction faults (tests/faults/) are each caught by the playback rows:
-Z12 and Z21 exchanged and NE used for NF fail y21_error, Cbe written in pF as fF fails y11_error
-(61.7%). With NE for NF the named point (0.95 V, 1.334 mA), where the fault is predicted to move
-|Y21| by 12.3%, plays back at 11.9%.
+Z12 and Z21 exchanged fails y21_error (100%), Cbe written in pF as fF fails y11_error
+(64.2%), and NE used for NF fails y21_error at 12.1%, at the named point (0.95 V, 1.334 mA) where the
+fault is predicted to move \|Y21\| by 12.4%.
 
 Findings so far
 ---------------
 
-The full findings are not built yet. Two results of this release belong there:
+The full findings are not built yet. Three results so far belong there:
 
 * From about 1.1 V the card's weak avalanche (``avc1``, ``avc2``) gives Y12 a real part: dIb/dVce
   at 1 mA is -3.1e-9 S at 1.0 V, -4.4e-8 S at 1.2 V and -2.1e-6 S at 1.6 V. No Fig. 1 element
   carries it, (10) puts it into go, and Y22 misses by up to 590% at 1.55 V. The figure's Rbc, which
   the appendix leaves out, is the candidate element.
 * Cc, Cbc and Cce are hardly separable below 200 GHz on npn13G2: the solve often finds a small
-  negative Cbc or Cce while every |Y| plays back within 1% to 2%.
+  negative Cbc or Cce while every \|Y\| plays back within 1% to 2%. With the parasitics taken off
+  this is confined to 0.9 V and above, mostly at low current.
+* The card's substrate branch is not a plain shunt at the collector. Its ``rbp`` node is shared with
+  the extrinsic base-collector junction ``cjep``, so the branch also couples the collector to the
+  base. Against a card copy without the substrate junction (``cjcp = 0``) at 1.2 V, 1 mA, the
+  measured branch accounts for the change of Y22 to within 3% of its admittance from 1 to 200 GHz,
+  while a part in Y12 and Y21 of 1.2% of the branch's admittance at 100 GHz and 2.3% at 200 GHz
+  stays, which no shunt at the collector can take off (tests/test_cold_bench.py).
 
 Budgets
 -------
 
-``make benchmark`` ran one extraction over the grid (110 bias points), with the widening and the
-Touchstone views, in 37.8 s on one core, against 2.42 s of bare ngspice on the same decks, a ratio
-of 15.6. The 60 s target is met, the target ratio of 1.2 is not and stands in signoff/pending.
-Most of the time goes to the solve and the window search. The widening's second solve adds about
+``make benchmark`` ran one extraction over the grid (110 bias points), with the cold bench, the
+widening and the Touchstone views, in 46.5 s on one core, against 3.87 s of bare ngspice on the
+same decks, a ratio of 12.0. The 60 s target is met, the target ratio of 1.2 is not and stands in
+signoff/pending. Most of the time goes to the solve, the window search and the substrate network
+fits. The widening's second solve adds about
 6%: the extraction loop alone took 45.8 s before it and 48.7 s with it on the same session data
 and machine.

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thex import closed_forms, extraction, grid, hybrid, kit, model, spice, twoport
+import known_circuit
+from thex import closed_forms, extraction, grid, hybrid, twoport
 
 HERE = Path(__file__).parent
 TABLES = HERE / "fixtures" / "dousset_tables.csv"
@@ -79,55 +80,28 @@ def test_forward_and_printed_forms_agree():
 SETS = {
     # Table 3, 26.8 mA, with the paper's access resistances
     "table3": dict(rb=1.6, rc=1.44, re=1.22, rbb=1.63, cbc=76.04e-15, cc=7.41e-15, cbe=3.005e-12, rbe=92.102,
-                   gmo=0.96968, tau_d=1.384e-12, go=0.5e-3, cce=3.32e-15),
-    # npn13G2 at about 1 mA
+                   gmo=0.96968, tau_d=1.384e-12, go=0.5e-3, cce=3.32e-15, cbep=20e-15, cbcp=15e-15,
+                   sub_cj=30e-15, sub_rs=10.0, sub_rp=200.0, sub_cp=100e-15),
+    # npn13G2 at about 1 mA, with the card's overlaps and a substrate branch like the one the kit's has
     "sg13g2": dict(rb=23.2, rc=52.8, re=28.7, rbb=45.0, cbc=1.4e-15, cc=0.4e-15, cbe=9.0e-15, rbe=18000.0,
-                   gmo=0.038, tau_d=0.3e-12, go=3e-6, cce=1.1e-15),
+                   gmo=0.038, tau_d=0.3e-12, go=3e-6, cce=1.1e-15, cbep=0.207e-15, cbcp=0.59e-15,
+                   sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15),
 }
-
-TWO_PORT = """* known hybrid-pi run as a two-port
-{subckt}
-vb b 0 dc 0 ac 1
-vc c 0 dc 0 ac 0
-xdut c b 0 known
-.control
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-ac dec 40 1k 200g
-wrdata known_b i(vb) i(vc)
-alter vb ac = 0
-alter vc ac = 1
-ac dec 40 1k 200g
-wrdata known_c i(vb) i(vc)
-quit
-.endc
-.end
-"""
-
 
 @pytest.mark.spice
 @pytest.mark.parametrize("name", SETS)
 def test_known_circuit_comes_back(tmp_path, name):
     elements = SETS[name]
-    row = dict(elements, vce=1.0, ic_target=1e-3)
-    kit.prepare_run_folder(tmp_path)
-    (tmp_path / "known.sp").write_text(TWO_PORT.format(subckt=model.subckt_text("known", row)))
-    spice.run(tmp_path, "known.sp")
-    frequency, y = spice_y(tmp_path)
+    frequency, y = known_circuit.two_port(tmp_path, dict(elements, vce=1.0, ic_target=1e-3))
     assert np.all(np.abs(frequency / grid.sweep(1e3, 200e9, 40) - 1) <= 1e-9)
 
-    z = twoport.deembed(twoport.z_from_y(y), elements["rb"], elements["rc"], elements["re"])
+    substrate = hybrid.substrate_y(frequency, *(elements[name] for name in ("sub_cj", "sub_rs", "sub_rp", "sub_cp")))
+    z = twoport.deembed_parasitics(y, frequency, elements["cbep"], elements["cbcp"], elements["rb"], elements["rc"],
+                                   substrate, elements["re"])
     extracted = extraction.PointExtraction(frequency, z, elements["gmo"], elements["rbe"]).run()
     assert extracted is not None
     for element in extraction.INTRINSIC:
         assert abs(extracted[element] - elements[element]) <= 0.01 * abs(elements[element]), element
-
-
-def spice_y(folder):
-    frequency, (base_b, collector_b) = spice.read_complex(folder / "known_b", 2)
-    _, (base_c, collector_c) = spice.read_complex(folder / "known_c", 2)
-    return frequency, twoport.y_from_excitations((-base_b, -base_c), (-collector_b, -collector_c))
 
 
 def test_printed_forms_miss_on_the_known_circuits():

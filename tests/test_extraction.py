@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from thex import extraction, hybrid, session
+from thex import extraction, hybrid, model, session
 
 
 @pytest.mark.spice
@@ -17,10 +17,10 @@ def test_p1_window_is_flat(one_milliamp):
 @pytest.mark.spice
 def test_point_plays_back_at_5_ghz(one_milliamp):
     point, measured, result = one_milliamp
-    elements = {name: result.row[name] for name in hybrid.ELEMENTS}
+    elements = {name: result.row[name] for name in model.MODEL_ELEMENTS}
     nearest = int(np.argmin(np.abs(point.sh_frequency - 5e9)))
     frequency = point.sh_frequency[nearest:nearest + 1]
-    modelled = hybrid.device_y(frequency, rb=measured.rb, rc=measured.rc, re=measured.re, **elements)[0]
+    modelled = hybrid.device_y(frequency, **elements)[0]
     device = point.sh_y[nearest]
     for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)):
         assert abs(abs(modelled[i, j]) - abs(device[i, j])) <= 0.05 * abs(device[i, j])

@@ -12,7 +12,8 @@ VCE = (0.8, 1.2, 2.0)
 IC = (1e-4, 1e-3, 1e-2)
 
 ELEMENTS = dict(rb=20.0, rc=50.0, re=28.0, rbb=60.0, cbc=3e-15, cc=1.5e-15, cbe=40e-15, rbe=7000.0,
-                gmo=0.038, tau_d=0.3e-12, go=5e-6, cce=1.5e-15)
+                gmo=0.038, tau_d=0.3e-12, go=5e-6, cce=1.5e-15,
+                cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15)
 
 
 def grid_table(vce=VCE, ic=IC):

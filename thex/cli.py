@@ -87,6 +87,7 @@ def bare_ngspice_seconds(device, section, temp_c):
     runs = run.BUILD / "runs"
     name = f"{device}_{run.corner_name(section, temp_c)}"
     decks = [(runs / f"{name}_extrinsic", deck) for deck in ("flyback_re.sp", "flyback_rc.sp", "hotz_rb.sp")]
+    decks += [(runs / f"{name}_extrinsic" / "cold", deck) for deck in ("cold.sp", "cold_tied.sp")]
     decks.append((runs / f"{name}_session", "session.sp"))
     started = time.perf_counter()
     for folder, deck in decks:

@@ -1,4 +1,4 @@
-"""The element table: extrinsic de-embedding, DC Rbe and gmo, windows and closed forms."""
+"""The element table: parasitic de-embedding, DC Rbe and gmo, windows and closed forms."""
 
 import math
 from dataclasses import dataclass, field
@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import closed_forms as forms
-from . import gummel, hybrid, kit, twoport, windows
+from . import cold, gummel, hybrid, kit, twoport, windows
 
 # search ranges of the windows
 P1_TOP = 10e9
@@ -25,6 +25,7 @@ WINDOW_PASSES = 3
 FLAT_LIMIT = 0.02
 UNSTABLE_LIMIT = 0.05
 INTRINSIC = ("go", "cbe", "cbc", "cc", "rbb", "cce", "tau_d")
+DEEMBEDDED = ("rb", "rc", "re") + hybrid.PARASITICS
 READINGS = ("p1", "p2", "p3", "p4", "rbb", "cce", "tau_d")
 EXPRESSION_NUMBER = {"p1": 1, "p2": 2, "p3": 3, "p4": 4, "rbb": 7, "cce": 8, "tau_d": 9}
 
@@ -387,7 +388,7 @@ def extract_point(point, extrinsic, temp_c):
     row = {"vce": point.vce, "ic_target": point.ic_target, "reachable": point.reachable,
            "steps": point.steps, "vbe": point.vbe, "ic": point.ic, "ib": point.ib, "ie": point.ie,
            "isub": point.isub, "rise": point.rise, "rb": extrinsic.rb, "rc": extrinsic.rc, "re": extrinsic.re}
-    for name in ("ne", "nf", "rbe", "gmo", "p1", "p2", "p3", "p4") + INTRINSIC:
+    for name in ("ne", "nf", "rbe", "gmo", "p1", "p2", "p3", "p4") + INTRINSIC + hybrid.PARASITICS:
         row[name] = math.nan
     if not point.reachable:
         return PointResult(row, [("bias", f"unreachable, last Ic {point.ic:.4g} A after {point.steps} steps")])
@@ -404,7 +405,21 @@ def extract_point(point, extrinsic, temp_c):
     gmo = ic / (nf * thermal)
     row.update(tj=tj, vbe_int=vbe_int, ne=ne, nf=nf, rbe=rbe, gmo=gmo, gummel_points=used)
 
-    z = twoport.deembed(twoport.z_from_y(point.iso_y), extrinsic.rb, extrinsic.rc, extrinsic.re)
+    # parasitics in the paper's order; the substrate branch at this point's collector-substrate voltage
+    measured = extrinsic.cold
+    if measured is None:
+        return PointResult(row, [("parasitics", "no cold bench result to de-embed")])
+    vcs = point.vce - ic * extrinsic.rc
+    try:
+        substrate = measured.substrate.at(vcs, point.iso_frequency)
+        network = cold.fit_network(point.iso_frequency, substrate)
+    except cold.ColdError as error:
+        return PointResult(row, [("parasitics", str(error))])
+    row.update(vcs=vcs, cbep=measured.cbep, cbcp=measured.cbcp, sub_cj=network["junction"],
+               sub_rs=network["series"], sub_rp=network["parallel"], sub_cp=network["shunt"],
+               sub_fit_error=network["worst_error"])
+    z = twoport.deembed_parasitics(point.iso_y, point.iso_frequency, measured.cbep, measured.cbcp, extrinsic.rb,
+                                   extrinsic.rc, substrate, extrinsic.re)
     extraction = PointExtraction(point.iso_frequency, z, gmo, rbe)
     elements = extraction.run()
     # P1 to P4 as the paper reads them, from the expressions as printed

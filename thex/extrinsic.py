@@ -1,4 +1,5 @@
-"""Extrinsic resistances: open-collector flyback for RE, open-emitter flyback for Rc, hot Z for Rb."""
+"""Extrinsic elements: flybacks for RE and Rc, hot Z for Rb, then the cold bench for the overlaps and the
+substrate branch."""
 
 import shutil
 from dataclasses import dataclass
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, session, spice
+from . import cold, kit, session, spice
 
 FLYBACK_BASE_CURRENTS = ("0.1m", "1m", "0.05m")
 HOT_BASE_CURRENTS = (1e-3, 2e-3, 5e-3)
@@ -20,6 +21,7 @@ class Extrinsic:
     re: float
     card: dict
     substrate_share: float
+    cold: object = None
 
 
 def fit_flyback(voltage, current, temp_c):
@@ -40,7 +42,8 @@ def hot_rb(base_currents, differences):
     return float(intercept)
 
 
-def measure(device, section, temp_c, folder):
+def measure(device, section, temp_c, folder, top=None):
+    """The extrinsic benches of one corner; top is the highest Vce that the cold bench must reach."""
     fields = session.fields_for(device, section, temp_c)
     start, stop, step = FLYBACK_BASE_CURRENTS
     fields.update({"ib_start": start, "ib_stop": stop, "ib_step": step,
@@ -53,6 +56,7 @@ def measure(device, section, temp_c, folder):
             spice.run(work, deck)
         result = read(work, temp_c)
         result.card = kit.card_resistances(section, temp_c)
+        result.cold = cold.measure(device, section, temp_c, work / "cold", result.rc, top)
     except BaseException:
         shutil.rmtree(work, ignore_errors=True)
         raise
@@ -78,3 +82,8 @@ def read(folder, temp_c):
         differences.append(float((z11[0] - z12[0]).real))
     rb = hot_rb(HOT_BASE_CURRENTS, differences)
     return Extrinsic(rb=rb, rc=rc, re=re, card={}, substrate_share=share)
+
+
+def read_cold(folder, rc, temp_c, section, vces):
+    """The cold bench of a finished extrinsic run, read again from its folder."""
+    return cold.read(Path(folder) / "cold", vces, rc, kit.card_parasitics(section, temp_c))

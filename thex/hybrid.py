@@ -35,9 +35,20 @@ def intrinsic_z(frequency, **elements):
     return twoport.z_from_y(intrinsic_y(frequency, **{k: elements[k] for k in ELEMENTS}))
 
 
-def device_z(frequency, rb, rc, re, **elements):
-    return twoport.embed(intrinsic_z(frequency, **elements), rb, rc, re)
+PARASITICS = ("cbep", "cbcp", "sub_cj", "sub_rs", "sub_rp", "sub_cp")
 
 
-def device_y(frequency, rb, rc, re, **elements):
-    return twoport.y_from_z(device_z(frequency, rb, rc, re, **elements))
+def substrate_y(frequency, sub_cj, sub_rs, sub_rp, sub_cp):
+    """The model's substrate branch: junction, series resistance, then Rp parallel to Cp."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return 1 / (1 / (1j * omega * sub_cj) + sub_rs + sub_rp / (1 + 1j * omega * sub_rp * sub_cp))
+
+
+def device_y(frequency, rb, rc, re, cbep, cbcp, sub_cj, sub_rs, sub_rp, sub_cp, **elements):
+    z = intrinsic_z(frequency, **elements)
+    substrate = substrate_y(frequency, sub_cj, sub_rs, sub_rp, sub_cp)
+    return twoport.embed_parasitics(z, frequency, cbep, cbcp, rb, rc, substrate, re)
+
+
+def device_z(frequency, **elements):
+    return twoport.z_from_y(device_y(frequency, **elements))

@@ -1,6 +1,7 @@
 """Kit loading: paths, corner sections and the model card of npn13G2."""
 
 import ast
+import math
 import os
 import re
 import shutil
@@ -177,3 +178,58 @@ def thermal_voltage(temp_c):
     boltzmann, charge = 1.380649e-23, 1.602176634e-19
     return boltzmann * (temp_c + ZERO_CELSIUS) / charge
 
+
+
+# junctions and parasitics of the card
+
+BOLTZMANN_OVER_CHARGE = 1.380662e-23 / 1.602189e-19
+JUNCTIONS = {
+    "be": {"potential": "pe", "grading": "me", "energy": "eaie", "capacitance": ("cje",), "overlap": "cbeo"},
+    "bc": {"potential": "pc", "grading": "mc", "energy": "eaic", "capacitance": ("cjc", "cjep"), "overlap": "cbco"},
+    "sub": {"potential": "ps", "grading": "ms", "energy": "eais", "capacitance": ("cjcp",), "overlap": None},
+}
+
+
+def junction_potential(potential, energy, temp_c, tnom_c=27.0):
+    """A junction potential at a temperature, by the VBIC law as ngspice 45 applies it."""
+    thermal = BOLTZMANN_OVER_CHARGE * (temp_c + ZERO_CELSIUS)
+    ratio = (temp_c + ZERO_CELSIUS) / (tnom_c + ZERO_CELSIUS)
+    half = 0.5 * potential * ratio / thermal
+    at_nominal = 2 * (thermal / ratio) * math.log(math.exp(half) - math.exp(-half))
+    shifted = at_nominal * ratio - 3 * thermal * math.log(ratio) - energy * (ratio - 1)
+    return shifted + 2 * thermal * math.log(0.5 * (1 + math.sqrt(1 + 4 * math.exp(-shifted / thermal))))
+
+
+def _subckt_element(device, name, nx, kit=KIT):
+    """Value of a plain R or C line of the device's subcircuit (Rsub, Csub)."""
+    for line in _model_block(device, kit):
+        match = re.match(rf"\s*{name}\s+\S+\s+\S+\s+[RC]\s*=\s*(.+?)\s*$", line, re.IGNORECASE)
+        if match:
+            return float(_evaluate(match.group(1).lower(), {"nx": float(nx)}))
+    raise KitError(f"no line {name} in the subcircuit {device}")
+
+
+def card_parasitics(section="hbt_typ", temp_c=27.0, device="npn13G2", nx=1, kit=KIT):
+    """The card's overlaps, junctions and substrate network at a corner and temperature.
+
+    Junction capacitances scale with (p/p(T))**m; the overlaps carry no temperature or corner factor.
+    """
+    card = model_card(section, device, nx, temp_c, kit)
+    tnom = card.get("tnom", 27.0)
+    ratio = (temp_c + ZERO_CELSIUS) / (tnom + ZERO_CELSIUS)
+    result = {}
+    for name, keys in JUNCTIONS.items():
+        potential = card[keys["potential"]]
+        hot = junction_potential(potential, card[keys["energy"]], temp_c, tnom)
+        grading = card[keys["grading"]]
+        result[name] = {
+            "overlap": card[keys["overlap"]] if keys["overlap"] else 0.0,
+            "junction": sum(card[key] for key in keys["capacitance"]) * (potential / hot) ** grading,
+            "potential": hot,
+            "grading": grading,
+            "limit": card["fc"] * hot,
+        }
+    series = card["rbp"] * ratio ** card.get("xrbp", 0.0) + card["rs"] * ratio ** card.get("xrs", 0.0)
+    result["network"] = {"series": series, "rsub": _subckt_element(device, "Rsub", nx, kit),
+                         "csub": _subckt_element(device, "Csub", nx, kit)}
+    return result

@@ -10,12 +10,14 @@ from typing import NamedTuple
 import numpy as np
 import pandas as pd
 
-MODEL_ELEMENTS = ("rb", "rc", "re", "rbb", "cbc", "cc", "cbe", "rbe", "gmo", "tau_d", "go", "cce")
+MODEL_ELEMENTS = ("rb", "rc", "re", "cbep", "cbcp", "rbb", "cbc", "cc", "cbe", "rbe", "gmo", "tau_d", "go", "cce",
+                  "sub_cj", "sub_rs", "sub_rp", "sub_cp")
 GRID_COLUMNS = ("vce", "ic_target")
 REQUIRED_COLUMNS = GRID_COLUMNS + ("reachable",) + MODEL_ELEMENTS
-RESISTORS = ("rb", "rbb", "rbe", "rc", "re")
+RESISTORS = ("rb", "rbb", "rbe", "rc", "re", "sub_rs", "sub_rp")
+BRANCH = ("sub_cj", "sub_rs", "sub_rp", "sub_cp")
 LOG_ELEMENTS = ("gmo", "go", "cbe")
-ACCESS_RESISTORS = ("rb", "rc", "re")
+CONSTANTS = ("rb", "rc", "re", "cbep", "cbcp")
 LINE_IMPEDANCE = 50.0
 
 
@@ -171,6 +173,8 @@ def _elements(row):
             raise ModelError(f"element {name} is {value} at {_point(row)}")
         if name in RESISTORS and value == 0:
             raise ModelError(f"resistance {name} is zero at {_point(row)}")
+        if name in BRANCH and value <= 0:
+            raise ModelError(f"substrate branch element {name} is {value:g}, not positive, at {_point(row)}")
         values[name] = value
     return values
 
@@ -194,7 +198,15 @@ def subckt_text(name, row):
         f"RE e ei {number['re']}",
         f"Ggo ci ei ci ei {number['go']}",
         f"Cce ci ei {number['cce']}",
+        "* substrate branch, from the collector inside Rc to the outer emitter",
+        f"Csj ci s1 {number['sub_cj']}",
+        f"Rss s1 s2 {number['sub_rs']}",
+        f"Rsp s2 e {number['sub_rp']}",
+        f"Csp s2 e {number['sub_cp']}",
     ]
+    # an overlap that the cold bench could not resolve is zero and is left out
+    lines += [f"{label} b {node} {number[name]}" for label, name, node in (("Cbep", "cbep", "e"), ("Cbcp", "cbcp", "c"))
+              if values[name] != 0]
 
     # transconductance
     if tau_d > 0:
@@ -356,7 +368,7 @@ def interpolate(table, vce, ic):
                 raise ModelError(f"rbe is zero at a corner of the cell of (vce={vce:g}, ic={ic:g})")
             conductance = _positive_bilinear([1 / value for value in values], t, u)
             result[name] = 1 / conductance if conductance != 0 else math.inf
-        elif name in ACCESS_RESISTORS and len(set(values)) == 1:
+        elif name in CONSTANTS and len(set(values)) == 1:
             result[name] = values[0]
         else:
             result[name] = _bilinear(values, t, u)

@@ -9,6 +9,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from . import extraction, extrinsic, grid, hybrid, kit, model, session, touchstone, twoport, windows
@@ -80,7 +81,7 @@ def _session_job(arguments):
     kind, device, section, temp_c, folder, vces, ics = arguments
     started = time.perf_counter()
     if kind == "extrinsic":
-        result = extrinsic.measure(device, section, temp_c, folder)
+        result = extrinsic.measure(device, section, temp_c, folder, top=max(vces))
     else:
         result = session.run_session(device, section, temp_c, vces, ics, folder)
     return kind, result, time.perf_counter() - started
@@ -90,7 +91,7 @@ def simulate(device, section, temp_c, bias_grid, jobs=None, build=BUILD):
     """The extrinsic benches and the extraction session, each in its own run folder."""
     runs = Path(build) / "runs"
     name = f"{device}_{corner_name(section, temp_c)}"
-    work = [("extrinsic", device, section, temp_c, runs / f"{name}_extrinsic", None, None),
+    work = [("extrinsic", device, section, temp_c, runs / f"{name}_extrinsic", bias_grid.vce, None),
             ("session", device, section, temp_c, runs / f"{name}_session", bias_grid.vce, bias_grid.ic)]
     jobs = jobs or os.cpu_count() or 1
     results, seconds = {}, {}
@@ -142,19 +143,34 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
         "temp_c": temp_c,
         "grid": {"vce": list(bias_grid.vce), "ic": list(bias_grid.ic)},
         "extraction_bias": [[point.vce, point.ic_target] for point in points],
-        "extraction_frequencies": frequencies + self_heated,
+        "extraction_frequencies": sorted(set(frequencies + self_heated + cold_frequencies(measured.cold))),
         "holdout_points": [list(point) for point in grid.holdout_points(bias_grid)],
         "holdout_frequencies": [float(f) for f in grid.holdout_frequencies(self_heated)],
         "planned_region": grid.PLANNED_REGION,
         "left_out": read_left_out(section, temp_c),
         "extrinsic": {"rb": measured.rb, "rc": measured.rc, "re": measured.re, "card": measured.card,
                       "substrate_share": measured.substrate_share},
+        "cold": dict(measured.cold.summary(), vces=[float(v) for v in measured.cold.substrate.vcs],
+                     network_worst_error=worst_network_error(table)),
         "widening": {"share": windows.WIDENING, "unstable_limit": extraction.UNSTABLE_LIMIT},
         "misses": misses,
         "seconds": {"simulation": seconds, "total": time.perf_counter() - started},
     }
     _write_json(paths["json"], metadata)
     return table, metadata, paths
+
+
+def cold_frequencies(measured):
+    """Every frequency at which the cold bench read the device."""
+    return [float(f) for f in np.concatenate([measured.band_frequency, measured.substrate.frequency])]
+
+
+def worst_network_error(table):
+    """Largest error of the fitted substrate network over its band, across the table."""
+    errors = table["sub_fit_error"].dropna() if "sub_fit_error" in table else []
+    if len(errors) == 0:
+        raise ValueError("no bias point has a fitted substrate network")
+    return float(errors.max())
 
 
 def _write_json(path, data):

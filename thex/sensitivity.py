@@ -40,6 +40,10 @@ def session_points(device, metadata, build=run.BUILD):
     extrinsics = metadata["extrinsic"]
     measured = extrinsic.Extrinsic(rb=extrinsics["rb"], rc=extrinsics["rc"], re=extrinsics["re"],
                                    card=extrinsics["card"], substrate_share=extrinsics["substrate_share"])
+    if "cold" not in metadata:
+        raise StudyError(f"the model of {section} at {temp_c:g} C has no cold bench; extract it again")
+    runs = Path(build) / "runs" / f"{device}_{run.corner_name(section, temp_c)}_extrinsic"
+    measured.cold = extrinsic.read_cold(runs, measured.rc, temp_c, section, metadata["cold"]["vces"])
     return points, measured
 
 
@@ -103,8 +107,8 @@ def play(point, result, sets, folder, device="npn13g2_1"):
     device_y = point.sh_y[inside]
     played = []
     for index, window_set in enumerate(sets):
-        elements = dict(window_set.elements, rbe=result.row["rbe"], gmo=result.row["gmo"],
-                        rb=result.row["rb"], rc=result.row["rc"], re=result.row["re"])
+        elements = dict(window_set.elements, **{name: result.row[name]
+                                                for name in ("rbe", "gmo") + extraction.DEEMBEDDED})
         played.append(playback.Point(index, point.vce, point.ic_target, elements=elements))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -88,13 +88,18 @@ def finish(work, final):
     return final
 
 
-def run_session(device, section, temp_c, vces, ics, folder, settings=None):
-    """Run the extraction session; returns the parsed bias points. Fails on any ngspice error."""
+def run_session(device, section, temp_c, vces, ics, folder, settings=None, card_files=()):
+    """Run the extraction session; returns the parsed bias points. Fails on any ngspice error.
+
+    card_files are model files copied beside the deck, where ngspice finds them before the kit's.
+    """
     values = dict(SETTINGS, **(settings or {}))
     fields = fields_for(device, section, temp_c)
     info = DEVICES[device]
     work = fresh_folder(folder)
     shutil.copy(CELLS / info["wrapper"], work / info["wrapper"])
+    for path in card_files:
+        shutil.copy(path, work / Path(path).name)
     fields.update(values)
     fields.update({
         "vces": number_list(vces),

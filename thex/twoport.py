@@ -59,5 +59,27 @@ def deembed(z, rb, rc, re):
     return z - extrinsic_z(rb, rc, re)
 
 
-def embed(z, rb, rc, re):
-    return z + extrinsic_z(rb, rc, re)
+def outer_y(frequency, cbep, cbcp):
+    """Y of Cbep (base to emitter) and Cbcp (base to collector) at the outer terminals."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    y = np.zeros((omega.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = 1j * omega * (cbep + cbcp)
+    y[:, 0, 1] = y[:, 1, 0] = -1j * omega * cbcp
+    y[:, 1, 1] = 1j * omega * cbcp
+    return y
+
+
+def deembed_parasitics(y, frequency, cbep, cbcp, rb, rc, substrate, re):
+    """Intrinsic Z in the paper's order: Cbep and Cbcp off Y, Rb and Rc off Z, the substrate branch
+    (admittance by frequency) off Y at the collector inside Rc, RE off Z last."""
+    z = z_from_y(y - outer_y(frequency, cbep, cbcp)) - extrinsic_z(rb, rc, 0.0)
+    inner = y_from_z(z)
+    inner[:, 1, 1] -= substrate
+    return z_from_y(inner) - extrinsic_z(0.0, 0.0, re)
+
+
+def embed_parasitics(z, frequency, cbep, cbcp, rb, rc, substrate, re):
+    """The device's Y around an intrinsic Z, the steps of deembed_parasitics in reverse."""
+    inner = y_from_z(z + extrinsic_z(0.0, 0.0, re))
+    inner[:, 1, 1] += substrate
+    return y_from_z(z_from_y(inner) + extrinsic_z(rb, rc, 0.0)) + outer_y(frequency, cbep, cbcp)

@@ -27,10 +27,10 @@ signoff/pending with its reason.
 
 | command | does |
 | --- | --- |
-| `thex extract --corner hbt_typ --temp 27` | runs the benches and writes the element table, metadata and subcircuits |
+| `thex extract --corner hbt_typ --temp 27` | runs the benches (flybacks, hot Z, the cold bench for the overlaps and the substrate branch, the extraction session) and writes the element table, metadata and subcircuits |
 | `thex misses` | prints the miss list of the last extraction: elements with no value and why, and unstable elements with their movement when their windows are widened (`--pending` prints their signoff/pending rows) |
 | `thex model --at VCE IC` | prints the interpolated hybrid-pi subcircuit at a bias point |
-| `thex report` | writes the windows report (widening and sensitivity study) to build/reports/ and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copy, `--at VCE IC` plots more points) |
+| `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
 | `thex playback` | plays the model back against the VBIC device at the held-out points |
 | `thex benchmark` | times one extraction against bare ngspice on the same decks (`make benchmark`) |
 
