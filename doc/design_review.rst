@@ -197,3 +197,11 @@ Found while building
   playback's sweep follow its rule.
 * The card's weak avalanche leaves the Fig. 1 circuit from about 1.1 V; the grid was extended to
   0.6 V to keep 30 held-out points inside the model.
+* Forward cold readings above about 0.2 V carry diffusion charge (at +0.4 V it moves Cbep by 0.12%),
+  so the C(V) fits stop at +0.1 V as well as below fc p(T).
+* The card's substrate branch starts at ``rbp``'s node, which it shares with the extrinsic
+  base-collector junction: seen from the collector it carries ``rbp cjep/cjcp`` beside
+  ``rbp + rs``, and it couples to the base by up to 2.3% of its admittance at 200 GHz, which a shunt
+  at the collector cannot take off (doc/method.rst, Findings).
+* The C(V) fit's bound from its largest residual is not a guarantee: Cbep lies 1.4 bounds from the
+  card's ``cbeo`` (pending: thex:cold:cbep_bound).

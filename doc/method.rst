@@ -96,8 +96,10 @@ substrate junction at 0 V    1.5042 fF   ``cjcp`` 1.5042 fF     0.99999995  0.00
 ===========================  ==========  =====================  ==========  ==============
 
 A change of 1e-4 of the readings would move Cbep by 27 times its value. It is resolved only
-because ngspice writes twelve digits and the fit's rms error is 7e-13, which bounds Cbep to
-1.1e-7 fF. The overlaps stay within 0.07% of their 27 C values at -40 C and 125 C on hbt_typ and
+because ngspice writes twelve digits: the fit's rms error is 7e-13 of the reading, and its largest
+residual gives a bound of 1.1e-7 fF. That bound is not a guarantee. Cbep lies 1.6e-7 fF from
+``cbeo``, because reading errors that the C(V) law absorbs do not show in the residual, and the
+case stands in signoff/pending (``thex:cold:cbep_bound``). The overlaps stay within 0.07% of their 27 C values at -40 C and 125 C on hbt_typ and
 hbt_wcs, and the same 125 C readings fitted to +0.4 V fail on an rms error of 0.43%
 (tests/test_cold_bench.py).
 

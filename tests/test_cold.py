@@ -236,3 +236,30 @@ def test_overlap_that_appears_away_from_27_c_fails():
     assert cold.drift(Overlaps(0.0, 0.6e-15), Overlaps(0.0, 0.6e-15), -40.0)["cbep"] == 0.0
     with pytest.raises(cold.ColdError, match="cbep"):
         cold.drift(Overlaps(0.1e-15, 0.6e-15), Overlaps(0.0, 0.6e-15), -40.0)
+
+
+def test_network_worst_error_by_hand():
+    frequency = np.logspace(9, np.log10(200e9), 93)
+    admittance = cold.network_admittance(frequency, 1.44e-15, 35.6, 399.0, 21.5e-15)
+    admittance[40] *= 1.02
+    fit = cold.fit_network(frequency, admittance)
+    assert 0.015 < fit["worst_error"] < 0.025
+
+
+def test_ratios_to_the_card_by_hand():
+    class Fit:
+        def __init__(self, junction):
+            self.junction = junction
+
+    class Bench:
+        cbep, cbcp, junction = 0.21e-15, 0.6e-15, Fit(1.4e-15)
+        network = {"series": 46.0, "parallel": 380.0, "shunt": 43e-15}
+
+    card = {"be": {"overlap": 0.2e-15}, "bc": {"overlap": 0.5e-15}, "sub": {"junction": 1.5e-15},
+            "network": {"series": 23.0, "rsub": 400.0, "csub": 21.5e-15}}
+    ratios = cold.ratios(Bench(), card)
+    expected = {"cbep_over_cbeo": 1.05, "cbcp_over_cbco": 1.2, "junction_over_cjcp": 1.4 / 1.5,
+                "series_over_card": 2.0, "parallel_over_rsub": 0.95, "shunt_over_csub": 2.0}
+    assert ratios.keys() == expected.keys()
+    for name, value in expected.items():
+        assert abs(ratios[name] / value - 1) < 1e-12, name

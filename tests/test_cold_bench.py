@@ -57,6 +57,20 @@ def test_overlaps_and_junction_against_the_card(typical_extrinsic):
     assert bench.base_collector.voltages.max() <= card["bc"]["limit"] - cold.MARGIN
 
 
+@pytest.mark.parametrize("name, fit, card_name", [
+    ("cbcp", "base_collector", "bc"),
+    pytest.param("cbep", "base_emitter", "be", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss thex:cold:cbep_bound: the bound from the largest residual is smaller "
+                            "than Cbep's distance from cbeo")),
+])
+def test_overlap_lies_within_its_bound_of_the_card(typical_extrinsic, name, fit, card_name):
+    measured, _ = typical_extrinsic
+    bench = measured.cold
+    card = kit.card_parasitics("hbt_typ", 27.0)
+    distance = abs(getattr(bench, name) - card[card_name]["overlap"])
+    assert distance <= getattr(bench, fit).bound["overlap"]
+
+
 def test_branch_resistance_by_hand(typical_extrinsic):
     """The card's rbp also feeds the extrinsic base-collector junction cjep, so the branch seen from the
     collector carries rbp cjep/cjcp beside rbp and rs."""
@@ -121,6 +135,14 @@ def known_cold(tmp_path_factory):
     (folder / "known.sp").write_text(KNOWN_COLD)
     return cold.run_bench(folder / "run", ".include known.sp", "xdut c b e s known_cold", "known circuit", 52.8,
                           KNOWN_CARD, files=[folder / "known.sp"])
+
+
+def test_collector_emitter_capacitance_outside_the_substrate_fails(tmp_path):
+    """A capacitance from collector to emitter stays when the substrate is tied to the collector."""
+    (tmp_path / "known.sp").write_text(KNOWN_COLD.replace("Csp s2 s 21.5f", "Csp s2 s 21.5f\nCextra c e 0.2f"))
+    with pytest.raises(cold.ColdError, match="not the substrate junction"):
+        cold.run_bench(tmp_path / "run", ".include known.sp", "xdut c b e s known_cold", "known circuit", 52.8,
+                       KNOWN_CARD, files=[tmp_path / "known.sp"])
 
 
 def test_cold_bench_on_the_known_circuit(known_cold):
