@@ -69,9 +69,13 @@ First review
      - In quasi-saturation (0.4 V to 0.6 V above 1.8 mA) bilinear interpolation misses \|Y\| by 64% to
        114%.
      - medium
-     - Not built yet: the grid stops at 0.6 V and 1.78 mA; refinement by curvature and the
-       saturation boundary come with the full grid.
-     - pending: thex:grid:refinement, thex:grid:full.
+     - The full grid runs from 0.4 V and to 4.22 mA. Rows of 0.05 V below 0.7 V and columns of
+       eight per decade above 1 mA are added where the curvature at grid points predicts more than
+       half the bound; the saturation boundary is reported.
+     - tests/test_refine.py (the prediction by hand, the rule at half the bound in both orders);
+       tests/test_avalanche.py plays (0.45 V, 1.33 mA) and (0.45 V, 2.05 mA) at 27 C, which still
+       miss (6.2% and 15.6%, expected failures whose cells are left out), and (0.525 V, 1.33 mA)
+       and (0.525 V, 2.05 mA), which pass. The run at 125 C comes with the corners.
    * - 8
      - A 5% gap between NE and NF moves \|Y21\| by only 4.8%, so the NE-for-NF fault may not be caught.
      - medium
@@ -121,11 +125,12 @@ Second review
    * - 12
      - The grid stops at 1.6 V, short of the card's 2.0 V validity.
      - medium
-     - Not built yet: the planned region, against which coverage is measured, already runs to 2.2 V
-       and 4.22 mA, so the unbuilt part shows as missing coverage.
-     - The case holds: a session at 1.8 V, 2.0 V and 2.2 V (100 uA to 4.22 mA, hbt_typ, 27 C) gives
-       negative go, Cbe, Cbc and Cce at 100 uA, and a negative Rbe because the base current reverses
-       (-0.13 uA at 1.8 V, -1.07 uA at 2.2 V). Pending: thex:grid:full, hybrid_pi:spec:coverage.
+     - The grid runs to 2.2 V with the avalanche elements Rbc and gav in the circuit; where the base
+       current reverses, Rbe and gbe' are negative and are written as they are.
+     - tests/test_avalanche.py: at 2.0 V to 2.2 V and 5.6 uA to 10 uA Rbe and gbe' are negative and
+       every element has a value; (2.05 V, 7.5 uA) plays back within 5%, (2.15 V, 7.5 uA) misses Y11
+       by 9.1% (an expected failure, its cell left out). The playback of the full grid gives
+       coverage_pct = 87.5 (pending: hybrid_pi:spec:coverage).
 
 Third review
 ------------
@@ -174,16 +179,22 @@ Third review
      - With Rbe and gmo from DC, the avalanche transconductance gav is over-determined: read from
        Y21 at 2.2 V, 3 mA it has the opposite sign to the reading from Y11 and gives a negative go.
      - medium
-     - Not built yet: gav from Re Y11 with the expressions rewritten for gbe' and gm', and the Re Y21
-       difference reported as the check on gmo; it comes with the avalanche elements.
-     - pending: thex:findings:avalanche.
+     - gav is read from Re Y11, the expressions are written with gbe' and gm', and the Re Y21
+       difference is kept at every point as the check on the DC gmo (``gm_check``).
+     - tests/test_closed_forms.py: known circuits with Rbc and gav, one with 1/Rbe negative, come
+       back within 1% through ngspice and the chain; tests/test_avalanche.py at (2.2 V, 3.16 mA):
+       gav from Y11 is -2.5e-4 S with go positive, Re Y21 agrees within 5%, and gav from Re Y21
+       alone would take the other sign and a negative gbe'.
    * - 17
      - The planned rectangle includes deep saturation (at hbt_wcs, 27 C the search at 0.4 V, 4.22 mA
        stops at 3.28 mA with Ib = 1.89 mA), so coverage of the whole rectangle can never reach 100%.
      - medium
-     - Not built yet: a saturation rule fixed before any run (forced gain Ic/Ib positive and below
-       10) cuts the planned region, and its boundary is reported for every corner and temperature.
-     - pending: thex:grid:full, hybrid_pi:spec:coverage.
+     - A saturation rule fixed before any run (forced gain Ic/Ib positive and below 10) cuts the
+       planned region; cells with a saturated corner are neither planned nor counted, and their
+       held-out points are not played. The boundary is in the model's metadata.
+     - tests/test_refine.py: the rule just inside and just outside 10, and a reversed base current,
+       which is not saturation; coverage by hand with a saturated cell. At hbt_typ, 27 C no point
+       is saturated (least forced gain 34); the other corners come later with the corners.
 
 Found while building
 --------------------

@@ -2,14 +2,14 @@
 
 import pytest
 
-from thex import extraction, extrinsic, session
+from thex import extraction, extrinsic, grid, session
 
 
 @pytest.fixture(scope="session")
 def typical_extrinsic(tmp_path_factory):
-    """Flybacks, hot Z and the cold bench at hbt_typ, 27 C, with the cold sweep to 2.0 V."""
+    """Flybacks, hot Z and the cold bench at hbt_typ, 27 C, with the cold sweep to the grid's top Vce."""
     folder = tmp_path_factory.mktemp("typical") / "extrinsic"
-    return extrinsic.measure("npn13g2_1", "hbt_typ", 27.0, folder), folder
+    return extrinsic.measure("npn13g2_1", "hbt_typ", 27.0, folder, top=max(grid.FULL_GRID.vce)), folder
 
 
 @pytest.fixture(scope="session")

@@ -80,28 +80,56 @@ def test_forward_and_printed_forms_agree():
 SETS = {
     # Table 3, 26.8 mA, with the paper's access resistances
     "table3": dict(rb=1.6, rc=1.44, re=1.22, rbb=1.63, cbc=76.04e-15, cc=7.41e-15, cbe=3.005e-12, rbe=92.102,
-                   gmo=0.96968, tau_d=1.384e-12, go=0.5e-3, cce=3.32e-15, cbep=20e-15, cbcp=15e-15,
+                   gmo=0.96968, tau_d=1.384e-12, go=0.5e-3, cce=3.32e-15, gbc=0.0, gav=0.0, cbep=20e-15, cbcp=15e-15,
                    sub_cj=30e-15, sub_rs=10.0, sub_rp=200.0, sub_cp=100e-15),
     # npn13G2 at about 1 mA, with the card's overlaps and a substrate branch like the one the kit's has
     "sg13g2": dict(rb=23.2, rc=52.8, re=28.7, rbb=45.0, cbc=1.4e-15, cc=0.4e-15, cbe=9.0e-15, rbe=18000.0,
-                   gmo=0.038, tau_d=0.3e-12, go=3e-6, cce=1.1e-15, cbep=0.207e-15, cbcp=0.59e-15,
+                   gmo=0.038, tau_d=0.3e-12, go=3e-6, cce=1.1e-15, gbc=0.0, gav=0.0, cbep=0.207e-15, cbcp=0.59e-15,
                    sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15),
 }
+
+# the extended circuit: npn13G2-sized at about 3 mA with avalanche, and at about 10 uA where the
+# base current has reversed (1/Rbe and gbe' negative)
+AVALANCHE = {
+    "avalanche": dict(SETS["sg13g2"], rbb=45.0, cbc=1.2e-15, cc=0.4e-15, cbe=25e-15, rbe=2200.0, gmo=0.08,
+                      tau_d=0.3e-12, go=2e-5, cce=1.0e-15, gbc=4e-6, gav=2.5e-4),
+    "reversed": dict(SETS["sg13g2"], rbb=72.3, cbc=0.725e-15, cc=0.365e-15, cbe=2.71e-15, rbe=-2.07e5, gmo=3.76e-4,
+                     tau_d=21e-15, go=4e-8, cce=0.05e-15, gbc=4.41e-7, gav=2.17e-7),
+}
+
+
+def extract_known(folder, elements):
+    frequency, y = known_circuit.two_port(folder, dict(elements, vce=1.0, ic_target=1e-3))
+    assert np.all(np.abs(frequency / grid.sweep(1e3, 200e9, 40) - 1) <= 1e-9)
+    substrate = hybrid.substrate_y(frequency, *(elements[name] for name in ("sub_cj", "sub_rs", "sub_rp", "sub_cp")))
+    z = twoport.deembed_parasitics(y, frequency, elements["cbep"], elements["cbcp"], elements["rb"], elements["rc"],
+                                   substrate, elements["re"])
+    run = extraction.PointExtraction(frequency, z, elements["gmo"], elements["rbe"])
+    return run, run.run()
+
 
 @pytest.mark.spice
 @pytest.mark.parametrize("name", SETS)
 def test_known_circuit_comes_back(tmp_path, name):
     elements = SETS[name]
-    frequency, y = known_circuit.two_port(tmp_path, dict(elements, vce=1.0, ic_target=1e-3))
-    assert np.all(np.abs(frequency / grid.sweep(1e3, 200e9, 40) - 1) <= 1e-9)
-
-    substrate = hybrid.substrate_y(frequency, *(elements[name] for name in ("sub_cj", "sub_rs", "sub_rp", "sub_cp")))
-    z = twoport.deembed_parasitics(y, frequency, elements["cbep"], elements["cbcp"], elements["rb"], elements["rc"],
-                                   substrate, elements["re"])
-    extracted = extraction.PointExtraction(frequency, z, elements["gmo"], elements["rbe"]).run()
+    run, extracted = extract_known(tmp_path, elements)
     assert extracted is not None
     for element in extraction.INTRINSIC:
         assert abs(extracted[element] - elements[element]) <= 0.01 * abs(elements[element]), element
+    # no avalanche elements in the circuit, none read
+    assert abs(run.gbc) <= 1e-9 and abs(run.gav) <= 1e-9
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("name", AVALANCHE)
+def test_known_circuit_with_avalanche_comes_back(tmp_path, name):
+    elements = AVALANCHE[name]
+    run, extracted = extract_known(tmp_path, elements)
+    assert extracted is not None
+    for element in extraction.INTRINSIC:
+        assert abs(extracted[element] - elements[element]) <= 0.01 * abs(elements[element]), element
+    assert abs(run.gbc / elements["gbc"] - 1) <= 0.01 and abs(run.gav / elements["gav"] - 1) <= 0.01
+    assert abs(run.low["gm_check"]) <= 0.01
 
 
 def test_printed_forms_miss_on_the_known_circuits():
@@ -115,3 +143,21 @@ def test_printed_forms_miss_on_the_known_circuits():
         assert extraction_run.run() is not None
         errors[name] = extraction_run.printed["cc"] / elements["cc"] - 1
     assert errors["table3"] > 0.1 and errors["sg13g2"] > 0.1
+
+
+@pytest.mark.parametrize("name", AVALANCHE)
+def test_extended_expressions_hold_on_the_extended_circuit(name):
+    """(8) and (9) with gbc and gav are exact at every frequency, and (1) tends to the extended (10)."""
+    elements = AVALANCHE[name]
+    frequency = grid.sweep(1e3, 200e9, 40)
+    z = hybrid.intrinsic_z(frequency, **{key: elements[key] for key in hybrid.ELEMENTS})
+    cce = closed_forms.expression_8(frequency, z, elements["rbb"], elements["cc"], elements["gbc"])
+    assert np.max(np.abs(cce / elements["cce"] - 1)) < 1e-6
+    tau_d = closed_forms.expression_9(frequency, z, elements["rbe"], elements["cbe"], elements["gav"])
+    assert np.max(np.abs(tau_d / elements["tau_d"] - 1)) < 1e-6
+    arguments = (elements["gmo"], elements["rbe"], elements["gbc"], elements["gav"])
+    p1 = closed_forms.p1_of_go(elements["go"], *arguments)
+    assert abs(closed_forms.expression_1(frequency[:1], z[:1])[0] / p1 - 1) < 1e-6
+    assert abs(closed_forms.go_of_p1(p1, *arguments) / elements["go"] - 1) < 1e-12
+    # without the extension, (10) as printed misses go on these circuits
+    assert abs(elements["gmo"] * elements["rbe"] * p1 / elements["go"] - 1) > 0.1

@@ -40,7 +40,7 @@ KNOWN_CARD = {
 }
 # the intrinsic elements of the known hot circuit, as in the closed-form tests at about 1 mA
 INTRINSIC = dict(rbb=45.0, cbc=1.4e-15, cc=0.4e-15, cbe=9.0e-15, rbe=18000.0, gmo=0.038, tau_d=0.3e-12, go=3e-6,
-                 cce=1.1e-15)
+                 cce=1.1e-15, gbc=0.0, gav=0.0)
 
 # the kit's device
 

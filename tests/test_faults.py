@@ -44,7 +44,7 @@ def test_low_current_point_is_no_target(tmp_path):
 
 def test_change_follows_the_coefficients():
     elements = dict(rb=23.2, rc=52.8, re=28.7, rbb=45.0, cbc=1.4e-15, cc=0.4e-15, cbe=9.0e-15, rbe=18000.0,
-                    gmo=0.038, tau_d=0.3e-12, go=3e-6, cce=1.1e-15, cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15,
+                    gmo=0.038, tau_d=0.3e-12, go=3e-6, cce=1.1e-15, gbc=2e-7, gav=1e-6, cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15,
                     sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15)
     frequency = np.array([5e9, 40e9])
     assert faults.ne_for_nf_change(elements, 1.05, 1.05, frequency) == 0

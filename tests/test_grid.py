@@ -8,17 +8,17 @@ from thex import grid
 
 
 def test_holdout_points_are_off_the_grid_in_both_axes():
-    points = grid.holdout_points(grid.FIRST_GRID)
-    assert len(points) == (len(grid.FIRST_GRID.vce) - 1) * (len(grid.FIRST_GRID.ic) - 1) + 2
+    points = grid.holdout_points(grid.FULL_GRID)
+    assert len(points) == (len(grid.FULL_GRID.vce) - 1) * (len(grid.FULL_GRID.ic) - 1) + 2
     for vce, ic in points:
-        assert min(abs(vce - value) for value in grid.FIRST_GRID.vce) > 1e-6
-        assert min(abs(math.log(ic / value)) for value in grid.FIRST_GRID.ic) > 1e-3
+        assert min(abs(vce - value) for value in grid.FULL_GRID.vce) > 1e-6
+        assert min(abs(math.log(ic / value)) for value in grid.FULL_GRID.ic) > 1e-3
 
 
 def test_last_interval_points():
-    vce_point, ic_point = grid.last_interval_points(grid.FIRST_GRID)
-    assert grid.FIRST_GRID.vce[-2] < vce_point[0] < grid.FIRST_GRID.vce[-1]
-    assert grid.FIRST_GRID.ic[-2] < ic_point[1] < grid.FIRST_GRID.ic[-1]
+    vce_point, ic_point = grid.last_interval_points(grid.FULL_GRID)
+    assert grid.FULL_GRID.vce[-2] < vce_point[0] < grid.FULL_GRID.vce[-1]
+    assert grid.FULL_GRID.ic[-2] < ic_point[1] < grid.FULL_GRID.ic[-1]
 
 
 def test_sweep_follows_ngspice_over_and_under_a_decade():

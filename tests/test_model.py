@@ -13,7 +13,7 @@ IC = (1e-4, 1e-3, 1e-2)
 
 ELEMENTS = dict(rb=20.0, rc=50.0, re=28.0, rbb=60.0, cbc=3e-15, cc=1.5e-15, cbe=40e-15, rbe=7000.0,
                 gmo=0.038, tau_d=0.3e-12, go=5e-6, cce=1.5e-15,
-                cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15)
+                gbc=2e-7, gav=1e-6, cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15)
 
 
 def grid_table(vce=VCE, ic=IC):
@@ -23,7 +23,8 @@ def grid_table(vce=VCE, ic=IC):
             row = dict(vce=v, ic_target=i, reachable=True, **ELEMENTS)
             row.update(gmo=i / 0.026 * (1 + 0.1 * v), cbe=2e-14 + 4e-12 * i + 1e-15 * v,
                        rbe=0.026 * 120 / i * (1 + 0.05 * v), go=1e-6 * (1 + a + 4 * b),
-                       rbb=40 + 7 * a + 2 * b * b, rb=20 + a + 3 * b)
+                       rbb=40 + 7 * a + 2 * b * b, rb=20 + a + 3 * b, gbc=1e-7 * (1 + 2 * a + 5 * b * b),
+                       gav=1e-6 * (-1) ** (a + b) * (1 + 0.3 * a + 0.2 * b), sub_cj=1e-15 * (1 + 0.1 * a + 0.03 * b * b))
             rows.append(row)
     return pd.DataFrame(rows)
 
@@ -62,6 +63,14 @@ def test_interpolate_matches_bilinear_formula(vce, ic, cell):
     conductance = [1 / corner(table, v, i, "rbe") for v in (v0, v1) for i in (i0, i1)]
     expected_rbe = 1 / math.exp(bilinear(*np.log(conductance), t, u))
     assert abs(result["rbe"] / expected_rbe - 1) < 1e-12
+
+    # the avalanche elements: gbc positive at every corner, on its logarithm; gav changes sign, linear
+    gbc = [corner(table, v, i, "gbc") for v in (v0, v1) for i in (i0, i1)]
+    assert abs(result["gbc"] / math.exp(bilinear(*np.log(gbc), t, u)) - 1) < 1e-12
+    gav = [corner(table, v, i, "gav") for v in (v0, v1) for i in (i0, i1)]
+    assert len(set(gav)) == 4 and abs(result["gav"] - bilinear(*gav, t, u)) < 1e-18
+    junction = [corner(table, v, i, "sub_cj") for v in (v0, v1) for i in (i0, i1)]
+    assert abs(result["sub_cj"] / bilinear(*junction, t, u) - 1) < 1e-12
 
     assert model.cell_of(table, vce, ic) == ((v0, i0), (v0, i1), (v1, i0), (v1, i1))
 

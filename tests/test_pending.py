@@ -83,7 +83,7 @@ def grid_table(vces, ics, broken=()):
         for ic in ics:
             row = dict(vce=vce, ic_target=ic, reachable=True, rb=20.0, rc=50.0, re=28.0, rbb=40.0, cbc=1e-15,
                        cc=1e-15, cbe=5e-15, rbe=1e4, gmo=ic / 0.026, tau_d=0.0, go=1e-6, cce=1e-15,
-                       cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15)
+                       gbc=2e-7, gav=1e-6, cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15)
             if (vce, ic) in broken:
                 row["rbb"] = math.nan
             rows.append(row)

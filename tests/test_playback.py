@@ -7,7 +7,7 @@ from thex import hybrid, playback
 
 ELEMENTS = dict(rb=20.0, rc=50.0, re=28.0, rbb=60.0, cbc=3e-15, cc=1.5e-15, cbe=40e-15, rbe=7000.0,
                 gmo=0.038, tau_d=0.3e-12, go=5e-6, cce=1.5e-15,
-                cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15)
+                gbc=2e-7, gav=1e-6, cbep=0.2e-15, cbcp=0.6e-15, sub_cj=1.2e-15, sub_rs=36.0, sub_rp=400.0, sub_cp=21.5e-15)
 
 
 def two_port(*entries):

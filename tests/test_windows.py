@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from thex.windows import WindowError, choose
+from thex import windows
+from thex.windows import TIE, TIE_FLOOR, WindowError, choose
 
 FREQUENCY = np.logspace(3, 11, 81)
 OMEGA2 = (2 * np.pi * FREQUENCY) ** 2
@@ -72,6 +73,104 @@ def test_tie_goes_to_wider_window():
 
     assert window.spread == 0
     assert (window.start, window.stop) == (40, 54)
+
+
+def brute_force(values, min_points, widest, reference=0.0):
+    spreads = {}
+    for width in range(min_points, widest + 1):
+        for start in range(values.size - width + 1):
+            window = values[start:start + width]
+            magnitude = max(abs(np.mean(window)), reference)
+            spreads[start, width] = (np.max(window) - np.min(window)) / magnitude if magnitude else math.inf
+    return spreads
+
+
+def flattest(spreads):
+    lowest = min(spreads.values())
+    close = [(width, -start) for (start, width), spread in spreads.items()
+             if spread <= lowest + max(TIE * lowest, TIE_FLOOR)]
+    width, start = max(close)
+    return -start, width
+
+
+def case(name, seed):
+    rng = np.random.default_rng(seed)
+    if name == "noise":
+        return 2 + 0.01 * rng.standard_normal(60), {}
+    if name == "offset":
+        return 1e6 + 1e-3 * rng.standard_normal(60), {}
+    if name == "about zero":
+        return 1e-3 * rng.standard_normal(50), {"reference": 0.01}
+    if name == "last points":
+        values = 3 + 0.01 * rng.standard_normal(70)
+        values[-8:] = 3 + 1e-6 * rng.standard_normal(8)
+        return values, {}
+    if name == "widest":
+        values = np.full(45, 0.7)
+        values[0] = 0.9
+        return values, {}
+    return 5 + 0.01 * rng.standard_normal(60), {"max_points": 20, "min_points": 5}
+
+
+@pytest.mark.parametrize("name, seed", [("noise", 1), ("noise", 2), ("offset", 3), ("offset", 4), ("about zero", 5),
+                                        ("last points", 6), ("widest", 7), ("max points", 8)])
+def test_constant_scan_against_brute_force(name, seed):
+    values, options = case(name, seed)
+    min_points = options.get("min_points", 8)
+    widest = options.get("max_points", values.size)
+    expected = brute_force(values, min_points, widest, options.get("reference", 0.0))
+
+    start, width, spread = windows._scan_constant(values, min_points, widest, options.get("reference", 0.0))
+    window = choose(FREQUENCY[:values.size], values, "constant", **options)
+
+    for key, value in zip(zip(start.tolist(), width.tolist()), spread):
+        assert value == pytest.approx(expected[key], rel=1e-12)
+    lowest = min(expected.values())
+    close = {key for key, value in expected.items() if value <= lowest + max(TIE * lowest, TIE_FLOOR)}
+    assert close <= set(zip(start.tolist(), width.tolist()))
+    assert (window.start, window.stop - window.start) == flattest(expected)
+
+
+@pytest.mark.parametrize("level", [0.01, 4.0])
+@pytest.mark.parametrize("smaller_first", [True, False])
+def test_spreads_just_beyond_the_tie_tolerance(level, smaller_first):
+    values = 100 * (-1.0) ** np.arange(FREQUENCY.size)
+    low, high = (10, 50) if smaller_first else (50, 10)
+    for start, spread in ((low, level), (high, level + 1.5 * max(TIE * level, TIE_FLOOR))):
+        values[start:start + 12] = 1.0
+        values[start + 4] = 1 + spread / 2
+        values[start + 7] = 1 - spread / 2
+
+    window = choose(FREQUENCY, values, "constant")
+
+    assert (window.start, window.stop) == (low, low + 12)
+
+
+def running_spreads(values, min_points):
+    # Means grown a point at a time, rounded as choose rounds them
+    spreads = {}
+    for width in range(min_points, values.size + 1):
+        for start in range(values.size - width + 1):
+            mean = values[start]
+            for points in range(2, width + 1):
+                mean += (values[start + points - 1] - mean) / points
+            window = values[start:start + width]
+            spreads[start, width] = (window.max() - window.min()) / abs(mean)
+    return spreads
+
+
+@pytest.mark.parametrize("shift", np.linspace(1.1660e-10, 1.1672e-10, 7))
+def test_spreads_at_the_tie_tolerance_follow_running_means(shift):
+    # A fourteen-point stretch whose spreads sit within rounding of tying with a twelve-point one
+    values = 100 * (-1.0) ** np.arange(40)
+    values[4:16] = 1.0
+    values[8], values[11] = 1.005, 0.995
+    values[22:36] = 1.0 - shift
+    values[28], values[29] = 1.005, 0.995
+
+    window = choose(FREQUENCY[:40], values, "constant")
+
+    assert (window.start, window.stop - window.start) == flattest(running_spreads(values, 8))
 
 
 def test_intercept_and_slope_of_a_line():

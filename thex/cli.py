@@ -84,11 +84,11 @@ def command_report(arguments):
 
 def bare_ngspice_seconds(device, section, temp_c):
     """Wall time of ngspice alone on the decks that the last extraction wrote."""
-    runs = run.BUILD / "runs"
-    name = f"{device}_{run.corner_name(section, temp_c)}"
-    decks = [(runs / f"{name}_extrinsic", deck) for deck in ("flyback_re.sp", "flyback_rc.sp", "hotz_rb.sp")]
-    decks += [(runs / f"{name}_extrinsic" / "cold", deck) for deck in ("cold.sp", "cold_tied.sp")]
-    decks.append((runs / f"{name}_session", "session.sp"))
+    folders = run.session_folders(device, section, temp_c)
+    decks = [(folders["extrinsic"], deck) for deck in ("flyback_re.sp", "flyback_rc.sp", "hotz_rb.sp")]
+    decks += [(folders["extrinsic"] / "cold", deck) for deck in ("cold.sp", "cold_tied.sp")]
+    decks += [(folders[kind], "session.sp") for kind in ("session", "rows", "columns")
+              if (folders[kind] / "session.sp").is_file()]
     started = time.perf_counter()
     for folder, deck in decks:
         spice.run(folder, deck, log_name=f"{Path(deck).stem}.bench.out")
@@ -97,11 +97,11 @@ def bare_ngspice_seconds(device, section, temp_c):
 
 def command_benchmark(arguments):
     started = time.perf_counter()
-    run.extract(arguments.device, arguments.corner, arguments.temp, jobs=1)
+    table, _, _ = run.extract(arguments.device, arguments.corner, arguments.temp, jobs=1)
     total = time.perf_counter() - started
     bare = bare_ngspice_seconds(arguments.device, arguments.corner, arguments.temp)
-    points = len(grid.FIRST_GRID.points())
-    print(f"extraction of {arguments.corner} at {arguments.temp:g} C over the first grid ({points} bias points), one core")
+    print(f"extraction of {arguments.corner} at {arguments.temp:g} C over the full grid ({len(table)} bias points, "
+          f"refinement included), one core")
     print(f"  thex extract wall time   {total:8.2f} s   (target 60 s)")
     print(f"  bare ngspice, same decks {bare:8.2f} s")
     print(f"  ratio                    {total / bare:8.2f}     (target 1.2)")

@@ -14,6 +14,7 @@ COLLECTOR_SWEEP = (0.1, 2.0)
 COLLECTOR_STEP = 0.05
 BAND = (1e8, 1e9)
 NETWORK_BAND = (1e9, 200e9)
+NETWORK = ("junction", "series", "parallel", "shunt")
 MARGIN = 0.1
 # Above about 0.2 V the forward-biased junction adds diffusion charge to its depletion charge (at
 # +0.4 V it moves Cbep by 0.12% on the typical card), so the fits stop at this forward voltage.
@@ -171,6 +172,23 @@ class Substrate:
     frequency: np.ndarray
     vcs: np.ndarray
     admittance: np.ndarray
+    networks: np.ndarray = None
+
+    def share(self, vcs):
+        """The interval of the collector sweep that holds vcs, and the share of the way along it."""
+        index = min(int(np.searchsorted(self.vcs, vcs, side="right")) - 1, self.vcs.size - 2)
+        index = max(index, 0)
+        return index, (vcs - self.vcs[index]) / (self.vcs[index + 1] - self.vcs[index])
+
+    def network_at(self, vcs, frequency=None):
+        """The fitted network at vcs, each element linear between the sweep's voltages, and its worst
+        error over the band against the measured branch there."""
+        measured = self.at(vcs, frequency)
+        index, share = self.share(vcs)
+        values = (1 - share) * self.networks[index] + share * self.networks[index + 1]
+        inside = in_band(self.frequency, NETWORK_BAND)
+        error = np.abs(network_admittance(self.frequency[inside], *values) - measured[inside]) / np.abs(measured[inside])
+        return dict(zip(NETWORK, (float(value) for value in values)), worst_error=float(error.max()))
 
     def at(self, vcs, frequency=None):
         if not self.vcs[0] - 1e-12 <= vcs <= self.vcs[-1] + 1e-12:
@@ -180,9 +198,7 @@ class Substrate:
             frequency = np.asarray(frequency)
             if frequency.shape != self.frequency.shape or np.any(np.abs(frequency / self.frequency - 1) > 1e-9):
                 raise ColdError("the cold bench's sweep differs in frequency from the sweep to be de-embedded")
-        index = min(int(np.searchsorted(self.vcs, vcs, side="right")) - 1, self.vcs.size - 2)
-        index = max(index, 0)
-        share = (vcs - self.vcs[index]) / (self.vcs[index + 1] - self.vcs[index])
+        index, share = self.share(vcs)
         return (1 - share) * self.admittance[index] + share * self.admittance[index + 1]
 
 
@@ -351,11 +367,17 @@ def read(folder, vces, rc, card, limits=None):
     junction = _fit_below(readings, limits["sub"], "substrate junction C(V)", False)
 
     vanish = tied_ratio(folder, vces, currents)
-    substrate = Substrate(sweep_frequency, np.array(vces, dtype=float), admittance)
+    # the network at every voltage of the sweep, each fit started from the one before
+    fits, start = [], None
+    for row in admittance:
+        fit = fit_network(sweep_frequency, row, start=start)
+        fits.append(fit)
+        start = [fit[name] for name in NETWORK]
+    networks = np.array([[fit[name] for name in NETWORK] for fit in fits])
+    substrate = Substrate(sweep_frequency, np.array(vces, dtype=float), admittance, networks)
     result = Cold(base_emitter, base_collector, junction, substrate, vanish, band_frequency=frequency_band,
                   card=card)
-    reference = substrate.at(float(vces[0]))
-    result.network = dict(fit_network(sweep_frequency, reference), vcs=float(vces[0]))
+    result.network = dict(fits[0], vcs=float(vces[0]))
     return result
 
 
@@ -413,8 +435,11 @@ def network_admittance(frequency, junction, series, parallel, shunt):
     return 1 / impedance
 
 
-def fit_network(frequency, admittance, band=NETWORK_BAND):
-    """Junction, series resistance and a parallel R and C fitted to the branch over the band."""
+def fit_network(frequency, admittance, band=NETWORK_BAND, start=None):
+    """Junction, series resistance and a parallel R and C fitted to the branch over the band.
+
+    Without a start, the fit tries three starts read off the admittance and keeps the best.
+    """
     inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
     f, y = frequency[inside], admittance[inside]
     if f.size < 8:
@@ -429,11 +454,15 @@ def fit_network(frequency, admittance, band=NETWORK_BAND):
     junction = -1 / (2 * np.pi * f[0] * impedance[0].imag)
     top = max(impedance[-1].real, 1e-3)
     low = max(impedance[0].real - top, top)
+    if start is None:
+        starts = [[junction, share * top, low, corner / (2 * np.pi * 20e9 * low)]
+                  for share, corner in ((0.5, 1.0), (0.9, 0.3), (0.2, 3.0))]
+    else:
+        starts = [start]
     best = None
-    for series_share, corner in ((0.5, 1.0), (0.9, 0.3), (0.2, 3.0)):
-        shunt = corner / (2 * np.pi * 20e9 * low)
-        start = np.log([junction, series_share * top, low, shunt])
-        result = least_squares(residual, start, xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=MAX_EVALUATIONS)
+    for values in starts:
+        result = least_squares(residual, np.log(values), xtol=1e-14, ftol=1e-14, gtol=1e-14,
+                               max_nfev=MAX_EVALUATIONS)
         if best is None or result.cost < best.cost:
             best = result
     junction, series, parallel, shunt = (float(value) for value in np.exp(best.x))

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import closed_forms as forms
-from . import cold, gummel, hybrid, kit, twoport, windows
+from . import cold, grid, gummel, hybrid, kit, twoport, windows
 
 # search ranges of the windows
 P1_TOP = 10e9
@@ -16,7 +16,10 @@ TAU_BOTTOM = 1e9
 # stretch where go dominates is also a straight line and would otherwise win.
 CROSSOVER_MARGIN = 30.0
 
+# top of the low-frequency readings of gbc and gav: the lowest decade of the isothermal sweep
+LOW_TOP = 10e3
 MAX_CORRECTIONS = 20
+STEP = 1e-6
 CORRECTION_STOP = 1e-9
 HALVINGS = 10
 SINGULAR_CUT = 1e-5
@@ -26,6 +29,9 @@ FLAT_LIMIT = 0.02
 UNSTABLE_LIMIT = 0.05
 INTRINSIC = ("go", "cbe", "cbc", "cc", "rbb", "cce", "tau_d")
 DEEMBEDDED = ("rb", "rc", "re") + hybrid.PARASITICS
+LOW_FREQUENCY = ("gbc", "gav")
+# the elements that the seven readings take as given
+GIVEN = ("rbe", "gmo") + LOW_FREQUENCY + DEEMBEDDED
 READINGS = ("p1", "p2", "p3", "p4", "rbb", "cce", "tau_d")
 EXPRESSION_NUMBER = {"p1": 1, "p2": 2, "p3": 3, "p4": 4, "rbb": 7, "cce": 8, "tau_d": 9}
 
@@ -50,14 +56,16 @@ class PointResult:
 
 
 def window_value(frequency, values, form, start, stop):
-    """The value a given window gives, in its form."""
-    y = values[start:stop]
+    """The value a given window gives, in its form; values may carry a leading batch axis."""
+    y = values[..., start:stop]
+    mean = y.mean(axis=-1)
     if form == "constant":
-        return float(y.mean())
+        return mean if np.ndim(mean) else float(mean)
     omega2 = (2 * np.pi * frequency[start:stop]) ** 2
     x = omega2 - omega2.mean()
-    slope = float(np.dot(x, y - y.mean()) / np.dot(x, x))
-    return float(y.mean() - slope * omega2.mean()) if form == "intercept" else slope
+    slope = np.sum(x * (y - mean[..., None]), axis=-1) / np.dot(x, x)
+    value = mean - slope * omega2.mean() if form == "intercept" else slope
+    return value if np.ndim(value) else float(value)
 
 
 def window_points(spans):
@@ -73,13 +81,13 @@ def window_points(spans):
     return np.array(index), parts
 
 
-def paper_forward(elements, gmo, rbe):
+def paper_forward(elements, gmo, rbe, gbc=0.0, gav=0.0):
     """The P1 to P4 that the printed forms (10) to (13) tie to a set of elements."""
     re = forms.re_of(gmo, rbe)
     coupling = elements["go"] * re * elements["cbe"]
     p2 = elements["cbc"] + elements["cc"] + 2 * coupling
     return {
-        "p1": elements["go"] / (gmo * rbe),
+        "p1": forms.p1_of_go(elements["go"], gmo, rbe, gbc, gav) if gbc or gav else elements["go"] / (gmo * rbe),
         "p2": p2,
         "p3": re * elements["cbe"] / p2,
         "p4": elements["rbb"] * (elements["cc"] * (1 + coupling / (p2 - 2 * coupling)) + coupling) / p2,
@@ -127,6 +135,9 @@ class PointExtraction:
         self.z = z
         self.gmo = gmo
         self.rbe = rbe
+        self.gbc = 0.0
+        self.gav = 0.0
+        self.low = {}
         self.readings = {}
         self.misses = []
         self.passes = 0
@@ -136,34 +147,69 @@ class PointExtraction:
         self.moves = {}
         self.first_moves = {}
 
-    def expressions(self, z, elements, index=slice(None)):
+    def expressions(self, z, elements, index=slice(None), fixed=None, y=None):
         f = self.frequency[index]
+        if fixed is not None:
+            return dict(fixed, cce=forms.expression_8(f, z, elements["rbb"], elements["cc"], self.gbc, fixed["y"]),
+                        tau_d=forms.expression_9(f, z, self.rbe, elements["cbe"], self.gav))
         return {
             "p1": forms.expression_1(f, z),
             "p2": forms.expression_2(f, z),
             "p3": forms.expression_3(f, z),
             "p4": forms.expression_4(f, z),
             "rbb": forms.expression_7(f, z),
-            "cce": forms.expression_8(f, z, elements["rbb"], elements["cc"]),
-            "tau_d": forms.expression_9(f, z, self.rbe, elements["cbe"]),
+            "cce": forms.expression_8(f, z, elements["rbb"], elements["cc"], self.gbc, y),
+            "tau_d": forms.expression_9(f, z, self.rbe, elements["cbe"], self.gav),
         }
 
-    def model_z(self, elements, index=slice(None)):
+    def model_y(self, elements, index=slice(None)):
         values = {name: elements[name] for name in INTRINSIC}
-        return hybrid.intrinsic_z(self.frequency[index], gmo=self.gmo, rbe=self.rbe, **values)
+        return hybrid.intrinsic_y(self.frequency[index], gmo=self.gmo, rbe=self.rbe, gbc=self.gbc, gav=self.gav,
+                                  **values)
+
+    def modelled(self, elements, index=slice(None)):
+        """The expressions on the Fig. 1 circuit of the elements."""
+        y = self.model_y(elements, index)
+        return self.expressions(twoport.z_from_y(y), elements, index, y=y)
+
+    def read_low_frequency(self, rbb):
+        """gbc and gav where the circuit is resistive, and Re Y21 as the check on the DC gmo.
+
+        With Rbe and gmo from DC, Re Y11 gives gav, and Re Y21 over-determines the set; read from
+        Y21 instead, gav can take the wrong sign and flip Re Y11.
+        """
+        inside = self.frequency <= LOW_TOP
+        if np.count_nonzero(inside) < 5:
+            raise ExtractionError(f"fewer than 5 sweep points up to {LOW_TOP:g} Hz for the low-frequency readings")
+        y = twoport.inverse(self.z[inside])
+        omega2 = self.omega2[inside]
+        re11, re12, re21 = (float(np.polyfit(omega2, y[:, i, j].real, 1)[1]) for i, j in ((0, 0), (0, 1), (1, 0)))
+        divider = 1 - re11 * rbb
+        self.gbc = -re12 / divider
+        gbe = re11 / divider - self.gbc
+        self.gav = 1 / self.rbe - gbe
+        gm_y21 = re21 / divider + self.gbc
+        self.low = {"re_y11": re11, "re_y12": re12, "re_y21": re21, "gbe_lf": gbe, "gm_y21": gm_y21,
+                    "gm_check": gm_y21 / (self.gmo + self.gav) - 1}
 
     def implied(self, elements):
-        values = paper_forward(elements, self.gmo, self.rbe)
+        values = paper_forward(elements, self.gmo, self.rbe, self.gbc, self.gav)
         values.update({name: elements[name] for name in ("rbb", "cce", "tau_d")})
         return values
 
-    def corrected(self, elements, index=slice(None)):
+    def fixed_expressions(self, index=slice(None)):
+        """The measured expressions that do not depend on the elements."""
+        f, z = self.frequency[index], self.z[index]
+        return {"p1": forms.expression_1(f, z), "p2": forms.expression_2(f, z), "p3": forms.expression_3(f, z),
+                "p4": forms.expression_4(f, z), "rbb": forms.expression_7(f, z), "y": twoport.inverse(z)}
+
+    def corrected(self, elements, index=slice(None), fixed=None):
         """Each expression less its defect on the Fig. 1 circuit of the elements, in the element's units.
 
         On a Fig. 1 circuit every corrected series is exactly flat at the element's value.
         """
-        measured = self.expressions(self.z[index], elements, index)
-        modelled = self.expressions(self.model_z(elements, index), elements, index)
+        measured = self.expressions(self.z[index], elements, index, fixed)
+        modelled = self.modelled(elements, index)
         implied = self.implied(elements)
         series = {}
         for name in READINGS:
@@ -179,9 +225,11 @@ class PointExtraction:
         return {name: (transit if name == "tau_d" else 0.0) for name in READINGS}
 
     def limits(self, crossover):
-        return {"p1": {"f_hi": P1_TOP}, "p2": {}, "p3": {"f_lo": CROSSOVER_MARGIN * crossover},
-                "p4": {"f_lo": CROSSOVER_MARGIN * crossover}, "rbb": {"f_lo": RBB_BOTTOM},
-                "cce": {"f_lo": CROSSOVER_MARGIN * crossover}, "tau_d": {"f_lo": TAU_BOTTOM}}
+        # Where avalanche is strong, P1 holds gbc and thirty times the crossover can pass the top of
+        # the sweep; those readings then start where Rbb is read.
+        bottom = min(CROSSOVER_MARGIN * crossover, RBB_BOTTOM)
+        return {"p1": {"f_hi": P1_TOP}, "p2": {}, "p3": {"f_lo": bottom}, "p4": {"f_lo": bottom},
+                "rbb": {"f_lo": RBB_BOTTOM}, "cce": {"f_lo": bottom}, "tau_d": {"f_lo": TAU_BOTTOM}}
 
     def solve(self, elements, residual_of):
         """Gauss-Newton steps on the seven readings, from the given elements.
@@ -199,22 +247,29 @@ class PointExtraction:
         reading_scale = np.array([abs(self.implied(elements)[name]) for name in ("p1", "p2", "p3", "p4")]
                                  + [abs(elements["rbb"]), capacitance, time])
 
-        def residual(vector):
-            trial = dict(zip(names, vector * scale))
-            return residual_of(trial) / reading_scale
+        def residual(vectors):
+            """Residuals of a batch of vectors, one row each.
+
+            A trial circuit can be singular at a frequency; its residual is then not finite, and the
+            steps below turn it down, so numpy is kept from warning about it.
+            """
+            vectors = np.atleast_2d(vectors)
+            trial = {name: (vectors[:, column] * scale[column])[:, None] for column, name in enumerate(names)}
+            with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+                return residual_of(trial) / reading_scale
 
         vector = np.array([elements[name] for name in names]) / scale
-        current = residual(vector)
+        current = residual(vector)[0]
         for count in range(1, MAX_CORRECTIONS + 1):
-            jacobian = np.empty((len(READINGS), len(names)))
-            for column in range(len(names)):
-                step = np.zeros(len(names))
-                step[column] = 1e-6
-                jacobian[:, column] = (residual(vector + step) - current) / 1e-6
+            # all columns of the Jacobian in one batch
+            steps = vector + STEP * np.eye(len(names))
+            jacobian = ((residual(steps) - current) / STEP).T
+            if not np.all(np.isfinite(jacobian)):
+                raise ExtractionError("a step of the Jacobian left the circuit singular")
             delta = -np.linalg.pinv(jacobian, rcond=SINGULAR_CUT) @ current
             # halve a step that does not lower the residual
             for _ in range(HALVINGS):
-                trial = residual(vector + delta)
+                trial = residual(vector + delta)[0]
                 if np.all(np.isfinite(trial)) and np.linalg.norm(trial) < np.linalg.norm(current):
                     break
                 delta = delta / 2
@@ -232,14 +287,28 @@ class PointExtraction:
         return dict(zip(names, vector * scale))
 
     def residual_on(self, spans):
-        """Residual of the seven readings, each the mean of its corrected series over its span."""
-        index, parts = window_points(spans)
+        """Residual of the seven readings, each the mean of its corrected series over its span.
 
+        It takes a batch of trials, elements of shape (batch, 1), and gives one row per trial.
+        """
+        index, parts = window_points(spans)
+        fixed = self.fixed_expressions(index)
+
+        omega2 = self.omega2[index]
+
+        # The corrected series less the implied value is the measured expression less the modelled
+        # one, so the implied values are left out here.
         def residual(trial):
-            series = self.corrected(trial, index)
-            implied = self.implied(trial)
-            return np.array([series[name][parts[name][0]:parts[name][1]].mean() - implied[name]
-                             for name in READINGS])
+            measured = self.expressions(self.z[index], trial, index, fixed)
+            modelled = self.modelled(trial, index)
+            result = np.empty((len(trial["go"]), len(READINGS)))
+            for column, name in enumerate(READINGS):
+                start, stop = parts[name]
+                difference = measured[name][..., start:stop] - modelled[name][..., start:stop]
+                if name == "p3":
+                    difference = difference / omega2[start:stop]
+                result[:, column] = np.add.reduce(difference, axis=-1) / (stop - start)
+            return result
         return residual
 
     def solve_on(self, spans, elements):
@@ -301,6 +370,14 @@ class PointExtraction:
         return elements
 
     def run(self):
+        """The seven elements, or None with the reason on the miss list."""
+        try:
+            return self._run()
+        except windows.WindowError as error:
+            self.misses.append(("window", str(error)))
+            return None
+
+    def _run(self):
         f, z = self.frequency, self.z
 
         # first pass: each expression as printed, in its own form
@@ -310,7 +387,7 @@ class PointExtraction:
         first["p2"] = windows.choose(f, series["p2"], "constant")
         p = {name: window.best for name, window in first.items()}
         go_estimate = self.gmo * self.rbe * p["p1"]
-        crossover = abs(go_estimate) / (2 * math.pi * (1 + self.gmo * self.rbe) * abs(p["p2"]))
+        crossover = abs(go_estimate) / (2 * math.pi * abs(1 + self.gmo * self.rbe) * abs(p["p2"]))
         limits = self.search = self.limits(crossover)
         series["p3"], series["p4"], series["rbb"] = (forms.expression_3(f, z), forms.expression_4(f, z),
                                                      forms.expression_7(f, z))
@@ -318,13 +395,19 @@ class PointExtraction:
         first["p4"] = windows.choose(f, series["p4"], "constant", **limits["p4"])
         first["rbb"] = windows.choose(f, series["rbb"], "constant", **limits["rbb"])
         p.update({name: first[name].best for name in ("p3", "p4", "rbb")})
-        printed = forms.paper_elements(p["p1"], p["p2"], p["p3"], p["p4"], p["rbb"], self.gmo, self.rbe)
+        try:
+            self.read_low_frequency(p["rbb"])
+        except ExtractionError as error:
+            self.misses.append(("low frequency", str(error)))
+            return None
+        printed = forms.paper_elements(p["p1"], p["p2"], p["p3"], p["p4"], p["rbb"], self.gmo, self.rbe,
+                                       self.gbc, self.gav)
         printed["rbb"] = p["rbb"]
-        series["tau_d"] = forms.expression_9(f, z, self.rbe, printed["cbe"])
+        series["tau_d"] = forms.expression_9(f, z, self.rbe, printed["cbe"], self.gav)
         first["tau_d"] = windows.choose(f, series["tau_d"], "constant",
                                         reference=abs(forms.re_of(self.gmo, self.rbe) * printed["cbe"]), **limits["tau_d"])
         printed["tau_d"] = first["tau_d"].best
-        series["cce"] = forms.expression_8(f, z, p["rbb"], printed["cc"])
+        series["cce"] = forms.expression_8(f, z, p["rbb"], printed["cc"], self.gbc)
         first["cce"] = windows.choose(f, series["cce"], "constant", **limits["cce"])
         printed["cce"] = first["cce"].best
         self.printed = printed
@@ -338,12 +421,17 @@ class PointExtraction:
         index, parts = window_points({name: (first[name].start, first[name].stop) for name in READINGS})
         sub_frequency = f[index]
 
+        fixed = self.fixed_expressions(index)
+        fixed_values = {name: window_value(sub_frequency, series, first[name].form, *parts[name])
+                        for name, series in fixed.items() if name in READINGS}
+
         def first_residual(trial):
-            measured = self.expressions(z[index], trial, index)
-            modelled = self.expressions(self.model_z(trial, index), trial, index)
-            return np.array([window_value(sub_frequency, modelled[name], first[name].form, *parts[name])
-                             - window_value(sub_frequency, measured[name], first[name].form, *parts[name])
-                             for name in READINGS])
+            measured = self.expressions(z[index], trial, index, fixed)
+            modelled = self.modelled(trial, index)
+            return np.stack([window_value(sub_frequency, modelled[name], first[name].form, *parts[name])
+                             - (fixed_values[name] if name in fixed_values else
+                                window_value(sub_frequency, measured[name], first[name].form, *parts[name]))
+                             for name in READINGS], axis=-1)
 
         try:
             elements = self.solve(self.start(printed, p), first_residual)
@@ -354,6 +442,7 @@ class PointExtraction:
         # then each corrected expression, in constant form, until the windows settle
         chosen = None
         for self.window_passes in range(1, WINDOW_PASSES + 1):
+            self.read_low_frequency(elements["rbb"])
             series = self.corrected(elements)
             references = self.references(elements)
             picked = {name: windows.choose(f, series[name], "constant", reference=references[name], **limits[name])
@@ -385,13 +474,15 @@ class PointExtraction:
 
 def extract_point(point, extrinsic, temp_c):
     """One row of the element table from a bias point of the session."""
-    row = {"vce": point.vce, "ic_target": point.ic_target, "reachable": point.reachable,
+    row = {"vce": point.vce, "ic_target": point.ic_target, "reachable": point.reachable, "saturated": False,
            "steps": point.steps, "vbe": point.vbe, "ic": point.ic, "ib": point.ib, "ie": point.ie,
            "isub": point.isub, "rise": point.rise, "rb": extrinsic.rb, "rc": extrinsic.rc, "re": extrinsic.re}
-    for name in ("ne", "nf", "rbe", "gmo", "p1", "p2", "p3", "p4") + INTRINSIC + hybrid.PARASITICS:
+    for name in ("ne", "nf", "rbe", "gmo", "p1", "p2", "p3", "p4") + INTRINSIC + LOW_FREQUENCY + hybrid.PARASITICS:
         row[name] = math.nan
     if not point.reachable:
         return PointResult(row, [("bias", f"unreachable, last Ic {point.ic:.4g} A after {point.steps} steps")])
+    row["gain"] = point.ic / point.ib if point.ib else math.inf
+    row["saturated"] = grid.saturated(point.ic, point.ib)
 
     tj = temp_c + point.rise
     thermal = kit.thermal_voltage(tj)
@@ -412,7 +503,7 @@ def extract_point(point, extrinsic, temp_c):
     vcs = point.vce - ic * extrinsic.rc
     try:
         substrate = measured.substrate.at(vcs, point.iso_frequency)
-        network = cold.fit_network(point.iso_frequency, substrate)
+        network = measured.substrate.network_at(vcs, point.iso_frequency)
     except cold.ColdError as error:
         return PointResult(row, [("parasitics", str(error))])
     row.update(vcs=vcs, cbep=measured.cbep, cbcp=measured.cbcp, sub_cj=network["junction"],
@@ -441,6 +532,8 @@ def extract_point(point, extrinsic, temp_c):
         start, stop = extraction.widened[name]
         row[f"{name}_wide_f_lo"], row[f"{name}_wide_f_hi"] = frequency[start], frequency[stop - 1]
     row.update({f"{element}_move": move for element, move in extraction.moves.items()})
+    if extraction.low:
+        row.update(extraction.low, gbc=extraction.gbc, gav=extraction.gav)
     if elements is not None:
         row.update({name: elements[name] for name in INTRINSIC})
         row["newton_steps"] = extraction.passes

@@ -19,17 +19,38 @@ def log_axis(start, decades, per_decade):
     return tuple(float(f"{start * 10 ** (k / per_decade):.6g}") for k in range(decades * per_decade + 1))
 
 
-# The request's first grid is 0.8 V to 1.6 V in 0.2 V steps. From about 1.1 V the card's weak
-# avalanche leaves the Fig. 1 circuit, and that grid put only 12 held-out cells in the model, so
-# the Vce axis starts at 0.6 V and steps by 0.1 V.
-FIRST_GRID = Grid(
-    vce=(0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6),
-    ic=tuple(float(f"{1e-5 * 10 ** (k / 4):.6g}") for k in range(10)),
+# The forward grid: Vce 0.4 V to the card's 2.0 V and one step past it, Ic from 1 uA at four
+# points per decade to 3.16 mA, and the planned region's top of 4.22 mA, an eighth of a decade on.
+FULL_GRID = Grid(
+    vce=tuple(round(0.4 + 0.1 * step, 2) for step in range(19)),
+    ic=log_axis(1e-6, 4, 4)[:15] + (float(f"{1e-6 * 10 ** (14.5 / 4):.6g}"),),
 )
+
+# Rows and columns that refinement may add where the elements curve: 0.05 V steps below 0.7 V,
+# eight points per decade from 1 mA.
+REFINE_VCE = (0.45, 0.55, 0.65)
+REFINE_IC = tuple(float(f"{1e-6 * 10 ** (step / 8):.6g}") for step in (25, 27))
 
 # The planned forward region: Vce 0.4 V to the card's 2.0 V and one step past it, Ic from
 # 1 uA to one eighth of a decade past the card's 3 mA. Coverage is measured against it.
 PLANNED_REGION = {"vce": (0.4, 2.2), "ic": (1e-6, 4.22e-3)}
+
+
+# A point is saturated when its forced gain Ic/Ib is positive and below this. The rule is fixed
+# before any run; saturation is not the forward region, so such cells are neither planned nor counted.
+SATURATION_GAIN = 10.0
+
+
+def saturated(ic, ib):
+    """Forced gain positive and below the rule's limit; a reversed base current is not saturation."""
+    if ib == 0:
+        return False
+    return 0 < ic / ib < SATURATION_GAIN
+
+
+def refined(grid, vces=(), ics=()):
+    """The grid with the given rows and columns added."""
+    return Grid(vce=tuple(sorted(set(grid.vce) | set(vces))), ic=tuple(sorted(set(grid.ic) | set(ics))))
 
 
 def cell_centres(grid):

@@ -1,7 +1,6 @@
 """Local emission coefficients NE and NF from the isothermal forward Gummel sweep."""
 
 import numpy as np
-from lmfit.models import LinearModel
 
 HALF_WIDTH = 5e-3
 MIN_POINTS = 5
@@ -16,14 +15,14 @@ def intrinsic_vbe(vbe, ib, ie, rb, re):
 
 
 def emission_coefficient(vbe_intrinsic, current, thermal_voltage):
-    """N from a straight line of ln I against the intrinsic Vbe."""
-    model = LinearModel()
-    log_current = np.log(current)
-    parameters = model.guess(log_current, x=vbe_intrinsic)
-    fit = model.fit(log_current, parameters, x=vbe_intrinsic)
-    if not fit.success:
-        raise GummelError(f"the Gummel fit did not converge: {fit.message}")
-    return 1 / (fit.params["slope"].value * thermal_voltage)
+    """N from a least-squares straight line of ln I against the intrinsic Vbe."""
+    x = np.asarray(vbe_intrinsic, dtype=float)
+    y = np.log(current)
+    dx = x - x.mean()
+    slope = float(np.dot(dx, y - y.mean()) / np.dot(dx, dx))
+    if not np.isfinite(slope) or slope == 0:
+        raise GummelError(f"the Gummel line has slope {slope:g}")
+    return 1 / (slope * thermal_voltage)
 
 
 def local_coefficients(sweep, vbe_point, rb, re, thermal_voltage, half_width=HALF_WIDTH):

@@ -11,12 +11,12 @@ import numpy as np
 import pandas as pd
 
 MODEL_ELEMENTS = ("rb", "rc", "re", "cbep", "cbcp", "rbb", "cbc", "cc", "cbe", "rbe", "gmo", "tau_d", "go", "cce",
-                  "sub_cj", "sub_rs", "sub_rp", "sub_cp")
+                  "gbc", "gav", "sub_cj", "sub_rs", "sub_rp", "sub_cp")
 GRID_COLUMNS = ("vce", "ic_target")
 REQUIRED_COLUMNS = GRID_COLUMNS + ("reachable",) + MODEL_ELEMENTS
 RESISTORS = ("rb", "rbb", "rbe", "rc", "re", "sub_rs", "sub_rp")
 BRANCH = ("sub_cj", "sub_rs", "sub_rp", "sub_cp")
-LOG_ELEMENTS = ("gmo", "go", "cbe")
+LOG_ELEMENTS = ("gmo", "go", "cbe", "gbc", "gav")
 CONSTANTS = ("rb", "rc", "re", "cbep", "cbcp")
 LINE_IMPEDANCE = 50.0
 
@@ -46,8 +46,6 @@ def write_atomic(path, text):
     try:
         with os.fdopen(handle, "w", newline="") as stream:
             stream.write(text)
-            stream.flush()
-            os.fsync(stream.fileno())
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)
     except BaseException:
@@ -197,6 +195,9 @@ def subckt_text(name, row):
         f"Rc c ci {number['rc']}",
         f"RE e ei {number['re']}",
         f"Ggo ci ei ci ei {number['go']}",
+        "* avalanche: 1/Rbc as a conductance, and gav from ci into bi controlled by v(bi,ei)",
+        f"Gbc bi ci bi ci {number['gbc']}",
+        f"Ggav ci bi bi ei {number['gav']}",
         f"Cce ci ei {number['cce']}",
         "* substrate branch, from the collector inside Rc to the outer emitter",
         f"Csj ci s1 {number['sub_cj']}",

@@ -13,11 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, model, run, session, spice
+from .accuracy import CLASSES, FLOOR_SHARE, FLOOR_SIEMENS, class_errors, worst_errors
 
-FLOOR_SIEMENS = 1e-9  # the bound for numerical noise, in every class
-FLOOR_SHARE = 0.05
 MATCH = 1e-9
-CLASSES = {"y11": (0, 0), "y12": (0, 1), "y21": (1, 0), "y22": (1, 1)}
 METADATA_KEYS = ("grid", "extraction_bias", "extraction_frequencies", "holdout_points", "holdout_frequencies",
                  "left_out", "planned_region")
 
@@ -46,6 +44,7 @@ class Point:
     elements: dict = None
     reason: str = None
     unserved: bool = False
+    beyond: bool = False
     errors: dict = field(default_factory=dict)
 
     @property
@@ -97,13 +96,18 @@ def check_frequencies(frequency, expected, where):
 
 def plan(table, metadata, survey=False):
     """Held-out points with their cells and elements, or the reason they cannot be played."""
+    saturated = {(float(vce), float(ic)) for vce, ic, _ in metadata.get("saturation", {}).get("points", [])}
     points = []
     for index, (vce, ic) in enumerate(metadata["holdout_points"]):
         point = Point(index, float(vce), float(ic))
         point.left_out = any(run.in_region(region, point.vce, point.ic) for region in metadata["left_out"])
         try:
             point.cell = model.cell_of(table, point.vce, point.ic)
-            point.elements = model.interpolate(table, point.vce, point.ic)
+            if any(corner in saturated for corner in point.cell):
+                point.beyond = True
+                point.reason = "beyond the saturation boundary"
+            else:
+                point.elements = model.interpolate(table, point.vce, point.ic)
         except model.ModelError as error:
             point.reason = str(error)
         points.append(point)
@@ -112,7 +116,7 @@ def plan(table, metadata, survey=False):
     # model at all (|Y| = 0), so a broken extraction fails the error rows with a value.
     if not survey:
         for point in points:
-            if point.reason and not point.left_out:
+            if point.reason and not point.left_out and not point.beyond:
                 point.unserved = True
                 print(f"{point.label}: outside every left-out region, and the model cannot serve it: "
                       f"{point.reason}", file=sys.stderr)
@@ -214,19 +218,6 @@ def run_hybrid(device, corner_label, folder, points, frequencies):
 
 # errors
 
-def class_errors(y_hybrid, y_vbic):
-    """Per class, | |Yh| - |Yv| | / max(|Yv|, A/0.05) at each frequency."""
-    errors = {}
-    for name, (i, j) in CLASSES.items():
-        hybrid_size, vbic_size = np.abs(y_hybrid[:, i, j]), np.abs(y_vbic[:, i, j])
-        errors[name] = np.abs(hybrid_size - vbic_size) / np.maximum(vbic_size, FLOOR_SIEMENS / FLOOR_SHARE)
-    return errors
-
-
-def worst_errors(y_hybrid, y_vbic):
-    return {name: float(np.max(values)) for name, values in class_errors(y_hybrid, y_vbic).items()}
-
-
 def floor_pct(y_floor):
     """A as a share of each class's smallest |Y| over the band, across the lowest-current points."""
     return {name: 100 * FLOOR_SIEMENS / min(float(np.min(np.abs(y[:, i, j]))) for y in y_floor)
@@ -263,6 +254,8 @@ def cell_text(point):
 
 
 def status(point):
+    if point.beyond:
+        return "beyond saturation"
     if point.unserved:
         return "no model"
     return "played" if point.errors else "not played"

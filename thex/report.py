@@ -300,8 +300,7 @@ def plot_point(point, result, folder, title):
     folder = Path(folder)
     paths = [plots.expressions(folder / f"{name}_expressions.png", extraction_run.frequency,
                                expression_panels(extraction_run), f"{title}: expressions and windows")]
-    elements = dict(extraction_run.solved,
-                    **{name: result.row[name] for name in ("rbe", "gmo") + extraction.DEEMBEDDED})
+    elements = dict(extraction_run.solved, **{name: result.row[name] for name in extraction.GIVEN})
     frequency = point.sh_frequency
     s_device = twoport.s_from_z(twoport.z_from_y(point.sh_y))
     s_model = twoport.s_from_z(hybrid.device_z(frequency, **elements))

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import extraction, extrinsic, grid, hybrid, kit, model, session, touchstone, twoport, windows
+from . import extraction, extrinsic, grid, hybrid, kit, model, refine, session, touchstone, twoport, windows
 
 ROOT = session.ROOT
 BUILD = ROOT / "build"
@@ -87,15 +87,10 @@ def _session_job(arguments):
     return kind, result, time.perf_counter() - started
 
 
-def simulate(device, section, temp_c, bias_grid, jobs=None, build=BUILD):
-    """The extrinsic benches and the extraction session, each in its own run folder."""
-    runs = Path(build) / "runs"
-    name = f"{device}_{corner_name(section, temp_c)}"
-    work = [("extrinsic", device, section, temp_c, runs / f"{name}_extrinsic", bias_grid.vce, None),
-            ("session", device, section, temp_c, runs / f"{name}_session", bias_grid.vce, bias_grid.ic)]
-    jobs = jobs or os.cpu_count() or 1
+def run_jobs(work, jobs):
+    """Benches and sessions, each in its own run folder, as many at once as jobs allows."""
     results, seconds = {}, {}
-    if jobs > 1:
+    if jobs > 1 and len(work) > 1:
         with ProcessPoolExecutor(max_workers=min(jobs, len(work))) as pool:
             for kind, result, spent in pool.map(_session_job, work):
                 results[kind], seconds[kind] = result, spent
@@ -103,7 +98,63 @@ def simulate(device, section, temp_c, bias_grid, jobs=None, build=BUILD):
         for item in work:
             kind, result, spent = _session_job(item)
             results[kind], seconds[kind] = result, spent
+    return results, seconds
+
+
+def session_folders(device, section, temp_c, build=BUILD):
+    runs = Path(build) / "runs"
+    name = f"{device}_{corner_name(section, temp_c)}"
+    return {"extrinsic": runs / f"{name}_extrinsic", "session": runs / f"{name}_session",
+            "rows": runs / f"{name}_refined_rows", "columns": runs / f"{name}_refined_columns"}
+
+
+def simulate(device, section, temp_c, bias_grid, jobs=None, build=BUILD):
+    """The extrinsic benches and the extraction session, each in its own run folder."""
+    folders = session_folders(device, section, temp_c, build)
+    work = [("extrinsic", device, section, temp_c, folders["extrinsic"], bias_grid.vce, None),
+            ("session", device, section, temp_c, folders["session"], bias_grid.vce, bias_grid.ic)]
+    results, seconds = run_jobs(work, jobs or os.cpu_count() or 1)
     return results["extrinsic"], results["session"], seconds
+
+
+def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUILD):
+    """Sessions for the points that refinement adds: the new rows across the final currents, and the
+    old rows across the new currents."""
+    folders = session_folders(device, section, temp_c, build)
+    rows = [vce for vce in final.vce if vce not in base.vce]
+    columns = [ic for ic in final.ic if ic not in base.ic]
+    work = []
+    if rows:
+        work.append(("rows", device, section, temp_c, folders["rows"], tuple(rows), final.ic))
+    if columns:
+        work.append(("columns", device, section, temp_c, folders["columns"], base.vce, tuple(columns)))
+    # a folder that an earlier run refined into would pass for this run's
+    for kind in ("rows", "columns"):
+        if not any(item[0] == kind for item in work):
+            shutil.rmtree(folders[kind], ignore_errors=True)
+    results, seconds = run_jobs(work, jobs or os.cpu_count() or 1)
+    return [point for kind in ("rows", "columns") for point in results.get(kind, [])], seconds
+
+
+_SHARED = {}
+
+
+def _share(measured, temp_c):
+    _SHARED.update(measured=measured, temp_c=temp_c)
+
+
+def _extract_shared(point):
+    result = extraction.extract_point(point, _SHARED["measured"], _SHARED["temp_c"])
+    return extraction.PointResult(result.row, result.misses, result.unstable)
+
+
+def extract_points(points, measured, temp_c, jobs=1):
+    """Each bias point's extraction, in a pool of workers when jobs allows; each worker gets the
+    extrinsic result once."""
+    if jobs > 1 and len(points) > 1:
+        with ProcessPoolExecutor(max_workers=jobs, initializer=_share, initargs=(measured, temp_c)) as pool:
+            return list(pool.map(_extract_shared, points, chunksize=4))
+    return [extraction.extract_point(point, measured, temp_c) for point in points]
 
 
 def miss_rows(point, result):
@@ -115,18 +166,30 @@ def miss_rows(point, result):
     return rows
 
 
-def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.FIRST_GRID, jobs=None,
+def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.FULL_GRID, jobs=None,
             build=BUILD):
     """Run one (device, corner, temperature) and write its element table and model views."""
     kit.check_section(section)
     started = time.perf_counter()
+    jobs = jobs or os.cpu_count() or 1
     measured, points, seconds = simulate(device, section, temp_c, bias_grid, jobs, build)
-    rows, misses = [], []
-    for point in points:
-        result = extraction.extract_point(point, measured, temp_c)
-        rows.append(result.row)
-        misses += miss_rows(point, result)
-    table = pd.DataFrame(rows)
+    results = extract_points(points, measured, temp_c, jobs)
+
+    # refinement where the elements curve, read at the grid points
+    self_heated = sorted({float(f) for point in points if point.reachable for f in point.sh_frequency})
+    band = grid.holdout_frequencies(self_heated)
+    table = pd.DataFrame([result.row for result in results])
+    vces, ics, refinement = refine.decide(table, bias_grid, band)
+    final = grid.refined(bias_grid, vces, ics)
+    added, refined_seconds = simulate_refined(device, section, temp_c, bias_grid, final, jobs, build)
+    seconds.update(refined_seconds)
+    points += added
+    results += extract_points(added, measured, temp_c, jobs)
+    order = sorted(range(len(points)), key=lambda number: (points[number].vce, points[number].ic_target))
+    points = [points[number] for number in order]
+    results = [results[number] for number in order]
+    misses = [miss for point, result in zip(points, results) for miss in miss_rows(point, result)]
+    table = pd.DataFrame([result.row for result in results])
     paths = model_paths(device, section, temp_c, build)
     paths["csv"].parent.mkdir(parents=True, exist_ok=True)
     model.write_table(table, paths["csv"])
@@ -135,16 +198,21 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     write_touchstone(paths["touchstone"], points, table, device, section, temp_c)
 
     frequencies = sorted({float(f) for point in points if point.reachable for f in point.iso_frequency})
-    self_heated = sorted({float(f) for point in points if point.reachable for f in point.sh_frequency})
+    saturation = [[point.vce, point.ic_target, point.ic / point.ib] for point in points
+                  if point.reachable and grid.saturated(point.ic, point.ib)]
     metadata = {
         "generator": "thex extract",
         "device": device,
         "section": section,
         "temp_c": temp_c,
-        "grid": {"vce": list(bias_grid.vce), "ic": list(bias_grid.ic)},
+        "grid": {"vce": list(final.vce), "ic": list(final.ic)},
+        "base_grid": {"vce": list(bias_grid.vce), "ic": list(bias_grid.ic)},
+        "refinement": {"bound": refine.BOUND, "share": refine.SHARE, "candidates": refinement},
+        "saturation": {"rule": f"0 < Ic/Ib < {grid.SATURATION_GAIN:g}", "points": saturation},
+        "unreachable": [[point.vce, point.ic_target, point.ic, point.steps] for point in points if not point.reachable],
         "extraction_bias": [[point.vce, point.ic_target] for point in points],
         "extraction_frequencies": sorted(set(frequencies + self_heated + cold_frequencies(measured.cold))),
-        "holdout_points": [list(point) for point in grid.holdout_points(bias_grid)],
+        "holdout_points": [list(point) for point in grid.holdout_points(final)],
         "holdout_frequencies": [float(f) for f in grid.holdout_frequencies(self_heated)],
         "planned_region": grid.PLANNED_REGION,
         "left_out": read_left_out(section, temp_c),
@@ -192,6 +260,18 @@ def in_region(region, vce, ic):
             and region["ic"][0] * (1 - 1e-9) <= ic <= region["ic"][1] * (1 + 1e-9))
 
 
+def saturated_cells(table):
+    """Cells with a saturated corner: beyond the saturation boundary, neither planned nor counted."""
+    flagged = {(float(row["vce"]), float(row["ic_target"])) for _, row in table.iterrows()
+               if bool(row.get("saturated", False))}
+    cells = []
+    for cell in model.cells(table):
+        (vce_lo, ic_lo), (_, ic_hi), (vce_hi, _), _ = cell.corners
+        if any(corner in flagged for corner in cell.corners):
+            cells.append(((vce_lo, vce_hi), (ic_lo, ic_hi)))
+    return cells
+
+
 def covered_cells(table, metadata):
     """Cells of the grid that the written model serves: all corners usable and not left out."""
     served = []
@@ -204,6 +284,9 @@ def covered_cells(table, metadata):
 
 
 def coverage_pct(table, metadata):
+    """Served area over the planned region less the cells beyond the saturation boundary."""
     planned = metadata["planned_region"]
-    area = sum(grid.region_area(vce, ic) for vce, ic in covered_cells(table, metadata))
-    return 100 * area / grid.region_area(planned["vce"], planned["ic"])
+    beyond = saturated_cells(table)
+    area = sum(grid.region_area(vce, ic) for vce, ic in covered_cells(table, metadata) if (vce, ic) not in beyond)
+    planned_area = grid.region_area(planned["vce"], planned["ic"]) - sum(grid.region_area(*cell) for cell in beyond)
+    return 100 * area / planned_area

@@ -30,20 +30,27 @@ class WindowSet:
 
 
 def session_points(device, metadata, build=run.BUILD):
-    """The bias points of a corner's last extraction, read again from its run folder."""
+    """The bias points of a corner's last extraction, read again from its run folders."""
     section, temp_c = metadata["section"], metadata["temp_c"]
-    folder = Path(build) / "runs" / f"{device}_{run.corner_name(section, temp_c)}_session"
-    log = folder / "session.out"
-    if not log.is_file():
-        raise StudyError(f"no session log at {log}; run 'thex extract' for {section} at {temp_c:g} C")
-    points = session.parse_session(folder, log.read_text(), metadata["grid"]["vce"], metadata["grid"]["ic"])
+    if "base_grid" not in metadata or "cold" not in metadata:
+        raise StudyError(f"the model of {section} at {temp_c:g} C is older than its run folders; extract it again")
+    folders = run.session_folders(device, section, temp_c, build)
+    base, final = metadata["base_grid"], metadata["grid"]
+    rows = [vce for vce in final["vce"] if vce not in base["vce"]]
+    columns = [ic for ic in final["ic"] if ic not in base["ic"]]
+    sessions = [("session", base["vce"], base["ic"]), ("rows", rows, final["ic"]), ("columns", base["vce"], columns)]
+    points = []
+    for kind, vces, ics in sessions:
+        if not vces or not ics:
+            continue
+        log = folders[kind] / "session.out"
+        if not log.is_file():
+            raise StudyError(f"no session log at {log}; run 'thex extract' for {section} at {temp_c:g} C")
+        points += session.parse_session(folders[kind], log.read_text(), vces, ics)
     extrinsics = metadata["extrinsic"]
     measured = extrinsic.Extrinsic(rb=extrinsics["rb"], rc=extrinsics["rc"], re=extrinsics["re"],
                                    card=extrinsics["card"], substrate_share=extrinsics["substrate_share"])
-    if "cold" not in metadata:
-        raise StudyError(f"the model of {section} at {temp_c:g} C has no cold bench; extract it again")
-    runs = Path(build) / "runs" / f"{device}_{run.corner_name(section, temp_c)}_extrinsic"
-    measured.cold = extrinsic.read_cold(runs, measured.rc, temp_c, section, metadata["cold"]["vces"])
+    measured.cold = extrinsic.read_cold(folders["extrinsic"], measured.rc, temp_c, section, metadata["cold"]["vces"])
     return points, measured
 
 
@@ -107,8 +114,7 @@ def play(point, result, sets, folder, device="npn13g2_1"):
     device_y = point.sh_y[inside]
     played = []
     for index, window_set in enumerate(sets):
-        elements = dict(window_set.elements, **{name: result.row[name]
-                                                for name in ("rbe", "gmo") + extraction.DEEMBEDDED})
+        elements = dict(window_set.elements, **{name: result.row[name] for name in extraction.GIVEN})
         played.append(playback.Point(index, point.vce, point.ic_target, elements=elements))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -58,7 +58,11 @@ def number_list(values):
 
 
 def render(template, **fields):
-    return (BENCHES / template).read_text().format(**fields)
+    """A deck from its template; {bias_search} takes the search that both bias decks share."""
+    text = (BENCHES / template).read_text()
+    if "{bias_search}" in text:
+        fields = dict(fields, bias_search=(BENCHES / "bias_search.inc").read_text().format(**fields).rstrip("\n"))
+    return text.format(**fields)
 
 
 def fields_for(device, section, temp_c):

@@ -1,5 +1,6 @@
 """Running ngspice on a deck in its own folder and reading what it wrote."""
 
+import io
 import re
 import shutil
 import subprocess
@@ -52,10 +53,31 @@ def run(folder, deck, log_name=None, kit_name=kit.KIT):
 
 
 def read_table(path, columns=None):
-    """Read a wrdata file (one scale column, named header); returns (names, rows)."""
+    """Read a wrdata file (one scale column, named header); returns (names, rows).
+
+    numpy reads a clean file at once; any file it refuses or that holds a non-finite value is read
+    again line by line, which names the line at fault.
+    """
     path = Path(path)
     if not path.is_file():
         raise SpiceError(f"missing simulator output {path}")
+    with path.open() as handle:
+        names = handle.readline().split()
+        rest = handle.read()
+    data = None
+    if rest.strip():
+        try:
+            data = np.loadtxt(io.StringIO(rest), ndmin=2)
+        except ValueError:
+            data = None
+    if data is not None and data.size and data.shape[1] == len(names) and np.all(np.isfinite(data)):
+        if columns is not None and len(names) != columns:
+            raise SpiceError(f"{path}: {len(names)} columns where {columns} were expected")
+        return names, data
+    return _read_table_by_line(path, columns)
+
+
+def _read_table_by_line(path, columns=None):
     numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
     if len(numbered) < 2:
         raise SpiceError(f"{path}: no data rows")

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from numpy.lib.stride_tricks import as_strided
 
 FORMS = ("constant", "intercept", "slope")
 TIE = 1e-12
@@ -13,6 +14,7 @@ BLOCK = 32768
 WIDENING = 0.5
 # sweep points on a widened edge count as inside; ngspice writes twelve digits
 EDGE = 1e-9
+ROUNDING = np.finfo(float).eps / 2
 
 
 @dataclass(frozen=True)
@@ -58,22 +60,22 @@ def choose(frequency, values, form, min_points=8, flat_limit=0.02, max_points=No
     first = int(np.argmax(inside))
     widest = count if max_points is None else min(max_points, count)
 
-    # every window, ordered by width, then start
+    # windows that could be the flattest, ordered by width, then start
     omega2 = (2 * np.pi * frequency[first:first + count]) ** 2
     y = values[first:first + count]
-    widths = np.arange(min_points, widest + 1)
-    counts = count - widths + 1
-    width = np.repeat(widths, counts)
-    start = np.arange(width.size) - np.repeat(np.cumsum(counts) - counts, counts)
     if form == "constant":
-        spread = _scan_constant(y, width, reference)
+        start, width, spread = _scan_constant(y, min_points, widest, reference)
     else:
+        widths = np.arange(min_points, widest + 1)
+        counts = count - widths + 1
+        width = np.repeat(widths, counts)
+        start = np.arange(width.size) - np.repeat(np.cumsum(counts) - counts, counts)
         spread = _scan_line(omega2, y, form, width, start, reference)
 
     # smallest spread, then widest, then lowest start
     lowest = spread.min()
     if np.isfinite(lowest):
-        close = spread <= lowest + max(TIE * lowest, TIE_FLOOR)
+        close = spread <= _threshold(lowest)
     else:
         close = np.ones(spread.size, dtype=bool)
     chosen = np.flatnonzero(close & (width == width[close].max()))[0]
@@ -169,30 +171,145 @@ def _ratio(width, magnitude):
     return np.divide(width, magnitude, out=np.full(width.shape, np.inf), where=magnitude != 0)
 
 
-def _scan_constant(y, width, reference=0.0):
-    """Spread of every window, each grown a point at a time from its start."""
+def _threshold(lowest):
+    return lowest + max(TIE * lowest, TIE_FLOOR)
+
+
+def _scan_constant(y, min_points, widest, reference=0.0):
+    """Start, width and spread of every window that could be the flattest, ordered by width, then start.
+
+    Ranges come from the maxima and minima of two overlapping blocks of 2**k points, means from
+    cumulative sums, a few widths at a time. Windows that cannot tie with the smallest spread are
+    dropped as they are found, and the scan stops at the width where no range is small enough.
+    """
     size = y.size
-    min_points = int(width[0])
-    mean = y.copy()
-    high = y.copy()
-    low = y.copy()
-    means = np.empty(width.size)
-    ranges = np.empty(width.size)
-    at = 0
-    for points in range(2, int(width[-1]) + 1):
-        count = size - points + 1
-        mean, high, low = mean[:count], high[:count], low[:count]
-        added = y[points - 1:]
-        np.maximum(high, added, out=high)
-        np.minimum(low, added, out=low)
-        step = added - mean
+    # Rows: the points, block maxima and block maxima of the negated points. Points past the
+    # end are NaN, so windows running off the sweep get NaN spreads and are never kept.
+    tables = np.concatenate([[y, y, -y], np.full((3, widest), np.nan)], axis=1)
+    blocks = tables[1:]
+    # row d of each table moved on by d points
+    views = as_strided(tables, (3, widest + 1, size), tables.strides + tables.strides[1:], writeable=False)
+    grown, shifted = views[0], views[1:]
+    divisors = np.arange(widest + 1.0)[:, None]
+    total = grown[:min_points - 1].sum(axis=0)
+    margin = _margin(widest)
+    # largest magnitude of a window from each start, with room for rounding
+    largest = np.maximum(np.maximum.accumulate(np.abs(y[::-1]))[::-1], reference) * (1 + margin)
+    lowest = cut = np.inf
+    kept = []
+
+    # blocks of 2**k points
+    span = 1 << (int(min_points).bit_length() - 1)
+    blocks[:, :size] = shifted[:, :span].max(axis=1)
+    while span <= widest:
+        first, last = max(span, min_points), min(2 * span - 1, widest)
+        height = max(1, BLOCK // (size - first + 1))
+        for top in range(first, last + 1, height):
+            bottom = min(top + height - 1, last)
+            columns = size - top + 1
+            shifts = slice(top - span, bottom - span + 1)
+
+            # range over two blocks
+            high, negated_low = np.maximum(blocks[:, None, :columns], shifted[:, shifts, :columns])
+            ranges = high + negated_low
+
+            # Ranges only grow with width, so once none is small enough for the largest magnitude
+            # from its start, no wider window can be kept either.
+            if cut < np.inf and np.all(ranges[0] > cut * largest[:columns]):
+                return _settled(y, kept, reference)
+
+            # magnitude of the mean
+            sums = np.cumsum(grown[top - 1:bottom, :columns], axis=0)
+            sums += total[:columns]
+            total = sums[-1]
+            magnitude = np.abs(sums / divisors[top:bottom + 1])
+            if reference:
+                np.maximum(magnitude, reference, out=magnitude)
+            if magnitude.all():
+                spread = np.divide(ranges, magnitude, out=magnitude)
+            else:
+                spread = _ratio(ranges, magnitude)
+
+            # Keep what could tie. The cut takes twice the margin, so that whatever it drops
+            # is also far by the bounds in _settled.
+            least = np.fmin.reduce(spread, axis=None)
+            if least < lowest:
+                lowest = least
+                cut = _highest(_threshold(_highest(lowest, 2 * margin)), 2 * margin)
+            hits = np.flatnonzero(spread <= cut)
+            row, column = np.divmod(hits, columns)
+            kept.append((column, top + row, spread.ravel()[hits], ranges.ravel()[hits]))
+
+        np.maximum(blocks[:, :-span], blocks[:, span:], out=blocks[:, :-span])
+        span *= 2
+    return _settled(y, kept, reference)
+
+
+def _margin(width):
+    """Bound on the gap between a mean from sums and a running mean, over the largest point of the window.
+
+    Each rounds to within about width units; 4 * (width + 24) units is twice both, with room for
+    the rounding of the spreads.
+    """
+    return 4 * ROUNDING * (width + 24.0)
+
+
+def _highest(spread, margin):
+    """Highest spread from running means for one spread from sums."""
+    stretch = margin * (1 + spread)
+    return spread / (1 - stretch) if stretch < 1 else np.inf
+
+
+def _spread_bounds(spread, margin):
+    """Lowest and highest spread from running means for spreads from sums.
+
+    The largest point of a window is at most its magnitude plus its range, so the means differ
+    by at most margin * (1 + spread) of the magnitude.
+    """
+    with np.errstate(divide="ignore"):
+        low = 1 / ((1 + margin) / spread + margin)
+        below = (1 - margin) / spread - margin
+    high = np.divide(1, below, out=np.full(np.shape(below), np.inf), where=below > 0)
+    return low, high
+
+
+def _settled(y, kept, reference):
+    """Start, width and spread of the kept windows, from running means wherever sums could change the choice."""
+    start, width, spread, ranges = (np.concatenate(parts) for parts in zip(*kept))
+    if start.size == 1:
+        return start, width, spread
+    low, high = _spread_bounds(spread, _margin(width))
+    # a zero range gives the same spread either way
+    even = ranges == 0
+    low[even] = high[even] = spread[even]
+
+    # close or far whatever the lowest spread
+    sure = (high <= _threshold(low.min())) | (low > _threshold(high.min()))
+    if not sure.all():
+        again = ~sure | (low <= high.min())
+        spread = spread.copy()
+        spread[again] = _running_spreads(y, start[again], width[again], reference)
+    return start, width, spread
+
+
+def _running_spreads(y, start, width, reference=0.0):
+    """Spreads of the given windows, each mean grown a point at a time from its start."""
+    order = np.argsort(-width, kind="stable")
+    start, width = start[order], width[order]
+    mean = y[start]
+    high = mean.copy()
+    low = mean.copy()
+    for points in range(2, int(width[0]) + 1):
+        count = np.count_nonzero(width >= points)
+        added = y[start[:count] + points - 1]
+        np.maximum(high[:count], added, out=high[:count])
+        np.minimum(low[:count], added, out=low[:count])
+        step = added - mean[:count]
         step /= points
-        mean += step
-        if points >= min_points:
-            np.subtract(high, low, out=ranges[at:at + count])
-            means[at:at + count] = mean
-            at += count
-    return _ratio(ranges, np.maximum(np.abs(means), reference))
+        mean[:count] += step
+    spreads = np.empty(width.size)
+    spreads[order] = _ratio(high - low, np.maximum(np.abs(mean), reference))
+    return spreads
 
 
 def _scan_line(omega2, y, form, width, start, reference=0.0):

@@ -9,10 +9,10 @@ Each capacitance is the zero-frequency intercept of Im(Y)/omega against omega sq
 | element | measured | card | ratio | fit over | rms error | sensitivity | bound |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | Cbep (base-emitter overlap) | 0.20705 fF | cbeo 0.20705 fF | 0.9999992 | -1 V to 0.1 V (23) | 7.4e-13 | 5.6617 fF | 1.1299e-07 fF |
-| Cbcp (base-collector overlap) | 0.59 fF | cbco 0.59 fF | 1.0000002 | -2 V to 0.1 V (62) | 7.9e-11 | 0.56976 fF | 9.2706e-07 fF |
+| Cbcp (base-collector overlap) | 0.59 fF | cbco 0.59 fF | 1.0000002 | -2.2 V to 0.1 V (66) | 7.7e-11 | 0.50536 fF | 8.4367e-07 fF |
 | base-emitter junction at 0 V | 2.1787 fF | cje 2.1787 fF | 1.0000001 | -1 V to 0.1 V (23) | 7.4e-13 | 5.6615 fF | 1.1298e-07 fF |
-| base-collector junction at 0 V | 1.2725 fF | cjc + cjep 1.2725 fF | 0.9999999 | -2 V to 0.1 V (62) | 7.9e-11 | 0.56968 fF | 9.2694e-07 fF |
-| substrate junction at 0 V | 1.5042 fF | cjcp 1.5042 fF | 1.0000000 | -2 V to 0 V (40) | 8.6e-10 | 0.00040621 fF | 1.4917e-08 fF |
+| base-collector junction at 0 V | 1.2725 fF | cjc + cjep 1.2725 fF | 0.9999999 | -2.2 V to 0.1 V (66) | 7.7e-11 | 0.5053 fF | 8.4356e-07 fF |
+| substrate junction at 0 V | 1.5042 fF | cjcp 1.5042 fF | 1.0000000 | -2.2 V to 0 V (44) | 8.3e-10 | 0.00041627 fF | 1.5953e-08 fF |
 
 With the substrate tied to the collector, the collector-emitter reading keeps at most 3.6e-10 of its value, so that reading is the substrate junction.
 
@@ -27,4 +27,4 @@ The branch is taken off as its measured admittance at each bias point's collecto
 | parallel resistance | 398.7 ohm | Rsub 400 ohm | 0.9968 |
 | parallel capacitance | 21.47 fF | Csub 21.5 fF | 0.9986 |
 
-The series resistance is larger than rbp + rs because the card's rbp also feeds the extrinsic base-collector junction (cjep), whose share rbp cjep/cjcp adds to the branch seen from the collector. The fit's worst error over its band is 0.0587% at this voltage and 0.0525% over the 110 bias points of the table, where the junction runs from 1.0656 fF to 1.2682 fF.
+The series resistance is larger than rbp + rs because the card's rbp also feeds the extrinsic base-collector junction (cjep), whose share rbp cjep/cjcp adds to the branch seen from the collector. The fit's worst error over its band is 0.0587% at this voltage and 0.0559% over the 336 bias points of the table, where the junction runs from 1.0047 fF to 1.3508 fF.
