@@ -72,7 +72,8 @@ First review
      - The full grid runs from 0.4 V and to 4.22 mA. Rows of 0.05 V below 0.7 V and columns of
        eight per decade above 1 mA are added where the curvature at grid points predicts more than
        half the bound; the saturation boundary is reported.
-     - tests/test_refine.py (the prediction by hand, the rule at half the bound in both orders);
+     - tests/test_refine.py (the prediction against its closed-form value, the rule at half the bound
+       in both orders);
        tests/test_avalanche.py plays (0.45 V, 1.33 mA) and (0.45 V, 2.05 mA) at 27 C, which still
        miss (6.2% and 15.6%, expected failures whose cells are left out), and (0.525 V, 1.33 mA)
        and (0.525 V, 2.05 mA), which pass. The run at 125 C comes with the corners.
@@ -193,8 +194,9 @@ Third review
        planned region; cells with a saturated corner are neither planned nor counted, and their
        held-out points are not played. The boundary is in the model's metadata.
      - tests/test_refine.py: the rule just inside and just outside 10, and a reversed base current,
-       which is not saturation; coverage by hand with a saturated cell. At hbt_typ, 27 C no point
-       is saturated (least forced gain 34); the other corners come later with the corners.
+       which is not saturation; coverage against its closed-form value with a saturated cell. At
+       hbt_typ, 27 C no point is saturated (least forced gain 34); the other corners come with
+       their models.
 
 Found while building
 --------------------

@@ -182,8 +182,8 @@ below 3 mA) and one step past it. Refinement looks only at grid points. For each
 may add, and at each point of the other axis, it takes the elements at the interval's midpoint
 twice, linearly between the two grid points around it and from a parabola through three grid
 points (each element in the space the model interpolates it in), and computes the playback's
-error between the two over the held-out band. Where that predicted interpolation error exceeds
-half the 5% bound, the row or column is added and run in its own session. On hbt_typ at 27 C
+error between the two over the playback's 38 frequencies. Where that predicted interpolation error
+exceeds half the 5% bound, the row or column is added and run in its own session. On hbt_typ at 27 C
 ``make model`` added 0.55 V (predicted 3.0% at 1 mA) and 2.37 mA (4.2% at 2.2 V), which made 340
 points (``refinement`` in the model's metadata lists every candidate with its prediction).
 
