@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CORNER ?= hbt_typ
 TEMP ?= 27
 
-.PHONY: run test model report playback benchmark signoff venv
+.PHONY: run test model models report playback benchmark signoff venv
 
 $(BIN)/thex: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -24,6 +24,9 @@ test: venv
 model: venv
 	$(BIN)/thex extract --corner $(CORNER) --temp $(TEMP)
 
+models: venv
+	$(BIN)/thex extract --all
+
 report: venv
 	$(BIN)/thex report --corner $(CORNER) --temp $(TEMP)
 
@@ -33,5 +36,5 @@ playback: venv
 benchmark: venv
 	$(BIN)/thex benchmark --corner $(CORNER) --temp $(TEMP)
 
-signoff: model
+signoff: models
 	signoff run signoff/hybrid_pi.toml

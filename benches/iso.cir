@@ -9,4 +9,6 @@ vb b 0 dc 0.8 ac 0
 ve e 0 dc 0
 vs s 0 dc 0
 xdut c b e s {device} selft=0 dtemp=0
+* the thermal node starts each operating point cold; from the junction guess alone a hot card runs away
+.nodeset v({thermal_node})=0
 .end

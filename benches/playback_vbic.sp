@@ -6,6 +6,8 @@ vb b 0 dc {vbe_start} ac 0
 ve e 0 dc 0
 vs s 0 dc 0
 xdut c b e s {device}
+* the thermal node starts each operating point cold; from the junction guess alone a hot card runs away
+.nodeset v({thermal_node})=0
 
 .control
 set num_threads=1

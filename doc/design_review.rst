@@ -34,8 +34,9 @@ First review
      - Extraction from an isothermal circuit at the junction's rise; playback against the self-heated
        device from 4.88 GHz. The thermal residue finding below 5 GHz is not built yet.
      - tests/test_benches.py (isothermal Ic within 1e-4 of the self-heated one);
-       tests/test_extraction.py at (1.2 V, 1 mA): P1 window spread at most 2%, every \|Y\| within 5% of
-       the self-heated device at 5 GHz. The run at (1.6 V, 2.4 mA) and at 125 C is not built yet.
+       tests/test_extraction.py at (1.2 V, 1 mA), 27 C, and tests/test_hot_corners.py at (1.2 V, 1 mA)
+       and (1.6 V, 2.37 mA), 125 C: P1 window spread at most 2%, every \|Y\| within 5% of the
+       self-heated device at 5 GHz.
    * - 3
      - At low current the omega squared term of (1) dominates P1 from 10 MHz, so a constant window
        gives a negative go.
@@ -76,7 +77,9 @@ First review
        in both orders);
        tests/test_avalanche.py plays (0.45 V, 1.33 mA) and (0.45 V, 2.05 mA) at 27 C, which still
        miss (6.2% and 15.6%, expected failures whose cells are left out), and (0.525 V, 1.33 mA)
-       and (0.525 V, 2.05 mA), which pass. The run at 125 C comes with the corners.
+       and (0.525 V, 2.05 mA), which pass. tests/test_hot_corners.py plays the same points at
+       125 C: (0.45 V, 2.05 mA) has no model (an expected failure, its cells left out), the other three
+       pass.
    * - 8
      - A 5% gap between NE and NF moves \|Y21\| by only 4.8%, so the NE-for-NF fault may not be caught.
      - medium
@@ -107,14 +110,11 @@ Second review
      - Sign-off plays back one corner (the locked hbt_typ_27C) while the plan ships nine models, so a
        faulty hbt_wcs model at 125 C would ship unjudged.
      - high
-     - Not built yet. signoff accepts [[corner]] entries in the project's configuration beside the
-       locked one, so each model gets its own corner there when it is built; until then the eight
-       models are not shipped and each stands in signoff/pending.
-     - The case holds: a trial extraction of hbt_wcs at 125 C on this grid, with ngspice's
-       singular-matrix warnings let through, played back with ``--survey`` gave 24 of 92 held-out
-       points within 5%, 7 misses (Y22 by up to 293% at 1.55 V) and 61 points in cells with a corner
-       that has no value. As built, ``thex extract --corner hbt_wcs --temp 125`` stops on those
-       warnings (Gummel sweeps at 1.6 V near 1.78 mA). Pending: ``thex:corners:*``.
+     - Each of the nine models has its own [[corner]] entry in signoff/hybrid_pi.toml beside the
+       locked hbt_typ_27C, and the playback bench judges each one.
+     - The sign-off run of this release plays all nine back within 5% in every class (worst 4.79%,
+       Y22 at hbt_bcs 125 C); doc/method.rst gives each model's figures. The fault that builds
+       hbt_wcs at 125 C from hbt_bcs fails the corner-order row and that corner's playback.
    * - 11
      - Coverage counts only the grid's own cells, so trimming a failing region keeps it at 100%.
      - high
@@ -150,10 +150,16 @@ Third review
        hbt_wcs even at 1.2 V, 1 mA), and any warning fails the whole session, so no 125 C model can
        be built.
      - high
-     - Not built yet: continuation from the last converged operating point, a warned point retried
-       from its nearest converged neighbour and kept only when a repeated operating point is clean.
-       Warnings keep failing the run.
-     - pending: thex:corners:hbt_typ_125c, thex:corners:hbt_bcs_125c, thex:corners:hbt_wcs_125c.
+     - The cause is the self-heated device's first Newton iterations from the junctions' guess: the
+       thermal node runs away and VBIC's temperature limiting receives NaN, even at 1 uA. Every deck
+       now starts the thermal node at 0 K (``.nodeset``), and the first Vbe falls by 2 mV per kelvin.
+       A session that still warns runs again a row, then a point per deck, each from the nearest
+       converged point; a point that still warns is unreachable with the warning as its reason.
+       Warnings keep failing any run that is not rerun.
+     - tests/test_hot_corners.py: sessions at hbt_typ, hbt_bcs and hbt_wcs, 125 C, on the grid 0.4,
+       1.2, 2.2 V by 1 uA, 1 mA, 4.22 mA, complete; tests/test_session_retry.py runs the rerun on a
+       stand-in deck. On the full grids all nine sessions run without a warning; (0.4 V, 4.22 mA) on
+       hbt_wcs is unreachable at every temperature (forced gain 1.7 to 1.8, so saturated).
    * - 14
      - At 125 C the cold bench's C(V) fit gives Cbcp = 1.48 fF (hbt_typ) and 1.59 fF (hbt_wcs) against
        0.59 fF, because a sweep to +0.4 V passes the card's linearisation point fc p(T) (pc falls to
@@ -162,9 +168,9 @@ Third review
      - Each C(V) fit stops 0.1 V below fc p(T) at the run's temperature and at +0.1 V forward at
        most; an rms error above 1e-5 of the reading fails the bench. The overlaps of every
        temperature are compared with those at 27 C.
-     - tests/test_cold_bench.py: at -40, 27 and 125 C on hbt_typ and hbt_wcs Cbep and Cbcp lie within
-       0.07% of their 27 C values; the same 125 C readings fitted to +0.4 V fail on an rms error of
-       0.43%.
+     - tests/test_cold_bench.py: at -40, 27 and 125 C on hbt_typ, hbt_bcs and hbt_wcs Cbep and Cbcp
+       lie within 0.07% of their 27 C values; the same 125 C readings fitted to +0.4 V fail on an rms
+       error of 0.43%. Every non-27 C extraction compares its overlaps with its own 27 C bench.
    * - 15
      - The substrate branch taken off as one capacitance and a constant 423 ohm misses the card's
        Rsub parallel to Csub, whose real part falls to 207 ohm at 20 GHz and 36 ohm at 100 GHz; Rbb at

@@ -9,7 +9,8 @@ result is an element table of the Fig. 1 hybrid-pi at every bias point, interpol
 between them, and a playback against the full VBIC model at bias points and frequencies that the
 extraction never read.
 
-This release covers npn13G2 with Nx = 1 at the hbt_typ section of cornerHBT.lib, 27 C.
+This release covers npn13G2 with Nx = 1 at the hbt_typ, hbt_bcs and hbt_wcs sections of
+cornerHBT.lib, each at -40 C, 27 C and 125 C.
 
 Device and benches
 ------------------
@@ -58,6 +59,26 @@ hbt_wcs    36.40 ohm     36.22 ohm    25.42 / 28.97 ohm
 at hbt_typ. The card's values are read from the kit's files at run time and never written into a
 model.
 
+Corners and temperatures
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``thex extract --all`` (``make models``) runs the extrinsic benches and the session of all nine
+(section, temperature) pairs side by side, up to the core count with one thread each, and then
+extracts each model. Every model gets its own [[corner]] entry in signoff/hybrid_pi.toml beside the
+locked hbt_typ_27C (hbt_wcs_125C with ``hbt = "wcs"`` and ``temp = 125``, hbt_bcs_m40C for -40 C),
+so the playback bench judges each of them.
+
+At 125 C every session first stopped on ngspice's singular-matrix warnings. The cause is the
+self-heated device's first Newton iterations: from the junctions' initial guess the power is large,
+the thermal node runs away, VBIC's temperature limiting receives NaN, and ngspice steps gmin. It
+happens for every cold operating point of a hot card, even at 1 uA. Each deck therefore starts the
+thermal node at 0 K of rise (``.nodeset``), which removed every warning on the full grid at all nine
+corners. The bias search's first Vbe also falls by 2 mV per kelvin from 0.75 V at 27 C. Should
+ngspice warn all the same, the session is run again a Vce row per deck, and a row that warns again a
+point per deck, each started from the nearest point that converged; a point that still warns is
+unreachable, with ngspice's words as its reason. Only convergence trouble is run again; any other
+error fails the run. No warning is ever let through.
+
 Parasitics
 ~~~~~~~~~~
 
@@ -99,8 +120,8 @@ A change of 1e-4 of the readings would move Cbep by 27 times its value. It is re
 because ngspice writes twelve digits: the fit's rms error is 7e-13 of the reading, and its largest
 residual gives a bound of 1.1e-7 fF. That bound is not a guarantee. Cbep lies 1.6e-7 fF from
 ``cbeo``, because reading errors that the C(V) law absorbs do not show in the residual, and the
-case stands in signoff/pending (``thex:cold:cbep_bound``). The overlaps stay within 0.07% of their 27 C values at -40 C and 125 C on hbt_typ and
-hbt_wcs, and the same 125 C readings fitted to +0.4 V fail on an rms error of 0.43%
+case stands in signoff/pending (``thex:cold:cbep_bound``). The overlaps stay within 0.07% of their 27 C values at -40 C and 125 C on hbt_typ,
+hbt_bcs and hbt_wcs, and the same 125 C readings fitted to +0.4 V fail on an rms error of 0.43%
 (tests/test_cold_bench.py).
 
 The substrate branch is not one capacitance and one resistance: through Rsub parallel to Csub its
@@ -405,24 +426,25 @@ element table holds, for each reading, the widened window's edges (``*_wide_f_lo
 first pass's windows, which only start the solve, are widened too (``*_first_move``).
 
 ``make model`` and then ``make report`` on hbt_typ at 27 C over the full grid
-(reports/windows_hbt_typ_27c.md, which also maps every element's movement over the grid) gave 45
+(reports/windows_hbt_typ_27c.md, which also maps every element's movement over the grid) gave 36
 unstable elements out of 2352 (336 points with readings):
 
 =======  ========  ================  =====================
 element  unstable  worst movement    at
 =======  ========  ================  =====================
-go       2         -380%             1.7 V, 1.78 uA
-Cbe      6         +203%             1.7 V, 1 uA
-Cbc      3         -11.8%            1.7 V, 1 uA
-Cc       3         +25.0%            1.7 V, 1 uA
-Rbb      1         -50.6%            1.7 V, 1 uA
-Cce      30        -185%             1.6 V, 100 uA
-tau_d    0         -3.8%             2.0 V, 1.78 uA
+go       2         -268%             1.7 V, 1.78 uA
+Cbe      2         +5.6%             2.2 V, 5.62 uA
+Cbc      2         +8.4%             1.7 V, 1.78 mA
+Cc       2         +6.5%             1.6 V, 100 uA
+Rbb      0         -0.6%             1.6 V, 100 uA
+Cce      28        -185%             1.6 V, 100 uA
+tau_d    0         -3.5%             2.0 V, 1.78 uA
 =======  ========  ================  =====================
 
-Every unstable element lies at 1.3 V or above, 35 of them have a value in the table, and all 45 sit
+Every unstable element lies at 1.3 V or above, 33 of them have a value in the table, and all 36 sit
 on windows that met the flat rule. Most are Cce, whose value is a few hundredths of a fF against
-Cbc + Cc of about 1.2 fF, and the rest lie at 1 uA to 1.8 uA. Below 1.3 V the largest movement of
+Cbc + Cc of about 1.2 fF; go moves at 1.78 uA (1.7 V and 2.0 V), Cbe at 5.62 uA (2.1 V and
+2.2 V), and Cbc and Cc by 5.7% to 8.4% at 1.6 V to 2.0 V and 100 uA to 4.22 mA. Below 1.3 V the largest movement of
 any element is 0.8% (Cc at 0.6 V, 4.22 mA). The first pass, read on the expressions as printed,
 moves by at most 9.1% (tau_d at 2.2 V, 3.16 uA); before the parasitics were taken off its Rbb moved
 by up to 10.6%.
@@ -533,6 +555,61 @@ Z12 and Z21 exchanged fails y21_error (100%), Cbe written in pF as fF fails y11_
 NE used for NF fails y21_error (100%, at cells that lose an element under the fault and are then
 played with no model); the named point (0.95 V, 1.334 mA), where the fault is predicted to move
 \|Y21\| by 12.4%, plays back at 11.8%.
+
+The nine models
+~~~~~~~~~~~~~~~
+
+``make models``, a survey of each corner (``python -m thex.playback npn13g2_1 --corner SECTION --temp
+T --survey --write-left-out``), ``python -m thex.corners --write-left-out``, ``make models`` again and
+``signoff run signoff/hybrid_pi.toml`` gave, in % (worst over the held-out points of each model):
+
+============  ========  =====  =====  =====  =====  ========  ==========================================
+model         coverage  Y11    Y12    Y21    Y22    held out  left out, worst playback of those played
+============  ========  =====  =====  =====  =====  ========  ==========================================
+hbt_typ -40   95.0      1.06   2.07   0.97   4.16   322       20, 22.8% at 0.5-0.55 V, 2.37-3.16 mA
+hbt_typ 27    87.5      4.65   2.37   0.75   2.77   266       39, 444% at 1.9-2.0 V, 3.16-5.62 uA
+hbt_typ 125   76.0      3.74   4.46   0.87   4.58   263       78, 9.2% at 2.1-2.2 V, 2.37-3.16 mA
+hbt_bcs -40   95.9      3.09   3.43   1.22   4.51   340       19, 94.5% at 0.4-0.45 V, 2.37-3.16 mA
+hbt_bcs 27    90.2      3.42   2.24   0.43   4.14   294       30, 7.3% at 0.4-0.5 V, 1.78-2.37 mA
+hbt_bcs 125   78.5      3.43   4.35   1.19   4.79   275       66, 15.9% at 2.1-2.2 V, 3.16-4.22 mA
+hbt_wcs -40   92.9      3.12   3.10   1.03   3.03   265       25 (2 by the corner order)
+hbt_wcs 27    83.5      3.12   3.57   1.14   4.29   265       59 (1 by the corner order), 14.9% at
+                                                              2.1-2.2 V, 5.6-10 uA
+hbt_wcs 125   74.1      2.50   4.13   1.76   4.74   240       84, 10.2% at 1.9-2.0 V, 10-17.8 uA
+============  ========  =====  =====  =====  =====  ========  ==========================================
+
+Most left-out cells have no model at all (a corner of the cell has an element without a flat
+window): at 125 C mostly Cce and Cbe, from 1.6 V at low current and in quasi-saturation. Every point
+is reached except (0.4 V, 4.22 mA) on hbt_wcs at every temperature and (0.45 V, 4.22 mA) on hbt_wcs
+at 27 C, where the bias search stops near 3.3 mA with a forced gain of 1.7 to 1.8; those points are
+saturated by the rule, so the saturation boundary cuts the planned region only there.
+
+Corner order
+~~~~~~~~~~~~
+
+``python -m thex.corners``, a bench of signoff/hybrid_pi.toml, reads the nine models and compares
+hbt_bcs, hbt_typ and hbt_wcs at each temperature. The quantities whose order the card's sections
+set must follow it: RE, Rc and Rb from the flybacks and the hot Z (``vbic_re``, ``vbic_rcx``,
+``vbic_rbx``), the three junctions of the cold bench (``vbic_cje``, ``vbic_cjc``, ``vbic_cjcp``),
+the forced gain where the base current is positive (``vbic_is / vbic_ibei``), and Cbe/gmo
+(``vbic_tf``, with ``vbic_cje`` in the same direction), at every bias point that all three written
+models serve. An inversion there is a fault of the extraction, and the project's spec row
+``corner_order`` allows none; equal values contradict nothing. The first run found Cbe/gmo inverted
+at two points, (2.2 V, 5.6 uA) at -40 C and (2.2 V, 10 uA) at 27 C, both where the base current has
+reversed; there the hbt_wcs solve had moved Cbe from its printed 3.1 fF to 2.4 fF on a P3 window at
+134 GHz to 200 GHz, below the 2.7 fF of hbt_typ. ``--write-left-out`` leaves the cells at such a point
+out of the model that lies farther from the typical value scaled by the card's factor (three cells of
+hbt_wcs), and thex.pending checks that each such row still inverts. The inversions of the intrinsic
+elements are findings about the kit and gate nothing: 312 at served points, Cc (181), Cbc (101) and
+Rbb (30) at all three temperatures, mostly the split of Cbc + Cc and Rbb at low Vce; Cbe inverted
+only at the two points now left out.
+
+The same sign-off run applies the flipped-corner fault (tests/faults/wcs_125c_from_bcs.patch, which
+builds the hbt_wcs model at 125 C from hbt_bcs) twice. The corner-order row counts 411 card-ordered
+inversions under it, and the playback of hbt_wcs 125 C misses at served points (Y21 by 44.5% at
+1.15 V, 3.92 mA; Y11 by 16.8% at 2.15 V, 422 uA) and plays with no model at points whose cells the
+fault leaves without an element (100%). Cbe written in pF as fF fails y11_error at every corner
+(61.0% to 73.1%).
 
 Findings so far
 ---------------

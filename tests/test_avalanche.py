@@ -1,6 +1,8 @@
 """The avalanche elements and the edges of the forward region on the kit's device (design review
 cases 7, 12 and 16, run at hbt_typ, 27 C)."""
 
+import math
+
 import numpy as np
 import pandas as pd
 import pytest
@@ -12,23 +14,29 @@ pytestmark = pytest.mark.spice
 DEVICE = "npn13g2_1"
 
 
-def small_model(measured, folder, vces, ics):
-    points = session.run_session(DEVICE, "hbt_typ", 27.0, vces, ics, folder / "session")
-    table = pd.DataFrame([extraction.extract_point(point, measured, 27.0).row for point in points])
+def small_model(measured, folder, vces, ics, temp_c=27.0):
+    points = session.run_session(DEVICE, "hbt_typ", temp_c, vces, ics, folder / "session")
+    table = pd.DataFrame([extraction.extract_point(point, measured, temp_c).row for point in points])
     return points, table
 
 
-def play(table, points, folder, where):
+def play(table, points, folder, where, temp_c=27.0):
     """The interpolated model against the self-heated VBIC device at held-out points, worst error."""
     frequencies = grid.holdout_frequencies(points[0].sh_frequency)
-    corner = playback.local_corner("hbt_typ", 27.0, folder)
-    held = [playback.Point(number, vce, ic, elements=model.interpolate(table, vce, ic))
-            for number, (vce, ic) in enumerate(where)]
+    corner = playback.local_corner("hbt_typ", temp_c, folder)
+    held, errors = [], {}
+    for number, (vce, ic) in enumerate(where):
+        try:
+            held.append(playback.Point(number, vce, ic, elements=model.interpolate(table, vce, ic)))
+        except model.ModelError:
+            # no model there: the point cannot pass
+            errors[(vce, ic)] = math.inf
     kit.prepare_run_folder(corner.folder)
     device = playback.run_vbic(DEVICE, corner, held, frequencies)
     hybrid = playback.run_hybrid(DEVICE, corner.label, corner.folder, held, frequencies)
-    return {(point.vce, point.ic): max(playback.worst_errors(hybrid[point.index], device[point.index]).values())
-            for point in held}
+    errors.update({(point.vce, point.ic): max(playback.worst_errors(hybrid[point.index], device[point.index]).values())
+                   for point in held})
+    return errors
 
 
 @pytest.fixture(scope="module")

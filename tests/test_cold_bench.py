@@ -108,7 +108,7 @@ def test_garbled_or_missing_output_fails(typical_extrinsic, tmp_path, name, chan
         cold.read(copy, cold.collector_sweep(), measured.rc, kit.card_parasitics("hbt_typ", 27.0))
 
 
-@pytest.mark.parametrize("section", ["hbt_typ", "hbt_wcs"])
+@pytest.mark.parametrize("section", ["hbt_typ", "hbt_bcs", "hbt_wcs"])
 def test_overlaps_hold_over_temperature(tmp_path, section):
     """Design review, second round, case 14: the card gives the overlaps no temperature factor."""
     values = {}

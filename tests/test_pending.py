@@ -123,3 +123,15 @@ def test_left_out_cells_from_a_survey():
                               reason="no value for rbb")
     cells = playback.left_out_cells([served, passing, unserved])
     assert set(cells) == {(0.9, 1.0, 1e-5, 1.78e-5), (1.0, 1.1, 1e-5, 1.78e-5)}
+
+
+@pytest.mark.parametrize("label, corner", [("hbt_typ_27C", ("hbt_typ", 27.0)), ("hbt_wcs_125C", ("hbt_wcs", 125.0)),
+                                           ("hbt_bcs_m40C", ("hbt_bcs", -40.0))])
+def test_corner_names(label, corner):
+    assert pending.corner_of(label) == corner
+
+
+@pytest.mark.parametrize("label", ["hbt_typ_27", "typ_27C", "hbt_typ_-40C"])
+def test_garbled_corner_name_fails(label):
+    with pytest.raises(ValueError):
+        pending.corner_of(label)

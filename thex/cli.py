@@ -28,13 +28,20 @@ def print_misses(metadata, stream=None):
 
 
 def command_extract(arguments):
-    table, metadata, paths = run.extract(arguments.device, arguments.corner, arguments.temp, jobs=arguments.jobs)
-    usable = int(table["reachable"].sum())
-    print(f"{arguments.device} {arguments.corner} {arguments.temp:g} C: {len(table)} bias points, {usable} reachable")
-    print_misses(metadata)
-    print(f"coverage of the planned region: {run.coverage_pct(table, metadata):.1f}%")
-    for kind, path in paths.items():
-        print(f"{kind}: {path}")
+    if arguments.all:
+        built, seconds = run.extract_all(arguments.device, jobs=arguments.jobs)
+    else:
+        built = [run.extract(arguments.device, arguments.corner, arguments.temp, jobs=arguments.jobs)]
+    for table, metadata, paths in built:
+        usable = int(table["reachable"].sum())
+        print(f"{arguments.device} {metadata['section']} {metadata['temp_c']:g} C: {len(table)} bias points, "
+              f"{usable} reachable")
+        print_misses(metadata)
+        print(f"coverage of the planned region: {run.coverage_pct(table, metadata):.1f}%")
+        for kind, path in paths.items():
+            print(f"{kind}: {path}")
+    if arguments.all:
+        print(f"{len(built)} models in {seconds:.1f} s")
     return 0
 
 
@@ -115,6 +122,7 @@ def main(argv=None):
     extract = commands.add_parser("extract", help="run the benches and write the element table and model views")
     _corner_arguments(extract)
     extract.add_argument("--jobs", type=int, default=None, help="sessions at once (default: cores)")
+    extract.add_argument("--all", action="store_true", help="all nine corners and temperatures")
     extract.set_defaults(handler=command_extract)
 
     misses = commands.add_parser("misses", help="print the miss list of the last extraction")

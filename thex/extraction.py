@@ -480,7 +480,10 @@ def extract_point(point, extrinsic, temp_c):
     for name in ("ne", "nf", "rbe", "gmo", "p1", "p2", "p3", "p4") + INTRINSIC + LOW_FREQUENCY + hybrid.PARASITICS:
         row[name] = math.nan
     if not point.reachable:
-        return PointResult(row, [("bias", f"unreachable, last Ic {point.ic:.4g} A after {point.steps} steps")])
+        reason = point.reason or f"unreachable, last Ic {point.ic:.4g} A after {point.steps} steps"
+        # the last iterate's forced gain decides whether the point lies beyond the saturation boundary
+        row["saturated"] = bool(math.isfinite(point.ic) and math.isfinite(point.ib) and grid.saturated(point.ic, point.ib))
+        return PointResult(row, [("bias", reason)])
     row["gain"] = point.ic / point.ib if point.ib else math.inf
     row["saturated"] = grid.saturated(point.ic, point.ib)
 

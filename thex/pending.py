@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import run
+from . import corners, model, run
 
 ACCURACY_ROWS = ("y11_error", "y12_error", "y21_error", "y22_error", "y11_floor", "y12_floor", "y21_floor",
                  "y22_floor", "band_low", "band_high", "holdout_points", "holdout_frequencies")
@@ -108,7 +108,23 @@ def still_failing(cell, playback_rows):
     return False
 
 
-def check(pending_path, left_out_path=run.LEFT_OUT, playback_csv=None, models=()):
+def corner_of(label):
+    """(section, temp) of a signoff corner name such as hbt_wcs_125C or hbt_typ_m40C."""
+    match = re.fullmatch(r"(hbt_[a-z]+)_(m?)(\d+)C", label)
+    if not match:
+        raise ValueError(f"{label!r} is not a corner name of the form hbt_typ_27C")
+    return match.group(1), -float(match.group(3)) if match.group(2) else float(match.group(3))
+
+
+def playback_reports(folder):
+    """Each corner's playback.csv under the sign-off run's playback folder, by (section, temp)."""
+    reports = {}
+    for path in sorted(Path(folder).glob("*/playback.csv")):
+        reports[corner_of(path.parent.name)] = path
+    return reports
+
+
+def check(pending_path, left_out_path=run.LEFT_OUT, playback_csv=None, models=(), playback_folder=None):
     problems = []
     rows = read(pending_path)
     for path in models:
@@ -129,33 +145,50 @@ def check(pending_path, left_out_path=run.LEFT_OUT, playback_csv=None, models=()
     for key in keys:
         if key.startswith("thex:left_out:") and key not in cells:
             problems.append(f"pending row {key} names no left-out region")
+    reports = {}
     if playback_csv is not None:
-        path = Path(playback_csv)
+        reports[("hbt_typ", 27.0)] = Path(playback_csv)
+    if playback_folder is not None:
+        reports.update(playback_reports(playback_folder))
+        wanted = {(cell[0], cell[1]) for cell in cells.values()}
+        for corner in sorted(wanted - set(reports)):
+            problems.append(f"no playback report for {corner[0]} at {corner[1]:g} C under {playback_folder}")
+    for key, cell in cells.items():
+        if cell[6].startswith("card order: "):
+            try:
+                if not corners.still_inverted(cell[6], cell[0], cell[1]):
+                    problems.append(f"{key}: the card order holds there now; take it off the list")
+            except (corners.CornerError, FileNotFoundError, model.ModelError) as error:
+                problems.append(f"{key}: cannot check the card order: {error}")
+    for corner, path in reports.items():
         if not path.is_file():
             problems.append(f"no playback report at {path}; the left-out regions cannot be checked")
-        else:
-            with open(path, newline="") as handle:
-                played = list(csv.DictReader(handle))
-            for key, cell in cells.items():
-                if cell[0] != "hbt_typ" or cell[1] != 27.0:
-                    continue
-                state = still_failing(cell, played)
-                if state is None:
-                    problems.append(f"{key}: no held-out point of the playback lies in it")
-                elif not state:
-                    problems.append(f"{key}: every held-out point in it passes now; take it off the list")
+            continue
+        with open(path, newline="") as handle:
+            played = list(csv.DictReader(handle))
+        for key, cell in cells.items():
+            if (cell[0], cell[1]) != corner or cell[6].startswith("card order: "):
+                continue
+            state = still_failing(cell, played)
+            if state is None:
+                problems.append(f"{key}: no held-out point of the playback lies in it")
+            elif not state:
+                problems.append(f"{key}: every held-out point in it passes now; take it off the list")
     return problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m thex.pending", description=__doc__)
     parser.add_argument("pending", type=Path)
-    parser.add_argument("--playback", type=Path, help="playback.csv of the last sign-off run")
+    parser.add_argument("--playback", type=Path, help="playback.csv of the typical 27 C corner")
+    parser.add_argument("--playback-folder", type=Path,
+                        help="the sign-off run's playback folder, with a playback.csv for each corner")
     parser.add_argument("--model", type=Path, action="append", default=[],
                         help="a model's metadata (.json), whose unstable elements must each have a row")
     options = parser.parse_args(argv)
     try:
-        problems = check(options.pending, playback_csv=options.playback, models=options.model)
+        problems = check(options.pending, playback_csv=options.playback, models=options.model,
+                         playback_folder=options.playback_folder)
     except (OSError, ValueError, KeyError) as error:
         problems = [f"cannot check: {error!r}"]
     for problem in problems:

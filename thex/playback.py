@@ -157,8 +157,9 @@ def vbic_deck(device, corner, points, frequencies):
         count=len(points), indices=" ".join(str(point.index) for point in points),
         vces=" ".join(f"{point.vce:.9g}" for point in points),
         targets=" ".join(f"{point.ic:.9g}" for point in points), fresh=" ".join(map(str, fresh)),
-        gm_param=f"{session.DEVICES[device]['instance']}[gm]",
-        **{name: session.SETTINGS[name] for name in ("vbe_start", "max_steps", "rel_tol", "max_step", "vbe_limit")},
+        gm_param=f"{session.DEVICES[device]['instance']}[gm]", thermal_node=session.DEVICES[device]["thermal"],
+        vbe_start=session.start_vbe(corner.temp_c),
+        **{name: session.SETTINGS[name] for name in ("max_steps", "rel_tol", "max_step", "vbe_limit")},
         **_sweep(frequencies))
 
 
@@ -346,13 +347,18 @@ def write_left_out(points, section, temp_c, path=run.LEFT_OUT):
     """Rewrite the corner's rows of the committed left-out list from a survey."""
     path = Path(path)
     kept = []
+    surveyed = left_out_cells(points)
     for line in path.read_text().splitlines():
         fields = next(csv.reader([line])) if line.strip() and not line.startswith("#") else None
         if fields and fields[0] == section and float(fields[1]) == float(temp_c):
+            # rows that the corner-order check wrote stay, unless the survey leaves the cell out too
+            cell = tuple(float(value) for value in fields[2:6])
+            if fields[6].startswith("card order: ") and cell not in surveyed:
+                kept.append(line)
             continue
         kept.append(line)
     buffer = []
-    for (vce_lo, vce_hi, ic_lo, ic_hi), reason in sorted(left_out_cells(points).items()):
+    for (vce_lo, vce_hi, ic_lo, ic_hi), reason in sorted(surveyed.items()):
         row = [section, f"{temp_c:g}", f"{vce_lo:g}", f"{vce_hi:g}", f"{ic_lo:.6g}", f"{ic_hi:.6g}", reason]
         line = io.StringIO()
         csv.writer(line, lineterminator="").writerow(row)

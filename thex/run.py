@@ -77,10 +77,13 @@ def read_left_out(section, temp_c, path=LEFT_OUT):
     return rows
 
 
+CORNERS = tuple((section, temp_c) for section in ("hbt_typ", "hbt_bcs", "hbt_wcs") for temp_c in (-40.0, 27.0, 125.0))
+
+
 def _session_job(arguments):
     kind, device, section, temp_c, folder, vces, ics = arguments
     started = time.perf_counter()
-    if kind == "extrinsic":
+    if kind[0] == "extrinsic":
         result = extrinsic.measure(device, section, temp_c, folder, top=max(vces))
     else:
         result = session.run_session(device, section, temp_c, vces, ics, folder)
@@ -111,10 +114,11 @@ def session_folders(device, section, temp_c, build=BUILD):
 def simulate(device, section, temp_c, bias_grid, jobs=None, build=BUILD):
     """The extrinsic benches and the extraction session, each in its own run folder."""
     folders = session_folders(device, section, temp_c, build)
-    work = [("extrinsic", device, section, temp_c, folders["extrinsic"], bias_grid.vce, None),
-            ("session", device, section, temp_c, folders["session"], bias_grid.vce, bias_grid.ic)]
+    work = [(("extrinsic", section, temp_c), device, section, temp_c, folders["extrinsic"], bias_grid.vce, None),
+            (("session", section, temp_c), device, section, temp_c, folders["session"], bias_grid.vce, bias_grid.ic)]
     results, seconds = run_jobs(work, jobs or os.cpu_count() or 1)
-    return results["extrinsic"], results["session"], seconds
+    return (results[("extrinsic", section, temp_c)], results[("session", section, temp_c)],
+            {key[0]: value for key, value in seconds.items()})
 
 
 def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUILD):
@@ -125,15 +129,16 @@ def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUIL
     columns = [ic for ic in final.ic if ic not in base.ic]
     work = []
     if rows:
-        work.append(("rows", device, section, temp_c, folders["rows"], tuple(rows), final.ic))
+        work.append((("rows",), device, section, temp_c, folders["rows"], tuple(rows), final.ic))
     if columns:
-        work.append(("columns", device, section, temp_c, folders["columns"], base.vce, tuple(columns)))
+        work.append((("columns",), device, section, temp_c, folders["columns"], base.vce, tuple(columns)))
     # a folder that an earlier run refined into would pass for this run's
     for kind in ("rows", "columns"):
-        if not any(item[0] == kind for item in work):
+        if not any(item[0][0] == kind for item in work):
             shutil.rmtree(folders[kind], ignore_errors=True)
     results, seconds = run_jobs(work, jobs or os.cpu_count() or 1)
-    return [point for kind in ("rows", "columns") for point in results.get(kind, [])], seconds
+    points = [point for kind in ("rows", "columns") for point in results.get((kind,), [])]
+    return points, {key[0]: value for key, value in seconds.items()}
 
 
 _SHARED = {}
@@ -166,13 +171,37 @@ def miss_rows(point, result):
     return rows
 
 
+def extract_all(device="npn13g2_1", corners=CORNERS, bias_grid=grid.FULL_GRID, jobs=None, build=BUILD):
+    """Every corner's model: all benches and sessions side by side first, then each extraction."""
+    jobs = jobs or os.cpu_count() or 1
+    started = time.perf_counter()
+    work = []
+    for section, temp_c in corners:
+        kit.check_section(section)
+        folders = session_folders(device, section, temp_c, build)
+        work += [(("extrinsic", section, temp_c), device, section, temp_c, folders["extrinsic"], bias_grid.vce, None),
+                 (("session", section, temp_c), device, section, temp_c, folders["session"], bias_grid.vce,
+                  bias_grid.ic)]
+    results, seconds = run_jobs(work, jobs)
+    built = []
+    for section, temp_c in corners:
+        simulated = (results[("extrinsic", section, temp_c)], results[("session", section, temp_c)],
+                     {"extrinsic": seconds[("extrinsic", section, temp_c)],
+                      "session": seconds[("session", section, temp_c)]})
+        built.append(extract(device, section, temp_c, bias_grid, jobs, build, simulated=simulated))
+    return built, time.perf_counter() - started
+
+
 def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.FULL_GRID, jobs=None,
-            build=BUILD):
-    """Run one (device, corner, temperature) and write its element table and model views."""
+            build=BUILD, simulated=None):
+    """Run one (device, corner, temperature) and write its element table and model views.
+
+    simulated, when given, holds the extrinsic result, the session's points and their seconds.
+    """
     kit.check_section(section)
     started = time.perf_counter()
     jobs = jobs or os.cpu_count() or 1
-    measured, points, seconds = simulate(device, section, temp_c, bias_grid, jobs, build)
+    measured, points, seconds = simulated or simulate(device, section, temp_c, bias_grid, jobs, build)
     results = extract_points(points, measured, temp_c, jobs)
 
     # refinement where the elements curve, read at the grid points
@@ -199,7 +228,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
 
     frequencies = sorted({float(f) for point in points if point.reachable for f in point.iso_frequency})
     saturation = [[point.vce, point.ic_target, point.ic / point.ib] for point in points
-                  if point.reachable and grid.saturated(point.ic, point.ib)]
+                  if math.isfinite(point.ic) and math.isfinite(point.ib) and grid.saturated(point.ic, point.ib)]
     metadata = {
         "generator": "thex extract",
         "device": device,
@@ -209,7 +238,8 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
         "base_grid": {"vce": list(bias_grid.vce), "ic": list(bias_grid.ic)},
         "refinement": {"bound": refine.BOUND, "share": refine.SHARE, "candidates": refinement},
         "saturation": {"rule": f"0 < Ic/Ib < {grid.SATURATION_GAIN:g}", "points": saturation},
-        "unreachable": [[point.vce, point.ic_target, point.ic, point.steps] for point in points if not point.reachable],
+        "unreachable": [[point.vce, point.ic_target, point.ic, point.steps, point.reason or "bias search"]
+                        for point in points if not point.reachable],
         "extraction_bias": [[point.vce, point.ic_target] for point in points],
         "extraction_frequencies": sorted(set(frequencies + self_heated + cold_frequencies(measured.cold))),
         "holdout_points": [list(point) for point in grid.holdout_points(final)],

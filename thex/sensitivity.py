@@ -43,10 +43,9 @@ def session_points(device, metadata, build=run.BUILD):
     for kind, vces, ics in sessions:
         if not vces or not ics:
             continue
-        log = folders[kind] / "session.out"
-        if not log.is_file():
-            raise StudyError(f"no session log at {log}; run 'thex extract' for {section} at {temp_c:g} C")
-        points += session.parse_session(folders[kind], log.read_text(), vces, ics)
+        if not (folders[kind] / "parts.json").is_file():
+            raise StudyError(f"no session in {folders[kind]}; run 'thex extract' for {section} at {temp_c:g} C")
+        points += session.read_session(folders[kind], vces, ics)
     extrinsics = metadata["extrinsic"]
     measured = extrinsic.Extrinsic(rb=extrinsics["rb"], rc=extrinsics["rc"], re=extrinsics["re"],
                                    card=extrinsics["card"], substrate_share=extrinsics["substrate_share"])

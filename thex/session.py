@@ -1,5 +1,7 @@
 """One ngspice session per (device, corner, temperature): bias search, AC and Gummel runs."""
 
+import json
+import math
 import os
 import re
 import shutil
@@ -51,6 +53,7 @@ class BiasPoint:
     sh_frequency: np.ndarray = None
     sh_y: np.ndarray = None
     gummel: dict = field(default_factory=dict)
+    reason: str = None
 
 
 def number_list(values):
@@ -92,36 +95,145 @@ def finish(work, final):
     return final
 
 
-def run_session(device, section, temp_c, vces, ics, folder, settings=None, card_files=()):
-    """Run the extraction session; returns the parsed bias points. Fails on any ngspice error.
+# the lines of a failed run that are convergence trouble, which a rerun from a nearer start can cure;
+# any other error (a deck error, a missing vector) fails the run as it is
+CONVERGENCE = re.compile(r"singular matrix|gmin stepping failed|no convergence|iteration limit|timestep too small",
+                         re.IGNORECASE)
 
+
+def convergence_only(error):
+    """Whether every problem line that ngspice printed is convergence trouble."""
+    text = str(error)
+    if ": " not in text or " (log " not in text:
+        return False
+    lines = text.split(": ", 1)[1].rsplit(" (log ", 1)[0].split("; ")
+    return all(CONVERGENCE.search(line) for line in lines)
+
+
+def start_vbe(temp_c):
+    """The bias search's first Vbe: 0.75 V at 27 C, less 2 mV per kelvin.
+
+    A start that is 0.2 V too high at 125 C drives the self-heated device into thermal runaway, and
+    ngspice then steps gmin with singular-matrix warnings.
+    """
+    return round(SETTINGS["vbe_start"] - 0.002 * (temp_c - 27.0), 4)
+
+
+def run_session(device, section, temp_c, vces, ics, folder, settings=None, card_files=()):
+    """Run the extraction session; returns the parsed bias points.
+
+    When ngspice warns, the grid is run again a Vce row per session, and a row that warns again a
+    point per session, each started from the nearest point that converged. A point that still warns
+    is unreachable, with ngspice's words as its reason; no warning is let through.
     card_files are model files copied beside the deck, where ngspice finds them before the kit's.
     """
-    values = dict(SETTINGS, **(settings or {}))
-    fields = fields_for(device, section, temp_c)
-    info = DEVICES[device]
+    values = dict(SETTINGS, vbe_start=start_vbe(temp_c))
+    values.update(settings or {})
+    job = (device, section, temp_c, values, list(card_files))
     work = fresh_folder(folder)
-    shutil.copy(CELLS / info["wrapper"], work / info["wrapper"])
-    for path in card_files:
-        shutil.copy(path, work / Path(path).name)
+    try:
+        try:
+            points = _run_part(job, work, vces, ics, values["vbe_start"])
+            parts = [{"folder": ".", "vces": list(vces), "ics": list(ics)}]
+        except spice.SpiceError as error:
+            if not convergence_only(error):
+                raise
+            points, parts = _run_by_rows(job, work, vces, ics)
+        (work / "parts.json").write_text(json.dumps(parts, indent=1) + "\n")
+    except BaseException:
+        shutil.rmtree(work, ignore_errors=True)
+        raise
+    finish(work, folder)
+    for point in points:
+        point.index = vces.index(point.vce) * len(ics) + list(ics).index(point.ic_target)
+    return sorted(points, key=lambda point: point.index)
+
+
+def _run_part(job, folder, vces, ics, vbe_start):
+    """One session deck over (vces, ics) in folder."""
+    device, section, temp_c, values, card_files = job
+    info = DEVICES[device]
+    folder = Path(folder)
+    kit.prepare_run_folder(folder, extra_files=[CELLS / info["wrapper"]] + card_files)
+    fields = fields_for(device, section, temp_c)
     fields.update(values)
     fields.update({
+        "vbe_start": f"{vbe_start:.6g}",
         "vces": number_list(vces),
         "ics": number_list(ics),
         "gm_param": f"{info['instance']}[gm]",
         "iso_dtemp": f"{info['instance']}[dtemp]",
         "thermal_node": info["thermal"],
     })
-    try:
-        (work / "session.sp").write_text(render("session.sp", **fields))
-        (work / "iso.cir").write_text(render("iso.cir", **fields))
-        log = spice.run(work, "session.sp")
-        points = parse_session(work, log, vces, ics)
-    except BaseException:
-        shutil.rmtree(work, ignore_errors=True)
-        raise
-    finish(work, folder)
-    return points
+    (folder / "session.sp").write_text(render("session.sp", **fields))
+    (folder / "iso.cir").write_text(render("iso.cir", **fields))
+    log = spice.run(folder, "session.sp")
+    return parse_session(folder, log, list(vces), list(ics))
+
+
+def _run_by_rows(job, work, vces, ics):
+    """The grid a row at a time, and a warned row a point at a time."""
+    points, parts = [], []
+    start = job[3]["vbe_start"]
+    for row, vce in enumerate(vces):
+        folder = work / f"row_{row}"
+        try:
+            found = _run_part(job, folder, [vce], ics, start)
+            parts.append({"folder": folder.name, "vces": [vce], "ics": list(ics)})
+        except spice.SpiceError as error:
+            if not convergence_only(error):
+                raise
+            shutil.rmtree(folder, ignore_errors=True)
+            found, row_parts = _run_by_points(job, folder, vce, ics, start)
+            parts += row_parts
+        points += found
+        reached = [point for point in found if point.reachable]
+        if reached:
+            start = min(reached, key=lambda point: point.ic_target).vbe
+    return points, parts
+
+
+def _run_by_points(job, folder, vce, ics, start):
+    """Each point of a row alone, started from the Vbe of its nearest converged neighbour."""
+    points, parts = [], []
+    for number, ic in enumerate(ics):
+        reached = [point for point in points if point.reachable]
+        begin = reached[-1].vbe if reached else start
+        here = folder / f"point_{number}"
+        try:
+            points += _run_part(job, here, [vce], [ic], begin)
+            parts.append({"folder": f"{folder.name}/{here.name}", "vces": [vce], "ics": [ic]})
+        except spice.SpiceError as error:
+            if not convergence_only(error):
+                raise
+            shutil.rmtree(here, ignore_errors=True)
+            reason = f"ngspice warned even when run alone from Vbe = {begin:.4f} V: {str(error).split(': ', 1)[-1]}"
+            points.append(BiasPoint(0, vce, ic, False, 0, begin, math.nan, math.nan, math.nan, math.nan, math.nan,
+                                    reason=reason[:400]))
+            parts.append({"folder": None, "vces": [vce], "ics": [ic], "reason": reason[:400]})
+    return points, parts
+
+
+def read_session(folder, vces, ics):
+    """The bias points of a finished session folder, read again, in the session's order."""
+    folder = Path(folder)
+    manifest = folder / "parts.json"
+    if not manifest.is_file():
+        raise spice.SpiceError(f"no parts.json in {folder}; run the session again")
+    points = []
+    for part in json.loads(manifest.read_text()):
+        if part["folder"] is None:
+            points.append(BiasPoint(0, part["vces"][0], part["ics"][0], False, 0, math.nan, math.nan, math.nan,
+                                    math.nan, math.nan, math.nan, reason=part["reason"]))
+            continue
+        here = folder / part["folder"]
+        log = here / "session.out"
+        if not log.is_file():
+            raise spice.SpiceError(f"missing session log {log}")
+        points += parse_session(here, log.read_text(), part["vces"], part["ics"])
+    for point in points:
+        point.index = list(vces).index(point.vce) * len(ics) + list(ics).index(point.ic_target)
+    return sorted(points, key=lambda point: point.index)
 
 
 def parse_session(folder, log, vces, ics):

@@ -19,7 +19,8 @@ subcircuits and the Touchstone files in build/models/npn13g2_1/, and the playbac
 build/playback/.
 
 THEX needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3.11, and the machine's sign-off
-command `signoff`. Sign-off is `signoff run signoff/hybrid_pi.toml` after `make model`; its last
+command `signoff`. Sign-off is `signoff run signoff/hybrid_pi.toml` after `make models` (`make
+signoff` does both); its last
 line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in
 signoff/pending with its reason.
 
@@ -28,6 +29,8 @@ signoff/pending with its reason.
 | command | does |
 | --- | --- |
 | `thex extract --corner hbt_typ --temp 27` | runs the benches (flybacks, hot Z, the cold bench for the overlaps and the substrate branch, the extraction session) and writes the element table, metadata and subcircuits |
+| `thex extract --all` | extracts the nine models (hbt_typ, hbt_bcs and hbt_wcs at -40, 27 and 125 C), all benches and sessions side by side up to the core count, one thread each (`make models`) |
+| `python -m thex.corners npn13g2_1` | the corner-order check: compares the three sections at each temperature and bias point, prints the card-ordered inversions (which fail) and the intrinsic ones (findings); `--write-left-out` writes the cells whose card-ordered quantities stay inverted |
 | `thex misses` | prints the miss list of the last extraction: elements with no value and why, and unstable elements with their movement when their windows are widened (`--pending` prints their signoff/pending rows) |
 | `thex model --at VCE IC` | prints the interpolated hybrid-pi subcircuit at a bias point |
 | `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
