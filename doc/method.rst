@@ -582,7 +582,11 @@ Most left-out cells have no model at all (a corner of the cell has an element wi
 window): at 125 C mostly Cce and Cbe, from 1.6 V at low current and in quasi-saturation. Every point
 is reached except (0.4 V, 4.22 mA) on hbt_wcs at every temperature and (0.45 V, 4.22 mA) on hbt_wcs
 at 27 C, where the bias search stops near 3.3 mA with a forced gain of 1.7 to 1.8; those points are
-saturated by the rule, so the saturation boundary cuts the planned region only there.
+saturated by the rule, so the saturation boundary cuts the planned region only there. The least
+forced gain of a reached point, which says how far each model stays from the boundary, is 47, 34
+and 15 on hbt_typ at -40, 27 and 125 C (0.4 V, 4.22 mA), 221, 189 and 127 on hbt_bcs (the same
+point), and 50, 38 and 20 on hbt_wcs (0.5 V, 4.22 mA); each model's metadata lists its saturated
+points (``saturation``).
 
 Corner order
 ~~~~~~~~~~~~
