@@ -77,6 +77,14 @@ def read_left_out(section, temp_c, path=LEFT_OUT):
     return rows
 
 
+def cores():
+    """The cores this process may run on (its affinity, which a container or taskset may narrow)."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 CORNERS = tuple((section, temp_c) for section in ("hbt_typ", "hbt_bcs", "hbt_wcs") for temp_c in (-40.0, 27.0, 125.0))
 
 
@@ -116,7 +124,7 @@ def simulate(device, section, temp_c, bias_grid, jobs=None, build=BUILD):
     folders = session_folders(device, section, temp_c, build)
     work = [(("extrinsic", section, temp_c), device, section, temp_c, folders["extrinsic"], bias_grid.vce, None),
             (("session", section, temp_c), device, section, temp_c, folders["session"], bias_grid.vce, bias_grid.ic)]
-    results, seconds = run_jobs(work, jobs or os.cpu_count() or 1)
+    results, seconds = run_jobs(work, jobs or cores())
     return (results[("extrinsic", section, temp_c)], results[("session", section, temp_c)],
             {key[0]: value for key, value in seconds.items()})
 
@@ -136,7 +144,7 @@ def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUIL
     for kind in ("rows", "columns"):
         if not any(item[0][0] == kind for item in work):
             shutil.rmtree(folders[kind], ignore_errors=True)
-    results, seconds = run_jobs(work, jobs or os.cpu_count() or 1)
+    results, seconds = run_jobs(work, jobs or cores())
     points = [point for kind in ("rows", "columns") for point in results.get((kind,), [])]
     return points, {key[0]: value for key, value in seconds.items()}
 
@@ -173,7 +181,7 @@ def miss_rows(point, result):
 
 def extract_all(device="npn13g2_1", corners=CORNERS, bias_grid=grid.FULL_GRID, jobs=None, build=BUILD):
     """Every corner's model: all benches and sessions side by side first, then each extraction."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     started = time.perf_counter()
     work = []
     for section, temp_c in corners:
@@ -200,7 +208,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     """
     kit.check_section(section)
     started = time.perf_counter()
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     measured, points, seconds = simulated or simulate(device, section, temp_c, bias_grid, jobs, build)
     results = extract_points(points, measured, temp_c, jobs)
 
