@@ -93,3 +93,39 @@ def test_a_netlist_that_includes_the_device_passes(tmp_path, monkeypatch):
     netlist.write_text(f'* cells\n.include "{tmp_path / "device.sp"}"\n')
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     corners.check_netlist("npn13g2_1")
+
+
+def _tables(monkeypatch, transit, ib=1e-5, missing=None):
+    """Stand-in element tables with one complete row at (2.2 V, 10 uA), Cbe/gmo = transit[section]."""
+    import pandas as pd
+    from thex import model, run
+
+    def load(device, section, temp_c, build=None):
+        row = {name: 1.0 for name in model.MODEL_ELEMENTS}
+        row.update(vce=2.2, ic_target=1e-5, ic=1e-5, ib=ib, reachable=True, gmo=1e-3, cbe=transit[section] * 1e-3)
+        return pd.DataFrame([] if section == missing else [row], columns=list(row)), {}
+    monkeypatch.setattr(run, "load", load)
+
+
+REASON = "card order: transit at vce=2.2 ic=1e-05 inverted (x); hbt_wcs deviates"
+
+
+@pytest.mark.parametrize("transit, inverted", [
+    ({"hbt_bcs": 5.97e-12, "hbt_typ": 7.21e-12, "hbt_wcs": 6.43e-12}, True),
+    ({"hbt_bcs": 5.97e-12, "hbt_typ": 6.43e-12, "hbt_wcs": 7.21e-12}, False),
+])
+def test_a_card_order_row_still_inverts_or_not(monkeypatch, transit, inverted):
+    _tables(monkeypatch, transit)
+    assert corners.still_inverted(REASON, "hbt_wcs", 27.0) is inverted
+
+
+def test_a_card_order_row_at_a_missing_bias_point_fails(monkeypatch):
+    _tables(monkeypatch, {"hbt_bcs": 5.97e-12, "hbt_typ": 7.21e-12, "hbt_wcs": 6.43e-12}, missing="hbt_typ")
+    with pytest.raises(corners.CornerError, match="hbt_typ model at 27 C has 0 rows"):
+        corners.still_inverted(REASON, "hbt_wcs", 27.0)
+
+
+def test_a_gain_row_where_the_base_current_reverses_no_longer_inverts(monkeypatch):
+    _tables(monkeypatch, {"hbt_bcs": 1.0, "hbt_typ": 1.0, "hbt_wcs": 1.0}, ib=-1e-7)
+    reason = "card order: gain at vce=2.2 ic=1e-05 inverted (x); hbt_wcs deviates"
+    assert corners.still_inverted(reason, "hbt_wcs", 27.0) is False

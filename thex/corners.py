@@ -132,12 +132,25 @@ def card_readings(models):
             readings.setdefault((quantity, temp_c, ()), {})[section] = float(value)
     for temp_c in TEMPERATURES:
         for bias, here in common_rows(models, temp_c).items():
-            if all(float(row["ib"]) > 0 for row in here):
-                readings[("gain", temp_c, bias)] = {section: float(row["ic"]) / float(row["ib"])
-                                                    for section, row in zip(SECTIONS, here)}
-            readings[("transit", temp_c, bias)] = {section: float(row["cbe"]) / float(row["gmo"])
-                                                   for section, row in zip(SECTIONS, here)}
+            for quantity in BIAS_ORDERED:
+                values = {section: bias_reading(quantity, row) for section, row in zip(SECTIONS, here)}
+                if all(value is not None for value in values.values()):
+                    readings[(quantity, temp_c, bias)] = values
     return readings
+
+
+# the card-ordered quantities read at a bias point
+BIAS_ORDERED = ("gain", "transit")
+
+
+def bias_reading(quantity, row):
+    """The forced gain (None where the base current is not positive, which the card does not order)
+    or Cbe/gmo of an element-table row."""
+    if quantity == "gain":
+        return float(row["ic"]) / float(row["ib"]) if float(row["ib"]) > 0 else None
+    if quantity == "transit":
+        return float(row["cbe"]) / float(row["gmo"])
+    raise CornerError(f"{quantity} is not read at a bias point")
 
 
 def intrinsic_readings(models):
@@ -213,15 +226,18 @@ def still_inverted(reason, section, temp_c, device="npn13g2_1", build=run.BUILD)
     if not match:
         raise CornerError(f"unreadable card-order reason: {reason}")
     quantity, vce, ic = match.group(1), float(match.group(2)), float(match.group(3))
-    here = []
+    values = {}
     for other in SECTIONS:
         table, _ = run.load(device, other, temp_c, build)
-        row = table[(abs(table["vce"] - vce) < 1e-9) & (abs(table["ic_target"] / ic - 1) < 1e-6)]
-        if len(row) != 1 or not model.complete(row.iloc[0]):
+        rows = table[(abs(table["vce"] - vce) < 1e-9) & (abs(table["ic_target"] / ic - 1) < 1e-6)]
+        if len(rows) != 1:
+            raise CornerError(f"the {other} model at {temp_c:g} C has {len(rows)} rows at vce={vce:g} ic={ic:g}")
+        # a point without a complete model is compared nowhere, so nothing there inverts
+        if not model.complete(rows.iloc[0]):
             return False
-        here.append(row.iloc[0])
-    values = {name: (float(row["ic"]) / float(row["ib"]) if quantity == "gain" else float(row["cbe"]) / float(row["gmo"]))
-              for name, row in zip(SECTIONS, here)}
+        values[other] = bias_reading(quantity, rows.iloc[0])
+        if values[other] is None:
+            return False
     return bool(inversions({(quantity, temp_c, (vce, ic)): values}, {quantity: expected_order(CARD_ORDERED[quantity])}))
 
 
