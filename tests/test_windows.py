@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from thex import windows
+from thex import scan, windows
 from thex.windows import TIE, TIE_FLOOR, WindowError, choose
 
 FREQUENCY = np.logspace(3, 11, 81)
@@ -120,15 +120,72 @@ def test_constant_scan_against_brute_force(name, seed):
     widest = options.get("max_points", values.size)
     expected = brute_force(values, min_points, widest, options.get("reference", 0.0))
 
-    start, width, spread = windows._scan_constant(values, min_points, widest, options.get("reference", 0.0))
+    start, width, lowest = scan.constant_window(values, min_points, widest, options.get("reference", 0.0), TIE,
+                                                TIE_FLOOR)
     window = choose(FREQUENCY[:values.size], values, "constant", **options)
 
-    for key, value in zip(zip(start.tolist(), width.tolist()), spread):
-        assert value == pytest.approx(expected[key], rel=1e-12)
-    lowest = min(expected.values())
-    close = {key for key, value in expected.items() if value <= lowest + max(TIE * lowest, TIE_FLOOR)}
-    assert close <= set(zip(start.tolist(), width.tolist()))
+    assert lowest == pytest.approx(min(expected.values()), rel=1e-12)
+    assert (start, width) == flattest(expected)
     assert (window.start, window.stop - window.start) == flattest(expected)
+    assert window.spread == pytest.approx(expected[start, width], rel=1e-12)
+
+
+def line_brute_force(frequency, values, form, min_points, reference=0.0):
+    """Every window's spread in a line form, each line fitted on its own."""
+    omega2 = (2 * np.pi * frequency) ** 2
+    spreads = {}
+    for width in range(min_points, values.size + 1):
+        for start in range(values.size - width + 1):
+            x, y = omega2[start:start + width], values[start:start + width]
+            slope, intercept = np.polyfit(x - x.mean(), y, 1)
+            intercept -= slope * x.mean()
+            if form == "intercept":
+                value, estimates = intercept, y - slope * x
+            else:
+                value, estimates = slope, (y - intercept) / x
+            magnitude = max(abs(value), reference)
+            spreads[start, width] = (estimates.max() - estimates.min()) / magnitude if magnitude else math.inf
+    return spreads
+
+
+def line_case(name, seed):
+    """48 points of a straight line in omega squared, from 1 kHz to 10 GHz, with noise."""
+    rng = np.random.default_rng(seed)
+    frequency = np.logspace(3, 10, 48)
+    omega2 = (2 * np.pi * frequency) ** 2
+    line = 2.0 + 2.0 / omega2[30] * omega2
+    noise = rng.standard_normal(48)
+    if name == "noise":
+        return frequency, line * (1 + 1e-3 * noise)
+    if name == "first points":
+        return frequency, np.where(np.arange(48) < 10, line, line * (1 + 1e-2 * noise))
+    if name == "last points":
+        return frequency, np.where(np.arange(48) >= 38, line, line * (1 + 1e-2 * noise))
+    # an exact line over one decade, which every window fits to rounding, so that all tie
+    frequency = np.logspace(6, 7, 48)
+    omega2 = (2 * np.pi * frequency) ** 2
+    return frequency, 2.0 + 2.0 / omega2[30] * omega2
+
+
+# The intercept is read where the omega squared term is small, the slope where it dominates, so
+# each form's clean stretch lies at its own end of the sweep.
+@pytest.mark.parametrize("form, name, seed", [("intercept", "noise", 11), ("slope", "noise", 12),
+                                              ("intercept", "noise", 13), ("slope", "noise", 14),
+                                              ("intercept", "first points", 15), ("slope", "last points", 16),
+                                              ("intercept", "exact", 17), ("slope", "exact", 18)])
+def test_line_scan_against_brute_force(form, name, seed):
+    frequency, values = line_case(name, seed)
+    expected = line_brute_force(frequency, values, form, 8)
+
+    window = choose(frequency, values, form)
+
+    assert (window.start, window.stop - window.start) == flattest(expected)
+    if name == "first points":
+        assert (window.start, window.stop) == (0, 10)
+    if name == "last points":
+        assert (window.start, window.stop) == (38, 48)
+    if name == "exact":
+        assert (window.start, window.stop) == (0, 48)
 
 
 @pytest.mark.parametrize("level", [0.01, 4.0])
