@@ -10,6 +10,7 @@ $(BIN)/thex: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/python -m pip install --quiet --upgrade pip
 	$(BIN)/python -m pip install --quiet -e ".[test]"
+	$(BIN)/python -c "from thex import readings, scan; scan.warm(); readings.warm()"
 	touch $@
 
 venv: $(BIN)/thex

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import closed_forms as forms
-from . import cold, grid, gummel, hybrid, kit, twoport, windows
+from . import cold, grid, gummel, hybrid, kit, readings, twoport, windows
 
 # search ranges of the windows
 P1_TOP = 10e9
@@ -19,7 +19,6 @@ CROSSOVER_MARGIN = 30.0
 # top of the low-frequency readings of gbc and gav: the lowest decade of the isothermal sweep
 LOW_TOP = 10e3
 MAX_CORRECTIONS = 20
-STEP = 1e-6
 CORRECTION_STOP = 1e-9
 HALVINGS = 10
 SINGULAR_CUT = 1e-5
@@ -68,17 +67,18 @@ def window_value(frequency, values, form, start, stop):
     return value if np.ndim(value) else float(value)
 
 
-def window_points(spans):
-    """The sweep indices that a set of windows covers, and each window's span within them.
-
-    Windows are laid end to end, so a point shared by two windows appears twice.
-    """
-    index, parts, at = [], {}, 0
-    for name, (start, stop) in spans.items():
-        index.extend(range(start, stop))
-        parts[name] = (at, at + stop - start)
-        at += stop - start
-    return np.array(index), parts
+def window_weights(frequency, form, start, stop):
+    """Weights that turn a window's values into its reading in a form: the mean, or the intercept or
+    slope of the straight line against omega squared (the same line as window_value)."""
+    count = stop - start
+    if form == "constant":
+        return np.full(count, 1 / count)
+    omega2 = (2 * np.pi * frequency[start:stop]) ** 2
+    x = omega2 - omega2.mean()
+    slope = x / np.dot(x, x)
+    if form == "slope":
+        return slope
+    return 1 / count - slope * omega2.mean()
 
 
 def paper_forward(elements, gmo, rbe, gbc=0.0, gav=0.0):
@@ -133,6 +133,9 @@ class PointExtraction:
         self.frequency = np.asarray(frequency, dtype=float)
         self.omega2 = (2 * np.pi * self.frequency) ** 2
         self.z = z
+        self.taken = readings.measured(self.frequency, z)
+        self.sweep = windows.Sweep(self.frequency)
+        self._low_intercepts = None
         self.gmo = gmo
         self.rbe = rbe
         self.gbc = 0.0
@@ -147,11 +150,9 @@ class PointExtraction:
         self.moves = {}
         self.first_moves = {}
 
-    def expressions(self, z, elements, index=slice(None), fixed=None, y=None):
+    def expressions(self, z, elements, index=slice(None), y=None):
+        """The seven expressions on a Z, in numpy: the reports draw them, the solve has its own."""
         f = self.frequency[index]
-        if fixed is not None:
-            return dict(fixed, cce=forms.expression_8(f, z, elements["rbb"], elements["cc"], self.gbc, fixed["y"]),
-                        tau_d=forms.expression_9(f, z, self.rbe, elements["cbe"], self.gav))
         return {
             "p1": forms.expression_1(f, z),
             "p2": forms.expression_2(f, z),
@@ -178,12 +179,7 @@ class PointExtraction:
         With Rbe and gmo from DC, Re Y11 gives gav, and Re Y21 over-determines the set; read from
         Y21 instead, gav can take the wrong sign and flip Re Y11.
         """
-        inside = self.frequency <= LOW_TOP
-        if np.count_nonzero(inside) < 5:
-            raise ExtractionError(f"fewer than 5 sweep points up to {LOW_TOP:g} Hz for the low-frequency readings")
-        y = twoport.inverse(self.z[inside])
-        omega2 = self.omega2[inside]
-        re11, re12, re21 = (float(np.polyfit(omega2, y[:, i, j].real, 1)[1]) for i, j in ((0, 0), (0, 1), (1, 0)))
+        re11, re12, re21 = self.low_intercepts()
         divider = 1 - re11 * rbb
         self.gbc = -re12 / divider
         gbe = re11 / divider - self.gbc
@@ -192,32 +188,44 @@ class PointExtraction:
         self.low = {"re_y11": re11, "re_y12": re12, "re_y21": re21, "gbe_lf": gbe, "gm_y21": gm_y21,
                     "gm_check": gm_y21 / (self.gmo + self.gav) - 1}
 
+    def low_intercepts(self):
+        """Re Y11, Re Y12 and Re Y21 at zero frequency: intercepts against omega squared over the lowest
+        decade. They do not depend on the elements, so they are read once."""
+        if self._low_intercepts is None:
+            inside = self.frequency <= LOW_TOP
+            if np.count_nonzero(inside) < 5:
+                raise ExtractionError(f"fewer than 5 sweep points up to {LOW_TOP:g} Hz for the low-frequency "
+                                      f"readings")
+            y = twoport.inverse(self.z[inside])
+            x = self.omega2[inside] - self.omega2[inside].mean()
+            intercepts = []
+            for i, j in ((0, 0), (0, 1), (1, 0)):
+                values = y[:, i, j].real
+                slope = np.dot(x, values - values.mean()) / np.dot(x, x)
+                intercepts.append(float(values.mean() - slope * self.omega2[inside].mean()))
+            self._low_intercepts = tuple(intercepts)
+        return self._low_intercepts
+
     def implied(self, elements):
         values = paper_forward(elements, self.gmo, self.rbe, self.gbc, self.gav)
         values.update({name: elements[name] for name in ("rbb", "cce", "tau_d")})
         return values
 
-    def fixed_expressions(self, index=slice(None)):
-        """The measured expressions that do not depend on the elements."""
-        f, z = self.frequency[index], self.z[index]
-        return {"p1": forms.expression_1(f, z), "p2": forms.expression_2(f, z), "p3": forms.expression_3(f, z),
-                "p4": forms.expression_4(f, z), "rbb": forms.expression_7(f, z), "y": twoport.inverse(z)}
+    def given(self):
+        return np.array([self.gmo, self.rbe, self.gbc, self.gav])
 
-    def corrected(self, elements, index=slice(None), fixed=None):
+    def corrected(self, elements):
         """Each expression less its defect on the Fig. 1 circuit of the elements, in the element's units.
 
         On a Fig. 1 circuit every corrected series is exactly flat at the element's value.
         """
-        measured = self.expressions(self.z[index], elements, index, fixed)
-        modelled = self.modelled(elements, index)
+        taken = self.taken
+        vector = np.array([elements[name] for name in readings.ELEMENTS], dtype=float)
+        difference = -readings.series(vector, self.given(), taken["omega"], taken["fixed"], taken["y_sum"],
+                                      taken["y_cce"], taken["quotient"])
+        difference[READINGS.index("p3")] /= self.omega2
         implied = self.implied(elements)
-        series = {}
-        for name in READINGS:
-            difference = measured[name] - modelled[name]
-            if name == "p3":
-                difference = difference / self.omega2[index]
-            series[name] = difference + implied[name]
-        return series
+        return {name: difference[row] + implied[name] for row, name in enumerate(READINGS)}
 
     def references(self, elements):
         # tau_d is zero on a card without excess phase, so its spread is taken over the transit time
@@ -231,85 +239,68 @@ class PointExtraction:
         return {"p1": {"f_hi": P1_TOP}, "p2": {}, "p3": {"f_lo": bottom}, "p4": {"f_lo": bottom},
                 "rbb": {"f_lo": RBB_BOTTOM}, "cce": {"f_lo": bottom}, "tau_d": {"f_lo": TAU_BOTTOM}}
 
-    def solve(self, elements, residual_of):
+    def solve(self, elements, weights):
         """Gauss-Newton steps on the seven readings, from the given elements.
 
-        The steps use a truncated pseudo-inverse: Cc, Cbc and Cce trade almost freely against each
-        other below 200 GHz on this device, and a plain Newton step walks along that direction
-        without lowering the residual. A reading that no Fig. 1 circuit matches keeps its residual,
-        which is recorded as the closure of that reading.
+        weights maps each reading to (start, weights over its window): a reading is the weighted sum
+        over its window of the expression on the circuit less the measured one. The steps use the
+        readings' exact derivatives and a truncated pseudo-inverse: Cc, Cbc and Cce trade almost
+        freely against each other below 200 GHz on this device, and a plain Newton step walks along
+        that direction without lowering the residual. A reading that no Fig. 1 circuit matches keeps
+        its residual, which is recorded as the closure of that reading.
         """
-        names = INTRINSIC
         capacitance = abs(elements["cbc"] + elements["cc"]) or abs(elements["cbe"])
         time = abs(forms.re_of(self.gmo, self.rbe) * elements["cbe"])
         scale = np.array([abs(elements["go"]) or 1e-12, abs(elements["cbe"]), capacitance, capacitance,
                           abs(elements["rbb"]), capacitance, time])
         reading_scale = np.array([abs(self.implied(elements)[name]) for name in ("p1", "p2", "p3", "p4")]
                                  + [abs(elements["rbb"]), capacitance, time])
-
-        def residual(vectors):
-            """Residuals of a batch of vectors, one row each.
-
-            A trial circuit can be singular at a frequency; its residual is then not finite, and the
-            steps below turn it down, so numpy is kept from warning about it.
-            """
-            vectors = np.atleast_2d(vectors)
-            trial = {name: (vectors[:, column] * scale[column])[:, None] for column, name in enumerate(names)}
-            with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-                return residual_of(trial) / reading_scale
-
-        vector = np.array([elements[name] for name in names]) / scale
-        current = residual(vector)[0]
-        for count in range(1, MAX_CORRECTIONS + 1):
-            # all columns of the Jacobian in one batch
-            steps = vector + STEP * np.eye(len(names))
-            jacobian = ((residual(steps) - current) / STEP).T
-            if not np.all(np.isfinite(jacobian)):
-                raise ExtractionError("a step of the Jacobian left the circuit singular")
-            delta = -np.linalg.pinv(jacobian, rcond=SINGULAR_CUT) @ current
-            # halve a step that does not lower the residual
-            for _ in range(HALVINGS):
-                trial = residual(vector + delta)[0]
-                if np.all(np.isfinite(trial)) and np.linalg.norm(trial) < np.linalg.norm(current):
-                    break
-                delta = delta / 2
-            else:
-                break
-            improvement = 1 - np.linalg.norm(trial) / max(np.linalg.norm(current), 1e-300)
-            vector, current = vector + delta, trial
-            self.passes += 1
-            if not np.all(np.isfinite(vector)):
-                raise ExtractionError("the Newton steps left a non-finite element")
-            if np.max(np.abs(delta)) < CORRECTION_STOP or improvement < STALL:
-                break
-        self.condition = float(np.linalg.cond(jacobian))
+        vector = np.array([elements[name] for name in INTRINSIC]) / scale
+        taken = self.taken
+        vector, current, condition, steps, status = readings.solve(
+            vector, scale, reading_scale, self.given(), taken["omega"], taken["fixed"], taken["y_sum"],
+            taken["y_cce"], taken["quotient"], *self.window_arrays(weights), MAX_CORRECTIONS, SINGULAR_CUT,
+            HALVINGS, CORRECTION_STOP, STALL)
+        self.passes += steps
+        if status == 1:
+            raise ExtractionError("the Jacobian is not finite: the circuit is singular at these elements")
+        if status == 2:
+            raise ExtractionError("the Newton steps left a non-finite element")
+        self.condition = float(condition)
         self.closure = dict(zip(READINGS, current))
-        return dict(zip(names, vector * scale))
+        return dict(zip(INTRINSIC, vector * scale))
 
-    def residual_on(self, spans):
-        """Residual of the seven readings, each the mean of its corrected series over its span.
+    @staticmethod
+    def window_arrays(weights):
+        """Sweep index, reading number and weight of every point of the readings' windows."""
+        index = np.concatenate([np.arange(weights[name][0], weights[name][0] + len(weights[name][1]))
+                                for name in READINGS])
+        which = np.concatenate([np.full(len(weights[name][1]), row) for row, name in enumerate(READINGS)])
+        weight = np.concatenate([np.asarray(weights[name][1], dtype=float) for name in READINGS])
+        return index, which, weight
 
-        It takes a batch of trials, elements of shape (batch, 1), and gives one row per trial.
-        """
-        index, parts = window_points(spans)
-        fixed = self.fixed_expressions(index)
+    def readings_of(self, weights):
+        """The readings over the given windows as a function of the elements (in INTRINSIC order),
+        with their exact derivatives when asked."""
+        arrays = self.window_arrays(weights)
+        taken = self.taken
+        given = self.given()
 
-        omega2 = self.omega2[index]
+        def evaluate(vector, jacobian=False):
+            return readings.residual(np.asarray(vector, dtype=float), given, taken["omega"], taken["fixed"],
+                                     taken["y_sum"], taken["y_cce"], taken["quotient"], *arrays, jacobian)
+        return evaluate
 
-        # The corrected series less the implied value is the measured expression less the modelled
-        # one, so the implied values are left out here.
-        def residual(trial):
-            measured = self.expressions(self.z[index], trial, index, fixed)
-            modelled = self.modelled(trial, index)
-            result = np.empty((len(trial["go"]), len(READINGS)))
-            for column, name in enumerate(READINGS):
-                start, stop = parts[name]
-                difference = measured[name][..., start:stop] - modelled[name][..., start:stop]
-                if name == "p3":
-                    difference = difference / omega2[start:stop]
-                result[:, column] = np.add.reduce(difference, axis=-1) / (stop - start)
-            return result
-        return residual
+    def mean_weights(self, spans):
+        """Weights that make each reading the mean of its corrected series over its span, less the
+        implied value: the measured expression less the circuit's (P3's over omega squared)."""
+        weights = {}
+        for name, (start, stop) in spans.items():
+            weight = np.full(stop - start, -1 / (stop - start))
+            if name == "p3":
+                weight = weight / self.omega2[start:stop]
+            weights[name] = (start, weight)
+        return weights
 
     def solve_on(self, spans, elements):
         """The seven elements solved again from readings on other windows, and their closure.
@@ -318,7 +309,7 @@ class PointExtraction:
         """
         kept = self.closure, self.passes, self.condition
         try:
-            solved = self.solve(elements, self.residual_on(spans))
+            solved = self.solve(elements, self.mean_weights(spans))
             return solved, self.closure
         finally:
             self.closure, self.passes, self.condition = kept
@@ -382,18 +373,18 @@ class PointExtraction:
 
         # first pass: each expression as printed, in its own form
         first, series = {}, self.first_series
-        series["p1"], series["p2"] = forms.expression_1(f, z), forms.expression_2(f, z)
-        first["p1"] = windows.choose(f, series["p1"], "intercept", f_hi=P1_TOP)
-        first["p2"] = windows.choose(f, series["p2"], "constant")
+        fixed = self.taken["fixed"]
+        series["p1"], series["p2"] = fixed[0], fixed[1]
+        first["p1"] = windows.choose(self.sweep, series["p1"], "intercept", f_hi=P1_TOP)
+        first["p2"] = windows.choose(self.sweep, series["p2"], "constant")
         p = {name: window.best for name, window in first.items()}
         go_estimate = self.gmo * self.rbe * p["p1"]
         crossover = abs(go_estimate) / (2 * math.pi * abs(1 + self.gmo * self.rbe) * abs(p["p2"]))
         limits = self.search = self.limits(crossover)
-        series["p3"], series["p4"], series["rbb"] = (forms.expression_3(f, z), forms.expression_4(f, z),
-                                                     forms.expression_7(f, z))
-        first["p3"] = windows.choose(f, series["p3"], "slope", **limits["p3"])
-        first["p4"] = windows.choose(f, series["p4"], "constant", **limits["p4"])
-        first["rbb"] = windows.choose(f, series["rbb"], "constant", **limits["rbb"])
+        series["p3"], series["p4"], series["rbb"] = fixed[2], fixed[3], fixed[4]
+        first["p3"] = windows.choose(self.sweep, series["p3"], "slope", **limits["p3"])
+        first["p4"] = windows.choose(self.sweep, series["p4"], "constant", **limits["p4"])
+        first["rbb"] = windows.choose(self.sweep, series["rbb"], "constant", **limits["rbb"])
         p.update({name: first[name].best for name in ("p3", "p4", "rbb")})
         try:
             self.read_low_frequency(p["rbb"])
@@ -404,11 +395,11 @@ class PointExtraction:
                                        self.gbc, self.gav)
         printed["rbb"] = p["rbb"]
         series["tau_d"] = forms.expression_9(f, z, self.rbe, printed["cbe"], self.gav)
-        first["tau_d"] = windows.choose(f, series["tau_d"], "constant",
+        first["tau_d"] = windows.choose(self.sweep, series["tau_d"], "constant",
                                         reference=abs(forms.re_of(self.gmo, self.rbe) * printed["cbe"]), **limits["tau_d"])
         printed["tau_d"] = first["tau_d"].best
         series["cce"] = forms.expression_8(f, z, p["rbb"], printed["cc"], self.gbc)
-        first["cce"] = windows.choose(f, series["cce"], "constant", **limits["cce"])
+        first["cce"] = windows.choose(self.sweep, series["cce"], "constant", **limits["cce"])
         printed["cce"] = first["cce"].best
         self.printed = printed
         self.first = first
@@ -417,24 +408,13 @@ class PointExtraction:
             self.misses.append(("printed", "the printed forms gave a non-finite element"))
             return None
 
-        # residuals are evaluated on the windows' points only
-        index, parts = window_points({name: (first[name].start, first[name].stop) for name in READINGS})
-        sub_frequency = f[index]
-
-        fixed = self.fixed_expressions(index)
-        fixed_values = {name: window_value(sub_frequency, series, first[name].form, *parts[name])
-                        for name, series in fixed.items() if name in READINGS}
-
-        def first_residual(trial):
-            measured = self.expressions(z[index], trial, index, fixed)
-            modelled = self.modelled(trial, index)
-            return np.stack([window_value(sub_frequency, modelled[name], first[name].form, *parts[name])
-                             - (fixed_values[name] if name in fixed_values else
-                                window_value(sub_frequency, measured[name], first[name].form, *parts[name]))
-                             for name in READINGS], axis=-1)
+        # the circuit's readings less the measured ones, each in its window's form
+        first_weights = {name: (first[name].start, window_weights(f, first[name].form, first[name].start,
+                                                                  first[name].stop))
+                         for name in READINGS}
 
         try:
-            elements = self.solve(self.start(printed, p), first_residual)
+            elements = self.solve(self.start(printed, p), first_weights)
         except (ExtractionError, np.linalg.LinAlgError) as error:
             self.misses.append(("correction", str(error)))
             return None
@@ -445,14 +425,14 @@ class PointExtraction:
             self.read_low_frequency(elements["rbb"])
             series = self.corrected(elements)
             references = self.references(elements)
-            picked = {name: windows.choose(f, series[name], "constant", reference=references[name], **limits[name])
+            picked = {name: windows.choose(self.sweep, series[name], "constant", reference=references[name], **limits[name])
                       for name in READINGS}
             spans = {name: (window.start, window.stop) for name, window in picked.items()}
             if chosen is not None and spans == chosen:
                 break
             chosen = spans
             try:
-                elements = self.solve(elements, self.residual_on(spans))
+                elements = self.solve(elements, self.mean_weights(spans))
             except (ExtractionError, np.linalg.LinAlgError) as error:
                 self.misses.append(("correction", str(error)))
                 return None
