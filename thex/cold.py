@@ -446,9 +446,21 @@ def fit_network(frequency, admittance, band=NETWORK_BAND, start=None):
         raise ColdError("fewer than 8 frequencies for the substrate network fit")
     size = np.abs(y)
 
+    omega = 2 * np.pi * f
+
     def residual(x):
         error = (network_admittance(f, *np.exp(x)) - y) / size
         return np.concatenate([error.real, error.imag])
+
+    def jacobian(x):
+        # dY = -Y^2 dZ, with each element taken on its logarithm
+        junction, series, parallel, shunt = np.exp(x)
+        inner = 1 + 1j * omega * parallel * shunt
+        admittance = network_admittance(f, junction, series, parallel, shunt)
+        impedance = np.column_stack([-1 / (1j * omega * junction), np.full(f.size, series),
+                                     parallel / inner ** 2, -1j * omega * parallel ** 2 * shunt / inner ** 2])
+        change = -(admittance ** 2)[:, None] * impedance / size[:, None]
+        return np.concatenate([change.real, change.imag])
 
     impedance = 1 / y
     junction = -1 / (2 * np.pi * f[0] * impedance[0].imag)
@@ -461,7 +473,7 @@ def fit_network(frequency, admittance, band=NETWORK_BAND, start=None):
         starts = [start]
     best = None
     for values in starts:
-        result = least_squares(residual, np.log(values), xtol=1e-14, ftol=1e-14, gtol=1e-14,
+        result = least_squares(residual, np.log(values), jac=jacobian, xtol=1e-14, ftol=1e-14, gtol=1e-14,
                                max_nfev=MAX_EVALUATIONS)
         if best is None or result.cost < best.cost:
             best = result

@@ -1,6 +1,7 @@
 """Element tables of the Fig. 1 hybrid-pi: CSV files, SPICE subcircuits and interpolation."""
 
 import csv
+import io
 import math
 import os
 import tempfile
@@ -81,8 +82,20 @@ def write_table(table, path):
         if frame[name].dtype == bool:
             frame[name] = frame[name].map({True: "true", False: "false"})
 
-    text = frame.to_csv(index=False, float_format="%.9e", na_rep="", lineterminator="\n")
-    write_atomic(path, text)
+    columns = [_csv_texts(frame[name]) for name in frame.columns]
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(list(frame.columns))
+    writer.writerows(zip(*columns))
+    write_atomic(path, buffer.getvalue())
+
+
+def _csv_texts(column):
+    """A column as the CSV holds it: floats in %.9e, a missing value as an empty field."""
+    values = column.tolist()
+    if column.dtype.kind == "f":
+        return ["" if value != value else "%.9e" % value for value in values]
+    return ["" if value is None or (isinstance(value, float) and value != value) else str(value) for value in values]
 
 
 def _parse_float(text, path, line, name):
@@ -248,7 +261,7 @@ def write_library(table, path, prefix):
     _check_columns(table.columns, path)
     blocks = []
     left_out = []
-    for _, row in table.iterrows():
+    for row in table.to_dict("records"):
         if not complete(row):
             left_out.append(_point(row))
             continue

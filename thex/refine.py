@@ -70,7 +70,7 @@ def decide(table, bias_grid, frequency, candidates=None, bound=BOUND, share=SHAR
     over the other axis and where, or why it could not be predicted.
     """
     candidates = candidates or {"vce": grid.REFINE_VCE, "ic": grid.REFINE_IC}
-    rows = {(float(row["vce"]), float(row["ic_target"])): row for _, row in table.iterrows()
+    rows = {(float(row["vce"]), float(row["ic_target"])): row for row in table.to_dict("records")
             if model.complete(row)}
     axes = {"vce": list(bias_grid.vce), "ic": list(bias_grid.ic)}
     added = {"vce": [], "ic": []}

@@ -31,31 +31,42 @@ def model_paths(device, section, temp_c, build=BUILD):
 
 
 def write_touchstone(folder, points, table, device, section, temp_c):
-    """S at 50 ohm of the self-heated VBIC run and of the hybrid-pi at every reached grid point."""
+    """S at 50 ohm of the self-heated VBIC run and of the hybrid-pi at every reached grid point.
+
+    The files are written into a fresh folder beside the old one, which then takes its place.
+    """
     folder = Path(folder)
+    work = folder.parent / f".{folder.name}.tmp{os.getpid()}"
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    rows = {(row["vce"], row["ic_target"]): row for row in table.to_dict("records")}
+    written = 0
+    try:
+        for point in points:
+            if not point.reachable:
+                continue
+            where = f"{device} at {section}, {temp_c:g} C, Vce {point.vce:g} V, Ic {point.ic_target:g} A"
+            origin = f"thex extract --corner {section} --temp {temp_c:g}"
+            s_device = twoport.s_from_z(twoport.z_from_y(point.sh_y))
+            (work / f"{model.subckt_name('vbic', point.vce, point.ic_target)}.s2p").write_text(touchstone.text(
+                point.sh_frequency, s_device, comments=[f"{where}: kit VBIC model with self-heating, ngspice AC",
+                                                        origin]))
+            row = rows[(point.vce, point.ic_target)]
+            if not model.complete(row):
+                continue
+            elements = {name: float(row[name]) for name in model.MODEL_ELEMENTS}
+            s_model = twoport.s_from_z(hybrid.device_z(point.sh_frequency, **elements))
+            (work / f"{model.subckt_name('hpi', point.vce, point.ic_target)}.s2p").write_text(touchstone.text(
+                point.sh_frequency, s_model, comments=[f"{where}: hybrid-pi of the element table, in closed form",
+                                                       origin]))
+            written += 1
+    except BaseException:
+        shutil.rmtree(work, ignore_errors=True)
+        raise
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    rows = {(row["vce"], row["ic_target"]): row for _, row in table.iterrows()}
-    written = 0
-    for point in points:
-        if not point.reachable:
-            continue
-        where = f"{device} at {section}, {temp_c:g} C, Vce {point.vce:g} V, Ic {point.ic_target:g} A"
-        origin = f"thex extract --corner {section} --temp {temp_c:g}"
-        s_device = twoport.s_from_z(twoport.z_from_y(point.sh_y))
-        touchstone.write(folder / f"{model.subckt_name('vbic', point.vce, point.ic_target)}.s2p",
-                         point.sh_frequency, s_device,
-                         comments=[f"{where}: kit VBIC model with self-heating, ngspice AC", origin])
-        row = rows[(point.vce, point.ic_target)]
-        if not model.complete(row):
-            continue
-        elements = {name: float(row[name]) for name in model.MODEL_ELEMENTS}
-        s_model = twoport.s_from_z(hybrid.device_z(point.sh_frequency, **elements))
-        touchstone.write(folder / f"{model.subckt_name('hpi', point.vce, point.ic_target)}.s2p",
-                         point.sh_frequency, s_model,
-                         comments=[f"{where}: hybrid-pi of the element table, in closed form", origin])
-        written += 1
+    os.replace(work, folder)
     return written
 
 
@@ -164,6 +175,10 @@ def _extract_shared(point):
 def extract_points(points, measured, temp_c, jobs=1):
     """Each bias point's extraction, in a pool of workers when jobs allows; each worker gets the
     extrinsic result once."""
+    # compiled once here, so that forked workers inherit the kernels instead of each loading them
+    from . import readings, scan
+    scan.warm()
+    readings.warm()
     if jobs > 1 and len(points) > 1:
         with ProcessPoolExecutor(max_workers=jobs, initializer=_share, initargs=(measured, temp_c)) as pool:
             return list(pool.map(_extract_shared, points, chunksize=4))

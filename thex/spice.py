@@ -1,9 +1,9 @@
 """Running ngspice on a deck in its own folder and reading what it wrote."""
 
-import io
 import re
 import shutil
 import subprocess
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +22,11 @@ ERROR_PATTERNS = [
     re.compile(r"no convergence", re.IGNORECASE),
     re.compile(r"\b(aborted|interrupted)\b", re.IGNORECASE),
 ]
+
+
+# any of the patterns anywhere in a log; only a log that holds one is read line by line
+ANY_ERROR = re.compile("|".join(f"(?:{pattern.pattern})" for pattern in ERROR_PATTERNS),
+                       re.IGNORECASE | re.MULTILINE)
 
 
 class SpiceError(RuntimeError):
@@ -44,8 +49,10 @@ def run(folder, deck, log_name=None, kit_name=kit.KIT):
     result = subprocess.run([ngspice(), "-b", deck], cwd=folder, env=kit.spice_env(kit_name),
                             capture_output=True, text=True, errors="replace")
     log_path.write_text(result.stdout + "\n---- stderr\n" + result.stderr)
-    problems = [line.strip() for line in (result.stdout + "\n" + result.stderr).splitlines()
-                if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+    text = result.stdout + "\n" + result.stderr
+    problems = []
+    if ANY_ERROR.search(text):
+        problems = [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed on {folder / deck}: {detail} (log {log_path})")
@@ -63,13 +70,13 @@ def read_table(path, columns=None):
         raise SpiceError(f"missing simulator output {path}")
     with path.open() as handle:
         names = handle.readline().split()
-        rest = handle.read()
-    data = None
-    if rest.strip():
-        try:
-            data = np.loadtxt(io.StringIO(rest), ndmin=2)
-        except ValueError:
-            data = None
+    try:
+        with warnings.catch_warnings():
+            # an empty body is read again below, where it fails by name
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError:
+        data = None
     if data is not None and data.size and data.shape[1] == len(names) and np.all(np.isfinite(data)):
         if columns is not None and len(names) != columns:
             raise SpiceError(f"{path}: {len(names)} columns where {columns} were expected")

@@ -35,31 +35,32 @@ def _number(value):
     return f"{value:.{DIGITS}e}"
 
 
-def _angle(value):
-    """Angle in degrees as printed, in (-180, 180]."""
-    # Adding zero turns -0.0 into 0.0, so a real S prints without a minus sign.
-    text = _number(math.degrees(cmath.phase(value)) + 0.0)
-    if float(text) <= -180:
-        return _number(180.0)
-    return text
-
-
 # writing
 
 def write(path, frequency, s, z0=50.0, comments=()):
     """S of a two-port over frequency in Hz, written in GHz as magnitude and angle."""
+    model.write_atomic(path, text(frequency, s, z0, comments))
+
+
+def text(frequency, s, z0=50.0, comments=()):
+    """The Touchstone file of S over frequency in Hz, as write writes it."""
     frequency, s = _checked(frequency, s)
     z0 = _checked_z0(z0)
     comments = _checked_comments(comments)
 
     lines = [f"! {text}" for text in comments]
     lines.append(f"# GHz S MA R {z0:g}")
-    for f, matrix in zip(frequency, s):
-        fields = [_number(f / 1e9)]
-        for i, j in ORDER:
-            fields += [_number(abs(matrix[i, j])), _angle(matrix[i, j])]
-        lines.append(" ".join(fields))
-    model.write_atomic(path, "\n".join(lines) + "\n")
+    columns = [frequency / 1e9]
+    for i, j in ORDER:
+        # adding zero turns -0.0 into 0.0, so a real S prints without a minus sign
+        angle = np.degrees(np.angle(s[:, i, j])) + 0.0
+        for row in np.flatnonzero(angle < -179):
+            if float(_number(angle[row])) <= -180:
+                angle[row] = 180.0
+        columns += [np.abs(s[:, i, j]), angle]
+    record = " ".join([f"%.{DIGITS}e"] * RECORD)
+    lines += [record % tuple(row) for row in np.column_stack(columns).tolist()]
+    return "\n".join(lines) + "\n"
 
 
 def _checked(frequency, s):
