@@ -92,6 +92,12 @@ def left_out_cells(path=run.LEFT_OUT):
     return cells
 
 
+def left_out_rows(path=run.LEFT_OUT):
+    """The pending rows of the left-out regions, as models/left_out.csv gives them."""
+    return [f"{key}  left out of the {section} {temp:g} C model: {reason}"
+            for key, (section, temp, *_, reason) in left_out_cells(path).items()]
+
+
 def still_failing(cell, playback_rows):
     """A left-out cell stands while a held-out point in it misses the bound or cannot be played."""
     _, _, vce_lo, vce_hi, ic_lo, ic_hi, _ = cell
@@ -180,12 +186,17 @@ def check(pending_path, left_out_path=run.LEFT_OUT, playback_csv=None, models=()
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m thex.pending", description=__doc__)
     parser.add_argument("pending", type=Path)
+    parser.add_argument("--left-out-rows", action="store_true",
+                        help="print the pending rows of models/left_out.csv and check nothing")
     parser.add_argument("--playback", type=Path, help="playback.csv of the typical 27 C corner")
     parser.add_argument("--playback-folder", type=Path,
                         help="the sign-off run's playback folder, with a playback.csv for each corner")
     parser.add_argument("--model", type=Path, action="append", default=[],
                         help="a model's metadata (.json), whose unstable elements must each have a row")
     options = parser.parse_args(argv)
+    if options.left_out_rows:
+        print("\n".join(left_out_rows()))
+        return 0
     try:
         problems = check(options.pending, playback_csv=options.playback, models=options.model,
                          playback_folder=options.playback_folder)

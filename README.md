@@ -19,7 +19,8 @@ subcircuits and the Touchstone files in build/models/npn13g2_1/, and the playbac
 build/playback/.
 
 THEX needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3.11, and the machine's sign-off
-command `signoff`. Sign-off is `signoff run signoff/hybrid_pi.toml` after `make models` (`make
+command `signoff`. The window scans and the solve are compiled by numba; `make venv` compiles them
+once into thex/__pycache__ (about 20 s), and later runs load them from there. Sign-off is `signoff run signoff/hybrid_pi.toml` after `make models` (`make
 signoff` does both); its last
 line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in
 signoff/pending with its reason.
@@ -35,7 +36,7 @@ signoff/pending with its reason.
 | `thex model --at VCE IC` | prints the interpolated hybrid-pi subcircuit at a bias point |
 | `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
 | `thex playback` | plays the model back against the VBIC device at the held-out points |
-| `thex benchmark` | times one extraction against bare ngspice on the same decks (`make benchmark`) |
+| `thex benchmark` | times three extractions on one core against bare ngspice on the same decks, and prints the median ratio (`make benchmark`) |
 
 ## Layout
 
