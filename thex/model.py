@@ -262,7 +262,12 @@ def write_library(table, path, prefix):
 
 # grid
 
-class _Grid:
+class ElementGrid:
+    """The element table as a rectangular grid in (vce, ic_target), built once and queried per point.
+
+    Rows are held by (vce, ic_target) as plain dicts, so a query reads no pandas object.
+    """
+
     def __init__(self, table):
         _check_columns(table.columns, "element table")
         self.vce = np.array(sorted(set(table["vce"].astype(float))))
@@ -275,7 +280,7 @@ class _Grid:
             raise ModelError("the grid needs at least two vce and two ic_target values")
 
         self.rows = {}
-        for _, row in table.iterrows():
+        for row in table.to_dict("records"):
             key = (float(row["vce"]), float(row["ic_target"]))
             if key in self.rows:
                 raise ModelError(f"grid point (vce={key[0]:g}, ic_target={key[1]:g}) appears twice")
@@ -284,8 +289,14 @@ class _Grid:
             for ic in self.ic:
                 if (vce, ic) not in self.rows:
                     raise ModelError(f"grid point (vce={vce:g}, ic_target={ic:g}) is missing")
+        self._problems = {}
 
     def problem(self, corner):
+        if corner not in self._problems:
+            self._problems[corner] = self._find_problem(corner)
+        return self._problems[corner]
+
+    def _find_problem(self, corner):
         row = self.rows[corner]
         where = f"corner (vce={corner[0]:g}, ic_target={corner[1]:g})"
         if not bool(row["reachable"]):
@@ -317,19 +328,47 @@ class _Grid:
                 return i, j
         return candidates[0]
 
+    def cell_of(self, vce, ic):
+        """Corners (vce, ic_target) of the cell holding a query, ordered by vce then ic_target."""
+        return self.corners(*self.locate(float(vce), float(ic)))
 
-def cell_of(table, vce, ic):
-    """Corners (vce, ic_target) of the cell holding a query, ordered by vce then ic_target."""
-    grid = _Grid(table)
-    return grid.corners(*grid.locate(float(vce), float(ic)))
+    def cells(self):
+        result = []
+        for i in range(len(self.vce) - 1):
+            for j in range(len(self.ic) - 1):
+                corners = self.corners(i, j)
+                result.append(Cell(corners, all(self.problem(corner) is None for corner in corners)))
+        return result
 
+    def interpolate(self, vce, ic):
+        """Elements at (vce, ic) inside the grid, bilinear in (ln Ic, Vce)."""
+        vce, ic = float(vce), float(ic)
+        i, j = self.locate(vce, ic)
+        corners = self.corners(i, j)
+        for corner in corners:
+            problem = self.problem(corner)
+            if problem:
+                raise ModelError(f"cannot interpolate at (vce={vce:g}, ic={ic:g}): {problem}")
 
-def cells(table):
-    grid = _Grid(table)
-    for i in range(len(grid.vce) - 1):
-        for j in range(len(grid.ic) - 1):
-            corners = grid.corners(i, j)
-            yield Cell(corners, all(grid.problem(corner) is None for corner in corners))
+        u = (vce - self.vce[i]) / (self.vce[i + 1] - self.vce[i])
+        t = math.log(ic / self.ic[j]) / math.log(self.ic[j + 1] / self.ic[j])
+        rows = [self.rows[corner] for corner in corners]
+
+        result = {}
+        for name in MODEL_ELEMENTS:
+            values = [float(row[name]) for row in rows]
+            if name in LOG_ELEMENTS:
+                result[name] = _positive_bilinear(values, t, u)
+            elif name == "rbe":
+                if 0 in values:
+                    raise ModelError(f"rbe is zero at a corner of the cell of (vce={vce:g}, ic={ic:g})")
+                conductance = _positive_bilinear([1 / value for value in values], t, u)
+                result[name] = 1 / conductance if conductance != 0 else math.inf
+            elif name in CONSTANTS and len(set(values)) == 1:
+                result[name] = values[0]
+            else:
+                result[name] = _bilinear(values, t, u)
+        return result
 
 
 def _bilinear(values, t, u):
@@ -344,33 +383,18 @@ def _positive_bilinear(values, t, u):
     return _bilinear(values, t, u)
 
 
+# single queries on a table
+
+def cell_of(table, vce, ic):
+    """Corners (vce, ic_target) of the cell holding a query, ordered by vce then ic_target."""
+    return ElementGrid(table).cell_of(vce, ic)
+
+
+def cells(table):
+    yield from ElementGrid(table).cells()
+
+
 def interpolate(table, vce, ic):
     """Elements at (vce, ic) inside the grid, bilinear in (ln Ic, Vce)."""
     vce, ic = float(vce), float(ic)
-    grid = _Grid(table)
-    i, j = grid.locate(vce, ic)
-    corners = grid.corners(i, j)
-    for corner in corners:
-        problem = grid.problem(corner)
-        if problem:
-            raise ModelError(f"cannot interpolate at (vce={vce:g}, ic={ic:g}): {problem}")
-
-    u = (vce - grid.vce[i]) / (grid.vce[i + 1] - grid.vce[i])
-    t = math.log(ic / grid.ic[j]) / math.log(grid.ic[j + 1] / grid.ic[j])
-    rows = [grid.rows[corner] for corner in corners]
-
-    result = {}
-    for name in MODEL_ELEMENTS:
-        values = [float(row[name]) for row in rows]
-        if name in LOG_ELEMENTS:
-            result[name] = _positive_bilinear(values, t, u)
-        elif name == "rbe":
-            if 0 in values:
-                raise ModelError(f"rbe is zero at a corner of the cell of (vce={vce:g}, ic={ic:g})")
-            conductance = _positive_bilinear([1 / value for value in values], t, u)
-            result[name] = 1 / conductance if conductance != 0 else math.inf
-        elif name in CONSTANTS and len(set(values)) == 1:
-            result[name] = values[0]
-        else:
-            result[name] = _bilinear(values, t, u)
-    return result
+    return ElementGrid(table).interpolate(vce, ic)

@@ -98,16 +98,19 @@ def plan(table, metadata, survey=False):
     """Held-out points with their cells and elements, or the reason they cannot be played."""
     saturated = {(float(vce), float(ic)) for vce, ic, _ in metadata.get("saturation", {}).get("points", [])}
     points = []
+    element_grid = None
     for index, (vce, ic) in enumerate(metadata["holdout_points"]):
         point = Point(index, float(vce), float(ic))
         point.left_out = any(run.in_region(region, point.vce, point.ic) for region in metadata["left_out"])
         try:
-            point.cell = model.cell_of(table, point.vce, point.ic)
+            if element_grid is None:
+                element_grid = model.ElementGrid(table)
+            point.cell = element_grid.cell_of(point.vce, point.ic)
             if any(corner in saturated for corner in point.cell):
                 point.beyond = True
                 point.reason = "beyond the saturation boundary"
             else:
-                point.elements = model.interpolate(table, point.vce, point.ic)
+                point.elements = element_grid.interpolate(point.vce, point.ic)
         except model.ModelError as error:
             point.reason = str(error)
         points.append(point)

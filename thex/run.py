@@ -298,22 +298,22 @@ def in_region(region, vce, ic):
             and region["ic"][0] * (1 - 1e-9) <= ic <= region["ic"][1] * (1 + 1e-9))
 
 
-def saturated_cells(table):
+def saturated_cells(table, element_grid=None):
     """Cells with a saturated corner: beyond the saturation boundary, neither planned nor counted."""
-    flagged = {(float(row["vce"]), float(row["ic_target"])) for _, row in table.iterrows()
-               if bool(row.get("saturated", False))}
+    element_grid = element_grid or model.ElementGrid(table)
+    flagged = {key for key, row in element_grid.rows.items() if bool(row.get("saturated", False))}
     cells = []
-    for cell in model.cells(table):
+    for cell in element_grid.cells():
         (vce_lo, ic_lo), (_, ic_hi), (vce_hi, _), _ = cell.corners
         if any(corner in flagged for corner in cell.corners):
             cells.append(((vce_lo, vce_hi), (ic_lo, ic_hi)))
     return cells
 
 
-def covered_cells(table, metadata):
+def covered_cells(table, metadata, element_grid=None):
     """Cells of the grid that the written model serves: all corners usable and not left out."""
     served = []
-    for cell in model.cells(table):
+    for cell in (element_grid or model.ElementGrid(table)).cells():
         (vce_lo, ic_lo), (_, ic_hi), (vce_hi, _), _ = cell.corners
         centre = ((vce_lo + vce_hi) / 2, math.sqrt(ic_lo * ic_hi))
         if cell.usable and not any(in_region(region, *centre) for region in metadata["left_out"]):
@@ -321,10 +321,12 @@ def covered_cells(table, metadata):
     return served
 
 
-def coverage_pct(table, metadata):
+def coverage_pct(table, metadata, element_grid=None):
     """Served area over the planned region less the cells beyond the saturation boundary."""
     planned = metadata["planned_region"]
-    beyond = saturated_cells(table)
-    area = sum(grid.region_area(vce, ic) for vce, ic in covered_cells(table, metadata) if (vce, ic) not in beyond)
+    element_grid = element_grid or model.ElementGrid(table)
+    beyond = saturated_cells(table, element_grid)
+    area = sum(grid.region_area(vce, ic) for vce, ic in covered_cells(table, metadata, element_grid)
+               if (vce, ic) not in beyond)
     planned_area = grid.region_area(planned["vce"], planned["ic"]) - sum(grid.region_area(*cell) for cell in beyond)
     return 100 * area / planned_area
