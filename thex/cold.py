@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
 
 from . import kit, session, spice
 
@@ -32,6 +31,14 @@ UNTIED, TIED = "", "tied_"
 
 class ColdError(RuntimeError):
     pass
+
+
+def _least_squares(*arguments, **options):
+    # scipy is imported at the first fit, not with the module: it takes half a second, and the
+    # playback and the other readers of built models import this module without fitting
+    from scipy.optimize import least_squares
+
+    return least_squares(*arguments, **options)
 
 
 # C(V) fit
@@ -101,8 +108,8 @@ def fit_cv(voltages, readings, name, with_overlap=True):
     lower = [max(top, 0.0) + 1e-3, 1e-3]
     best = None
     for offset, grading in FIT_STARTS:
-        result = least_squares(lambda x: linear(*x)[1], [lower[0] + offset, grading], bounds=(lower, [20.0, 3.0]),
-                               xtol=1e-15, ftol=1e-15, gtol=1e-15, max_nfev=MAX_EVALUATIONS, method="trf")
+        result = _least_squares(lambda x: linear(*x)[1], [lower[0] + offset, grading], bounds=(lower, [20.0, 3.0]),
+                                xtol=1e-15, ftol=1e-15, gtol=1e-15, max_nfev=MAX_EVALUATIONS, method="trf")
         if best is None or result.cost < best.cost:
             best = result
     potential, grading = (float(value) for value in best.x)
@@ -461,8 +468,8 @@ def fit_network(frequency, admittance, band=NETWORK_BAND, start=None):
         starts = [start]
     best = None
     for values in starts:
-        result = least_squares(residual, np.log(values), xtol=1e-14, ftol=1e-14, gtol=1e-14,
-                               max_nfev=MAX_EVALUATIONS)
+        result = _least_squares(residual, np.log(values), xtol=1e-14, ftol=1e-14, gtol=1e-14,
+                                max_nfev=MAX_EVALUATIONS)
         if best is None or result.cost < best.cost:
             best = result
     junction, series, parallel, shunt = (float(value) for value in np.exp(best.x))

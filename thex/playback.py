@@ -70,15 +70,21 @@ def same(a, b):
     return abs(a - b) <= MATCH * max(abs(a), abs(b))
 
 
+def _matches(value, read):
+    """same(value, each of read), on arrays."""
+    return np.abs(value - read) <= MATCH * np.maximum(np.abs(value), np.abs(read))
+
+
 def check_disjoint(metadata):
     """Held-out points and frequencies must be none of those the extraction read."""
     clashes = []
+    bias = np.array(metadata["extraction_bias"], dtype=float).reshape(-1, 2)
     for vce, ic in metadata["holdout_points"]:
-        for read_vce, read_ic in metadata["extraction_bias"]:
-            if same(vce, read_vce) and same(ic, read_ic):
-                clashes.append(f"held-out point (vce={vce:g} V, ic={ic:g} A) is an extraction point")
+        count = int(np.count_nonzero(_matches(vce, bias[:, 0]) & _matches(ic, bias[:, 1])))
+        clashes += [f"held-out point (vce={vce:g} V, ic={ic:g} A) is an extraction point"] * count
+    read = np.array(metadata["extraction_frequencies"], dtype=float)
     for frequency in metadata["holdout_frequencies"]:
-        if any(same(frequency, read) for read in metadata["extraction_frequencies"]):
+        if np.any(_matches(frequency, read)):
             clashes.append(f"held-out frequency {frequency:.6g} Hz is an extraction frequency")
     if clashes:
         raise PlaybackError("\n".join(clashes))
