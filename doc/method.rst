@@ -556,6 +556,27 @@ NE used for NF fails y21_error (100%, at cells that lose an element under the fa
 played with no model); the named point (0.95 V, 1.334 mA), where the fault is predicted to move
 \|Y21\| by 12.4%, plays back at 11.8%.
 
+The VBIC side of a playback can be read from a stored result instead of being simulated again.
+The key is a sha256 over the rendered VBIC deck, the text of every file that the deck, the header
+and the netlist reach through ``.include`` and ``.lib`` (the whole file and the section name for
+``.lib FILE SECTION``, relative paths taken from the including file's folder), the run folder's
+``.spiceinit``, the ``ngspice -v`` version line, the section and temperature, and the store's
+format number. Each path in these files is replaced by the digest of the file it names, so the
+per-run folders of signoff leave the key as it is while any change of content gives a new one.
+The header also carries the corner and temperature (``.lib cornerHBT.lib hbt_typ``, ``.temp 27``)
+and the deck carries the points and the sweep. Each entry is placed in playback_store/KEY/ under the
+build folder that the playback uses (build/ of the project under signoff). It contains exactly
+ngspice's ``op_K``, ``vbic_b_K`` and ``vbic_c_K`` files and its log, with a manifest of their
+checksums, and it is written only after a fresh run has parsed cleanly (into a folder beside it,
+then renamed). On a match the files are
+copied into the run folder and go through the same parsing and checks as a fresh run's. A
+manifest that does not match, a file that fails its checksum or does not parse, or a log with an
+error line discards the entry, and ngspice runs afresh. A file of the key that cannot be read
+fails the playback. The hybrid-pi deck is always simulated. The playback prints one line on the
+VBIC side, ``VBIC reference: simulated`` or ``VBIC reference: read from the store, key`` with the
+key's first 12 hex digits, and ``--no-store`` leaves the store alone. On hbt_typ at 27 C the whole
+playback took 3.8 s to 4.3 s with the VBIC side simulated and 2.9 s with it read from the store.
+
 The nine models
 ~~~~~~~~~~~~~~~
 

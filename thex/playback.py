@@ -12,10 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, model, run, session, spice
+from . import kit, model, run, session, spice, store
 from .accuracy import CLASSES, FLOOR_SHARE, FLOOR_SIEMENS, class_errors, worst_errors
 
 MATCH = 1e-9
+VBIC_LOG = "playback_vbic.out"
 METADATA_KEYS = ("grid", "extraction_bias", "extraction_frequencies", "holdout_points", "holdout_frequencies",
                  "left_out", "planned_region")
 
@@ -189,29 +190,93 @@ def hybrid_deck(device, corner_label, points, frequencies):
 
 # runs
 
-def run_vbic(device, corner, points, frequencies):
-    """Bias search and self-heated AC at each point; Y by point index, None where unreached."""
-    points = sorted(points, key=lambda point: (point.vce, point.ic))
-    (corner.folder / "playback_vbic.sp").write_text(vbic_deck(device, corner, points, frequencies))
-    log = spice.run(corner.folder, "playback_vbic.sp")
+def read_vbic(folder, points, frequencies, log):
+    """Y by point index of a finished VBIC run, None where unreached, with the reasons of the
+    unreached points; the points are left as they are until every file has been read."""
     status = {int(index): ok == "1" for index, ok in re.findall(r"THEX point (\d+) ok (\d) steps \d+", log)}
     if f"THEX playback done {len(points)}" not in log or set(status) != {point.index for point in points}:
-        raise PlaybackError(f"VBIC run in {corner.folder} ended early: {len(status)} of {len(points)} points reported")
+        raise PlaybackError(f"VBIC run in {folder} ended early: {len(status)} of {len(points)} points reported")
 
-    results = {}
+    results, reasons = {}, {}
     for point in points:
-        _, op = spice.read_table(corner.folder / f"op_{point.index}", columns=5)
+        _, op = spice.read_table(folder / f"op_{point.index}", columns=5)
         vce, target, vbe, ic = op[0, 1:]
         if not (same(vce, point.vce) and abs(target / point.ic - 1) < 1e-6):
-            raise PlaybackError(f"{corner.folder}/op_{point.index}: bias ({vce:g} V, {target:g} A) where "
+            raise PlaybackError(f"{folder}/op_{point.index}: bias ({vce:g} V, {target:g} A) where "
                                 f"{point.label} was expected")
         if not status[point.index]:
             results[point.index] = None
-            point.reason = f"the VBIC bias search did not reach it (last Vbe {vbe:.4f} V, Ic {ic:.4g} A)"
+            reasons[point.index] = f"the VBIC bias search did not reach it (last Vbe {vbe:.4f} V, Ic {ic:.4g} A)"
             continue
-        frequency, y = _first(*session.read_two_port(corner.folder, "vbic", point.index), len(frequencies))
+        frequency, y = _first(*session.read_two_port(folder, "vbic", point.index), len(frequencies))
         check_frequencies(frequency, frequencies, f"VBIC at {point.label}")
         results[point.index] = y
+    return results, reasons
+
+
+def vbic_outputs(results):
+    """Files that the VBIC deck writes: every point's bias, and the two sweeps of a reached one."""
+    names = [f"op_{index}" for index in results]
+    names += [f"vbic_{port}_{index}" for index, y in results.items() if y is not None for port in "bc"]
+    return names + [VBIC_LOG]
+
+
+def _read_stored(root, name, corner, points, frequencies):
+    """A stored result, parsed and checked exactly as a fresh run's; None where there is none.
+    An entry that fails any check is discarded, so the caller runs ngspice."""
+    if not store.entry(root, name).is_dir():
+        return None
+    copied = []
+    try:
+        copied = store.fetch(root, name, corner.folder)
+        stdout, mark, stderr = (corner.folder / VBIC_LOG).read_text().partition(spice.STDERR_MARK)
+        problems = spice.problem_lines(stdout + "\n" + stderr)
+        if not mark or problems:
+            raise store.StoreError(f"stored log {VBIC_LOG} is cut short or has error lines: {'; '.join(problems[:5])}")
+        results, reasons = read_vbic(corner.folder, points, frequencies, stdout)
+        if sorted(copied) != sorted(vbic_outputs(results)):
+            raise store.StoreError("the stored files are not those that the deck writes")
+    except (store.StoreError, PlaybackError, spice.SpiceError, OSError, ValueError, IndexError, KeyError) as error:
+        print(f"stored VBIC result {name[:12]} discarded, simulating: {error}", file=sys.stderr)
+        store.discard(root, name)
+        for file in copied:
+            (corner.folder / file).unlink(missing_ok=True)
+        return None
+    return results, reasons
+
+
+def run_vbic(device, corner, points, frequencies, store_root=None):
+    """Bias search and self-heated AC at each point; Y by point index, None where unreached.
+
+    With store_root, a stored result of the same key is read in place of the ngspice run, and a
+    fresh run is stored there.
+    """
+    points = sorted(points, key=lambda point: (point.vce, point.ic))
+    deck = corner.folder / "playback_vbic.sp"
+    deck.write_text(vbic_deck(device, corner, points, frequencies))
+    name = stored = None
+    if store_root is not None:
+        name = store.key(deck, corner.section, corner.temp_c)
+        stored = _read_stored(store_root, name, corner, points, frequencies)
+
+    if stored is not None:
+        results, reasons = stored
+        print(f"VBIC reference: read from the store, key {name[:12]}")
+    else:
+        log = spice.run(corner.folder, deck.name)
+        results, reasons = read_vbic(corner.folder, points, frequencies, log)
+        note = ""
+        if name is not None:
+            try:
+                store.save(store_root, name, vbic_outputs(results), corner.folder)
+                note = f", stored under key {name[:12]}"
+            except OSError as error:
+                print(f"VBIC result not stored: {error}", file=sys.stderr)
+        print(f"VBIC reference: simulated{note}")
+
+    for point in points:
+        if point.index in reasons:
+            point.reason = reasons[point.index]
     return results
 
 
@@ -307,7 +372,7 @@ def report(points, values, survey=False):
 
 # main
 
-def playback(device, corner, table, metadata, survey=False):
+def playback(device, corner, table, metadata, survey=False, store_root=None):
     check_disjoint(metadata)
     frequencies = np.array(metadata["holdout_frequencies"], dtype=float)
     points = plan(table, metadata, survey)
@@ -315,7 +380,7 @@ def playback(device, corner, table, metadata, survey=False):
     played = [point for point in points if point.reason is None or point.unserved]
     floors = [] if survey else floor_points(metadata, len(points))
     kit.prepare_run_folder(corner.folder)
-    y_vbic = run_vbic(device, corner, played + floors, frequencies)
+    y_vbic = run_vbic(device, corner, played + floors, frequencies, store_root)
 
     unreached = [point for point in played + floors if y_vbic[point.index] is None]
     if unreached and not survey:
@@ -421,6 +486,8 @@ def main(argv=None):
     parser.add_argument("--build", type=Path, default=run.BUILD)
     parser.add_argument("--write-left-out", action="store_true",
                         help="with --survey: rewrite this corner's rows of models/left_out.csv")
+    parser.add_argument("--no-store", action="store_true",
+                        help="simulate the VBIC side and leave the build folder's playback store alone")
     options = parser.parse_args(argv)
 
     try:
@@ -432,13 +499,14 @@ def main(argv=None):
             corner = local_corner(section, temp_c, options.build)
         else:
             corner = signoff_corner(section, temp_c)
-        points = playback(options.device, corner, table, metadata, options.survey)
+        store_root = None if options.no_store else options.build
+        points = playback(options.device, corner, table, metadata, options.survey, store_root)
         if options.corner:
             print(f"playback report: {corner.folder / 'playback.csv'}")
         if options.survey and options.write_left_out:
             count = write_left_out(points, section, temp_c)
             print(f"{count} cells of {section} at {temp_c:g} C written to {run.LEFT_OUT}")
-    except (PlaybackError, spice.SpiceError, kit.KitError, model.ModelError, OSError) as error:
+    except (PlaybackError, spice.SpiceError, kit.KitError, model.ModelError, store.StoreError, OSError) as error:
         print(f"playback: {error}", file=sys.stderr)
         return 1
     return 0

@@ -24,6 +24,9 @@ ERROR_PATTERNS = [
 ]
 
 
+STDERR_MARK = "\n---- stderr\n"
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -35,6 +38,19 @@ def ngspice():
     return path
 
 
+def problem_lines(text):
+    return [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+
+
+def version():
+    """The version line of `ngspice -v`, such as 'ngspice-45 : Circuit level simulation program'."""
+    result = subprocess.run([ngspice(), "-v"], capture_output=True, text=True, errors="replace")
+    lines = [line.strip(" *") for line in result.stdout.splitlines() if re.search(r"\bngspice-\S+", line)]
+    if result.returncode != 0 or not lines:
+        raise SpiceError(f"'ngspice -v' printed no version line (exit code {result.returncode})")
+    return lines[0]
+
+
 def run(folder, deck, log_name=None, kit_name=kit.KIT):
     """Run ngspice in batch mode on folder/deck; any error line fails the run."""
     folder = Path(folder)
@@ -43,9 +59,8 @@ def run(folder, deck, log_name=None, kit_name=kit.KIT):
     # could otherwise land inside one of the bench's own lines
     result = subprocess.run([ngspice(), "-b", deck], cwd=folder, env=kit.spice_env(kit_name),
                             capture_output=True, text=True, errors="replace")
-    log_path.write_text(result.stdout + "\n---- stderr\n" + result.stderr)
-    problems = [line.strip() for line in (result.stdout + "\n" + result.stderr).splitlines()
-                if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+    log_path.write_text(result.stdout + STDERR_MARK + result.stderr)
+    problems = problem_lines(result.stdout + "\n" + result.stderr)
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed on {folder / deck}: {detail} (log {log_path})")

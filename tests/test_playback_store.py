@@ -1,0 +1,271 @@
+"""Tests of the stored VBIC results of the playback: the key, the entries and their checks."""
+
+import json
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from test_model import grid_table
+from thex import kit, playback, session, spice, store
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCIES = 5e9 * 10 ** (np.arange(3) / 40)
+POINTS = ((1.2, 3.16228e-4), (1.2, 5.62341e-4), (1.3, 5.62341e-4))
+VERSION = "ngspice-45 : Circuit level simulation program"
+
+
+def held_out(points=POINTS):
+    return [playback.Point(index, vce, ic) for index, (vce, ic) in enumerate(points)]
+
+
+def fake_ngspice(calls, unreached=(1,)):
+    """Writes what the VBIC deck writes, from the deck's own point lists; the points in unreached
+    get no sweeps, as a failed bias search."""
+    def run(folder, deck, log_name=None, kit_name=None):
+        folder = Path(folder)
+        calls.append(deck)
+        text = (folder / deck).read_text()
+        lists = [re.search(rf"^set {name} = \( (.*) \)$", text, re.MULTILINE).group(1).split()
+                 for name in ("indices", "vces", "targets")]
+        lines = []
+        for index, vce, target in zip(*lists):
+            ok = 0 if int(index) in unreached else 1
+            (folder / f"op_{index}").write_text(f" c vce_now tgt vbe_now ic\n 0 {vce} {target} 0.8 {target}\n")
+            for port, scale in (("b", 1.0), ("c", -2.0)) if ok else ():
+                rows = [f" {frequency!r} {scale * 1e-3} {frequency * 1e-14} {scale * int(index) * 1e-4} 1e-05"
+                        for frequency in map(float, FREQUENCIES)]
+                (folder / f"vbic_{port}_{index}").write_text(" frequency i(vb) i(vb) i(vc) i(vc)\n"
+                                                             + "\n".join(rows) + "\n")
+            lines.append(f"THEX point {index} ok {ok} steps 2")
+        stdout = "\n".join(lines + [f"THEX playback done {len(lists[0])}"]) + "\n"
+        (folder / playback.VBIC_LOG).write_text(stdout + spice.STDERR_MARK)
+        return stdout
+    return run
+
+
+@pytest.fixture
+def calls(monkeypatch):
+    made = []
+    monkeypatch.setattr(spice, "run", fake_ngspice(made))
+    monkeypatch.setattr(spice, "version", lambda: VERSION)
+    return made
+
+
+def corner_at(folder, header=None):
+    """A run folder laid out as the playback lays it, with the header text given or its own."""
+    corner = playback.local_corner("hbt_typ", 27.0, folder)
+    if header is not None:
+        corner.header.write_text(header)
+    kit.prepare_run_folder(corner.folder)
+    return corner
+
+
+def play(corner, root, points=POINTS):
+    return playback.run_vbic("npn13g2_1", corner, held_out(points), FREQUENCIES, root)
+
+
+def assert_two_keys(root, capsys):
+    """A fresh run because the key changed, not because the stored entry of the old key failed."""
+    assert len(list((root / store.FOLDER).iterdir())) == 2
+    assert "discarded" not in capsys.readouterr().err
+
+
+def same_results(first, second):
+    return first.keys() == second.keys() and all(
+        (first[index] is None and second[index] is None) or np.array_equal(first[index], second[index])
+        for index in first)
+
+
+# key and entries, with a fake ngspice
+
+def test_matching_key_reads_the_stored_files(tmp_path, calls, capsys):
+    root = tmp_path / "build"
+    first = play(corner_at(tmp_path / "a"), root)
+    printed = capsys.readouterr().out
+    points = held_out()
+    second = playback.run_vbic("npn13g2_1", corner_at(tmp_path / "b"), points, FREQUENCIES, root)
+
+    assert calls == ["playback_vbic.sp"]
+    assert same_results(first, second) and second[1] is None
+    assert points[1].reason.startswith("the VBIC bias search did not reach it")
+    name = re.search(r"VBIC reference: simulated, stored under key ([0-9a-f]{12})", printed).group(1)
+    assert f"VBIC reference: read from the store, key {name}" in capsys.readouterr().out
+    entry, = (root / store.FOLDER).iterdir()
+    assert entry.name.startswith(name)
+    assert sorted(path.name for path in entry.iterdir()) == sorted(
+        ["manifest.json", "playback_vbic.out", "op_0", "op_1", "op_2", "vbic_b_0", "vbic_c_0", "vbic_b_2", "vbic_c_2"])
+
+
+def test_changed_deck_runs_afresh(tmp_path, calls, monkeypatch, capsys):
+    root = tmp_path / "build"
+    play(corner_at(tmp_path / "a"), root)
+    monkeypatch.setitem(session.SETTINGS, "max_steps", session.SETTINGS["max_steps"] + 1)
+    play(corner_at(tmp_path / "b"), root)
+
+    assert calls == ["playback_vbic.sp"] * 2
+    assert_two_keys(root, capsys)
+
+
+def test_changed_point_list_runs_afresh(tmp_path, calls, capsys):
+    root = tmp_path / "build"
+    play(corner_at(tmp_path / "a"), root)
+    play(corner_at(tmp_path / "b"), root, POINTS[:2] + ((1.3, 1e-3),))
+
+    assert calls == ["playback_vbic.sp"] * 2
+    assert_two_keys(root, capsys)
+
+
+def test_changed_kit_file_runs_afresh(tmp_path, calls, capsys):
+    models = tmp_path / "models"
+    models.mkdir()
+    for name in (kit.HBT_LIBRARY, kit.HBT_MODELS):
+        shutil.copy(kit.models_dir() / name, models / name)
+    header = (f"* copy of the HBT library\n.lib {kit.models_dir() / 'cornerMOSlv.lib'} mos_tt\n"
+              f".lib {models / kit.HBT_LIBRARY} hbt_typ\n.temp 27\n")
+    root = tmp_path / "build"
+    play(corner_at(tmp_path / "a", header), root)
+    play(corner_at(tmp_path / "b", header), root)
+    assert calls == ["playback_vbic.sp"]
+
+    # the card file is reached only through the .include inside the library's hbt_typ section
+    card = models / kit.HBT_MODELS
+    card.write_bytes(card.read_bytes() + b"* edited copy\n")
+    play(corner_at(tmp_path / "c", header), root)
+    assert calls == ["playback_vbic.sp"] * 2
+    assert_two_keys(root, capsys)
+
+
+def test_key_follows_contents_not_paths(tmp_path, calls):
+    keys = {}
+    for label, header in (("a", None), ("b", None), ("hot", "* THEX playback header\n.temp 125\n"),
+                          ("bcs", f"* THEX playback header\n.lib {kit.models_dir() / kit.HBT_LIBRARY} hbt_bcs\n")):
+        corner = corner_at(tmp_path / label, header)
+        deck = corner.folder / "playback_vbic.sp"
+        deck.write_text(playback.vbic_deck("npn13g2_1", corner, held_out(), FREQUENCIES))
+        keys[label] = store.key(deck, corner.section, corner.temp_c)
+
+    assert keys["a"] == keys["b"]
+    assert len({keys["a"], keys["hot"], keys["bcs"]}) == 3
+
+
+def test_deck_and_header_carry_corner_temperature_points_and_frequencies(tmp_path):
+    corner = corner_at(tmp_path / "a")
+    deck = playback.vbic_deck("npn13g2_1", corner, held_out(), FREQUENCIES)
+    header = corner.header.read_text()
+
+    assert "set vces = ( 1.2 1.2 1.3 )" in deck
+    assert "set targets = ( 0.000316228 0.000562341 0.000562341 )" in deck
+    assert re.search(rf"^ +ac dec 40 {re.escape(repr(float(FREQUENCIES[0])))} ", deck, re.MULTILINE)
+    assert f"{kit.HBT_LIBRARY} hbt_typ\n" in header and ".temp 27\n" in header
+
+
+def test_unreadable_included_file_fails(tmp_path, calls):
+    corner = corner_at(tmp_path / "a")
+    corner.header = CASES / "store_missing_include.sp"
+
+    with pytest.raises(store.StoreError, match=r"cannot read .*missing_model\.lib for the VBIC store key"):
+        play(corner, tmp_path / "build")
+    assert calls == []
+
+
+def test_missing_section_fails(tmp_path, calls):
+    header = f"* THEX playback header\n.lib {kit.models_dir() / kit.HBT_LIBRARY} hbt_nokit\n"
+
+    with pytest.raises(store.StoreError, match=r"has no section hbt_nokit"):
+        play(corner_at(tmp_path / "a", header), tmp_path / "build")
+    assert calls == []
+
+
+def _garble_number(path):
+    path.write_text(path.read_text().replace(" 1e-05", " 1.0x0e-05", 1))
+
+
+def _refresh_checksum(entry, file):
+    manifest = json.loads((entry / store.MANIFEST).read_text())
+    manifest["files"][file] = store._checksum(entry / file)
+    (entry / store.MANIFEST).write_text(json.dumps(manifest))
+
+
+def _swap_key(entry, file):
+    manifest = json.loads((entry / store.MANIFEST).read_text())
+    manifest["key"] = "0" * 64
+    (entry / store.MANIFEST).write_text(json.dumps(manifest))
+
+
+def _list_unreached_sweep(entry, file):
+    (entry / "vbic_b_1").write_text((entry / "vbic_b_0").read_text())
+    manifest = json.loads((entry / store.MANIFEST).read_text())
+    manifest["files"]["vbic_b_1"] = store._checksum(entry / "vbic_b_1")
+    (entry / store.MANIFEST).write_text(json.dumps(manifest))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry, file: _garble_number(entry / file), "does not match its checksum"),
+    (lambda entry, file: (_garble_number(entry / file), _refresh_checksum(entry, file)), r"vbic_c_2:2: unparsed line"),
+    (lambda entry, file: (entry / file).unlink(), "is unreadable"),
+    (lambda entry, file: (entry / store.MANIFEST).write_text("{"), "unreadable manifest"),
+    (_swap_key, "for another key or format"),
+    (_list_unreached_sweep, "not those that the deck writes"),
+], ids=["checksum", "parse", "missing", "manifest", "key", "extra_file"])
+def test_bad_stored_entry_runs_afresh(tmp_path, calls, capsys, change, message):
+    root = tmp_path / "build"
+    first = play(corner_at(tmp_path / "a"), root)
+    entry, = (root / store.FOLDER).iterdir()
+    change(entry, "vbic_c_2")
+    second = play(corner_at(tmp_path / "b"), root)
+
+    assert calls == ["playback_vbic.sp"] * 2
+    assert same_results(first, second)
+    assert re.search(rf"stored VBIC result {entry.name[:12]} discarded, simulating: .*{message}", capsys.readouterr().err)
+    manifest = json.loads((entry / store.MANIFEST).read_text())
+    assert all(store._checksum(entry / file) == checksum for file, checksum in manifest["files"].items())
+
+
+def test_stored_log_with_an_error_line_runs_afresh(tmp_path, calls, capsys):
+    root = tmp_path / "build"
+    play(corner_at(tmp_path / "a"), root)
+    entry, = (root / store.FOLDER).iterdir()
+    log = entry / playback.VBIC_LOG
+    log.write_text(log.read_text() + "Error: no such vector ic\n")
+    _refresh_checksum(entry, playback.VBIC_LOG)
+    play(corner_at(tmp_path / "b"), root)
+
+    assert calls == ["playback_vbic.sp"] * 2
+    assert "has error lines: Error: no such vector ic" in capsys.readouterr().err
+
+
+# the real run
+
+@pytest.mark.spice
+def test_version_line_of_ngspice():
+    assert re.match(r"ngspice-\S+ ", spice.version())
+
+
+@pytest.mark.spice
+def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch):
+    table = grid_table(vce=(1.0, 1.4), ic=(1e-4, 1e-3))
+    metadata = {"holdout_points": [[1.2, 3.16228e-4], [1.3, 5.62341e-4]], "extraction_bias": [[1.0, 1e-4]],
+                "holdout_frequencies": list(FREQUENCIES), "extraction_frequencies": [1e9], "left_out": [],
+                "grid": {"vce": [1.0, 1.4], "ic": [1e-4, 1e-3]},
+                "planned_region": {"vce": [1.0, 1.4], "ic": [1e-4, 1e-3]}}
+    decks = []
+    real_run = spice.run
+    monkeypatch.setattr(spice, "run", lambda folder, deck, *rest: decks.append(deck) or real_run(folder, deck, *rest))
+    root = tmp_path / "build"
+    outputs, errors = [], []
+    for label, store_root in (("fresh", None), ("first", root), ("stored", root)):
+        points = playback.playback("npn13g2_1", playback.local_corner("hbt_typ", 27.0, tmp_path / label), table,
+                                   metadata, store_root=store_root)
+        outputs.append(capsys.readouterr().out.splitlines())
+        errors.append([point.errors for point in points])
+
+    assert decks == ["playback_vbic.sp", "playback_hybrid.sp"] * 2 + ["playback_hybrid.sp"]
+    assert outputs[1][0].startswith("VBIC reference: simulated, stored under key ")
+    assert outputs[2][0].startswith("VBIC reference: read from the store, key ")
+    assert outputs[0][0] == "VBIC reference: simulated"
+    assert outputs[0][1:] == outputs[1][1:] == outputs[2][1:]
+    assert any(line.startswith("y21_error_pct = ") for line in outputs[2])
+    assert errors[0] == errors[1] == errors[2]
