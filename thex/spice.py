@@ -27,6 +27,7 @@ ERROR_PATTERNS = [
 # any of the patterns anywhere in a log; only a log that holds one is read line by line
 ANY_ERROR = re.compile("|".join(f"(?:{pattern.pattern})" for pattern in ERROR_PATTERNS),
                        re.IGNORECASE | re.MULTILINE)
+STDERR_MARK = "\n---- stderr\n"
 
 
 class SpiceError(RuntimeError):
@@ -40,6 +41,21 @@ def ngspice():
     return path
 
 
+def problem_lines(text):
+    if not ANY_ERROR.search(text):
+        return []
+    return [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+
+
+def version():
+    """The version line of `ngspice -v`, such as 'ngspice-45 : Circuit level simulation program'."""
+    result = subprocess.run([ngspice(), "-v"], capture_output=True, text=True, errors="replace")
+    lines = [line.strip(" *") for line in result.stdout.splitlines() if re.search(r"\bngspice-\S+", line)]
+    if result.returncode != 0 or not lines:
+        raise SpiceError(f"'ngspice -v' printed no version line (exit code {result.returncode})")
+    return lines[0]
+
+
 def run(folder, deck, log_name=None, kit_name=kit.KIT):
     """Run ngspice in batch mode on folder/deck; any error line fails the run."""
     folder = Path(folder)
@@ -48,11 +64,8 @@ def run(folder, deck, log_name=None, kit_name=kit.KIT):
     # could otherwise land inside one of the bench's own lines
     result = subprocess.run([ngspice(), "-b", deck], cwd=folder, env=kit.spice_env(kit_name),
                             capture_output=True, text=True, errors="replace")
-    log_path.write_text(result.stdout + "\n---- stderr\n" + result.stderr)
-    text = result.stdout + "\n" + result.stderr
-    problems = []
-    if ANY_ERROR.search(text):
-        problems = [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
+    log_path.write_text(result.stdout + STDERR_MARK + result.stderr)
+    problems = problem_lines(result.stdout + "\n" + result.stderr)
     if result.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or f"exit code {result.returncode}"
         raise SpiceError(f"ngspice failed on {folder / deck}: {detail} (log {log_path})")
