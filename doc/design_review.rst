@@ -224,3 +224,18 @@ Found while building
   at the collector cannot take off (doc/method.rst, Findings).
 * The C(V) fit's bound from its largest residual is not a guarantee: Cbep lies 1.4 bounds from the
   card's ``cbeo`` (pending: thex:cold:cbep_bound).
+* The line scans of P1 and P3 kept only windows whose spread lay within 1e-12 of the narrowest
+  windows' lowest relative to that spread, without the 1e-12 floor that the tie rule itself uses.
+  Where P1's series is a straight line to rounding (every point of the hbt_typ 27 C table), the
+  scan therefore took a narrow window over a wide one whose spread ties within the floor. The
+  compiled scans follow the rule as written, so P1's first-pass window is wider at 333 of the 336
+  points with readings, and P1 moves by 5e-14 (median) to 8.5e-11.
+* The Cbc/Cc/Cce split is not fixed by the readings to better than the path of the Gauss-Newton
+  steps: the truncated pseudo-inverse never steps along the near-null direction, so where a step
+  lands on it depends on the Jacobian. Finite differences and exact derivatives agree to 1e-8 of a
+  row's largest entry (tests/test_readings.py), yet of the 2305 solved element values of the
+  hbt_typ 27 C table 652 differ beyond 1e-9 and 39 gain or lose a value (pending:
+  thex:solve:reference), and at hbt_bcs, 27 C,
+  (0.6 V, 178 uA) the split moved onto its flipped form (Cc -1.16 fF, Rbb 96 ohm against -0.26 fF
+  and 70 ohm), so the cell from 0.6 V to 0.65 V and 100 uA to 178 uA misses Y22 by 6.0% and is
+  left out.

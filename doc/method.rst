@@ -379,6 +379,17 @@ below 1e-5 of the largest are dropped), halved where they do not lower the resid
 passes. Cc, Cbc and Cce trade almost freely against each other below 200 GHz on this device
 (condition numbers of 1e3 to 1e5), and the truncation keeps the steps off that direction.
 
+Each reading is a weighted sum over its window of the expression on the circuit less the
+expression on the measured Z (the weights give the mean, or the intercept or slope of the line
+against omega squared), so its derivatives by the seven elements are exact: dZ = -Z dY Z, and each
+expression's change is the sum of its partial derivatives by the Z entries times dZ, which is
+taken as one adjoint product per frequency. thex/readings.py holds the readings, their
+derivatives and the Gauss-Newton loop, compiled by numba. On the kit's table the derivatives agree
+with central differences to 1e-8 of each reading's largest entry (tests/test_readings.py). The
+solve before this one took finite differences; since the truncation never steps along the
+near-null direction, where a solve ends along it depends on the Jacobian, and the two solves do
+not agree to 1e-9 (Found while building, in the design review).
+
 The windows are then chosen again on each expression less its defect on the circuit just found,
 in the element's own units; on a Fig. 1 circuit that corrected series is exactly flat at the
 element. The solve and this choice repeat until the windows settle, three times at most. A
@@ -397,7 +408,11 @@ Windows
 ~~~~~~~
 
 ``thex.windows.choose`` takes, among all windows of at least 8 consecutive points, the one with
-the smallest spread, and ties go to the wider window. Every point gives its own estimate of the
+the smallest spread, and ties go to the wider window. Spreads within 1e-12 of the smallest, or
+within 1e-12 of it relatively where it is above 1, tie. The scans in thex/scan.py visit every
+window, compiled by numba: the constant form grows each window's mean a point at a time, the line
+forms grow each window's line from centred sums, and a window is dropped as soon as its range alone
+puts it out of reach. tests/test_windows.py compares them with a brute-force scan. Every point gives its own estimate of the
 element (the value itself for a constant, the point less the fitted slope term for an intercept,
 the point less the intercept over omega squared for a slope), and the spread is their range over
 the element's value. A window is flat at 2% or less. The search ranges are: P1 up to 10 GHz; P3,
