@@ -3,8 +3,10 @@
 import argparse
 import math
 import os
+import shutil
 import statistics
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -98,10 +100,16 @@ def bare_ngspice_seconds(device, section, temp_c):
     decks += [(folders["extrinsic"] / "cold", deck) for deck in ("cold.sp", "cold_tied.sp")]
     decks += [(folders[kind], "session.sp") for kind in ("session", "rows", "columns")
               if (folders[kind] / "session.sp").is_file()]
-    started = time.perf_counter()
+    # each deck runs in a copy of its folder, so that the extraction's outputs stay as they are
+    seconds = 0.0
     for folder, deck in decks:
-        spice.run(folder, deck, log_name=f"{Path(deck).stem}.bench.out")
-    return time.perf_counter() - started
+        with tempfile.TemporaryDirectory(prefix="thex_bare_") as scratch:
+            copy = Path(scratch) / "run"
+            shutil.copytree(folder, copy, ignore=shutil.ignore_patterns(session.ARCHIVE, "*.out"))
+            started = time.perf_counter()
+            spice.run(copy, deck)
+            seconds += time.perf_counter() - started
+    return seconds
 
 
 def command_benchmark(arguments):

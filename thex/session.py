@@ -1,10 +1,14 @@
 """One ngspice session per (device, corner, temperature): bias search, AC and Gummel runs."""
 
+import contextlib
 import json
 import math
 import os
 import re
 import shutil
+import subprocess
+import tarfile
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -168,7 +172,43 @@ def _run_part(job, folder, vces, ics, vbe_start):
     (folder / "session.sp").write_text(render("session.sp", **fields))
     (folder / "iso.cir").write_text(render("iso.cir", **fields))
     log = spice.run(folder, "session.sp")
-    return parse_session(folder, log, list(vces), list(ics))
+    points = parse_session(folder, log, list(vces), list(ics))
+    pack(folder)
+    return points
+
+
+# A session leaves about seven files per bias point. Once read, they go into one archive, because
+# sign-off copies the whole build folder for every planted fault, and thousands of small files
+# cost far more to copy than their bytes.
+OUTPUTS = re.compile(r"(op|iso_op|iso_b|iso_c|sh_b|sh_c|gummel)_\d+")
+ARCHIVE = "outputs.tar"
+
+
+def pack(folder):
+    """Move a session folder's output files into its archive."""
+    folder = Path(folder)
+    names = sorted(path.name for path in folder.iterdir() if OUTPUTS.fullmatch(path.name))
+    result = subprocess.run(["tar", "-cf", ARCHIVE, "--remove-files", "-T", "-"], cwd=folder,
+                            input="\n".join(names) + "\n", capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SpiceError(f"cannot archive the outputs of {folder}: {result.stderr.strip()}")
+
+
+@contextlib.contextmanager
+def unpacked(folder):
+    """The folder's outputs, taken out of its archive into a temporary folder where it has one."""
+    folder = Path(folder)
+    archive = folder / ARCHIVE
+    if not archive.is_file():
+        yield folder
+        return
+    with tempfile.TemporaryDirectory(prefix="thex_session_") as scratch:
+        try:
+            with tarfile.open(archive) as outputs:
+                outputs.extractall(scratch, filter="data")
+        except (tarfile.TarError, OSError) as error:
+            raise spice.SpiceError(f"cannot read the archive {archive}: {error}") from None
+        yield Path(scratch)
 
 
 def _run_by_rows(job, work, vces, ics):
@@ -230,7 +270,8 @@ def read_session(folder, vces, ics):
         log = here / "session.out"
         if not log.is_file():
             raise spice.SpiceError(f"missing session log {log}")
-        points += parse_session(here, log.read_text(), part["vces"], part["ics"])
+        with unpacked(here) as outputs:
+            points += parse_session(outputs, log.read_text(), part["vces"], part["ics"])
     for point in points:
         point.index = list(vces).index(point.vce) * len(ics) + list(ics).index(point.ic_target)
     return sorted(points, key=lambda point: point.index)

@@ -1,0 +1,56 @@
+"""A session's outputs in their archive: read again as they were, and a garbled or short archive fails."""
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from thex import session, spice
+
+VCES, ICS = (1.2,), (1e-4, 1e-3)
+
+
+@pytest.fixture(scope="module")
+def finished(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("archive") / "session"
+    points = session.run_session("npn13g2_1", "hbt_typ", 27.0, VCES, ICS, folder)
+    return folder, points
+
+
+@pytest.mark.spice
+def test_outputs_are_archived(finished):
+    folder, _ = finished
+    assert (folder / session.ARCHIVE).is_file()
+    assert not [path for path in folder.iterdir() if session.OUTPUTS.fullmatch(path.name)]
+
+
+@pytest.mark.spice
+def test_archive_reads_back_as_run(finished):
+    folder, points = finished
+    again = session.read_session(folder, VCES, ICS)
+    assert [point.ic_target for point in again] == [point.ic_target for point in points]
+    for first, second in zip(points, again):
+        assert np.array_equal(first.iso_y, second.iso_y)
+        assert np.array_equal(first.sh_y, second.sh_y)
+        assert np.array_equal(first.gummel["ic"], second.gummel["ic"])
+        assert (first.vbe, first.ic, first.rise) == (second.vbe, second.ic, second.rise)
+
+
+@pytest.mark.spice
+def test_garbled_archive_fails(finished, tmp_path):
+    folder, _ = finished
+    copy = tmp_path / "copy"
+    subprocess.run(["cp", "-r", str(folder), str(copy)], check=True)
+    (copy / session.ARCHIVE).write_bytes(b"not an archive\n" * 100)
+    with pytest.raises(spice.SpiceError, match="cannot read the archive"):
+        session.read_session(copy, VCES, ICS)
+
+
+@pytest.mark.spice
+def test_archive_without_a_member_fails(finished, tmp_path):
+    folder, _ = finished
+    copy = tmp_path / "copy"
+    subprocess.run(["cp", "-r", str(folder), str(copy)], check=True)
+    subprocess.run(["tar", "--delete", "-f", session.ARCHIVE, "iso_b_1"], cwd=copy, check=True)
+    with pytest.raises(spice.SpiceError, match="iso_b_1"):
+        session.read_session(copy, VCES, ICS)
