@@ -58,8 +58,9 @@ def text(frequency, s, z0=50.0, comments=()):
             if float(_number(angle[row])) <= -180:
                 angle[row] = 180.0
         columns += [np.abs(s[:, i, j]), angle]
+    table = np.column_stack(columns)
     record = " ".join([f"%.{DIGITS}e"] * RECORD)
-    lines += [record % tuple(row) for row in np.column_stack(columns).tolist()]
+    lines.append("\n".join([record] * len(table)) % tuple(table.ravel().tolist()))
     return "\n".join(lines) + "\n"
 
 
