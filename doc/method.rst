@@ -579,18 +579,21 @@ and the netlist reach through ``.include`` and ``.lib`` (the whole file and the 
 format number. Each path in these files is replaced by the digest of the file it names, so the
 per-run folders of signoff leave the key as it is while any change of content gives a new one.
 The header also carries the corner and temperature (``.lib cornerHBT.lib hbt_typ``, ``.temp 27``)
-and the deck carries the points and the sweep. Each entry is placed in playback_store/KEY/ under the
-build folder that the playback uses (build/ of the project under signoff). It contains exactly
-ngspice's ``op_K``, ``vbic_b_K`` and ``vbic_c_K`` files and its log, with a manifest of their
-checksums, and it is written only after a fresh run has parsed cleanly (into a folder beside it,
-then renamed). On a match the files are
-copied into the run folder and go through the same parsing and checks as a fresh run's. A
-manifest that does not match, a file that fails its checksum or does not parse, or a log with an
-error line discards the entry, and ngspice runs afresh. A file of the key that cannot be read
-fails the playback. The hybrid-pi deck is always simulated. The playback prints one line on the
-VBIC side, ``VBIC reference: simulated`` or ``VBIC reference: read from the store, key`` with the
-key's first 12 hex digits, and ``--no-store`` leaves the store alone. On hbt_typ at 27 C the whole
-playback took 3.8 s to 4.3 s with the VBIC side simulated and 2.9 s with it read from the store.
+and the deck carries the points and the sweep. Each entry is one uncompressed tar archive,
+playback_store/KEY.tar under the build folder that the playback uses (build/ of the project under
+signoff). It contains exactly ngspice's ``op_K``, ``vbic_b_K`` and ``vbic_c_K`` files and its log
+as members, with a member ``manifest.json`` that names the key, the format and the checksum of
+every other member. An entry is written only after a fresh run has parsed cleanly, into a file
+beside it that is then renamed. On a match the members are parsed from memory by the same reader
+as a fresh run's files, with the same checks, and only the log is written to the run folder.
+Messages name a member as ``KEY.tar/vbic_c_2``. An archive that cannot be read, a manifest that
+does not match, a member that is missing, unlisted, repeated, fails its checksum or does not parse,
+or a log with an error line discards the entry, and ngspice runs afresh. A file of the key that
+cannot be read fails the playback. The playback prints one line on the VBIC side, ``VBIC
+reference: simulated`` or ``VBIC reference: read from the store, key`` with the key's first 12 hex
+digits, and ``--no-store`` leaves the store alone. For the nine models the store holds nine files
+(34 MB), where format 1 held 8,340 files in one folder per key. The hybrid-pi deck is always
+simulated.
 
 The nine models
 ~~~~~~~~~~~~~~~

@@ -80,6 +80,35 @@ def test_garbled_row_names_file_and_line(name, line):
     assert f"{path}:{line}" in str(raised.value)
 
 
+@pytest.mark.parametrize("name, line", [
+    ("garbled_non_number", 2),
+    ("garbled_missing_field", 3),
+    ("garbled_nan", 3),
+    ("garbled_blank_line", 4),
+])
+def test_garbled_row_in_memory_names_its_label_and_line(name, line):
+    with pytest.raises(spice.SpiceError) as raised:
+        spice.read_table(spice.Text((CASES / name).read_text(), f"store.tar/{name}"))
+
+    assert str(raised.value).startswith(f"store.tar/{name}:{line}: ")
+    with pytest.raises(spice.SpiceError) as from_file:
+        spice.read_table(CASES / name)
+    assert str(from_file.value) == str(raised.value).replace("store.tar/", f"{CASES}/")
+
+
+def test_table_in_memory_reads_as_its_file(tmp_path):
+    text = " frequency i(vb) i(vb) i(vc) i(vc)\n 1e9 1 2 3 4\n 2e9 5 6 7 8\n"
+    (tmp_path / "sweep").write_text(text)
+
+    names, data = spice.read_table(spice.Text(text, "sweep"))
+    file_names, file_data = spice.read_table(tmp_path / "sweep")
+    assert names == file_names and data.tolist() == file_data.tolist() == [[1e9, 1, 2, 3, 4], [2e9, 5, 6, 7, 8]]
+    with pytest.raises(spice.SpiceError, match=r"^sweep: 5 columns where 3 were expected$"):
+        spice.read_complex(spice.Text(text, "sweep"), 1)
+    with pytest.raises(spice.SpiceError, match=r"^sweep: no data rows$"):
+        spice.read_table(spice.Text(text.splitlines()[0], "sweep"))
+
+
 def test_empty_output_names_file():
     path = CASES / "garbled_empty"
 

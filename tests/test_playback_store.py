@@ -1,8 +1,10 @@
 """Tests of the stored VBIC results of the playback: the key, the entries and their checks."""
 
+import io
 import json
 import re
 import shutil
+import tarfile
 from pathlib import Path
 
 import numpy as np
@@ -73,6 +75,32 @@ def assert_two_keys(root, capsys):
     assert "discarded" not in capsys.readouterr().err
 
 
+def members(entry):
+    with tarfile.open(entry) as archive:
+        return {member.name: archive.extractfile(member).read() for member in archive.getmembers()}
+
+
+def write_members(entry, contents):
+    """The archive written again, with the members in the order given."""
+    with tarfile.open(entry, "w") as archive:
+        for name, data in contents:
+            member = tarfile.TarInfo(name)
+            member.size = len(data)
+            archive.addfile(member, io.BytesIO(data))
+
+
+def change_members(entry, change, checksums=False):
+    """Apply change to the entry's {name: bytes}, then with checksums write the manifest's checksums
+    of every member again, as a store written from the changed files would have them."""
+    contents = members(entry)
+    change(contents)
+    if checksums:
+        manifest = json.loads(contents[store.MANIFEST])
+        manifest["files"] = {name: store._checksum(data) for name, data in contents.items() if name != store.MANIFEST}
+        contents[store.MANIFEST] = json.dumps(manifest).encode()
+    write_members(entry, contents.items())
+
+
 def same_results(first, second):
     return first.keys() == second.keys() and all(
         (first[index] is None and second[index] is None) or np.array_equal(first[index], second[index])
@@ -86,7 +114,8 @@ def test_matching_key_reads_the_stored_files(tmp_path, calls, capsys):
     first = play(corner_at(tmp_path / "a"), root)
     printed = capsys.readouterr().out
     points = held_out()
-    second = playback.run_vbic("npn13g2_1", corner_at(tmp_path / "b"), points, FREQUENCIES, root)
+    corner = corner_at(tmp_path / "b")
+    second = playback.run_vbic("npn13g2_1", corner, points, FREQUENCIES, root)
 
     assert calls == ["playback_vbic.sp"]
     assert same_results(first, second) and second[1] is None
@@ -94,9 +123,12 @@ def test_matching_key_reads_the_stored_files(tmp_path, calls, capsys):
     name = re.search(r"VBIC reference: simulated, stored under key ([0-9a-f]{12})", printed).group(1)
     assert f"VBIC reference: read from the store, key {name}" in capsys.readouterr().out
     entry, = (root / store.FOLDER).iterdir()
-    assert entry.name.startswith(name)
-    assert sorted(path.name for path in entry.iterdir()) == sorted(
+    assert entry.name.startswith(name) and entry.name.endswith(".tar") and entry.is_file()
+    assert sorted(members(entry)) == sorted(
         ["manifest.json", "playback_vbic.out", "op_0", "op_1", "op_2", "vbic_b_0", "vbic_c_0", "vbic_b_2", "vbic_c_2"])
+    assert sorted(path.name for path in corner.folder.iterdir()) == [
+        ".spiceinit", "header.sp", "netlist.sp", "playback_vbic.out", "playback_vbic.sp"]
+    assert (corner.folder / playback.VBIC_LOG).read_bytes() == members(entry)[playback.VBIC_LOG]
 
 
 def test_changed_deck_runs_afresh(tmp_path, calls, monkeypatch, capsys):
@@ -179,58 +211,75 @@ def test_missing_section_fails(tmp_path, calls):
     assert calls == []
 
 
-def _garble_number(path):
-    path.write_text(path.read_text().replace(" 1e-05", " 1.0x0e-05", 1))
+def _garble_number(contents):
+    contents["vbic_c_2"] = contents["vbic_c_2"].replace(b" 1e-05", b" 1.0x0e-05", 1)
 
 
-def _refresh_checksum(entry, file):
-    manifest = json.loads((entry / store.MANIFEST).read_text())
-    manifest["files"][file] = store._checksum(entry / file)
-    (entry / store.MANIFEST).write_text(json.dumps(manifest))
+def _set_manifest(field, value):
+    def change(contents):
+        manifest = json.loads(contents[store.MANIFEST])
+        manifest[field] = value
+        contents[store.MANIFEST] = json.dumps(manifest).encode()
+    return change
 
 
-def _swap_key(entry, file):
-    manifest = json.loads((entry / store.MANIFEST).read_text())
-    manifest["key"] = "0" * 64
-    (entry / store.MANIFEST).write_text(json.dumps(manifest))
+def _list_unreached_sweep(contents):
+    contents["vbic_b_1"] = contents["vbic_b_0"]
 
 
-def _list_unreached_sweep(entry, file):
-    (entry / "vbic_b_1").write_text((entry / "vbic_b_0").read_text())
-    manifest = json.loads((entry / store.MANIFEST).read_text())
-    manifest["files"]["vbic_b_1"] = store._checksum(entry / "vbic_b_1")
-    (entry / store.MANIFEST).write_text(json.dumps(manifest))
+def _not_text(contents):
+    contents["vbic_c_2"] = b"\xff frequency\n"
+
+
+def _truncate(entry):
+    """Cut inside the last member's data, as a copy stopped short would leave it."""
+    with tarfile.open(entry) as archive:
+        last = archive.getmembers()[-1]
+    entry.write_bytes(entry.read_bytes()[:last.offset_data + last.size // 2])
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda entry, file: _garble_number(entry / file), "does not match its checksum"),
-    (lambda entry, file: (_garble_number(entry / file), _refresh_checksum(entry, file)), r"vbic_c_2:2: unparsed line"),
-    (lambda entry, file: (entry / file).unlink(), "is unreadable"),
-    (lambda entry, file: (entry / store.MANIFEST).write_text("{"), "unreadable manifest"),
-    (_swap_key, "for another key or format"),
-    (_list_unreached_sweep, "not those that the deck writes"),
-], ids=["checksum", "parse", "missing", "manifest", "key", "extra_file"])
+    (lambda entry: change_members(entry, _garble_number), "vbic_c_2 does not match its checksum"),
+    (lambda entry: change_members(entry, _garble_number, checksums=True), r"\.tar/vbic_c_2:2: unparsed line"),
+    (lambda entry: change_members(entry, lambda contents: contents.pop("vbic_c_2")),
+     r"\.tar/vbic_c_2 is missing from the archive"),
+    (lambda entry: change_members(entry, lambda contents: contents.update(vbic_b_1=contents["vbic_b_0"])),
+     "holds vbic_b_1, which its manifest does not list"),
+    (lambda entry: change_members(entry, _list_unreached_sweep, checksums=True), "not those that the deck writes"),
+    (lambda entry: write_members(entry, list(members(entry).items()) + [("op_0", b"0\n")]),
+     "holds op_0 twice or not as a plain file"),
+    (lambda entry: change_members(entry, _not_text, checksums=True), "is not text"),
+    (lambda entry: change_members(entry, lambda contents: contents.update({store.MANIFEST: b"{"})),
+     "unreadable manifest"),
+    (lambda entry: change_members(entry, lambda contents: contents.pop(store.MANIFEST)), "unreadable manifest"),
+    (lambda entry: change_members(entry, _set_manifest("key", "0" * 64)), "for another key or format"),
+    (lambda entry: change_members(entry, _set_manifest("format", store.FORMAT - 1)), "for another key or format"),
+    (lambda entry: change_members(entry, _set_manifest("files", {})), "has no proper list of files"),
+    (lambda entry: entry.write_bytes(b"not an archive\n"), "unreadable archive .*: truncated header"),
+    (_truncate, "unreadable archive .*: unexpected end of data"),
+], ids=["checksum", "parse", "missing", "unlisted", "extra_file", "twice", "not_text", "manifest", "no_manifest",
+        "key", "format", "no_files", "not_archive", "truncated"])
 def test_bad_stored_entry_runs_afresh(tmp_path, calls, capsys, change, message):
     root = tmp_path / "build"
     first = play(corner_at(tmp_path / "a"), root)
     entry, = (root / store.FOLDER).iterdir()
-    change(entry, "vbic_c_2")
+    change(entry)
     second = play(corner_at(tmp_path / "b"), root)
 
     assert calls == ["playback_vbic.sp"] * 2
     assert same_results(first, second)
     assert re.search(rf"stored VBIC result {entry.name[:12]} discarded, simulating: .*{message}", capsys.readouterr().err)
-    manifest = json.loads((entry / store.MANIFEST).read_text())
-    assert all(store._checksum(entry / file) == checksum for file, checksum in manifest["files"].items())
+    stored = store.fetch(root, entry.name.removesuffix(".tar"))
+    assert sorted(stored) == sorted(members(entry).keys() - {store.MANIFEST})
 
 
 def test_stored_log_with_an_error_line_runs_afresh(tmp_path, calls, capsys):
     root = tmp_path / "build"
     play(corner_at(tmp_path / "a"), root)
     entry, = (root / store.FOLDER).iterdir()
-    log = entry / playback.VBIC_LOG
-    log.write_text(log.read_text() + "Error: no such vector ic\n")
-    _refresh_checksum(entry, playback.VBIC_LOG)
+    log = playback.VBIC_LOG
+    change_members(entry, lambda contents: contents.update({log: contents[log] + b"Error: no such vector ic\n"}),
+                   checksums=True)
     play(corner_at(tmp_path / "b"), root)
 
     assert calls == ["playback_vbic.sp"] * 2

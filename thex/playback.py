@@ -190,16 +190,18 @@ def hybrid_deck(device, corner_label, points, frequencies):
 
 # runs
 
-def read_vbic(folder, points, frequencies, log):
+def read_vbic(folder, points, frequencies, log, source=None):
     """Y by point index of a finished VBIC run, None where unreached, with the reasons of the
-    unreached points; the points are left as they are until every file has been read."""
+    unreached points; the points are left as they are until every file has been read. source, when
+    given, turns a file name into what spice.read_table reads in place of the file in folder."""
+    source = source or (lambda name: Path(folder) / name)
     status = {int(index): ok == "1" for index, ok in re.findall(r"THEX point (\d+) ok (\d) steps \d+", log)}
     if f"THEX playback done {len(points)}" not in log or set(status) != {point.index for point in points}:
         raise PlaybackError(f"VBIC run in {folder} ended early: {len(status)} of {len(points)} points reported")
 
     results, reasons = {}, {}
     for point in points:
-        _, op = spice.read_table(folder / f"op_{point.index}", columns=5)
+        _, op = spice.read_table(source(f"op_{point.index}"), columns=5)
         vce, target, vbe, ic = op[0, 1:]
         if not (same(vce, point.vce) and abs(target / point.ic - 1) < 1e-6):
             raise PlaybackError(f"{folder}/op_{point.index}: bias ({vce:g} V, {target:g} A) where "
@@ -208,7 +210,7 @@ def read_vbic(folder, points, frequencies, log):
             results[point.index] = None
             reasons[point.index] = f"the VBIC bias search did not reach it (last Vbe {vbe:.4f} V, Ic {ic:.4g} A)"
             continue
-        frequency, y = _first(*session.read_two_port(folder, "vbic", point.index), len(frequencies))
+        frequency, y = _first(*session.read_two_port(folder, "vbic", point.index, source), len(frequencies))
         check_frequencies(frequency, frequencies, f"VBIC at {point.label}")
         results[point.index] = y
     return results, reasons
@@ -224,24 +226,31 @@ def vbic_outputs(results):
 def _read_stored(root, name, corner, points, frequencies):
     """A stored result, parsed and checked exactly as a fresh run's; None where there is none.
     An entry that fails any check is discarded, so the caller runs ngspice."""
-    if not store.entry(root, name).is_dir():
+    archive = store.entry(root, name)
+    if not archive.is_file():
         return None
-    copied = []
     try:
-        copied = store.fetch(root, name, corner.folder)
-        stdout, mark, stderr = (corner.folder / VBIC_LOG).read_text().partition(spice.STDERR_MARK)
+        members = store.fetch(root, name)
+
+        def source(file):
+            if file not in members:
+                raise store.StoreError(f"{archive} has no {file}")
+            return spice.Text(members[file], f"{archive}/{file}")
+
+        stdout, mark, stderr = source(VBIC_LOG).read().partition(spice.STDERR_MARK)
         problems = spice.problem_lines(stdout + "\n" + stderr)
         if not mark or problems:
             raise store.StoreError(f"stored log {VBIC_LOG} is cut short or has error lines: {'; '.join(problems[:5])}")
-        results, reasons = read_vbic(corner.folder, points, frequencies, stdout)
-        if sorted(copied) != sorted(vbic_outputs(results)):
+        results, reasons = read_vbic(archive, points, frequencies, stdout, source)
+        if sorted(members) != sorted(vbic_outputs(results)):
             raise store.StoreError("the stored files are not those that the deck writes")
     except (store.StoreError, PlaybackError, spice.SpiceError, OSError, ValueError, IndexError, KeyError) as error:
         print(f"stored VBIC result {name[:12]} discarded, simulating: {error}", file=sys.stderr)
         store.discard(root, name)
-        for file in copied:
-            (corner.folder / file).unlink(missing_ok=True)
         return None
+
+    # the stored log stands in the run folder where a fresh run leaves its own
+    (corner.folder / VBIC_LOG).write_text(members[VBIC_LOG])
     return results, reasons
 
 

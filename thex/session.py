@@ -264,9 +264,12 @@ def parse_session(folder, log, vces, ics):
     return points
 
 
-def read_two_port(folder, kind, index):
-    frequency, (base_b, collector_b) = spice.read_complex(Path(folder) / f"{kind}_b_{index}", 2)
-    frequency_c, (base_c, collector_c) = spice.read_complex(Path(folder) / f"{kind}_c_{index}", 2)
+def read_two_port(folder, kind, index, source=None):
+    """Y of a point from its two sweeps. source, when given, turns a file name into what
+    spice.read_complex reads in place of the file of that name in folder."""
+    source = source or (lambda name: Path(folder) / name)
+    frequency, (base_b, collector_b) = spice.read_complex(source(f"{kind}_b_{index}"), 2)
+    frequency_c, (base_c, collector_c) = spice.read_complex(source(f"{kind}_c_{index}"), 2)
     if frequency.shape != frequency_c.shape or np.any(frequency != frequency_c):
         raise spice.SpiceError(f"{folder}: {kind} sweeps of point {index} differ in frequency")
     y = twoport.y_from_excitations((-base_b, -base_c), (-collector_b, -collector_c))

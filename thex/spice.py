@@ -1,5 +1,6 @@
 """Running ngspice on a deck in its own folder and reading what it wrote."""
 
+import io
 import re
 import shutil
 import subprocess
@@ -72,55 +73,73 @@ def run(folder, deck, log_name=None, kit_name=kit.KIT):
     return result.stdout
 
 
-def read_table(path, columns=None):
-    """Read a wrdata file (one scale column, named header); returns (names, rows).
+class Text(io.StringIO):
+    """Output held in memory, such as a member of the playback store, named as its file would be."""
 
-    numpy reads a clean file at once; any file it refuses or that holds a non-finite value is read
+    def __init__(self, text, name):
+        super().__init__(text)
+        self.name = name
+
+
+def read_table(source, columns=None):
+    """Read a wrdata table (one scale column, named header) from a path or an open text file such
+    as Text; returns (names, rows). A file is named in messages by its name attribute.
+
+    numpy reads a clean table at once; any table it refuses or that holds a non-finite value is read
     again line by line, which names the line at fault.
     """
-    path = Path(path)
+    if hasattr(source, "read"):
+        return _read_open_table(source, getattr(source, "name", "text"), columns)
+    path = Path(source)
     if not path.is_file():
         raise SpiceError(f"missing simulator output {path}")
     with path.open() as handle:
-        names = handle.readline().split()
+        return _read_open_table(handle, path, columns)
+
+
+def _read_open_table(handle, label, columns):
+    # numpy is handed the open file, because a path costs it a search through its data sources
+    names = handle.readline().split()
     try:
         with warnings.catch_warnings():
             # an empty body is read again below, where it fails by name
             warnings.simplefilter("ignore", UserWarning)
-            data = np.loadtxt(path, skiprows=1, ndmin=2)
+            data = np.loadtxt(handle, ndmin=2)
     except ValueError:
         data = None
     if data is not None and data.size and data.shape[1] == len(names) and np.all(np.isfinite(data)):
         if columns is not None and len(names) != columns:
-            raise SpiceError(f"{path}: {len(names)} columns where {columns} were expected")
+            raise SpiceError(f"{label}: {len(names)} columns where {columns} were expected")
         return names, data
-    return _read_table_by_line(path, columns)
+    handle.seek(0)
+    return _read_table_by_line(handle.read(), label, columns)
 
 
-def _read_table_by_line(path, columns=None):
-    numbered = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
+def _read_table_by_line(text, label, columns=None):
+    numbered = [(number, line) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if len(numbered) < 2:
-        raise SpiceError(f"{path}: no data rows")
+        raise SpiceError(f"{label}: no data rows")
     names = numbered[0][1].split()
     rows = []
     for number, line in numbered[1:]:
         fields = line.split()
         if len(fields) != len(names):
-            raise SpiceError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+            raise SpiceError(f"{label}:{number}: {len(fields)} fields where the header has {len(names)}")
         try:
             row = [float(field) for field in fields]
         except ValueError as error:
-            raise SpiceError(f"{path}:{number}: unparsed line: {line.strip()}") from error
+            raise SpiceError(f"{label}:{number}: unparsed line: {line.strip()}") from error
         if not all(np.isfinite(row)):
-            raise SpiceError(f"{path}:{number}: non-finite value: {line.strip()}")
+            raise SpiceError(f"{label}:{number}: non-finite value: {line.strip()}")
         rows.append(row)
     data = np.array(rows)
     if columns is not None and len(names) != columns:
-        raise SpiceError(f"{path}: {len(names)} columns where {columns} were expected")
+        raise SpiceError(f"{label}: {len(names)} columns where {columns} were expected")
     return names, data
 
 
-def read_complex(path, vectors):
-    """Read an AC wrdata file of complex vectors; returns (frequency, [vector arrays])."""
-    names, data = read_table(path, columns=1 + 2 * vectors)
+def read_complex(source, vectors):
+    """Read an AC wrdata table of complex vectors, from what read_table reads; returns (frequency,
+    [vector arrays])."""
+    names, data = read_table(source, columns=1 + 2 * vectors)
     return data[:, 0], [data[:, 1 + 2 * i] + 1j * data[:, 2 + 2 * i] for i in range(vectors)]

@@ -2,22 +2,23 @@
 
 The key is a sha256 over the rendered VBIC deck, the files it reaches through .include and .lib
 (contents only, never paths), the run folder's .spiceinit, the ngspice version line, the corner
-section and temperature, and the store's format. An entry holds exactly ngspice's own outputs of
-that deck and a manifest with their checksums. The playback copies an entry into its run folder
-and parses it as it parses a fresh run.
+section and temperature, and the store's format. An entry is one uncompressed tar archive that
+holds exactly ngspice's own outputs of that deck and a manifest with their checksums. The playback
+parses the members from memory with the parser that reads a fresh run's files.
 """
 
 import hashlib
+import io
 import json
 import os
 import re
 import shlex
-import shutil
+import tarfile
 from pathlib import Path
 
 from . import spice
 
-FORMAT = 1
+FORMAT = 2
 FOLDER = "playback_store"
 MANIFEST = "manifest.json"
 
@@ -131,69 +132,84 @@ def key(deck, section, temp_c):
 # entries
 
 def entry(root, name):
-    return Path(root) / FOLDER / name
+    return Path(root) / FOLDER / f"{name}.tar"
 
 
-def _checksum(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+def _checksum(data):
+    return hashlib.sha256(data).hexdigest()
 
 
-def fetch(root, name, folder):
-    """Copy a stored entry's files into folder and return their names, after checking the manifest
-    against the key and each file against its checksum; any difference raises StoreError."""
-    here = entry(root, name)
+def _members(path):
+    """{name: bytes} of every member of an uncompressed archive, each of which must be a plain file
+    that appears once."""
     try:
-        manifest = json.loads((here / MANIFEST).read_text())
-    except (OSError, ValueError) as error:
-        raise StoreError(f"unreadable manifest in {here}: {error}") from None
+        data = path.read_bytes()
+        with tarfile.open(fileobj=io.BytesIO(data), mode="r:") as archive:
+            members = archive.getmembers()
+    except (OSError, tarfile.TarError) as error:
+        raise StoreError(f"unreadable archive {path}: {error}") from None
+    contents = {}
+    for member in members:
+        if not member.isfile() or member.name in contents:
+            raise StoreError(f"{path} holds {member.name} twice or not as a plain file")
+        contents[member.name] = data[member.offset_data:member.offset_data + member.size]
+    return contents
+
+
+def fetch(root, name):
+    """The stored outputs of a key as {file name: text}, after checking the manifest against the key
+    and each member against its checksum; any difference raises StoreError."""
+    path = entry(root, name)
+    contents = _members(path)
+    try:
+        manifest = json.loads(contents.pop(MANIFEST))
+    except (KeyError, ValueError) as error:
+        raise StoreError(f"unreadable manifest in {path}: {error}") from None
     if not isinstance(manifest, dict) or manifest.get("format") != FORMAT or manifest.get("key") != name:
-        raise StoreError(f"manifest in {here} is for another key or format")
+        raise StoreError(f"manifest in {path} is for another key or format")
     files = manifest.get("files")
     if not isinstance(files, dict) or not files or any(not PLAIN_NAME.fullmatch(file) for file in files):
-        raise StoreError(f"manifest in {here} has no proper list of files")
+        raise StoreError(f"manifest in {path} has no proper list of files")
 
     for file, checksum in files.items():
-        try:
-            found = _checksum(here / file)
-        except OSError as error:
-            raise StoreError(f"stored file {here / file} is unreadable: {error.strerror or error}") from None
-        if found != checksum:
-            raise StoreError(f"stored file {here / file} does not match its checksum")
-    copied = []
+        if file not in contents:
+            raise StoreError(f"stored file {path}/{file} is missing from the archive")
+        if _checksum(contents[file]) != checksum:
+            raise StoreError(f"stored file {path}/{file} does not match its checksum")
+    unlisted = sorted(set(contents) - set(files))
+    if unlisted:
+        raise StoreError(f"{path} holds {', '.join(unlisted)}, which its manifest does not list")
     try:
-        for file in files:
-            shutil.copyfile(here / file, Path(folder) / file)
-            copied.append(file)
-    except OSError:
-        for file in copied:
-            (Path(folder) / file).unlink(missing_ok=True)
-        raise
-    return copied
+        return {file: contents[file].decode() for file in files}
+    except UnicodeDecodeError as error:
+        raise StoreError(f"a stored file in {path} is not text: {error}") from None
+
+
+def _add(archive, name, data):
+    # fixed owner, mode and time, so that the same outputs give the same archive
+    member = tarfile.TarInfo(name)
+    member.size = len(data)
+    member.mode = 0o644
+    archive.addfile(member, io.BytesIO(data))
 
 
 def save(root, name, files, folder):
-    """Write an entry from a run folder: into a folder beside it first, renamed when complete."""
+    """Write an entry from the named files of a run folder: archived beside it first, renamed when
+    complete."""
     final = entry(root, name)
     final.parent.mkdir(parents=True, exist_ok=True)
-    work = final.parent / f".{name}.tmp{os.getpid()}"
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir()
+    work = final.with_name(f".{final.name}.tmp{os.getpid()}")
     try:
-        checksums = {}
-        for file in files:
-            shutil.copyfile(Path(folder) / file, work / file)
-            checksums[file] = _checksum(work / file)
-        (work / MANIFEST).write_text(json.dumps({"format": FORMAT, "key": name, "files": checksums}, indent=1) + "\n")
-        shutil.rmtree(final, ignore_errors=True)
-        try:
-            os.replace(work, final)
-        except OSError:
-            # another playback stored the same key in the meantime; its entry is kept
-            if not final.is_dir():
-                raise
+        contents = {file: (Path(folder) / file).read_bytes() for file in files}
+        manifest = {"format": FORMAT, "key": name, "files": {file: _checksum(data) for file, data in contents.items()}}
+        with tarfile.open(work, "w", format=tarfile.USTAR_FORMAT) as archive:
+            _add(archive, MANIFEST, (json.dumps(manifest, indent=1) + "\n").encode())
+            for file, data in contents.items():
+                _add(archive, file, data)
+        os.replace(work, final)
     finally:
-        shutil.rmtree(work, ignore_errors=True)
+        work.unlink(missing_ok=True)
 
 
 def discard(root, name):
-    shutil.rmtree(entry(root, name), ignore_errors=True)
+    entry(root, name).unlink(missing_ok=True)
