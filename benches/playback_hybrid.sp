@@ -1,5 +1,6 @@
 * THEX playback, hybrid-pi: {device} at {corner}, {count} bias points
 * Each point's subcircuit sits in its own two-port: port 1 the base, port 2 the collector, emitter grounded.
+* One wrdata line per excited port carries every point; ngspice 45 wrote 3000 points from a line of 63,790 characters.
 {subcircuits}
 {fixtures}
 
@@ -15,9 +16,7 @@ foreach k $points
   alter vb_$k ac = 1
 end
 ac dec {points_per_decade} {start} {stop}
-foreach k $points
-  wrdata hybrid_b_$k i(vb_$k) i(vc_$k)
-end
+wrdata hybrid_b {currents}
 
 * port 2 excited
 foreach k $points
@@ -25,9 +24,7 @@ foreach k $points
   alter vc_$k ac = 1
 end
 ac dec {points_per_decade} {start} {stop}
-foreach k $points
-  wrdata hybrid_c_$k i(vb_$k) i(vc_$k)
-end
+wrdata hybrid_c {currents}
 echo THEX playback done {count}
 quit
 .endc

@@ -592,8 +592,15 @@ or a log with an error line discards the entry, and ngspice runs afresh. A file 
 cannot be read fails the playback. The playback prints one line on the VBIC side, ``VBIC
 reference: simulated`` or ``VBIC reference: read from the store, key`` with the key's first 12 hex
 digits, and ``--no-store`` leaves the store alone. For the nine models the store holds nine files
-(34 MB), where format 1 held 8,340 files in one folder per key. The hybrid-pi deck is always
-simulated.
+(34 MB), where format 1 held 8,340 files in one folder per key.
+
+The hybrid-pi deck is always simulated. It writes one table per excited port (``hybrid_b``,
+``hybrid_c``) with every point's base and collector current, and the reader checks the header by
+name against the deck's point order, so a missing, extra, reordered or garbled column fails the
+playback and names the column. ngspice 45 wrote such a table from a ``wrdata`` line of 3000
+points (63,790 characters), and the largest of the nine playbacks serves 346 points. On hbt_typ at
+27 C, pinned to one core, the whole playback took 2.0 s to 2.6 s with the VBIC side read from the
+store (five runs), against 2.8 s to 3.5 s before the archive and the single tables.
 
 The nine models
 ~~~~~~~~~~~~~~~

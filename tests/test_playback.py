@@ -1,9 +1,11 @@
 """Tests of thex.playback: the error figure, the held-out checks and the hybrid-pi deck."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from thex import hybrid, playback
+from thex import hybrid, playback, spice
 
 ELEMENTS = dict(rb=20.0, rc=50.0, re=28.0, rbb=60.0, cbc=3e-15, cc=1.5e-15, cbe=40e-15, rbe=7000.0,
                 gmo=0.038, tau_d=0.3e-12, go=5e-6, cce=1.5e-15,
@@ -85,3 +87,111 @@ def test_hybrid_deck_matches_closed_form(tmp_path):
 
     expected = hybrid.device_y(frequencies, **ELEMENTS)
     assert np.all(np.abs(np.abs(y) / np.abs(expected) - 1) < 1e-6)
+
+
+@pytest.mark.spice
+def test_hybrid_deck_of_many_points_matches_closed_form(tmp_path):
+    """As many points as the largest playback serves and more, each with its own gmo and Cbe, so
+    that any column of one point read as another's misses."""
+    frequencies = 5e9 * 10 ** (np.arange(37) / 40)
+    points = [playback.Point(index, 1.2, 1e-3, elements=dict(ELEMENTS, gmo=ELEMENTS["gmo"] * (1 + index / 100),
+                                                            cbe=ELEMENTS["cbe"] * (1 + index / 300)))
+              for index in range(0, 800, 2)]
+    ys = playback.run_hybrid("npn13g2_1", "test", tmp_path, points, frequencies)
+
+    assert sorted(path.name for path in tmp_path.glob("hybrid_*")) == ["hybrid_b", "hybrid_c"]
+    assert list(ys) == [point.index for point in points]
+    for point in points:
+        expected = hybrid.device_y(frequencies, **point.elements)
+        assert np.all(np.abs(np.abs(ys[point.index]) / np.abs(expected) - 1) < 1e-6), point.label
+
+
+# hybrid-pi tables
+
+HELD = [playback.Point(index, 1.2, 1e-3) for index in (4, 7, 9)]
+SWEEP = 5e9 * 10 ** (np.arange(3) / 40)
+
+
+def current(port, column, number, frequency):
+    """A made-up current of one column: point number, excited port, column and frequency all show."""
+    return (100 * number + 10 * column + ("bc".index(port) + 1)) * (1 + frequency / 1e10)
+
+
+def write_hybrid(folder, points=HELD, names=None, frequencies=SWEEP, ports="bc"):
+    """Tables as the hybrid deck writes them, for the points in deck order, with the header given."""
+    for port in ports:
+        header = names or playback.hybrid_columns(points)
+        rows = [[frequency] + [current(port, column, number, frequency) for number in range(len(points))
+                               for column in range(4)] for frequency in frequencies]
+        text = " " + " ".join(header) + "\n" + "".join(" " + " ".join(repr(float(value)) for value in row) + "\n"
+                                                      for row in rows)
+        (Path(folder) / f"hybrid_{port}").write_text(text)
+
+
+def test_hybrid_tables_are_read_by_point(tmp_path):
+    write_hybrid(tmp_path)
+    ys = playback.read_hybrid(tmp_path, HELD, SWEEP)
+
+    assert list(ys) == [4, 7, 9]
+    for number, point in enumerate(HELD):
+        y = ys[point.index]
+        for (port, column), (row, col) in {("b", 0): (0, 0), ("b", 2): (1, 0),
+                                           ("c", 0): (0, 1), ("c", 2): (1, 1)}.items():
+            expected = -(current(port, column, number, SWEEP) + 1j * current(port, column + 1, number, SWEEP))
+            assert np.array_equal(y[:, row, col], expected)
+
+
+def test_hybrid_deck_writes_one_table_per_port():
+    deck = playback.hybrid_deck("npn13g2_1", "test", [playback.Point(point.index, 1.2, 1e-3, elements=ELEMENTS)
+                                                      for point in HELD], SWEEP)
+
+    assert [line for line in deck.splitlines() if "wrdata" in line and not line.startswith("*")] == [
+        f"wrdata hybrid_{port} i(vb_4) i(vc_4) i(vb_7) i(vc_7) i(vb_9) i(vc_9)" for port in "bc"]
+
+
+@pytest.mark.parametrize("names, message", [
+    (lambda names: names[:5] + names[9:], r"column 6 is i\(vb_9\) where i\(vb_7\) was expected"),
+    (lambda names: names[:11], r"no column i\(vc_9\), the header ends after 11 of 13 columns"),
+    (lambda names: names[:7] + ["i(vc_7"] + names[8:], r"column 8 is i\(vc_7 where i\(vc_7\) was expected"),
+    (lambda names: names[:1] + names[5:9] + names[1:5] + names[9:],
+     r"column 2 is i\(vb_7\) where i\(vb_4\) was expected"),
+    (lambda names: names + ["i(vb_10)"], r"column 14 \(i\(vb_10\)\) is none of the deck's"),
+    (lambda names: ["time"] + names[1:], "column 1 is time where frequency was expected"),
+], ids=["missing_point", "missing_last", "garbled_name", "swapped", "extra", "scale"])
+def test_hybrid_table_with_wrong_columns_fails(tmp_path, names, message):
+    header = names(playback.hybrid_columns(HELD))
+    write_hybrid(tmp_path)
+    text = (tmp_path / "hybrid_c").read_text().splitlines()
+    rows = [" ".join(line.split()[:len(header)] + ["1.0"] * (len(header) - len(line.split()))) for line in text[1:]]
+    (tmp_path / "hybrid_c").write_text(" " + " ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+    with pytest.raises(playback.PlaybackError, match=rf"hybrid_c: {message}"):
+        playback.read_hybrid(tmp_path, HELD, SWEEP)
+
+
+def test_hybrid_table_with_garbled_value_fails(tmp_path):
+    write_hybrid(tmp_path)
+    lines = (tmp_path / "hybrid_b").read_text().splitlines()
+    lines[2] = lines[2].replace(" ", " x", 5)[1:]
+    (tmp_path / "hybrid_b").write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(spice.SpiceError, match=r"hybrid_b:3: unparsed line"):
+        playback.read_hybrid(tmp_path, HELD, SWEEP)
+
+
+def test_missing_hybrid_table_fails(tmp_path):
+    write_hybrid(tmp_path, ports="b")
+
+    with pytest.raises(spice.SpiceError, match=r"missing simulator output .*hybrid_c$"):
+        playback.read_hybrid(tmp_path, HELD, SWEEP)
+
+
+def test_hybrid_tables_of_other_sweeps_fail(tmp_path):
+    write_hybrid(tmp_path)
+    write_hybrid(tmp_path, frequencies=SWEEP * 1.001, ports="c")
+    with pytest.raises(playback.PlaybackError, match="hybrid-pi sweeps differ in frequency"):
+        playback.read_hybrid(tmp_path, HELD, SWEEP)
+
+    write_hybrid(tmp_path, frequencies=SWEEP[:2])
+    with pytest.raises(playback.PlaybackError, match="ngspice ran 2 frequencies .* where the held-out list has 3"):
+        playback.read_hybrid(tmp_path, HELD, SWEEP)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, model, run, session, spice, store
+from . import kit, model, run, session, spice, store, twoport
 from .accuracy import CLASSES, FLOOR_SHARE, FLOOR_SIEMENS, class_errors, worst_errors
 
 MATCH = 1e-9
@@ -185,7 +185,14 @@ def hybrid_deck(device, corner_label, points, frequencies):
     return session.render(
         "playback_hybrid.sp", device=device, corner=corner_label, count=len(points),
         subcircuits="\n".join(subcircuits), fixtures="\n".join(fixtures),
-        points=" ".join(str(point.index) for point in points), **_sweep(frequencies))
+        points=" ".join(str(point.index) for point in points),
+        currents=" ".join(f"i(vb_{point.index}) i(vc_{point.index})" for point in points), **_sweep(frequencies))
+
+
+def hybrid_columns(points):
+    """Header of a hybrid wrdata table: the frequency, then the base and collector current of each
+    point in deck order, each named twice (real and imaginary part)."""
+    return ["frequency"] + [f"i(v{port}_{point.index})" for point in points for port in "bc" for _ in range(2)]
 
 
 # runs
@@ -289,15 +296,44 @@ def run_vbic(device, corner, points, frequencies, store_root=None):
     return results
 
 
+def check_hybrid_columns(path, names, points):
+    expected = hybrid_columns(points)
+    for position, (name, wanted) in enumerate(zip(names, expected)):
+        if name != wanted:
+            raise PlaybackError(f"{path}: column {position + 1} is {name} where {wanted} was expected")
+    if len(names) < len(expected):
+        raise PlaybackError(f"{path}: no column {expected[len(names)]}, the header ends after "
+                            f"{len(names)} of {len(expected)} columns")
+    if len(names) > len(expected):
+        raise PlaybackError(f"{path}: column {len(expected) + 1} ({names[len(expected)]}) is none of the deck's")
+
+
+def read_hybrid(folder, points, frequencies):
+    """Y by point index from the two tables of the hybrid deck, one per excited port."""
+    currents, scales = {}, {}
+    for port in "bc":
+        path = Path(folder) / f"hybrid_{port}"
+        names, data = spice.read_table(path)
+        check_hybrid_columns(path, names, points)
+        scales[port] = data[:, 0]
+        currents[port] = data[:, 1::2] + 1j * data[:, 2::2]
+    if scales["b"].shape != scales["c"].shape or np.any(scales["b"] != scales["c"]):
+        raise PlaybackError(f"{folder}: hybrid-pi sweeps differ in frequency")
+    frequency = scales["b"][:len(frequencies)]
+    check_frequencies(frequency, frequencies, f"hybrid-pi in {folder}")
+
+    results = {}
+    for number, point in enumerate(points):
+        base_b, collector_b = currents["b"][:len(frequencies), 2 * number:2 * number + 2].T
+        base_c, collector_c = currents["c"][:len(frequencies), 2 * number:2 * number + 2].T
+        results[point.index] = twoport.y_from_excitations((-base_b, -base_c), (-collector_b, -collector_c))
+    return results
+
+
 def run_hybrid(device, corner_label, folder, points, frequencies):
     (Path(folder) / "playback_hybrid.sp").write_text(hybrid_deck(device, corner_label, points, frequencies))
     spice.run(folder, "playback_hybrid.sp")
-    results = {}
-    for point in points:
-        frequency, y = _first(*session.read_two_port(folder, "hybrid", point.index), len(frequencies))
-        check_frequencies(frequency, frequencies, f"hybrid-pi at {point.label}")
-        results[point.index] = y
-    return results
+    return read_hybrid(folder, points, frequencies)
 
 
 # errors
