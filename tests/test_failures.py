@@ -191,7 +191,7 @@ def first_run(tmp_path):
 @pytest.mark.parametrize("failure", ["deck error", "error after writing"])
 def test_failed_session_keeps_earlier_result(monkeypatch, tmp_path, first_run, failure):
     folder, before = first_run
-    assert "op_0" in {path.name for path in before}
+    assert session.ARCHIVE in {path.name for path in before}
     if failure == "deck error":
         monkeypatch.setattr(session, "render", failing_render(session.render))
     else:
