@@ -425,8 +425,10 @@ class PointExtraction:
             self.read_low_frequency(elements["rbb"])
             series = self.corrected(elements)
             references = self.references(elements)
-            picked = {name: windows.choose(self.sweep, series[name], "constant", reference=references[name], **limits[name])
-                      for name in READINGS}
+            picked = dict(zip(READINGS, windows.choose_constant(
+                self.sweep, [series[name] for name in READINGS],
+                [(limits[name].get("f_lo"), limits[name].get("f_hi")) for name in READINGS],
+                [references[name] for name in READINGS])))
             spans = {name: (window.start, window.stop) for name, window in picked.items()}
             if chosen is not None and spans == chosen:
                 break

@@ -249,3 +249,22 @@ def warm():
     constant_window(values, 8, 24, 0.0, 1e-12, 1e-12)
     line_window(omega2, values, True, 8, 24, 0.0, 1e-12, 1e-12, *tables)
     reading(omega2, values, 0, 0.0)
+    constant_windows(np.vstack([values, values]), np.zeros(2, dtype=np.int64), np.full(2, 24, dtype=np.int64),
+                     np.zeros(2), 8, 1e-12, 1e-12)
+
+
+@numba.njit(cache=True, error_model="numpy")
+def constant_windows(values, firsts, counts, references, min_points, tie, tie_floor):
+    """constant_window and its reading for each row of values, over the row's own stretch; a row of
+    the result holds the window's start in the row, its width, the element and the spread."""
+    result = np.empty((values.shape[0], 4))
+    for row in range(values.shape[0]):
+        stretch = values[row, firsts[row]:firsts[row] + counts[row]]
+        start, width, _ = constant_window(stretch, min_points, counts[row], references[row], tie, tie_floor)
+        chosen = stretch[start:start + width]
+        best, spread = reading(chosen, chosen, 0, references[row])
+        result[row, 0] = firsts[row] + start
+        result[row, 1] = width
+        result[row, 2] = best
+        result[row, 3] = spread
+    return result

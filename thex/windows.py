@@ -96,6 +96,43 @@ def choose(frequency, values, form, min_points=8, flat_limit=0.02, max_points=No
     )
 
 
+def choose_constant(frequency, rows, ranges, references, min_points=8, flat_limit=0.02):
+    """choose in constant form for each row of a 2-D array, each over its own (f_lo, f_hi) range and
+    with its own reference, in one compiled call; the windows are those choose gives row by row."""
+    sweep = frequency if isinstance(frequency, Sweep) else Sweep(frequency)
+    frequency = sweep.frequency
+    rows = np.asarray(rows)
+    if rows.ndim != 2 or rows.shape[1] != frequency.size:
+        raise WindowError(f"rows have shape {rows.shape}; expected (rows, {frequency.size})")
+    rows = _numbers(rows.ravel(), "values").reshape(rows.shape)
+    if min_points < 3:
+        raise WindowError(f"min_points is {min_points}; a window needs at least 3 points")
+    firsts, counts = [], []
+    for f_lo, f_hi in ranges:
+        first = 0 if f_lo is None else int(frequency.searchsorted(f_lo, side="left"))
+        stop = frequency.size if f_hi is None else int(frequency.searchsorted(f_hi, side="right"))
+        count = max(stop - first, 0)
+        if count < min_points:
+            low = frequency[0] if f_lo is None else f_lo
+            high = frequency[-1] if f_hi is None else f_hi
+            raise WindowError(f"{count} points from {low:g} Hz to {high:g} Hz; a window needs {min_points}")
+        firsts.append(first)
+        counts.append(count)
+
+    from . import scan
+    found = scan.constant_windows(np.ascontiguousarray(rows), np.array(firsts, dtype=np.int64),
+                                  np.array(counts, dtype=np.int64), np.array(references, dtype=float), min_points,
+                                  TIE, TIE_FLOOR)
+    chosen = []
+    for begin, width, best, spread in found.tolist():
+        begin, end = int(begin), int(begin) + int(width)
+        flat = bool(spread <= flat_limit)
+        chosen.append(Window(form="constant", start=begin, stop=end, f_lo=float(frequency[begin]),
+                             f_hi=float(frequency[end - 1]), value=best if flat else float("nan"), best=best,
+                             spread=spread, flat=flat))
+    return chosen
+
+
 _TABLES = []
 
 
