@@ -688,13 +688,46 @@ The full findings are not built yet. These results so far belong there:
 Budgets
 -------
 
-``make benchmark`` ran one extraction over the full grid (340 bias points, refinement included),
-with the cold bench, the avalanche elements, the widening and the Touchstone views, in 55.4 s on one
-core, against 7.91 s of bare ngspice on the same decks, a ratio of 7.0. The 60 s target is met, the
-target ratio of 1.2 is not and stands in signoff/pending; the wall time of this machine varies by
-about 20% from run to run (between 55 s and 67 s for the same extraction). About half the time goes
-to the Gauss-Newton solve and about 40% to the window search. To get there the Jacobian's seven
-columns are evaluated in one batch, the measured expressions that do not depend on the elements are
-computed once per set of windows, NE and NF come from a plain least-squares line instead of an lmfit
-model, the spread of the constant windows is scanned with running sums and block extremes, and
-numpy reads the simulator's files at once.
+``make benchmark`` runs the extraction of hbt_typ at 27 C over the full grid (340 bias points,
+refinement included, with the cold bench, the avalanche elements, the widening and the Touchstone
+views) three times on one core, reruns ngspice alone on the same decks after each, and prints the
+median of the three ratios of the wall times. It also prints each run's own CPU time and the CPU
+time spent in ngspice, because the wall time of this machine moves by 20% from run to run and the
+split shows where a change went. Pinned to one core (``taskset -c 0 .venv/bin/thex benchmark``) the
+final code gave ratios of RATIOS, a median of MEDIAN, against 7.0 before this work.
+
+The extraction's own time went down in these steps:
+
+* The seven readings, their exact derivatives and the Gauss-Newton loop are compiled by numba
+  (thex/readings.py), as are the window scans (thex/scan.py). The measured expressions are taken
+  once per bias point, and the low-frequency intercepts of Re Y once per point as well.
+* The scans visit every window, with an early exit where a window's range alone puts it out of
+  reach, and the line forms keep their fits in work tables that are reused between calls.
+* numpy is handed the simulator's open files, and a log is read line by line only when a pattern
+  of an error occurs anywhere in it. The table's CSV and the Touchstone files are formatted without
+  pandas' per-value calls, and the Touchstone folder is written whole and then renamed.
+* A session's output files go into one archive (``outputs.tar``) once they have been read, which
+  leaves about 40 files in build/runs per corner where there were about 2,000.
+
+numba compiles the kernels once, at ``make venv``, into thex/__pycache__ (about 20 s). Each process
+that extracts loads them from there (about 1 s with numba's own import), and the workers of a pool
+inherit them from the process that forked them.
+
+CI prints the start and end of each stage. On two cores (``taskset -c 0,1``, a clean clone, an
+empty HOME) the run of STAGES2 took:
+
+==========================================  =========
+stage                                       seconds
+==========================================  =========
+install (virtual environment, numba build)  INSTALL2
+tests                                       TESTS2
+nine models                                 MODELS2
+typical corner's reports                    REPORT2
+sign-off without faults (spec)              SPEC2
+sign-off faults (5)                         FAULTS2
+whole CI                                    WHOLE2
+==========================================  =========
+
+The fault stage gained most from the playback: the grid of an element table is built once, the
+VBIC side of a model that a fault does not rebuild comes from the store, and the project that
+signoff copies for every fault holds far fewer files.

@@ -294,3 +294,30 @@ def test_max_points_limits_width():
 def test_failures(frequency, values, form, options):
     with pytest.raises(WindowError):
         choose(frequency, values, form, **options)
+
+
+def test_many_rows_choose_as_one_row_at_a_time():
+    rng = np.random.default_rng(21)
+    rows = np.vstack([1 + 1e-3 * rng.standard_normal(FREQUENCY.size), 2e-3 * rng.standard_normal(FREQUENCY.size),
+                      disturbed(FREQUENCY.size, 0.4)])
+    rows[2, 40:60] = 0.4
+    ranges = [(None, 1e9), (1e6, None), (FREQUENCY[30], FREQUENCY[70])]
+    references = [0.0, 1e-2, 0.0]
+
+    together = windows.choose_constant(FREQUENCY, rows, ranges, references)
+
+    for window, row, (f_lo, f_hi), reference in zip(together, rows, ranges, references):
+        alone = choose(FREQUENCY, row, "constant", f_lo=f_lo, f_hi=f_hi, reference=reference)
+        assert (window.start, window.stop, window.best, window.spread, window.flat) == \
+               (alone.start, alone.stop, alone.best, alone.spread, alone.flat)
+    assert (together[2].start, together[2].stop) == (40, 60)
+
+
+@pytest.mark.parametrize("rows, ranges", [
+    (np.ones((2, 81)), [(None, None), (3e10, None)]),
+    (np.where(np.arange(81) == 5, np.nan, 1.0)[None, :], [(None, None)]),
+    (np.ones((2, 80)), [(None, None), (None, None)]),
+], ids=["narrow range", "nan", "length"])
+def test_many_rows_failures(rows, ranges):
+    with pytest.raises(WindowError):
+        windows.choose_constant(FREQUENCY, rows, ranges, [0.0] * len(ranges))
