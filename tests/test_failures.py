@@ -65,12 +65,15 @@ def test_session_with_unknown_section_runs_nothing(monkeypatch, tmp_path):
 
 # garbled simulator output
 
-@pytest.mark.parametrize("name, line", [
+GARBLED = [
     ("garbled_non_number", 2),
     ("garbled_missing_field", 3),
     ("garbled_nan", 3),
     ("garbled_blank_line", 4),
-])
+]
+
+
+@pytest.mark.parametrize("name, line", GARBLED)
 def test_garbled_row_names_file_and_line(name, line):
     path = CASES / name
 
@@ -80,12 +83,7 @@ def test_garbled_row_names_file_and_line(name, line):
     assert f"{path}:{line}" in str(raised.value)
 
 
-@pytest.mark.parametrize("name, line", [
-    ("garbled_non_number", 2),
-    ("garbled_missing_field", 3),
-    ("garbled_nan", 3),
-    ("garbled_blank_line", 4),
-])
+@pytest.mark.parametrize("name, line", GARBLED)
 def test_garbled_row_in_memory_names_its_label_and_line(name, line):
     with pytest.raises(spice.SpiceError) as raised:
         spice.read_table(spice.Text((CASES / name).read_text(), f"store.tar/{name}"))
