@@ -691,10 +691,13 @@ Budgets
 ``make benchmark`` runs the extraction of hbt_typ at 27 C over the full grid (340 bias points,
 refinement included, with the cold bench, the avalanche elements, the widening and the Touchstone
 views) three times on one core, reruns ngspice alone on the same decks after each, and prints the
-median of the three ratios of the wall times. It also prints each run's own CPU time and the CPU
-time spent in ngspice, because the wall time of this machine moves by 20% from run to run and the
-split shows where a change went. Pinned to one core (``taskset -c 0 .venv/bin/thex benchmark``) the
-final code gave ratios of RATIOS, a median of MEDIAN, against 7.0 before this work.
+median of the three ratios of the wall times. The benchmark keeps itself and its ngspice runs on one
+core. It also prints each run's own CPU time and the CPU time spent in ngspice, because the wall
+time of this machine moves by 20% from run to run and the split shows where a change went. Four
+runs of ``make benchmark`` on the final code gave medians of 1.77, 1.79, 1.91 and 1.77 (single runs
+from 1.47 to 2.36, the first run of each set the slowest, because it loads numba and scipy), against
+7.0 before this work. Before the benchmark kept to one core, three sets gave medians of 1.82, 2.03
+and 2.09.
 
 The extraction's own time went down in these steps:
 
@@ -704,28 +707,29 @@ The extraction's own time went down in these steps:
 * The scans visit every window, with an early exit where a window's range alone puts it out of
   reach, and the line forms keep their fits in work tables that are reused between calls.
 * numpy is handed the simulator's open files, and a log is read line by line only when a pattern
-  of an error occurs anywhere in it. The table's CSV and the Touchstone files are formatted without
-  pandas' per-value calls, and the Touchstone folder is written whole and then renamed.
-* A session's output files go into one archive (``outputs.tar``) once they have been read, which
-  leaves about 40 files in build/runs per corner where there were about 2,000.
+  of an error occurs anywhere in it. The table's CSV is written without pandas, each Touchstone file
+  is formatted in one pass, and the Touchstone folder is written whole and then renamed.
+* A session's output files go into one archive (``outputs.tar``) once they have been read, so a
+  session folder holds 7 files where it held about 2,100 (build/runs holds 4,741 files for the nine
+  models where it held 27,605).
 
 numba compiles the kernels once, at ``make venv``, into thex/__pycache__ (about 20 s). Each process
 that extracts loads them from there (about 1 s with numba's own import), and the workers of a pool
 inherit them from the process that forked them.
 
 CI prints the start and end of each stage. On two cores (``taskset -c 0,1``, a clean clone, an
-empty HOME) the run of STAGES2 took:
+empty HOME) one run took:
 
 ==========================================  =========
 stage                                       seconds
 ==========================================  =========
-install (virtual environment, numba build)  INSTALL2
-tests                                       TESTS2
-nine models                                 MODELS2
-typical corner's reports                    REPORT2
-sign-off without faults (spec)              SPEC2
-sign-off faults (5)                         FAULTS2
-whole CI                                    WHOLE2
+install (virtual environment, numba build)  57
+tests                                       59
+nine models                                 79
+typical corner's reports                    8
+sign-off without faults (spec)              32
+sign-off faults (5)                         273
+whole CI                                    510
 ==========================================  =========
 
 The fault stage gained most from the playback: the grid of an element table is built once, the

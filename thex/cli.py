@@ -115,6 +115,10 @@ def bare_ngspice_seconds(device, section, temp_c):
 def command_benchmark(arguments):
     """Extractions of one corner on one core against bare ngspice on the same decks, several times;
     the figure is the median of the ratios of the wall times."""
+    # one core means one core: the extraction and its ngspice runs stay on the lowest core this
+    # process may use, so that neither moves between cores during a run
+    core = min(os.sched_getaffinity(0))
+    os.sched_setaffinity(0, {core})
     ratios = []
     for number in range(1, arguments.runs + 1):
         before = os.times()
@@ -126,7 +130,7 @@ def command_benchmark(arguments):
         own = (after.user - before.user) + (after.system - before.system)
         children = (after.children_user - before.children_user) + (after.children_system - before.children_system)
         ratios.append(total / bare)
-        print(f"run {number}: {arguments.corner} at {arguments.temp:g} C, {len(table)} bias points, one core")
+        print(f"run {number}: {arguments.corner} at {arguments.temp:g} C, {len(table)} bias points, core {core}")
         print(f"  thex extract wall time   {total:8.2f} s   ({own:.2f} s of its own CPU, {children:.2f} s in ngspice)")
         print(f"  bare ngspice, same decks {bare:8.2f} s")
         print(f"  ratio                    {total / bare:8.2f}")
