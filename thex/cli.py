@@ -75,6 +75,7 @@ def command_model(arguments):
 def command_playback(arguments):
     from . import playback
     extra = ["--corner", arguments.corner, "--temp", f"{arguments.temp:g}"] + (["--survey"] if arguments.survey else [])
+    extra += ["--no-store"] if arguments.no_store else []
     return playback.main([arguments.device] + extra)
 
 
@@ -161,6 +162,7 @@ def main(argv=None):
     play = commands.add_parser("playback", help="play the model back against the VBIC device at held-out points")
     _corner_arguments(play)
     play.add_argument("--survey", action="store_true", help="also play points in left-out regions")
+    play.add_argument("--no-store", action="store_true", help="simulate the VBIC side and store nothing")
     play.set_defaults(handler=command_playback)
 
     report = commands.add_parser("report", help="write the windows report and the plots of the study point")

@@ -35,7 +35,7 @@ signoff/pending with its reason.
 | `thex misses` | prints the miss list of the last extraction: elements with no value and why, and unstable elements with their movement when their windows are widened (`--pending` prints their signoff/pending rows) |
 | `thex model --at VCE IC` | prints the interpolated hybrid-pi subcircuit at a bias point |
 | `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
-| `thex playback` | plays the model back against the VBIC device at the held-out points |
+| `thex playback` | plays the model back against the VBIC device at the held-out points; the VBIC side is read from build/playback_store where the same deck ran before (`--no-store` simulates it afresh) |
 | `thex benchmark` | times three extractions on one core against bare ngspice on the same decks, and prints the median ratio (`make benchmark`) |
 
 ## Layout
