@@ -101,11 +101,14 @@ def check_frequencies(frequency, expected, where):
 
 # points
 
-def plan(table, metadata, survey=False):
-    """Held-out points with their cells and elements, or the reason they cannot be played."""
+def plan(table, metadata, survey=False, element_grid=None):
+    """Held-out points with their cells and elements, or the reason they cannot be played.
+
+    element_grid is the table's grid where the caller has built it; a table whose grid cannot be
+    built gives every point that reason.
+    """
     saturated = {(float(vce), float(ic)) for vce, ic, _ in metadata.get("saturation", {}).get("points", [])}
     points = []
-    element_grid = None
     for index, (vce, ic) in enumerate(metadata["holdout_points"]):
         point = Point(index, float(vce), float(ic))
         point.left_out = any(run.in_region(region, point.vce, point.ic) for region in metadata["left_out"])
@@ -344,7 +347,7 @@ def floor_pct(y_floor):
             for name, (i, j) in CLASSES.items()}
 
 
-def figures(points, y_floor, frequencies, table, metadata):
+def figures(points, y_floor, frequencies, table, metadata, element_grid=None):
     counted = [point for point in points if point.errors and not point.left_out]
     if not counted:
         raise PlaybackError("no held-out point was played back outside the left-out regions")
@@ -355,7 +358,7 @@ def figures(points, y_floor, frequencies, table, metadata):
         "band_high_ghz": float(max(frequencies)) / 1e9,
         "holdout_points": len(counted),
         "holdout_frequencies": len(frequencies),
-        "coverage_pct": run.coverage_pct(table, metadata),
+        "coverage_pct": run.coverage_pct(table, metadata, element_grid),
     })
     return result
 
@@ -420,7 +423,11 @@ def report(points, values, survey=False):
 def playback(device, corner, table, metadata, survey=False, store_root=None):
     check_disjoint(metadata)
     frequencies = np.array(metadata["holdout_frequencies"], dtype=float)
-    points = plan(table, metadata, survey)
+    try:
+        element_grid = model.ElementGrid(table)
+    except model.ModelError:
+        element_grid = None
+    points = plan(table, metadata, survey, element_grid)
 
     played = [point for point in points if point.reason is None or point.unserved]
     floors = [] if survey else floor_points(metadata, len(points))
@@ -439,7 +446,7 @@ def playback(device, corner, table, metadata, survey=False, store_root=None):
 
     write_csv(corner.folder / "playback.csv", points)
     values = None if survey else figures(points, [y_vbic[point.index] for point in floors], frequencies,
-                                         table, metadata)
+                                         table, metadata, element_grid)
     report(points, values, survey)
     return points
 

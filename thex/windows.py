@@ -55,15 +55,7 @@ def choose(frequency, values, form, min_points=8, flat_limit=0.02, max_points=No
     if max_points is not None and max_points < min_points:
         raise WindowError(f"max_points {max_points} is below min_points {min_points}")
 
-    # points inside the range; the sweep rises, so the range is one stretch
-    first = 0 if f_lo is None else int(np.searchsorted(frequency, f_lo, side="left"))
-    stop = frequency.size if f_hi is None else int(np.searchsorted(frequency, f_hi, side="right"))
-    count = max(stop - first, 0)
-    if count < min_points:
-        low = frequency[0] if f_lo is None else f_lo
-        high = frequency[-1] if f_hi is None else f_hi
-        raise WindowError(f"{count} points from {low:g} Hz to {high:g} Hz; "
-                          f"a window needs {min_points}")
+    first, count = _stretch(frequency, f_lo, f_hi, min_points)
     widest = count if max_points is None else min(max_points, count)
 
     # the flattest window: smallest spread, then widest, then lowest start
@@ -107,17 +99,7 @@ def choose_constant(frequency, rows, ranges, references, min_points=8, flat_limi
     rows = _numbers(rows.ravel(), "values").reshape(rows.shape)
     if min_points < 3:
         raise WindowError(f"min_points is {min_points}; a window needs at least 3 points")
-    firsts, counts = [], []
-    for f_lo, f_hi in ranges:
-        first = 0 if f_lo is None else int(frequency.searchsorted(f_lo, side="left"))
-        stop = frequency.size if f_hi is None else int(frequency.searchsorted(f_hi, side="right"))
-        count = max(stop - first, 0)
-        if count < min_points:
-            low = frequency[0] if f_lo is None else f_lo
-            high = frequency[-1] if f_hi is None else f_hi
-            raise WindowError(f"{count} points from {low:g} Hz to {high:g} Hz; a window needs {min_points}")
-        firsts.append(first)
-        counts.append(count)
+    firsts, counts = zip(*(_stretch(frequency, f_lo, f_hi, min_points) for f_lo, f_hi in ranges))
 
     from . import scan
     found = scan.constant_windows(np.ascontiguousarray(rows), np.array(firsts, dtype=np.int64),
@@ -131,6 +113,18 @@ def choose_constant(frequency, rows, ranges, references, min_points=8, flat_limi
                              f_hi=float(frequency[end - 1]), value=best if flat else float("nan"), best=best,
                              spread=spread, flat=flat))
     return chosen
+
+
+def _stretch(frequency, f_lo, f_hi, min_points):
+    """First index and count of the points inside the range; the sweep rises, so they are one stretch."""
+    first = 0 if f_lo is None else int(frequency.searchsorted(f_lo, side="left"))
+    stop = frequency.size if f_hi is None else int(frequency.searchsorted(f_hi, side="right"))
+    count = max(stop - first, 0)
+    if count < min_points:
+        low = frequency[0] if f_lo is None else f_lo
+        high = frequency[-1] if f_hi is None else f_hi
+        raise WindowError(f"{count} points from {low:g} Hz to {high:g} Hz; a window needs {min_points}")
+    return first, count
 
 
 _TABLES = []
