@@ -1,6 +1,8 @@
-"""A session's outputs in their archive: read again as they were, and a garbled or short archive fails."""
+"""A session's outputs in their archive: read again as they were, and a garbled, short or unsafe archive fails."""
 
+import io
 import subprocess
+import tarfile
 
 import numpy as np
 import pytest
@@ -54,3 +56,40 @@ def test_archive_without_a_member_fails(finished, tmp_path):
     subprocess.run(["tar", "--delete", "-f", session.ARCHIVE, "iso_b_1"], cwd=copy, check=True)
     with pytest.raises(spice.SpiceError, match="iso_b_1"):
         session.read_session(copy, VCES, ICS)
+
+
+def archive_with(folder, name, kind=tarfile.REGTYPE):
+    """An archive of one plain output beside one member of the given name and kind."""
+    folder.mkdir()
+    with tarfile.open(folder / session.ARCHIVE, "w") as archive:
+        for member_name, member_kind in (("op_0", tarfile.REGTYPE), (name, kind)):
+            member = tarfile.TarInfo(member_name)
+            member.type = member_kind
+            data = b" 0 1\n" if member_kind == tarfile.REGTYPE else b""
+            if member_kind == tarfile.SYMTYPE:
+                member.linkname = "/etc/passwd"
+            member.size = len(data)
+            archive.addfile(member, io.BytesIO(data))
+    return folder
+
+
+@pytest.mark.parametrize("name, kind, message", [
+    ("../outside", tarfile.REGTYPE, r"holds '\.\./outside', which lies outside its folder"),
+    ("/absolute", tarfile.REGTYPE, r"holds '/absolute', which lies outside its folder"),
+    ("iso_b_0/../../outside", tarfile.REGTYPE, r"which lies outside its folder"),
+    ("link", tarfile.SYMTYPE, r"holds 'link', which is not a regular file or folder"),
+    ("hard", tarfile.LNKTYPE, r"holds 'hard', which is not a regular file or folder"),
+], ids=["parent", "absolute", "nested_parent", "symbolic_link", "hard_link"])
+def test_unsafe_member_fails(tmp_path, name, kind, message):
+    folder = archive_with(tmp_path / "session", name, kind)
+    with pytest.raises(spice.SpiceError, match=message):
+        with session.unpacked(folder):
+            pass
+    assert not (tmp_path / "outside").exists()
+
+
+def test_plain_members_unpack(tmp_path):
+    folder = archive_with(tmp_path / "session", "iso_b_0")
+    with session.unpacked(folder) as outputs:
+        assert sorted(path.name for path in outputs.iterdir()) == ["iso_b_0", "op_0"]
+        assert (outputs / "op_0").read_bytes() == b" 0 1\n"

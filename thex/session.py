@@ -10,7 +10,7 @@ import subprocess
 import tarfile
 import tempfile
 from dataclasses import dataclass, field
-from pathlib import Path
+from pathlib import Path, PurePosixPath
 
 import numpy as np
 
@@ -205,10 +205,27 @@ def unpacked(folder):
     with tempfile.TemporaryDirectory(prefix="thex_session_") as scratch:
         try:
             with tarfile.open(archive) as outputs:
-                outputs.extractall(scratch, filter="data")
+                members = checked_members(outputs, archive)
+                outputs.extractall(scratch, members=members, **DATA_FILTER)
         except (tarfile.TarError, OSError) as error:
             raise spice.SpiceError(f"cannot read the archive {archive}: {error}") from None
         yield Path(scratch)
+
+
+# Python 3.11.2 has no extraction filter, so the members are checked here on every version
+DATA_FILTER = {"filter": "data"} if hasattr(tarfile, "data_filter") else {}
+
+
+def checked_members(outputs, archive):
+    """The archive's members, each a regular file or folder under a relative name without '..'."""
+    members = outputs.getmembers()
+    for member in members:
+        name = member.name
+        if not (member.isfile() or member.isdir()):
+            raise spice.SpiceError(f"the archive {archive} holds {name!r}, which is not a regular file or folder")
+        if name.startswith("/") or ".." in PurePosixPath(name).parts:
+            raise spice.SpiceError(f"the archive {archive} holds {name!r}, which lies outside its folder")
+    return members
 
 
 def _run_by_rows(job, work, vces, ics):
