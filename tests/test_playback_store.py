@@ -2,6 +2,7 @@
 
 import io
 import json
+import os
 import re
 import shutil
 import tarfile
@@ -168,6 +169,75 @@ def test_changed_kit_file_runs_afresh(tmp_path, calls, capsys):
     play(corner_at(tmp_path / "c", header), root)
     assert calls == ["playback_vbic.sp"] * 2
     assert_two_keys(root, capsys)
+
+
+def spiceinit_loading(corner, osdi):
+    """The run folder's .spiceinit, loading the given OSDI files and nothing else."""
+    lines = [f"osdi '{path}'" for path in osdi]
+    (corner.folder / ".spiceinit").write_text("* OSDI copies\n" + "\n".join(lines) + "\n")
+    return corner
+
+
+def test_changed_osdi_file_runs_afresh(tmp_path, calls, capsys):
+    copies = tmp_path / "osdi"
+    copies.mkdir()
+    osdi = [shutil.copy(path, copies) for path in store.osdi_files(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit",
+                                                                   kit.spice_env())]
+    root = tmp_path / "build"
+    play(spiceinit_loading(corner_at(tmp_path / "a"), osdi), root)
+    play(spiceinit_loading(corner_at(tmp_path / "b"), osdi), root)
+    assert calls == ["playback_vbic.sp"]
+
+    changed = Path(osdi[0])
+    changed.write_bytes(changed.read_bytes() + b"\0")
+    play(spiceinit_loading(corner_at(tmp_path / "c"), osdi), root)
+    assert calls == ["playback_vbic.sp"] * 2
+    assert_two_keys(root, capsys)
+
+
+def test_changed_ngspice_binary_runs_afresh(tmp_path, calls, monkeypatch, capsys):
+    real = Path(spice.ngspice()).resolve()
+    root = tmp_path / "build"
+    play(corner_at(tmp_path / "a"), root)
+
+    # the same bytes under another path are the same binary
+    same = tmp_path / "same"
+    same.mkdir()
+    shutil.copy(real, same / "ngspice")
+    monkeypatch.setenv("PATH", f"{same}:{os.environ['PATH']}")
+    assert spice.ngspice() == str(same / "ngspice")
+    play(corner_at(tmp_path / "b"), root)
+    assert calls == ["playback_vbic.sp"]
+
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "ngspice").write_text(f'#!/bin/sh\nexec {real} "$@"\n')
+    (other / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{other}:{os.environ['PATH']}")
+    play(corner_at(tmp_path / "c"), root)
+    assert calls == ["playback_vbic.sp"] * 2
+    assert_two_keys(root, capsys)
+
+
+def test_osdi_files_of_the_kit():
+    files = store.osdi_files(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", kit.spice_env())
+    assert [path.name for path in files] == ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    assert all(path.is_file() for path in files)
+
+
+def test_unset_variable_in_osdi_line_fails(tmp_path, calls):
+    corner = corner_at(tmp_path / "a")
+    (corner.folder / ".spiceinit").write_text("osdi '$THEX_NO_SUCH_FOLDER/psp103.osdi'\n")
+    with pytest.raises(store.StoreError, match=r"names \$THEX_NO_SUCH_FOLDER, which is not set"):
+        play(corner, tmp_path / "build")
+    assert calls == []
+
+
+def test_missing_osdi_file_fails(tmp_path, calls):
+    corner = spiceinit_loading(corner_at(tmp_path / "a"), [tmp_path / "missing.osdi"])
+    with pytest.raises(store.StoreError, match=r"cannot read .*missing\.osdi for the VBIC store key"):
+        play(corner, tmp_path / "build")
+    assert calls == []
 
 
 def test_key_follows_contents_not_paths(tmp_path, calls):

@@ -1,10 +1,11 @@
 """Stored VBIC results of the playback, keyed by a hash of every input that decides them.
 
 The key is a sha256 over the rendered VBIC deck, the files it reaches through .include and .lib
-(contents only, never paths), the run folder's .spiceinit, the ngspice version line, the corner
-section and temperature, and the store's format. An entry is one uncompressed tar archive that
-holds exactly ngspice's own outputs of that deck and a manifest with their checksums. The playback
-parses the members from memory with the parser that reads a fresh run's files.
+(contents only, never paths), the run folder's .spiceinit and the bytes of the OSDI files that it
+loads, the ngspice version line and the bytes of its binary, the corner section and temperature,
+and the store's format. An entry is one uncompressed tar archive that holds exactly ngspice's own
+outputs of that deck and a manifest with their checksums. The playback parses the members from
+memory with the parser that reads a fresh run's files.
 """
 
 import hashlib
@@ -16,7 +17,7 @@ import shlex
 import tarfile
 from pathlib import Path
 
-from . import spice
+from . import kit, spice
 
 FORMAT = 2
 FOLDER = "playback_store"
@@ -25,6 +26,8 @@ MANIFEST = "manifest.json"
 REFERENCE = re.compile(r"\s*\.(inc\w*|lib\w*)(\s+(.*))?$", re.IGNORECASE)
 END_SECTION = re.compile(r"\s*\.endl\b", re.IGNORECASE)
 PLAIN_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.]*")
+OSDI_COMMAND = re.compile(r"\s*(?:pre_)?osdi\s+(.*?)\s*$", re.IGNORECASE)
+VARIABLE = re.compile(r"\$(?:\{(\w+)\}|(\w+))")
 
 
 class StoreError(RuntimeError):
@@ -113,17 +116,64 @@ def _file_digest(path, section, cache, stack):
     return cache[node]
 
 
-def key(deck, section, temp_c):
-    """Key of the VBIC deck at path deck, run in its own folder, for a corner section at temp_c."""
+_BYTES_DIGESTS = {}
+
+
+def _bytes_digest(path):
+    """sha256 of a binary file's bytes, computed once per path, size and time of change."""
+    path = Path(path).resolve()
+    try:
+        status = path.stat()
+        tag = (path, status.st_size, status.st_mtime_ns)
+        if tag not in _BYTES_DIGESTS:
+            _BYTES_DIGESTS[tag] = hashlib.sha256(path.read_bytes()).hexdigest()
+    except OSError as error:
+        raise StoreError(f"cannot read {path} for the VBIC store key: {error.strerror or error}") from None
+    return _BYTES_DIGESTS[tag]
+
+
+def _expand(word, environment, where):
+    def value(match):
+        name = match.group(1) or match.group(2)
+        if name not in environment:
+            raise StoreError(f"{where}: {word!r} names ${name}, which is not set")
+        return environment[name]
+    return VARIABLE.sub(value, word)
+
+
+def osdi_files(spiceinit, environment):
+    """The files that the osdi commands of a .spiceinit load, with its variables expanded from the
+    environment that ngspice runs in; relative names are taken from the run folder."""
+    spiceinit = Path(spiceinit)
+    files = []
+    for number, line in enumerate(spiceinit.read_text(errors="replace").splitlines(), start=1):
+        match = OSDI_COMMAND.match(line)
+        if not match:
+            continue
+        where = f"{spiceinit}:{number}"
+        words = _words(match.group(1), where)
+        if not words:
+            raise StoreError(f"{where}: an osdi command that names no file")
+        files += [spiceinit.parent / _expand(word, environment, where) for word in words]
+    return files
+
+
+def key(deck, section, temp_c, environment=None):
+    """Key of the VBIC deck at path deck, run in its own folder, for a corner section at temp_c;
+    environment is the one that ngspice runs in, the kit's by default."""
     deck = Path(deck)
+    environment = kit.spice_env() if environment is None else environment
     hasher = hashlib.sha256()
     _feed(hasher, "format", str(FORMAT))
     _feed(hasher, "ngspice", spice.version())
+    _feed(hasher, "ngspice binary", _bytes_digest(spice.ngspice()))
     spiceinit = deck.parent / ".spiceinit"
     try:
         _feed(hasher, "spiceinit", spiceinit.read_bytes())
     except OSError as error:
         raise StoreError(f"cannot read {spiceinit} for the VBIC store key: {error.strerror or error}") from None
+    for path in osdi_files(spiceinit, environment):
+        _feed(hasher, "osdi", _bytes_digest(path))
     _feed(hasher, "corner", f"{section} {float(temp_c)!r}")
     _feed(hasher, "deck", _file_digest(deck, None, {}, frozenset()))
     return hasher.hexdigest()
