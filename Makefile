@@ -4,12 +4,12 @@ BIN := $(VENV)/bin
 CORNER ?= hbt_typ
 TEMP ?= 27
 
-.PHONY: run test model models report playback benchmark signoff venv
+.PHONY: run test model models report playback benchmark signoff venv undetermined
 
-$(BIN)/thex: pyproject.toml
+$(BIN)/thex: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/python -m pip install --quiet --upgrade pip
-	$(BIN)/python -m pip install --quiet -e ".[test]"
+	$(BIN)/python -m pip install --quiet -c constraints.txt -e ".[test]"
 	$(BIN)/python -c "from thex import readings, scan; scan.warm(); readings.warm()"
 	touch $@
 
@@ -39,3 +39,8 @@ benchmark: venv
 
 signoff: models
 	signoff run signoff/hybrid_pi.toml
+
+# the nine models again with the study's arithmetic, compared with the pinned ones in build/
+undetermined: venv
+	THEX_ARITHMETIC=x86-64-v2 $(BIN)/thex extract --all --build build/x86-64-v2
+	$(BIN)/python -m thex.undetermined build build/x86-64-v2 --out reports/undetermined.md

@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan's review found nine failing cases, a second reading of the plan and the specification
-added three, and a reading of the revised plan (parasitics, avalanche elements, full grid and
-corners) added five. Each row gives the case, its severity as the review set it, what the design does about
-it, and the test or run that covers it. Parts not built yet say so; their rows stand in
-signoff/pending.
+added three, a reading of the revised plan (parasitics, avalanche elements, full grid and corners)
+added five, and a trial of CI on a second machine added one. Each row gives the case, its severity
+as the review set it, what the design does about it, and the test or run that covers it. Parts not
+built yet say so; their rows stand in signoff/pending.
 
 First review
 ------------
@@ -203,6 +203,38 @@ Third review
        which is not saturation; coverage against its closed-form value with a saturated cell. At
        hbt_typ, 27 C no point is saturated (least forced gain 34); the other corners come with
        their models.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 23
+     - CI was green only on the machine that built it. With the distribution's python3.11 (3.11.2)
+       ``TarFile.extractall`` has no ``filter`` argument, so every reader of a packed session fails;
+       with a newer Python on an AVX-512 host, ``thex.pending`` finds 78 rows false, because numpy
+       and OpenBLAS choose their kernels by the CPU and the ill-conditioned points follow them.
+     - high
+     - The session archive is unpacked after a member check of our own (regular files and folders,
+       relative names, no ``..``) on every Python. The arithmetic is pinned in thex/arithmetic.py
+       before numpy loads (numpy's X86_V3 targets only, OpenBLAS's Haswell kernels on one thread,
+       numba for generic x86-64) and read back once numpy has loaded; package versions are fixed
+       in constraints.txt. The points that the arithmetic decides are tabled in doc/method.rst
+       (Arithmetic). The playback store's key also covers the OSDI files and the ngspice binary.
+     - tests/test_session_archive.py: ``../outside``, ``/absolute``, a symbolic and a hard link
+       each fail. tests/test_arithmetic.py: the committed point hbt_typ, -40 C, 1.9 V, 1 uA gives
+       all 143 numbers of its row bit for bit, in process and with numpy's AVX-512 targets turned
+       off, while the x86-64-v2 setting moves 56 of them; numpy imported first, other dispatch
+       targets, another BLAS core or thread count each fail. tests/test_playback_store.py: a
+       changed OSDI copy and another ngspice binary each run afresh. ``.ci/run`` on a clean clone
+       with the distribution's Python 3.11.2 and again with 3.11.7 first on the path.
 
 Found while building
 --------------------

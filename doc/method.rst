@@ -685,6 +685,83 @@ The full findings are not built yet. These results so far belong there:
   while a part in Y12 and Y21 of 1.2% of the branch's admittance at 100 GHz and 2.3% at 200 GHz
   stays, which no shunt at the collector can take off (tests/test_cold_bench.py).
 
+Arithmetic
+----------
+
+numpy chooses its SIMD kernels and OpenBLAS its BLAS kernels by the CPU they find, and the
+extraction's ill-conditioned points follow the kernels. On an AVX-512 host, two extractions of
+hbt_typ at -40 C, one as the host chose and one with AVX-512 turned off, differed in 11,758 of
+54,629 table entries, and ``python -m thex.pending`` found 78 rows of signoff/pending false. We
+therefore pin the arithmetic in one place, ``thex/arithmetic.py``, which runs when the package is
+imported and before any module of it loads numpy:
+
+============================  ===========================================  ==============================
+what chooses by the CPU       setting                                      variable
+============================  ===========================================  ==============================
+numpy's dispatch              the X86_V3 targets (AVX2, FMA) and no other  ``NPY_ENABLE_CPU_FEATURES``
+OpenBLAS (numpy's, scipy's)   the Haswell kernels on one thread            ``OPENBLAS_CORETYPE``,
+                                                                           ``OPENBLAS_NUM_THREADS``
+numba                         generic x86-64, no SVML                      ``NUMBA_CPU_NAME``,
+                                                                           ``NUMBA_DISABLE_INTEL_SVML``
+============================  ===========================================  ==============================
+
+The module overrides whatever the caller's environment held (``NPY_DISABLE_CPU_FEATURES`` and
+``NUMBA_CPU_FEATURES`` are removed). Once numpy has loaded it reads back numpy's enabled dispatch
+targets and the core name and thread count of every loaded OpenBLAS, and fails with a plain message
+when they are not the setting's. A process that imported numpy before thex fails the same way, and
+so does a host without AVX2 and FMA, where numpy refuses the setting. The versions of numpy, scipy,
+numba and the rest are fixed in ``constraints.txt``, because the names and the contents of the
+dispatch targets change between releases. Every model's metadata records the setting it was built
+with.
+
+We chose x86-64-v3 because the hosts that CI lands on have it, with or without AVX-512, and
+because it is the arithmetic that made the committed lists. On a host without AVX-512 (the machine
+of this work, an AMD EPYC with AVX2) numpy enables X86_V3 and OpenBLAS picks Haswell by itself, and
+the nine tables built there with and without the pin are byte-identical. A host below x86-64-v3
+fails at import rather than computing other numbers. glibc's ``libm``, which Python, numpy's scalar
+loops and numba call, also chooses forms of its scalar functions by the CPU, among SSE2, AVX, FMA
+and FMA4 forms, so every x86-64-v3 host takes the FMA form whether or not it has AVX-512. The
+baseline setting, x86-64-v2, would run on older hosts as well, but it would have renewed 63 rows
+of signoff/pending for no gain on the hosts that CI uses.
+
+Numerically undetermined points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pin makes the arithmetic the same everywhere. It does not make a point whose elements follow
+the arithmetic any better determined. To find such points we extract the nine models a second time
+with the study setting ``THEX_ARITHMETIC=x86-64-v2`` (numpy's baseline kernels, OpenBLAS's Nehalem
+kernels) and compare the tables (``make undetermined``). The machine of this work has no AVX-512, so
+the pair here is x86-64-v3 against x86-64-v2, not AVX-512 against AVX2. An element is undetermined
+at a point where it moves by more than 1e-6 of its value between the two, or has a value in one
+build only. reports/undetermined.md lists all 131 such points with every element and both values.
+Of them, 115 lie at 1 uA to 10 uA and 1.1 V or more, where the card's weak avalanche acts and the
+base current is a few nA or has reversed. The other 16 lie in quasi-saturation (0.4 V to 0.7 V
+above 1.3 mA), at 1.1 V to 1.8 V and 32 uA to 316 uA, and at 1.1 V, 1.33 mA (hbt_bcs, 125 C) and
+1.8 V, 3.16 mA (hbt_bcs, -40 C). The worst element of each model:
+
+==============  ==================  ======  =========================================================
+model           entries differing   points  worst element (x86-64-v3 / x86-64-v2)
+==============  ==================  ======  =========================================================
+hbt_typ -40 C   16,756 of 55,188    6       2.1 V, 1 uA, Rbb none / 8831 ohm
+hbt_typ 27 C    12,948 of 49,640    10      1.9 V, 1.78 uA, Cce -0.0612 / -0.0543 fF
+hbt_typ 125 C   18,111 of 55,188    22      2.2 V, 5.62 uA, Cbc 22.3 fF / none
+hbt_bcs -40 C   10,577 of 57,816    6       2.2 V, 1 uA, Cce 5.09 / 5.02 fF
+hbt_bcs 27 C    9,389 of 52,560     7       1.7 V, 1.78 uA, Cbc none / -136 fF
+hbt_bcs 125 C   20,349 of 55,188    27      1.9 V, 3.16 uA, Cbe -60.6 / -92.9 fF
+hbt_wcs -40 C   9,205 of 47,158     8       1.8 V, 1 uA, Cc none / 2295 fF
+hbt_wcs 27 C    16,852 of 52,560    11      1.6 V, 1 uA, Rbb none / -4441 ohm
+hbt_wcs 125 C   19,686 of 52,560    34      2.1 V, 1.78 uA, Cc -89.2 fF / none
+==============  ==================  ======  =========================================================
+
+With the study setting, ``python -m thex.pending`` finds 63 rows of signoff/pending false (unstable
+elements gained, lost or moved by more than 0.01 points), against none with the pinned one. Whether
+these points become a finding rule is left to the findings. tests/test_arithmetic.py extracts the
+committed point hbt_typ, -40 C, 1.9 V, 1 uA (tests/cases/arithmetic_case.json, written by
+tests/cases/make_arithmetic_case.py from the model's own run folders) and compares all 143 numbers
+of its row with the committed ones as ``float.hex``, in the test's process and again in a process
+with numpy's AVX-512 targets turned off. The study setting moves 56 of them, Cbe by 4.9% and Cce by
+12%, so a change of kernels cannot pass that test unseen.
+
 Budgets
 -------
 

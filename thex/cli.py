@@ -33,9 +33,10 @@ def print_misses(metadata, stream=None):
 
 def command_extract(arguments):
     if arguments.all:
-        built, seconds = run.extract_all(arguments.device, jobs=arguments.jobs)
+        built, seconds = run.extract_all(arguments.device, jobs=arguments.jobs, build=arguments.build)
     else:
-        built = [run.extract(arguments.device, arguments.corner, arguments.temp, jobs=arguments.jobs)]
+        built = [run.extract(arguments.device, arguments.corner, arguments.temp, jobs=arguments.jobs,
+                             build=arguments.build)]
     for table, metadata, paths in built:
         usable = int(table["reachable"].sum())
         print(f"{arguments.device} {metadata['section']} {metadata['temp_c']:g} C: {len(table)} bias points, "
@@ -147,6 +148,7 @@ def main(argv=None):
     _corner_arguments(extract)
     extract.add_argument("--jobs", type=int, default=None, help="sessions at once (default: cores)")
     extract.add_argument("--all", action="store_true", help="all nine corners and temperatures")
+    extract.add_argument("--build", type=Path, default=run.BUILD, help="folder of the runs and models (default: build)")
     extract.set_defaults(handler=command_extract)
 
     misses = commands.add_parser("misses", help="print the miss list of the last extraction")

@@ -10,15 +10,12 @@ the caller.
 """
 
 import cmath
-import os
 
-os.environ.setdefault("NUMBA_CPU_NAME", "generic")
+import numba
+import numpy as np
 
-import numba  # noqa: E402
-import numpy as np  # noqa: E402
-
-from . import closed_forms as forms  # noqa: E402
-from . import twoport  # noqa: E402
+from . import closed_forms as forms
+from . import twoport
 
 # the elements, in the order of a trial vector and of the Jacobian's columns
 ELEMENTS = ("go", "cbe", "cbc", "cc", "rbb", "cce", "tau_d")

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import extraction, extrinsic, grid, hybrid, kit, model, refine, session, touchstone, twoport, windows
+from . import arithmetic, extraction, extrinsic, grid, hybrid, kit, model, refine, session, touchstone, twoport, windows
 
 ROOT = session.ROOT
 BUILD = ROOT / "build"
@@ -254,6 +254,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
                   if math.isfinite(point.ic) and math.isfinite(point.ib) and grid.saturated(point.ic, point.ib)]
     metadata = {
         "generator": "thex extract",
+        "arithmetic": arithmetic.summary(),
         "device": device,
         "section": section,
         "temp_c": temp_c,

@@ -7,14 +7,8 @@ line forms), so the choice is that of a brute-force scan. A window stops growing
 range alone rules it and every wider window from the same start out.
 """
 
-import os
-
-# Code is generated for a generic x86-64, never for the host's own CPU, so that the on-disk cache
-# is valid on any machine and no host-specific instructions are used.
-os.environ.setdefault("NUMBA_CPU_NAME", "generic")
-
-import numba  # noqa: E402
-import numpy as np  # noqa: E402
+import numba
+import numpy as np
 
 # a range is compared with a bound only with this much room for the rounding of both
 ROOM = 1e-9

@@ -19,7 +19,10 @@ subcircuits and the Touchstone files in build/models/npn13g2_1/, and the playbac
 build/playback/.
 
 THEX needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3.11, and the machine's sign-off
-command `signoff`. The window scans and the solve are compiled by numba; `make venv` compiles them
+command `signoff`. CI has run on Python 3.11.2 (Debian's python3.11, the oldest it has run) and
+3.11.7. `make venv` installs the package versions of constraints.txt, and the package pins numpy's
+and OpenBLAS's kernels to x86-64-v3 (AVX2 and FMA) when it is imported, so that every host computes
+the same tables; a host without AVX2 and FMA fails at import (doc/method.rst, Arithmetic). The window scans and the solve are compiled by numba; `make venv` compiles them
 once into thex/__pycache__ (about 20 s), and later runs load them from there. Sign-off is `signoff run signoff/hybrid_pi.toml` after `make models` (`make
 signoff` does both); its last
 line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in
@@ -37,6 +40,7 @@ signoff/pending with its reason.
 | `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
 | `thex playback` | plays the model back against the VBIC device at the held-out points; the VBIC side is read from build/playback_store where the same deck ran before (`--no-store` simulates it afresh) |
 | `thex benchmark` | times three extractions on one core against bare ngspice on the same decks, and prints the median ratio (`make benchmark`) |
+| `make undetermined` | extracts the nine models again with the study's x86-64-v2 arithmetic into build/x86-64-v2 and writes reports/undetermined.md, the points whose elements follow the arithmetic |
 
 ## Layout
 
