@@ -127,13 +127,14 @@ def run_alone(script, **extra):
 def test_numpy_loaded_first_fails():
     result = run_alone("import numpy\narithmetic.load()\n")
     assert result.returncode != 0
-    assert "numpy was loaded before thex could pin it" in result.stderr
+    assert "the arithmetic is not the x86-64-v3 setting" in result.stderr
+    assert "Import thex before numpy" in result.stderr
     assert "runs core " in result.stderr or "numpy dispatches " in result.stderr
 
 
 def test_setting_that_numpy_lacks_fails():
-    result = run_alone("arithmetic.SETTINGS['nokit'] = {'numpy': 'NOKIT', 'dispatch': ('NOKIT',), 'blas': 'Haswell'}\n"
-                       "arithmetic.load()\n", THEX_ARITHMETIC="nokit")
+    setting = "{'numpy': 'NOKIT', 'dispatch': ('NOKIT',), 'blas': 'Haswell'}"
+    result = run_alone(f"arithmetic.SETTINGS['nokit'] = {setting}\narithmetic.load()\n", THEX_ARITHMETIC="nokit")
     assert result.returncode != 0
     assert "numpy dispatches its baseline only, not NOKIT" in result.stderr
 

@@ -181,8 +181,8 @@ def spiceinit_loading(corner, osdi):
 def test_changed_osdi_file_runs_afresh(tmp_path, calls, capsys):
     copies = tmp_path / "osdi"
     copies.mkdir()
-    osdi = [shutil.copy(path, copies) for path in store.osdi_files(kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit",
-                                                                   kit.spice_env())]
+    kit_spiceinit = kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    osdi = [shutil.copy(path, copies) for path in store.osdi_files(kit_spiceinit, kit.spice_env())]
     root = tmp_path / "build"
     play(spiceinit_loading(corner_at(tmp_path / "a"), osdi), root)
     play(spiceinit_loading(corner_at(tmp_path / "b"), osdi), root)

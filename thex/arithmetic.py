@@ -6,9 +6,9 @@ import re
 import sys
 
 # numpy picks its SIMD kernels and OpenBLAS its BLAS kernels by the host's CPU, and the extraction's
-# ill-conditioned points follow the kernels. Both are held to x86-64-v3 (AVX2 and FMA), which every
-# host CI lands on has, so an AVX-512 host computes what a host without it computes. The second
-# setting exists for the study of undetermined points only.
+# ill-conditioned points follow the kernels. Both are held to x86-64-v3 (AVX2 and FMA), which the
+# hosts that CI lands on have, so an AVX-512 host computes what a host without it computes. The
+# second setting exists for the study of undetermined points only.
 SETTINGS = {
     "x86-64-v3": {"numpy": "X86_V3", "dispatch": ("X86_V3",), "blas": "Haswell"},
     "x86-64-v2": {"numpy": "X86_V2", "dispatch": (), "blas": "Nehalem"},
@@ -91,8 +91,8 @@ def check(name=None):
             problems.append(f"{os.path.basename(path)} runs core {core} on {threads} threads, "
                             f"not {expected['blas']} on 1")
     if problems:
-        raise PinError(f"the arithmetic is not the {name} setting: {'; '.join(problems)}. numpy was "
-                       f"loaded before thex could pin it; import thex first")
+        raise PinError(f"the arithmetic is not the {name} setting: {'; '.join(problems)}. Import thex "
+                       f"before numpy, and install the versions of constraints.txt")
     return found
 
 

@@ -148,7 +148,8 @@ def main(argv=None):
     _corner_arguments(extract)
     extract.add_argument("--jobs", type=int, default=None, help="sessions at once (default: cores)")
     extract.add_argument("--all", action="store_true", help="all nine corners and temperatures")
-    extract.add_argument("--build", type=Path, default=run.BUILD, help="folder of the runs and models (default: build)")
+    extract.add_argument("--build", type=Path, default=run.BUILD,
+                         help="folder of the runs and models (default: build)")
     extract.set_defaults(handler=command_extract)
 
     misses = commands.add_parser("misses", help="print the miss list of the last extraction")

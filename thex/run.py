@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import arithmetic, extraction, extrinsic, grid, hybrid, kit, model, refine, session, touchstone, twoport, windows
+from . import (arithmetic, extraction, extrinsic, grid, hybrid, kit, model, refine, session, touchstone, twoport,
+               windows)
 
 ROOT = session.ROOT
 BUILD = ROOT / "build"

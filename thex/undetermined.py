@@ -56,8 +56,7 @@ def report(first, second, device="npn13g2_1"):
     """The comparison of every model as Markdown: a line per model, then every element beyond the limit."""
     summary, details = [], []
     for section, temp_c in run.CORNERS:
-        tables = [run.load(device, section, temp_c, build)[0] for build in (first, second)]
-        found, differing, total = compare(*tables)
+        found, differing, total = compare(*(run.load(device, section, temp_c, build)[0] for build in (first, second)))
         name = f"{section} {temp_c:g} C"
         points = sorted({(vce, ic) for vce, ic, *_ in found})
         worst = max(found, key=lambda row: row[5], default=None)
