@@ -95,6 +95,12 @@ def test_this_process_is_pinned():
     assert os.environ["NUMBA_CPU_NAME"] == "generic"
 
 
+def test_description_names_the_setting():
+    line = arithmetic.describe()
+    assert line.startswith("arithmetic x86-64-v3: numpy X86_V3, OpenBLAS Haswell on 1 thread; Python 3.11.")
+    assert line.endswith(("host AVX-512 yes", "host AVX-512 no"))
+
+
 def test_unknown_setting_fails(monkeypatch):
     monkeypatch.setenv(arithmetic.CHOICE, "nokit")
     with pytest.raises(arithmetic.PinError, match="'nokit' is not an arithmetic setting"):

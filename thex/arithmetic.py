@@ -115,3 +115,12 @@ def load():
                            f"{str(error).strip().splitlines()[-1]}") from None
     check(name)
     return name
+
+
+def describe(name=None):
+    """One line on the arithmetic of this process and the host's AVX-512, for a run's log."""
+    found = summary(name)
+    from numpy._core import _multiarray_umath as core
+    avx512 = "yes" if core.__cpu_features__.get("AVX512F") else "no"
+    return (f"arithmetic {found['setting']}: numpy {' '.join(found['numpy_dispatch']) or 'baseline'}, OpenBLAS "
+            f"{' '.join(found['blas'])} on 1 thread; Python {sys.version.split()[0]}; host AVX-512 {avx512}")

@@ -10,7 +10,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import grid, kit, model, pending, run, session, spice
+from . import arithmetic, grid, kit, model, pending, run, session, spice
 
 
 def _corner_arguments(parser):
@@ -32,6 +32,7 @@ def print_misses(metadata, stream=None):
 
 
 def command_extract(arguments):
+    print(arithmetic.describe())
     if arguments.all:
         built, seconds = run.extract_all(arguments.device, jobs=arguments.jobs, build=arguments.build)
     else:
