@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thex import hybrid, playback, spice
+from thex import hybrid, playback, run, spice
 
 ELEMENTS = dict(rb=20.0, rc=50.0, re=28.0, rbb=60.0, cbc=3e-15, cc=1.5e-15, cbe=40e-15, rbe=7000.0,
                 gmo=0.038, tau_d=0.3e-12, go=5e-6, cce=1.5e-15,
@@ -75,6 +75,22 @@ def test_missing_model_exits_non_zero(tmp_path, capsys):
 
     assert code != 0
     assert "no model at" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("recorded, message", [
+    ({"setting": "x86-64-v2"}, "built with the x86-64-v2 arithmetic, not x86-64-v3"),
+    (None, "built with the unrecorded arithmetic, not x86-64-v3"),
+], ids=["study_setting", "unrecorded"])
+def test_model_of_other_arithmetic_is_not_played(monkeypatch, recorded, message):
+    metadata = {key: [] for key in playback.METADATA_KEYS}
+    if recorded is not None:
+        metadata["arithmetic"] = recorded
+    monkeypatch.setattr(run, "load", lambda *arguments: (None, metadata))
+    with pytest.raises(playback.PlaybackError, match=message):
+        playback.load("npn13g2_1", "hbt_typ", 27.0)
+
+    metadata["arithmetic"] = {"setting": "x86-64-v3"}
+    assert playback.load("npn13g2_1", "hbt_typ", 27.0) == (None, metadata)
 
 
 # hybrid-pi deck

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, model, run, session, spice, store, twoport
+from . import arithmetic, kit, model, run, session, spice, store, twoport
 from .accuracy import CLASSES, FLOOR_SHARE, FLOOR_SIEMENS, class_errors, worst_errors
 
 MATCH = 1e-9
@@ -60,10 +60,15 @@ def load(device, section, temp_c, build=run.BUILD):
         table, metadata = run.load(device, section, temp_c, build)
     except (FileNotFoundError, model.ModelError) as error:
         raise PlaybackError(str(error)) from error
+    path = run.model_paths(device, section, temp_c, build)["json"]
     missing = [key for key in METADATA_KEYS if key not in metadata]
     if missing:
-        path = run.model_paths(device, section, temp_c, build)["json"]
         raise PlaybackError(f"{path} has no {', '.join(missing)}; extract the model again")
+    # a model of the study's arithmetic is never played as the published one
+    built = metadata.get("arithmetic", {}).get("setting")
+    if built != arithmetic.PINNED:
+        raise PlaybackError(f"{path} was built with the {built or 'unrecorded'} arithmetic, not {arithmetic.PINNED}; "
+                            f"extract the model again")
     return table, metadata
 
 
