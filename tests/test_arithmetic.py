@@ -49,11 +49,6 @@ def differing(expected, found):
     return sorted(name for name in expected.keys() | found.keys() if expected.get(name) != found.get(name))
 
 
-def host_has_avx512():
-    from numpy._core import _multiarray_umath as core
-    return bool(core.__cpu_features__.get("AVX512F"))
-
-
 # the committed case
 
 @pytest.fixture(scope="module")
@@ -75,7 +70,7 @@ def test_with_avx512_disabled_the_same_bits(case):
     found = extract_elsewhere(clean_environment(NPY_DISABLE_CPU_FEATURES=AVX512_TARGETS, OPENBLAS_CORETYPE="Haswell",
                                                 OPENBLAS_NUM_THREADS="1"))
     assert differing(case["expected"], found) == []
-    if not host_has_avx512():
+    if not arithmetic.state()["avx512"]:
         warnings.warn("this host has no AVX-512, so the run with AVX-512 disabled cannot differ from the pinned one")
 
 

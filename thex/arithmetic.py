@@ -69,10 +69,10 @@ def loaded_blas():
 
 
 def state():
-    """What the loaded numpy and OpenBLAS actually use."""
+    """What the loaded numpy and OpenBLAS actually use, and whether the host has AVX-512."""
     from numpy._core import _multiarray_umath as core
     dispatch = tuple(target for target in core.__cpu_dispatch__ if core.__cpu_features__.get(target))
-    return {"dispatch": dispatch, "blas": loaded_blas()}
+    return {"dispatch": dispatch, "blas": loaded_blas(), "avx512": bool(core.__cpu_features__.get("AVX512F"))}
 
 
 def check(name=None):
@@ -119,8 +119,8 @@ def load():
 
 def describe(name=None):
     """One line on the arithmetic of this process and the host's AVX-512, for a run's log."""
-    found = summary(name)
-    from numpy._core import _multiarray_umath as core
-    avx512 = "yes" if core.__cpu_features__.get("AVX512F") else "no"
-    return (f"arithmetic {found['setting']}: numpy {' '.join(found['numpy_dispatch']) or 'baseline'}, OpenBLAS "
-            f"{' '.join(found['blas'])} on 1 thread; Python {sys.version.split()[0]}; host AVX-512 {avx512}")
+    name = name or setting()
+    found = check(name)
+    cores = " ".join(sorted({core for _, core, _ in found["blas"]}))
+    return (f"arithmetic {name}: numpy {' '.join(found['dispatch']) or 'baseline'}, OpenBLAS {cores} on 1 thread; "
+            f"Python {sys.version.split()[0]}; host AVX-512 {'yes' if found['avx512'] else 'no'}")

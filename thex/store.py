@@ -126,7 +126,7 @@ def _bytes_digest(path):
         status = path.stat()
         tag = (path, status.st_size, status.st_mtime_ns)
         if tag not in _BYTES_DIGESTS:
-            _BYTES_DIGESTS[tag] = hashlib.sha256(path.read_bytes()).hexdigest()
+            _BYTES_DIGESTS[tag] = _checksum(path.read_bytes())
     except OSError as error:
         raise StoreError(f"cannot read {path} for the VBIC store key: {error.strerror or error}") from None
     return _BYTES_DIGESTS[tag]
