@@ -3,7 +3,8 @@ Design review
 
 The plan's review found nine failing cases, a second reading of the plan and the specification
 added three, a reading of the revised plan (parasitics, avalanche elements, full grid and corners)
-added five, and a trial of CI on a second machine added one. Each row gives the case, its severity
+added five, a probe of the nine models at the third review added one, and a trial of CI on a second
+machine added one. Each row gives the case, its severity
 as the review set it, what the design does about it, and the test or run that covers it. Parts not
 built yet say so; their rows stand in signoff/pending.
 
@@ -204,6 +205,45 @@ Third review
        hbt_typ, 27 C no point is saturated (least forced gain 34); the other corners come with
        their models.
 
+Probe at the third review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 22
+     - The playback held one point per cell, its centre, so a miss near one grid point was never
+       played. At hbt_bcs, 125 C, (0.9 V, 133.4 uA) the model missed Y22 by 5.68% and at hbt_wcs,
+       125 C, (0.401 V, 421.7 uA) by 6.58%, inside served cells whose centres played within the
+       bound. Each cell has a corner whose Cbc/Cc split had flipped (Cbc -2.77 fF and Cc 4.97 fF
+       beside 1.3 to 1.7 fF and 0.6 to 0.7 fF), while the sum Cbc + Cc stays determined, so
+       interpolating each element alone built circuits that no extraction produced. 105 grid points
+       of the nine models had a negative Cbc or Cc.
+     - high
+     - The held-out set holds the centre of every cell and a point halfway to one corner, the corner
+       taken in turn across neighbouring cells, and all four such points in a cell with a corner
+       whose extracted Cbc or Cc is negative. The playback checks that its list is exactly the
+       rule's. At a grid point with a negative Cbc or Cc the split is taken from the neighbours and
+       the other six elements are solved again with it held (doc/method.rst, Split of Cbc and Cc).
+       88 of the 105 points are carried; 17 keep their values. The carry brought back 7 left-out
+       cells, each with a flipped corner, and the new points left 7 others out. One of those
+       (hbt_bcs, 125 C, 1.6 V to 1.7 V, 10 uA to 17.8 uA) has a carried corner, and it misses Y11
+       by 5.65% at the same point with that corner as extracted.
+     - tests/test_split_cases.py plays the two points from the committed readings of their flipped
+       corners, 0.42% and 0.60% with the split carried against Y22 5.68% and 6.58% as extracted.
+       tests/test_split.py: the rule on a 3 x 3 table with the flipped corner in each of the four
+       positions of the last cell, off the grid in both axes, a closure just inside and just past
+       2%, and the solve with the split held on a known circuit. tests/test_grid.py and
+       tests/test_playback.py: the held-out rule and its checks, a point on a grid point failing.
+       ``make models`` and ``signoff run signoff/hybrid_pi.toml`` at the commit that closed the
+       case (doc/method.rst, The nine models).
+
 Fourth review
 -------------
 
@@ -269,5 +309,9 @@ Found while building
   hbt_typ 27 C table 652 differ beyond 1e-9 and 39 gain or lose a value (pending:
   thex:solve:reference), and at hbt_bcs, 27 C,
   (0.6 V, 178 uA) the split moved onto its flipped form (Cc -1.16 fF, Rbb 96 ohm against -0.26 fF
-  and 70 ohm), so the cell from 0.6 V to 0.65 V and 100 uA to 178 uA misses Y22 by 6.0% and is
-  left out.
+  and 70 ohm), so the cell from 0.6 V to 0.65 V and 100 uA to 178 uA missed Y22 by 6.0% and was
+  left out until the split was carried (case 22).
+* ``python -m thex.corners --write-left-out`` compares the sections only where all three written
+  models serve, so on models whose metadata already leaves a card-order cell out it could not find
+  that inversion again and dropped its row. An earlier card-order row now stays while its bias point
+  still inverts (tests/test_corners.py).

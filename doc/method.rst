@@ -493,6 +493,65 @@ Cbc + Cc (1.26 fF either way) between the outer and inner base moves by about 0.
 within 0.15 fF on both sets. Before the parasitics came off, the same study moved Rbb by 21% and gave
 a negative Cbc and Cce on the optimum windows.
 
+Split of Cbc and Cc
+~~~~~~~~~~~~~~~~~~~
+
+The readings fix the sum Cbc + Cc well, but its split between the outer and the inner base hardly
+at all. Moving capacitance from Cc to Cbc, with Rbb and Cce following, changes the seven readings by
+a few parts in 1e5, and the truncated pseudo-inverse of the solve never steps along that direction.
+Where the first steps land on it decides the split, so at some grid points the solve ends on a
+flipped form that fits its own readings as well as the usual one. At hbt_bcs, 125 C, (0.9 V,
+177.8 uA) it ended at Cbc 2.43 fF, Cc -1.32 fF, Rbb 106 ohm and Cce 0.75 fF, beside 0.57 fF,
+0.54 fF, 57 ohm and -0.02 fF at 100 uA. Interpolating each element on its own then builds, between
+such a point and its neighbours, circuits that no extraction produced. Halfway to 100 uA on the 0.9 V
+line the playback missed Y22 by 5.68%, and at hbt_wcs, 125 C, (0.401 V, 421.7 uA), next to the
+flipped (0.4 V, 316.2 uA), by 6.58%, while both cells' centres played within the bound (design review
+case 22).
+
+As our extension to the method, the split is carried from the neighbours. A grid point whose
+extracted Cbc or Cc is negative takes Cbc/(Cbc + Cc) as the mean over its neighbours one grid step
+away in Vce and in Ic whose Cbc and Cc are both positive. With that share held, go, Cbe, Cbc + Cc,
+Rbb, Cce and tau_d are solved again by Gauss-Newton steps on the seven readings over the extraction's
+final windows, in the least-squares sense. The result is kept when every reading closes within 2%,
+the rule by which the extraction accepts a Fig. 1 match. At the point above, the held share 0.536
+gives Cbc 0.60 fF, Cc 0.52 fF, Rbb 56 ohm and Cce -0.04 fF, the sum moves by 0.1%, and the worst
+reading closes to 2.4e-5. A point without such a neighbour, or whose readings do not close with the
+split held, keeps its extracted values.
+
+The element table holds the carried elements. The extraction's own seven stay in the columns
+``cbc_extracted`` to ``tau_d_extracted``, ``split_carried`` and ``split_held`` mark the carried
+points, and the model's metadata (``split``) lists every carried point with its worst closure and
+every kept point with its reason. The held-out rule reads the extracted values, so the cells around
+a carried point are played at all four quarter points (Playback). ``make models`` gave:
+
+============  ==============  =======  ====  ===================
+model         negative split  carried  kept  worst closure, in %
+============  ==============  =======  ====  ===================
+hbt_typ -40   10              10       0     0.023
+hbt_typ 27    8               7        1     0.027
+hbt_typ 125   18              10       8     0.17
+hbt_bcs -40   10              8        2     0.19
+hbt_bcs 27    14              12       2     0.011
+hbt_bcs 125   18              17       1     0.026
+hbt_wcs -40   9               8        1     0.11
+hbt_wcs 27    6               6        0     0.0025
+hbt_wcs 125   12              10       2     1.9
+============  ==============  =======  ====  ===================
+
+Of the 17 points kept, 12 lie in clusters with no positive neighbour (the two 0.4 V points of
+hbt_typ, 125 C at 178 uA and 316 uA, and ten points at 1 uA to 3.2 uA from 1.5 V), and 5 do not
+close with the split held (5.7% to 16.5%, at 0.4 V to 0.55 V above 3 mA, at 1.7 V and 1 uA, and at
+2 V and 3.2 uA).
+tests/test_split_cases.py plays the two points of case 22 from the committed readings of their
+flipped corners: 0.42% and 0.60% with the split carried, against Y22 5.68% and 6.58% with the
+corners as extracted. The carry brought back into the models 7 cells that had been left out for Y22
+misses of 5.0% to 6.5%, each with a flipped corner.
+
+A split can also lie far from its neighbours with both elements positive, for example
+Cbc/(Cbc + Cc) = 0.98 at hbt_wcs, 125 C, (0.4 V, 100 uA) against 0.52 to 0.79 beside it. The rule
+leaves such points as they are, and their cells are played at one quarter point like every other
+cell.
+
 Model views
 -----------
 
@@ -535,6 +594,16 @@ interpolated hybrid-pi in a second deck:
 with A = 1e-9 S in every class. The hybrid deck against the closed form agrees to 4e-13
 (tests/test_playback.py), so A only covers numerical noise; it is 0.0003% to 0.002% of the
 smallest \|Y\| of each class at the lowest-current grid points.
+
+The held-out points lie inside every cell of the final grid. Each cell holds its centre and one
+point halfway from the centre to a corner, a quarter or three quarters of the way across the cell in
+Vce and in ln Ic. Cell (i, j) looks towards corner (i mod 2, j mod 2), so every two by two block of
+cells covers the four directions. A cell with a corner whose extracted Cbc or Cc is negative holds
+all four such points, so the cells around a carried split are played on every side (Split of Cbc and
+Cc). One more point lies in the last interval of each axis. Before it runs, the playback checks that
+no point lies on a grid line or among the points that the extraction read, and that the list is
+exactly the rule's for the model's grid and table. A model built under the earlier rule fails with a
+request to extract it again.
 
 A held-out point in a committed left-out region (models/left_out.csv) is played and reported but
 does not enter the figures. A held-out point outside every left-out region that the model cannot
@@ -612,17 +681,24 @@ T --survey --write-left-out``), ``python -m thex.corners --write-left-out``, ``m
 ============  ========  =====  =====  =====  =====  ========  ==========================================
 model         coverage  Y11    Y12    Y21    Y22    held out  left out, worst playback of those played
 ============  ========  =====  =====  =====  =====  ========  ==========================================
-hbt_typ -40   95.0      1.06   2.07   0.97   4.16   322       20, 22.8% at 0.5-0.55 V, 2.37-3.16 mA
-hbt_typ 27    87.5      4.65   2.37   0.75   2.77   266       39, 444% at 1.9-2.0 V, 3.16-5.62 uA
-hbt_typ 125   76.0      3.74   4.46   0.87   4.58   263       78, 9.2% at 2.1-2.2 V, 2.37-3.16 mA
-hbt_bcs -40   95.9      3.09   3.43   1.22   4.51   340       19, 94.5% at 0.4-0.45 V, 2.37-3.16 mA
-hbt_bcs 27    90.2      3.42   2.24   0.43   4.14   294       30, 7.3% at 0.4-0.5 V, 1.78-2.37 mA
-hbt_bcs 125   78.5      3.43   4.35   1.19   4.79   275       66, 15.9% at 2.1-2.2 V, 3.16-4.22 mA
-hbt_wcs -40   92.9      3.12   3.10   1.03   3.03   265       25 (2 by the corner order)
-hbt_wcs 27    83.5      3.12   3.57   1.14   4.29   265       59 (1 by the corner order), 14.9% at
+hbt_typ -40   95.6      1.23   2.51   0.97   4.47   708       18, 68.7% at 2.0-2.1 V, 1.78-3.16 uA
+hbt_typ 27    87.9      4.65   2.53   0.50   2.92   587       38, 1260% at 1.9-2.0 V, 3.16-5.62 uA
+hbt_typ 125   75.6      3.40   4.46   0.95   4.58   592       79, 64.1% at 1.3-1.4 V, 1.78-3.16 uA
+hbt_bcs -40   95.8      2.36   2.67   1.22   4.71   736       20, 96.9% at 0.4-0.45 V, 2.37-3.16 mA
+hbt_bcs 27    90.8      3.42   2.24   0.33   3.09   681       28, 7.3% at 0.4-0.5 V, 1.78-2.37 mA
+hbt_bcs 125   77.6      3.43   4.18   1.26   4.50   625       70, 16.7% at 2.1-2.2 V, 3.16-4.22 mA
+hbt_wcs -40   92.7      2.49   1.85   1.24   2.49   574       26 (2 by the corner order), 4390% at
+                                                              1.5-1.6 V, 1-1.78 uA
+hbt_wcs 27    83.5      3.55   3.57   0.96   4.62   577       59 (1 by the corner order), 14.9% at
                                                               2.1-2.2 V, 5.6-10 uA
-hbt_wcs 125   74.1      2.50   4.13   1.76   4.74   240       84, 10.2% at 1.9-2.0 V, 10-17.8 uA
+hbt_wcs 125   74.2      2.88   4.13   1.07   3.90   547       83, 14.0% at 1.9-2.0 V, 10-17.8 uA
 ============  ========  =====  =====  =====  =====  ========  ==========================================
+
+The quarter points of the held-out rule (Playback) left out seven cells that the centres had
+passed: Y11 by 5.7% and 8.2% at about 11.5 uA from 1.6 V (hbt_bcs and hbt_typ at 125 C), and Y12 or
+Y22 by 5.0% to 6.0% from 1.3 mA at 1.9 V to 2.1 V (hbt_bcs, 125 C) and at 0.5 V and 0.8 V near 3 mA
+(hbt_bcs and hbt_wcs at -40 C). The carry of the split (Split of Cbc and Cc) brought seven others
+back.
 
 Most left-out cells have no model at all (a corner of the cell has an element without a flat
 window): at 125 C mostly Cce and Cbe, from 1.6 V at low current and in quasi-saturation. Every point
@@ -733,7 +809,9 @@ with the study setting ``THEX_ARITHMETIC=x86-64-v2`` (numpy's baseline kernels, 
 kernels) and compare the tables (``make undetermined``). The machine of this work has no AVX-512, so
 the pair here is x86-64-v3 against x86-64-v2, not AVX-512 against AVX2. An element is undetermined
 at a point where it moves by more than 1e-6 of its value between the two, or has a value in one
-build only. reports/undetermined.md lists all 131 such points with every element and both values.
+build only. The table holds the carried split where one was carried (Split of Cbc and Cc) and the
+extracted elements beside it, and both are compared. reports/undetermined.md lists all 131 such
+points with every element and both values.
 Of them, 115 lie at 1 uA to 10 uA and 1.1 V or more, where the card's weak avalanche acts and the
 base current is a few nA or has reversed. The other 16 lie in quasi-saturation (0.4 V to 0.7 V
 above 1.3 mA), at 1.1 V to 1.8 V and 32 uA to 316 uA, and at 1.1 V, 1.33 mA (hbt_bcs, 125 C) and
@@ -742,15 +820,15 @@ above 1.3 mA), at 1.1 V to 1.8 V and 32 uA to 316 uA, and at 1.1 V, 1.33 mA (hbt
 ==============  ==================  ======  =========================================================
 model           entries differing   points  worst element (x86-64-v3 / x86-64-v2)
 ==============  ==================  ======  =========================================================
-hbt_typ -40 C   16,756 of 55,188    6       2.1 V, 1 uA, Rbb none / 8831 ohm
-hbt_typ 27 C    12,948 of 49,640    10      1.9 V, 1.78 uA, Cce -0.0612 / -0.0543 fF
-hbt_typ 125 C   18,111 of 55,188    22      2.2 V, 5.62 uA, Cbc 22.3 fF / none
-hbt_bcs -40 C   10,577 of 57,816    6       2.2 V, 1 uA, Cce 5.09 / 5.02 fF
-hbt_bcs 27 C    9,389 of 52,560     7       1.7 V, 1.78 uA, Cbc none / -136 fF
-hbt_bcs 125 C   20,349 of 55,188    27      1.9 V, 3.16 uA, Cbe -60.6 / -92.9 fF
-hbt_wcs -40 C   9,205 of 47,158     8       1.8 V, 1 uA, Cc none / 2295 fF
-hbt_wcs 27 C    16,852 of 52,560    11      1.6 V, 1 uA, Rbb none / -4441 ohm
-hbt_wcs 125 C   19,686 of 52,560    34      2.1 V, 1.78 uA, Cc -89.2 fF / none
+hbt_typ -40 C   18,297 of 58,212    6       2.1 V, 1 uA, Rbb none / 8831 ohm
+hbt_typ 27 C    13,984 of 52,360    10      1.9 V, 1.78 uA, Cce -0.0612 / -0.0543 fF
+hbt_typ 125 C   20,010 of 58,212    22      2.2 V, 5.62 uA, Cbc 22.3 fF / none
+hbt_bcs -40 C   10,759 of 60,984    6       2.2 V, 1 uA, Cbe -1715 / -1691 fF
+hbt_bcs 27 C    9,555 of 55,440     7       1.7 V, 1.78 uA, Cbc none / -136 fF
+hbt_bcs 125 C   22,614 of 58,212    27      1.9 V, 3.16 uA, Cbe -60.6 / -92.9 fF
+hbt_wcs -40 C   9,474 of 49,742     8       1.8 V, 1 uA, Cc none / 2295 fF
+hbt_wcs 27 C    18,529 of 55,440    11      1.6 V, 1 uA, Rbb none / -4441 ohm
+hbt_wcs 125 C   21,850 of 55,440    34      2.1 V, 1.78 uA, Cc -89.2 fF / none
 ==============  ==================  ======  =========================================================
 
 With the study setting, ``python -m thex.pending`` finds 63 rows of signoff/pending false (unstable

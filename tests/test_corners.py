@@ -68,10 +68,27 @@ def test_card_order_rows_replace_their_earlier_rows(tmp_path):
     path.write_text("# header\nhbt_typ,27,0.4,0.5,0.001,0.00177828,playback at 0.45 V\n"
                     'hbt_wcs,27,2.1,2.2,1e-05,1.77828e-05,"card order: transit at vce=2.2 ic=1e-05 inverted"\n')
     row = ["hbt_wcs", "-40", "2.1", "2.2", "3.16228e-06", "5.62341e-06", "card order: transit at vce=2.2 ic=5.6e-06 x"]
-    assert corners.write_left_out([row], path) == 1
+    assert corners.write_left_out([row], path, still=lambda *arguments: False) == 1
     lines = path.read_text().splitlines()
     assert lines[:2] == ["# header", "hbt_typ,27,0.4,0.5,0.001,0.00177828,playback at 0.45 V"]
     assert len(lines) == 3 and lines[2].startswith("hbt_wcs,-40,")
+
+
+def test_earlier_card_order_row_stays_while_it_still_inverts(tmp_path):
+    """The models read leave that row's cells out, so the comparison cannot find it again."""
+    path = tmp_path / "left_out.csv"
+    reason = "card order: transit at vce=2.2 ic=1e-05 inverted (hbt_bcs 5.97e-12, hbt_typ 7.21e-12); hbt_wcs deviates"
+    earlier = f'hbt_wcs,27,2.1,2.2,1e-05,1.77828e-05,"{reason}"'
+    path.write_text(f"# header\n{earlier}\n")
+    asked = []
+    assert corners.write_left_out([], path, still=lambda *arguments: asked.append(arguments) or True) == 1
+    assert path.read_text().splitlines() == ["# header", earlier]
+    assert asked == [(reason, "hbt_wcs", 27.0)]
+
+    # found again, it is written once
+    row = ["hbt_wcs", "27", "2.1", "2.2", "1e-05", "1.77828e-05", "card order: transit at vce=2.2 ic=1e-05 again"]
+    assert corners.write_left_out([row], path, still=lambda *arguments: True) == 1
+    assert path.read_text().splitlines()[1].endswith("again")
 
 
 def test_an_unreadable_card_order_reason_fails():

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thex import hybrid, playback, run, spice
+from thex import grid, hybrid, playback, run, spice
 
 ELEMENTS = dict(rb=20.0, rc=50.0, re=28.0, rbb=60.0, cbc=3e-15, cc=1.5e-15, cbe=40e-15, rbe=7000.0,
                 gmo=0.038, tau_d=0.3e-12, go=5e-6, cce=1.5e-15,
@@ -70,6 +70,50 @@ def test_held_out_frequency_among_extraction_frequencies_fails():
         playback.check_disjoint(data)
 
 
+RULED = {"grid": {"vce": [0.8, 0.9, 1.0], "ic": [1e-4, 1.77828e-4, 3.16228e-4]}}
+
+
+def ruled(flipped=(), **changes):
+    final = grid.Grid(tuple(RULED["grid"]["vce"]), tuple(RULED["grid"]["ic"]))
+    data = dict(RULED, holdout_points=[list(point) for point in grid.holdout_points(final, flipped)])
+    data.update(changes)
+    return data
+
+
+@pytest.mark.parametrize("flipped", [(), [(0.9, 1.77828e-4)]], ids=["plain", "flipped"])
+def test_held_out_list_of_the_rule_passes(flipped):
+    playback.check_holdout(ruled(flipped), flipped)
+
+
+@pytest.mark.parametrize("point, message", [
+    ([0.9, 1.77828e-4], "lies on a grid line"),
+    ([0.9, 1.5e-4], "lies on a grid line"),
+    ([0.85, 1.77828e-4], "lies on a grid line"),
+    ([1.05, 1.5e-4], "is not inside the grid"),
+    ([0.85, 3.5e-4], "is not inside the grid"),
+], ids=["grid_point", "vce_line", "ic_line", "past_vce", "past_ic"])
+def test_held_out_point_off_the_cells_fails(point, message):
+    data = ruled()
+    data["holdout_points"].append(point)
+    with pytest.raises(playback.PlaybackError, match=message):
+        playback.check_holdout(data, ())
+
+
+def test_held_out_list_of_another_rule_fails():
+    # the list of a grid without the flipped point lacks the three quarter points that it adds
+    with pytest.raises(playback.PlaybackError, match="3 of its 12 points missing, 0 others"):
+        playback.check_holdout(ruled(), [(0.8, 1e-4)])
+    with pytest.raises(playback.PlaybackError, match="0 of its 9 points missing, 3 others"):
+        playback.check_holdout(ruled([(0.8, 1e-4)]), ())
+
+
+def test_held_out_point_named_twice_fails():
+    data = ruled()
+    data["holdout_points"].append(list(data["holdout_points"][0]))
+    with pytest.raises(playback.PlaybackError, match="names a point twice"):
+        playback.check_holdout(data, ())
+
+
 def test_missing_model_exits_non_zero(tmp_path, capsys):
     code = playback.main(["npn13g2_1", "--corner", "hbt_typ", "--temp", "27", "--build", str(tmp_path)])
 
@@ -115,7 +159,8 @@ def test_hybrid_deck_of_many_points_matches_closed_form(tmp_path):
               for index in range(0, 800, 2)]
     ys = playback.run_hybrid("npn13g2_1", "test", tmp_path, points, frequencies)
 
-    assert sorted(path.name for path in tmp_path.glob("hybrid_*")) == ["hybrid_b", "hybrid_c"]
+    assert sorted(path.name for path in tmp_path.glob("hybrid_*")) == sorted(
+        f"hybrid_{number}_{port}" for number in range(8) for port in "bc")
     assert list(ys) == [point.index for point in points]
     for point in points:
         expected = hybrid.device_y(frequencies, **point.elements)

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from test_model import grid_table
-from thex import kit, playback, session, spice, store
+from thex import grid, kit, playback, session, spice, store
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCIES = 5e9 * 10 ** (np.arange(3) / 40)
@@ -366,7 +366,8 @@ def test_version_line_of_ngspice():
 @pytest.mark.spice
 def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch):
     table = grid_table(vce=(1.0, 1.4), ic=(1e-4, 1e-3))
-    metadata = {"holdout_points": [[1.2, 3.16228e-4], [1.3, 5.62341e-4]], "extraction_bias": [[1.0, 1e-4]],
+    rule = grid.holdout_points(grid.Grid(vce=(1.0, 1.4), ic=(1e-4, 1e-3)))
+    metadata = {"holdout_points": [list(point) for point in rule], "extraction_bias": [[1.0, 1e-4]],
                 "holdout_frequencies": list(FREQUENCIES), "extraction_frequencies": [1e9], "left_out": [],
                 "grid": {"vce": [1.0, 1.4], "ic": [1e-4, 1e-3]},
                 "planned_region": {"vce": [1.0, 1.4], "ic": [1e-4, 1e-3]}}
@@ -381,7 +382,7 @@ def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch
         outputs.append(capsys.readouterr().out.splitlines())
         errors.append([point.errors for point in points])
 
-    assert decks == ["playback_vbic.sp", "playback_hybrid.sp"] * 2 + ["playback_hybrid.sp"]
+    assert decks == ["playback_vbic.sp", "playback_hybrid_0.sp"] * 2 + ["playback_hybrid_0.sp"]
     assert outputs[1][0].startswith("VBIC reference: simulated, stored under key ")
     assert outputs[2][0].startswith("VBIC reference: read from the store, key ")
     assert outputs[0][0] == "VBIC reference: simulated"

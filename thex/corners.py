@@ -206,12 +206,25 @@ def left_out_rows(card, models):
     return rows
 
 
-def write_left_out(rows, path=run.LEFT_OUT):
-    """Add the rows to the committed left-out list, in place of its earlier card-order rows."""
+def write_left_out(rows, path=run.LEFT_OUT, still=None):
+    """Add the rows to the committed left-out list, in place of its earlier card-order rows.
+
+    An earlier row stays while still(reason, section, temp_c) holds: its cells are left out of the
+    models that were read, so the comparison at served points cannot find its inversion again.
+    """
+    still = still or still_inverted
     path = Path(path)
-    kept = [line for line in path.read_text().splitlines() if REASON not in line]
+    kept, earlier = [], []
+    for line in path.read_text().splitlines():
+        if REASON not in line:
+            kept.append(line)
+            continue
+        fields = next(csv.reader([line]))
+        if still(fields[6], fields[0], float(fields[1])):
+            earlier.append(fields)
+    cells = {tuple(row[:6]) for row in rows}
     lines = []
-    for row in rows:
+    for row in [row for row in earlier if tuple(row[:6]) not in cells] + list(rows):
         buffer = io.StringIO()
         csv.writer(buffer, lineterminator="").writerow(row)
         lines.append(buffer.getvalue())

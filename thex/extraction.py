@@ -270,6 +270,59 @@ class PointExtraction:
         self.closure = dict(zip(READINGS, current))
         return dict(zip(INTRINSIC, vector * scale))
 
+    def solve_split(self, share, elements=None):
+        """The intrinsic elements again with Cbc/(Cbc + Cc) held at share, on the extraction's last windows.
+
+        The six unknowns are go, Cbe, Cbc + Cc, Rbb, Cce and tau_d, solved by Gauss-Newton on the seven
+        readings in the least-squares sense. Returns the elements and each reading's closure; the
+        extraction's own elements, closure and step count are kept.
+        """
+        if not self.readings:
+            raise ExtractionError("the point has no final windows to solve the split on")
+        start = dict(self.solved if elements is None else elements)
+        spans = {name: (reading.window.start, reading.window.stop) for name, reading in self.readings.items()}
+        evaluate = self.readings_of(self.mean_weights(spans))
+        total = start["cbc"] + start["cc"]
+        time = abs(forms.re_of(self.gmo, self.rbe) * start["cbe"])
+        scale = np.array([abs(start["go"]) or 1e-12, abs(start["cbe"]), abs(total), abs(start["rbb"]), abs(total),
+                          time])
+        reading_scale = np.array([abs(self.implied(start)[name]) for name in ("p1", "p2", "p3", "p4")]
+                                 + [abs(start["rbb"]), abs(total), time])
+        # the six unknowns into the seven elements
+        spread = np.zeros((7, 6))
+        for row, column in ((0, 0), (1, 1), (4, 3), (5, 4), (6, 5)):
+            spread[row, column] = 1.0
+        spread[2, 2], spread[3, 2] = share, 1 - share
+
+        def elements_of(vector):
+            return spread @ (vector * scale)
+
+        vector = np.array([start["go"], start["cbe"], total, start["rbb"], start["cce"], start["tau_d"]]) / scale
+        current = evaluate(elements_of(vector))[0] / reading_scale
+        for _ in range(MAX_CORRECTIONS):
+            _, derivative = evaluate(elements_of(vector), True)
+            jacobian = (derivative @ spread) * scale[None, :] / reading_scale[:, None]
+            if not np.all(np.isfinite(jacobian)):
+                raise ExtractionError("the Jacobian is not finite with the split held")
+            delta = -np.linalg.lstsq(jacobian, current, rcond=SINGULAR_CUT)[0]
+
+            # halve a step that does not lower the residual
+            for _ in range(HALVINGS):
+                trial = evaluate(elements_of(vector + delta))[0] / reading_scale
+                if np.all(np.isfinite(trial)) and np.linalg.norm(trial) < np.linalg.norm(current):
+                    break
+                delta = delta / 2
+            else:
+                break
+            improvement = 1 - np.linalg.norm(trial) / max(np.linalg.norm(current), 1e-300)
+            vector, current = vector + delta, trial
+            if np.max(np.abs(delta)) < CORRECTION_STOP or improvement < STALL:
+                break
+        values = elements_of(vector)
+        if not np.all(np.isfinite(values)):
+            raise ExtractionError("the steps with the split held left a non-finite element")
+        return dict(zip(INTRINSIC, values)), dict(zip(READINGS, current))
+
     @staticmethod
     def window_arrays(weights):
         """Sweep index, reading number and weight of every point of the readings' windows."""

@@ -53,26 +53,58 @@ def refined(grid, vces=(), ics=()):
     return Grid(vce=tuple(sorted(set(grid.vce) | set(vces))), ic=tuple(sorted(set(grid.ic) | set(ics))))
 
 
+def _inside(low, high, share, log=False):
+    """A point a share of the way from low to high, rounded as the held-out list keeps it."""
+    if log:
+        return float(f"{low * (high / low) ** share:.6g}")
+    return round(low + share * (high - low), 6)
+
+
 def cell_centres(grid):
-    centres = []
-    for vce_low, vce_high in zip(grid.vce, grid.vce[1:]):
-        for ic_low, ic_high in zip(grid.ic, grid.ic[1:]):
-            centres.append((round((vce_low + vce_high) / 2, 6), float(f"{math.sqrt(ic_low * ic_high):.6g}")))
-    return centres
+    return [(_inside(vce_low, vce_high, 0.5), _inside(ic_low, ic_high, 0.5, log=True))
+            for vce_low, vce_high in zip(grid.vce, grid.vce[1:]) for ic_low, ic_high in zip(grid.ic, grid.ic[1:])]
+
+
+# A cell's corners in the order of its quarter points: (low vce, low ic), (low vce, high ic),
+# (high vce, low ic), (high vce, high ic), as shares of the cell in (vce, ln ic).
+QUARTERS = ((0.25, 0.25), (0.25, 0.75), (0.75, 0.25), (0.75, 0.75))
+
+
+def quarter_points(grid, flipped=()):
+    """Points halfway from each cell's centre to a corner.
+
+    A cell (i, j) takes the corner (i mod 2, j mod 2), so any two by two block of cells looks towards
+    all four corners. A cell with a corner in flipped (grid points whose Cbc or Cc is negative) takes
+    all four.
+    """
+    flipped = {(float(vce), float(ic)) for vce, ic in flipped}
+    points = []
+    for i, (vce_low, vce_high) in enumerate(zip(grid.vce, grid.vce[1:])):
+        for j, (ic_low, ic_high) in enumerate(zip(grid.ic, grid.ic[1:])):
+            corners = {(vce, ic) for vce in (vce_low, vce_high) for ic in (ic_low, ic_high)}
+            chosen = QUARTERS if corners & flipped else (QUARTERS[2 * (i % 2) + j % 2],)
+            points += [(_inside(vce_low, vce_high, u), _inside(ic_low, ic_high, t, log=True)) for u, t in chosen]
+    return points
 
 
 def last_interval_points(grid):
     """One point inside the last interval of each axis, off the grid in the other axis too."""
-    vce_last = grid.vce[-2] + 0.75 * (grid.vce[-1] - grid.vce[-2])
-    ic_last = grid.ic[-2] * (grid.ic[-1] / grid.ic[-2]) ** 0.75
     middle = len(grid.vce) // 2 - 1
-    vce_mid = grid.vce[middle] + 0.5 * (grid.vce[middle + 1] - grid.vce[middle])
-    ic_mid = grid.ic[len(grid.ic) // 2 - 1] * (grid.ic[len(grid.ic) // 2] / grid.ic[len(grid.ic) // 2 - 1]) ** 0.25
-    return [(round(vce_last, 6), float(f"{ic_mid:.6g}")), (round(vce_mid, 6), float(f"{ic_last:.6g}"))]
+    column = len(grid.ic) // 2 - 1
+    return [(_inside(grid.vce[-2], grid.vce[-1], 0.75), _inside(grid.ic[column], grid.ic[column + 1], 0.25, log=True)),
+            (_inside(grid.vce[middle], grid.vce[middle + 1], 0.5), _inside(grid.ic[-2], grid.ic[-1], 0.75, log=True))]
 
 
-def holdout_points(grid):
-    return cell_centres(grid) + last_interval_points(grid)
+def holdout_points(grid, flipped=()):
+    """The centre and the quarter points of every cell, then the last intervals' points, each once."""
+    points = cell_centres(grid) + quarter_points(grid, flipped) + last_interval_points(grid)
+    return list(dict.fromkeys(points))
+
+
+def on_grid_line(grid, vce, ic, tolerance=1e-9):
+    """Whether a point lies on a grid line of either axis (which a held-out point never may)."""
+    return (any(abs(vce - value) <= tolerance * max(abs(value), 1.0) for value in grid.vce)
+            or any(abs(ic / value - 1) <= tolerance for value in grid.ic))
 
 
 def sweep(start, stop, per_decade):

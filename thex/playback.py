@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arithmetic, kit, model, run, session, spice, store, twoport
+from . import arithmetic, grid, kit, model, run, session, spice, split, store, twoport
 from .accuracy import CLASSES, FLOOR_SHARE, FLOOR_SIEMENS, class_errors, worst_errors
 
 MATCH = 1e-9
@@ -94,6 +94,30 @@ def check_disjoint(metadata):
             clashes.append(f"held-out frequency {frequency:.6g} Hz is an extraction frequency")
     if clashes:
         raise PlaybackError("\n".join(clashes))
+
+
+def check_holdout(metadata, flipped):
+    """Held-out points strictly inside the grid, on no grid line, and exactly the list that the rule
+    gives for the grid and the grid points whose extracted Cbc or Cc is negative."""
+    final = grid.Grid(tuple(metadata["grid"]["vce"]), tuple(metadata["grid"]["ic"]))
+    problems = []
+    listed = [(float(vce), float(ic)) for vce, ic in metadata["holdout_points"]]
+    for vce, ic in listed:
+        where = f"held-out point (vce={vce:g} V, ic={ic:g} A)"
+        if not (final.vce[0] < vce < final.vce[-1] and final.ic[0] < ic < final.ic[-1]):
+            problems.append(f"{where} is not inside the grid")
+        elif grid.on_grid_line(final, vce, ic):
+            problems.append(f"{where} lies on a grid line")
+    expected = grid.holdout_points(final, flipped)
+    missing = [point for point in expected if point not in set(listed)]
+    extra = [point for point in listed if point not in set(expected)]
+    if missing or extra:
+        problems.append(f"the held-out list is not the rule's for this grid and table: {len(missing)} of its "
+                        f"{len(expected)} points missing, {len(extra)} others; extract the model again")
+    if len(set(listed)) != len(listed):
+        problems.append("the held-out list names a point twice")
+    if problems:
+        raise PlaybackError("\n".join(problems))
 
 
 def check_frequencies(frequency, expected, where):
@@ -181,7 +205,7 @@ def vbic_deck(device, corner, points, frequencies):
         **_sweep(frequencies))
 
 
-def hybrid_deck(device, corner_label, points, frequencies):
+def hybrid_deck(device, corner_label, points, frequencies, table="hybrid"):
     subcircuits, fixtures = [], []
     for point in points:
         name = f"hpi_{point.index}"
@@ -191,7 +215,7 @@ def hybrid_deck(device, corner_label, points, frequencies):
                      f"vc_{point.index} c_{point.index} 0 dc 0 ac 0",
                      f"x_{point.index} c_{point.index} b_{point.index} 0 {name}"]
     return session.render(
-        "playback_hybrid.sp", device=device, corner=corner_label, count=len(points),
+        "playback_hybrid.sp", device=device, corner=corner_label, count=len(points), table=table,
         subcircuits="\n".join(subcircuits), fixtures="\n".join(fixtures),
         points=" ".join(str(point.index) for point in points),
         currents=" ".join(f"i(vb_{point.index}) i(vc_{point.index})" for point in points), **_sweep(frequencies))
@@ -316,17 +340,17 @@ def check_hybrid_columns(path, names, points):
         raise PlaybackError(f"{path}: column {len(expected) + 1} ({names[len(expected)]}) is none of the deck's")
 
 
-def read_hybrid(folder, points, frequencies):
-    """Y by point index from the two tables of the hybrid deck, one per excited port."""
+def read_hybrid(folder, points, frequencies, table="hybrid"):
+    """Y by point index from the two tables of a hybrid deck, one per excited port."""
     currents, scales = {}, {}
     for port in "bc":
-        path = Path(folder) / f"hybrid_{port}"
+        path = Path(folder) / f"{table}_{port}"
         names, data = spice.read_table(path)
         check_hybrid_columns(path, names, points)
         scales[port] = data[:, 0]
         currents[port] = data[:, 1::2] + 1j * data[:, 2::2]
     if scales["b"].shape != scales["c"].shape or np.any(scales["b"] != scales["c"]):
-        raise PlaybackError(f"{folder}: hybrid-pi sweeps differ in frequency")
+        raise PlaybackError(f"{folder}: {table}: hybrid-pi sweeps differ in frequency")
     frequency = scales["b"][:len(frequencies)]
     check_frequencies(frequency, frequencies, f"hybrid-pi in {folder}")
 
@@ -338,10 +362,20 @@ def read_hybrid(folder, points, frequencies):
     return results
 
 
+# ngspice 45's wrdata takes time that grows with the square of a deck's points (6.2 s for 601 points
+# against 0.12 s for 50), so the hybrid-pi runs in decks of this many points, one after another.
+HYBRID_POINTS = 50
+
+
 def run_hybrid(device, corner_label, folder, points, frequencies):
-    (Path(folder) / "playback_hybrid.sp").write_text(hybrid_deck(device, corner_label, points, frequencies))
-    spice.run(folder, "playback_hybrid.sp")
-    return read_hybrid(folder, points, frequencies)
+    results = {}
+    for number, start in enumerate(range(0, len(points), HYBRID_POINTS)):
+        chunk = points[start:start + HYBRID_POINTS]
+        table, deck = f"hybrid_{number}", f"playback_hybrid_{number}.sp"
+        (Path(folder) / deck).write_text(hybrid_deck(device, corner_label, chunk, frequencies, table))
+        spice.run(folder, deck)
+        results.update(read_hybrid(folder, chunk, frequencies, table))
+    return results
 
 
 # errors
@@ -427,6 +461,7 @@ def report(points, values, survey=False):
 
 def playback(device, corner, table, metadata, survey=False, store_root=None):
     check_disjoint(metadata)
+    check_holdout(metadata, split.extracted_flips(table))
     frequencies = np.array(metadata["holdout_frequencies"], dtype=float)
     try:
         element_grid = model.ElementGrid(table)

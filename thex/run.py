@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from . import (arithmetic, extraction, extrinsic, grid, hybrid, kit, model, refine, session, touchstone, twoport,
-               windows)
+from . import (arithmetic, extraction, extrinsic, grid, hybrid, kit, model, refine, session, split, touchstone,
+               twoport, windows)
 
 ROOT = session.ROOT
 BUILD = ROOT / "build"
@@ -243,6 +243,11 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     results = [results[number] for number in order]
     misses = [miss for point, result in zip(points, results) for miss in miss_rows(point, result)]
     table = pd.DataFrame([result.row for result in results])
+
+    # where the extraction flips the Cbc/Cc split, it is carried from the neighbours
+    by_bias = {(point.vce, point.ic_target): point for point in points}
+    table, split_record = split.carry(
+        table, lambda vce, ic: extraction.extract_point(by_bias[(vce, ic)], measured, temp_c))
     paths = model_paths(device, section, temp_c, build)
     paths["csv"].parent.mkdir(parents=True, exist_ok=True)
     model.write_table(table, paths["csv"])
@@ -267,7 +272,8 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
                         for point in points if not point.reachable],
         "extraction_bias": [[point.vce, point.ic_target] for point in points],
         "extraction_frequencies": sorted(set(frequencies + self_heated + cold_frequencies(measured.cold))),
-        "holdout_points": [list(point) for point in grid.holdout_points(final)],
+        "split": split_record,
+        "holdout_points": [list(point) for point in grid.holdout_points(final, split.extracted_flips(table))],
         "holdout_frequencies": [float(f) for f in grid.holdout_frequencies(self_heated)],
         "planned_region": grid.PLANNED_REGION,
         "left_out": read_left_out(section, temp_c),

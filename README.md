@@ -32,13 +32,13 @@ signoff/pending with its reason.
 
 | command | does |
 | --- | --- |
-| `thex extract --corner hbt_typ --temp 27` | runs the benches (flybacks, hot Z, the cold bench for the overlaps and the substrate branch, the extraction session) and writes the element table, metadata and subcircuits |
+| `thex extract --corner hbt_typ --temp 27` | runs the benches (flybacks, hot Z, the cold bench for the overlaps and the substrate branch, the extraction session) and writes the element table, metadata and subcircuits; where the extraction flips the Cbc/Cc split, the table carries it from the neighbouring points and keeps the extracted values beside it |
 | `thex extract --all` | extracts the nine models (hbt_typ, hbt_bcs and hbt_wcs at -40, 27 and 125 C), all benches and sessions side by side up to the core count, one thread each (`make models`) |
 | `python -m thex.corners npn13g2_1` | the corner-order check: compares the three sections at each temperature and bias point, prints the card-ordered inversions (which fail) and the intrinsic ones (findings); `--write-left-out` writes the cells whose card-ordered quantities stay inverted |
 | `thex misses` | prints the miss list of the last extraction: elements with no value and why, and unstable elements with their movement when their windows are widened (`--pending` prints their signoff/pending rows) |
 | `thex model --at VCE IC` | prints the interpolated hybrid-pi subcircuit at a bias point |
 | `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
-| `thex playback` | plays the model back against the VBIC device at the held-out points; the VBIC side is read from build/playback_store where the same deck ran before (`--no-store` simulates it afresh) |
+| `thex playback` | plays the model back against the VBIC device at the held-out points (the centre and one quarter point of every cell, all four quarter points next to a flipped split); the VBIC side is read from build/playback_store where the same deck ran before (`--no-store` simulates it afresh) |
 | `thex benchmark` | times three extractions on one core against bare ngspice on the same decks, and prints the median ratio (`make benchmark`) |
 | `make undetermined` | extracts the nine models again with the study's x86-64-v2 arithmetic into build/x86-64-v2 and writes reports/undetermined.md, the points whose elements follow the arithmetic |
 

@@ -8,10 +8,10 @@ Each capacitance is the zero-frequency intercept of Im(Y)/omega against omega sq
 
 | element | measured | card | ratio | fit over | rms error | sensitivity | bound |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| Cbep (base-emitter overlap) | 0.20705 fF | cbeo 0.20705 fF | 0.9999992 | -1 V to 0.1 V (23) | 7.4e-13 | 5.6617 fF | 1.1299e-07 fF |
+| Cbep (base-emitter overlap) | 0.20705 fF | cbeo 0.20705 fF | 0.9999992 | -1 V to 0.1 V (23) | 7.4e-13 | 5.6617 fF | 1.1297e-07 fF |
 | Cbcp (base-collector overlap) | 0.59 fF | cbco 0.59 fF | 1.0000002 | -2.2 V to 0.1 V (66) | 7.7e-11 | 0.50536 fF | 8.4367e-07 fF |
-| base-emitter junction at 0 V | 2.1787 fF | cje 2.1787 fF | 1.0000001 | -1 V to 0.1 V (23) | 7.4e-13 | 5.6615 fF | 1.1298e-07 fF |
-| base-collector junction at 0 V | 1.2725 fF | cjc + cjep 1.2725 fF | 0.9999999 | -2.2 V to 0.1 V (66) | 7.7e-11 | 0.5053 fF | 8.4356e-07 fF |
+| base-emitter junction at 0 V | 2.1787 fF | cje 2.1787 fF | 1.0000001 | -1 V to 0.1 V (23) | 7.4e-13 | 5.6615 fF | 1.1296e-07 fF |
+| base-collector junction at 0 V | 1.2725 fF | cjc + cjep 1.2725 fF | 0.9999999 | -2.2 V to 0.1 V (66) | 7.7e-11 | 0.5053 fF | 8.4355e-07 fF |
 | substrate junction at 0 V | 1.5042 fF | cjcp 1.5042 fF | 1.0000000 | -2.2 V to 0 V (44) | 8.3e-10 | 0.00041627 fF | 1.5953e-08 fF |
 
 With the substrate tied to the collector, the collector-emitter reading keeps at most 3.6e-10 of its value, so that reading is the substrate junction.
