@@ -663,13 +663,16 @@ reference: simulated`` or ``VBIC reference: read from the store, key`` with the 
 digits, and ``--no-store`` leaves the store alone. For the nine models the store holds nine files
 (34 MB), where format 1 held 8,340 files in one folder per key.
 
-The hybrid-pi deck is always simulated. It writes one table per excited port (``hybrid_b``,
-``hybrid_c``) with every point's base and collector current, and the reader checks the header by
-name against the deck's point order, so a missing, extra, reordered or garbled column fails the
-playback and names the column. ngspice 45 wrote such a table from a ``wrdata`` line of 3000
-points (63,790 characters), and the largest of the nine playbacks serves 346 points. On hbt_typ at
-27 C, pinned to one core, the whole playback took 2.0 s to 2.6 s with the VBIC side read from the
-store (five runs), against 2.8 s to 3.5 s before the archive and the single tables.
+The hybrid-pi deck is always simulated. Each deck writes one table per excited port
+(``hybrid_K_b``, ``hybrid_K_c``) with the base and collector current of each of its points, and the
+reader checks the header by name against the deck's point order, so a missing, extra, reordered or
+garbled column fails the playback and names the column. ngspice 45 wrote such a table from a
+``wrdata`` line of 3000 points (63,790 characters), but the time of ``wrdata`` grows with the square
+of a deck's points: the 601 served points of hbt_typ at 27 C took 6.2 s in one deck and 1.5 s in
+decks of 50, which the playback now runs one after another. The largest of the nine playbacks
+serves 756 points. Pinned to one core, beside a CI run on two others, the whole playback of each
+model took 6.6 s to 11.9 s with the VBIC side simulated and 2.9 s to 4.1 s with it read from the
+store.
 
 The nine models
 ~~~~~~~~~~~~~~~
@@ -873,19 +876,23 @@ that extracts loads them from there (about 1 s with numba's own import), and the
 inherit them from the process that forked them.
 
 CI prints the start and end of each stage. On two cores (``taskset -c 0,1``, a clean clone, an
-empty HOME) one run took:
+empty HOME) one run took, with the held-out points and the carried split of design review case 22:
 
 ==========================================  =========
 stage                                       seconds
 ==========================================  =========
-install (virtual environment, numba build)  57
+install (virtual environment, numba build)  54
 tests                                       59
-nine models                                 79
-typical corner's reports                    8
-sign-off without faults (spec)              32
-sign-off faults (5)                         273
-whole CI                                    510
+nine models                                 72
+typical corner's reports                    9
+sign-off without faults (spec)              56
+sign-off faults (5)                         250
+whole CI                                    503
 ==========================================  =========
+
+The held-out points that the playback counts grew from 240 to 340 per model to 547 to 736, and the
+same stages of CI at commit a0a2c11 took 29 s (spec) and 197 s (faults). Without the decks of 50
+points the hybrid-pi side alone would have taken about four times as long (Playback).
 
 The fault stage gained most from the playback: the grid of an element table is built once, the
 VBIC side of a model that a fault does not rebuild comes from the store, and the project that

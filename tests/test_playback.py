@@ -156,11 +156,11 @@ def test_hybrid_deck_of_many_points_matches_closed_form(tmp_path):
     frequencies = 5e9 * 10 ** (np.arange(37) / 40)
     points = [playback.Point(index, 1.2, 1e-3, elements=dict(ELEMENTS, gmo=ELEMENTS["gmo"] * (1 + index / 100),
                                                             cbe=ELEMENTS["cbe"] * (1 + index / 300)))
-              for index in range(0, 800, 2)]
+              for index in range(0, 1800, 2)]
     ys = playback.run_hybrid("npn13g2_1", "test", tmp_path, points, frequencies)
 
     assert sorted(path.name for path in tmp_path.glob("hybrid_*")) == sorted(
-        f"hybrid_{number}_{port}" for number in range(8) for port in "bc")
+        f"hybrid_{number}_{port}" for number in range(18) for port in "bc")
     assert list(ys) == [point.index for point in points]
     for point in points:
         expected = hybrid.device_y(frequencies, **point.elements)

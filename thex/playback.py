@@ -109,8 +109,7 @@ def check_holdout(metadata, flipped):
         elif grid.on_grid_line(final, vce, ic):
             problems.append(f"{where} lies on a grid line")
     expected = grid.holdout_points(final, flipped)
-    missing = [point for point in expected if point not in set(listed)]
-    extra = [point for point in listed if point not in set(expected)]
+    missing, extra = set(expected) - set(listed), set(listed) - set(expected)
     if missing or extra:
         problems.append(f"the held-out list is not the rule's for this grid and table: {len(missing)} of its "
                         f"{len(expected)} points missing, {len(extra)} others; extract the model again")

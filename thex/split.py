@@ -7,7 +7,6 @@ import numpy as np
 from . import extraction, model
 
 INTRINSIC = extraction.INTRINSIC
-EXTRACTED = tuple(f"{name}_extracted" for name in INTRINSIC)
 RULE = ("a grid point whose Cbc or Cc is negative takes Cbc/(Cbc + Cc) as the mean over its neighbours one step "
         "away in Vce and in Ic whose Cbc and Cc are both positive; the other elements are solved again with "
         f"the split held and kept where every reading closes within {100 * extraction.FLAT_LIMIT:g}%")
