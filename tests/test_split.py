@@ -73,7 +73,7 @@ def neighbours(vce, ic):
 
 
 def bilinear(values, vce, ic, cell):
-    """By hand: weights (1-u)(1-t), (1-u)t, u(1-t), ut on the corners ordered as ElementGrid's."""
+    """The weights written out, (1-u)(1-t), (1-u)t, u(1-t) and ut, on the corners in ElementGrid's order."""
     (v0, i0), _, _, (v1, i1) = cell
     u, t = (vce - v0) / (v1 - v0), math.log(ic / i0) / math.log(i1 / i0)
     weights = ((1 - u) * (1 - t), (1 - u) * t, u * (1 - t), u * t)
