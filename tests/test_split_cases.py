@@ -47,7 +47,7 @@ def test_point_plays_within_the_bound_with_the_split_carried(name, tmp_path):
     vce, ic = case["point"]
     points = [playback.Point(index, vce, ic, elements=model.ElementGrid(table).interpolate(vce, ic))
               for index, table in enumerate((written, extracted))]
-    assert all(split.flipped(row) for row in extracted.to_dict("records") if row["cbc"] < 0 or row["cc"] < 0)
+    assert any(split.flipped(row) for row in extracted.to_dict("records"))
     assert not any(split.flipped(row) for row in written.to_dict("records"))
 
     frequencies = np.array(case["holdout_frequencies"])

@@ -239,6 +239,14 @@ class PointExtraction:
         return {"p1": {"f_hi": P1_TOP}, "p2": {}, "p3": {"f_lo": bottom}, "p4": {"f_lo": bottom},
                 "rbb": {"f_lo": RBB_BOTTOM}, "cce": {"f_lo": bottom}, "tau_d": {"f_lo": TAU_BOTTOM}}
 
+    def sizes(self, elements):
+        """The capacitance and time by which the solves scale the elements, and the readings' scale."""
+        capacitance = abs(elements["cbc"] + elements["cc"]) or abs(elements["cbe"])
+        time = abs(forms.re_of(self.gmo, self.rbe) * elements["cbe"])
+        reading_scale = np.array([abs(self.implied(elements)[name]) for name in ("p1", "p2", "p3", "p4")]
+                                 + [abs(elements["rbb"]), capacitance, time])
+        return capacitance, time, reading_scale
+
     def solve(self, elements, weights):
         """Gauss-Newton steps on the seven readings, from the given elements.
 
@@ -249,12 +257,9 @@ class PointExtraction:
         that direction without lowering the residual. A reading that no Fig. 1 circuit matches keeps
         its residual, which is recorded as the closure of that reading.
         """
-        capacitance = abs(elements["cbc"] + elements["cc"]) or abs(elements["cbe"])
-        time = abs(forms.re_of(self.gmo, self.rbe) * elements["cbe"])
+        capacitance, time, reading_scale = self.sizes(elements)
         scale = np.array([abs(elements["go"]) or 1e-12, abs(elements["cbe"]), capacitance, capacitance,
                           abs(elements["rbb"]), capacitance, time])
-        reading_scale = np.array([abs(self.implied(elements)[name]) for name in ("p1", "p2", "p3", "p4")]
-                                 + [abs(elements["rbb"]), capacitance, time])
         vector = np.array([elements[name] for name in INTRINSIC]) / scale
         taken = self.taken
         vector, current, condition, steps, status = readings.solve(
@@ -283,11 +288,9 @@ class PointExtraction:
         spans = {name: (reading.window.start, reading.window.stop) for name, reading in self.readings.items()}
         evaluate = self.readings_of(self.mean_weights(spans))
         total = start["cbc"] + start["cc"]
-        time = abs(forms.re_of(self.gmo, self.rbe) * start["cbe"])
-        scale = np.array([abs(start["go"]) or 1e-12, abs(start["cbe"]), abs(total), abs(start["rbb"]), abs(total),
+        capacitance, time, reading_scale = self.sizes(start)
+        scale = np.array([abs(start["go"]) or 1e-12, abs(start["cbe"]), capacitance, abs(start["rbb"]), capacitance,
                           time])
-        reading_scale = np.array([abs(self.implied(start)[name]) for name in ("p1", "p2", "p3", "p4")]
-                                 + [abs(start["rbb"]), abs(total), time])
         # the six unknowns into the seven elements
         spread = np.zeros((7, 6))
         for row, column in ((0, 0), (1, 1), (4, 3), (5, 4), (6, 5)):

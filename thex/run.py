@@ -244,7 +244,8 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     misses = [miss for point, result in zip(points, results) for miss in miss_rows(point, result)]
     table = pd.DataFrame([result.row for result in results])
 
-    # where the extraction flips the Cbc/Cc split, it is carried from the neighbours
+    # where the extraction flips the Cbc/Cc split, it is carried from the neighbours; the pool's
+    # workers return no PointExtraction, so those few points are extracted again here
     by_bias = {(point.vce, point.ic_target): point for point in points}
     table, split_record = split.carry(
         table, lambda vce, ic: extraction.extract_point(by_bias[(vce, ic)], measured, temp_c))
