@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CORNER ?= hbt_typ
 TEMP ?= 27
 
-.PHONY: run test model models report playback benchmark signoff venv undetermined
+.PHONY: run test model models report findings playback benchmark signoff venv undetermined
 
 $(BIN)/thex: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -28,8 +28,14 @@ model: venv
 models: venv
 	$(BIN)/thex extract --all
 
+# everything here gates nothing: the optimiser over all nine models takes a while on one core
 report: venv
 	$(BIN)/thex report --corner $(CORNER) --temp $(TEMP)
+	$(BIN)/thex findings --counts --optimiser-all
+
+# the committed findings pages
+findings: venv
+	$(BIN)/thex findings --counts --optimiser-all --out reports
 
 playback: venv
 	$(BIN)/thex playback --corner $(CORNER) --temp $(TEMP)

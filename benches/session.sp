@@ -57,6 +57,19 @@ foreach vce $vces
       ac dec {points_per_decade} {sh_start} {sh_stop}
       wrdata sh_c_$k i(vb) i(vc)
       alter vc ac = 0
+      * DC gm with self-heating, from operating points a step either side of Vbe; the AC of the
+      * self-heated card below its thermal pole does not agree with its own DC
+      let vside = $vbe + {gm_step}
+      alter vb dc = $&vside
+      op
+      let icside = -vc#branch
+      set sh_up = "$&icside"
+      let vside = $vbe - {gm_step}
+      alter vb dc = $&vside
+      op
+      let icside = -vc#branch
+      set sh_down = "$&icside"
+      alter vb dc = $vbe
       * isothermal AC at the junction temperature
       setcirc 1
       alter @{iso_dtemp} = $r
@@ -68,6 +81,22 @@ foreach vce $vces
       let ib_iso = -vb#branch
       let ie_iso = ve#branch
       wrdata iso_op_$k ic_iso ib_iso ie_iso
+      * isothermal DC gm, the same steps
+      let vside = $vbe + {gm_step}
+      alter vb dc = $&vside
+      op
+      let icside = -vc#branch
+      set iso_up = "$&icside"
+      let vside = $vbe - {gm_step}
+      alter vb dc = $&vside
+      op
+      let ic_iso_down = -vc#branch
+      let ic_iso_up = $iso_up
+      let ic_sh_up = $sh_up
+      let ic_sh_down = $sh_down
+      let vbe_step = {gm_step}
+      wrdata gm_$k ic_sh_up ic_sh_down ic_iso_up ic_iso_down vbe_step
+      alter vb dc = $vbe
       alter vb ac = 1
       ac dec {points_per_decade} {iso_start} {iso_stop}
       wrdata iso_b_$k i(vb) i(vc)

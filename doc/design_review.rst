@@ -3,8 +3,8 @@ Design review
 
 The plan's review found nine failing cases, a second reading of the plan and the specification
 added three, a reading of the revised plan (parasitics, avalanche elements, full grid and corners)
-added five, a probe of the nine models at the third review added one, and a trial of CI on a second
-machine added one. Each row gives the case, its severity
+added five, a reading of the findings and cell sections added four (row 19 built so far), a probe
+of the nine models at the third review added one, and a trial of CI on a second machine added one. Each row gives the case, its severity
 as the review set it, what the design does about it, and the test or run that covers it. Parts not
 built yet say so; their rows stand in signoff/pending.
 
@@ -204,6 +204,41 @@ Third review
        which is not saturation; coverage against its closed-form value with a saturated cell. At
        hbt_typ, 27 C no point is saturated (least forced gain 34); the other corners come with
        their models.
+
+Findings and cells
+------------------
+
+A reading of the plan's sections on findings, cells and Liberty, mapping, sign-off and CI added rows
+18 to 21. Row 19 is built; rows 18, 20 and 21 come with the cells and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 19
+     - The findings rules would act at the extraction's noise floor. At hbt_typ 27 C, Cce at (1.0 V,
+       1 mA) read 0.033 fF on its window and -0.124 fF over the whole range, and widening moved Cce
+       by -185% at (1.6 V, 100 uA). A sign rule on the value alone and a 2% fall rule would print
+       window noise as device findings and merge it into regions to avoid.
+     - high
+     - Each of go, Cbe and Cce carries an absolute uncertainty, the larger of its window's spread and
+       its widening movement. A sign or a fall is a finding only beyond the uncertainty of the points
+       compared (the root sum square of two for a fall); below it the point is printed as unresolved
+       with both numbers, stands in signoff/pending, and stays out of the regions.
+     - tests/test_findings_rules.py: a negative value at 1.01 and 0.99 times its uncertainty, and a
+       fall past 2% both past and within the combined uncertainty, in both orders. The run of
+       ``thex findings`` on the nine models (commit COMMIT) turned 51 sign and fall judgments into
+       unresolved points: hbt_typ 1 (sign 1, fall 0) at -40 C, 7 (4, 3) at 27 C, 4 (0, 4) at 125 C;
+       hbt_bcs 4 (2, 2), 13 (5, 8), 14 (8, 6); hbt_wcs 2 (2, 0), 4 (2, 2), 2 (1, 1). On the
+       corrected windows of the present extraction the spreads are a few parts per million (the
+       median over the nine models is 4e-6 for Cce, 3e-6 for Cbe and 1e-12 for go), so the rule
+       decides the sign of most small Cce values; at (1.0 V, 1 mA) Cce is now 0.033 fF with
+       a movement of 0.02%, a resolved positive value.
 
 Probe at the third review
 -------------------------

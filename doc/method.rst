@@ -740,10 +740,134 @@ inversions under it, and the playback of hbt_wcs 125 C misses at served points (
 fault leaves without an element (100%). Cbe written in pF as fF fails y11_error at every corner
 (61.0% to 73.1%).
 
-Findings so far
----------------
+Findings
+--------
 
-The full findings are not built yet. These results so far belong there:
+``thex findings`` reads the nine built models and their sessions, runs every rule below at every grid
+point, and prints each finding with the device, corner, temperature, rule, element and measured
+value. It writes a page per model (``--out``; the committed copies under reports/ come from ``make
+findings``) and a map per model under build/findings/, one panel per rule over the planned region
+with the served and the left-out cells. The finder runs no simulation of its own; the one second
+simulation it needed, the DC gm with and without self-heating, is a part of the session
+(``gm_*``).
+
+Every element that a sign or a fall is judged on carries an absolute uncertainty, the larger of its
+window's spread and its movement when the window is widened (Widening), both in the element's own
+units. P3 and the Cce reading give Cbe and Cce in proportion; P1 holds gbc beside go, so its spread
+is carried to go by gm'/(gbe' + gbc). A sign or a fall counts only beyond the uncertainty of the
+points compared (the root sum square of two points' for a fall). Below it the point is printed as
+unresolved with both numbers, stands in signoff/pending, and stays out of the regions to avoid.
+
+=======================  ========================================================================
+rule                     flagged when
+=======================  ========================================================================
+negative element         go, Cce or Cbe below zero by more than its uncertainty; Rbe below zero
+                         where the base current has reversed
+non-monotonic element    go, Cce or Cbe falls by more than 2% and by more than the combined
+                         uncertainty from one Ic grid point to the next at fixed Vce
+inverted corner order    an intrinsic element inverts the card's order of hbt_bcs, hbt_typ and
+                         hbt_wcs (Corner order); the finding goes to the section that lies
+                         farther, in log, from the typical value scaled by the card's factors
+approximation limit      above 10 GHz, one of (1) to (4) as the paper approximates it differs by
+                         more than 5% from its exact value on the extracted circuit
+avalanche onset          gbc or gav carries more than 5% of Re Y12 over the band, or of the output
+                         conductance (Re Y22 at 1 kHz)
+unstable or missing      an element moves by more than 5% when its window is widened, has no
+window                   flat window, or its reading is not closed by the Fig. 1 circuit
+self-heating             the thermal residue of Y22 above 5% over the band, or the DC gm with
+                         self-heating more than 5% from the isothermal one
+unreachable bias         the bias search stops short, the point lies beyond the saturation
+                         boundary, or the Gummel sweep does not reach the point's Vbe
+extrinsic mismatch       the flyback RE more than 10% from the card's re at the section and
+                         temperature; Rb/rbx and Rc/rcx are printed as ratios, because Rc also
+                         holds part of rci
+optimiser                see below
+=======================  ========================================================================
+
+The approximation limit takes the paper's right-hand sides of (1) to (4) with P1 to P4 from the
+relations (10) to (13) of the extracted elements (with our gbc and gav in (10)), and C the series
+value of Cbc and Cc:
+
+* (1) ``P1 - (Cbc + Cc)(Re Cbe + Rbb C) omega^2``
+* (2) ``P2 [1 - ((Re Cbe - Rbb Cbc - Rbb C) tau_d + tau_d^2) omega^2]``
+* (3) ``go/((1 + gmo Rbe)^2 (Cbc + Cc) P2) + P3 omega^2 - Re Cbe Rbb C (Re Cbe - tau_d) omega^4/P2``
+* (4) ``P4``
+
+The copy of the paper loses its minus signs; we restored them from the circuit. With Cce and go set
+to zero the four forms agree with the exact ones within 0.5% up to 10 GHz on the SG13G2-sized known
+circuit, and the omega squared terms of (1) and (2) have the circuit's sign and size (within 1%,
+and within 5% at tau_d = 0.1 ps, because the printed tau_d squared part of (2) is larger than the
+circuit's); the omega^4 term of (3) is too small there to tell its sign
+(tests/test_findings_approximation.py). On npn13G2 Cce is not negligible, so (1) and (4) already miss
+at the first frequency above 10 GHz at most points; the finding gives, per point and expression,
+the lowest frequency past 5%, and the band above it is the one to avoid.
+
+gbc is read from Re Y12 at the sweep's bottom, so there Re Y12 is all gbc; the avalanche rule
+therefore judges Re Y12 over the band (the held-out frequencies, 5 GHz to 40 GHz), where Cc and
+Rbb give it a part of their own. Each share is the change of the quantity when the element is set
+to zero, over its value. The thermal residue compares the self-heated Y22 with the isothermal one
+taken between its own sweep points in log frequency. The DC gm of each device is dIc/dVbe from two
+operating points 1 mV either side of the point's Vbe at fixed Vce, run in the session. We first took
+it from an AC run of the self-heated device at 1 kHz, far below the card's thermal pole (rth cth is
+about 5 ns at Nx = 1), but ngspice 45's AC of the self-heated card does not agree with its own DC
+there: at hbt_typ 27 C, 2.2 V, 4.22 mA the AC gives 17.13 mS from 1 Hz to 1 MHz, while operating
+points and a transient step of Vbe both give 46.35 mS against 25.01 mS isothermal
+(tests/test_findings_checks.py). The AC behaves as if the thermal feedback had the other sign. At that point the self-heated and
+isothermal Y21 differ by 0.65% at 1 GHz and 0.14% at 5 GHz, so the playback, which starts at 5 GHz,
+is little touched. The thermal residue of Y22 is the magnitude of the difference, which to first
+order in the small loop gain above the pole does not depend on that sign.
+
+Every cell of models/left_out.csv is listed under the rule that explains it: a card-order row
+under the corner order, a saturated corner under unreachable bias, and otherwise the first of the
+window, unreachable, negative, non-monotonic, avalanche and self-heating rules with a resolved
+finding at one of the cell's corners (the corner a "no model" reason names first). A cell that none
+explains is a finding of its own, "unexplained", with its playback error, and stands in
+signoff/pending. ``thex findings --check-pending signoff/pending`` fails when the list and the
+findings disagree in either direction.
+
+The optimiser comparison fits all eleven elements of the circuit (Rbb, Cbc, Cc, Cbe, Rbe, gmo,
+tau_d, go, Cce, gbc and gav) with lmfit's least-squares method to the intrinsic Y that the closed
+form read, over the whole isothermal sweep, from one fixed start at every point (Rbb 50 ohm, Cbc and
+Cc 1 fF, Cbe 10 fF, Rbe 10 kohm, gmo 10 mS, tau_d 0.3 ps, go 1 uS, Cce 1 fF, gbc and gav zero),
+unbounded, at most 1000 evaluations. Both residuals are the root mean square over frequencies and
+entries of \|Y_circuit - Y\| / \|Y\|. A point where the fit's residual is the lower while one of
+its elements is negative, or more than a factor 2 from the closed form's, is a finding: a low
+residual hiding a non-physical circuit. CI runs it at hbt_typ 27 C (``--optimiser``); ``make
+report`` runs it at all nine models (``--optimiser-all``).
+
+On the nine models (``thex findings --counts``, commit COMMIT) the rules give, as counts of
+resolved findings (the approximation limit counts each expression at each point, the optimiser ran
+at hbt_typ 27 C only):
+
+==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
+model           negative  monotonic  corner  approx  avalanche  window  heating  unreachable  optimiser  unresolved
+==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
+hbt_typ -40 C   301       234        0       851     188        53      207      4            .          1
+hbt_typ 27 C    246       203        0       707     171        109     159      4            313        7
+hbt_typ 125 C   281       199        0       761     184        167     194      4            .          4
+hbt_bcs -40 C   374       247        68      970     198        75      222      2            .          4
+hbt_bcs 27 C    315       213        53      832     193        102     185      1            .          13
+hbt_bcs 125 C   314       202        48      810     193        192     205      1            .          14
+hbt_wcs -40 C   236       186        39      659     167        66      162      5            .          2
+hbt_wcs 27 C    243       203        28      685     167        172     172      8            .          4
+hbt_wcs 125 C   247       194        32      646     164        241     177      6            .          2
+==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
+
+No model has an extrinsic mismatch (RE lies 0.19% to 1.79% above the card's re; Rb/rbx is 0.85 to
+0.96 and Rc/rcx 1.013 to 1.018) and no left-out cell is unexplained. Most negative findings are Cce
+of a few aF at low current and in quasi- saturation, and Rbe where the base current has reversed (81
+points at hbt_typ 27 C). The self- heating findings are mostly the DC gm, at 159 to 211 points per
+model and worst at 2.2 V, 4.22 mA (+55% to +151%), where the thermal feedback raises dIc/dVbe by
+that much. The thermal residue of Y22 passes 5% in six models (3 to 25 points, always at 5.03 GHz,
+the band's bottom, and up to 23% at hbt_bcs 125 C, 2.2 V, 4.22 mA); the typical section at 27 C has
+none. At hbt_typ 27 C the optimiser's residual is lower than the closed form's at 313 of the 313
+points that have a closed form (median 0.0021 against 0.0052), and at every one of them a fitted
+element is negative (its Cce at all 313) and at 310 one lies more than a factor 2 from the closed
+form's (gav at 307, Rbe at 196, Cce at 183): the circuit sees Rbe and gav almost only as 1/Rbe -
+gav, and the fit trades them.
+``thex findings --counts`` over the nine models takes SECONDS s on one core.
+
+These results of the earlier runs belong here as well:
 
 * From about 1.1 V the card's weak avalanche (``avc1``, ``avc2``) gives Y12 a real part, which
   Fig. 1 cannot carry (with Fig. 1 alone Y22 missed by up to 590% at 1.55 V). The avalanche elements

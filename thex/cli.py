@@ -96,6 +96,47 @@ def command_report(arguments):
     return 0
 
 
+def command_findings(arguments):
+    from . import findings
+    from .findings import listed, page
+    started = time.perf_counter()
+    chosen = [(section, float(temp)) for section, temp in (item.split(":") for item in arguments.model or ())]
+    compare = [(arguments.corner, arguments.temp)] if arguments.optimiser else []
+    if arguments.optimiser_all:
+        compare = [(section, temp) for section in findings.corners.SECTIONS for temp in findings.corners.TEMPERATURES]
+    try:
+        reports = findings.find(arguments.device, arguments.build, compare=compare)
+    except findings.FindingsError as error:
+        print(f"thex findings: {error}", file=sys.stderr)
+        return 1
+    if arguments.pending:
+        for key, reason in listed.rows(reports).items():
+            print(f"{key}  {reason}")
+        return 0
+    every = chosen if chosen else list(reports) if not arguments.counts else []
+    for key in every:
+        print("\n".join(findings.lines(reports[key])))
+    for key in compare:
+        from .findings import optimiser
+        summary = optimiser.summary(reports[key].comparison)
+        print(f"optimiser against the closed form, {reports[key].model.label}: "
+              + ", ".join(f"{name} {count}" for name, count in summary.items()))
+    print(findings.counts_table(reports))
+    command = "thex findings" + (" --optimiser-all" if arguments.optimiser_all else "")
+    command += (f" --optimiser --corner {arguments.corner} --temp {arguments.temp:g}" if arguments.optimiser else "")
+    command += f" --out {arguments.out}"
+    for report in reports.values():
+        page.write_page(report, arguments.out, command)
+        page.draw_map(report, arguments.maps)
+    print(f"pages in {arguments.out}, maps in {arguments.maps}; {time.perf_counter() - started:.1f} s")
+    if arguments.check_pending:
+        problems = listed.check(reports, arguments.check_pending)
+        for problem in problems:
+            print(f"thex findings: {problem}", file=sys.stderr)
+        return 1 if problems else 0
+    return 0
+
+
 def bare_ngspice_seconds(device, section, temp_c):
     """Wall time of ngspice alone on the decks that the last extraction wrote."""
     folders = run.session_folders(device, section, temp_c)
@@ -175,6 +216,22 @@ def main(argv=None):
     report.add_argument("--at", nargs=2, type=float, action="append", metavar=("VCE", "IC"),
                         help="also plot this grid point (repeatable)")
     report.set_defaults(handler=command_report)
+
+    found = commands.add_parser("findings", help="print every finding of the nine built models, with pages and maps")
+    _corner_arguments(found)
+    found.add_argument("--build", type=Path, default=run.BUILD, help="folder of the runs and models (default: build)")
+    found.add_argument("--model", action="append", metavar="SECTION:TEMP",
+                       help="print every finding of this model only (repeatable); the counts cover all nine")
+    found.add_argument("--counts", action="store_true", help="print the counts only, besides any --model")
+    found.add_argument("--optimiser", action="store_true",
+                       help="fit every bias point of --corner at --temp with lmfit beside the closed form")
+    found.add_argument("--optimiser-all", action="store_true", help="the same at every point of all nine models")
+    found.add_argument("--out", type=Path, default=run.BUILD / "reports", help="folder of the pages")
+    found.add_argument("--maps", type=Path, default=run.BUILD / "findings", help="folder of the maps")
+    found.add_argument("--pending", action="store_true", help="print the signoff/pending rows that the findings keep")
+    found.add_argument("--check-pending", type=Path, metavar="FILE",
+                       help="fail unless FILE holds exactly the rows that --pending prints")
+    found.set_defaults(handler=command_findings)
 
     bench = commands.add_parser("benchmark", help="time extractions against bare ngspice on the same decks")
     _corner_arguments(bench)

@@ -510,6 +510,16 @@ class PointExtraction:
         return elements
 
 
+def deembedded(point, extrinsic, substrate=None):
+    """The intrinsic Z of a reachable bias point: its isothermal Y less the overlaps, the access
+    resistances and the substrate branch at the point's collector-substrate voltage."""
+    measured = extrinsic.cold
+    if substrate is None:
+        substrate = measured.substrate.at(point.vce - point.iso_op["ic"] * extrinsic.rc, point.iso_frequency)
+    return twoport.deembed_parasitics(point.iso_y, point.iso_frequency, measured.cbep, measured.cbcp, extrinsic.rb,
+                                      extrinsic.rc, substrate, extrinsic.re)
+
+
 def extract_point(point, extrinsic, temp_c):
     """One row of the element table from a bias point of the session."""
     row = {"vce": point.vce, "ic_target": point.ic_target, "reachable": point.reachable, "saturated": False,
@@ -550,8 +560,7 @@ def extract_point(point, extrinsic, temp_c):
     row.update(vcs=vcs, cbep=measured.cbep, cbcp=measured.cbcp, sub_cj=network["junction"],
                sub_rs=network["series"], sub_rp=network["parallel"], sub_cp=network["shunt"],
                sub_fit_error=network["worst_error"])
-    z = twoport.deembed_parasitics(point.iso_y, point.iso_frequency, measured.cbep, measured.cbcp, extrinsic.rb,
-                                   extrinsic.rc, substrate, extrinsic.re)
+    z = deembedded(point, extrinsic, substrate)
     extraction = PointExtraction(point.iso_frequency, z, gmo, rbe)
     elements = extraction.run()
     # P1 to P4 as the paper reads them, from the expressions as printed

@@ -33,6 +33,8 @@ SETTINGS = {
     "iso_stop": "200g",
     "sh_start": "1g",
     "sh_stop": "60g",
+    # Vbe step either side of the point for the DC gm of both devices
+    "gm_step": 1e-3,
     "gummel_span": 0.03,
     "gummel_step": 0.001,
 }
@@ -56,6 +58,7 @@ class BiasPoint:
     iso_y: np.ndarray = None
     sh_frequency: np.ndarray = None
     sh_y: np.ndarray = None
+    dc_gm: dict = field(default_factory=dict)
     gummel: dict = field(default_factory=dict)
     reason: str = None
 
@@ -180,7 +183,7 @@ def _run_part(job, folder, vces, ics, vbe_start):
 # A session leaves about seven files per bias point. Once read, they go into one archive, because
 # sign-off copies the whole build folder for every planted fault, and thousands of small files
 # cost far more to copy than their bytes.
-OUTPUTS = re.compile(r"(op|iso_op|iso_b|iso_c|sh_b|sh_c|gummel)_\d+")
+OUTPUTS = re.compile(r"(op|iso_op|iso_b|iso_c|sh_b|sh_c|gm|gummel)_\d+")
 ARCHIVE = "outputs.tar"
 
 
@@ -316,6 +319,9 @@ def parse_session(folder, log, vces, ics):
             point.iso_op = dict(zip(("ic", "ib", "ie"), iso_op[0, 1:]))
             point.iso_frequency, point.iso_y = read_two_port(folder, "iso", index)
             point.sh_frequency, point.sh_y = read_two_port(folder, "sh", index)
+            _, gm = spice.read_table(folder / f"gm_{index}", columns=6)
+            up, down, iso_up, iso_down, step = gm[0, 1:]
+            point.dc_gm = {"self_heated": (up - down) / (2 * step), "isothermal": (iso_up - iso_down) / (2 * step)}
             _, gummel = spice.read_table(folder / f"gummel_{index}", columns=4)
             point.gummel = {"vb": gummel[:, 0], "ib": -gummel[:, 1], "ic": -gummel[:, 2], "ie": gummel[:, 3]}
         points.append(point)

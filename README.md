@@ -19,7 +19,8 @@ subcircuits and the Touchstone files in build/models/npn13g2_1/, and the playbac
 build/playback/.
 
 THEX needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3.11, and the machine's sign-off
-command `signoff`. CI has run on Python 3.11.2 (Debian's python3.11, the oldest it has run) and
+command `signoff`. The optimiser comparison of the findings uses lmfit, which `make venv` installs with
+the other packages. CI has run on Python 3.11.2 (Debian's python3.11, the oldest it has run) and
 3.11.7. `make venv` installs the package versions of constraints.txt, and the package pins numpy's
 and OpenBLAS's kernels to x86-64-v3 (AVX2 and FMA) when it is imported, so that every host computes
 the same tables; a host without AVX2 and FMA fails at import (doc/method.rst, Arithmetic). The window scans and the solve are compiled by numba; `make venv` compiles them
@@ -37,7 +38,9 @@ signoff/pending with its reason.
 | `python -m thex.corners npn13g2_1` | the corner-order check: compares the three sections at each temperature and bias point, prints the card-ordered inversions (which fail) and the intrinsic ones (findings); `--write-left-out` writes the cells whose card-ordered quantities stay inverted |
 | `thex misses` | prints the miss list of the last extraction: elements with no value and why, and unstable elements with their movement when their windows are widened (`--pending` prints their signoff/pending rows) |
 | `thex model --at VCE IC` | prints the interpolated hybrid-pi subcircuit at a bias point |
-| `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
+| `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`, which also runs the findings with the optimiser at all nine models; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
+| `thex findings` | prints every finding of the nine built models by rule (negative and non-monotonic elements beyond their uncertainty, inverted corner order, approximation limit, avalanche onset, unstable or missing windows, self-heating, unreachable bias, extrinsic mismatch, each left-out cell's explanation), with the regions to avoid; writes a page per model to build/reports/ and a map per model to build/findings/; `--model hbt_typ:27` prints one model's findings and the counts of all nine, `--optimiser` fits every point of `--corner`/`--temp` with lmfit beside the closed form, `--check-pending signoff/pending` fails when the list does not hold the unresolved points |
+| `make findings` | refreshes the committed pages reports/findings_*.md, with the optimiser comparison at all nine models |
 | `thex playback` | plays the model back against the VBIC device at the held-out points (the centre and one quarter point of every cell, all four quarter points next to a flipped split); the VBIC side is read from build/playback_store where the same deck ran before (`--no-store` simulates it afresh) |
 | `thex benchmark` | times three extractions on one core against bare ngspice on the same decks, and prints the median ratio (`make benchmark`) |
 | `make undetermined` | extracts the nine models again with the study's x86-64-v2 arithmetic into build/x86-64-v2 and writes reports/undetermined.md, the points whose elements follow the arithmetic |
