@@ -2,15 +2,20 @@
 
 import copy
 import dataclasses
+import json
+import math
 import re
+from pathlib import Path
 
 import numpy as np
+import pandas as pd
 import pytest
 
-from thex import closed_forms, findings, hybrid, kit, model, run, sensitivity, session, spice, twoport
+from thex import closed_forms, hybrid, kit, model, session, spice, twoport
 from thex.findings import approximation, avalanche, base, extrinsic, heating
 
 DEVICE = "npn13g2_1"
+CASE = Path(__file__).resolve().parent / "cases" / "findings_points_hbt_typ_27c.json"
 
 TWO_PORT = """* {name}: the table row's subcircuit as a two-port, emitter grounded
 {subckt}
@@ -65,10 +70,18 @@ wrdata {name} ic
 """
 
 
-def built(temp_c):
-    if not run.model_paths(DEVICE, "hbt_typ", temp_c)["csv"].exists():
-        pytest.skip(f"no built model of hbt_typ at {temp_c:g} C")
-    return base.load(DEVICE, "hbt_typ", temp_c)
+def typical_at(vce, ic):
+    """The case's row at one bias point of hbt_typ at 27 C, as a model of that point alone."""
+    case = json.loads(CASE.read_text())
+    row, = [row for row in case["rows"] if (row["vce"], row["ic_target"]) == (vce, ic)]
+    table = pd.DataFrame([{name: math.nan if number is None else number for name, number in row.items()}])
+
+    # the rules here read only the frequencies; the other pieces are there for from_parts
+    metadata = {"device": case["device"], "section": case["section"], "temp_c": case["temp_c"],
+                "grid": {"vce": [vce], "ic": [ic]}, "unreachable": [], "saturation": {}, "misses": [],
+                "left_out": [], "extrinsic": {}, "extraction_frequencies": case["extraction_frequencies"],
+                "holdout_frequencies": case["holdout_frequencies"]}
+    return base.from_parts(table, metadata)
 
 
 def played_z(folder, name, row, sweep):
@@ -92,7 +105,7 @@ def elements_of(row):
 @pytest.mark.spice
 @pytest.mark.parametrize("vce, ic", [(1.0, 1e-3), (2.2, 4.21697e-3)])
 def test_approximation_limit_matches_ngspice(tmp_path, vce, ic):
-    typical = built(27.0)
+    typical = typical_at(vce, ic)
     row = typical.row(vce, ic)
     settings = session.SETTINGS
     sweep = f"dec {settings['points_per_decade']} {settings['iso_start']} {settings['iso_stop']}"
@@ -145,12 +158,19 @@ def card_law():
     return float(scale) * (4 / nx) ** float(power) * factor, xre, float(tnom.group(1)) if tnom else 27.0
 
 
+# flyback Rb, Rc and RE of hbt_typ at 125 C from the last extraction, rounded
+FLYBACK_125C = {"rb": 31.16, "rc": 56.72, "re": 25.69}
+
+
 def test_card_re_at_125c_follows_the_temperature_law():
-    hot = built(125.0)
     re_nominal, xre, tnom = card_law()
     zero_celsius = 273.15
     card_re = re_nominal * ((125.0 + zero_celsius) / (tnom + zero_celsius)) ** xre
-    assert hot.metadata["extrinsic"]["card"]["re"] == pytest.approx(card_re, rel=1e-9)
+    # the card block that thex extract writes into the metadata
+    card = kit.card_resistances("hbt_typ", 125.0)
+    assert card["re"] == pytest.approx(card_re, rel=1e-9)
+
+    hot = base.Model(None, {"extrinsic": dict(FLYBACK_125C, card=card)}, DEVICE, "hbt_typ", 125.0, [], [])
 
     offset = hot.metadata["extrinsic"]["re"] / card_re - 1
     assert extrinsic.ratios(hot)["re"] - 1 == pytest.approx(offset, abs=1e-9)
@@ -167,7 +187,7 @@ def test_card_re_at_125c_follows_the_temperature_law():
 
 @pytest.mark.spice
 def test_output_conductance_share_of_gbc_matches_ngspice(tmp_path):
-    typical = built(27.0)
+    typical = typical_at(2.2, 1e-3)
     row = typical.row(2.2, 1e-3)
     bottom = float(base.grid_sweep(typical.metadata)[0])
     sweep = f"lin 1 {bottom!r} {bottom!r}"
@@ -198,14 +218,15 @@ def collector_currents(folder, point, vbes, parameters=""):
 
 @pytest.mark.spice
 def test_dc_gm_offset_matches_finite_difference(tmp_path):
-    typical = built(27.0)
-    findings.attach_session(typical)
-    point = sensitivity.find_point(typical.points, 2.2, 4.21697e-3)
+    point, = session.run_session(DEVICE, "hbt_typ", 27.0, [2.2], [4.21697e-3], tmp_path / "session")
+    assert point.reachable and point.dc_gm
     step = 1e-4
     vbes = (point.vbe - step, point.vbe, point.vbe + step)
 
     heated = collector_currents(tmp_path / "heated", point, vbes)
-    isothermal = collector_currents(tmp_path / "isothermal", point, vbes, f"selft=0 dtemp={point.rise:.12g}")
+    # The session hands the rise to its isothermal circuit as ngspice prints it, to six digits, so we
+    # round it the same way; the rounding alone moves Ic by up to 2e-6 here, past the check below.
+    isothermal = collector_currents(tmp_path / "isothermal", point, vbes, f"selft=0 dtemp={point.rise:.6g}")
     # the session's own operating point stopped within its reltol of 1e-3
     assert heated[1] == pytest.approx(point.ic, rel=1e-3)
     assert isothermal[1] == pytest.approx(point.iso_op["ic"], rel=1e-6)

@@ -1,15 +1,19 @@
 """The least-squares fit beside the closed form, and the findings drawn from the two."""
 
+import json
 import math
+from pathlib import Path
 
+import numpy as np
 import pytest
 
-from thex import extraction, grid, hybrid, playback, run, sensitivity, twoport
+from thex import grid, hybrid, playback, twoport
 from thex.findings import optimiser
 
 KNOWN = dict(rbb=45.0, cbc=1.4e-15, cc=0.4e-15, cbe=9e-15, rbe=18000.0, gmo=0.038, tau_d=0.3e-12, go=3e-6,
              cce=1.1e-15, gbc=0.0, gav=0.0)
 FREQUENCY = grid.sweep(1e3, 200e9, 40)
+CASE = Path(__file__).resolve().parent / "cases" / "findings_points_hbt_typ_27c.json"
 
 # the closed form of a made-up point, with avalanche elements away from zero
 CLOSED = dict(KNOWN, gbc=1e-9, gav=2e-8)
@@ -155,26 +159,25 @@ def test_missing_closed_form_gives_no_finding():
 def test_summary_counts():
     rows = [judged(cbe=-1e-15), judged(go=CLOSED["go"] * 3), judged(), judged(fit_residual=4e-3, cbe=-1e-15),
             judged(fit_residual=math.inf), judged(closed_residual=math.nan)]
-    assert optimiser.summary(rows) == {"fitted": 5, "lower": 3, "lower_negative": 1, "lower_far": 2, "findings": 2}
+    assert optimiser.summary(rows) == {"points fitted": 5, "fit's residual lower": 3, "lower with a negative element": 1,
+                                       "lower with an element past a factor 2": 2, "findings": 2}
 
 
 # playback of the fitted circuit
 
 @pytest.mark.spice
 def test_fitted_circuit_plays_its_own_residual(tmp_path):
-    if not run.model_paths("npn13g2_1", "hbt_typ", 27.0)["csv"].exists():
-        pytest.skip("no built model of hbt_typ at 27 C")
-    table, metadata = run.load("npn13g2_1", "hbt_typ", 27.0)
-    points, measured = sensitivity.session_points("npn13g2_1", metadata)
-    point = sensitivity.find_point(points, 1.0, 1e-3)
-    frequency = point.iso_frequency
-    y = twoport.inverse(extraction.deembedded(point, measured))
+    case = json.loads(CASE.read_text())
+    intrinsic = case["intrinsic"]
+    vce, ic = intrinsic["vce"], intrinsic["ic"]
+    frequency = np.asarray(intrinsic["frequency"], dtype=float)
+    y = np.asarray(intrinsic["real"], dtype=float) + 1j * np.asarray(intrinsic["imag"], dtype=float)
     result = optimiser.fit(frequency, y)
     assert math.isfinite(result.residual)
 
-    row = table[(table.vce == point.vce) & (table.ic_target == point.ic_target)].iloc[0]
+    row, = [row for row in case["rows"] if (row["vce"], row["ic_target"]) == (vce, ic)]
     outer = {name: float(row[name]) for name in ("rb", "rc", "re") + hybrid.PARASITICS}
-    played = playback.Point(0, point.vce, point.ic_target, elements=dict(result.elements, **outer))
+    played = playback.Point(0, vce, ic, elements=dict(result.elements, **outer))
     y_device = playback.run_hybrid("npn13g2_1", "hbt_typ_27c", tmp_path, [played], frequency)[0]
 
     substrate = hybrid.substrate_y(frequency, outer["sub_cj"], outer["sub_rs"], outer["sub_rp"], outer["sub_cp"])

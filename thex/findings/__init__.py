@@ -119,11 +119,10 @@ def count_line(report):
 
 
 def counts_table(reports):
-    shown = [rule for rule in RULES]
-    lines = ["model           " + " ".join(f"{rule[:11]:>11}" for rule in shown) + "  unresolved"]
+    lines = ["model           " + " ".join(f"{rule[:11]:>11}" for rule in RULES) + "  unresolved"]
     for report in reports.values():
         counts = count_line(report)
-        lines.append(f"{report.model.label:<16}" + " ".join(f"{counts[rule]:>11}" for rule in shown)
+        lines.append(f"{report.model.label:<16}" + " ".join(f"{counts[rule]:>11}" for rule in RULES)
                      + f"  {len(report.unresolved()):>10}")
     return "\n".join(lines)
 
@@ -145,7 +144,8 @@ def lines(report):
         title = TITLES[rule] + (f", {cause}" if cause else "")
         out.append(f"-- {title}: {quantity} at {len(group)} points; worst {worst.text} at {worst.where()}")
         for region in report.regions(key):
-            out.append(f"   avoid {region.text()} ({region.points} points; worst {region.worst.text})")
+            out.append(f"   avoid {region.text()} ({region.points} points; worst {region.worst.text} at "
+                       f"{region.worst.where()})")
         out += ["   " + finding_line(report, finding) for finding in group]
     unresolved = report.unresolved()
     if unresolved:

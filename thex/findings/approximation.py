@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import closed_forms as forms
 from .. import extraction, hybrid
-from .base import Finding, grid_sweep, value
+from .base import Finding, circuits, grid_sweep
 
 BOTTOM = 10e9
 LIMIT = 0.05
@@ -57,22 +57,14 @@ def first_past(frequency, error, limit=LIMIT):
 def check(model):
     sweep = grid_sweep(model.metadata)
     frequency = sweep[sweep > BOTTOM * (1 + 1e-9)]
-    found = []
-    for (vce, ic), row in sorted(model.rows.items()):
-        elements = {name: value(row, name) for name in hybrid.ELEMENTS}
-        lacking = [name for name, number in elements.items() if not math.isfinite(number)]
-        if lacking:
-            if bool(row["reachable"]):
-                found.append(Finding("approximation", "(1) to (4)", math.nan,
-                                     f"undecided: no value for {', '.join(lacking)}", vce, ic, resolved=False,
-                                     cause="undecided"))
-            continue
+    complete, found = circuits(model, "approximation", "(1) to (4)")
+    for vce, ic, elements in complete:
         error = errors(frequency, elements)
         for number, name in enumerate(EXPRESSIONS):
             start, size = first_past(frequency, error[number])
             if math.isnan(start):
                 continue
-            text = (f"{name} off by {size * 100:.3g}% from {start / 1e9:.3g} GHz; "
-                    f"{error[number][0] * 100:.3g}% at {frequency[0] / 1e9:.3g} GHz")
+            text = (f"{name} off by {size * 100:.3g}% from {start / 1e9:.4g} GHz; "
+                    f"{error[number][0] * 100:.3g}% at {frequency[0] / 1e9:.4g} GHz")
             found.append(Finding("approximation", name, start, text, vce, ic, severity=1e9 / start, frequency=start))
     return found

@@ -4,12 +4,10 @@ Re Y12 at the sweep's bottom is the reading gbc is taken from, so it is judged o
 Cc and Rbb give Re Y12 a part of its own. The output conductance is Re Y22 at the sweep's bottom.
 """
 
-import math
-
 import numpy as np
 
 from .. import hybrid
-from .base import Finding, grid_sweep, value
+from .base import Finding, circuits, grid_sweep
 
 LIMIT = 0.05
 AVALANCHE = ("gbc", "gav")
@@ -32,15 +30,8 @@ def shares(elements, band, bottom):
 def check(model):
     band = np.asarray(model.metadata["holdout_frequencies"], dtype=float)
     bottom = float(grid_sweep(model.metadata)[0])
-    found = []
-    for (vce, ic), row in sorted(model.rows.items()):
-        elements = {name: value(row, name) for name in hybrid.ELEMENTS}
-        lacking = [name for name, number in elements.items() if not math.isfinite(number)]
-        if lacking:
-            if bool(row["reachable"]):
-                found.append(Finding("avalanche", "gbc, gav", math.nan, f"undecided: no value for {', '.join(lacking)}",
-                                     vce, ic, resolved=False, cause="undecided"))
-            continue
+    complete, found = circuits(model, "avalanche", "gbc, gav")
+    for vce, ic, elements in complete:
         measured = shares(elements, band, bottom)
         past = {key: share for key, share in measured.items() if not share <= LIMIT}
         if not past:

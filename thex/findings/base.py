@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 
 from .. import closed_forms as forms
-from .. import grid, model, run
+from .. import grid, hybrid, model, run
 
 # rules in the order the pages list them
 RULES = ("negative", "monotonic", "corner_order", "approximation", "avalanche", "window", "heating",
@@ -133,6 +133,21 @@ def from_parts(table, metadata):
 def value(row, name):
     number = float(row[name])
     return number if math.isfinite(number) else math.nan
+
+
+def circuits(model, rule, quantity):
+    """(vce, ic, elements) of every grid point whose circuit is complete, and an undecided finding for
+    each reachable point where an element has no value."""
+    complete, undecided = [], []
+    for (vce, ic), row in sorted(model.rows.items()):
+        elements = {name: value(row, name) for name in hybrid.ELEMENTS}
+        lacking = [name for name, number in elements.items() if not math.isfinite(number)]
+        if not lacking:
+            complete.append((vce, ic, elements))
+        elif bool(row["reachable"]):
+            undecided.append(Finding(rule, quantity, math.nan, f"undecided: no value for {', '.join(lacking)}", vce,
+                                     ic, resolved=False, cause="undecided"))
+    return complete, undecided
 
 
 # uncertainty

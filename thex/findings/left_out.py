@@ -61,9 +61,9 @@ def explain(model, findings):
                 if matching:
                     chosen = max(matching, key=lambda finding: finding.severity)
                     break
-            if chosen:
+            if chosen is not None:
                 break
-        if chosen:
+        if chosen is not None:
             explained.append(Explanation(vces, ics, reason, chosen.rule, chosen))
             continue
         error = playback_error(reason)

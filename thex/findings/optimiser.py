@@ -208,9 +208,9 @@ def findings(rows):
 def summary(rows):
     lower = [row for row in rows if row.lower]
     return {
-        "fitted": sum(math.isfinite(row.fit_residual) for row in rows),
-        "lower": len(lower),
-        "lower_negative": sum(bool(row.negative) for row in lower),
-        "lower_far": sum(bool(row.far) for row in lower),
+        "points fitted": sum(math.isfinite(row.fit_residual) for row in rows),
+        "fit's residual lower": len(lower),
+        "lower with a negative element": sum(bool(row.negative) for row in lower),
+        "lower with an element past a factor 2": sum(bool(row.far) for row in lower),
         "findings": len(findings(rows)),
     }

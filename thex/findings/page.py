@@ -28,7 +28,9 @@ def markdown(report, command):
         rule, quantity, cause = key
         worst = max(group, key=lambda finding: finding.severity)
         regions = report.regions(key)
-        shown = "<br>".join(region.text() for region in regions[:6])
+        # the approximation limit names each region's lowest frequency past 5%
+        shown = "<br>".join(region.text() + (f" from {region.worst.frequency / 1e9:.4g} GHz"
+                                             if rule == "approximation" else "") for region in regions[:6])
         if len(regions) > 6:
             shown += f"<br>and {len(regions) - 6} more"
         title = TITLES[rule] + (f" ({cause})" if cause else "")
@@ -54,8 +56,8 @@ def markdown(report, command):
     if report.comparison is not None:
         from . import optimiser
         summary = optimiser.summary(report.comparison)
-        lines += ["", "## Optimiser comparison", "", ", ".join(f"{name} {count}" for name, count in summary.items())
-                  + "."]
+        lines += ["", "## Optimiser comparison", "", "Points counted over the model's grid: "
+                  + ", ".join(f"{name} {count}" for name, count in summary.items()) + "."]
     return "\n".join(lines) + "\n"
 
 

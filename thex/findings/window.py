@@ -6,8 +6,6 @@ import math
 from .. import extraction
 from .base import Finding, value
 
-CAUSES = ("unstable window", "no flat window", "not closed", "no solve")
-
 
 def cause_of(miss):
     if miss["kind"] == "unstable":
