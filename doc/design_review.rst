@@ -232,7 +232,7 @@ A reading of the plan's sections on findings, cells and Liberty, mapping, sign-o
        with both numbers, stands in signoff/pending, and stays out of the regions.
      - tests/test_findings_rules.py: a negative value at 1.01 and 0.99 times its uncertainty, and a
        fall past 2% both past and within the combined uncertainty, in both orders. The run of
-       ``thex findings`` on the nine models (commit COMMIT) turned 51 sign and fall judgments into
+       ``thex findings`` on the nine models (commit 5bcad41) turned 51 sign and fall judgments into
        unresolved points: hbt_typ 1 (sign 1, fall 0) at -40 C, 7 (4, 3) at 27 C, 4 (0, 4) at 125 C;
        hbt_bcs 4 (2, 2), 13 (5, 8), 14 (8, 6); hbt_wcs 2 (2, 0), 4 (2, 2), 2 (1, 1). On the
        corrected windows of the present extraction the spreads are a few parts per million (the

@@ -835,7 +835,7 @@ its elements is negative, or more than a factor 2 from the closed form's, is a f
 residual hiding a non-physical circuit. CI runs it at hbt_typ 27 C (``--optimiser``); ``make
 report`` runs it at all nine models (``--optimiser-all``).
 
-On the nine models (``thex findings --counts``, commit COMMIT) the rules give, as counts of
+On the nine models (``thex findings --counts``, commit 5bcad41) the rules give, as counts of
 resolved findings (the approximation limit counts each expression at each point, the optimiser ran
 at hbt_typ 27 C only):
 
@@ -865,7 +865,8 @@ points that have a closed form (median 0.0021 against 0.0052), and at every one 
 element is negative (its Cce at all 313) and at 310 one lies more than a factor 2 from the closed
 form's (gav at 307, Rbe at 196, Cce at 183): the circuit sees Rbe and gav almost only as 1/Rbe -
 gav, and the fit trades them.
-``thex findings --counts`` over the nine models takes SECONDS s on one core.
+``thex findings --counts`` over the nine models takes 68 s on one core (``taskset -c 1``), pages and maps included; with the
+optimiser at all nine models (``make findings``) it takes 252 s.
 
 These results of the earlier runs belong here as well:
 
