@@ -38,7 +38,7 @@ quit
 .end
 """
 
-OPERATING_POINTS = """* {device} at {section}, {temp} C: Ic at three Vbe, Vce fixed
+OPERATING_POINTS = """* {device} at {section}, {temp} C, Vce fixed: operating points or an AC run
 .lib cornerHBT.lib {section}
 .include {wrapper}
 .temp {temp}
@@ -236,3 +236,29 @@ def test_dc_gm_offset_matches_finite_difference(tmp_path):
     assert abs(finder_offset) > heating.LIMIT
     # the session steps 1 mV at ngspice's default tolerances; 1% of the offset covers both
     assert offset == pytest.approx(finder_offset, rel=0.01)
+
+
+AC_STEP = """alter vb ac = 1
+ac lin 1 1k 1k
+let y21 = -i(vc)
+wrdata {name} y21
+"""
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason=(
+    "ngspice 45's AC of the self-heated card below its thermal pole does not agree with its own DC: at "
+    "hbt_typ 27 C, 2.2 V, 4.22 mA Re Y21 at 1 kHz is about 17 mS where operating points give about 46 mS "
+    "(signoff/pending, thex:ngspice:self_heated_ac)"))
+def test_self_heated_ac_at_1_khz_gives_the_dc_gm(tmp_path):
+    point, = session.run_session(DEVICE, "hbt_typ", 27.0, [2.2], [4.21697e-3], tmp_path / "session")
+    info = session.DEVICES[DEVICE]
+    folder = tmp_path / "ac"
+    kit.prepare_run_folder(folder, extra_files=[session.CELLS / info["wrapper"]])
+    (folder / "ac.sp").write_text(OPERATING_POINTS.format(
+        device=DEVICE, section="hbt_typ", temp="27", wrapper=info["wrapper"], vce=f"{point.vce:g}",
+        vbe=f"{point.vbe:.12g}", parameters="", thermal=info["thermal"], steps=AC_STEP.format(name="y21")))
+    spice.run(folder, "ac.sp")
+    _, (y21,) = spice.read_complex(folder / "y21", 1)
+
+    assert y21[0].real == pytest.approx(point.dc_gm["self_heated"], rel=0.01)
