@@ -795,27 +795,28 @@ value of Cbc and Cc:
 
 The copy of the paper loses its minus signs; we restored them from the circuit. With Cce and go set
 to zero the four forms agree with the exact ones within 0.5% up to 10 GHz on the SG13G2-sized known
-circuit, and the omega squared terms of (1) and (2) have the circuit's sign and size (within 1%,
-and within 5% at tau_d = 0.1 ps, because the printed tau_d squared part of (2) is larger than the
+circuit, and the omega squared terms of (1) and (2) have the circuit's sign and size (within 1%, and
+within 5% at tau_d = 0.1 ps, because the printed tau_d squared part of (2) is larger than the
 circuit's); the omega^4 term of (3) is too small there to tell its sign
-(tests/test_findings_approximation.py). On npn13G2 Cce is not negligible, so (1) and (4) already miss
-at the first frequency above 10 GHz at most points; the finding gives, per point and expression,
-the lowest frequency past 5%, and the band above it is the one to avoid.
+(tests/test_findings_approximation.py). On npn13G2 Cce is not negligible, so (1) and (4) already
+miss at the first frequency above 10 GHz at most points; the finding gives, per point and
+expression, the lowest frequency past 5%, and the band above it is the one to avoid.
 
 gbc is read from Re Y12 at the sweep's bottom, so there Re Y12 is all gbc; the avalanche rule
-therefore judges Re Y12 over the band (the held-out frequencies, 5 GHz to 40 GHz), where Cc and
-Rbb give it a part of their own. Each share is the change of the quantity when the element is set
-to zero, over its value. The thermal residue compares the self-heated Y22 with the isothermal one
-taken between its own sweep points in log frequency. The DC gm of each device is dIc/dVbe from two
+therefore judges Re Y12 over the band (the held-out frequencies, 5 GHz to 40 GHz), where Cc and Rbb
+give it a part of their own. Each share is the change of the quantity when the element is set to
+zero, over its value. The thermal residue compares the self-heated Y22 with the isothermal one taken
+between its own sweep points in log frequency. The DC gm of each device is dIc/dVbe from two
 operating points 1 mV either side of the point's Vbe at fixed Vce, run in the session. We first took
 it from an AC run of the self-heated device at 1 kHz, far below the card's thermal pole (rth cth is
 about 5 ns at Nx = 1), but ngspice 45's AC of the self-heated card does not agree with its own DC
 there: at hbt_typ 27 C, 2.2 V, 4.22 mA the AC gives 17.13 mS from 1 Hz to 1 MHz, while operating
 points and a transient step of Vbe both give 46.35 mS against 25.01 mS isothermal
-(tests/test_findings_checks.py). The AC behaves as if the thermal feedback had the other sign. At that point the self-heated and
-isothermal Y21 differ by 0.65% at 1 GHz and 0.14% at 5 GHz, so the playback, which starts at 5 GHz,
-is little touched. The thermal residue of Y22 is the magnitude of the difference, which to first
-order in the small loop gain above the pole does not depend on that sign.
+(tests/test_findings_checks.py). The AC behaves as if the thermal feedback had the other sign. At
+that point the self-heated and isothermal Y21 differ by 0.65% at 1 GHz and 0.14% at 5 GHz, so the
+playback, which starts at 5 GHz, is little touched. The thermal residue of Y22 is the magnitude of
+the difference, which to first order in the small loop gain above the pole does not depend on that
+sign.
 
 Every cell of models/left_out.csv is listed under the rule that explains it: a card-order row
 under the corner order, a saturated corner under unreachable bias, and otherwise the first of the
@@ -833,40 +834,45 @@ unbounded, at most 1000 evaluations. Both residuals are the root mean square ove
 entries of \|Y_circuit - Y\| / \|Y\|. A point where the fit's residual is the lower while one of
 its elements is negative, or more than a factor 2 from the closed form's, is a finding: a low
 residual hiding a non-physical circuit. CI runs it at hbt_typ 27 C (``--optimiser``); ``make
-report`` runs it at all nine models (``--optimiser-all``).
+report`` runs it at all nine models (``--optimiser-all``). Both residuals and both sets of elements
+at every point go to build/findings/optimiser_hbt_typ_27c.csv and its siblings.
+
+The approximation and avalanche rules need the whole circuit. At a reachable point where an element
+has no value they cannot be decided; the finder counts such points as undecided, and the element
+stands on the model's miss list (``thex misses``) with its reason.
 
 On the nine models (``thex findings --counts``, commit 5bcad41) the rules give, as counts of
-resolved findings (the approximation limit counts each expression at each point, the optimiser ran
-at hbt_typ 27 C only):
+resolved findings (the approximation limit counts each expression at each point; the optimiser
+column comes from ``--optimiser-all``):
 
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
 model           negative  monotonic  corner  approx  avalanche  window  heating  unreachable  optimiser  unresolved
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
-hbt_typ -40 C   301       234        0       851     188        53      207      4            .          1
+hbt_typ -40 C   301       234        0       851     188        53      207      4            365        1
 hbt_typ 27 C    246       203        0       707     171        109     159      4            313        7
-hbt_typ 125 C   281       199        0       761     184        167     194      4            .          4
-hbt_bcs -40 C   374       247        68      970     198        75      222      2            .          4
-hbt_bcs 27 C    315       213        53      832     193        102     185      1            .          13
-hbt_bcs 125 C   314       202        48      810     193        192     205      1            .          14
-hbt_wcs -40 C   236       186        39      659     167        66      162      5            .          2
-hbt_wcs 27 C    243       203        28      685     167        172     172      8            .          4
-hbt_wcs 125 C   247       194        32      646     164        241     177      6            .          2
+hbt_typ 125 C   281       199        0       761     184        167     194      4            331        4
+hbt_bcs -40 C   374       247        68      970     198        75      222      2            387        4
+hbt_bcs 27 C    315       213        53      832     193        102     185      1            340        13
+hbt_bcs 125 C   314       202        48      810     193        192     205      1            334        14
+hbt_wcs -40 C   236       186        39      659     167        66      162      5            306        2
+hbt_wcs 27 C    243       203        28      685     167        172     172      8            319        4
+hbt_wcs 125 C   247       194        32      646     164        241     177      6            300        2
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
 
 No model has an extrinsic mismatch (RE lies 0.19% to 1.79% above the card's re; Rb/rbx is 0.85 to
 0.96 and Rc/rcx 1.013 to 1.018) and no left-out cell is unexplained. Most negative findings are Cce
-of a few aF at low current and in quasi- saturation, and Rbe where the base current has reversed (81
-points at hbt_typ 27 C). The self- heating findings are mostly the DC gm, at 159 to 211 points per
+of a few aF at low current and in quasi-saturation, and Rbe where the base current has reversed (81
+points at hbt_typ 27 C). The self-heating findings are mostly the DC gm, at 159 to 211 points per
 model and worst at 2.2 V, 4.22 mA (+55% to +151%), where the thermal feedback raises dIc/dVbe by
 that much. The thermal residue of Y22 passes 5% in six models (3 to 25 points, always at 5.03 GHz,
 the band's bottom, and up to 23% at hbt_bcs 125 C, 2.2 V, 4.22 mA); the typical section at 27 C has
 none. At hbt_typ 27 C the optimiser's residual is lower than the closed form's at 313 of the 313
 points that have a closed form (median 0.0021 against 0.0052), and at every one of them a fitted
-element is negative (its Cce at all 313) and at 310 one lies more than a factor 2 from the closed
-form's (gav at 307, Rbe at 196, Cce at 183): the circuit sees Rbe and gav almost only as 1/Rbe -
-gav, and the fit trades them.
-``thex findings --counts`` over the nine models takes 68 s on one core (``taskset -c 1``), pages and maps included; with the
-optimiser at all nine models (``make findings``) it takes 252 s.
+element is negative (Cce at all 313) and at 310 one lies more than a factor 2 from the closed form's
+(gav at 307, Rbe at 196, Cce at 183): the circuit sees Rbe and gav almost only as 1/Rbe - gav, and
+the fit trades them. ``thex findings --counts`` over the nine models takes 68 s on one core
+(``taskset -c 1``), pages and maps included; with the optimiser at all nine models (``make
+findings``) it took 252 s and 286 s in two runs on one core.
 
 These results of the earlier runs belong here as well:
 
@@ -1001,23 +1007,26 @@ that extracts loads them from there (about 1 s with numba's own import), and the
 inherit them from the process that forked them.
 
 CI prints the start and end of each stage. On two cores (``taskset -c 0,1``, a clean clone, an
-empty HOME) one run took, with the held-out points and the carried split of design review case 22:
+empty HOME) one run at commit c46e071 took:
 
 ==========================================  =========
 stage                                       seconds
 ==========================================  =========
-install (virtual environment, numba build)  54
-tests                                       59
-nine models                                 72
-typical corner's reports                    9
-sign-off without faults (spec)              56
-sign-off faults (5)                         250
-whole CI                                    503
+install (virtual environment, numba build)  60
+tests                                       54
+nine models                                 75
+typical corner's reports                    8
+findings, with the optimiser at hbt_typ 27  93
+sign-off without faults (spec)              47
+sign-off faults (5)                         190
+whole CI                                    529
 ==========================================  =========
 
-The held-out points that the playback counts grew from 240 to 340 per model to 547 to 736, and the
-same stages of CI at commit a0a2c11 took 29 s (spec) and 197 s (faults). Without the decks of 50
-points the hybrid-pi side alone would have taken about four times as long (Playback).
+The findings stage is new with this run; the other stages took, in the order of the table, 54, 59, 72,
+9, 56, 250 and 503 s at
+commit 50881ea, and 29 s (spec) and 197 s (faults) at commit a0a2c11, before the held-out points
+grew from 240 to 340 per model to 547 to 736. Without the decks of 50 points the hybrid-pi side
+alone would have taken about four times as long (Playback).
 
 The fault stage gained most from the playback: the grid of an element table is built once, the
 VBIC side of a model that a fault does not rebuild comes from the store, and the project that

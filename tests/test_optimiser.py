@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 import pytest
 
 from thex import grid, hybrid, playback, twoport
@@ -161,6 +162,16 @@ def test_summary_counts():
             judged(fit_residual=math.inf), judged(closed_residual=math.nan)]
     assert optimiser.summary(rows) == {"points fitted": 5, "fit's residual lower": 3, "lower with a negative element": 1,
                                        "lower with an element past a factor 2": 2, "findings": 2}
+
+
+def test_csv_holds_both_sets_side_by_side(tmp_path):
+    path = optimiser.write_csv([judged(cbe=-1e-15), judged(go=CLOSED["go"] * 3)], tmp_path / "optimiser.csv")
+    table = pd.read_csv(path)
+    assert list(table["negative"].fillna("")) == ["cbe", ""] and list(table["far"]) == ["cbe", "go"]
+    assert table["fit_cbe"][0] == pytest.approx(-1e-15, rel=1e-5)
+    assert table["closed_cbe"][0] == pytest.approx(CLOSED["cbe"], rel=1e-5)
+    assert table["fit_go"][1] == pytest.approx(3 * table["closed_go"][1], rel=1e-5)
+    assert list(table["fit_residual"]) == [2e-3, 2e-3] and list(table["closed_residual"]) == [3e-3, 3e-3]
 
 
 # playback of the fitted circuit

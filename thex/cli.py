@@ -119,8 +119,9 @@ def command_findings(arguments):
     for key in compare:
         from .findings import optimiser
         summary = optimiser.summary(reports[key].comparison)
+        table = optimiser.write_csv(reports[key].comparison, arguments.maps / f"optimiser_{reports[key].model.corner}.csv")
         print(f"optimiser against the closed form, {reports[key].model.label}: "
-              + ", ".join(f"{name} {count}" for name, count in summary.items()))
+              + ", ".join(f"{name} {count}" for name, count in summary.items()) + f"; both sets of elements in {table}")
     print(findings.counts_table(reports))
     command = "thex findings" + (" --optimiser-all" if arguments.optimiser_all else "")
     command += (f" --optimiser --corner {arguments.corner} --temp {arguments.temp:g}" if arguments.optimiser else "")

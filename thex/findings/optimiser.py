@@ -2,6 +2,7 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import lmfit
 import numpy as np
@@ -203,6 +204,23 @@ def findings(rows):
                              text=text, vce=row.vce, ic=row.ic,
                              severity=departure(row.fitted[worst], row.closed[worst])))
     return found
+
+
+def write_csv(rows, path):
+    """Both residuals and both sets of elements at every point, side by side."""
+    header = (["vce", "ic", "closed_residual", "fit_residual"]
+              + [f"{kind}_{name}" for name in hybrid.ELEMENTS for kind in ("closed", "fit")]
+              + ["negative", "far", "message"])
+    lines = [",".join(header)]
+    for row in rows:
+        numbers = [row.vce, row.ic, row.closed_residual, row.fit_residual]
+        numbers += [value for name in hybrid.ELEMENTS for value in (row.closed[name], row.fitted[name])]
+        text = [" ".join(row.negative), " ".join(row.far), '"' + row.message.replace('"', "'") + '"']
+        lines.append(",".join([f"{number:.6g}" for number in numbers] + text))
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def summary(rows):
