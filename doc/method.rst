@@ -1022,11 +1022,10 @@ sign-off faults (5)                         190
 whole CI                                    529
 ==========================================  =========
 
-The findings stage is new with this run; the other stages took, in the order of the table, 54, 59, 72,
-9, 56, 250 and 503 s at
-commit 50881ea, and 29 s (spec) and 197 s (faults) at commit a0a2c11, before the held-out points
-grew from 240 to 340 per model to 547 to 736. Without the decks of 50 points the hybrid-pi side
-alone would have taken about four times as long (Playback).
+The findings stage is new with this run; the other stages took, in the order of the table, 54, 59,
+72, 9, 56, 250 and 503 s at commit 50881ea, and 29 s (spec) and 197 s (faults) at commit a0a2c11,
+before the held-out points grew from 240 to 340 per model to 547 to 736. Without the decks of 50
+points the hybrid-pi side alone would have taken about four times as long (Playback).
 
 The fault stage gained most from the playback: the grid of an element table is built once, the
 VBIC side of a model that a fault does not rebuild comes from the store, and the project that
