@@ -463,6 +463,14 @@ def test_a_heated_point_explains_the_cell_and_leaves_its_pending_row_stale(repor
     assert problem.startswith(f"{path}:{line_of(path, key)}: {key} ")
 
 
+def test_a_pending_row_with_other_figures_is_a_problem(reports, tmp_path):
+    rows = listed.rows(reports)
+    rows[UNRESOLVED_ROW] = rows[UNRESOLVED_ROW].replace("uncertainty", "uncertainty 1", 1)
+    path = pending_list(tmp_path / "pending", rows)
+    problem, = listed.check(reports, path)
+    assert problem.startswith(f"{path}:{line_of(path, UNRESOLVED_ROW)}: {UNRESOLVED_ROW} gives other figures")
+
+
 def test_a_stale_pending_row_is_a_problem(reports, tmp_path):
     stale = "thex:unresolved:hbt_typ_27c:v1p3_i10u:go:negative"
     rows = dict(listed.rows(reports), **{stale: "negative element of go at 1.3 V, 10 uA"})

@@ -31,10 +31,14 @@ def rows(reports):
 
 
 def check(reports, path):
-    """Problems with the list at path: a row the findings do not give, or a finding with no row."""
+    """Problems with the list at path: a row the findings do not give, a finding with no row, or a row
+    whose reason is not the one the findings give now."""
     measured = rows(reports)
-    listed = {key: number for key, _, number in pending.read(path) if key.startswith(PREFIXES)}
+    listed = {key: (reason, number) for key, reason, number in pending.read(path) if key.startswith(PREFIXES)}
     problems = [f"{key} has no row in {path}" for key in measured if key not in listed]
-    problems += [f"{path}:{number}: {key} is not a finding of the built models now; take it off the list"
-                 for key, number in listed.items() if key not in measured]
+    for key, (reason, number) in listed.items():
+        if key not in measured:
+            problems.append(f"{path}:{number}: {key} is not a finding of the built models now; take it off the list")
+        elif reason != measured[key]:
+            problems.append(f"{path}:{number}: {key} gives other figures than the findings now: {measured[key]}")
     return problems
