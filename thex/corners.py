@@ -172,17 +172,22 @@ def region(found):
     return f"Vce {min(vces):g} to {max(vces):g} V, Ic {min(ics) * 1e6:.4g} to {max(ics) * 1e6:.4g} uA"
 
 
-def deviating(item):
-    """The best or worst case, whichever lies farther from the typical value scaled by the card's
-    factors; the typical section is the card's reference."""
-    names = CARD_ORDERED[item.quantity]
+def deviation(item, names):
+    """The best or worst case, whichever lies farther in log from the typical value scaled by the
+    card's factors, with that distance; the typical section is the card's reference, and a value of
+    the other sign counts as infinitely far."""
     typical = item.values["hbt_typ"]
     distance = {}
     for section in ("hbt_bcs", "hbt_wcs"):
         expected = typical * factor(section, names) / factor("hbt_typ", names)
         value = item.values[section]
-        distance[section] = abs(math.log(value / expected)) if value > 0 and expected > 0 else math.inf
-    return max(distance, key=distance.get)
+        distance[section] = abs(math.log(value / expected)) if value * expected > 0 else math.inf
+    section = max(distance, key=distance.get)
+    return section, distance[section]
+
+
+def deviating(item):
+    return deviation(item, CARD_ORDERED[item.quantity])[0]
 
 
 def left_out_rows(card, models):

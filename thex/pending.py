@@ -35,10 +35,14 @@ def cell_key(corner, vce_lo, vce_hi, ic_lo, ic_hi):
     return f"thex:left_out:{corner}:v{voltage(vce_lo)}-{voltage(vce_hi)}_i{current(ic_lo)}-{current(ic_hi)}"
 
 
-def unstable_key(corner, vce, ic, element):
+def point_label(vce, ic):
     current = f"{float(ic) * 1e6:.4g}u".replace(".", "p")
     voltage = f"{float(vce):g}".replace(".", "p")
-    return f"thex:unstable:{corner}:v{voltage}_i{current}:{element}"
+    return f"v{voltage}_i{current}"
+
+
+def unstable_key(corner, vce, ic, element):
+    return f"thex:unstable:{corner}:{point_label(vce, ic)}:{element}"
 
 
 def unstable_rows(metadata):

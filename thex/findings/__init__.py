@@ -1,7 +1,6 @@
 """The designer's answer: every finding of the built models, by rule, with the regions to avoid."""
 
-import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .. import corners, run, sensitivity
 from . import approximation, avalanche, corner_order, extrinsic, heating, left_out, monotonic, negative
@@ -20,7 +19,6 @@ class Report:
     explanations: list
     ratios: dict
     comparison: list = None
-    seconds: dict = field(default_factory=dict)
 
     def resolved(self, rule=None):
         return [finding for finding in self.findings if finding.resolved and rule in (None, finding.rule)]
@@ -64,16 +62,13 @@ def attach_session(model, build=run.BUILD):
 def judge(model, ordered=(), comparison=None):
     """Every rule on one model; ordered holds its corner-order findings, comparison the optimiser's
     rows where it ran."""
-    seconds = {}
     findings = []
     for rule in POINT_RULES:
-        started = time.perf_counter()
         try:
             findings += rule.check(model)
         except (KeyError, TypeError, ValueError) as error:
             raise FindingsError(f"{model.label}: the {rule.__name__.rsplit('.', 1)[-1]} rule cannot read the "
                                 f"model: {error}") from None
-        seconds[rule.__name__.rsplit(".", 1)[-1]] = time.perf_counter() - started
     findings += list(ordered)
     if model.points is None:
         raise FindingsError(f"{model.label}: the self-heating rule needs the session")
@@ -87,10 +82,10 @@ def judge(model, ordered=(), comparison=None):
         findings += optimiser.findings(comparison)
     explanations, unexplained = left_out.explain(model, findings)
     findings += unexplained
-    return Report(model, findings, explanations, extrinsic.ratios(model), comparison, seconds)
+    return Report(model, findings, explanations, extrinsic.ratios(model), comparison)
 
 
-def find(device="npn13g2_1", build=run.BUILD, compare=(), sessions=True):
+def find(device="npn13g2_1", build=run.BUILD, compare=()):
     """Reports of all nine models; compare names the (section, temp_c) where the optimiser runs."""
     models = load_all(device, build)
     try:
@@ -99,8 +94,7 @@ def find(device="npn13g2_1", build=run.BUILD, compare=(), sessions=True):
         raise FindingsError(str(error)) from None
     reports = {}
     for key, model in models.items():
-        if sessions:
-            attach_session(model, build)
+        attach_session(model, build)
         comparison = None
         if key in compare:
             from . import optimiser

@@ -1,24 +1,12 @@
 """Intrinsic elements whose order across hbt_bcs, hbt_typ and hbt_wcs differs from the card's,
 from the corner-order check, each given to the model of the section that deviates."""
 
-import math
-
 from .. import corners
 from .base import Finding
 
 
 def deviating(item):
-    """The best or worst case, whichever lies farther in log from the typical value scaled by the
-    card's factors; a value of the other sign counts as infinitely far."""
-    names = corners.INTRINSIC[item.quantity]
-    typical = item.values["hbt_typ"]
-    distance = {}
-    for section in ("hbt_bcs", "hbt_wcs"):
-        expected = typical * corners.factor(section, names) / corners.factor("hbt_typ", names)
-        value = item.values[section]
-        distance[section] = abs(math.log(value / expected)) if value * expected > 0 else math.inf
-    section = max(distance, key=distance.get)
-    return section, distance[section]
+    return corners.deviation(item, corners.INTRINSIC[item.quantity])
 
 
 def check(models):

@@ -7,9 +7,7 @@ PREFIXES = ("thex:unresolved:", "thex:unexplained:")
 
 
 def point_key(corner, finding):
-    current = f"{finding.ic * 1e6:.4g}u".replace(".", "p")
-    voltage = f"{finding.vce:g}".replace(".", "p")
-    return f"thex:unresolved:{corner}:v{voltage}_i{current}:{finding.quantity}:{finding.rule}"
+    return f"thex:unresolved:{corner}:{pending.point_label(finding.vce, finding.ic)}:{finding.quantity}:{finding.rule}"
 
 
 def rows(reports):
