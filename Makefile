@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CORNER ?= hbt_typ
 TEMP ?= 27
 
-.PHONY: run test model models report findings playback benchmark signoff venv undetermined
+.PHONY: run test model models report findings playback benchmark transient signoff venv undetermined
 
 $(BIN)/thex: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -32,6 +32,7 @@ models: venv
 report: venv
 	$(BIN)/thex report --corner $(CORNER) --temp $(TEMP)
 	$(BIN)/thex findings --counts --optimiser-all
+	$(BIN)/thex transient --frequency 40e9
 
 # the committed findings pages
 findings: venv
@@ -42,6 +43,10 @@ playback: venv
 
 benchmark: venv
 	$(BIN)/thex benchmark --corner $(CORNER) --temp $(TEMP)
+
+# the self-heated reference against sinusoidal transients at one point per temperature, 5 GHz
+transient: venv
+	$(BIN)/thex transient
 
 signoff: models
 	signoff run signoff/hybrid_pi.toml

@@ -1,20 +1,30 @@
 * THEX flyback for Rc: {device} at {section}, {temp} C, open emitter, collector held, substrate on its own source
+* The frozen device's thermal terminal is held at each rise in turn; rise 0 is the ambient device.
 .lib cornerHBT.lib {section}
 .include {wrapper}
 .temp {temp}
+.options reltol={reltol} vntol={vntol} abstol={abstol}
 ib 0 b dc {ib_stop}
 iem 0 e dc 0
 vc c 0 dc 0
 vs s 0 dc 0
-xdut c b e s {device} selft=0
+vt t 0 dc 0
+xdut c b e s t {frozen}
 
 .control
 set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-dc ib {ib_start} {ib_stop} {ib_step}
-wrdata flyback_rc v(e) i(vc) i(vs)
+set rises = ( {rises} )
+set j = 0
+foreach rise $rises
+  alter vt dc = $rise
+  dc ib {ib_start} {ib_stop} {ib_step}
+  wrdata flyback_rc_$j v(e) i(vc) i(vs)
+  let jnext = $j + 1
+  set j = "$&jnext"
+end
 quit
 .endc
 .end

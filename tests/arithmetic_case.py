@@ -23,16 +23,16 @@ def pack(point, measured):
     """What extract_point reads of a bias point and of its corner's extrinsic result: the substrate
     branch is kept at the two collector voltages around the point's own."""
     substrate = measured.cold.substrate
-    vcs = point.vce - point.iso_op["ic"] * measured.rc
+    vcs = point.vce - point.frozen_op["ic"] * measured.at(point.rise)["rc"]
     index, _ = substrate.share(vcs)
     rows = slice(index, index + 2)
     return {
         "point": dict({name: float(getattr(point, name)) for name in POINT_NUMBERS}, steps=point.steps,
-                      iso_op={name: float(value) for name, value in point.iso_op.items()},
-                      iso_frequency=point.iso_frequency.tolist(), iso_y=_complex(point.iso_y),
+                      frozen_op={name: float(value) for name, value in point.frozen_op.items()},
+                      frozen_frequency=point.frozen_frequency.tolist(), frozen_y=_complex(point.frozen_y),
                       gummel={name: values.tolist() for name, values in point.gummel.items()}),
         "extrinsic": {"rb": measured.rb, "rc": measured.rc, "re": measured.re, "cbep": measured.cold.cbep,
-                      "cbcp": measured.cold.cbcp},
+                      "cbcp": measured.cold.cbcp, "rises": list(measured.rises), "by_rise": measured.by_rise},
         "substrate": {"frequency": substrate.frequency.tolist(), "vcs": substrate.vcs[rows].tolist(),
                       "admittance": _complex(substrate.admittance[rows]),
                       "networks": substrate.networks[rows].tolist()},
@@ -44,9 +44,9 @@ def unpack(case):
     data = case["point"]
     point = session.BiasPoint(0, data["vce"], data["ic_target"], True, data["steps"], data["vbe"], data["ic"],
                               data["ib"], data["ie"], data["isub"], data["rise"])
-    point.iso_op = dict(data["iso_op"])
-    point.iso_frequency = np.asarray(data["iso_frequency"])
-    point.iso_y = _uncomplex(data["iso_y"])
+    point.frozen_op = dict(data["frozen_op"])
+    point.frozen_frequency = np.asarray(data["frozen_frequency"])
+    point.frozen_y = _uncomplex(data["frozen_y"])
     point.gummel = {name: np.asarray(values) for name, values in data["gummel"].items()}
 
     branch = case["substrate"]
@@ -55,7 +55,8 @@ def unpack(case):
     numbers = case["extrinsic"]
     bench = SimpleNamespace(cbep=numbers["cbep"], cbcp=numbers["cbcp"], substrate=substrate)
     measured = extrinsic.Extrinsic(rb=numbers["rb"], rc=numbers["rc"], re=numbers["re"], card={},
-                                   substrate_share=0.0, cold=bench)
+                                   substrate_share=0.0, cold=bench, rises=tuple(numbers["rises"]),
+                                   by_rise=numbers["by_rise"])
     return point, measured
 
 

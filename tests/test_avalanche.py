@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from thex import extraction, grid, kit, model, playback, session
+from thex import extraction, grid, kit, model, playback, session, split
 
 pytestmark = pytest.mark.spice
 
@@ -15,8 +15,11 @@ DEVICE = "npn13g2_1"
 
 
 def small_model(measured, folder, vces, ics, temp_c=27.0):
+    """A model on a small grid, built as thex extract builds one: the split carried where it flips."""
     points = session.run_session(DEVICE, "hbt_typ", temp_c, vces, ics, folder / "session")
     table = pd.DataFrame([extraction.extract_point(point, measured, temp_c).row for point in points])
+    by_bias = {(point.vce, point.ic_target): point for point in points}
+    table, _ = split.carry(table, lambda vce, ic: extraction.extract_point(by_bias[(vce, ic)], measured, temp_c))
     return points, table
 
 
@@ -34,7 +37,7 @@ def play(table, points, folder, where, temp_c=27.0):
     kit.prepare_run_folder(corner.folder)
     device = playback.run_vbic(DEVICE, corner, held, frequencies)
     hybrid = playback.run_hybrid(DEVICE, corner.label, corner.folder, held, frequencies)
-    errors.update({(point.vce, point.ic): max(playback.worst_errors(hybrid[point.index], device[point.index]).values())
+    errors.update({(point.vce, point.ic): max(playback.worst_errors(hybrid[point.index], device[point.index].y).values())
                    for point in held})
     return errors
 
@@ -53,7 +56,7 @@ def left_out(key):
 
 
 @pytest.mark.parametrize("vce, ic", [
-    pytest.param(0.45, 1.33352e-3, marks=left_out("thex:left_out:hbt_typ_27c:v0p4-0p5_i1e+03u-1p78e+03u")),
+    (0.45, 1.33352e-3),
     pytest.param(0.45, 2.05353e-3, marks=left_out("thex:left_out:hbt_typ_27c:v0p4-0p5_i1p78e+03u-2p37e+03u")),
     (0.525, 1.33352e-3),
     (0.525, 2.05353e-3),
@@ -78,7 +81,7 @@ def test_reversed_base_current_is_written_as_it_is(reversal):
     elements are complete and are findings, not misses."""
     points, table, _ = reversal
     for point, (_, row) in zip(points, table.iterrows()):
-        assert point.iso_op["ib"] < 0 and row["rbe"] < 0, point.vce
+        assert point.frozen_op["ib"] < 0 and row["rbe"] < 0, point.vce
         assert 1 / row["rbe"] - row["gav"] < 0
         assert model.complete(row)
 

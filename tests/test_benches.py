@@ -1,4 +1,4 @@
-"""The kit's benches in ngspice: bias search, P1 at low current, flyback RE, isothermal bias."""
+"""The kit's benches in ngspice: bias search, P1 at low current, flyback RE, the frozen device's bias."""
 
 import numpy as np
 import pytest
@@ -32,8 +32,8 @@ def low_current(tmp_path_factory):
 
 
 def expression_1_of(point, result):
-    z = twoport.deembed(twoport.z_from_y(point.iso_y), result.rb, result.rc, result.re)
-    return point.iso_frequency, closed_forms.expression_1(point.iso_frequency, z)
+    z = twoport.deembed(twoport.z_from_y(point.frozen_y), result.rb, result.rc, result.re)
+    return point.frozen_frequency, closed_forms.expression_1(point.frozen_frequency, z)
 
 
 # bias search
@@ -54,25 +54,25 @@ def test_bias_search_records_5ma_unreachable(search):
     assert not point.reachable
     assert np.isfinite(point.ic)
     assert 4.1e-3 <= point.ic <= 4.4e-3
-    assert point.iso_y is None and point.gummel == {}
+    assert point.frozen_y is None and point.gummel == {}
 
 
 def test_bias_search_goes_on_past_unreachable_point(search):
     assert [point.ic_target for point in search] == [1e-3, 3e-3, 5e-3]
     assert [point.reachable for point in search] == [True, True, False]
     assert abs(search[0].ic - 1e-3) <= 1e-3 * 1e-3
-    assert search[0].iso_y is not None and search[1].iso_y is not None
+    assert search[0].frozen_y is not None and search[1].frozen_y is not None
 
 
-# isothermal device at the self-heated bias
+# frozen device at the self-heated bias
 
 @pytest.mark.parametrize("index", [0, 1])
-def test_isothermal_device_reproduces_bias(search, index):
+def test_frozen_device_reproduces_bias(search, index):
     point = search[index]
 
     assert point.reachable
     assert point.rise > 0
-    assert abs(point.iso_op["ic"] - point.ic) <= 1e-4 * point.ic
+    assert abs(point.frozen_op["ic"] - point.ic) <= session.FROZEN_MATCH * point.ic
 
 
 # P1 at low current

@@ -197,11 +197,11 @@ def test_overlaps_off_the_kit_equal_a_card_without_them(one_milliamp, tmp_path):
     reference, = session.run_session(DEVICE, "hbt_typ", 27.0, (point.vce,), (point.ic_target,), tmp_path / "session",
                                      card_files=files)
     assert reference.vbe == point.vbe
-    outer = twoport.outer_y(point.iso_frequency, measured.cold.cbep, measured.cold.cbcp)
-    difference = np.abs(point.iso_y - outer - reference.iso_y)
+    outer = twoport.outer_y(point.frozen_frequency, measured.cold.cbep, measured.cold.cbcp)
+    difference = np.abs(point.frozen_y - outer - reference.frozen_y)
     assert difference.max() <= 1e-9
     # the overlaps themselves are far above that: leaving them in misses by more than 1e-6 S
-    assert np.abs(point.iso_y - reference.iso_y).max() > 1e-6
+    assert np.abs(point.frozen_y - reference.frozen_y).max() > 1e-6
 
 
 def test_rbb_is_flat_at_low_current(typical_extrinsic, tmp_path):
@@ -226,15 +226,15 @@ def test_substrate_branch_against_a_card_without_it(one_milliamp, tmp_path):
     files = card_without(tmp_path / "card", ("cjcp",))
     reference, = session.run_session(DEVICE, "hbt_typ", 27.0, (point.vce,), (point.ic_target,), tmp_path / "session",
                                      card_files=files)
-    frequency = point.iso_frequency
+    frequency = point.frozen_frequency
     bench = measured.cold
-    substrate = bench.substrate.at(point.vce - point.iso_op["ic"] * measured.rc, frequency)
+    substrate = bench.substrate.at(point.vce - point.frozen_op["ic"] * measured.rc, frequency)
 
     def inner(y):
         z = twoport.z_from_y(y - twoport.outer_y(frequency, bench.cbep, bench.cbcp))
         return twoport.y_from_z(z - twoport.extrinsic_z(measured.rb, measured.rc, 0.0))
 
-    difference = (inner(point.iso_y) - inner(reference.iso_y)) / substrate[:, None, None]
+    difference = (inner(point.frozen_y) - inner(reference.frozen_y)) / substrate[:, None, None]
     band = (frequency >= 1e9) & (frequency <= 200e9)
     assert np.abs(difference[band, 1, 1] - 1).max() < 0.03
     coupling = np.abs(difference[band][:, [0, 1], [1, 0]])

@@ -18,10 +18,10 @@ def test_p1_window_is_flat(one_milliamp):
 def test_point_plays_back_at_5_ghz(one_milliamp):
     point, measured, result = one_milliamp
     elements = {name: result.row[name] for name in model.MODEL_ELEMENTS}
-    nearest = int(np.argmin(np.abs(point.sh_frequency - 5e9)))
-    frequency = point.sh_frequency[nearest:nearest + 1]
+    nearest = int(np.argmin(np.abs(point.frozen_frequency - 5e9)))
+    frequency = point.frozen_frequency[nearest:nearest + 1]
     modelled = hybrid.device_y(frequency, **elements)[0]
-    device = point.sh_y[nearest]
+    device = point.reference_y[nearest]
     for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)):
         assert abs(abs(modelled[i, j]) - abs(device[i, j])) <= 0.05 * abs(device[i, j])
 
@@ -49,7 +49,7 @@ def test_gummel_failure_is_a_miss(one_milliamp):
 def test_every_element_has_a_movement_and_widened_window(one_milliamp):
     point, _, result = one_milliamp
     step = 10 ** (1 / 40)
-    frequency = point.iso_frequency
+    frequency = point.frozen_frequency
     for name in extraction.READINGS:
         assert np.isfinite(result.row[f"{extraction.ELEMENT_OF[name]}_move"])
         low, high = result.row[f"{name}_f_lo"], result.row[f"{name}_f_hi"]

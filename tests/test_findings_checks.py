@@ -14,6 +14,8 @@ import pytest
 from thex import closed_forms, hybrid, kit, model, session, spice, twoport
 from thex.findings import approximation, avalanche, base, extrinsic, heating
 
+from test_thermal import collector_currents, frozen_instance
+
 DEVICE = "npn13g2_1"
 CASE = Path(__file__).resolve().parent / "cases" / "findings_points_hbt_typ_27c.json"
 
@@ -36,37 +38,6 @@ wrdata {name}_c_0 i(vb) i(vc)
 quit
 .endc
 .end
-"""
-
-OPERATING_POINTS = """* {device} at {section}, {temp} C, Vce fixed: operating points or an AC run
-.lib cornerHBT.lib {section}
-.include {wrapper}
-.temp {temp}
-* The thermal node sits near 100 V, so the default reltol stops Newton up to 0.1 K short, which is as
-* much as the step moves it; we tighten the tolerances for the finite difference.
-.options reltol=1e-7 vntol=1e-12 abstol=1e-18
-vc c 0 dc {vce}
-vb b 0 dc {vbe}
-ve e 0 dc 0
-vs s 0 dc 0
-xdut c b e s {device} {parameters}
-* the thermal node starts each operating point cold, as in the session
-.nodeset v({thermal})=0
-.control
-set num_threads=1
-set numdgt=12
-set wr_singlescale
-set wr_vecnames
-{steps}
-quit
-.endc
-.end
-"""
-
-STEP = """alter vb dc = {vbe:.12g}
-op
-let ic = -vc#branch
-wrdata {name} ic
 """
 
 
@@ -108,7 +79,7 @@ def test_approximation_limit_matches_ngspice(tmp_path, vce, ic):
     typical = typical_at(vce, ic)
     row = typical.row(vce, ic)
     settings = session.SETTINGS
-    sweep = f"dec {settings['points_per_decade']} {settings['iso_start']} {settings['iso_stop']}"
+    sweep = f"dec {settings['points_per_decade']} {settings['frozen_start']} {settings['frozen_stop']}"
     frequency, z = played_z(tmp_path, "point", row, sweep)
 
     bottom = approximation.BOTTOM * (1 + 1e-9)
@@ -204,18 +175,6 @@ def test_output_conductance_share_of_gbc_matches_ngspice(tmp_path):
 
 # self-heating
 
-def collector_currents(folder, point, vbes, parameters=""):
-    """Ic of the kit's device at each Vbe and the point's Vce, from DC operating points."""
-    info = session.DEVICES[DEVICE]
-    kit.prepare_run_folder(folder, extra_files=[session.CELLS / info["wrapper"]])
-    steps = "".join(STEP.format(vbe=vbe, name=f"ic_{number}") for number, vbe in enumerate(vbes))
-    (folder / "gm.sp").write_text(OPERATING_POINTS.format(
-        device=DEVICE, section="hbt_typ", temp="27", wrapper=info["wrapper"], vce=f"{point.vce:g}",
-        vbe=f"{point.vbe:.12g}", parameters=parameters, thermal=info["thermal"], steps=steps))
-    spice.run(folder, "gm.sp")
-    return np.array([spice.read_table(folder / f"ic_{number}", columns=2)[1][0, 1] for number in range(len(vbes))])
-
-
 @pytest.mark.spice
 def test_dc_gm_offset_matches_finite_difference(tmp_path):
     point, = session.run_session(DEVICE, "hbt_typ", 27.0, [2.2], [4.21697e-3], tmp_path / "session")
@@ -223,42 +182,15 @@ def test_dc_gm_offset_matches_finite_difference(tmp_path):
     step = 1e-4
     vbes = (point.vbe - step, point.vbe, point.vbe + step)
 
-    heated = collector_currents(tmp_path / "heated", point, vbes)
-    # The session hands the rise to its isothermal circuit as ngspice prints it, to six digits, so we
-    # round it the same way; the rounding alone moves Ic by up to 2e-6 here, past the check below.
-    isothermal = collector_currents(tmp_path / "isothermal", point, vbes, f"selft=0 dtemp={point.rise:.6g}")
-    # the session's own operating point stopped within its reltol of 1e-3
-    assert heated[1] == pytest.approx(point.ic, rel=1e-3)
-    assert isothermal[1] == pytest.approx(point.iso_op["ic"], rel=1e-6)
+    heated = collector_currents(tmp_path / "heated", "hbt_typ", 27.0, point.vce, vbes,
+                                f"xdut c b e s {DEVICE}\n.nodeset v({session.DEVICES[DEVICE]['thermal']})=0")
+    frozen = collector_currents(tmp_path / "frozen", "hbt_typ", 27.0, point.vce, vbes,
+                                frozen_instance(repr(float(point.rise))))
+    assert heated[1] == pytest.approx(point.ic, rel=1e-7)
+    assert frozen[1] == pytest.approx(point.frozen_op["ic"], rel=1e-7)
 
-    offset = (heated[2] - heated[0]) / (isothermal[2] - isothermal[0]) - 1
+    offset = (heated[2] - heated[0]) / (frozen[2] - frozen[0]) - 1
     finder_offset = heating.gm_offset(point)
     assert abs(finder_offset) > heating.LIMIT
-    # the session steps 1 mV at ngspice's default tolerances; 1% of the offset covers both
-    assert offset == pytest.approx(finder_offset, rel=0.01)
-
-
-AC_STEP = """alter vb ac = 1
-ac lin 1 1k 1k
-let y21 = -i(vc)
-wrdata {name} y21
-"""
-
-
-@pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason=(
-    "ngspice 45's AC of the self-heated card below its thermal pole does not agree with its own DC: at "
-    "hbt_typ 27 C, 2.2 V, 4.22 mA Re Y21 at 1 kHz is about 17 mS where operating points give about 46 mS "
-    "(signoff/pending, thex:ngspice:self_heated_ac)"))
-def test_self_heated_ac_at_1_khz_gives_the_dc_gm(tmp_path):
-    point, = session.run_session(DEVICE, "hbt_typ", 27.0, [2.2], [4.21697e-3], tmp_path / "session")
-    info = session.DEVICES[DEVICE]
-    folder = tmp_path / "ac"
-    kit.prepare_run_folder(folder, extra_files=[session.CELLS / info["wrapper"]])
-    (folder / "ac.sp").write_text(OPERATING_POINTS.format(
-        device=DEVICE, section="hbt_typ", temp="27", wrapper=info["wrapper"], vce=f"{point.vce:g}",
-        vbe=f"{point.vbe:.12g}", parameters="", thermal=info["thermal"], steps=AC_STEP.format(name="y21")))
-    spice.run(folder, "ac.sp")
-    _, (y21,) = spice.read_complex(folder / "y21", 1)
-
-    assert y21[0].real == pytest.approx(point.dc_gm["self_heated"], rel=0.01)
+    # the session steps 1 mV and hands its currents over to six digits; 1e-3 of the offset covers both
+    assert offset == pytest.approx(finder_offset, rel=1e-3)

@@ -246,18 +246,25 @@ def test_the_case_re_is_within_ten_percent(case):
 
 # self-heating
 
-def heated_point(residue, offset, vce=1.2, ic=1e-4, reachable=True, dc_gm=True):
-    """A session point with a flat isothermal Y22, the self-heated one off by the given share from 5 GHz
-    up and by half at 2 GHz, below the band, and the DC gm with self-heating off by the given offset."""
-    iso_frequency = np.array([1e3, 1e9, 1e10, 1e11])
-    iso_y = np.zeros((4, 2, 2), dtype=complex)
-    iso_y[:, 1, 1] = 2e-5 + 3e-4j
-    sh_frequency = np.array([2e9, 6e9, 1e10, 2e10])
-    sh_y = np.zeros((4, 2, 2), dtype=complex)
-    sh_y[:, 1, 1] = (2e-5 + 3e-4j) * np.array([1.5, 1 + residue, 1 + residue, 1 + residue])
-    gm = {"self_heated": 0.03 * (1 + offset), "isothermal": 0.03} if dc_gm else None
-    return SimpleNamespace(vce=vce, ic_target=ic, reachable=reachable, iso_frequency=iso_frequency, iso_y=iso_y,
-                           sh_frequency=sh_frequency, sh_y=sh_y, dc_gm=gm)
+def heated_point(residue, offset, vce=1.2, ic=1e-4, reachable=True, dc_gm=True, shares=(1.0, 1.0, 1.0)):
+    """A session point with a flat frozen Y22 and its self-heated reference off by the given share
+    times shares at 6, 10 and 20 GHz, off by half at 2 GHz, below the band, and the DC gm with
+    self-heating off by the given offset."""
+    frozen_frequency = np.array([1e3, 2e9, 6e9, 1e10, 2e10, 1e11])
+    frozen_y = np.zeros((6, 2, 2), dtype=complex)
+    frozen_y[:, 1, 1] = 2e-5 + 3e-4j
+    reference_y = frozen_y.copy()
+    reference_y[:, 1, 1] *= np.array([1.0, 1.5] + [1 + residue * share for share in shares] + [1.0])
+    gm = {"self_heated": 0.03 * (1 + offset), "frozen": 0.03} if dc_gm else None
+    return SimpleNamespace(vce=vce, ic_target=ic, reachable=reachable, frozen_frequency=frozen_frequency,
+                           frozen_y=frozen_y, reference_y=reference_y, dc_gm=gm)
+
+
+@pytest.mark.parametrize("shares, frequency", [((0.5, 1.0, 0.2), 10e9), ((1.0, 0.2, 0.5), 6e9)],
+                         ids=["worst_at_10_ghz", "worst_at_6_ghz"])
+def test_thermal_residue_takes_the_worst_frequency_in_the_band(shares, frequency):
+    size, where = heating.residue(heated_point(0.08, 0.0, shares=shares), (5e9, 40e9))
+    assert size == pytest.approx(0.08) and where == frequency
 
 
 @pytest.mark.parametrize("residue, flagged", [(0.0501, True), (0.0499, False)])

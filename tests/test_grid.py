@@ -23,57 +23,46 @@ def cell_index(axis, value, log=False):
 def test_holdout_points_are_off_the_grid_in_both_axes():
     points = grid.holdout_points(grid.FULL_GRID)
     cells = (len(grid.FULL_GRID.vce) - 1) * (len(grid.FULL_GRID.ic) - 1)
-    assert len(points) == 2 * cells + 2 == len(set(points))
+    # last Vce interval's point, a quarter point
+    assert grid.last_interval_points(grid.FULL_GRID)[0] in grid.quarter_points(grid.FULL_GRID)
+    assert len(points) == 5 * cells + 1 == len(set(points))
     for vce, ic in points:
         assert min(abs(vce - value) for value in grid.FULL_GRID.vce) > 1e-6
         assert min(abs(math.log(ic / value)) for value in grid.FULL_GRID.ic) > 1e-3
         assert not grid.on_grid_line(grid.FULL_GRID, vce, ic)
 
 
-def test_every_cell_has_its_centre_and_one_quarter_point():
+def test_every_cell_has_its_centre_and_all_four_quarter_points():
     points = grid.holdout_points(SMALL)
     by_cell = {}
-    for vce, ic in points[:-2]:
+    for vce, ic in points[:-1]:
         (i, u), (j, t) = cell_index(SMALL.vce, vce), cell_index(SMALL.ic, ic, log=True)
         by_cell.setdefault((i, j), []).append((round(u, 3), round(t, 3)))
     assert len(by_cell) == 9
-    for (i, j), shares in by_cell.items():
-        quarter = {(0, 0): (0.25, 0.25), (0, 1): (0.25, 0.75), (1, 0): (0.75, 0.25), (1, 1): (0.75, 0.75)}
-        assert sorted(shares) == sorted([(0.5, 0.5), quarter[(i % 2, j % 2)]])
+    for shares in by_cell.values():
+        assert sorted(shares) == sorted([(0.5, 0.5), (0.25, 0.25), (0.25, 0.75), (0.75, 0.25), (0.75, 0.75)])
 
 
-def test_neighbouring_cells_look_towards_every_corner():
-    quarters = grid.quarter_points(SMALL)
-    for i in range(2):
-        for j in range(2):
-            block = [quarters[3 * a + b] for a in (i, i + 1) for b in (j, j + 1)]
-            directions = set()
-            for vce, ic in block:
-                (_, u), (_, t) = cell_index(SMALL.vce, vce), cell_index(SMALL.ic, ic, log=True)
-                directions.add((u > 0.5, t > 0.5))
-            assert len(directions) == 4
+def test_named_points_join_the_list_once():
+    named = [(0.85, 1.2e-4), (1.05, 5e-4)]
+    points = grid.holdout_points(SMALL, named)
+    assert points[-2:] == named
+    assert grid.holdout_points(SMALL, named + named[:1]) == points
+    assert len(points) == len(set(points)) == 9 * 5 + 1 + 2
 
 
-@pytest.mark.parametrize("flipped, cells", [
-    ((0.9, 1.77828e-4), {(0, 0), (0, 1), (1, 0), (1, 1)}),
-    ((0.8, 1e-4), {(0, 0)}),
-    ((1.1, 5.62341e-4), {(2, 2)}),
-    ((1.0, 1e-4), {(1, 0), (2, 0)}),
-], ids=["inner", "first_corner", "last_corner", "edge"])
-def test_cells_around_a_flipped_point_take_all_four_quarters(flipped, cells):
-    quarters = grid.quarter_points(SMALL, [flipped])
-    counts = {}
-    for vce, ic in quarters:
-        (i, _), (j, _) = cell_index(SMALL.vce, vce), cell_index(SMALL.ic, ic, log=True)
-        counts[(i, j)] = counts.get((i, j), 0) + 1
-    assert {cell for cell, count in counts.items() if count == 4} == cells
-    assert all(count == 1 for cell, count in counts.items() if cell not in cells)
-    assert len(quarters) == 9 + 3 * len(cells)
+def test_the_two_named_points_of_hbt_typ_at_125c():
+    named = grid.named_points("hbt_typ", 125.0)
+    assert named == [(2.075, 2.2e-3), (2.09, 2.0e-3)]
+    for vce, ic in named:
+        assert 2.0 < vce < 2.1 and 1.77828e-3 < ic < 2.37137e-3
+        assert not grid.on_grid_line(grid.FULL_GRID, vce, ic)
+    assert grid.named_points("hbt_typ", 27.0) == grid.named_points("hbt_bcs", 125.0) == []
 
 
 def test_a_point_is_listed_once():
     two = grid.Grid(vce=(0.8, 0.9), ic=(1e-4, 1.77828e-4))
-    points = grid.holdout_points(two, [(0.8, 1e-4)])
+    points = grid.holdout_points(two)
     assert len(points) == len(set(points)) == 1 + 4 + 1
     assert grid.last_interval_points(two)[0] in points
 

@@ -30,16 +30,16 @@ def hot_extrinsic(tmp_path_factory):
 
 
 @pytest.mark.parametrize("vce, ic", [(1.2, 1e-3), (1.6, 2.37137e-3)])
-def test_isothermal_extraction_at_125_c(hot_extrinsic, tmp_path, vce, ic):
+def test_frozen_extraction_at_125_c(hot_extrinsic, tmp_path, vce, ic):
     """Case 2 at 125 C: the P1 window is flat, and the extracted device is within 5% of the
-    self-heated one at 5 GHz."""
+    self-heated reference at 5 GHz."""
     point, = session.run_session(DEVICE, "hbt_typ", 125.0, (vce,), (ic,), tmp_path / "run")
     result = extraction.extract_point(point, hot_extrinsic, 125.0)
     assert result.row["p1_flat"] and result.row["p1_spread"] <= 0.02
     elements = {name: result.row[name] for name in model.MODEL_ELEMENTS}
-    nearest = int(np.argmin(np.abs(point.sh_frequency - 5e9)))
-    modelled = hybrid.device_y(point.sh_frequency[nearest:nearest + 1], **elements)[0]
-    device = point.sh_y[nearest]
+    nearest = int(np.argmin(np.abs(point.frozen_frequency - 5e9)))
+    modelled = hybrid.device_y(point.frozen_frequency[nearest:nearest + 1], **elements)[0]
+    device = point.reference_y[nearest]
     for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)):
         assert abs(abs(modelled[i, j]) - abs(device[i, j])) <= 0.05 * abs(device[i, j])
 

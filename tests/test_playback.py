@@ -70,19 +70,18 @@ def test_held_out_frequency_among_extraction_frequencies_fails():
         playback.check_disjoint(data)
 
 
-RULED = {"grid": {"vce": [0.8, 0.9, 1.0], "ic": [1e-4, 1.77828e-4, 3.16228e-4]}}
+RULED = {"section": "hbt_typ", "temp_c": 27.0, "grid": {"vce": [0.8, 0.9, 1.0], "ic": [1e-4, 1.77828e-4, 3.16228e-4]}}
 
 
-def ruled(flipped=(), **changes):
+def ruled(named=(), **changes):
     final = grid.Grid(tuple(RULED["grid"]["vce"]), tuple(RULED["grid"]["ic"]))
-    data = dict(RULED, holdout_points=[list(point) for point in grid.holdout_points(final, flipped)])
+    data = dict(RULED, holdout_points=[list(point) for point in grid.holdout_points(final, named)])
     data.update(changes)
     return data
 
 
-@pytest.mark.parametrize("flipped", [(), [(0.9, 1.77828e-4)]], ids=["plain", "flipped"])
-def test_held_out_list_of_the_rule_passes(flipped):
-    playback.check_holdout(ruled(flipped), flipped)
+def test_held_out_list_of_the_rule_passes():
+    playback.check_holdout(ruled())
 
 
 @pytest.mark.parametrize("point, message", [
@@ -96,22 +95,49 @@ def test_held_out_point_off_the_cells_fails(point, message):
     data = ruled()
     data["holdout_points"].append(point)
     with pytest.raises(playback.PlaybackError, match=message):
-        playback.check_holdout(data, ())
+        playback.check_holdout(data)
 
 
 def test_held_out_list_of_another_rule_fails():
-    # the list of a grid without the flipped point lacks the three quarter points that it adds
-    with pytest.raises(playback.PlaybackError, match="3 of its 12 points missing, 0 others"):
-        playback.check_holdout(ruled(), [(0.8, 1e-4)])
-    with pytest.raises(playback.PlaybackError, match="0 of its 9 points missing, 3 others"):
-        playback.check_holdout(ruled([(0.8, 1e-4)]), ())
+    # a named point where the model names none
+    with pytest.raises(playback.PlaybackError, match="0 of its 21 points missing, 1 others"):
+        playback.check_holdout(ruled([(0.85, 1.2e-4)]))
+
+    # a list without the two named points of hbt_typ at 125 C
+    hot = grid.Grid((1.9, 2.0, 2.1, 2.2), (1e-3, 1.77828e-3, 2.37137e-3, 3.16228e-3))
+    data = {"section": "hbt_typ", "temp_c": 125.0, "grid": {"vce": list(hot.vce), "ic": list(hot.ic)},
+            "holdout_points": [list(point) for point in grid.holdout_points(hot)]}
+    with pytest.raises(playback.PlaybackError, match="2 of its 48 points missing, 0 others"):
+        playback.check_holdout(data)
 
 
 def test_held_out_point_named_twice_fails():
     data = ruled()
     data["holdout_points"].append(list(data["holdout_points"][0]))
     with pytest.raises(playback.PlaybackError, match="names a point twice"):
-        playback.check_holdout(data, ())
+        playback.check_holdout(data)
+
+
+@pytest.mark.parametrize("size", [3, 4, 7])
+def test_vbic_decks_hold_whole_rows_where_they_fit(size):
+    points = [playback.Point(index, vce, ic) for index, (vce, ic) in
+              enumerate((vce, ic) for vce in (1.3, 0.9, 1.1) for ic in (3e-4, 1e-4, 2e-4))]
+    chunks = playback.vbic_chunks(points, size)
+
+    assert sorted(point.index for chunk in chunks for point in chunk) == list(range(9))
+    assert all(len(chunk) <= size for chunk in chunks)
+    ordered = [(point.vce, point.ic) for chunk in chunks for point in chunk]
+    assert ordered == sorted(ordered)
+    if size >= 3:
+        # no row is cut where it fits in a deck
+        for chunk in chunks:
+            for vce in {point.vce for point in chunk}:
+                assert sum(point.vce == vce for point in chunk) == 3
+
+
+def test_a_row_longer_than_a_deck_is_cut():
+    points = [playback.Point(index, 1.0, 1e-4 * (index + 1)) for index in range(5)]
+    assert [len(chunk) for chunk in playback.vbic_chunks(points, 2)] == [2, 2, 1]
 
 
 def test_missing_model_exits_non_zero(tmp_path, capsys):

@@ -26,7 +26,8 @@ def held_out(points=POINTS):
 
 def fake_ngspice(calls, unreached=(1,)):
     """Writes what the VBIC deck writes, from the deck's own point lists; the points in unreached
-    get no sweeps, as a failed bias search."""
+    get no sweeps, as a failed bias search. The frozen device's three-port closes with a loop gain
+    of 0.5: a thermal conductance of 1e-4 S (power over rise), 1 pF, and dP/dT of 0.5e-4 W/K."""
     def run(folder, deck, log_name=None, kit_name=None):
         folder = Path(folder)
         calls.append(deck)
@@ -36,15 +37,27 @@ def fake_ngspice(calls, unreached=(1,)):
         lines = []
         for index, vce, target in zip(*lists):
             ok = 0 if int(index) in unreached else 1
-            (folder / f"op_{index}").write_text(f" c vce_now tgt vbe_now ic\n 0 {vce} {target} 0.8 {target}\n")
-            for port, scale in (("b", 1.0), ("c", -2.0)) if ok else ():
-                rows = [f" {frequency!r} {scale * 1e-3} {frequency * 1e-14} {scale * int(index) * 1e-4} 1e-05"
-                        for frequency in map(float, FREQUENCIES)]
-                (folder / f"vbic_{port}_{index}").write_text(" frequency i(vb) i(vb) i(vc) i(vc)\n"
-                                                             + "\n".join(rows) + "\n")
+            (folder / f"op_{index}").write_text(f" c vce_now tgt vbe_now ic rise power\n"
+                                                f" 0 {vce} {target} 0.8 {target} 10.0 1e-3\n")
+            if ok:
+                for port, scale in (("b", 1.0), ("c", -2.0)):
+                    rows = [f" {frequency!r} {scale * 1e-3} {frequency * 1e-14} {scale * int(index) * 1e-4} 1e-05"
+                            for frequency in map(float, FREQUENCIES)]
+                    (folder / f"vbic_{port}_{index}").write_text(" frequency i(vb) i(vb) i(vc) i(vc)\n"
+                                                                 + "\n".join(rows) + "\n")
+                (folder / f"frozen_op_{index}").write_text(f" c ic_frozen it_frozen\n 0 {target} 1e-15\n")
+                for port, scale in (("b", 1.0), ("c", -2.0), ("t", 0.5)):
+                    rows = []
+                    for frequency in map(float, FREQUENCIES):
+                        own = -(1.5e-4 if port == "t" else 0.0)
+                        thermal = -2 * np.pi * frequency * 1e-12 if port == "t" else 0.0
+                        rows.append(f" {frequency!r} {scale * 1e-3} {frequency * 1e-14} {scale * int(index) * 1e-4} "
+                                    f"1e-05 {scale * 1e-6 + own} {thermal}")
+                    (folder / f"frozen_{port}_{index}").write_text(" frequency i(vb) i(vb) i(vc) i(vc) i(vt) i(vt)\n"
+                                                                   + "\n".join(rows) + "\n")
             lines.append(f"THEX point {index} ok {ok} steps 2")
         stdout = "\n".join(lines + [f"THEX playback done {len(lists[0])}"]) + "\n"
-        (folder / playback.VBIC_LOG).write_text(stdout + spice.STDERR_MARK)
+        (folder / f"{Path(deck).stem}.out").write_text(stdout + spice.STDERR_MARK)
         return stdout
     return run
 
@@ -104,7 +117,8 @@ def change_members(entry, change, checksums=False):
 
 def same_results(first, second):
     return first.keys() == second.keys() and all(
-        (first[index] is None and second[index] is None) or np.array_equal(first[index], second[index])
+        (first[index] is None and second[index] is None)
+        or (np.array_equal(first[index].y, second[index].y) and np.array_equal(first[index].ngspice, second[index].ngspice))
         for index in first)
 
 
@@ -118,18 +132,19 @@ def test_matching_key_reads_the_stored_files(tmp_path, calls, capsys):
     corner = corner_at(tmp_path / "b")
     second = playback.run_vbic("npn13g2_1", corner, points, FREQUENCIES, root)
 
-    assert calls == ["playback_vbic.sp"]
+    assert calls == ["playback_vbic_0.sp"]
     assert same_results(first, second) and second[1] is None
     assert points[1].reason.startswith("the VBIC bias search did not reach it")
-    name = re.search(r"VBIC reference: simulated, stored under key ([0-9a-f]{12})", printed).group(1)
-    assert f"VBIC reference: read from the store, key {name}" in capsys.readouterr().out
+    name = re.search(r"VBIC reference, deck 0: simulated, stored under key ([0-9a-f]{12})", printed).group(1)
+    assert f"VBIC reference, deck 0: read from the store, key {name}" in capsys.readouterr().out
     entry, = (root / store.FOLDER).iterdir()
     assert entry.name.startswith(name) and entry.name.endswith(".tar") and entry.is_file()
     assert sorted(members(entry)) == sorted(
-        ["manifest.json", "playback_vbic.out", "op_0", "op_1", "op_2", "vbic_b_0", "vbic_c_0", "vbic_b_2", "vbic_c_2"])
+        ["manifest.json", "playback_vbic_0.out", "op_0", "op_1", "op_2", "vbic_b_0", "vbic_c_0", "vbic_b_2", "vbic_c_2",
+         "frozen_op_0", "frozen_op_2"] + [f"frozen_{port}_{index}" for port in "bct" for index in (0, 2)])
     assert sorted(path.name for path in corner.folder.iterdir()) == [
-        ".spiceinit", "header.sp", "netlist.sp", "playback_vbic.out", "playback_vbic.sp"]
-    assert (corner.folder / playback.VBIC_LOG).read_bytes() == members(entry)[playback.VBIC_LOG]
+        ".spiceinit", "header.sp", "netlist.sp", "playback_frozen.cir", "playback_vbic_0.out", "playback_vbic_0.sp"]
+    assert (corner.folder / "playback_vbic_0.out").read_bytes() == members(entry)["playback_vbic_0.out"]
 
 
 def test_changed_deck_runs_afresh(tmp_path, calls, monkeypatch, capsys):
@@ -138,7 +153,7 @@ def test_changed_deck_runs_afresh(tmp_path, calls, monkeypatch, capsys):
     monkeypatch.setitem(session.SETTINGS, "max_steps", session.SETTINGS["max_steps"] + 1)
     play(corner_at(tmp_path / "b"), root)
 
-    assert calls == ["playback_vbic.sp"] * 2
+    assert calls == ["playback_vbic_0.sp"] * 2
     assert_two_keys(root, capsys)
 
 
@@ -147,7 +162,7 @@ def test_changed_point_list_runs_afresh(tmp_path, calls, capsys):
     play(corner_at(tmp_path / "a"), root)
     play(corner_at(tmp_path / "b"), root, POINTS[:2] + ((1.3, 1e-3),))
 
-    assert calls == ["playback_vbic.sp"] * 2
+    assert calls == ["playback_vbic_0.sp"] * 2
     assert_two_keys(root, capsys)
 
 
@@ -161,13 +176,13 @@ def test_changed_kit_file_runs_afresh(tmp_path, calls, capsys):
     root = tmp_path / "build"
     play(corner_at(tmp_path / "a", header), root)
     play(corner_at(tmp_path / "b", header), root)
-    assert calls == ["playback_vbic.sp"]
+    assert calls == ["playback_vbic_0.sp"]
 
     # the card file is reached only through the .include inside the library's hbt_typ section
     card = models / kit.HBT_MODELS
     card.write_bytes(card.read_bytes() + b"* edited copy\n")
     play(corner_at(tmp_path / "c", header), root)
-    assert calls == ["playback_vbic.sp"] * 2
+    assert calls == ["playback_vbic_0.sp"] * 2
     assert_two_keys(root, capsys)
 
 
@@ -186,12 +201,12 @@ def test_changed_osdi_file_runs_afresh(tmp_path, calls, capsys):
     root = tmp_path / "build"
     play(spiceinit_loading(corner_at(tmp_path / "a"), osdi), root)
     play(spiceinit_loading(corner_at(tmp_path / "b"), osdi), root)
-    assert calls == ["playback_vbic.sp"]
+    assert calls == ["playback_vbic_0.sp"]
 
     changed = Path(osdi[0])
     changed.write_bytes(changed.read_bytes() + b"\0")
     play(spiceinit_loading(corner_at(tmp_path / "c"), osdi), root)
-    assert calls == ["playback_vbic.sp"] * 2
+    assert calls == ["playback_vbic_0.sp"] * 2
     assert_two_keys(root, capsys)
 
 
@@ -207,7 +222,7 @@ def test_changed_ngspice_binary_runs_afresh(tmp_path, calls, monkeypatch, capsys
     monkeypatch.setenv("PATH", f"{same}:{os.environ['PATH']}")
     assert spice.ngspice() == str(same / "ngspice")
     play(corner_at(tmp_path / "b"), root)
-    assert calls == ["playback_vbic.sp"]
+    assert calls == ["playback_vbic_0.sp"]
 
     other = tmp_path / "other"
     other.mkdir()
@@ -215,7 +230,7 @@ def test_changed_ngspice_binary_runs_afresh(tmp_path, calls, monkeypatch, capsys
     (other / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{other}:{os.environ['PATH']}")
     play(corner_at(tmp_path / "c"), root)
-    assert calls == ["playback_vbic.sp"] * 2
+    assert calls == ["playback_vbic_0.sp"] * 2
     assert_two_keys(root, capsys)
 
 
@@ -245,9 +260,11 @@ def test_key_follows_contents_not_paths(tmp_path, calls):
     for label, header in (("a", None), ("b", None), ("hot", "* THEX playback header\n.temp 125\n"),
                           ("bcs", f"* THEX playback header\n.lib {kit.models_dir() / kit.HBT_LIBRARY} hbt_bcs\n")):
         corner = corner_at(tmp_path / label, header)
-        deck = corner.folder / "playback_vbic.sp"
+        deck = corner.folder / "playback_vbic_0.sp"
         deck.write_text(playback.vbic_deck("npn13g2_1", corner, held_out(), FREQUENCIES))
-        keys[label] = store.key(deck, corner.section, corner.temp_c)
+        frozen = corner.folder / playback.FROZEN_CIRCUIT
+        frozen.write_text(playback.frozen_deck("npn13g2_1", corner))
+        keys[label] = store.key(deck, corner.section, corner.temp_c, sourced=[frozen])
 
     assert keys["a"] == keys["b"]
     assert len({keys["a"], keys["hot"], keys["bcs"]}) == 3
@@ -336,7 +353,7 @@ def test_bad_stored_entry_runs_afresh(tmp_path, calls, capsys, change, message):
     change(entry)
     second = play(corner_at(tmp_path / "b"), root)
 
-    assert calls == ["playback_vbic.sp"] * 2
+    assert calls == ["playback_vbic_0.sp"] * 2
     assert same_results(first, second)
     assert re.search(rf"stored VBIC result {entry.name[:12]} discarded, simulating: .*{message}", capsys.readouterr().err)
     stored = store.fetch(root, entry.name.removesuffix(".tar"))
@@ -347,12 +364,12 @@ def test_stored_log_with_an_error_line_runs_afresh(tmp_path, calls, capsys):
     root = tmp_path / "build"
     play(corner_at(tmp_path / "a"), root)
     entry, = (root / store.FOLDER).iterdir()
-    log = playback.VBIC_LOG
+    log = "playback_vbic_0.out"
     change_members(entry, lambda contents: contents.update({log: contents[log] + b"Error: no such vector ic\n"}),
                    checksums=True)
     play(corner_at(tmp_path / "b"), root)
 
-    assert calls == ["playback_vbic.sp"] * 2
+    assert calls == ["playback_vbic_0.sp"] * 2
     assert "has error lines: Error: no such vector ic" in capsys.readouterr().err
 
 
@@ -367,7 +384,8 @@ def test_version_line_of_ngspice():
 def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch):
     table = grid_table(vce=(1.0, 1.4), ic=(1e-4, 1e-3))
     rule = grid.holdout_points(grid.Grid(vce=(1.0, 1.4), ic=(1e-4, 1e-3)))
-    metadata = {"holdout_points": [list(point) for point in rule], "extraction_bias": [[1.0, 1e-4]],
+    metadata = {"section": "hbt_typ", "temp_c": 27.0,
+                "holdout_points": [list(point) for point in rule], "extraction_bias": [[1.0, 1e-4]],
                 "holdout_frequencies": list(FREQUENCIES), "extraction_frequencies": [1e9], "left_out": [],
                 "grid": {"vce": [1.0, 1.4], "ic": [1e-4, 1e-3]},
                 "planned_region": {"vce": [1.0, 1.4], "ic": [1e-4, 1e-3]}}
@@ -382,10 +400,10 @@ def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch
         outputs.append(capsys.readouterr().out.splitlines())
         errors.append([point.errors for point in points])
 
-    assert decks == ["playback_vbic.sp", "playback_hybrid_0.sp"] * 2 + ["playback_hybrid_0.sp"]
-    assert outputs[1][0].startswith("VBIC reference: simulated, stored under key ")
-    assert outputs[2][0].startswith("VBIC reference: read from the store, key ")
-    assert outputs[0][0] == "VBIC reference: simulated"
+    assert decks == ["playback_vbic_0.sp", "playback_hybrid_0.sp"] * 2 + ["playback_hybrid_0.sp"]
+    assert outputs[1][0].startswith("VBIC reference, deck 0: simulated, stored under key ")
+    assert outputs[2][0].startswith("VBIC reference, deck 0: read from the store, key ")
+    assert outputs[0][0] == "VBIC reference, deck 0: simulated"
     assert outputs[0][1:] == outputs[1][1:] == outputs[2][1:]
     assert any(line.startswith("y21_error_pct = ") for line in outputs[2])
     assert errors[0] == errors[1] == errors[2]

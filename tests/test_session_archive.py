@@ -32,7 +32,7 @@ def test_archive_reads_back_as_run(finished):
     again = session.read_session(folder, VCES, ICS)
     assert [point.ic_target for point in again] == [point.ic_target for point in points]
     for first, second in zip(points, again):
-        assert np.array_equal(first.iso_y, second.iso_y)
+        assert np.array_equal(first.frozen_y, second.frozen_y)
         assert np.array_equal(first.sh_y, second.sh_y)
         assert np.array_equal(first.gummel["ic"], second.gummel["ic"])
         assert (first.vbe, first.ic, first.rise) == (second.vbe, second.ic, second.rise)
@@ -53,8 +53,8 @@ def test_archive_without_a_member_fails(finished, tmp_path):
     folder, _ = finished
     copy = tmp_path / "copy"
     subprocess.run(["cp", "-r", str(folder), str(copy)], check=True)
-    subprocess.run(["tar", "--delete", "-f", session.ARCHIVE, "iso_b_1"], cwd=copy, check=True)
-    with pytest.raises(spice.SpiceError, match="iso_b_1"):
+    subprocess.run(["tar", "--delete", "-f", session.ARCHIVE, "frozen_b_1"], cwd=copy, check=True)
+    with pytest.raises(spice.SpiceError, match="frozen_b_1"):
         session.read_session(copy, VCES, ICS)
 
 
@@ -76,7 +76,7 @@ def archive_with(folder, name, kind=tarfile.REGTYPE):
 @pytest.mark.parametrize("name, kind, message", [
     ("../outside", tarfile.REGTYPE, r"holds '\.\./outside', which lies outside its folder"),
     ("/absolute", tarfile.REGTYPE, r"holds '/absolute', which lies outside its folder"),
-    ("iso_b_0/../../outside", tarfile.REGTYPE, r"which lies outside its folder"),
+    ("frozen_b_0/../../outside", tarfile.REGTYPE, r"which lies outside its folder"),
     ("link", tarfile.SYMTYPE, r"holds 'link', which is not a regular file or folder"),
     ("hard", tarfile.LNKTYPE, r"holds 'hard', which is not a regular file or folder"),
 ], ids=["parent", "absolute", "nested_parent", "symbolic_link", "hard_link"])
@@ -89,7 +89,7 @@ def test_unsafe_member_fails(tmp_path, name, kind, message):
 
 
 def test_plain_members_unpack(tmp_path):
-    folder = archive_with(tmp_path / "session", "iso_b_0")
+    folder = archive_with(tmp_path / "session", "frozen_b_0")
     with session.unpacked(folder) as outputs:
-        assert sorted(path.name for path in outputs.iterdir()) == ["iso_b_0", "op_0"]
+        assert sorted(path.name for path in outputs.iterdir()) == ["frozen_b_0", "op_0"]
         assert (outputs / "op_0").read_bytes() == b" 0 1\n"

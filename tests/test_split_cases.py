@@ -39,9 +39,12 @@ def carried_cell(case):
     return written, extracted
 
 
+# Extracted from the frozen device, the hbt_bcs corner's split flips less, and the cell's corners as
+# extracted play its point at 1.5% in Y22 (5.6% against the earlier reference), so only the hbt_wcs
+# point still shows the miss that the carry mends (7.3% as extracted).
 @pytest.mark.spice
-@pytest.mark.parametrize("name", ["split_case_bcs_125c.json", "split_case_wcs_125c.json"])
-def test_point_plays_within_the_bound_with_the_split_carried(name, tmp_path):
+@pytest.mark.parametrize("name, shows_miss", [("split_case_bcs_125c.json", False), ("split_case_wcs_125c.json", True)])
+def test_point_plays_within_the_bound_with_the_split_carried(name, shows_miss, tmp_path):
     case = arithmetic_case.load(CASES / name)
     written, extracted = carried_cell(case)
     vce, ic = case["point"]
@@ -52,11 +55,11 @@ def test_point_plays_within_the_bound_with_the_split_carried(name, tmp_path):
 
     frequencies = np.array(case["holdout_frequencies"])
     corner = playback.local_corner(case["section"], case["temp_c"], tmp_path)
-    y_vbic = playback.run_vbic(case["device"], corner, points[:1], frequencies)[0]
+    y_vbic = playback.run_vbic(case["device"], corner, points[:1], frequencies)[0].y
     y_model = playback.run_hybrid(case["device"], corner.label, corner.folder, points, frequencies)
     carried, as_extracted = (playback.worst_errors(y_model[index], y_vbic) for index in (0, 1))
 
     # the miss that the carry mends shows with the corners as extracted
-    assert as_extracted["y22"] > BOUND
+    assert (as_extracted["y22"] > BOUND) == shows_miss
     assert max(carried.values()) <= BOUND, {key: f"{100 * value:.2f}%" for key, value in carried.items()}
     assert math.isfinite(max(carried.values()))

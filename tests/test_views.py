@@ -38,9 +38,12 @@ def test_both_files_are_written(views):
 def test_vbic_file_against_hand_conversion(views):
     point, _, folder, _ = views
     sweep = touchstone.read(folder / "vbic_v1200mv_i0p001a.s2p")
-    index = int(np.argmin(np.abs(point.sh_frequency - 10e9)))
-    s21, s12 = s21_s12_by_hand(point.sh_y[index])
-    assert abs(sweep.frequency[index] / point.sh_frequency[index] - 1) < 1e-8
+    # reference from 1 GHz up
+    start = int(np.argmax(point.frozen_frequency >= 1e9))
+    index = int(np.argmin(np.abs(point.frozen_frequency - 10e9)))
+    s21, s12 = s21_s12_by_hand(point.reference_y[index])
+    assert abs(sweep.frequency[index - start] / point.frozen_frequency[index] - 1) < 1e-8
+    index -= start
     assert abs(sweep.s[index, 1, 0] / s21 - 1) < 1e-7
     assert abs(sweep.s[index, 0, 1] / s12 - 1) < 1e-7
     assert abs(s21) > 10 * abs(s12)
@@ -51,8 +54,9 @@ def test_model_file_against_ngspice(views, tmp_path):
     point, result, folder, _ = views
     sweep = touchstone.read(folder / "hpi_v1200mv_i0p001a.s2p")
     elements = {name: result.row[name] for name in model.MODEL_ELEMENTS}
+    start = int(np.argmax(point.frozen_frequency >= 1e9))
     band = slice(20, 56)
-    frequencies = point.sh_frequency[band]
+    frequencies = point.frozen_frequency[start:][band]
     played = playback.Point(0, point.vce, point.ic_target, elements=elements)
     y = playback.run_hybrid("npn13g2_1", "views", tmp_path, [played], frequencies)[0]
     simulated = twoport.s_from_z(twoport.z_from_y(y))

@@ -9,7 +9,7 @@ import pytest
 
 from thex import cli, extraction, pending, report, run, session, windows
 
-# 40 points per decade, as the isothermal sweep
+# 40 points per decade, as the frozen sweep
 FREQUENCY = 1e3 * 10 ** (np.arange(200) / 40)
 
 

@@ -183,6 +183,16 @@ def command_benchmark(arguments):
     return 0
 
 
+def command_transient(arguments):
+    from . import transient
+    started = time.perf_counter()
+    checks = transient.check_all(arguments.frequency, arguments.build, arguments.device)
+    print("\n".join(transient.table_lines(checks)))
+    print(transient.verdict(checks))
+    print(f"{len(checks)} points in {time.perf_counter() - started:.1f} s")
+    return 0 if all(check.passed for check in checks) else 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="thex", description="hybrid-pi extraction of npn13G2 from the kit's VBIC model")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -238,6 +248,13 @@ def main(argv=None):
     _corner_arguments(bench)
     bench.add_argument("--runs", type=int, default=3, help="extractions to take the median over")
     bench.set_defaults(handler=command_benchmark)
+
+    check = commands.add_parser("transient", help="check the self-heated reference against a transient of the device")
+    check.add_argument("--device", default="npn13g2_1")
+    check.add_argument("--frequency", type=float, default=5e9,
+                       help="drive frequency, Hz; the nearest frequency of the frozen sweep is used (default: 5e9)")
+    check.add_argument("--build", type=Path, default=run.BUILD, help="folder of the runs (default: build)")
+    check.set_defaults(handler=command_transient)
 
     arguments = parser.parse_args(argv)
     try:

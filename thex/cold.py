@@ -257,8 +257,8 @@ def write_decks(folder, setup, instance, title, vces):
                               substrate=substrate, instance=instance, prefix=prefix, vectors=vectors,
                               vbes=session.number_list(BASE_SWEEP), vces=session.number_list(vces),
                               points_per_decade=settings["points_per_decade"], band_start=repr(BAND[0]),
-                              band_stop=repr(BAND[1]), sweep_start=settings["iso_start"],
-                              sweep_stop=settings["iso_stop"])
+                              band_stop=repr(BAND[1]), sweep_start=settings["frozen_start"],
+                              sweep_stop=settings["frozen_stop"])
         (folder / f"cold{'_tied' if prefix else ''}.sp").write_text(deck)
 
 

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import closed_forms as forms
 from . import cold, grid, gummel, hybrid, kit, readings, twoport, windows
+from . import extrinsic as extrinsic_module
 
 # search ranges of the windows
 P1_TOP = 10e9
@@ -16,7 +17,7 @@ TAU_BOTTOM = 1e9
 # stretch where go dominates is also a straight line and would otherwise win.
 CROSSOVER_MARGIN = 30.0
 
-# top of the low-frequency readings of gbc and gav: the lowest decade of the isothermal sweep
+# top of the low-frequency readings of gbc and gav: the lowest decade of the frozen sweep
 LOW_TOP = 10e3
 MAX_CORRECTIONS = 20
 CORRECTION_STOP = 1e-9
@@ -510,21 +511,23 @@ class PointExtraction:
         return elements
 
 
-def deembedded(point, extrinsic, substrate=None):
-    """The intrinsic Z of a reachable bias point: its isothermal Y less the overlaps, the access
-    resistances and the substrate branch at the point's collector-substrate voltage."""
+def deembedded(point, extrinsic, substrate=None, access=None):
+    """The intrinsic Z of a reachable bias point: the frozen device's Y less the overlaps, the access
+    resistances at the point's junction temperature and the substrate branch at its
+    collector-substrate voltage."""
     measured = extrinsic.cold
+    access = access or extrinsic.at(point.rise)
     if substrate is None:
-        substrate = measured.substrate.at(point.vce - point.iso_op["ic"] * extrinsic.rc, point.iso_frequency)
-    return twoport.deembed_parasitics(point.iso_y, point.iso_frequency, measured.cbep, measured.cbcp, extrinsic.rb,
-                                      extrinsic.rc, substrate, extrinsic.re)
+        substrate = measured.substrate.at(point.vce - point.frozen_op["ic"] * access["rc"], point.frozen_frequency)
+    return twoport.deembed_parasitics(point.frozen_y, point.frozen_frequency, measured.cbep, measured.cbcp,
+                                      access["rb"], access["rc"], substrate, access["re"])
 
 
 def extract_point(point, extrinsic, temp_c):
     """One row of the element table from a bias point of the session."""
     row = {"vce": point.vce, "ic_target": point.ic_target, "reachable": point.reachable, "saturated": False,
            "steps": point.steps, "vbe": point.vbe, "ic": point.ic, "ib": point.ib, "ie": point.ie,
-           "isub": point.isub, "rise": point.rise, "rb": extrinsic.rb, "rc": extrinsic.rc, "re": extrinsic.re}
+           "isub": point.isub, "rise": point.rise, "rb": math.nan, "rc": math.nan, "re": math.nan}
     for name in ("ne", "nf", "rbe", "gmo", "p1", "p2", "p3", "p4") + INTRINSIC + LOW_FREQUENCY + hybrid.PARASITICS:
         row[name] = math.nan
     if not point.reachable:
@@ -535,33 +538,41 @@ def extract_point(point, extrinsic, temp_c):
     row["gain"] = point.ic / point.ib if point.ib else math.inf
     row["saturated"] = grid.saturated(point.ic, point.ib)
 
+    # access resistances at the junction's temperature
+    try:
+        access = extrinsic.at(point.rise)
+    except extrinsic_module.ExtrinsicError as error:
+        return PointResult(row, [("extrinsic", str(error))])
+    rb, rc, re = access["rb"], access["rc"], access["re"]
+    row.update(rb=rb, rc=rc, re=re)
     tj = temp_c + point.rise
     thermal = kit.thermal_voltage(tj)
-    ic, ib, ie = point.iso_op["ic"], point.iso_op["ib"], point.iso_op["ie"]
-    vbe_int = gummel.intrinsic_vbe(point.vbe, ib, ie, extrinsic.rb, extrinsic.re)
+    ic, ib, ie = point.frozen_op["ic"], point.frozen_op["ib"], point.frozen_op["ie"]
+    vbe_int = gummel.intrinsic_vbe(point.vbe, ib, ie, rb, re)
     try:
-        ne, nf, used = gummel.local_coefficients(point.gummel, vbe_int, extrinsic.rb, extrinsic.re, thermal)
+        ne, nf, used = gummel.local_coefficients(point.gummel, vbe_int, rb, re, thermal)
     except gummel.GummelError as error:
         return PointResult(row, [("gummel", str(error))])
     rbe = ne * thermal / ib
     gmo = ic / (nf * thermal)
-    row.update(tj=tj, vbe_int=vbe_int, ne=ne, nf=nf, rbe=rbe, gmo=gmo, gummel_points=used)
+    row.update(tj=tj, vbe_int=vbe_int, ne=ne, nf=nf, rbe=rbe, gmo=gmo, gummel_points=used,
+               gm_card=point.frozen_op["gm"])
 
     # parasitics in the paper's order; the substrate branch at this point's collector-substrate voltage
     measured = extrinsic.cold
     if measured is None:
         return PointResult(row, [("parasitics", "no cold bench result to de-embed")])
-    vcs = point.vce - ic * extrinsic.rc
+    vcs = point.vce - ic * rc
     try:
-        substrate = measured.substrate.at(vcs, point.iso_frequency)
-        network = measured.substrate.network_at(vcs, point.iso_frequency)
+        substrate = measured.substrate.at(vcs, point.frozen_frequency)
+        network = measured.substrate.network_at(vcs, point.frozen_frequency)
     except cold.ColdError as error:
         return PointResult(row, [("parasitics", str(error))])
     row.update(vcs=vcs, cbep=measured.cbep, cbcp=measured.cbcp, sub_cj=network["junction"],
                sub_rs=network["series"], sub_rp=network["parallel"], sub_cp=network["shunt"],
                sub_fit_error=network["worst_error"])
-    z = deembedded(point, extrinsic, substrate)
-    extraction = PointExtraction(point.iso_frequency, z, gmo, rbe)
+    z = deembedded(point, extrinsic, substrate, access)
+    extraction = PointExtraction(point.frozen_frequency, z, gmo, rbe)
     elements = extraction.run()
     # P1 to P4 as the paper reads them, from the expressions as printed
     for name, window in getattr(extraction, "first", {}).items():

@@ -1,8 +1,9 @@
 """Extrinsic elements: flybacks for RE and Rc, hot Z for Rb, then the cold bench for the overlaps and the
 substrate branch."""
 
+import math
 import shutil
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -12,16 +13,46 @@ from . import cold, kit, session, spice
 FLYBACK_BASE_CURRENTS = ("0.1m", "1m", "0.05m")
 HOT_BASE_CURRENTS = (1e-3, 2e-3, 5e-3)
 HOT_FREQUENCY = "1meg"
+# bench rises, past the grid's largest (105 K)
+RISES = (0.0, 25.0, 50.0, 75.0, 100.0, 125.0)
+
+
+class ExtrinsicError(ValueError):
+    pass
 
 
 @dataclass
 class Extrinsic:
+    """The access resistances at the ambient (rise 0), which the card comparison reads, and at every
+    rise of the benches, from which each bias point takes its own."""
     rb: float
     rc: float
     re: float
     card: dict
     substrate_share: float
     cold: object = None
+    rises: tuple = ()
+    by_rise: dict = field(default_factory=dict)
+
+    def at(self, rise):
+        """Rb, Rc and RE at a junction rise, linear between the benches' rises; no extrapolation."""
+        return at_rise(self.rises, self.by_rise, rise)
+
+
+def at_rise(rises, by_rise, rise):
+    rises = np.asarray(rises, dtype=float)
+    if not (rises.size >= 2 and np.all(np.diff(rises) > 0)):
+        raise ExtrinsicError(f"the benches' rises {list(rises)} are not at least two rising values")
+    if not (math.isfinite(rise) and rises[0] <= rise <= rises[-1]):
+        raise ExtrinsicError(f"a junction rise of {rise:g} K lies outside the benches' {rises[0]:g} K to "
+                             f"{rises[-1]:g} K")
+    values = {}
+    for name in ("rb", "rc", "re"):
+        column = np.asarray(by_rise[name], dtype=float)
+        if column.shape != rises.shape or not np.all(np.isfinite(column)):
+            raise ExtrinsicError(f"{name} has no finite value at every rise of the benches")
+        values[name] = float(np.interp(rise, rises, column))
+    return values
 
 
 def fit_flyback(voltage, current, temp_c):
@@ -46,8 +77,9 @@ def measure(device, section, temp_c, folder, top=None):
     """The extrinsic benches of one corner; top is the highest Vce that the cold bench must reach."""
     fields = session.fields_for(device, section, temp_c)
     start, stop, step = FLYBACK_BASE_CURRENTS
-    fields.update({"ib_start": start, "ib_stop": stop, "ib_step": step,
-                   "ib_values": session.number_list(HOT_BASE_CURRENTS), "frequency": HOT_FREQUENCY})
+    fields.update({"ib_start": start, "ib_stop": stop, "ib_step": step, "rises": session.number_list(RISES),
+                   "ib_values": session.number_list(HOT_BASE_CURRENTS), "frequency": HOT_FREQUENCY,
+                   **{name: session.SETTINGS[name] for name in ("reltol", "vntol", "abstol")}})
     work = session.fresh_folder(folder)
     try:
         shutil.copy(session.CELLS / fields["wrapper"], work / fields["wrapper"])
@@ -64,24 +96,32 @@ def measure(device, section, temp_c, folder, top=None):
     return result
 
 
-def read(folder, temp_c):
+def read(folder, temp_c, rises=RISES):
     folder = Path(folder)
-    _, flyback = spice.read_table(folder / "flyback_re", columns=4)
-    base_current, vce, emitter_current, substrate_current = flyback.T
-    re = fit_flyback(vce, emitter_current, temp_c)
-    share = float(substrate_current[-1] / base_current[-1])
+    by_rise = {"rb": [], "rc": [], "re": [], "substrate_share": []}
+    for number, rise in enumerate(rises):
+        junction = temp_c + rise
+        _, flyback = spice.read_table(folder / f"flyback_re_{number}", columns=4)
+        base_current, vce, emitter_current, substrate_current = flyback.T
+        by_rise["re"].append(fit_flyback(vce, emitter_current, junction))
+        by_rise["substrate_share"].append(float(substrate_current[-1] / base_current[-1]))
 
-    _, flyback = spice.read_table(folder / "flyback_rc", columns=4)
-    _, vec, collector_current, _ = flyback.T
-    rc = fit_flyback(vec, collector_current, temp_c)
+        _, flyback = spice.read_table(folder / f"flyback_rc_{number}", columns=4)
+        _, vec, collector_current, _ = flyback.T
+        by_rise["rc"].append(fit_flyback(vec, collector_current, junction))
 
-    differences = []
-    for index in range(len(HOT_BASE_CURRENTS)):
-        _, (z11, _) = spice.read_complex(folder / f"hotz_b_{index}", 2)
-        _, (z12, _) = spice.read_complex(folder / f"hotz_c_{index}", 2)
-        differences.append(float((z11[0] - z12[0]).real))
-    rb = hot_rb(HOT_BASE_CURRENTS, differences)
-    return Extrinsic(rb=rb, rc=rc, re=re, card={}, substrate_share=share)
+        differences = []
+        for current in range(len(HOT_BASE_CURRENTS)):
+            index = number * len(HOT_BASE_CURRENTS) + current
+            _, (z11, _) = spice.read_complex(folder / f"hotz_b_{index}", 2)
+            _, (z12, _) = spice.read_complex(folder / f"hotz_c_{index}", 2)
+            differences.append(float((z11[0] - z12[0]).real))
+        by_rise["rb"].append(hot_rb(HOT_BASE_CURRENTS, differences))
+    if float(rises[0]) != 0.0:
+        raise ExtrinsicError(f"the benches' first rise is {rises[0]:g} K, not the ambient")
+    return Extrinsic(rb=by_rise["rb"][0], rc=by_rise["rc"][0], re=by_rise["re"][0], card={},
+                     substrate_share=by_rise["substrate_share"][0], rises=tuple(float(rise) for rise in rises),
+                     by_rise=by_rise)
 
 
 def read_cold(folder, rc, temp_c, section, vces):

@@ -70,21 +70,28 @@ def cell_centres(grid):
 QUARTERS = ((0.25, 0.25), (0.25, 0.75), (0.75, 0.25), (0.75, 0.75))
 
 
-def quarter_points(grid, flipped=()):
-    """Points halfway from each cell's centre to a corner.
+def quarter_points(grid):
+    """The four points halfway from each cell's centre to its corners.
 
-    A cell (i, j) takes the corner (i mod 2, j mod 2), so any two by two block of cells looks towards
-    all four corners. A cell with a corner in flipped (grid points whose Cbc or Cc is negative) takes
-    all four.
+    One point per cell, taken in turn, missed a cell whose error grows towards one corner (hbt_typ
+    at 125 C, 2.0 V to 2.1 V, 1.78 mA to 2.37 mA), so every cell holds all four.
     """
-    flipped = {(float(vce), float(ic)) for vce, ic in flipped}
     points = []
-    for i, (vce_low, vce_high) in enumerate(zip(grid.vce, grid.vce[1:])):
-        for j, (ic_low, ic_high) in enumerate(zip(grid.ic, grid.ic[1:])):
-            corners = {(vce, ic) for vce in (vce_low, vce_high) for ic in (ic_low, ic_high)}
-            chosen = QUARTERS if corners & flipped else (QUARTERS[2 * (i % 2) + j % 2],)
-            points += [(_inside(vce_low, vce_high, u), _inside(ic_low, ic_high, t, log=True)) for u, t in chosen]
+    for vce_low, vce_high in zip(grid.vce, grid.vce[1:]):
+        for ic_low, ic_high in zip(grid.ic, grid.ic[1:]):
+            points += [(_inside(vce_low, vce_high, u), _inside(ic_low, ic_high, t, log=True)) for u, t in QUARTERS]
     return points
+
+
+# Held-out points played by name at one model, each where a cell's error grew towards a corner
+# that the rule's points did not reach.
+NAMED = {
+    ("hbt_typ", 125.0): ((2.075, 2.2e-3), (2.09, 2.0e-3)),
+}
+
+
+def named_points(section, temp_c):
+    return list(NAMED.get((section, float(temp_c)), ()))
 
 
 def last_interval_points(grid):
@@ -95,9 +102,11 @@ def last_interval_points(grid):
             (_inside(grid.vce[middle], grid.vce[middle + 1], 0.5), _inside(grid.ic[-2], grid.ic[-1], 0.75, log=True))]
 
 
-def holdout_points(grid, flipped=()):
-    """The centre and the quarter points of every cell, then the last intervals' points, each once."""
-    points = cell_centres(grid) + quarter_points(grid, flipped) + last_interval_points(grid)
+def holdout_points(grid, named=()):
+    """The centre and the four quarter points of every cell, the last intervals' points, and the
+    named points, each once."""
+    points = cell_centres(grid) + quarter_points(grid) + last_interval_points(grid)
+    points += [(float(vce), float(ic)) for vce, ic in named]
     return list(dict.fromkeys(points))
 
 

@@ -1,4 +1,4 @@
-"""Local emission coefficients NE and NF from the isothermal forward Gummel sweep."""
+"""Local emission coefficients NE and NF from the frozen device's forward Gummel sweep."""
 
 import numpy as np
 

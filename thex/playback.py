@@ -12,12 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arithmetic, grid, kit, model, run, session, spice, split, store, twoport
+from . import arithmetic, grid, kit, model, run, session, spice, store, thermal, twoport
 from .accuracy import CLASSES, FLOOR_SHARE, FLOOR_SIEMENS, class_errors, worst_errors
 
 MATCH = 1e-9
-VBIC_LOG = "playback_vbic.out"
-METADATA_KEYS = ("grid", "extraction_bias", "extraction_frequencies", "holdout_points", "holdout_frequencies",
+FROZEN_CIRCUIT = "playback_frozen.cir"
+METADATA_KEYS = ("section", "temp_c", "grid", "extraction_bias", "extraction_frequencies", "holdout_points", "holdout_frequencies",
                  "left_out", "planned_region")
 
 
@@ -47,6 +47,7 @@ class Point:
     unserved: bool = False
     beyond: bool = False
     errors: dict = field(default_factory=dict)
+    ngspice_errors: dict = field(default_factory=dict)
 
     @property
     def label(self):
@@ -96,9 +97,9 @@ def check_disjoint(metadata):
         raise PlaybackError("\n".join(clashes))
 
 
-def check_holdout(metadata, flipped):
+def check_holdout(metadata):
     """Held-out points strictly inside the grid, on no grid line, and exactly the list that the rule
-    gives for the grid and the grid points whose extracted Cbc or Cc is negative."""
+    gives for the grid and the model's named points."""
     final = grid.Grid(tuple(metadata["grid"]["vce"]), tuple(metadata["grid"]["ic"]))
     problems = []
     listed = [(float(vce), float(ic)) for vce, ic in metadata["holdout_points"]]
@@ -108,7 +109,7 @@ def check_holdout(metadata, flipped):
             problems.append(f"{where} is not inside the grid")
         elif grid.on_grid_line(final, vce, ic):
             problems.append(f"{where} lies on a grid line")
-    expected = grid.holdout_points(final, flipped)
+    expected = grid.holdout_points(final, grid.named_points(metadata["section"], metadata["temp_c"]))
     missing, extra = set(expected) - set(listed), set(listed) - set(expected)
     if missing or extra:
         problems.append(f"the held-out list is not the rule's for this grid and table: {len(missing)} of its "
@@ -189,19 +190,28 @@ def _first(frequency, y, count):
     return frequency[:count], y[:count]
 
 
+def _vbic_fields(device, corner):
+    info = session.DEVICES[device]
+    return dict(device=device, corner=corner.label, header=corner.header, netlist=corner.netlist,
+                frozen=info["frozen"], instance=info["instance"], gm_param=f"{info['instance']}[gm]",
+                thermal_node=info["thermal"], vbe_start=session.start_vbe(corner.temp_c),
+                **{name: session.SETTINGS[name] for name in ("max_steps", "rel_tol", "max_step", "vbe_limit", "reltol",
+                                                            "vntol", "abstol")})
+
+
 def vbic_deck(device, corner, points, frequencies):
     """Points in the order given, which should be by vce then ic: each new vce starts a fresh search."""
     fresh = [1 if number == 0 or point.vce != points[number - 1].vce else 0
              for number, point in enumerate(points)]
     return session.render(
-        "playback_vbic.sp", device=device, corner=corner.label, header=corner.header, netlist=corner.netlist,
-        count=len(points), indices=" ".join(str(point.index) for point in points),
+        "playback_vbic.sp", count=len(points), indices=" ".join(str(point.index) for point in points),
         vces=" ".join(f"{point.vce:.9g}" for point in points),
         targets=" ".join(f"{point.ic:.9g}" for point in points), fresh=" ".join(map(str, fresh)),
-        gm_param=f"{session.DEVICES[device]['instance']}[gm]", thermal_node=session.DEVICES[device]["thermal"],
-        vbe_start=session.start_vbe(corner.temp_c),
-        **{name: session.SETTINGS[name] for name in ("max_steps", "rel_tol", "max_step", "vbe_limit")},
-        **_sweep(frequencies))
+        **_vbic_fields(device, corner), **_sweep(frequencies))
+
+
+def frozen_deck(device, corner):
+    return session.render("playback_frozen.cir", **_vbic_fields(device, corner))
 
 
 def hybrid_deck(device, corner_label, points, frequencies, table="hybrid"):
@@ -228,8 +238,17 @@ def hybrid_columns(points):
 
 # runs
 
+@dataclass
+class Reference:
+    """The VBIC side of a point: the self-heated reference that the gate uses, and ngspice's own
+    self-heated AC, which gates nothing."""
+    y: np.ndarray
+    ngspice: np.ndarray
+    loop_gain: float
+
+
 def read_vbic(folder, points, frequencies, log, source=None):
-    """Y by point index of a finished VBIC run, None where unreached, with the reasons of the
+    """The VBIC side by point index of a finished run, None where unreached, with the reasons of the
     unreached points; the points are left as they are until every file has been read. source, when
     given, turns a file name into what spice.read_table reads in place of the file in folder."""
     source = source or (lambda name: Path(folder) / name)
@@ -239,8 +258,8 @@ def read_vbic(folder, points, frequencies, log, source=None):
 
     results, reasons = {}, {}
     for point in points:
-        _, op = spice.read_table(source(f"op_{point.index}"), columns=5)
-        vce, target, vbe, ic = op[0, 1:]
+        _, op = spice.read_table(source(f"op_{point.index}"), columns=7)
+        vce, target, vbe, ic, rise, power = op[0, 1:]
         if not (same(vce, point.vce) and abs(target / point.ic - 1) < 1e-6):
             raise PlaybackError(f"{folder}/op_{point.index}: bias ({vce:g} V, {target:g} A) where "
                                 f"{point.label} was expected")
@@ -248,20 +267,44 @@ def read_vbic(folder, points, frequencies, log, source=None):
             results[point.index] = None
             reasons[point.index] = f"the VBIC bias search did not reach it (last Vbe {vbe:.4f} V, Ic {ic:.4g} A)"
             continue
-        frequency, y = _first(*session.read_two_port(folder, "vbic", point.index, source), len(frequencies))
+        frequency, ngspice_y = _first(*session.read_two_port(folder, "vbic", point.index, source), len(frequencies))
         check_frequencies(frequency, frequencies, f"VBIC at {point.label}")
-        results[point.index] = y
+        names, frozen = spice.read_table(source(f"frozen_op_{point.index}"), columns=3)
+        session.check_names(names[1:], ("ic_frozen", "it_frozen"), f"{folder}/frozen_op_{point.index}")
+        frequency3, y3 = session.read_three_port(folder, "frozen", point.index, source)
+        frequency3, y3 = _first(frequency3, y3, len(frequencies))
+        check_frequencies(frequency3, frequencies, f"frozen VBIC at {point.label}")
+        problem = session.frozen_mismatch(ic, frozen[0, 1])
+        if problem is None:
+            try:
+                closure = _closure(frequency3, y3, rise, power)
+            except thermal.ThermalError as error:
+                problem = str(error)
+        if problem is not None:
+            results[point.index] = None
+            reasons[point.index] = problem
+            continue
+        results[point.index] = Reference(closure.y, ngspice_y, closure.loop_gain)
     return results, reasons
 
 
-def vbic_outputs(results):
-    """Files that the VBIC deck writes: every point's bias, and the two sweeps of a reached one."""
+def _closure(frequency, y3, rise, power):
+    if not (rise > 0 and power > 0):
+        raise thermal.ThermalError(f"rise {rise:g} K and power {power:g} W do not give a thermal conductance")
+    capacitance = thermal.capacitance_of(frequency, y3[:, 2, 2])
+    return thermal.close(y3, frequency, power / rise, capacitance)
+
+
+def vbic_outputs(results, log):
+    """Files that a VBIC deck writes: every point's bias, the sweeps of a reached one, and its log."""
     names = [f"op_{index}" for index in results]
     names += [f"vbic_{port}_{index}" for index, y in results.items() if y is not None for port in "bc"]
-    return names + [VBIC_LOG]
+    names += [f"frozen_op_{index}" for index, y in results.items() if y is not None]
+    names += [f"frozen_{port}_{index}" for index, y in results.items() if y is not None for port in "bct"]
+    return names + [log]
 
 
-def _read_stored(root, name, corner, points, frequencies):
+def _read_stored(root, name, corner, points, frequencies, log):
     """A stored result, parsed and checked exactly as a fresh run's; None where there is none.
     An entry that fails any check is discarded, so the caller runs ngspice."""
     archive = store.entry(root, name)
@@ -275,12 +318,12 @@ def _read_stored(root, name, corner, points, frequencies):
                 raise store.StoreError(f"{archive} has no {file}")
             return spice.Text(members[file], f"{archive}/{file}")
 
-        stdout, mark, stderr = source(VBIC_LOG).read().partition(spice.STDERR_MARK)
+        stdout, mark, stderr = source(log).read().partition(spice.STDERR_MARK)
         problems = spice.problem_lines(stdout + "\n" + stderr)
         if not mark or problems:
-            raise store.StoreError(f"stored log {VBIC_LOG} is cut short or has error lines: {'; '.join(problems[:5])}")
+            raise store.StoreError(f"stored log {log} is cut short or has error lines: {'; '.join(problems[:5])}")
         results, reasons = read_vbic(archive, points, frequencies, stdout, source)
-        if sorted(members) != sorted(vbic_outputs(results)):
+        if sorted(members) != sorted(vbic_outputs(results, log)):
             raise store.StoreError("the stored files are not those that the deck writes")
     except (store.StoreError, PlaybackError, spice.SpiceError, OSError, ValueError, IndexError, KeyError) as error:
         print(f"stored VBIC result {name[:12]} discarded, simulating: {error}", file=sys.stderr)
@@ -288,38 +331,66 @@ def _read_stored(root, name, corner, points, frequencies):
         return None
 
     # the stored log stands in the run folder where a fresh run leaves its own
-    (corner.folder / VBIC_LOG).write_text(members[VBIC_LOG])
+    (corner.folder / log).write_text(members[log])
     return results, reasons
 
 
-def run_vbic(device, corner, points, frequencies, store_root=None):
-    """Bias search and self-heated AC at each point; Y by point index, None where unreached.
+# ngspice 45 drops the values of a control-block list on a line of more than about 10,000 characters
+# (a list of 1000 currents came back empty), so the VBIC side runs in decks of whole Vce rows, each
+# of at most this many points.
+VBIC_POINTS = 240
 
-    With store_root, a stored result of the same key is read in place of the ngspice run, and a
-    fresh run is stored there.
-    """
+
+def vbic_chunks(points, size=VBIC_POINTS):
+    """The points by vce then ic, in decks of whole vce rows where a row fits; a longer row is cut."""
     points = sorted(points, key=lambda point: (point.vce, point.ic))
-    deck = corner.folder / "playback_vbic.sp"
-    deck.write_text(vbic_deck(device, corner, points, frequencies))
-    name = stored = None
-    if store_root is not None:
-        name = store.key(deck, corner.section, corner.temp_c)
-        stored = _read_stored(store_root, name, corner, points, frequencies)
+    rows = [[point for point in points if point.vce == vce] for vce in dict.fromkeys(point.vce for point in points)]
+    chunks, current = [], []
+    for row in rows:
+        for start in range(0, len(row), size):
+            part = row[start:start + size]
+            if current and len(current) + len(part) > size:
+                chunks.append(current)
+                current = []
+            current += part
+    if current:
+        chunks.append(current)
+    return chunks
 
-    if stored is not None:
-        results, reasons = stored
-        print(f"VBIC reference: read from the store, key {name[:12]}")
-    else:
-        log = spice.run(corner.folder, deck.name)
-        results, reasons = read_vbic(corner.folder, points, frequencies, log)
-        note = ""
-        if name is not None:
-            try:
-                store.save(store_root, name, vbic_outputs(results), corner.folder)
-                note = f", stored under key {name[:12]}"
-            except OSError as error:
-                print(f"VBIC result not stored: {error}", file=sys.stderr)
-        print(f"VBIC reference: simulated{note}")
+
+def run_vbic(device, corner, points, frequencies, store_root=None):
+    """Bias search, frozen AC and ngspice's self-heated AC at each point; a Reference by point index,
+    None where unreached or where the frozen device is not the self-heated one.
+
+    With store_root, a stored result of the same key is read in place of each deck's ngspice run,
+    and a fresh run is stored there.
+    """
+    frozen = corner.folder / FROZEN_CIRCUIT
+    frozen.write_text(frozen_deck(device, corner))
+    results, reasons = {}, {}
+    for number, chunk in enumerate(vbic_chunks(points)):
+        deck = corner.folder / f"playback_vbic_{number}.sp"
+        deck.write_text(vbic_deck(device, corner, chunk, frequencies))
+        log = f"{deck.stem}.out"
+        name = stored = None
+        if store_root is not None:
+            name = store.key(deck, corner.section, corner.temp_c, sourced=[frozen])
+            stored = _read_stored(store_root, name, corner, chunk, frequencies, log)
+        if stored is not None:
+            found, why = stored
+            print(f"VBIC reference, deck {number}: read from the store, key {name[:12]}")
+        else:
+            found, why = read_vbic(corner.folder, chunk, frequencies, spice.run(corner.folder, deck.name))
+            note = ""
+            if name is not None:
+                try:
+                    store.save(store_root, name, vbic_outputs(found, log), corner.folder)
+                    note = f", stored under key {name[:12]}"
+                except OSError as error:
+                    print(f"VBIC result not stored: {error}", file=sys.stderr)
+            print(f"VBIC reference, deck {number}: simulated{note}")
+        results.update(found)
+        reasons.update(why)
 
     for point in points:
         if point.index in reasons:
@@ -390,6 +461,9 @@ def figures(points, y_floor, frequencies, table, metadata, element_grid=None):
     if not counted:
         raise PlaybackError("no held-out point was played back outside the left-out regions")
     result = {f"{name}_error_pct": 100 * max(point.errors[name] for point in counted) for name in CLASSES}
+    # against ngspice's own AC, gating nothing
+    result.update({f"{name}_ngspice_ac_error_pct": 100 * max(point.ngspice_errors[name] for point in counted)
+                   for name in CLASSES})
     result.update({f"{name}_floor_pct": value for name, value in floor_pct(y_floor).items()})
     result.update({
         "band_low_ghz": float(min(frequencies)) / 1e9,
@@ -427,7 +501,8 @@ def write_csv(path, points):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(["vce", "ic", "vce_lo", "vce_hi", "ic_lo", "ic_hi", "left_out", "status"]
-                        + [f"{name}_error_pct" for name in CLASSES] + ["reason"])
+                        + [f"{name}_error_pct" for name in CLASSES]
+                        + [f"{name}_ngspice_ac_error_pct" for name in CLASSES] + ["reason"])
         for point in points:
             if point.cell is not None:
                 (vce_lo, ic_lo), _, _, (vce_hi, ic_hi) = point.cell
@@ -435,6 +510,7 @@ def write_csv(path, points):
             else:
                 cell = ["", "", "", ""]
             errors = [f"{100 * point.errors[name]:.6g}" if point.errors else "" for name in CLASSES]
+            errors += [f"{100 * point.ngspice_errors[name]:.6g}" if point.ngspice_errors else "" for name in CLASSES]
             writer.writerow([f"{point.vce:g}", f"{point.ic:.6g}"] + cell
                             + ["true" if point.left_out else "false", status(point)] + errors
                             + [point.reason or ""])
@@ -460,7 +536,7 @@ def report(points, values, survey=False):
 
 def playback(device, corner, table, metadata, survey=False, store_root=None):
     check_disjoint(metadata)
-    check_holdout(metadata, split.extracted_flips(table))
+    check_holdout(metadata)
     frequencies = np.array(metadata["holdout_frequencies"], dtype=float)
     try:
         element_grid = model.ElementGrid(table)
@@ -471,20 +547,22 @@ def playback(device, corner, table, metadata, survey=False, store_root=None):
     played = [point for point in points if point.reason is None or point.unserved]
     floors = [] if survey else floor_points(metadata, len(points))
     kit.prepare_run_folder(corner.folder)
-    y_vbic = run_vbic(device, corner, played + floors, frequencies, store_root)
+    vbic = run_vbic(device, corner, played + floors, frequencies, store_root)
 
-    unreached = [point for point in played + floors if y_vbic[point.index] is None]
+    unreached = [point for point in played + floors if vbic[point.index] is None]
     if unreached and not survey:
         raise PlaybackError("\n".join(f"{point.label}: {point.reason}" for point in unreached))
-    played = [point for point in played if y_vbic[point.index] is not None]
+    played = [point for point in played if vbic[point.index] is not None]
     served = [point for point in played if not point.unserved]
     y_hybrid = run_hybrid(device, corner.label, corner.folder, served, frequencies) if served else {}
     for point in played:
-        hybrid = y_hybrid[point.index] if not point.unserved else np.zeros_like(y_vbic[point.index])
-        point.errors = worst_errors(hybrid, y_vbic[point.index])
+        reference = vbic[point.index]
+        hybrid = y_hybrid[point.index] if not point.unserved else np.zeros_like(reference.y)
+        point.errors = worst_errors(hybrid, reference.y)
+        point.ngspice_errors = worst_errors(hybrid, reference.ngspice)
 
     write_csv(corner.folder / "playback.csv", points)
-    values = None if survey else figures(points, [y_vbic[point.index] for point in floors], frequencies,
+    values = None if survey else figures(points, [vbic[point.index].y for point in floors], frequencies,
                                          table, metadata, element_grid)
     report(points, values, survey)
     return points

@@ -301,8 +301,10 @@ def plot_point(point, result, folder, title):
     paths = [plots.expressions(folder / f"{name}_expressions.png", extraction_run.frequency,
                                expression_panels(extraction_run), f"{title}: expressions and windows")]
     elements = dict(extraction_run.solved, **{name: result.row[name] for name in extraction.GIVEN})
-    frequency = point.sh_frequency
-    s_device = twoport.s_from_z(twoport.z_from_y(point.sh_y))
+    # reference from 1 GHz to 60 GHz
+    inside = (point.frozen_frequency >= 1e9) & (point.frozen_frequency <= 60e9)
+    frequency = point.frozen_frequency[inside]
+    s_device = twoport.s_from_z(twoport.z_from_y(point.reference_y[inside]))
     s_model = twoport.s_from_z(hybrid.device_z(frequency, **elements))
     paths.append(plots.smith(folder / f"{name}_smith.png", frequency, s_device, s_model,
                              f"{title}: S at 50 ohm, {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz"))

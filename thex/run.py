@@ -31,8 +31,13 @@ def model_paths(device, section, temp_c, build=BUILD):
     return paths
 
 
+# first Touchstone frequency
+TOUCHSTONE_START = 1e9
+
+
 def write_touchstone(folder, points, table, device, section, temp_c):
-    """S at 50 ohm of the self-heated VBIC run and of the hybrid-pi at every reached grid point.
+    """S at 50 ohm of the self-heated reference and of the hybrid-pi at every reached grid point, at the
+    frozen sweep's frequencies from 1 GHz.
 
     The files are written into a fresh folder beside the old one, which then takes its place.
     """
@@ -49,17 +54,19 @@ def write_touchstone(folder, points, table, device, section, temp_c):
                 continue
             where = f"{device} at {section}, {temp_c:g} C, Vce {point.vce:g} V, Ic {point.ic_target:g} A"
             origin = f"thex extract --corner {section} --temp {temp_c:g}"
-            s_device = twoport.s_from_z(twoport.z_from_y(point.sh_y))
+            band = point.frozen_frequency >= TOUCHSTONE_START
+            frequency = point.frozen_frequency[band]
+            s_device = twoport.s_from_z(twoport.z_from_y(point.reference_y[band]))
             (work / f"{model.subckt_name('vbic', point.vce, point.ic_target)}.s2p").write_text(touchstone.text(
-                point.sh_frequency, s_device, comments=[f"{where}: kit VBIC model with self-heating, ngspice AC",
-                                                        origin]))
+                frequency, s_device, comments=[f"{where}: kit VBIC model with self-heating, the frozen device's "
+                                               f"AC with the thermal loop closed", origin]))
             row = rows[(point.vce, point.ic_target)]
             if not model.complete(row):
                 continue
             elements = {name: float(row[name]) for name in model.MODEL_ELEMENTS}
-            s_model = twoport.s_from_z(hybrid.device_z(point.sh_frequency, **elements))
+            s_model = twoport.s_from_z(hybrid.device_z(frequency, **elements))
             (work / f"{model.subckt_name('hpi', point.vce, point.ic_target)}.s2p").write_text(touchstone.text(
-                point.sh_frequency, s_model, comments=[f"{where}: hybrid-pi of the element table, in closed form",
+                frequency, s_model, comments=[f"{where}: hybrid-pi of the element table, in closed form",
                                                        origin]))
             written += 1
     except BaseException:
@@ -256,7 +263,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     model.write_library(table, paths["lib"], prefix)
     write_touchstone(paths["touchstone"], points, table, device, section, temp_c)
 
-    frequencies = sorted({float(f) for point in points if point.reachable for f in point.iso_frequency})
+    frequencies = sorted({float(f) for point in points if point.reachable for f in point.frozen_frequency})
     saturation = [[point.vce, point.ic_target, point.ic / point.ib] for point in points
                   if math.isfinite(point.ic) and math.isfinite(point.ib) and grid.saturated(point.ic, point.ib)]
     metadata = {
@@ -274,12 +281,13 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
         "extraction_bias": [[point.vce, point.ic_target] for point in points],
         "extraction_frequencies": sorted(set(frequencies + self_heated + cold_frequencies(measured.cold))),
         "split": split_record,
-        "holdout_points": [list(point) for point in grid.holdout_points(final, split.extracted_flips(table))],
+        "holdout_points": [list(point) for point in grid.holdout_points(final, grid.named_points(section, temp_c))],
         "holdout_frequencies": [float(f) for f in grid.holdout_frequencies(self_heated)],
         "planned_region": grid.PLANNED_REGION,
         "left_out": read_left_out(section, temp_c),
         "extrinsic": {"rb": measured.rb, "rc": measured.rc, "re": measured.re, "card": measured.card,
-                      "substrate_share": measured.substrate_share},
+                      "substrate_share": measured.substrate_share, "rises": list(measured.rises),
+                      "by_rise": measured.by_rise},
         "cold": dict(measured.cold.summary(), vces=[float(v) for v in measured.cold.substrate.vcs],
                      network_worst_error=worst_network_error(table)),
         "widening": {"share": windows.WIDENING, "unstable_limit": extraction.UNSTABLE_LIMIT},

@@ -47,8 +47,11 @@ def session_points(device, metadata, build=run.BUILD):
             raise StudyError(f"no session in {folders[kind]}; run 'thex extract' for {section} at {temp_c:g} C")
         points += session.read_session(folders[kind], vces, ics)
     extrinsics = metadata["extrinsic"]
+    if "by_rise" not in extrinsics:
+        raise StudyError(f"the model of {section} at {temp_c:g} C has no resistances by junction rise; extract it again")
     measured = extrinsic.Extrinsic(rb=extrinsics["rb"], rc=extrinsics["rc"], re=extrinsics["re"],
-                                   card=extrinsics["card"], substrate_share=extrinsics["substrate_share"])
+                                   card=extrinsics["card"], substrate_share=extrinsics["substrate_share"],
+                                   rises=tuple(extrinsics["rises"]), by_rise=extrinsics["by_rise"])
     measured.cold = extrinsic.read_cold(folders["extrinsic"], measured.rc, temp_c, section, metadata["cold"]["vces"])
     return points, measured
 
@@ -106,11 +109,11 @@ def window_sets(result):
 
 
 def play(point, result, sets, folder, device="npn13g2_1"):
-    """Each set's hybrid-pi in ngspice against the self-heated VBIC run at the point, over the band."""
-    frequency = point.sh_frequency
+    """Each set's hybrid-pi in ngspice against the self-heated reference at the point, over the band."""
+    frequency = point.frozen_frequency
     inside = np.flatnonzero((frequency >= BAND[0] * (1 - SAME)) & (frequency <= BAND[1] * (1 + SAME)))
-    frequencies = point.sh_frequency[inside]
-    device_y = point.sh_y[inside]
+    frequencies = frequency[inside]
+    device_y = point.reference_y[inside]
     played = []
     for index, window_set in enumerate(sets):
         elements = dict(window_set.elements, **{name: result.row[name] for name in extraction.GIVEN})

@@ -14,13 +14,14 @@ from pathlib import Path, PurePosixPath
 
 import numpy as np
 
-from . import kit, spice, twoport
+from . import kit, spice, thermal, twoport
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 
-DEVICES = {"npn13g2_1": {"wrapper": "npn13g2_1.sp", "instance": "q.xdut.x1.qnpn13g2", "thermal": "xdut.x1.t"}}
+DEVICES = {"npn13g2_1": {"wrapper": "npn13g2_1.sp", "frozen": "npn13g2_1_5t", "instance": "q.xdut.x1.qnpn13g2",
+                         "thermal": "xdut.x1.t"}}
 
 SETTINGS = {
     "vbe_start": 0.75,
@@ -29,15 +30,23 @@ SETTINGS = {
     "max_step": 0.1,
     "vbe_limit": 1.3,
     "points_per_decade": 40,
-    "iso_start": "1k",
-    "iso_stop": "200g",
+    "frozen_start": "1k",
+    "frozen_stop": "200g",
     "sh_start": "1g",
     "sh_stop": "60g",
     # Vbe step either side of the point for the DC gm of both devices
     "gm_step": 1e-3,
     "gummel_span": 0.03,
     "gummel_step": 0.001,
+    # The frozen device must carry the bias search's Ic to 1e-9; with ngspice's default tolerances
+    # ordinary points missed by up to 4.4e-8.
+    "reltol": 1e-9,
+    "vntol": 1e-12,
+    "abstol": 1e-15,
 }
+
+# frozen Ic match, as a share
+FROZEN_MATCH = 1e-9
 
 
 @dataclass
@@ -53,9 +62,13 @@ class BiasPoint:
     ie: float
     isub: float
     rise: float
-    iso_op: dict = field(default_factory=dict)
-    iso_frequency: np.ndarray = None
-    iso_y: np.ndarray = None
+    power: float = math.nan
+    frozen_op: dict = field(default_factory=dict)
+    frozen_frequency: np.ndarray = None
+    frozen_y: np.ndarray = None
+    frozen_y3: np.ndarray = None
+    reference_y: np.ndarray = None
+    thermal: dict = field(default_factory=dict)
     sh_frequency: np.ndarray = None
     sh_y: np.ndarray = None
     dc_gm: dict = field(default_factory=dict)
@@ -80,7 +93,8 @@ def fields_for(device, section, temp_c):
         raise kit.KitError(f"unknown device {device!r}")
     kit.check_section(section)
     info = DEVICES[device]
-    return {"device": device, "section": section, "temp": f"{temp_c:g}", "wrapper": info["wrapper"]}
+    return {"device": device, "section": section, "temp": f"{temp_c:g}", "wrapper": info["wrapper"],
+            "frozen": info["frozen"]}
 
 
 def fresh_folder(final):
@@ -169,11 +183,11 @@ def _run_part(job, folder, vces, ics, vbe_start):
         "vces": number_list(vces),
         "ics": number_list(ics),
         "gm_param": f"{info['instance']}[gm]",
-        "iso_dtemp": f"{info['instance']}[dtemp]",
+        "instance": info["instance"],
         "thermal_node": info["thermal"],
     })
     (folder / "session.sp").write_text(render("session.sp", **fields))
-    (folder / "iso.cir").write_text(render("iso.cir", **fields))
+    (folder / "frozen.cir").write_text(render("frozen.cir", **fields))
     log = spice.run(folder, "session.sp")
     points = parse_session(folder, log, list(vces), list(ics))
     pack(folder)
@@ -183,7 +197,7 @@ def _run_part(job, folder, vces, ics, vbe_start):
 # A session leaves about seven files per bias point. Once read, they go into one archive, because
 # sign-off copies the whole build folder for every planted fault, and thousands of small files
 # cost far more to copy than their bytes.
-OUTPUTS = re.compile(r"(op|iso_op|iso_b|iso_c|sh_b|sh_c|gm|gummel)_\d+")
+OUTPUTS = re.compile(r"(op|frozen_op|frozen_b|frozen_c|frozen_t|sh_b|sh_c|gm|gummel)_\d+")
 ARCHIVE = "outputs.tar"
 
 
@@ -307,25 +321,101 @@ def parse_session(folder, log, vces, ics):
         raise spice.SpiceError(f"session in {folder} ended early: {len(status)} of {expected} bias points reported")
     points = []
     for index in range(expected):
-        _, op = spice.read_table(folder / f"op_{index}", columns=9)
-        vce, target, vbe, ic, ib, ie, isub, rise = op[0, 1:]
+        _, op = spice.read_table(folder / f"op_{index}", columns=10)
+        vce, target, vbe, ic, ib, ie, isub, rise, power = op[0, 1:]
         reachable, steps = status[index]
         point = BiasPoint(index, vces[index // len(ics)], ics[index % len(ics)], reachable, steps,
-                          vbe, ic, ib, ie, isub, rise)
+                          vbe, ic, ib, ie, isub, rise, power)
         if abs(vce - point.vce) > 1e-9 or abs(target / point.ic_target - 1) > 1e-6:
             raise spice.SpiceError(f"{folder}/op_{index}: bias ({vce}, {target}) where ({point.vce}, {point.ic_target}) was expected")
         if reachable:
-            _, iso_op = spice.read_table(folder / f"iso_op_{index}", columns=4)
-            point.iso_op = dict(zip(("ic", "ib", "ie"), iso_op[0, 1:]))
-            point.iso_frequency, point.iso_y = read_two_port(folder, "iso", index)
-            point.sh_frequency, point.sh_y = read_two_port(folder, "sh", index)
-            _, gm = spice.read_table(folder / f"gm_{index}", columns=6)
-            up, down, iso_up, iso_down, step = gm[0, 1:]
-            point.dc_gm = {"self_heated": (up - down) / (2 * step), "isothermal": (iso_up - iso_down) / (2 * step)}
-            _, gummel = spice.read_table(folder / f"gummel_{index}", columns=4)
-            point.gummel = {"vb": gummel[:, 0], "ib": -gummel[:, 1], "ic": -gummel[:, 2], "ie": gummel[:, 3]}
+            read_frozen(folder, index, point)
         points.append(point)
     return points
+
+
+FROZEN_OP = ("ic_frozen", "ib_frozen", "ie_frozen", "isub_frozen", "it_frozen", "gm_frozen")
+FROZEN_CURRENTS = ("i(vb)", "i(vc)", "i(vt)")
+
+
+def read_frozen(folder, index, point, source=None):
+    """The frozen device's operating point, Y and DC gm at a reached point, and the self-heated
+    reference closed from them. A point whose frozen Ic misses the bias search's, or whose thermal
+    loop runs away, is marked unreached with the reason; an output that is missing or garbled fails
+    the run."""
+    source = source or (lambda name: Path(folder) / name)
+    names, frozen = spice.read_table(source(f"frozen_op_{index}"), columns=7)
+    check_names(names[1:], FROZEN_OP, f"{folder}/frozen_op_{index}")
+    point.frozen_op = dict(zip(("ic", "ib", "ie", "isub", "it", "gm"), frozen[0, 1:]))
+    point.frozen_frequency, point.frozen_y3 = read_three_port(folder, "frozen", index, source)
+    point.frozen_y = point.frozen_y3[:, :2, :2]
+    point.sh_frequency, point.sh_y = read_two_port(folder, "sh", index, source)
+    _, gm = spice.read_table(source(f"gm_{index}"), columns=6)
+    up, down, frozen_up, frozen_down, step = gm[0, 1:]
+    point.dc_gm = {"self_heated": (up - down) / (2 * step), "frozen": (frozen_up - frozen_down) / (2 * step)}
+    _, gummel = spice.read_table(source(f"gummel_{index}"), columns=4)
+    point.gummel = {"vb": gummel[:, 0], "ib": -gummel[:, 1], "ic": -gummel[:, 2], "ie": gummel[:, 3]}
+
+    problem = frozen_mismatch(point.ic, point.frozen_op["ic"])
+    if problem is None:
+        try:
+            reference(point)
+        except thermal.ThermalError as error:
+            problem = str(error)
+    if problem is not None:
+        point.reachable = False
+        point.reason = problem
+    return point
+
+
+def frozen_mismatch(ic_search, ic_frozen, limit=FROZEN_MATCH):
+    """Why the frozen device is not the self-heated one, or None when its Ic matches."""
+    mismatch = abs(ic_frozen / ic_search - 1) if ic_search else math.inf
+    if mismatch <= limit:
+        return None
+    return (f"the frozen device carries Ic = {ic_frozen:.12g} A against the bias search's {ic_search:.12g} A, "
+            f"{mismatch:.3g} apart where at most {limit:g} is allowed; its rise is not the self-heated device's")
+
+
+def reference(point):
+    """The self-heated reference: the frozen Y with the thermal loop closed with the right sign.
+
+    The thermal node's conductance is the device's power over its rise at the bias search's
+    operating point (rth parallel to Rt), and its capacitance the effective cth of the frozen run.
+    """
+    if not (point.rise > 0 and point.power > 0):
+        raise thermal.ThermalError(f"rise {point.rise:g} K and power {point.power:g} W do not give a thermal "
+                                   f"conductance")
+    conductance = point.power / point.rise
+    capacitance = thermal.capacitance_of(point.frozen_frequency, point.frozen_y3[:, 2, 2])
+    closure = thermal.close(point.frozen_y3, point.frozen_frequency, conductance, capacitance)
+    point.reference_y = closure.y
+    point.thermal = {"conductance": conductance, "capacitance": capacitance, "loop_gain": closure.loop_gain}
+    return closure
+
+
+def check_names(names, expected, where):
+    if list(names) != list(expected):
+        raise spice.SpiceError(f"{where}: columns {' '.join(names)} where {' '.join(expected)} were expected")
+
+
+def read_three_port(folder, kind, index, source=None):
+    """Y of the ports (b, c, t) from the three drives of a frozen run, as ngspice's AC gives it."""
+    source = source or (lambda name: Path(folder) / name)
+    frequency = None
+    y = None
+    for column, port in enumerate("bct"):
+        path = source(f"{kind}_{port}_{index}")
+        names, data = spice.read_table(path, columns=1 + 2 * len(FROZEN_CURRENTS))
+        check_names(names[1::2], FROZEN_CURRENTS, f"{folder}/{kind}_{port}_{index}")
+        if frequency is None:
+            frequency = data[:, 0]
+            y = np.empty((frequency.size, 3, 3), dtype=complex)
+        elif data.shape[0] != frequency.size or np.any(data[:, 0] != frequency):
+            raise spice.SpiceError(f"{folder}: {kind} sweeps of point {index} differ in frequency")
+        for row in range(3):
+            y[:, row, column] = -(data[:, 1 + 2 * row] + 1j * data[:, 2 + 2 * row])
+    return frequency, y
 
 
 def read_two_port(folder, kind, index, source=None):

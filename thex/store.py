@@ -1,7 +1,7 @@
 """Stored VBIC results of the playback, keyed by a hash of every input that decides them.
 
-The key is a sha256 over the rendered VBIC deck, the files it reaches through .include and .lib
-(contents only, never paths), the run folder's .spiceinit and the bytes of the OSDI files that it
+The key is a sha256 over the rendered VBIC deck and the circuit files that its control block
+sources, the files they reach through .include and .lib (contents only, never paths), the run folder's .spiceinit and the bytes of the OSDI files that it
 loads, the ngspice version line and the bytes of its binary, the corner section and temperature,
 and the store's format. An entry is one uncompressed tar archive that holds exactly ngspice's own
 outputs of that deck and a manifest with their checksums. The playback parses the members from
@@ -19,7 +19,7 @@ from pathlib import Path
 
 from . import kit, spice
 
-FORMAT = 2
+FORMAT = 3
 FOLDER = "playback_store"
 MANIFEST = "manifest.json"
 
@@ -158,9 +158,11 @@ def osdi_files(spiceinit, environment):
     return files
 
 
-def key(deck, section, temp_c, environment=None):
+def key(deck, section, temp_c, environment=None, sourced=()):
     """Key of the VBIC deck at path deck, run in its own folder, for a corner section at temp_c;
-    environment is the one that ngspice runs in, the kit's by default."""
+    environment is the one that ngspice runs in, the kit's by default. sourced are the circuit files
+    that the deck's control block loads with 'source', which the key's reading of .include and .lib
+    lines does not reach."""
     deck = Path(deck)
     environment = kit.spice_env() if environment is None else environment
     hasher = hashlib.sha256()
@@ -175,7 +177,10 @@ def key(deck, section, temp_c, environment=None):
     for path in osdi_files(spiceinit, environment):
         _feed(hasher, "osdi", _bytes_digest(path))
     _feed(hasher, "corner", f"{section} {float(temp_c)!r}")
-    _feed(hasher, "deck", _file_digest(deck, None, {}, frozenset()))
+    cache = {}
+    _feed(hasher, "deck", _file_digest(deck, None, cache, frozenset()))
+    for path in sourced:
+        _feed(hasher, "sourced", _file_digest(path, None, cache, frozenset()))
     return hasher.hexdigest()
 
 

@@ -66,8 +66,8 @@ def typical_row(vce, ic):
 
 
 def sweeps():
-    """The isothermal sweep as the extraction reads it, and the part from 5 to 40 GHz as the band."""
-    start, stop = (base.spice_number(session.SETTINGS[name]) for name in ("iso_start", "iso_stop"))
+    """The frozen sweep as the extraction reads it, and the part from 5 to 40 GHz as the band."""
+    start, stop = (base.spice_number(session.SETTINGS[name]) for name in ("frozen_start", "frozen_stop"))
     sweep = grid.sweep(start, stop, session.SETTINGS["points_per_decade"])
     return sweep, sweep[(sweep >= 5e9) & (sweep <= 40e9)]
 

@@ -1,8 +1,8 @@
 """Writes findings_points_hbt_typ_27c.json: .venv/bin/python tests/cases/make_findings_points.py after thex extract --corner hbt_typ --temp 27.
 
 The case holds the element-table rows of the bias points that tests/test_findings_checks.py and
-tests/test_optimiser.py simulate again, the isothermal sweep and the band the rules read from the
-model's metadata, and the intrinsic Y over the isothermal sweep at the optimiser's point. NaN is
+tests/test_optimiser.py simulate again, the frozen sweep and the band the rules read from the
+model's metadata, and the intrinsic Y over the frozen sweep at the optimiser's point. NaN is
 written as null.
 """
 
@@ -44,7 +44,7 @@ def row_of(typical, vce, ic):
 def intrinsic(typical, vce, ic):
     point = sensitivity.find_point(typical.points, vce, ic)
     y = twoport.inverse(extraction.deembedded(point, typical.measured))
-    return {"vce": vce, "ic": ic, "frequency": point.iso_frequency.tolist(),
+    return {"vce": vce, "ic": ic, "frequency": point.frozen_frequency.tolist(),
             "real": np.real(y).tolist(), "imag": np.imag(y).tolist()}
 
 
@@ -56,7 +56,7 @@ def main():
         "device": DEVICE,
         "section": SECTION,
         "temp_c": TEMP_C,
-        # only the isothermal sweep of the model's frequencies, which is all that grid_sweep matches
+        # only the frozen sweep of the model's frequencies, which is all that grid_sweep matches
         "extraction_frequencies": base.grid_sweep(typical.metadata).tolist(),
         "holdout_frequencies": [float(frequency) for frequency in typical.metadata["holdout_frequencies"]],
         "rows": [row_of(typical, vce, ic) for vce, ic in POINTS],

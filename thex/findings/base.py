@@ -241,16 +241,16 @@ def regions(findings, vces, ics):
 
 
 def grid_sweep(metadata):
-    """The isothermal sweep the extraction read, taken from the metadata's frequencies."""
+    """The frozen sweep the extraction read, taken from the metadata's frequencies."""
     from .. import session
-    start, stop = (spice_number(session.SETTINGS[name]) for name in ("iso_start", "iso_stop"))
+    start, stop = (spice_number(session.SETTINGS[name]) for name in ("frozen_start", "frozen_stop"))
     sweep = grid.sweep(start, stop, session.SETTINGS["points_per_decade"])
     known = np.asarray(metadata["extraction_frequencies"], dtype=float)
     # ngspice writes twelve digits, so each sweep point is matched to its nearest neighbour
     above = np.clip(np.searchsorted(known, sweep), 1, known.size - 1)
     nearest = np.where(np.abs(known[above] - sweep) < np.abs(known[above - 1] - sweep), above, above - 1)
     if not np.allclose(known[nearest], sweep, rtol=1e-9, atol=0):
-        raise FindingsError(f"the model's frequencies do not hold the isothermal sweep {start:g} to {stop:g} Hz")
+        raise FindingsError(f"the model's frequencies do not hold the frozen sweep {start:g} to {stop:g} Hz")
     return known[nearest]
 
 

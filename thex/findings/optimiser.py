@@ -173,7 +173,7 @@ def compare(table, points, measured):
         if len(match) != 1:
             raise FindingsError(f"the element table has {len(match)} rows at {point.vce:g} V, {point.ic_target:g} A")
         closed = {name: float(match[name].iloc[0]) for name in hybrid.ELEMENTS}
-        frequency = point.iso_frequency
+        frequency = point.frozen_frequency
         y = twoport.inverse(extraction.deembedded(point, measured))
 
         closed_residual = math.nan

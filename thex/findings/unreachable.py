@@ -1,5 +1,5 @@
 """Bias points the session could not serve: the search stopped short, the point lies beyond the
-saturation boundary, or the isothermal Gummel sweep did not reach the point's Vbe."""
+saturation boundary, or the frozen Gummel sweep did not reach the point's Vbe."""
 
 from .base import Finding
 
