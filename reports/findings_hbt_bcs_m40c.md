@@ -6,42 +6,40 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | rule | element | points | worst | at | regions to avoid |
 | --- | --- | --- | --- | --- | --- |
-| negative element | cbe | 2 | cbe -1715 fF, uncertainty 40.33 fF | 2.2 V, 1 uA | Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
-| negative element | cce | 263 | cce -4.126 fF, uncertainty 0.002502 fF | 2 V, 1 uA | Vce 0.4 to 1.05 V, Ic 1 to 133.4 uA<br>Vce 0.4 to 1.15 V, Ic 237.1 to 1155 uA<br>Vce 0.4 to 0.425 V, Ic 1540 to 2738 uA<br>Vce 0.425 to 0.475 V, Ic 2054 to 2738 uA<br>Vce 0.475 to 0.575 V, Ic 2738 to 3652 uA<br>Vce 0.625 to 0.75 V, Ic 3652 to 4217 uA<br>and 24 more |
-| negative element | go | 2 | go -0.1249 uS, uncertainty 3.342e-09 uS | 2 V, 1 uA | Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
-| negative element | rbe | 107 | rbe -4.347 kohm where Ib is -5989 nA | 2.2 V, 1778 uA | Vce 1.45 to 2.2 V, Ic 1 to 13.34 uA<br>Vce 1.55 to 2.2 V, Ic 13.34 to 421.7 uA<br>Vce 1.65 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.75 to 2.2 V, Ic 749.9 to 1540 uA<br>Vce 1.85 to 2.2 V, Ic 1540 to 2054 uA<br>Vce 1.95 to 2.2 V, Ic 2054 to 2738 uA<br>and 1 more |
-| non-monotonic element | cbe | 1 | cbe falls 31.7% from 3.198 fF at 1 uA to 2.185 fF at 1.778 uA, combined uncertainty 0.001959 fF | 2 V, 1.778 uA | Vce 1.95 to 2.05 V, Ic 1 to 2.371 uA |
-| non-monotonic element | cce | 246 | cce falls 9.48e+05% from -1.063e-06 fF at 56.23 uA to -0.01009 fF at 100 uA, combined uncertainty 1.228e-05 fF | 1.5 V, 100 uA | Vce 0.4 to 0.425 V, Ic 1 to 2054 uA<br>Vce 0.425 to 0.475 V, Ic 1 to 1155 uA<br>Vce 0.425 to 0.475 V, Ic 1540 to 2738 uA<br>Vce 0.475 to 1.15 V, Ic 1 to 74.99 uA<br>Vce 0.475 to 1.15 V, Ic 133.4 to 1155 uA<br>Vce 0.475 to 0.575 V, Ic 2054 to 3652 uA<br>and 25 more |
-| inverted corner order | cbc | 18 | cbc at -40 C, 1.6 V, 1000 uA: hbt_bcs 5.9008e-16, hbt_typ 3.9966e-16, hbt_wcs 6.0768e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.6 V, 1000 uA | Vce 0.4 to 0.425 V, Ic 133.4 to 237.1 uA<br>Vce 0.475 to 0.525 V, Ic 133.4 to 237.1 uA<br>Vce 0.475 to 0.525 V, Ic 2054 to 2738 uA<br>Vce 0.575 to 0.625 V, Ic 74.99 to 237.1 uA<br>Vce 0.675 to 1.45 V, Ic 133.4 to 237.1 uA<br>Vce 0.95 to 1.05 V, Ic 7.499 to 13.34 uA<br>and 4 more |
-| inverted corner order | cc | 50 | cc at -40 C, 0.9 V, 1000 uA: hbt_bcs 8.4372e-16, hbt_typ 4.2294e-16, hbt_wcs 5.0749e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 0.9 V, 1000 uA | Vce 0.4 to 0.425 V, Ic 133.4 to 1155 uA<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 0.525 V, Ic 74.99 to 1155 uA<br>Vce 0.575 to 0.625 V, Ic 74.99 to 1155 uA<br>Vce 0.675 to 0.75 V, Ic 133.4 to 1155 uA<br>Vce 0.75 to 1.15 V, Ic 133.4 to 237.1 uA<br>and 12 more |
-| approximation limit | (1) | 175 | (1) off by 15.8% from 10.02 GHz; 15.8% at 10.02 GHz | 0.4 V, 316.2 uA | Vce 0.4 to 1.45 V, Ic 237.1 to 3652 uA from 10.02 GHz<br>Vce 0.525 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.05 to 1.45 V, Ic 133.4 to 237.1 uA from 10.02 GHz<br>Vce 1.45 to 2.2 V, Ic 237.1 to 1155 uA from 10.02 GHz<br>Vce 1.45 to 2.05 V, Ic 1540 to 3652 uA from 10.02 GHz<br>Vce 1.55 to 2.2 V, Ic 1155 to 1540 uA from 10.02 GHz<br>and 7 more |
-| approximation limit | (2) | 134 | (2) off by 5.11% from 10.02 GHz; 5.11% at 10.02 GHz | 0.4 V, 2371 uA | Vce 0.4 to 1.65 V, Ic 1 to 23.71 uA from 39.9 GHz<br>Vce 0.4 to 0.425 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.425 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.525 to 0.625 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.65 to 2.2 V, Ic 1.334 to 23.71 uA from 56.36 GHz<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA from 10.02 GHz<br>and 1 more |
-| approximation limit | (3) | 348 | (3) off by 764% from 10.02 GHz; 764% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.65 V, Ic 1 to 749.9 uA from 10.02 GHz<br>Vce 0.4 to 0.75 V, Ic 1155 to 1540 uA from 158.9 GHz<br>Vce 0.4 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.425 to 1.95 V, Ic 1540 to 2054 uA from 150 GHz<br>Vce 0.475 to 1.45 V, Ic 2054 to 2738 uA from 133.7 GHz<br>Vce 0.525 to 0.625 V, Ic 3652 to 4217 uA from 10.02 GHz<br>and 12 more |
-| approximation limit | (4) | 313 | (4) off by 5.42% from 10.02 GHz; 5.42% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 0.75 V, Ic 1 to 3652 uA from 10.02 GHz<br>Vce 0.525 to 0.75 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 0.75 to 1.05 V, Ic 1 to 2738 uA from 10.02 GHz<br>Vce 1.05 to 1.55 V, Ic 1 to 7.499 uA from 10.02 GHz<br>Vce 1.05 to 1.35 V, Ic 13.34 to 42.17 uA from 10.02 GHz<br>Vce 1.05 to 1.15 V, Ic 74.99 to 2738 uA from 10.02 GHz<br>and 16 more |
-| avalanche onset (Re Y12) | gbc | 144 | gbc carries 99.3% of Re Y12; gbc carries 93.6% of output conductance | 2.2 V, 1778 uA | Vce 0.425 to 0.475 V, Ic 2738 to 3652 uA<br>Vce 0.525 to 0.675 V, Ic 3652 to 4217 uA<br>Vce 0.95 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 1.05 to 2.2 V, Ic 42.17 to 133.4 uA<br>Vce 1.05 to 2.2 V, Ic 237.1 to 749.9 uA<br>Vce 1.15 to 2.2 V, Ic 23.71 to 42.17 uA<br>and 7 more |
-| avalanche onset (output conductance) | gbc | 54 | gbc carries 409% of output conductance | 2 V, 1 uA | Vce 1.05 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.15 to 1.35 V, Ic 1.334 to 23.71 uA<br>Vce 1.35 to 2.2 V, Ic 1.334 to 13.34 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | cbc | 3 | cbc reading p2 not matched by the Fig. 1 circuit (closure 100.08%) | 1.9 V, 1 uA | Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cbc | 10 | cbc moves +75.82% when its window (p2, 13.3 kHz to 1.19 MHz, flat) is widened to 1.41 kHz to 11.2 MHz | 0.9 V, 1000 uA | Vce 0.85 to 1.05 V, Ic 749.9 to 1155 uA<br>Vce 1.15 to 1.25 V, Ic 749.9 to 1155 uA<br>Vce 1.35 to 1.45 V, Ic 749.9 to 1540 uA<br>Vce 1.45 to 1.65 V, Ic 749.9 to 1155 uA<br>Vce 1.55 to 1.65 V, Ic 1155 to 1540 uA<br>Vce 1.65 to 1.75 V, Ic 3652 to 4217 uA<br>and 1 more |
-| unstable or missing window (not closed) | cbe | 4 | cbe reading p3 not matched by the Fig. 1 circuit (closure 3976360.47%) | 1.9 V, 1 uA | Vce 0.475 to 0.525 V, Ic 3652 to 4217 uA<br>Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cbe | 1 | cbe moves -11385.67% when its window (p3, 56.3 MHz to 84.3 MHz, flat) is widened to 47.4 MHz to 100 MHz | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | cc | 3 | cc reading p4 not matched by the Fig. 1 circuit (closure 7336.65%) | 1.9 V, 1 uA | Vce 0.475 to 0.525 V, Ic 3652 to 4217 uA<br>Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cc | 10 | cc moves -41.56% when its window (p4, 751 MHz to 1.12 GHz, flat) is widened to 632 MHz to 1.34 GHz | 1.2 V, 1000 uA | Vce 0.85 to 1.05 V, Ic 749.9 to 1155 uA<br>Vce 1.15 to 1.25 V, Ic 749.9 to 1155 uA<br>Vce 1.35 to 1.45 V, Ic 749.9 to 1540 uA<br>Vce 1.45 to 1.65 V, Ic 749.9 to 1155 uA<br>Vce 1.55 to 1.65 V, Ic 1155 to 2054 uA<br>Vce 1.75 to 1.85 V, Ic 237.1 to 421.7 uA |
-| unstable or missing window (no flat window) | cce | 1 | cce no flat window (best spread 2.27% over 2.99e+10 to 4.48e+10 Hz) | 2.1 V, 1778 uA | Vce 2.05 to 2.15 V, Ic 1540 to 2054 uA |
-| unstable or missing window (not closed) | cce | 4 | cce reading cce not matched by the Fig. 1 circuit (closure 2354.47%) | 2.1 V, 1 uA | Vce 0.475 to 0.525 V, Ic 3652 to 4217 uA<br>Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cce | 26 | cce moves -2090.44% when its window (cce, 15 GHz to 22.4 GHz, flat) is widened to 12.6 GHz to 26.7 GHz | 1.5 V, 1334 uA | Vce 0.85 to 1.05 V, Ic 749.9 to 1155 uA<br>Vce 1.15 to 1.25 V, Ic 749.9 to 1155 uA<br>Vce 1.35 to 1.65 V, Ic 749.9 to 1540 uA<br>Vce 1.45 to 1.55 V, Ic 42.17 to 74.99 uA<br>Vce 1.45 to 1.65 V, Ic 421.7 to 749.9 uA<br>Vce 1.45 to 1.65 V, Ic 1540 to 2054 uA<br>and 8 more |
-| unstable or missing window (not closed) | go | 2 | go reading p1 not matched by the Fig. 1 circuit (closure 8.42%) | 1.8 V, 1 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | go | 1 | go moves +675.30% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | rbb | 4 | rbb reading rbb not matched by the Fig. 1 circuit (closure 2203.35%) | 1.8 V, 1 uA | Vce 0.475 to 0.525 V, Ic 3652 to 4217 uA<br>Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | rbb | 1 | rbb moves +1762.91% when its window (rbb, 106 GHz to 159 GHz, not flat) is widened to 89.3 GHz to 189 GHz | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | tau_d | 4 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 768.11%) | 1.9 V, 1 uA | Vce 1.65 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | tau_d | 1 | tau_d moves -36.38% when its window (tau_d, 1.59 GHz to 2.38 GHz, flat) is widened to 1.34 GHz to 2.82 GHz | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
-| self-heating (thermal residue) | Y22 | 11 | thermal residue of Y22 21.2% at 5.03 GHz | 0.6 V, 4217 uA | Vce 0.4 to 0.425 V, Ic 2054 to 2738 uA<br>Vce 0.425 to 0.525 V, Ic 2738 to 3652 uA<br>Vce 0.525 to 0.675 V, Ic 3652 to 4217 uA<br>Vce 2.05 to 2.2 V, Ic 2738 to 4217 uA<br>Vce 2.15 to 2.2 V, Ic 2054 to 2738 uA |
-| self-heating (DC gm) | gm | 211 | DC gm with self-heating +151% from the isothermal one | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 421.7 to 2738 uA<br>Vce 0.4 to 2.2 V, Ic 3652 to 4217 uA<br>Vce 0.425 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.425 to 2.2 V, Ic 2738 to 3652 uA<br>Vce 0.625 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 0.95 to 2.2 V, Ic 74.99 to 133.4 uA<br>and 1 more |
-| unreachable bias (Gummel sweep) | Vbe | 2 | only 0 Gummel points within 5 mV of 0.9658 V | 0.4 V, 4217 uA | Vce 0.4 to 0.475 V, Ic 3652 to 4217 uA |
-| optimiser hides a non-physical circuit | cbc | 1 | fit residual 0.003033 below the closed form's 0.7191, with cbc 4.947e-16 against 3.075e-15, cc 6.15e-15 against -3.928e-15, cce -4.191e-15 (negative) against 1.58e-14, gbc -1.437e-06 (negative) against -1.437e-06, gav 3.736e-05 against 1.131e-05 | 0.55 V, 4217 uA | Vce 0.525 to 0.575 V, Ic 3652 to 4217 uA |
-| optimiser hides a non-physical circuit | cce | 27 | fit residual 0.001785 below the closed form's 0.005802, with rbe 2.263e+05 against 6.304e+06, cce -2.594e-17 (negative) against -1.063e-21, gav 4.273e-06 against 1.191e-08 | 1.5 V, 56.23 uA | Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 1.25 to 1.35 V, Ic 74.99 to 133.4 uA<br>Vce 1.35 to 1.55 V, Ic 133.4 to 237.1 uA<br>Vce 1.35 to 1.45 V, Ic 3652 to 4217 uA<br>Vce 1.45 to 1.55 V, Ic 42.17 to 74.99 uA<br>Vce 1.45 to 1.55 V, Ic 1155 to 1540 uA<br>and 11 more |
-| optimiser hides a non-physical circuit | gav | 339 | fit residual 0.002183 below the closed form's 0.002544, with rbe 1.625e+05 against 9.519e+06, cce -3.171e-18 (negative) against -2.854e-18, gav 6.048e-06 against -9.578e-13 | 0.9 V, 5.623 uA | Vce 0.4 to 1.25 V, Ic 1 to 3652 uA<br>Vce 0.575 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 0.85 to 1.35 V, Ic 3652 to 4217 uA<br>Vce 1.25 to 1.45 V, Ic 1 to 74.99 uA<br>Vce 1.25 to 1.35 V, Ic 133.4 to 3652 uA<br>Vce 1.35 to 2.2 V, Ic 74.99 to 133.4 uA<br>and 25 more |
-| optimiser hides a non-physical circuit | rbe | 20 | fit residual 0.002048 below the closed form's 0.005388, with rbe 1.659e+05 against -6.397e+08, cce -5.064e-18 (negative) against 1.883e-19, gav 6.04e-06 against 9.725e-09 | 1.5 V, 10 uA | Vce 1.45 to 1.55 V, Ic 4.217 to 23.71 uA<br>Vce 1.55 to 1.65 V, Ic 237.1 to 421.7 uA<br>Vce 1.65 to 1.75 V, Ic 749.9 to 1155 uA<br>Vce 1.75 to 1.85 V, Ic 1155 to 1540 uA<br>Vce 1.85 to 2.2 V, Ic 421.7 to 1155 uA<br>Vce 1.85 to 1.95 V, Ic 1540 to 2054 uA<br>and 2 more |
+| negative element | cbe | 1 | cbe -1.377 fF, uncertainty 0.001067 fF | 1.7 V, 1 uA | Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA |
+| negative element | cce | 252 | cce -371.6 fF, uncertainty 0.001242 fF | 2 V, 1 uA | Vce 0.4 to 1.05 V, Ic 1 to 133.4 uA<br>Vce 0.4 to 0.425 V, Ic 421.7 to 1155 uA<br>Vce 0.4 to 0.425 V, Ic 1540 to 2738 uA<br>Vce 0.425 to 0.475 V, Ic 749.9 to 1540 uA<br>Vce 0.425 to 0.475 V, Ic 2054 to 2738 uA<br>Vce 0.475 to 0.675 V, Ic 1155 to 1540 uA<br>and 27 more |
+| negative element | go | 1 | go -0.1327 uS, uncertainty 2.029e-10 uS | 2.2 V, 1 uA | Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
+| negative element | rbe | 107 | rbe -4.233 kohm where Ib is -5992 nA | 2.2 V, 1778 uA | Vce 1.45 to 2.2 V, Ic 1 to 13.34 uA<br>Vce 1.55 to 2.2 V, Ic 13.34 to 421.7 uA<br>Vce 1.65 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.75 to 2.2 V, Ic 749.9 to 1540 uA<br>Vce 1.85 to 2.2 V, Ic 1540 to 2054 uA<br>Vce 1.95 to 2.2 V, Ic 2054 to 2738 uA<br>and 1 more |
+| non-monotonic element | cbe | 1 | cbe falls 99.7% from 762.9 fF at 1 uA to 2.185 fF at 1.778 uA, combined uncertainty 0.3423 fF | 1.8 V, 1.778 uA | Vce 1.75 to 1.85 V, Ic 1 to 2.371 uA |
+| non-monotonic element | cce | 227 | cce falls 5.7e+03% from 2.662e-05 fF at 1.778 uA to -0.001491 fF at 3.162 uA, combined uncertainty 3.14e-07 fF | 2 V, 3.162 uA | Vce 0.4 to 0.425 V, Ic 1 to 2054 uA<br>Vce 0.425 to 0.675 V, Ic 1 to 1155 uA<br>Vce 0.425 to 0.475 V, Ic 1540 to 2738 uA<br>Vce 0.475 to 0.675 V, Ic 1155 to 1540 uA<br>Vce 0.475 to 0.575 V, Ic 2054 to 3652 uA<br>Vce 0.525 to 1.35 V, Ic 1540 to 2054 uA<br>and 30 more |
+| inverted corner order | cbc | 7 | cbc at -40 C, 1.7 V, 316.2 uA: hbt_bcs 5.9127e-16, hbt_typ 1.0515e-15, hbt_wcs 8.1291e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.7 V, 316.2 uA | Vce 0.475 to 0.525 V, Ic 421.7 to 749.9 uA<br>Vce 0.475 to 0.525 V, Ic 2054 to 2738 uA<br>Vce 0.575 to 0.625 V, Ic 421.7 to 749.9 uA<br>Vce 0.95 to 1.05 V, Ic 7.499 to 13.34 uA<br>Vce 1.55 to 1.65 V, Ic 133.4 to 421.7 uA<br>Vce 1.65 to 1.75 V, Ic 237.1 to 421.7 uA |
+| inverted corner order | cc | 37 | cc at -40 C, 1.7 V, 316.2 uA: hbt_bcs 3.9196e-16, hbt_typ 7.9674e-17, hbt_wcs 4.6672e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.7 V, 316.2 uA | Vce 0.4 to 0.425 V, Ic 421.7 to 1155 uA<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA<br>Vce 0.675 to 0.75 V, Ic 237.1 to 1155 uA<br>Vce 0.75 to 1.75 V, Ic 237.1 to 421.7 uA<br>Vce 0.75 to 1.25 V, Ic 749.9 to 1155 uA<br>Vce 0.95 to 1.05 V, Ic 74.99 to 133.4 uA<br>and 12 more |
+| approximation limit | (1) | 161 | (1) off by 7.34% from 10.02 GHz; 7.34% at 10.02 GHz | 0.4 V, 562.3 uA | Vce 0.4 to 1.05 V, Ic 421.7 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 0.625 to 1.45 V, Ic 237.1 to 421.7 uA from 10.02 GHz<br>Vce 1.05 to 1.25 V, Ic 421.7 to 2738 uA from 10.02 GHz<br>Vce 1.25 to 1.35 V, Ic 749.9 to 2738 uA from 10.02 GHz<br>Vce 1.35 to 2.2 V, Ic 421.7 to 1540 uA from 10.02 GHz<br>and 8 more |
+| approximation limit | (2) | 134 | (2) off by 5.31% from 10.02 GHz; 5.31% at 10.02 GHz | 0.4 V, 2371 uA | Vce 0.4 to 1.65 V, Ic 1 to 23.71 uA from 39.9 GHz<br>Vce 0.4 to 0.425 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.425 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.625 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.65 to 2.2 V, Ic 1.334 to 23.71 uA from 56.36 GHz<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA from 10.02 GHz |
+| approximation limit | (3) | 360 | (3) off by 764% from 10.02 GHz; 764% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 0.625 V, Ic 1 to 749.9 uA from 10.02 GHz<br>Vce 0.4 to 0.425 V, Ic 1155 to 1540 uA from 158.9 GHz<br>Vce 0.4 to 0.425 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.425 to 0.95 V, Ic 1540 to 2054 uA from 158.9 GHz<br>Vce 0.425 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.75 V, Ic 749.9 to 1155 uA from 158.9 GHz<br>and 14 more |
+| approximation limit | (4) | 315 | (4) off by 5.42% from 10.02 GHz; 5.42% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.05 V, Ic 1 to 237.1 uA from 10.02 GHz<br>Vce 0.4 to 1.05 V, Ic 421.7 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 0.625 to 2.2 V, Ic 237.1 to 421.7 uA from 10.02 GHz<br>Vce 1.05 to 1.55 V, Ic 1 to 7.499 uA from 10.02 GHz<br>Vce 1.05 to 1.15 V, Ic 13.34 to 74.99 uA from 10.02 GHz<br>and 16 more |
+| avalanche onset (Re Y12) | gbc | 140 | gbc carries 99.5% of Re Y12; gbc carries 96.3% of output conductance | 2.2 V, 3162 uA | Vce 0.525 to 0.575 V, Ic 3652 to 4217 uA<br>Vce 1.05 to 2.2 V, Ic 42.17 to 749.9 uA<br>Vce 1.15 to 2.2 V, Ic 23.71 to 42.17 uA<br>Vce 1.15 to 1.55 V, Ic 749.9 to 2054 uA<br>Vce 1.25 to 2.2 V, Ic 2054 to 2738 uA<br>Vce 1.35 to 2.2 V, Ic 13.34 to 23.71 uA<br>and 4 more |
+| avalanche onset (output conductance) | gbc | 53 | gbc carries 7.98e+03% of output conductance; gav carries 9.04% of output conductance | 2.2 V, 1 uA | Vce 1.05 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.15 to 1.35 V, Ic 1.334 to 23.71 uA<br>Vce 1.35 to 2.2 V, Ic 1.334 to 13.34 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | cbc | 2 | cbc reading p2 not matched by the Fig. 1 circuit (closure 100.08%) | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | cbc | 10 | cbc moves +1359.84% when its window (p2, 1 kHz to 9.44 kHz, flat) is widened to 1 kHz to 28.2 kHz | 0.9 V, 1000 uA | Vce 0.675 to 1.25 V, Ic 749.9 to 1155 uA<br>Vce 1.25 to 1.35 V, Ic 421.7 to 749.9 uA<br>Vce 1.35 to 1.45 V, Ic 1155 to 2054 uA<br>Vce 1.75 to 1.85 V, Ic 237.1 to 421.7 uA |
+| unstable or missing window (not closed) | cbe | 3 | cbe reading p3 not matched by the Fig. 1 circuit (closure 3967745.56%) | 1.9 V, 1 uA | Vce 1.85 to 2.15 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | cc | 1 | cc reading p4 not matched by the Fig. 1 circuit (closure 7306.95%) | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | cc | 11 | cc moves -20.11% when its window (p4, 532 MHz to 796 MHz, flat) is widened to 447 MHz to 946 MHz | 1.1 V, 1000 uA | Vce 0.675 to 1.25 V, Ic 749.9 to 1155 uA<br>Vce 1.25 to 1.35 V, Ic 421.7 to 749.9 uA<br>Vce 1.35 to 1.45 V, Ic 1155 to 2054 uA<br>Vce 1.45 to 1.55 V, Ic 237.1 to 421.7 uA<br>Vce 1.75 to 1.85 V, Ic 237.1 to 421.7 uA |
+| unstable or missing window (no flat window) | cce | 1 | cce no flat window (best spread 6.33% over 7.51e+09 to 1.12e+10 Hz) | 1.6 V, 1778 uA | Vce 1.55 to 1.65 V, Ic 1540 to 2054 uA |
+| unstable or missing window (not closed) | cce | 2 | cce reading cce not matched by the Fig. 1 circuit (closure 2745.96%) | 2.1 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | cce | 22 | cce moves +486.99% when its window (cce, 1.34 GHz to 2 GHz, flat) is widened to 1.12 GHz to 2.38 GHz | 1.4 V, 1778 uA | Vce 0.675 to 1.25 V, Ic 749.9 to 1155 uA<br>Vce 1.25 to 1.35 V, Ic 421.7 to 749.9 uA<br>Vce 1.35 to 1.45 V, Ic 1155 to 2054 uA<br>Vce 1.45 to 1.65 V, Ic 74.99 to 133.4 uA<br>Vce 1.45 to 1.55 V, Ic 237.1 to 421.7 uA<br>Vce 1.55 to 1.65 V, Ic 2054 to 2738 uA<br>and 3 more |
+| unstable or missing window (not closed) | go | 1 | go reading p1 not matched by the Fig. 1 circuit (closure 8.38%) | 1.7 V, 1 uA | Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | rbb | 1 | rbb no flat window (best spread 172.41% over 7.1e+10 to 1.06e+11 Hz) | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | rbb | 2 | rbb reading rbb not matched by the Fig. 1 circuit (closure 843.34%) | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | tau_d | 1 | tau_d no flat window (best spread 2.13% over 1.34e+11 to 2e+11 Hz) | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | tau_d | 3 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 768.73%) | 1.9 V, 1 uA | Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
+| self-heating (DC gm) | gm | 208 | DC gm with self-heating +148% from the frozen device's | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 421.7 to 4217 uA<br>Vce 0.475 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.675 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 1.05 to 2.2 V, Ic 74.99 to 133.4 uA<br>Vce 1.65 to 2.2 V, Ic 42.17 to 74.99 uA |
+| unreachable bias (Gummel sweep) | Vbe | 2 | only 0 Gummel points within 5 mV of 0.9687 V | 0.4 V, 4217 uA | Vce 0.4 to 0.475 V, Ic 3652 to 4217 uA |
+| optimiser hides a non-physical circuit | cc | 1 | fit residual 0.003139 below the closed form's 0.7216, with cbc 5.695e-16 against -4.596e-17, cc 7.231e-15 against -5.586e-17, cce -5.108e-15 (negative) against 7.112e-15, gav 9.182e-05 against -7.679e-07 | 0.55 V, 4217 uA | Vce 0.525 to 0.575 V, Ic 3652 to 4217 uA |
+| optimiser hides a non-physical circuit | cce | 18 | fit residual 0.001703 below the closed form's 0.004283, with rbe 3.086e+05 against -7.298e+04, cce -2.386e-17 (negative) against 4.26e-19, gav 1.73e-05 against 3.604e-07 | 2.1 V, 56.23 uA | Vce 0.85 to 0.95 V, Ic 2738 to 3652 uA<br>Vce 1.15 to 1.25 V, Ic 2738 to 3652 uA<br>Vce 1.35 to 1.45 V, Ic 133.4 to 237.1 uA<br>Vce 1.45 to 1.55 V, Ic 2054 to 2738 uA<br>Vce 1.55 to 1.65 V, Ic 2738 to 3652 uA<br>Vce 1.65 to 1.95 V, Ic 133.4 to 237.1 uA<br>and 4 more |
+| optimiser hides a non-physical circuit | gav | 346 | fit residual 0.002173 below the closed form's 0.002525, with rbe 1.595e+05 against 4.926e+07, cce -6.393e-19 (negative) against -5.059e-19, gav 6.248e-06 against -9.171e-13 | 1 V, 1 uA | Vce 0.4 to 0.85 V, Ic 1 to 3652 uA<br>Vce 0.475 to 0.525 V, Ic 3652 to 4217 uA<br>Vce 0.575 to 1.65 V, Ic 3652 to 4217 uA<br>Vce 0.85 to 1.35 V, Ic 1 to 2738 uA<br>Vce 0.95 to 1.15 V, Ic 2738 to 3652 uA<br>Vce 1.25 to 1.55 V, Ic 2738 to 3652 uA<br>and 21 more |
+| optimiser hides a non-physical circuit | rbb | 1 | fit residual 0.002013 below the closed form's 0.4894, with rbb 55.77 against 6.764e+04, cc 5.225e-16 against 2.11e-16, rbe 3.189e+05 against -2.235e+06, go 4.008e-09 against -1.327e-07, cce -6.014e-19 (negative) against -6.981e-16, gav 3.619e-06 against 1.628e-08 | 2.2 V, 1 uA | Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
+| optimiser hides a non-physical circuit | rbe | 22 | fit residual 0.002046 below the closed form's 0.005497, with rbe 1.469e+05 against -5.895e+08, cce -5.063e-18 (negative) against 1.802e-19, gav 6.818e-06 against 9.732e-09 | 1.5 V, 10 uA | Vce 1.45 to 1.55 V, Ic 4.217 to 23.71 uA<br>Vce 1.55 to 1.65 V, Ic 237.1 to 421.7 uA<br>Vce 1.65 to 1.75 V, Ic 749.9 to 1155 uA<br>Vce 1.85 to 2.2 V, Ic 421.7 to 1155 uA<br>Vce 1.85 to 1.95 V, Ic 2054 to 2738 uA<br>Vce 1.95 to 2.2 V, Ic 1155 to 1540 uA<br>and 4 more |
 
 ## Unresolved
 
@@ -49,10 +47,10 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | rule | element | at | measured |
 | --- | --- | --- | --- |
-| negative element | cce | 1.2 V, 1000 uA | cce -0.249 fF, uncertainty 0.3576 fF; within its uncertainty, unresolved |
-| negative element | cce | 1.5 V, 56.23 uA | cce -1.063e-06 fF, uncertainty 5.921e-06 fF; within its uncertainty, unresolved |
-| non-monotonic element | cce | 1.2 V, 1000 uA | cce falls 304% from -0.06167 fF at 562.3 uA to -0.249 fF at 1000 uA, combined uncertainty 0.3576 fF; within it, unresolved |
-| non-monotonic element | cce | 1.6 V, 1334 uA | cce falls 129% from -0.07808 fF at 1000 uA to -0.1784 fF at 1334 uA, combined uncertainty 0.1097 fF; within it, unresolved |
+| negative element | cce | 1.3 V, 562.3 uA | cce -0.03581 fF, uncertainty 0.03892 fF; within its uncertainty, unresolved |
+| negative element | cce | 1.4 V, 1778 uA | cce -0.01924 fF, uncertainty 0.09368 fF; within its uncertainty, unresolved |
+| non-monotonic element | cce | 1.9 V, 2371 uA | cce falls 2.01% from -0.06417 fF at 1778 uA to -0.06546 fF at 2371 uA, combined uncertainty 0.001321 fF; within it, unresolved |
+| non-monotonic element | cce | 2.1 V, 562.3 uA | cce falls 5.58% from -0.03749 fF at 316.2 uA to -0.03959 fF at 562.3 uA, combined uncertainty 0.01276 fF; within it, unresolved |
 
 ## Left-out cells
 
@@ -60,26 +58,26 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | cell | rule | finding |
 | --- | --- | --- |
-| 0.4 to 0.45 V, 2371 to 3162 uA | negative element | cce -0.1439 fF, uncertainty 0.0001245 fF at 0.4 V, 2371 uA |
-| 0.4 to 0.45 V, 3162 to 4217 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9658 V at 0.4 V, 4217 uA |
-| 0.45 to 0.5 V, 2371 to 3162 uA | negative element | cce -0.2545 fF, uncertainty 1.167e-05 fF at 0.45 V, 2371 uA |
-| 0.45 to 0.5 V, 3162 to 4217 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 254.56%) at 0.5 V, 4217 uA |
-| 0.5 to 0.55 V, 2371 to 3162 uA | negative element | cce -0.123 fF, uncertainty 0.0001493 fF at 0.5 V, 3162 uA |
-| 0.5 to 0.55 V, 3162 to 4217 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 254.56%) at 0.5 V, 4217 uA |
-| 0.55 to 0.6 V, 3162 to 4217 uA | negative element | cce -0.2709 fF, uncertainty 1.091e-05 fF at 0.55 V, 3162 uA |
-| 0.6 to 0.65 V, 3162 to 4217 uA | negative element | cce -0.1399 fF, uncertainty 0.0001411 fF at 0.65 V, 4217 uA |
-| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | go reading p1 not matched by the Fig. 1 circuit (closure 8.00%) at 1.7 V, 1 uA |
-| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | go reading p1 not matched by the Fig. 1 circuit (closure 8.00%) at 1.7 V, 1 uA |
-| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe moves -11385.67% when its window (p3, 56.3 MHz to 84.3 MHz, flat) is widened to 47.4 MHz to 100 MHz at 1.8 V, 1 uA |
-| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3976360.47%) at 1.9 V, 1 uA |
-| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3048.48%) at 2.1 V, 1 uA |
-| 2 to 2.1 V, 1334 to 1778 uA | unstable or missing window | cce no flat window (best spread 2.27% over 2.99e+10 to 4.48e+10 Hz) at 2.1 V, 1778 uA |
-| 2 to 2.1 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 2.27% over 2.99e+10 to 4.48e+10 Hz) at 2.1 V, 1778 uA |
-| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3048.48%) at 2.1 V, 1 uA |
-| 2.1 to 2.2 V, 1334 to 1778 uA | unstable or missing window | cce no flat window (best spread 2.27% over 2.99e+10 to 4.48e+10 Hz) at 2.1 V, 1778 uA |
-| 2.1 to 2.2 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 2.27% over 2.99e+10 to 4.48e+10 Hz) at 2.1 V, 1778 uA |
-| 2.1 to 2.2 V, 2371 to 3162 uA | negative element | rbe -10.6 kohm where Ib is -2756 nA at 2.1 V, 2371 uA |
-| 2.1 to 2.2 V, 3162 to 4217 uA | negative element | rbe -207.1 kohm where Ib is -887 nA at 2.1 V, 3162 uA |
+| 0.4 to 0.45 V, 1778 to 2371 uA | negative element | cce -0.5838 fF, uncertainty 3.787e-05 fF at 0.4 V, 1778 uA |
+| 0.4 to 0.45 V, 2371 to 3162 uA | negative element | cce -0.14 fF, uncertainty 0.0001247 fF at 0.4 V, 2371 uA |
+| 0.4 to 0.45 V, 3162 to 4217 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9687 V at 0.4 V, 4217 uA |
+| 0.45 to 0.5 V, 2371 to 3162 uA | negative element | cce -0.2402 fF, uncertainty 8.73e-06 fF at 0.45 V, 2371 uA |
+| 0.45 to 0.5 V, 3162 to 4217 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9556 V at 0.45 V, 4217 uA |
+| 0.5 to 0.55 V, 2371 to 3162 uA | negative element | cce -0.1195 fF, uncertainty 0.0001489 fF at 0.5 V, 3162 uA |
+| 0.5 to 0.55 V, 3162 to 4217 uA | negative element | cce -0.1195 fF, uncertainty 0.0001489 fF at 0.5 V, 3162 uA |
+| 0.55 to 0.6 V, 3162 to 4217 uA | negative element | cce -0.2493 fF, uncertainty 1.145e-05 fF at 0.55 V, 3162 uA |
+| 0.6 to 0.65 V, 3162 to 4217 uA | negative element | cce -0.1308 fF, uncertainty 0.0001399 fF at 0.65 V, 4217 uA |
+| 0.65 to 0.7 V, 3162 to 4217 uA | negative element | cce -0.1308 fF, uncertainty 0.0001399 fF at 0.65 V, 4217 uA |
+| 1.5 to 1.6 V, 1334 to 1778 uA | unstable or missing window | cce no flat window (best spread 6.33% over 7.51e+09 to 1.12e+10 Hz) at 1.6 V, 1778 uA |
+| 1.5 to 1.6 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 6.33% over 7.51e+09 to 1.12e+10 Hz) at 1.6 V, 1778 uA |
+| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 9.80%) at 1.7 V, 1 uA |
+| 1.6 to 1.7 V, 1334 to 1778 uA | unstable or missing window | cce no flat window (best spread 6.33% over 7.51e+09 to 1.12e+10 Hz) at 1.6 V, 1778 uA |
+| 1.6 to 1.7 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 6.33% over 7.51e+09 to 1.12e+10 Hz) at 1.6 V, 1778 uA |
+| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 9.80%) at 1.7 V, 1 uA |
+| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | rbb no flat window (best spread 172.41% over 7.1e+10 to 1.06e+11 Hz) at 1.8 V, 1 uA |
+| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3967745.56%) at 1.9 V, 1 uA |
+| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1186.98%) at 2 V, 1 uA |
+| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3056.39%) at 2.1 V, 1 uA |
 
 ## Extrinsic ratios
 
@@ -87,4 +85,4 @@ Flyback and hot-Z values over the card's at -40 C: re 1.003, rb/rbx 0.887, rc/rc
 
 ## Optimiser comparison
 
-Points counted over the model's grid: points fitted 396, fit's residual lower 387, lower with a negative element 387, lower with an element past a factor 2 385, findings 387.
+Points counted over the model's grid: points fitted 396, fit's residual lower 388, lower with a negative element 388, lower with an element past a factor 2 387, findings 388.

@@ -6,148 +6,132 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | rule | element | points | worst | at | regions to avoid |
 | --- | --- | --- | --- | --- | --- |
-| negative element | cbe | 2 | cbe -1.301 fF, uncertainty 0.001271 fF | 1.7 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 2.371 to 4.217 uA |
-| negative element | cce | 179 | cce -7.25e+04 fF, uncertainty 1.193 fF | 1.6 V, 1.778 uA | Vce 0.4 to 1.05 V, Ic 1.334 to 7.499 uA<br>Vce 0.4 to 0.85 V, Ic 13.34 to 133.4 uA<br>Vce 0.4 to 0.425 V, Ic 237.1 to 2054 uA<br>Vce 0.425 to 0.85 V, Ic 1 to 1.334 uA<br>Vce 0.425 to 1.35 V, Ic 7.499 to 13.34 uA<br>Vce 0.425 to 1.05 V, Ic 133.4 to 237.1 uA<br>and 26 more |
-| negative element | go | 6 | go -1.912 uS, uncertainty 7.701e-06 uS | 2 V, 1.778 uA | Vce 1.35 to 1.45 V, Ic 1.334 to 2.371 uA<br>Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.65 to 1.75 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.15 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 2.371 to 4.217 uA |
-| negative element | rbe | 94 | rbe -2.841 kohm where Ib is -1.195e+04 nA | 2.2 V, 1334 uA | Vce 1.45 to 2.2 V, Ic 1 to 7.499 uA<br>Vce 1.55 to 2.2 V, Ic 7.499 to 133.4 uA<br>Vce 1.65 to 2.2 V, Ic 133.4 to 421.7 uA<br>Vce 1.75 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.85 to 2.2 V, Ic 749.9 to 1155 uA<br>Vce 1.95 to 2.2 V, Ic 1155 to 1540 uA<br>and 2 more |
-| non-monotonic element | cbe | 1 | cbe falls 62.6% from 1.31 fF at 1.778 uA to 0.4898 fF at 3.162 uA, combined uncertainty 0.00883 fF | 2 V, 3.162 uA | Vce 1.95 to 2.05 V, Ic 1.334 to 4.217 uA |
-| non-monotonic element | cce | 188 | cce falls 8.05e+05% from 0.0004926 fF at 1 uA to -3.963 fF at 1.778 uA, combined uncertainty 3.797e-05 fF | 1.4 V, 1.778 uA | Vce 0.4 to 0.425 V, Ic 1 to 1155 uA<br>Vce 0.425 to 0.75 V, Ic 1 to 237.1 uA<br>Vce 0.425 to 0.55 V, Ic 1155 to 2054 uA<br>Vce 0.55 to 2.05 V, Ic 421.7 to 1155 uA<br>Vce 0.55 to 0.625 V, Ic 1540 to 2738 uA<br>Vce 0.625 to 2.2 V, Ic 1155 to 1540 uA<br>and 29 more |
-| non-monotonic element | go | 10 | go falls 2.13e+04% from 0.004129 uS at 1 uA to -0.8744 uS at 1.778 uA, combined uncertainty 7.743e-05 uS | 1.4 V, 1.778 uA | Vce 1.25 to 1.45 V, Ic 1 to 2.371 uA<br>Vce 1.65 to 1.75 V, Ic 1.334 to 4.217 uA<br>Vce 1.75 to 1.85 V, Ic 2054 to 3652 uA<br>Vce 1.85 to 1.95 V, Ic 4.217 to 13.34 uA<br>Vce 1.85 to 2.15 V, Ic 2738 to 4217 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 2.371 uA<br>and 1 more |
-| approximation limit | (1) | 99 | (1) off by 19.1% from 10.02 GHz; 19.1% at 10.02 GHz | 0.4 V, 177.8 uA | Vce 0.4 to 0.425 V, Ic 133.4 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 0.475 V, Ic 133.4 to 237.1 uA from 133.7 GHz<br>Vce 0.425 to 0.55 V, Ic 421.7 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.675 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 0.75 V, Ic 133.4 to 237.1 uA from 188.8 GHz<br>Vce 0.55 to 0.625 V, Ic 1540 to 2054 uA from 10.02 GHz<br>and 23 more |
-| approximation limit | (2) | 148 | (2) off by 7.5% from 10.02 GHz; 7.5% at 10.02 GHz | 0.4 V, 1778 uA | Vce 0.4 to 0.475 V, Ic 1 to 133.4 uA from 23.76 GHz<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 0.475 V, Ic 1155 to 1540 uA from 188.8 GHz<br>Vce 0.475 to 1.25 V, Ic 1 to 74.99 uA from 23.76 GHz<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 0.625 V, Ic 2738 to 3652 uA from 10.02 GHz<br>and 11 more |
-| approximation limit | (3) | 329 | (3) off by 3.08e+03% from 10.02 GHz; 3.08e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.25 V, Ic 1 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 1.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.625 to 1.65 V, Ic 2054 to 2738 uA from 100.2 GHz<br>Vce 0.75 to 1.95 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.25 to 1.45 V, Ic 1.334 to 2054 uA from 10.02 GHz<br>and 17 more |
-| approximation limit | (4) | 185 | (4) off by 11.3% from 10.02 GHz; 11.3% at 10.02 GHz | 0.4 V, 3.162 uA | Vce 0.4 to 1.35 V, Ic 2.371 to 7.499 uA from 10.02 GHz<br>Vce 0.4 to 0.625 V, Ic 13.34 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 1.35 V, Ic 7.499 to 13.34 uA from 10.02 GHz<br>Vce 0.475 to 0.675 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 0.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.625 to 0.85 V, Ic 13.34 to 1155 uA from 10.02 GHz<br>and 22 more |
-| avalanche onset (output conductance) | gav | 1 | gbc carries 74.7% of Re Y12; gbc carries 1.04e+03% of output conductance; gav carries 100% of Re Y12; gav carries 3.41e+03% of output conductance | 2.2 V, 3.162 uA | Vce 2.15 to 2.2 V, Ic 2.371 to 4.217 uA |
-| avalanche onset (Re Y12) | gbc | 132 | gbc carries 99.7% of Re Y12; gbc carries 96.2% of output conductance | 2.2 V, 1778 uA | Vce 0.4 to 0.425 V, Ic 133.4 to 237.1 uA<br>Vce 0.4 to 0.475 V, Ic 749.9 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 1155 to 2738 uA<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 0.95 to 1.65 V, Ic 23.71 to 421.7 uA<br>Vce 1.05 to 2.2 V, Ic 421.7 to 749.9 uA<br>and 14 more |
-| avalanche onset (output conductance) | gbc | 51 | gbc carries 1.62e+03% of output conductance; gav carries 218% of output conductance | 2.1 V, 1 uA | Vce 0.95 to 1.25 V, Ic 1 to 13.34 uA<br>Vce 1.05 to 2.2 V, Ic 13.34 to 23.71 uA<br>Vce 1.25 to 1.45 V, Ic 1.334 to 13.34 uA<br>Vce 1.45 to 1.75 V, Ic 4.217 to 13.34 uA<br>Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>and 3 more |
-| unstable or missing window (no flat window) | cbc | 1 | cbc no flat window (best spread 2.04% over 1e+03 to 1.5e+03 Hz) | 1.6 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (not closed) | cbc | 9 | cbc reading p2 not matched by the Fig. 1 circuit (closure 839.92%) | 1.6 V, 3.162 uA | Vce 1.35 to 1.55 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.55 V, Ic 1.334 to 4.217 uA<br>Vce 1.55 to 1.65 V, Ic 2.371 to 4.217 uA<br>Vce 1.75 to 1.85 V, Ic 1.334 to 7.499 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (unstable window) | cbc | 8 | cbc moves -31.31% when its window (p2, 11.9 kHz to 126 kHz, flat) is widened to 3.76 kHz to 398 kHz | 2.2 V, 562.3 uA | Vce 1.25 to 1.35 V, Ic 749.9 to 1155 uA<br>Vce 1.65 to 1.75 V, Ic 1540 to 2738 uA<br>Vce 1.75 to 1.85 V, Ic 2054 to 2738 uA<br>Vce 1.85 to 1.95 V, Ic 421.7 to 749.9 uA<br>Vce 1.95 to 2.05 V, Ic 237.1 to 421.7 uA<br>Vce 2.15 to 2.2 V, Ic 421.7 to 749.9 uA<br>and 1 more |
-| unstable or missing window (not closed) | cbe | 22 | cbe reading p3 not matched by the Fig. 1 circuit (closure 6233931.71%) | 1.5 V, 1 uA | Vce 1.25 to 1.55 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.65 V, Ic 1.334 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.65 to 1.95 V, Ic 2.371 to 4.217 uA<br>Vce 1.75 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 2.15 V, Ic 4.217 to 7.499 uA<br>and 4 more |
-| unstable or missing window (unstable window) | cbe | 3 | cbe moves +235.22% when its window (p3, 335 MHz to 502 MHz, not flat) is widened to 282 MHz to 597 MHz | 2 V, 1 uA | Vce 1.65 to 1.75 V, Ic 4.217 to 7.499 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 7.499 to 13.34 uA |
-| unstable or missing window (not closed) | cc | 5 | cc reading p4 not matched by the Fig. 1 circuit (closure 5054.58%) | 1.5 V, 1 uA | Vce 1.35 to 1.55 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.75 V, Ic 2.371 to 4.217 uA |
-| unstable or missing window (unstable window) | cc | 8 | cc moves -133.68% when its window (p4, 29.9 GHz to 44.8 GHz, flat) is widened to 25.2 GHz to 53.2 GHz | 2.2 V, 4217 uA | Vce 1.25 to 1.35 V, Ic 749.9 to 1155 uA<br>Vce 1.65 to 1.75 V, Ic 1540 to 2738 uA<br>Vce 1.75 to 1.85 V, Ic 2054 to 2738 uA<br>Vce 1.85 to 1.95 V, Ic 421.7 to 749.9 uA<br>Vce 1.95 to 2.05 V, Ic 237.1 to 421.7 uA<br>Vce 2.15 to 2.2 V, Ic 421.7 to 749.9 uA<br>and 1 more |
-| unstable or missing window (no flat window) | cce | 18 | cce no flat window (best spread 9.29% over 3.99e+10 to 5.97e+10 Hz) | 1.8 V, 3162 uA | Vce 0.4 to 0.475 V, Ic 2054 to 2738 uA<br>Vce 0.425 to 0.55 V, Ic 2738 to 3652 uA<br>Vce 0.55 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 1.65 to 1.75 V, Ic 237.1 to 421.7 uA<br>Vce 1.65 to 1.75 V, Ic 2054 to 2738 uA<br>Vce 1.75 to 1.85 V, Ic 2738 to 3652 uA<br>and 4 more |
-| unstable or missing window (not closed) | cce | 12 | cce reading cce not matched by the Fig. 1 circuit (closure 846.89%) | 1.6 V, 3.162 uA | Vce 1.45 to 1.55 V, Ic 1 to 4.217 uA<br>Vce 1.55 to 1.65 V, Ic 2.371 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 1.85 V, Ic 1.334 to 7.499 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>and 2 more |
-| unstable or missing window (unstable window) | cce | 34 | cce moves +172.76% when its window (cce, 22.4 GHz to 33.6 GHz, flat) is widened to 18.9 GHz to 39.9 GHz | 1.6 V, 2371 uA | Vce 1.05 to 1.15 V, Ic 3652 to 4217 uA<br>Vce 1.25 to 1.35 V, Ic 749.9 to 1155 uA<br>Vce 1.35 to 1.45 V, Ic 1 to 1.334 uA<br>Vce 1.35 to 1.45 V, Ic 421.7 to 749.9 uA<br>Vce 1.35 to 1.65 V, Ic 1155 to 1540 uA<br>Vce 1.45 to 1.75 V, Ic 237.1 to 421.7 uA<br>and 12 more |
-| unstable or missing window (no flat window) | go | 1 | go no flat window (best spread 4.87% over 1e+03 to 1.5e+03 Hz) | 1.6 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (not closed) | go | 8 | go reading p1 not matched by the Fig. 1 circuit (closure 134.51%) | 1.8 V, 5.623 uA | Vce 1.45 to 1.55 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 4.217 to 7.499 uA<br>Vce 1.85 to 1.95 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.05 V, Ic 4.217 to 7.499 uA<br>Vce 2.15 to 2.2 V, Ic 4.217 to 13.34 uA |
-| unstable or missing window (unstable window) | go | 4 | go moves +355904.75% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 2 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 7.499 to 13.34 uA<br>Vce 2.15 to 2.2 V, Ic 3652 to 4217 uA |
-| unstable or missing window (no flat window) | rbb | 2 | rbb no flat window (best spread 37.22% over 1.26e+11 to 2e+11 Hz) | 2.1 V, 5.623 uA | Vce 1.75 to 1.85 V, Ic 4.217 to 7.499 uA<br>Vce 2.05 to 2.15 V, Ic 4.217 to 7.499 uA |
-| unstable or missing window (not closed) | rbb | 12 | rbb reading rbb not matched by the Fig. 1 circuit (closure 1777.06%) | 1.8 V, 3.162 uA | Vce 1.45 to 1.55 V, Ic 1 to 4.217 uA<br>Vce 1.55 to 1.85 V, Ic 2.371 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 4.217 to 7.499 uA<br>Vce 2.05 to 2.15 V, Ic 2.371 to 4.217 uA<br>and 2 more |
-| unstable or missing window (unstable window) | rbb | 1 | rbb moves +5.08% when its window (rbb, 63.2 GHz to 94.6 GHz, flat) is widened to 53.2 GHz to 112 GHz | 2 V, 1 uA | Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA |
-| unstable or missing window (no flat window) | tau_d | 3 | tau_d no flat window (best spread 2.58% over 1.19e+11 to 2e+11 Hz) | 1.9 V, 5.623 uA | Vce 1.25 to 1.35 V, Ic 1 to 1.334 uA<br>Vce 1.65 to 1.75 V, Ic 2.371 to 4.217 uA<br>Vce 1.85 to 1.95 V, Ic 4.217 to 7.499 uA |
-| unstable or missing window (not closed) | tau_d | 16 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 10417.53%) | 2.2 V, 1 uA | Vce 1.35 to 1.55 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.55 V, Ic 1.334 to 4.217 uA<br>Vce 1.55 to 1.65 V, Ic 2.371 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 2.371 to 7.499 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 4.217 uA<br>and 4 more |
-| self-heating (thermal residue) | Y22 | 19 | thermal residue of Y22 21% at 5.03 GHz | 2.2 V, 4217 uA | Vce 0.55 to 0.625 V, Ic 2738 to 3652 uA<br>Vce 0.675 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 1.85 to 2.2 V, Ic 2054 to 3652 uA<br>Vce 1.95 to 2.2 V, Ic 1540 to 2054 uA<br>Vce 1.95 to 2.2 V, Ic 3652 to 4217 uA<br>Vce 2.05 to 2.2 V, Ic 1155 to 1540 uA |
-| self-heating (DC gm) | gm | 175 | DC gm with self-heating +75% from the isothermal one | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 749.9 to 2738 uA<br>Vce 0.425 to 2.2 V, Ic 2738 to 4217 uA<br>Vce 0.55 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.75 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 1.05 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 1.65 to 2.2 V, Ic 74.99 to 133.4 uA |
-| unreachable bias (Gummel sweep) | Vbe | 4 | only 1 Gummel points within 5 mV of 0.8514 V | 0.4 V, 3162 uA | Vce 0.4 to 0.425 V, Ic 2738 to 4217 uA<br>Vce 0.425 to 0.55 V, Ic 3652 to 4217 uA |
-| optimiser hides a non-physical circuit | cc | 1 | fit residual 0.002153 below the closed form's 0.0379, with cc 1.069e-15 against 1.008e-17, cce -2.681e-16 (negative) against 1.126e-15, gav 1.466e-06 against -5.073e-07 | 0.45 V, 1334 uA | Vce 0.425 to 0.475 V, Ic 1155 to 1540 uA |
-| optimiser hides a non-physical circuit | cce | 44 | fit residual 0.002356 below the closed form's 397.8, with rbb 67 against 3.248e+05, cbc 5.367e-16 against -8.685e-14, cc 5.69e-16 against 7.441e-14, rbe 5.981e+05 against -1.032e+06, go 6.903e-09 against -1.912e-06, cce -8.239e-19 (negative) against -1.179e-12, gav 2.679e-06 against -1.867e-07 | 2 V, 1.778 uA | Vce 0.475 to 0.55 V, Ic 1155 to 1540 uA<br>Vce 0.55 to 0.625 V, Ic 2054 to 2738 uA<br>Vce 0.675 to 0.85 V, Ic 1540 to 2054 uA<br>Vce 0.75 to 0.85 V, Ic 749.9 to 1540 uA<br>Vce 0.75 to 1.45 V, Ic 2054 to 2738 uA<br>Vce 0.85 to 1.05 V, Ic 2738 to 3652 uA<br>and 16 more |
-| optimiser hides a non-physical circuit | gav | 241 | fit residual 0.002558 below the closed form's 0.003091, with rbe 1.678e+05 against 9.401e+06, tau_d 5.44e-14 against 2.497e-14, cce -8.475e-19 (negative) against -7.173e-19, gav 5.853e-06 against -5.157e-12 | 1 V, 1.778 uA | Vce 0.4 to 0.425 V, Ic 1 to 2054 uA<br>Vce 0.425 to 0.75 V, Ic 1 to 1155 uA<br>Vce 0.425 to 0.675 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.55 to 0.75 V, Ic 1155 to 1540 uA<br>Vce 0.625 to 0.75 V, Ic 2054 to 2738 uA<br>and 21 more |
-| optimiser hides a non-physical circuit | rbb | 2 | fit residual 0.002458 below the closed form's 7.291, with rbb 65.77 against 1.642e+06, cbc 5.468e-16 against 1.149e-15, cc 6.14e-16 against 4.75e-17, rbe 1.598e+05 against 3.304e+07, go 7.332e-09 against -8.744e-07, cce -8.491e-19 (negative) against -3.963e-15, gav 6.23e-06 against 1.309e-09 | 1.4 V, 1.778 uA | Vce 1.35 to 1.45 V, Ic 1.334 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 2.371 to 4.217 uA |
-| optimiser hides a non-physical circuit | rbe | 43 | fit residual 0.001682 below the closed form's 0.02637, with rbe 6.347e+08 against 1910, cce -1e-16 (negative) against 1.32e-17, gav -0.000891 (negative) against -0.0003681 | 2.2 V, 4217 uA | Vce 0.55 to 0.675 V, Ic 2738 to 3652 uA<br>Vce 0.75 to 1.95 V, Ic 3652 to 4217 uA<br>Vce 1.05 to 1.75 V, Ic 2738 to 3652 uA<br>Vce 1.55 to 1.65 V, Ic 74.99 to 133.4 uA<br>Vce 1.85 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.95 to 2.2 V, Ic 237.1 to 421.7 uA<br>and 8 more |
+| negative element | cbe | 1 | cbe -4.801 fF, uncertainty 0.0007425 fF | 1.8 V, 5.623 uA | Vce 1.75 to 1.85 V, Ic 4.217 to 7.499 uA |
+| negative element | cce | 168 | cce -1.415e+05 fF, uncertainty 2.327 fF | 1.6 V, 1.778 uA | Vce 0.4 to 1.05 V, Ic 1.334 to 7.499 uA<br>Vce 0.4 to 0.85 V, Ic 13.34 to 133.4 uA<br>Vce 0.4 to 0.425 V, Ic 421.7 to 2054 uA<br>Vce 0.425 to 0.85 V, Ic 1 to 1.334 uA<br>Vce 0.425 to 1.35 V, Ic 7.499 to 13.34 uA<br>Vce 0.425 to 0.95 V, Ic 133.4 to 237.1 uA<br>and 23 more |
+| negative element | go | 6 | go -0.5137 uS, uncertainty 4.818e-07 uS | 2.1 V, 3.162 uA | Vce 1.55 to 1.65 V, Ic 2.371 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 4.217 uA<br>Vce 2.15 to 2.2 V, Ic 4.217 to 13.34 uA |
+| negative element | rbe | 94 | rbe -3.29 kohm where Ib is -1.195e+04 nA | 2.2 V, 1334 uA | Vce 1.45 to 2.2 V, Ic 1 to 7.499 uA<br>Vce 1.55 to 2.2 V, Ic 7.499 to 133.4 uA<br>Vce 1.65 to 2.2 V, Ic 133.4 to 421.7 uA<br>Vce 1.75 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.85 to 2.2 V, Ic 749.9 to 1155 uA<br>Vce 1.95 to 2.2 V, Ic 1155 to 1540 uA<br>and 2 more |
+| non-monotonic element | cbe | 1 | cbe falls 570% from 1.021 fF at 3.162 uA to -4.801 fF at 5.623 uA, combined uncertainty 0.07662 fF | 1.8 V, 5.623 uA | Vce 1.75 to 1.85 V, Ic 2.371 to 7.499 uA |
+| non-monotonic element | cce | 193 | cce falls 4.55e+04% from 0.5873 fF at 3.162 uA to -266.8 fF at 5.623 uA, combined uncertainty 0.04206 fF | 1.8 V, 5.623 uA | Vce 0.4 to 0.95 V, Ic 1 to 74.99 uA<br>Vce 0.4 to 0.425 V, Ic 237.1 to 1155 uA<br>Vce 0.425 to 0.85 V, Ic 74.99 to 237.1 uA<br>Vce 0.425 to 0.475 V, Ic 749.9 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 1155 to 2054 uA<br>Vce 0.55 to 1.95 V, Ic 421.7 to 1155 uA<br>and 33 more |
+| non-monotonic element | go | 13 | go falls 4.89e+03% from 0.002598 uS at 1 uA to -0.1246 uS at 1.778 uA, combined uncertainty 0.0005465 uS | 1.7 V, 1.778 uA | Vce 1.35 to 1.55 V, Ic 1.334 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 2.371 uA<br>Vce 1.75 to 1.95 V, Ic 4.217 to 13.34 uA<br>Vce 1.85 to 1.95 V, Ic 2054 to 3652 uA<br>Vce 1.95 to 2.2 V, Ic 2738 to 4217 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 4.217 uA<br>and 1 more |
+| approximation limit | (1) | 91 | (1) off by 9.15% from 10.02 GHz; 9.15% at 10.02 GHz | 0.4 V, 177.8 uA | Vce 0.4 to 0.425 V, Ic 133.4 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 0.55 V, Ic 421.7 to 1155 uA from 10.02 GHz<br>Vce 0.425 to 0.55 V, Ic 1540 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.85 V, Ic 133.4 to 237.1 uA from 158.9 GHz<br>Vce 0.475 to 0.55 V, Ic 1155 to 1540 uA from 10.02 GHz<br>Vce 0.475 to 0.675 V, Ic 2054 to 2738 uA from 10.02 GHz<br>and 12 more |
+| approximation limit | (2) | 142 | (2) off by 7.24% from 10.02 GHz; 7.24% at 10.02 GHz | 0.4 V, 1778 uA | Vce 0.4 to 0.475 V, Ic 1 to 133.4 uA from 23.76 GHz<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 1.25 V, Ic 1 to 74.99 uA from 23.76 GHz<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 0.625 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 1.25 to 1.35 V, Ic 1.334 to 74.99 uA from 35.56 GHz<br>and 7 more |
+| approximation limit | (3) | 331 | (3) off by 3.08e+03% from 10.02 GHz; 3.08e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.25 V, Ic 1 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 2.2 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.625 to 2.2 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.75 to 2.2 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.25 to 1.35 V, Ic 1.334 to 2054 uA from 10.02 GHz<br>and 11 more |
+| approximation limit | (4) | 178 | (4) off by 11.3% from 10.02 GHz; 11.3% at 10.02 GHz | 0.4 V, 3.162 uA | Vce 0.4 to 1.35 V, Ic 2.371 to 7.499 uA from 10.02 GHz<br>Vce 0.4 to 0.85 V, Ic 13.34 to 74.99 uA from 10.02 GHz<br>Vce 0.4 to 0.425 V, Ic 133.4 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 1.35 V, Ic 7.499 to 13.34 uA from 10.02 GHz<br>Vce 0.425 to 0.95 V, Ic 74.99 to 1155 uA from 10.02 GHz<br>Vce 0.425 to 0.625 V, Ic 1540 to 2054 uA from 10.02 GHz<br>and 21 more |
+| avalanche onset (Re Y12) | gbc | 137 | gbc carries 99.7% of Re Y12; gbc carries 97.2% of output conductance | 2.2 V, 1778 uA | Vce 0.4 to 0.425 V, Ic 133.4 to 421.7 uA<br>Vce 0.4 to 0.475 V, Ic 749.9 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 1155 to 2738 uA<br>Vce 0.55 to 0.75 V, Ic 2738 to 3652 uA<br>Vce 0.95 to 1.85 V, Ic 74.99 to 237.1 uA<br>Vce 1.05 to 2.05 V, Ic 23.71 to 74.99 uA<br>and 9 more |
+| avalanche onset (output conductance) | gbc | 48 | gbc carries 97.1% of output conductance | 2 V, 3.162 uA | Vce 0.95 to 1.25 V, Ic 1 to 13.34 uA<br>Vce 1.05 to 2.2 V, Ic 13.34 to 23.71 uA<br>Vce 1.25 to 1.35 V, Ic 1.334 to 13.34 uA<br>Vce 1.35 to 1.45 V, Ic 2.371 to 13.34 uA<br>Vce 1.45 to 1.75 V, Ic 4.217 to 13.34 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>and 2 more |
+| unstable or missing window (not closed) | cbc | 13 | cbc reading p2 not matched by the Fig. 1 circuit (closure 287.64%) | 2 V, 5.623 uA | Vce 1.35 to 1.55 V, Ic 1 to 2.371 uA<br>Vce 1.45 to 1.65 V, Ic 2.371 to 4.217 uA<br>Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 2.05 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 4.217 to 7.499 uA<br>and 1 more |
+| unstable or missing window (unstable window) | cbc | 10 | cbc moves +794.51% when its window (p2, 1.26 kHz to 751 kHz, flat) is widened to 1 kHz to 17.8 MHz | 0.65 V, 2371 uA | Vce 0.625 to 0.675 V, Ic 2054 to 2738 uA<br>Vce 1.35 to 1.45 V, Ic 1.334 to 2.371 uA<br>Vce 1.55 to 1.75 V, Ic 2.371 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1540 to 2054 uA<br>Vce 1.95 to 2.05 V, Ic 237.1 to 749.9 uA<br>Vce 2.05 to 2.2 V, Ic 421.7 to 749.9 uA<br>and 1 more |
+| unstable or missing window (not closed) | cbe | 21 | cbe reading p3 not matched by the Fig. 1 circuit (closure 6094497.78%) | 1.5 V, 1 uA | Vce 1.25 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.65 V, Ic 1.334 to 4.217 uA<br>Vce 1.65 to 2.05 V, Ic 1.334 to 2.371 uA<br>Vce 1.85 to 1.95 V, Ic 2.371 to 7.499 uA<br>Vce 1.95 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.15 V, Ic 4.217 to 7.499 uA<br>and 1 more |
+| unstable or missing window (unstable window) | cbe | 10 | cbe moves +6609.36% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz | 2.2 V, 10 uA | Vce 1.35 to 1.45 V, Ic 1.334 to 2.371 uA<br>Vce 1.55 to 1.85 V, Ic 2.371 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 4.217 to 7.499 uA<br>Vce 1.95 to 2.15 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 2.371 to 13.34 uA |
+| unstable or missing window (not closed) | cc | 3 | cc reading p4 not matched by the Fig. 1 circuit (closure 4972.05%) | 1.5 V, 1 uA | Vce 1.35 to 1.55 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.55 V, Ic 2.371 to 4.217 uA |
+| unstable or missing window (unstable window) | cc | 10 | cc moves -93.30% when its window (p4, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz | 1.6 V, 3.162 uA | Vce 0.625 to 0.675 V, Ic 2054 to 2738 uA<br>Vce 1.35 to 1.45 V, Ic 1.334 to 2.371 uA<br>Vce 1.55 to 1.85 V, Ic 2.371 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1540 to 2054 uA<br>Vce 1.95 to 2.05 V, Ic 237.1 to 749.9 uA<br>Vce 2.05 to 2.2 V, Ic 421.7 to 749.9 uA |
+| unstable or missing window (no flat window) | cce | 13 | cce no flat window (best spread 7.59% over 1.34e+10 to 2e+10 Hz) | 0.45 V, 2371 uA | Vce 0.4 to 0.475 V, Ic 2054 to 2738 uA<br>Vce 0.425 to 0.55 V, Ic 2738 to 3652 uA<br>Vce 0.55 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 1.85 to 1.95 V, Ic 133.4 to 237.1 uA<br>Vce 1.95 to 2.2 V, Ic 74.99 to 133.4 uA<br>Vce 2.05 to 2.2 V, Ic 42.17 to 74.99 uA |
+| unstable or missing window (not closed) | cce | 12 | cce reading cce not matched by the Fig. 1 circuit (closure 8399.10%) | 2 V, 1.778 uA | Vce 1.45 to 1.55 V, Ic 1 to 4.217 uA<br>Vce 1.55 to 1.65 V, Ic 2.371 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 2.05 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 4.217 to 7.499 uA<br>and 2 more |
+| unstable or missing window (unstable window) | cce | 48 | cce moves +373.77% when its window (cce, 21.2 GHz to 31.7 GHz, flat) is widened to 17.8 GHz to 37.7 GHz | 1.7 V, 1778 uA | Vce 0.625 to 0.675 V, Ic 2054 to 2738 uA<br>Vce 1.15 to 1.55 V, Ic 3652 to 4217 uA<br>Vce 1.35 to 1.45 V, Ic 1 to 2.371 uA<br>Vce 1.35 to 1.75 V, Ic 237.1 to 421.7 uA<br>Vce 1.45 to 1.65 V, Ic 1155 to 1540 uA<br>Vce 1.55 to 1.65 V, Ic 2.371 to 4.217 uA<br>and 12 more |
+| unstable or missing window (no flat window) | go | 1 | go no flat window (best spread 16.15% over 4.74e+06 to 7.09e+06 Hz) | 1.6 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (not closed) | go | 7 | go reading p1 not matched by the Fig. 1 circuit (closure 764.81%) | 2 V, 5.623 uA | Vce 1.65 to 1.75 V, Ic 2.371 to 4.217 uA<br>Vce 1.75 to 2.05 V, Ic 1.334 to 2.371 uA<br>Vce 1.85 to 1.95 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 4.217 to 7.499 uA |
+| unstable or missing window (unstable window) | go | 5 | go moves -163.60% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 1.7 V, 3.162 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA<br>Vce 1.65 to 1.75 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 237.1 to 421.7 uA<br>Vce 2.15 to 2.2 V, Ic 4.217 to 7.499 uA |
+| unstable or missing window (no flat window) | rbb | 1 | rbb no flat window (best spread 38.53% over 1.26e+11 to 2e+11 Hz) | 2.1 V, 5.623 uA | Vce 2.05 to 2.15 V, Ic 4.217 to 7.499 uA |
+| unstable or missing window (not closed) | rbb | 14 | rbb reading rbb not matched by the Fig. 1 circuit (closure 1740.25%) | 1.5 V, 1 uA | Vce 1.25 to 1.35 V, Ic 1 to 1.334 uA<br>Vce 1.35 to 1.55 V, Ic 1.334 to 2.371 uA<br>Vce 1.45 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.65 V, Ic 2.371 to 4.217 uA<br>Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 4.217 to 7.499 uA<br>and 3 more |
+| unstable or missing window (unstable window) | rbb | 6 | rbb moves +303.17% when its window (rbb, 79.6 GHz to 119 GHz, not flat) is widened to 67 GHz to 142 GHz | 1.6 V, 3.162 uA | Vce 1.35 to 1.45 V, Ic 1.334 to 2.371 uA<br>Vce 1.55 to 1.85 V, Ic 2.371 to 4.217 uA<br>Vce 2.15 to 2.2 V, Ic 4.217 to 13.34 uA |
+| unstable or missing window (no flat window) | tau_d | 9 | tau_d no flat window (best spread 33.97% over 1.34e+11 to 2e+11 Hz) | 2.1 V, 1 uA | Vce 1.25 to 1.35 V, Ic 1 to 1.334 uA<br>Vce 1.35 to 1.45 V, Ic 1.334 to 2.371 uA<br>Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.65 to 1.75 V, Ic 1.334 to 4.217 uA<br>Vce 1.85 to 1.95 V, Ic 4.217 to 7.499 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA<br>and 1 more |
+| unstable or missing window (not closed) | tau_d | 16 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 86284.90%) | 2 V, 5.623 uA | Vce 1.35 to 1.55 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.65 V, Ic 1.334 to 4.217 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 1.85 V, Ic 2.371 to 7.499 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 4.217 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 2.371 uA<br>and 2 more |
+| unstable or missing window (unstable window) | tau_d | 1 | tau_d moves +15.71% when its window (tau_d, 2.52 GHz to 3.77 GHz, flat) is widened to 2.12 GHz to 4.48 GHz | 1.6 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA |
+| self-heating (DC gm) | gm | 176 | DC gm with self-heating +76.2% from the frozen device's | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 749.9 to 2738 uA<br>Vce 0.425 to 2.2 V, Ic 2738 to 3652 uA<br>Vce 0.475 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.475 to 2.2 V, Ic 3652 to 4217 uA<br>Vce 0.675 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 1.05 to 2.2 V, Ic 133.4 to 237.1 uA<br>and 1 more |
+| unreachable bias (Gummel sweep) | Vbe | 4 | only 3 Gummel points within 5 mV of 0.8525 V | 0.4 V, 3162 uA | Vce 0.4 to 0.425 V, Ic 2738 to 4217 uA<br>Vce 0.425 to 0.55 V, Ic 3652 to 4217 uA |
+| optimiser hides a non-physical circuit | cce | 53 | fit residual 0.00238 below the closed form's 341.6, with rbb 66.79 against -8395, cbc 5.379e-16 against 7.692e-13, cc 5.818e-16 against -7.693e-13, cbe 2.475e-15 against 1.192e-15, rbe 2.124e+05 against -3.716e+06, tau_d 5.53e-14 against 2.192e-14, go 3.965e-09 against 1.456e-08, cce -5.857e-19 (negative) against -1.79e-13, gav 4.989e-06 against 1.325e-08 | 1.8 V, 1 uA | Vce 0.425 to 0.475 V, Ic 749.9 to 1540 uA<br>Vce 0.475 to 1.05 V, Ic 1540 to 2054 uA<br>Vce 0.55 to 0.625 V, Ic 1155 to 1540 uA<br>Vce 0.55 to 0.625 V, Ic 2054 to 2738 uA<br>Vce 0.675 to 1.65 V, Ic 2054 to 2738 uA<br>Vce 0.75 to 1.15 V, Ic 2738 to 3652 uA<br>and 10 more |
+| optimiser hides a non-physical circuit | gav | 235 | fit residual 0.002557 below the closed form's 0.003089, with rbe 1.639e+05 against 9.401e+06, tau_d 5.455e-14 against 2.497e-14, cce -8.472e-19 (negative) against -7.166e-19, gav 5.995e-06 against -4.969e-12 | 1 V, 1.778 uA | Vce 0.4 to 0.425 V, Ic 1 to 2054 uA<br>Vce 0.425 to 1.25 V, Ic 1 to 749.9 uA<br>Vce 0.425 to 0.475 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 749.9 to 1540 uA<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.55 to 1.95 V, Ic 749.9 to 1155 uA<br>and 17 more |
+| optimiser hides a non-physical circuit | rbe | 44 | fit residual 0.00161 below the closed form's 0.01642, with rbe -9.112e+07 (negative) against 1492, cce -7.898e-17 (negative) against -1.86e-18, gav -0.0006827 (negative) against -1.261e-05 | 1.6 V, 4217 uA | Vce 0.55 to 0.75 V, Ic 2738 to 3652 uA<br>Vce 0.75 to 1.85 V, Ic 3652 to 4217 uA<br>Vce 1.15 to 1.75 V, Ic 2738 to 3652 uA<br>Vce 1.55 to 1.65 V, Ic 74.99 to 133.4 uA<br>Vce 1.85 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.85 to 1.95 V, Ic 1155 to 1540 uA<br>and 7 more |
 
 ## Unresolved
 
-4 points lie within the uncertainty of what they compare and stand in signoff/pending.
+9 points lie within the uncertainty of what they compare and stand in signoff/pending.
 
 | rule | element | at | measured |
 | --- | --- | --- | --- |
-| non-monotonic element | cce | 1.5 V, 2371 uA | cce falls 3.59% from -0.2741 fF at 1778 uA to -0.2839 fF at 2371 uA, combined uncertainty 0.0112 fF; within it, unresolved |
-| non-monotonic element | go | 2 V, 1.778 uA | go falls 4.84e+04% from 0.003956 uS at 1 uA to -1.912 uS at 1.778 uA, combined uncertainty 14.08 uS; within it, unresolved |
-| non-monotonic element | cce | 2 V, 316.2 uA | cce falls 1.69e+03% from -0.002243 fF at 177.8 uA to -0.04013 fF at 316.2 uA, combined uncertainty 0.03853 fF; within it, unresolved |
-| non-monotonic element | cce | 2.1 V, 316.2 uA | cce falls 46.1% from -0.004587 fF at 177.8 uA to -0.0067 fF at 316.2 uA, combined uncertainty 0.005942 fF; within it, unresolved |
+| negative element | cce | 1.7 V, 1778 uA | cce -0.02915 fF, uncertainty 0.1089 fF; within its uncertainty, unresolved |
+| non-monotonic element | cbe | 1.4 V, 3.162 uA | cbe falls 17% from 3.051 fF at 1.778 uA to 2.534 fF at 3.162 uA, combined uncertainty 0.5655 fF; within it, unresolved |
+| non-monotonic element | cce | 1.4 V, 3.162 uA | cce falls 100% from 0.449 fF at 1.778 uA to 5.08e-05 fF at 3.162 uA, combined uncertainty 0.6084 fF; within it, unresolved |
+| non-monotonic element | cbe | 1.7 V, 5.623 uA | cbe falls 79.9% from 8.407 fF at 3.162 uA to 1.69 fF at 5.623 uA, combined uncertainty 21.33 fF; within it, unresolved |
+| non-monotonic element | cce | 1.7 V, 2371 uA | cce falls 157% from -0.02915 fF at 1778 uA to -0.07479 fF at 2371 uA, combined uncertainty 0.1091 fF; within it, unresolved |
+| non-monotonic element | cce | 2 V, 562.3 uA | cce falls 98.9% from -0.0222 fF at 316.2 uA to -0.04416 fF at 562.3 uA, combined uncertainty 0.04623 fF; within it, unresolved |
+| non-monotonic element | cce | 2 V, 1000 uA | cce falls 8.26% from -0.04416 fF at 562.3 uA to -0.04781 fF at 1000 uA, combined uncertainty 0.04218 fF; within it, unresolved |
+| non-monotonic element | cbe | 2.2 V, 10 uA | cbe falls 97.2% from 305.6 fF at 5.623 uA to 8.41 fF at 10 uA, combined uncertainty 605.8 fF; within it, unresolved |
+| non-monotonic element | cbe | 2.2 V, 17.78 uA | cbe falls 68.8% from 8.41 fF at 10 uA to 2.624 fF at 17.78 uA, combined uncertainty 555.8 fF; within it, unresolved |
 
 ## Left-out cells
 
-79 cells of models/left_out.csv, each under the rule that explains it.
+62 cells of models/left_out.csv, each under the rule that explains it.
 
 | cell | rule | finding |
 | --- | --- | --- |
-| 0.4 to 0.45 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 3.05% over 2.12e+10 to 3.17e+10 Hz) at 0.4 V, 2371 uA |
-| 0.4 to 0.45 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 3.05% over 2.12e+10 to 3.17e+10 Hz) at 0.4 V, 2371 uA |
-| 0.4 to 0.45 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 5.82% over 2.12e+10 to 3.17e+10 Hz) at 0.45 V, 3162 uA |
-| 0.45 to 0.5 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 4.71% over 1.34e+10 to 2e+10 Hz) at 0.45 V, 2371 uA |
-| 0.45 to 0.5 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 4.71% over 1.34e+10 to 2e+10 Hz) at 0.45 V, 2371 uA |
-| 0.45 to 0.5 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 5.82% over 2.12e+10 to 3.17e+10 Hz) at 0.45 V, 3162 uA |
-| 0.5 to 0.6 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 4.33% over 2.12e+10 to 3.17e+10 Hz) at 0.5 V, 3162 uA |
-| 0.5 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 4.33% over 2.12e+10 to 3.17e+10 Hz) at 0.5 V, 3162 uA |
-| 0.6 to 0.65 V, 2371 to 3162 uA | negative element | cce -1.16 fF, uncertainty 6.687e-05 fF at 0.6 V, 2371 uA |
-| 0.6 to 0.65 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 7.80% over 2.12e+10 to 3.17e+10 Hz) at 0.6 V, 4217 uA |
-| 0.65 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 6.18% over 2.12e+10 to 3.17e+10 Hz) at 0.65 V, 4217 uA |
-| 0.7 to 0.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 6.28% over 2.12e+10 to 3.17e+10 Hz) at 0.7 V, 4217 uA |
-| 1.2 to 1.3 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1679.07%) at 1.3 V, 1 uA |
-| 1.3 to 1.4 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1679.07%) at 1.3 V, 1 uA |
-| 1.3 to 1.4 V, 1.778 to 3.162 uA | negative element | cce -0.001235 fF, uncertainty 2.875e-08 fF at 1.3 V, 3.162 uA |
-| 1.4 to 1.5 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 274760.24%) at 1.4 V, 1 uA |
-| 1.4 to 1.5 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 5963.33%) at 1.5 V, 1.778 uA |
-| 1.4 to 1.5 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 424720.65%) at 1.5 V, 3.162 uA |
-| 1.5 to 1.6 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 6233931.71%) at 1.5 V, 1 uA |
-| 1.5 to 1.6 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 5963.33%) at 1.5 V, 1.778 uA |
-| 1.5 to 1.6 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 424720.65%) at 1.5 V, 3.162 uA |
-| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 282789.65%) at 1.6 V, 1.778 uA |
-| 1.6 to 1.7 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 282789.65%) at 1.6 V, 1.778 uA |
-| 1.6 to 1.7 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 17753.22%) at 1.6 V, 3.162 uA |
-| 1.6 to 1.7 V, 5.623 to 10 uA | unstable or missing window | cce moves -14.47% when its window (cce, 709 MHz to 1.06 GHz, flat) is widened to 597 MHz to 1.26 GHz at 1.7 V, 5.623 uA |
-| 1.6 to 1.7 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +23.24% when its window (cce, 22.4 GHz to 33.6 GHz, not flat) is widened to 18.9 GHz to 39.9 GHz at 1.7 V, 316.2 uA |
-| 1.6 to 1.7 V, 316.2 to 562.3 uA | unstable or missing window | cce moves +23.24% when its window (cce, 22.4 GHz to 33.6 GHz, not flat) is widened to 18.9 GHz to 39.9 GHz at 1.7 V, 316.2 uA |
-| 1.6 to 1.7 V, 1778 to 2371 uA | unstable or missing window | cce moves +25.06% when its window (cce, 26.7 GHz to 39.9 GHz, not flat) is widened to 22.4 GHz to 47.4 GHz at 1.7 V, 2371 uA |
-| 1.6 to 1.7 V, 2371 to 3162 uA | unstable or missing window | cce moves +25.06% when its window (cce, 26.7 GHz to 39.9 GHz, not flat) is widened to 22.4 GHz to 47.4 GHz at 1.7 V, 2371 uA |
-| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 332613.53%) at 1.7 V, 1 uA |
-| 1.7 to 1.8 V, 1.778 to 3.162 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 12.81%) at 1.7 V, 1.778 uA |
-| 1.7 to 1.8 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 6241.76%) at 1.7 V, 3.162 uA |
-| 1.7 to 1.8 V, 5.623 to 10 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 165595.25%) at 1.8 V, 5.623 uA |
-| 1.7 to 1.8 V, 10 to 17.78 uA | unstable or missing window | cce moves -10.18% when its window (cce, 1.59 GHz to 2.38 GHz, flat) is widened to 1.34 GHz to 2.82 GHz at 1.8 V, 10 uA |
-| 1.7 to 1.8 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +23.24% when its window (cce, 22.4 GHz to 33.6 GHz, not flat) is widened to 18.9 GHz to 39.9 GHz at 1.7 V, 316.2 uA |
-| 1.7 to 1.8 V, 316.2 to 562.3 uA | unstable or missing window | cce moves +23.24% when its window (cce, 22.4 GHz to 33.6 GHz, not flat) is widened to 18.9 GHz to 39.9 GHz at 1.7 V, 316.2 uA |
-| 1.7 to 1.8 V, 1778 to 2371 uA | unstable or missing window | cce moves +25.06% when its window (cce, 26.7 GHz to 39.9 GHz, not flat) is widened to 22.4 GHz to 47.4 GHz at 1.7 V, 2371 uA |
-| 1.7 to 1.8 V, 2371 to 3162 uA | unstable or missing window | cce moves +25.06% when its window (cce, 26.7 GHz to 39.9 GHz, not flat) is widened to 22.4 GHz to 47.4 GHz at 1.7 V, 2371 uA |
-| 1.7 to 1.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 9.29% over 3.99e+10 to 5.97e+10 Hz) at 1.8 V, 3162 uA |
-| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 58206.48%) at 1.8 V, 1.778 uA |
-| 1.8 to 1.9 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 58206.48%) at 1.8 V, 1.778 uA |
-| 1.8 to 1.9 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 2463303.63%) at 1.8 V, 3.162 uA |
-| 1.8 to 1.9 V, 5.623 to 10 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 165595.25%) at 1.8 V, 5.623 uA |
-| 1.8 to 1.9 V, 10 to 17.78 uA | unstable or missing window | cce moves -10.18% when its window (cce, 1.59 GHz to 2.38 GHz, flat) is widened to 1.34 GHz to 2.82 GHz at 1.8 V, 10 uA |
-| 1.8 to 1.9 V, 100 to 177.8 uA | unstable or missing window | cce moves +7.16% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 177.8 uA |
-| 1.8 to 1.9 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +7.16% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 177.8 uA |
-| 1.8 to 1.9 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 9.29% over 3.99e+10 to 5.97e+10 Hz) at 1.8 V, 3162 uA |
-| 1.8 to 1.9 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 9.29% over 3.99e+10 to 5.97e+10 Hz) at 1.8 V, 3162 uA |
-| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | rbb reading rbb not matched by the Fig. 1 circuit (closure 6.65%) at 1.9 V, 1 uA |
-| 1.9 to 2 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 28146.39%) at 1.9 V, 1.778 uA |
-| 1.9 to 2 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3055.82%) at 1.9 V, 3.162 uA |
-| 1.9 to 2 V, 5.623 to 10 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 25519.68%) at 1.9 V, 5.623 uA |
-| 1.9 to 2 V, 10 to 17.78 uA | negative element | rbe -336.6 kohm where Ib is -109.2 nA at 1.9 V, 10 uA |
-| 1.9 to 2 V, 56.23 to 100 uA | unstable or missing window | cce no flat window (best spread 3.00% over 2.12e+10 to 3.17e+10 Hz) at 2 V, 100 uA |
-| 1.9 to 2 V, 100 to 177.8 uA | unstable or missing window | cce moves +7.16% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 177.8 uA |
-| 1.9 to 2 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +7.16% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 177.8 uA |
-| 1.9 to 2 V, 3162 to 4217 uA | unstable or missing window | cce moves +19.42% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 4217 uA |
-| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1239159.92%) at 2 V, 1 uA |
-| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | rbb reading rbb not matched by the Fig. 1 circuit (closure 3.51%) at 2.1 V, 3.162 uA |
-| 2 to 2.1 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 12441.18%) at 2 V, 5.623 uA |
-| 2 to 2.1 V, 5.623 to 10 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 12441.18%) at 2 V, 5.623 uA |
-| 2 to 2.1 V, 10 to 17.78 uA | unstable or missing window | cce moves +5.44% when its window (cce, 5.63 GHz to 8.43 GHz, flat) is widened to 4.74 GHz to 10 GHz at 2.1 V, 17.78 uA |
-| 2 to 2.1 V, 31.62 to 56.23 uA | unstable or missing window | cce no flat window (best spread 2.93% over 1.68e+10 to 2.52e+10 Hz) at 2.1 V, 56.23 uA |
-| 2 to 2.1 V, 56.23 to 100 uA | unstable or missing window | cce no flat window (best spread 3.00% over 2.12e+10 to 3.17e+10 Hz) at 2 V, 100 uA |
-| 2 to 2.1 V, 100 to 177.8 uA | unstable or missing window | cce no flat window (best spread 3.00% over 2.12e+10 to 3.17e+10 Hz) at 2 V, 100 uA |
-| 2 to 2.1 V, 2371 to 3162 uA | unstable or missing window | cce moves +5.81% when its window (cce, 21.2 GHz to 31.7 GHz, flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 3162 uA |
-| 2 to 2.1 V, 3162 to 4217 uA | unstable or missing window | cce moves +19.42% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 4217 uA |
-| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 191708.42%) at 2.2 V, 1 uA |
-| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | rbb reading rbb not matched by the Fig. 1 circuit (closure 3.51%) at 2.1 V, 3.162 uA |
-| 2.1 to 2.2 V, 3.162 to 5.623 uA | unstable or missing window | rbb reading rbb not matched by the Fig. 1 circuit (closure 3.51%) at 2.1 V, 3.162 uA |
-| 2.1 to 2.2 V, 5.623 to 10 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 36561.33%) at 2.1 V, 5.623 uA |
-| 2.1 to 2.2 V, 10 to 17.78 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 4038.01%) at 2.2 V, 10 uA |
-| 2.1 to 2.2 V, 31.62 to 56.23 uA | unstable or missing window | cce no flat window (best spread 2.93% over 1.68e+10 to 2.52e+10 Hz) at 2.1 V, 56.23 uA |
-| 2.1 to 2.2 V, 56.23 to 100 uA | unstable or missing window | cce no flat window (best spread 2.93% over 1.68e+10 to 2.52e+10 Hz) at 2.1 V, 56.23 uA |
-| 2.1 to 2.2 V, 100 to 177.8 uA | unstable or missing window | cce no flat window (best spread 3.61% over 2.12e+10 to 3.17e+10 Hz) at 2.1 V, 100 uA |
-| 2.1 to 2.2 V, 1334 to 1778 uA | negative element | rbe -5.183 kohm where Ib is -6338 nA at 2.1 V, 1334 uA |
-| 2.1 to 2.2 V, 1778 to 2371 uA | negative element | rbe -7.075 kohm where Ib is -3971 nA at 2.1 V, 1778 uA |
-| 2.1 to 2.2 V, 2371 to 3162 uA | negative element | cce -0.1143 fF, uncertainty 0.000143 fF at 2.1 V, 2371 uA |
-| 2.1 to 2.2 V, 3162 to 4217 uA | unstable or missing window | cce moves +5.48% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 4217 uA |
+| 0.4 to 0.45 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 2.95% over 2.12e+10 to 3.17e+10 Hz) at 0.4 V, 2371 uA |
+| 0.4 to 0.45 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 2.95% over 2.12e+10 to 3.17e+10 Hz) at 0.4 V, 2371 uA |
+| 0.4 to 0.45 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 5.53% over 2.12e+10 to 3.17e+10 Hz) at 0.45 V, 3162 uA |
+| 0.45 to 0.5 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 7.59% over 1.34e+10 to 2e+10 Hz) at 0.45 V, 2371 uA |
+| 0.45 to 0.5 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 7.59% over 1.34e+10 to 2e+10 Hz) at 0.45 V, 2371 uA |
+| 0.45 to 0.5 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 5.53% over 2.12e+10 to 3.17e+10 Hz) at 0.45 V, 3162 uA |
+| 0.5 to 0.6 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 4.08% over 2.12e+10 to 3.17e+10 Hz) at 0.5 V, 3162 uA |
+| 0.5 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 4.08% over 2.12e+10 to 3.17e+10 Hz) at 0.5 V, 3162 uA |
+| 0.6 to 0.65 V, 2371 to 3162 uA | unstable or missing window | cbc moves +794.51% when its window (p2, 1.26 kHz to 751 kHz, flat) is widened to 1 kHz to 17.8 MHz at 0.65 V, 2371 uA |
+| 0.6 to 0.65 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 7.06% over 2.12e+10 to 3.17e+10 Hz) at 0.6 V, 4217 uA |
+| 0.65 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 5.59% over 2.12e+10 to 3.17e+10 Hz) at 0.65 V, 4217 uA |
+| 0.7 to 0.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 7.07% over 2.12e+10 to 3.17e+10 Hz) at 0.7 V, 4217 uA |
+| 0.8 to 0.9 V, 3162 to 4217 uA | negative element | cce -0.2953 fF, uncertainty 0.001081 fF at 0.8 V, 4217 uA |
+| 1.2 to 1.3 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 17113.89%) at 1.3 V, 1 uA |
+| 1.3 to 1.4 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 17113.89%) at 1.3 V, 1 uA |
+| 1.3 to 1.4 V, 1.778 to 3.162 uA | unstable or missing window | cce moves +135.51% when its window (cce, 75.1 MHz to 112 MHz, flat) is widened to 63.2 MHz to 134 MHz at 1.4 V, 1.778 uA |
+| 1.4 to 1.5 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 274811.06%) at 1.4 V, 1 uA |
+| 1.4 to 1.5 V, 1.778 to 3.162 uA | unstable or missing window | cce moves +135.51% when its window (cce, 75.1 MHz to 112 MHz, flat) is widened to 63.2 MHz to 134 MHz at 1.4 V, 1.778 uA |
+| 1.4 to 1.5 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 426007.42%) at 1.5 V, 3.162 uA |
+| 1.5 to 1.6 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 6094497.78%) at 1.5 V, 1 uA |
+| 1.5 to 1.6 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 21415.56%) at 1.5 V, 1.778 uA |
+| 1.5 to 1.6 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 426007.42%) at 1.5 V, 3.162 uA |
+| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 93003.11%) at 1.6 V, 1 uA |
+| 1.6 to 1.7 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 21652.60%) at 1.6 V, 1.778 uA |
+| 1.6 to 1.7 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 9329.19%) at 1.6 V, 3.162 uA |
+| 1.6 to 1.7 V, 5.623 to 10 uA | unstable or missing window | cce moves -14.48% when its window (cce, 709 MHz to 1.06 GHz, flat) is widened to 597 MHz to 1.26 GHz at 1.7 V, 5.623 uA |
+| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 331686.93%) at 1.7 V, 1 uA |
+| 1.7 to 1.8 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 10851.53%) at 1.7 V, 1.778 uA |
+| 1.7 to 1.8 V, 3.162 to 5.623 uA | unstable or missing window | cbe moves -253.70% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz at 1.7 V, 3.162 uA |
+| 1.7 to 1.8 V, 5.623 to 10 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 8.45%) at 1.8 V, 5.623 uA |
+| 1.7 to 1.8 V, 10 to 17.78 uA | unstable or missing window | cce moves -10.21% when its window (cce, 1.59 GHz to 2.38 GHz, flat) is widened to 1.34 GHz to 2.82 GHz at 1.8 V, 10 uA |
+| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 58654.94%) at 1.8 V, 1.778 uA |
+| 1.8 to 1.9 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 58654.94%) at 1.8 V, 1.778 uA |
+| 1.8 to 1.9 V, 3.162 to 5.623 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 7.96%) at 1.8 V, 3.162 uA |
+| 1.8 to 1.9 V, 5.623 to 10 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 8.45%) at 1.8 V, 5.623 uA |
+| 1.8 to 1.9 V, 10 to 17.78 uA | unstable or missing window | cce moves -10.21% when its window (cce, 1.59 GHz to 2.38 GHz, flat) is widened to 1.34 GHz to 2.82 GHz at 1.8 V, 10 uA |
+| 1.8 to 1.9 V, 100 to 177.8 uA | unstable or missing window | cce moves +11.45% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 177.8 uA |
+| 1.8 to 1.9 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +11.45% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 177.8 uA |
+| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | rbb reading rbb not matched by the Fig. 1 circuit (closure 6.47%) at 1.9 V, 1 uA |
+| 1.9 to 2 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 41746.73%) at 1.9 V, 1.778 uA |
+| 1.9 to 2 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3078.11%) at 1.9 V, 3.162 uA |
+| 1.9 to 2 V, 5.623 to 10 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 25882.35%) at 1.9 V, 5.623 uA |
+| 1.9 to 2 V, 10 to 17.78 uA | negative element | rbe -336.9 kohm where Ib is -109.2 nA at 1.9 V, 10 uA |
+| 1.9 to 2 V, 56.23 to 100 uA | unstable or missing window | cce moves +5.25% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 100 uA |
+| 1.9 to 2 V, 100 to 177.8 uA | unstable or missing window | cce moves +11.45% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 177.8 uA |
+| 1.9 to 2 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +11.45% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 177.8 uA |
+| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1674228.67%) at 2 V, 1 uA |
+| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 199747.14%) at 2 V, 1.778 uA |
+| 2 to 2.1 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1521778.99%) at 2 V, 5.623 uA |
+| 2 to 2.1 V, 5.623 to 10 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1521778.99%) at 2 V, 5.623 uA |
+| 2 to 2.1 V, 10 to 17.78 uA | unstable or missing window | cce moves +5.43% when its window (cce, 5.63 GHz to 8.43 GHz, flat) is widened to 4.74 GHz to 10 GHz at 2.1 V, 17.78 uA |
+| 2 to 2.1 V, 31.62 to 56.23 uA | unstable or missing window | cce no flat window (best spread 3.03% over 1.68e+10 to 2.52e+10 Hz) at 2.1 V, 56.23 uA |
+| 2 to 2.1 V, 56.23 to 100 uA | unstable or missing window | cce moves +5.25% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 100 uA |
+| 2 to 2.1 V, 100 to 177.8 uA | unstable or missing window | cce moves +5.25% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 100 uA |
+| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe moves -89.84% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz at 2.1 V, 1 uA |
+| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | rbb reading rbb not matched by the Fig. 1 circuit (closure 2.14%) at 2.1 V, 1.778 uA |
+| 2.1 to 2.2 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 36576.42%) at 2.1 V, 5.623 uA |
+| 2.1 to 2.2 V, 5.623 to 10 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 36576.42%) at 2.1 V, 5.623 uA |
+| 2.1 to 2.2 V, 10 to 17.78 uA | unstable or missing window | cbe moves +6609.36% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz at 2.2 V, 10 uA |
+| 2.1 to 2.2 V, 31.62 to 56.23 uA | unstable or missing window | cce no flat window (best spread 3.03% over 1.68e+10 to 2.52e+10 Hz) at 2.1 V, 56.23 uA |
+| 2.1 to 2.2 V, 56.23 to 100 uA | unstable or missing window | cce no flat window (best spread 3.03% over 1.68e+10 to 2.52e+10 Hz) at 2.1 V, 56.23 uA |
+| 2.1 to 2.2 V, 100 to 177.8 uA | unstable or missing window | cce moves +6.25% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 100 uA |
 
 ## Extrinsic ratios
 
-Flyback and hot-Z values over the card's at 125 C: re 1.014, rb/rbx 0.934, rc/rcx 1.018. Only RE is judged (10%); Rc also holds part of rci.
+Flyback and hot-Z values over the card's at 125 C: re 1.015, rb/rbx 0.934, rc/rcx 1.018. Only RE is judged (10%); Rc also holds part of rci.
 
 ## Optimiser comparison
 
-Points counted over the model's grid: points fitted 378, fit's residual lower 331, lower with a negative element 331, lower with an element past a factor 2 330, findings 331.
+Points counted over the model's grid: points fitted 378, fit's residual lower 332, lower with a negative element 332, lower with an element past a factor 2 330, findings 332.

@@ -6,104 +6,97 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | rule | element | points | worst | at | regions to avoid |
 | --- | --- | --- | --- | --- | --- |
-| negative element | cbe | 1 | cbe -34.71 fF, uncertainty 0.006921 fF | 2 V, 3.162 uA | Vce 1.95 to 2.05 V, Ic 2.371 to 4.217 uA |
-| negative element | cce | 163 | cce -2.079e+04 fF, uncertainty 0.4084 fF | 1.9 V, 1 uA | Vce 0.4 to 0.65 V, Ic 1 to 237.1 uA<br>Vce 0.4 to 0.45 V, Ic 749.9 to 2054 uA<br>Vce 0.45 to 0.575 V, Ic 2054 to 2738 uA<br>Vce 0.575 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.75 V, Ic 1 to 133.4 uA<br>Vce 0.75 to 1.15 V, Ic 1 to 7.499 uA<br>and 19 more |
-| negative element | go | 1 | go -0.08054 uS, uncertainty 2.557e-06 uS | 1.7 V, 1 uA | Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA |
-| negative element | rbe | 81 | rbe -5.242 kohm where Ib is -5546 nA | 2.2 V, 1000 uA | Vce 1.55 to 2.2 V, Ic 1 to 7.499 uA<br>Vce 1.65 to 2.2 V, Ic 7.499 to 237.1 uA<br>Vce 1.75 to 2.2 V, Ic 237.1 to 749.9 uA<br>Vce 1.85 to 2.2 V, Ic 749.9 to 1334 uA<br>Vce 2.05 to 2.2 V, Ic 1334 to 2054 uA<br>Vce 2.15 to 2.2 V, Ic 2054 to 2738 uA |
-| non-monotonic element | cce | 197 | cce falls 6.12e+03% from 4.518e-05 fF at 3.162 uA to -0.002721 fF at 5.623 uA, combined uncertainty 6.118e-07 fF | 1.9 V, 5.623 uA | Vce 0.4 to 0.575 V, Ic 1 to 2054 uA<br>Vce 0.45 to 2.2 V, Ic 2054 to 2738 uA<br>Vce 0.575 to 0.85 V, Ic 1 to 133.4 uA<br>Vce 0.575 to 0.85 V, Ic 237.1 to 1334 uA<br>Vce 0.575 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 1.55 V, Ic 1334 to 2054 uA<br>and 22 more |
-| non-monotonic element | go | 6 | go falls 92.4% from 0.292 uS at 3.162 uA to 0.02231 uS at 5.623 uA, combined uncertainty 1.929e-05 uS | 2.2 V, 5.623 uA | Vce 1.55 to 1.65 V, Ic 1 to 4.217 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 4.217 uA<br>Vce 1.95 to 2.05 V, Ic 2.371 to 7.499 uA<br>Vce 2.15 to 2.2 V, Ic 2.371 to 7.499 uA |
-| approximation limit | (1) | 82 | (1) off by 6.2% from 10.02 GHz; 6.2% at 10.02 GHz | 0.4 V, 177.8 uA | Vce 0.4 to 0.575 V, Ic 133.4 to 749.9 uA from 10.02 GHz<br>Vce 0.4 to 0.525 V, Ic 1334 to 2738 uA from 10.02 GHz<br>Vce 0.525 to 0.65 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.575 to 0.85 V, Ic 237.1 to 749.9 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>and 12 more |
-| approximation limit | (2) | 141 | (2) off by 35.6% from 10.02 GHz; 35.6% at 10.02 GHz | 0.4 V, 2371 uA | Vce 0.4 to 1.35 V, Ic 1 to 74.99 uA from 26.66 GHz<br>Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.525 to 0.575 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 1.35 to 1.55 V, Ic 1 to 42.17 uA from 31.69 GHz<br>Vce 1.55 to 2.05 V, Ic 2.371 to 42.17 uA from 10.02 GHz<br>Vce 1.85 to 2.2 V, Ic 42.17 to 74.99 uA from 188.8 GHz<br>and 1 more |
-| approximation limit | (3) | 309 | (3) off by 1.8e+03% from 10.02 GHz; 1.8e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.55 V, Ic 1 to 2738 uA from 10.02 GHz<br>Vce 0.525 to 0.575 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.65 to 2.2 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.85 to 1.85 V, Ic 3652 to 4217 uA from 119.1 GHz<br>Vce 1.55 to 1.65 V, Ic 2.371 to 2738 uA from 10.02 GHz<br>Vce 1.65 to 1.85 V, Ic 2.371 to 1334 uA from 10.02 GHz<br>and 9 more |
-| approximation limit | (4) | 175 | (4) off by 6.63% from 10.02 GHz; 6.63% at 10.02 GHz | 0.4 V, 1.778 uA | Vce 0.4 to 0.65 V, Ic 1.334 to 749.9 uA from 10.02 GHz<br>Vce 0.4 to 0.525 V, Ic 1334 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 0.525 V, Ic 749.9 to 1334 uA from 10.02 GHz<br>Vce 0.525 to 0.65 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 1.334 to 133.4 uA from 10.02 GHz<br>Vce 0.65 to 0.85 V, Ic 237.1 to 749.9 uA from 10.02 GHz<br>and 21 more |
-| avalanche onset (Re Y12) | gbc | 115 | gbc carries 99.2% of Re Y12; gbc carries 94.6% of output conductance | 2.2 V, 1778 uA | Vce 0.4 to 0.45 V, Ic 1334 to 2054 uA<br>Vce 0.525 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 1.05 to 1.85 V, Ic 23.71 to 749.9 uA<br>Vce 1.15 to 2.2 V, Ic 749.9 to 1334 uA<br>Vce 1.25 to 2.2 V, Ic 1334 to 2054 uA<br>Vce 1.35 to 2.2 V, Ic 2054 to 2738 uA<br>and 8 more |
-| avalanche onset (output conductance) | gbc | 56 | gbc carries 82.2% of Re Y12; gbc carries 92.1% of output conductance | 2.2 V, 5.623 uA | Vce 1.05 to 1.55 V, Ic 1 to 23.71 uA<br>Vce 1.55 to 2.05 V, Ic 2.371 to 23.71 uA<br>Vce 2.05 to 2.2 V, Ic 4.217 to 23.71 uA |
-| unstable or missing window (not closed) | cbc | 9 | cbc reading p2 not matched by the Fig. 1 circuit (closure 230.64%) | 1.7 V, 1 uA | Vce 1.55 to 1.75 V, Ic 1 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cbc | 2 | cbc moves +8.41% when its window (p2, 106 kHz to 1.12 MHz, flat) is widened to 33.5 kHz to 3.55 MHz | 1.7 V, 1778 uA | Vce 1.65 to 1.75 V, Ic 1334 to 2054 uA<br>Vce 1.95 to 2.05 V, Ic 3652 to 4217 uA |
-| unstable or missing window (no flat window) | cbe | 1 | cbe no flat window (best spread 3.50% over 1.89e+10 to 2.82e+10 Hz) | 0.6 V, 4217 uA | Vce 0.575 to 0.65 V, Ic 3652 to 4217 uA |
-| unstable or missing window (not closed) | cbe | 15 | cbe reading p3 not matched by the Fig. 1 circuit (closure 371410801.32%) | 2.2 V, 1.778 uA | Vce 1.55 to 1.85 V, Ic 1 to 2.371 uA<br>Vce 1.85 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.2 V, Ic 2.371 to 4.217 uA |
-| unstable or missing window (unstable window) | cbe | 3 | cbe moves -133550.04% when its window (p3, 126 GHz to 189 GHz, flat) is widened to 106 GHz to 200 GHz | 1.9 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.2 V, Ic 4.217 to 7.499 uA |
-| unstable or missing window (not closed) | cc | 2 | cc reading p4 not matched by the Fig. 1 circuit (closure 19.36%) | 1.9 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (unstable window) | cc | 2 | cc moves +6.51% when its window (p4, 3.77 GHz to 5.63 GHz, flat) is widened to 3.17 GHz to 6.7 GHz | 1.6 V, 100 uA | Vce 1.55 to 1.65 V, Ic 74.99 to 133.4 uA<br>Vce 1.65 to 1.75 V, Ic 1334 to 2054 uA |
-| unstable or missing window (no flat window) | cce | 7 | cce no flat window (best spread 8.16% over 1.89e+10 to 2.82e+10 Hz) | 0.6 V, 4217 uA | Vce 0.45 to 0.525 V, Ic 2738 to 3652 uA<br>Vce 0.575 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 1.85 to 1.95 V, Ic 133.4 to 237.1 uA<br>Vce 1.85 to 1.95 V, Ic 3652 to 4217 uA<br>Vce 2.05 to 2.15 V, Ic 133.4 to 237.1 uA<br>Vce 2.15 to 2.2 V, Ic 74.99 to 133.4 uA |
-| unstable or missing window (not closed) | cce | 10 | cce reading cce not matched by the Fig. 1 circuit (closure 23251.48%) | 1.7 V, 1 uA | Vce 1.55 to 1.75 V, Ic 1 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.2 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cce | 29 | cce moves -137248.18% when its window (cce, 189 MHz to 282 MHz, flat) is widened to 159 MHz to 335 MHz | 1.9 V, 1.778 uA | Vce 1.25 to 1.35 V, Ic 133.4 to 237.1 uA<br>Vce 1.35 to 1.45 V, Ic 237.1 to 421.7 uA<br>Vce 1.45 to 1.55 V, Ic 749.9 to 2054 uA<br>Vce 1.55 to 1.75 V, Ic 74.99 to 133.4 uA<br>Vce 1.55 to 1.75 V, Ic 749.9 to 1334 uA<br>Vce 1.55 to 1.85 V, Ic 2054 to 2738 uA<br>and 8 more |
-| unstable or missing window (not closed) | go | 5 | go reading p1 not matched by the Fig. 1 circuit (closure 92.64%) | 2 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | go | 2 | go moves +2417.88% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 1.9 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1 to 2.371 uA |
-| unstable or missing window (no flat window) | rbb | 1 | rbb no flat window (best spread 79.01% over 1.34e+11 to 2e+11 Hz) | 2.1 V, 3.162 uA | Vce 2.05 to 2.15 V, Ic 2.371 to 4.217 uA |
-| unstable or missing window (not closed) | rbb | 6 | rbb reading rbb not matched by the Fig. 1 circuit (closure 14765.35%) | 1.9 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | rbb | 1 | rbb moves -135960.31% when its window (rbb, 126 GHz to 189 GHz, not flat) is widened to 106 GHz to 200 GHz | 1.9 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (no flat window) | tau_d | 1 | tau_d no flat window (best spread 2.25% over 1.26e+11 to 1.89e+11 Hz) | 1.9 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (not closed) | tau_d | 13 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 37600.63%) | 2 V, 1.778 uA | Vce 1.55 to 1.85 V, Ic 1 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 2.371 uA<br>Vce 2.05 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.2 V, Ic 2.371 to 4.217 uA<br>Vce 2.15 to 2.2 V, Ic 1.334 to 2.371 uA |
-| self-heating (DC gm) | gm | 159 | DC gm with self-heating +84.9% from the isothermal one | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 749.9 to 2738 uA<br>Vce 0.45 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.45 to 2.2 V, Ic 2738 to 4217 uA<br>Vce 0.575 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.85 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 1.35 to 2.2 V, Ic 74.99 to 133.4 uA<br>and 1 more |
-| unreachable bias (Gummel sweep) | Vbe | 4 | only 0 Gummel points within 5 mV of 0.9110 V | 0.4 V, 3162 uA | Vce 0.4 to 0.45 V, Ic 2738 to 4217 uA<br>Vce 0.45 to 0.575 V, Ic 3652 to 4217 uA |
-| optimiser hides a non-physical circuit | cce | 40 | fit residual 0.002397 below the closed form's 31.57, with rbb 66.15 against -1.214e+04, cbc 5.322e-16 against -4.424e-14, cc 5.694e-16 against 4.58e-14, cbe 2.606e-15 against -3.471e-14, rbe 3.794e+05 against -1.224e+06, tau_d 3.681e-14 against -2.09e-10, go 1.273e-08 against 1.486e-07, cce -1.569e-18 (negative) against 6.587e-14, gav 3.499e-06 against 5.48e-08 | 2 V, 3.162 uA | Vce 0.525 to 0.575 V, Ic 2054 to 2738 uA<br>Vce 0.65 to 1.25 V, Ic 2054 to 3652 uA<br>Vce 0.75 to 1.05 V, Ic 1334 to 2054 uA<br>Vce 1.15 to 1.25 V, Ic 749.9 to 2054 uA<br>Vce 1.25 to 1.45 V, Ic 2738 to 3652 uA<br>Vce 1.35 to 1.45 V, Ic 74.99 to 237.1 uA<br>and 10 more |
-| optimiser hides a non-physical circuit | gav | 244 | fit residual 0.002711 below the closed form's 0.003188, with rbe 2.003e+05 against 2.087e+06, cce -5.422e-18 (negative) against -5.508e-18, gav 4.513e-06 against -1.545e-12 | 0.6 V, 10 uA | Vce 0.4 to 0.525 V, Ic 1 to 2738 uA<br>Vce 0.525 to 0.75 V, Ic 1 to 2054 uA<br>Vce 0.525 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.575 to 0.65 V, Ic 2054 to 2738 uA<br>Vce 0.75 to 1.15 V, Ic 1 to 1334 uA<br>Vce 1.05 to 1.15 V, Ic 1334 to 2054 uA<br>and 16 more |
-| optimiser hides a non-physical circuit | rbe | 29 | fit residual 0.002063 below the closed form's 0.01393, with rbe -1.311e+09 (negative) against 1810, cce -1.634e-16 (negative) against 1.089e-17, gbc -5.858e-09 (negative) against -5.858e-09, gav -0.0005618 (negative) against -9.436e-06 | 1 V, 4217 uA | Vce 0.75 to 1.85 V, Ic 3652 to 4217 uA<br>Vce 1.45 to 1.75 V, Ic 2738 to 3652 uA<br>Vce 1.55 to 1.65 V, Ic 7.499 to 13.34 uA<br>Vce 1.75 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.85 to 2.2 V, Ic 749.9 to 1334 uA<br>Vce 1.95 to 2.2 V, Ic 3652 to 4217 uA<br>and 1 more |
+| negative element | cbe | 1 | cbe -27.38 fF, uncertainty 0.006248 fF | 2 V, 3.162 uA | Vce 1.95 to 2.05 V, Ic 2.371 to 4.217 uA |
+| negative element | cce | 160 | cce -1222 fF, uncertainty 0.01086 fF | 1.9 V, 1 uA | Vce 0.4 to 0.65 V, Ic 1 to 237.1 uA<br>Vce 0.4 to 0.45 V, Ic 749.9 to 2054 uA<br>Vce 0.45 to 0.575 V, Ic 2054 to 2738 uA<br>Vce 0.575 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.75 V, Ic 1 to 133.4 uA<br>Vce 0.75 to 1.15 V, Ic 1 to 7.499 uA<br>and 16 more |
+| negative element | go | 2 | go -0.9672 uS, uncertainty 0.04424 uS | 1.8 V, 1.778 uA | Vce 1.75 to 1.95 V, Ic 1.334 to 2.371 uA |
+| negative element | rbe | 81 | rbe -5.368 kohm where Ib is -5547 nA | 2.2 V, 1000 uA | Vce 1.55 to 2.2 V, Ic 1 to 7.499 uA<br>Vce 1.65 to 2.2 V, Ic 7.499 to 237.1 uA<br>Vce 1.75 to 2.2 V, Ic 237.1 to 749.9 uA<br>Vce 1.85 to 2.2 V, Ic 749.9 to 1334 uA<br>Vce 2.05 to 2.2 V, Ic 1334 to 2054 uA<br>Vce 2.15 to 2.2 V, Ic 2054 to 2738 uA |
+| non-monotonic element | cbe | 1 | cbe falls 100% from 2.794e+04 fF at 3.162 uA to 1.887 fF at 5.623 uA, combined uncertainty 2716 fF | 2.1 V, 5.623 uA | Vce 2.05 to 2.15 V, Ic 2.371 to 7.499 uA |
+| non-monotonic element | cce | 201 | cce falls 7.05e+03% from -0.001015 fF at 177.8 uA to -0.07252 fF at 316.2 uA, combined uncertainty 7.317e-05 fF | 2.1 V, 316.2 uA | Vce 0.4 to 0.575 V, Ic 1 to 2054 uA<br>Vce 0.45 to 1.55 V, Ic 2054 to 2738 uA<br>Vce 0.575 to 0.65 V, Ic 1 to 1334 uA<br>Vce 0.575 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.95 V, Ic 1 to 133.4 uA<br>Vce 0.65 to 1.25 V, Ic 237.1 to 2054 uA<br>and 26 more |
+| non-monotonic element | go | 6 | go falls 1.13e+03% from 0.002814 uS at 1 uA to -0.02907 uS at 1.778 uA, combined uncertainty 0.001032 uS | 1.9 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1 to 4.217 uA<br>Vce 1.85 to 1.95 V, Ic 1 to 2.371 uA<br>Vce 1.95 to 2.2 V, Ic 2.371 to 7.499 uA |
+| approximation limit | (1) | 87 | (1) off by 6.24% from 10.02 GHz; 6.24% at 10.02 GHz | 0.4 V, 177.8 uA | Vce 0.4 to 0.65 V, Ic 133.4 to 749.9 uA from 10.02 GHz<br>Vce 0.4 to 0.525 V, Ic 1334 to 2738 uA from 10.02 GHz<br>Vce 0.575 to 0.65 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.65 to 1.25 V, Ic 237.1 to 749.9 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>and 9 more |
+| approximation limit | (2) | 140 | (2) off by 34.4% from 10.02 GHz; 34.4% at 10.02 GHz | 0.4 V, 2371 uA | Vce 0.4 to 1.35 V, Ic 1 to 74.99 uA from 26.66 GHz<br>Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 1.35 to 1.55 V, Ic 1 to 42.17 uA from 31.69 GHz<br>Vce 1.55 to 1.95 V, Ic 2.371 to 42.17 uA from 53.21 GHz<br>Vce 1.85 to 2.2 V, Ic 42.17 to 74.99 uA from 188.8 GHz<br>Vce 1.95 to 2.2 V, Ic 4.217 to 42.17 uA from 70.95 GHz<br>and 1 more |
+| approximation limit | (3) | 312 | (3) off by 1.8e+03% from 10.02 GHz; 1.8e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.55 V, Ic 1 to 2738 uA from 10.02 GHz<br>Vce 0.65 to 2.2 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.85 to 2.2 V, Ic 3652 to 4217 uA from 112.5 GHz<br>Vce 1.55 to 1.65 V, Ic 2.371 to 2738 uA from 10.02 GHz<br>Vce 1.65 to 1.95 V, Ic 2.371 to 133.4 uA from 10.02 GHz<br>Vce 1.65 to 2.2 V, Ic 237.1 to 2738 uA from 10.02 GHz<br>and 4 more |
+| approximation limit | (4) | 173 | (4) off by 6.63% from 10.02 GHz; 6.63% at 10.02 GHz | 0.4 V, 1.778 uA | Vce 0.4 to 0.65 V, Ic 1.334 to 749.9 uA from 10.02 GHz<br>Vce 0.4 to 0.525 V, Ic 1334 to 2738 uA from 10.02 GHz<br>Vce 0.575 to 0.65 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 1.334 to 133.4 uA from 10.02 GHz<br>Vce 0.65 to 1.35 V, Ic 237.1 to 749.9 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>and 19 more |
+| avalanche onset (Re Y12) | gbc | 118 | gbc carries 99.4% of Re Y12; gbc carries 96.6% of output conductance | 2.2 V, 2371 uA | Vce 0.4 to 0.45 V, Ic 1334 to 2738 uA<br>Vce 0.95 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 1.05 to 1.65 V, Ic 23.71 to 237.1 uA<br>Vce 1.05 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.15 to 2.2 V, Ic 749.9 to 1334 uA<br>Vce 1.25 to 2.2 V, Ic 1334 to 2054 uA<br>and 6 more |
+| avalanche onset (output conductance) | gbc | 55 | gbc carries 82.2% of Re Y12; gbc carries 92.1% of output conductance | 2.2 V, 5.623 uA | Vce 1.05 to 1.55 V, Ic 1 to 23.71 uA<br>Vce 1.55 to 1.95 V, Ic 2.371 to 23.71 uA<br>Vce 1.95 to 2.2 V, Ic 4.217 to 23.71 uA |
+| unstable or missing window (not closed) | cbc | 9 | cbc reading p2 not matched by the Fig. 1 circuit (closure 236.43%) | 1.9 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA<br>Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 2.15 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | cbc | 4 | cbc moves -13.84% when its window (p2, 100 kHz to 1.06 MHz, flat) is widened to 31.6 kHz to 3.35 MHz | 1.6 V, 2371 uA | Vce 1.55 to 1.65 V, Ic 749.9 to 1334 uA<br>Vce 1.55 to 1.65 V, Ic 2054 to 2738 uA<br>Vce 1.75 to 1.85 V, Ic 2054 to 3652 uA |
+| unstable or missing window (no flat window) | cbe | 1 | cbe no flat window (best spread 2.51% over 1.89e+10 to 2.82e+10 Hz) | 0.6 V, 4217 uA | Vce 0.575 to 0.65 V, Ic 3652 to 4217 uA |
+| unstable or missing window (not closed) | cbe | 15 | cbe reading p3 not matched by the Fig. 1 circuit (closure 303825434.56%) | 2.2 V, 1.778 uA | Vce 1.55 to 2.2 V, Ic 1 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 2.371 to 4.217 uA |
+| unstable or missing window (unstable window) | cbe | 5 | cbe moves +84.32% when its window (p3, 119 MHz to 178 MHz, flat) is widened to 100 MHz to 212 MHz | 1.7 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 2.371 to 7.499 uA<br>Vce 2.15 to 2.2 V, Ic 4.217 to 7.499 uA |
+| unstable or missing window (no flat window) | cc | 1 | cc no flat window (best spread 3.03% over 1.89e+10 to 2.82e+10 Hz) | 0.6 V, 4217 uA | Vce 0.575 to 0.65 V, Ic 3652 to 4217 uA |
+| unstable or missing window (not closed) | cc | 4 | cc reading p4 not matched by the Fig. 1 circuit (closure 287.29%) | 1.9 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (unstable window) | cc | 5 | cc moves +20.64% when its window (p4, 33.6 GHz to 50.2 GHz, flat) is widened to 28.2 GHz to 59.7 GHz | 1.6 V, 2371 uA | Vce 1.45 to 1.55 V, Ic 237.1 to 421.7 uA<br>Vce 1.45 to 1.65 V, Ic 749.9 to 1334 uA<br>Vce 1.55 to 1.65 V, Ic 2054 to 2738 uA<br>Vce 1.75 to 1.85 V, Ic 2738 to 3652 uA |
+| unstable or missing window (no flat window) | cce | 6 | cce no flat window (best spread 15.08% over 1.59e+10 to 2.38e+10 Hz) | 1.7 V, 177.8 uA | Vce 0.45 to 0.575 V, Ic 2738 to 3652 uA<br>Vce 0.575 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 1.65 to 1.75 V, Ic 133.4 to 237.1 uA<br>Vce 2.15 to 2.2 V, Ic 74.99 to 133.4 uA |
+| unstable or missing window (not closed) | cce | 9 | cce reading cce not matched by the Fig. 1 circuit (closure 2620.50%) | 1.8 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 2.371 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.2 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | cce | 26 | cce moves -215.33% when its window (cce, 23.8 GHz to 35.6 GHz, flat) is widened to 20 GHz to 42.3 GHz | 1.6 V, 2371 uA | Vce 1.45 to 1.55 V, Ic 237.1 to 421.7 uA<br>Vce 1.45 to 1.75 V, Ic 749.9 to 1334 uA<br>Vce 1.55 to 1.75 V, Ic 74.99 to 237.1 uA<br>Vce 1.55 to 1.65 V, Ic 1334 to 2738 uA<br>Vce 1.65 to 1.85 V, Ic 1334 to 2054 uA<br>Vce 1.65 to 2.05 V, Ic 2738 to 3652 uA<br>and 7 more |
+| unstable or missing window (not closed) | go | 6 | go reading p1 not matched by the Fig. 1 circuit (closure 92.65%) | 2 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | go | 2 | go moves +1805.39% when its window (p1, 1 kHz to 1.5 kHz, not flat) is widened to 1 kHz to 1.78 kHz | 1.7 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 2.371 to 4.217 uA |
+| unstable or missing window (no flat window) | rbb | 1 | rbb no flat window (best spread 9.43% over 1.34e+11 to 2e+11 Hz) | 1.7 V, 1 uA | Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | rbb | 5 | rbb reading rbb not matched by the Fig. 1 circuit (closure 2904.54%) | 1.9 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | tau_d | 3 | tau_d no flat window (best spread 2.13% over 1.34e+11 to 2e+11 Hz) | 1.8 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 1.85 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 2.371 to 4.217 uA |
+| unstable or missing window (not closed) | tau_d | 11 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 37932.88%) | 2 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA<br>Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.2 V, Ic 1 to 1.334 uA |
+| self-heating (DC gm) | gm | 160 | DC gm with self-heating +85.3% from the frozen device's | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 749.9 to 2738 uA<br>Vce 0.45 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.45 to 2.2 V, Ic 2738 to 4217 uA<br>Vce 0.575 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.85 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 1.25 to 2.2 V, Ic 74.99 to 133.4 uA<br>and 1 more |
+| unreachable bias (Gummel sweep) | Vbe | 4 | only 0 Gummel points within 5 mV of 0.9126 V | 0.4 V, 3162 uA | Vce 0.4 to 0.45 V, Ic 2738 to 4217 uA<br>Vce 0.45 to 0.575 V, Ic 3652 to 4217 uA |
+| optimiser hides a non-physical circuit | cce | 40 | fit residual 0.002382 below the closed form's 36.99, with rbb 66.28 against -8485, cbc 5.308e-16 against -3.966e-14, cc 5.639e-16 against -1.691e-14, cbe 2.605e-15 against 2.794e-11, rbe 4.808e+05 against -8.345e+05, tau_d 3.632e-14 against 3.44e-12, go 1.264e-08 against 1.221e-07, cce -1.555e-18 (negative) against -1.693e-14, gav 3.343e-06 against 7.631e-08 | 2.1 V, 3.162 uA | Vce 0.525 to 0.575 V, Ic 2054 to 2738 uA<br>Vce 0.65 to 0.85 V, Ic 1334 to 2054 uA<br>Vce 0.75 to 0.85 V, Ic 2054 to 2738 uA<br>Vce 0.85 to 1.85 V, Ic 2738 to 3652 uA<br>Vce 0.95 to 1.35 V, Ic 749.9 to 1334 uA<br>Vce 0.95 to 1.15 V, Ic 2054 to 2738 uA<br>and 9 more |
+| optimiser hides a non-physical circuit | gav | 247 | fit residual 0.002737 below the closed form's 0.003222, with rbe 4.497e+05 against 2.086e+06, cce -5.536e-18 (negative) against -5.577e-18, gav 1.744e-06 against 5.406e-13 | 0.55 V, 10 uA | Vce 0.4 to 0.525 V, Ic 1 to 2738 uA<br>Vce 0.525 to 0.65 V, Ic 1 to 2054 uA<br>Vce 0.575 to 0.75 V, Ic 2054 to 3652 uA<br>Vce 0.65 to 0.95 V, Ic 1 to 1334 uA<br>Vce 0.75 to 0.85 V, Ic 2738 to 3652 uA<br>Vce 0.85 to 0.95 V, Ic 1334 to 2738 uA<br>and 18 more |
+| optimiser hides a non-physical circuit | rbe | 27 | fit residual 0.001968 below the closed form's 0.01156, with rbe 7.535e+07 against 2131, cce -1.548e-16 (negative) against 2.905e-17, gav -0.0004756 (negative) against -6.463e-06 | 0.9 V, 4217 uA | Vce 0.75 to 2.2 V, Ic 3652 to 4217 uA<br>Vce 1.55 to 1.65 V, Ic 7.499 to 13.34 uA<br>Vce 1.75 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.85 to 2.2 V, Ic 749.9 to 1334 uA<br>Vce 2.05 to 2.2 V, Ic 237.1 to 421.7 uA |
 
 ## Unresolved
 
-7 points lie within the uncertainty of what they compare and stand in signoff/pending.
+2 points lie within the uncertainty of what they compare and stand in signoff/pending.
 
 | rule | element | at | measured |
 | --- | --- | --- | --- |
-| negative element | cce | 1.3 V, 177.8 uA | cce -0.002003 fF, uncertainty 0.003061 fF; within its uncertainty, unresolved |
-| negative element | cce | 1.6 V, 100 uA | cce -0.00318 fF, uncertainty 0.0059 fF; within its uncertainty, unresolved |
-| negative element | go | 1.9 V, 1 uA | go -0.01707 uS, uncertainty 0.04186 uS; within its uncertainty, unresolved |
-| negative element | cce | 1.9 V, 1.778 uA | cce -0.06119 fF, uncertainty 83.98 fF; within its uncertainty, unresolved |
-| non-monotonic element | cce | 1.3 V, 177.8 uA | cce falls 356% from 0.0007828 fF at 100 uA to -0.002003 fF at 177.8 uA, combined uncertainty 0.003061 fF; within it, unresolved |
-| non-monotonic element | cce | 1.6 V, 100 uA | cce falls 1.93e+03% from 0.0001742 fF at 56.23 uA to -0.00318 fF at 100 uA, combined uncertainty 0.0059 fF; within it, unresolved |
-| non-monotonic element | cbe | 1.9 V, 3.162 uA | cbe falls 24.4% from 3.451 fF at 1.778 uA to 2.608 fF at 3.162 uA, combined uncertainty 4609 fF; within it, unresolved |
+| negative element | cce | 1.6 V, 2371 uA | cce -0.09142 fF, uncertainty 0.1969 fF; within its uncertainty, unresolved |
+| non-monotonic element | cce | 1.6 V, 2371 uA | cce falls 59.5% from -0.05731 fF at 1778 uA to -0.09142 fF at 2371 uA, combined uncertainty 0.197 fF; within it, unresolved |
 
 ## Left-out cells
 
-38 cells of models/left_out.csv, each under the rule that explains it.
+35 cells of models/left_out.csv, each under the rule that explains it.
 
 | cell | rule | finding |
 | --- | --- | --- |
-| 0.4 to 0.5 V, 1778 to 2371 uA | negative element | cce -0.2171 fF, uncertainty 0.0002497 fF at 0.4 V, 1778 uA |
-| 0.4 to 0.5 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 2.84% over 1.5e+10 to 2.24e+10 Hz) at 0.5 V, 3162 uA |
-| 0.4 to 0.5 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.84% over 1.5e+10 to 2.24e+10 Hz) at 0.5 V, 3162 uA |
-| 0.5 to 0.55 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 2.84% over 1.5e+10 to 2.24e+10 Hz) at 0.5 V, 3162 uA |
-| 0.5 to 0.55 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.84% over 1.5e+10 to 2.24e+10 Hz) at 0.5 V, 3162 uA |
-| 0.55 to 0.6 V, 2371 to 3162 uA | negative element | cce -0.1947 fF, uncertainty 2.834e-05 fF at 0.55 V, 2371 uA |
-| 0.55 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 8.16% over 1.89e+10 to 2.82e+10 Hz) at 0.6 V, 4217 uA |
-| 0.6 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 8.16% over 1.89e+10 to 2.82e+10 Hz) at 0.6 V, 4217 uA |
-| 0.7 to 0.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.98% over 1.26e+10 to 1.89e+10 Hz) at 0.7 V, 4217 uA |
-| 1.5 to 1.6 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 361265.74%) at 1.6 V, 1 uA |
-| 1.5 to 1.6 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 270416.79%) at 1.6 V, 1.778 uA |
-| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 361265.74%) at 1.6 V, 1 uA |
-| 1.6 to 1.7 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 270416.79%) at 1.6 V, 1.778 uA |
-| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 143793.71%) at 1.7 V, 1 uA |
-| 1.7 to 1.8 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 43154.63%) at 1.7 V, 1.778 uA |
-| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 838.67%) at 1.8 V, 1 uA |
-| 1.8 to 1.9 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1070081.53%) at 1.8 V, 1.778 uA |
-| 1.8 to 1.9 V, 100 to 177.8 uA | unstable or missing window | cce moves +35.40% when its window (cce, 15.9 GHz to 23.8 GHz, not flat) is widened to 13.4 GHz to 28.2 GHz at 1.9 V, 177.8 uA |
-| 1.8 to 1.9 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +35.40% when its window (cce, 15.9 GHz to 23.8 GHz, not flat) is widened to 13.4 GHz to 28.2 GHz at 1.9 V, 177.8 uA |
-| 1.8 to 1.9 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 3.32% over 4.48e+10 to 6.7e+10 Hz) at 1.9 V, 4217 uA |
-| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1365.80%) at 1.9 V, 1 uA |
-| 1.9 to 2 V, 1.778 to 3.162 uA | unstable or missing window | cce moves -137248.18% when its window (cce, 189 MHz to 282 MHz, flat) is widened to 159 MHz to 335 MHz at 1.9 V, 1.778 uA |
-| 1.9 to 2 V, 3.162 to 5.623 uA | negative element | rbe -1923 kohm where Ib is -14.45 nA at 1.9 V, 3.162 uA |
-| 1.9 to 2 V, 100 to 177.8 uA | unstable or missing window | cce moves +35.40% when its window (cce, 15.9 GHz to 23.8 GHz, not flat) is widened to 13.4 GHz to 28.2 GHz at 1.9 V, 177.8 uA |
-| 1.9 to 2 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +35.40% when its window (cce, 15.9 GHz to 23.8 GHz, not flat) is widened to 13.4 GHz to 28.2 GHz at 1.9 V, 177.8 uA |
-| 1.9 to 2 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 3.32% over 4.48e+10 to 6.7e+10 Hz) at 1.9 V, 4217 uA |
-| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 298994.18%) at 2 V, 1 uA |
-| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 2259453.46%) at 2 V, 1.778 uA |
-| 2 to 2.1 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 58371.43%) at 2.1 V, 3.162 uA |
-| 2 to 2.1 V, 100 to 177.8 uA | unstable or missing window | cce moves +9.49% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 177.8 uA |
-| 2 to 2.1 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +9.49% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 177.8 uA |
-| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 29297.41%) at 2.1 V, 1 uA |
-| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 131972.74%) at 2.1 V, 1.778 uA |
-| 2.1 to 2.2 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 58371.43%) at 2.1 V, 3.162 uA |
-| 2.1 to 2.2 V, 5.623 to 10 uA | unstable or missing window | cce moves -13.27% when its window (cce, 946 MHz to 1.42 GHz, flat) is widened to 796 MHz to 1.68 GHz at 2.1 V, 5.623 uA |
-| 2.1 to 2.2 V, 56.23 to 100 uA | unstable or missing window | cce no flat window (best spread 2.32% over 1.68e+10 to 2.52e+10 Hz) at 2.2 V, 100 uA |
-| 2.1 to 2.2 V, 100 to 177.8 uA | unstable or missing window | cce moves +9.49% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 177.8 uA |
-| 2.1 to 2.2 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +9.49% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 177.8 uA |
+| 0.4 to 0.5 V, 1778 to 2371 uA | negative element | cce -0.2121 fF, uncertainty 0.0002534 fF at 0.4 V, 1778 uA |
+| 0.4 to 0.5 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 2.68% over 1.5e+10 to 2.24e+10 Hz) at 0.5 V, 3162 uA |
+| 0.4 to 0.5 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.68% over 1.5e+10 to 2.24e+10 Hz) at 0.5 V, 3162 uA |
+| 0.5 to 0.55 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 2.68% over 1.5e+10 to 2.24e+10 Hz) at 0.5 V, 3162 uA |
+| 0.5 to 0.55 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.68% over 1.5e+10 to 2.24e+10 Hz) at 0.5 V, 3162 uA |
+| 0.55 to 0.6 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 2.56% over 8.93e+09 to 1.34e+10 Hz) at 0.55 V, 3162 uA |
+| 0.55 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.56% over 8.93e+09 to 1.34e+10 Hz) at 0.55 V, 3162 uA |
+| 0.6 to 0.7 V, 2371 to 3162 uA | negative element | cce -0.2026 fF, uncertainty 0.0005578 fF at 0.6 V, 3162 uA |
+| 0.6 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 7.03% over 1.89e+10 to 2.82e+10 Hz) at 0.6 V, 4217 uA |
+| 0.7 to 0.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 3.86% over 1.26e+10 to 1.89e+10 Hz) at 0.7 V, 4217 uA |
+| 1.5 to 1.6 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 352768.35%) at 1.6 V, 1 uA |
+| 1.5 to 1.6 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 270921.00%) at 1.6 V, 1.778 uA |
+| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 352768.35%) at 1.6 V, 1 uA |
+| 1.6 to 1.7 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 270921.00%) at 1.6 V, 1.778 uA |
+| 1.6 to 1.7 V, 100 to 177.8 uA | unstable or missing window | cce moves +72.35% when its window (cce, 15.9 GHz to 23.8 GHz, not flat) is widened to 13.4 GHz to 28.2 GHz at 1.7 V, 177.8 uA |
+| 1.6 to 1.7 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +72.35% when its window (cce, 15.9 GHz to 23.8 GHz, not flat) is widened to 13.4 GHz to 28.2 GHz at 1.7 V, 177.8 uA |
+| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 188778.69%) at 1.7 V, 1 uA |
+| 1.7 to 1.8 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 22497.99%) at 1.7 V, 1.778 uA |
+| 1.7 to 1.8 V, 100 to 177.8 uA | unstable or missing window | cce moves +72.35% when its window (cce, 15.9 GHz to 23.8 GHz, not flat) is widened to 13.4 GHz to 28.2 GHz at 1.7 V, 177.8 uA |
+| 1.7 to 1.8 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +72.35% when its window (cce, 15.9 GHz to 23.8 GHz, not flat) is widened to 13.4 GHz to 28.2 GHz at 1.7 V, 177.8 uA |
+| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 361144.57%) at 1.8 V, 1 uA |
+| 1.8 to 1.9 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 139538.31%) at 1.8 V, 1.778 uA |
+| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 636.68%) at 1.9 V, 1 uA |
+| 1.9 to 2 V, 1.778 to 3.162 uA | unstable or missing window | rbb reading rbb not matched by the Fig. 1 circuit (closure 2904.54%) at 1.9 V, 1.778 uA |
+| 1.9 to 2 V, 3.162 to 5.623 uA | unstable or missing window | tau_d no flat window (best spread 2.13% over 1.26e+11 to 1.89e+11 Hz) at 2 V, 3.162 uA |
+| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 299100.89%) at 2 V, 1 uA |
+| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 2272418.10%) at 2 V, 1.778 uA |
+| 2 to 2.1 V, 3.162 to 5.623 uA | unstable or missing window | tau_d no flat window (best spread 2.13% over 1.26e+11 to 1.89e+11 Hz) at 2 V, 3.162 uA |
+| 2 to 2.1 V, 5.623 to 10 uA | unstable or missing window | cce moves -13.29% when its window (cce, 946 MHz to 1.42 GHz, flat) is widened to 796 MHz to 1.68 GHz at 2.1 V, 5.623 uA |
+| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 29192.43%) at 2.1 V, 1 uA |
+| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 132087.87%) at 2.1 V, 1.778 uA |
+| 2.1 to 2.2 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1009.23%) at 2.2 V, 3.162 uA |
+| 2.1 to 2.2 V, 5.623 to 10 uA | unstable or missing window | cce moves -13.29% when its window (cce, 946 MHz to 1.42 GHz, flat) is widened to 796 MHz to 1.68 GHz at 2.1 V, 5.623 uA |
+| 2.1 to 2.2 V, 56.23 to 100 uA | unstable or missing window | cce moves +6.65% when its window (cce, 16.8 GHz to 25.2 GHz, not flat) is widened to 14.2 GHz to 29.9 GHz at 2.2 V, 100 uA |
+| 2.1 to 2.2 V, 100 to 177.8 uA | unstable or missing window | cce moves +6.65% when its window (cce, 16.8 GHz to 25.2 GHz, not flat) is widened to 14.2 GHz to 29.9 GHz at 2.2 V, 100 uA |
 
 ## Extrinsic ratios
 
-Flyback and hot-Z values over the card's at 27 C: re 1.005, rb/rbx 0.895, rc/rcx 1.015. Only RE is judged (10%); Rc also holds part of rci.
+Flyback and hot-Z values over the card's at 27 C: re 1.006, rb/rbx 0.895, rc/rcx 1.015. Only RE is judged (10%); Rc also holds part of rci.
 
 ## Optimiser comparison
 
-Points counted over the model's grid: points fitted 340, fit's residual lower 313, lower with a negative element 313, lower with an element past a factor 2 310, findings 313.
+Points counted over the model's grid: points fitted 340, fit's residual lower 314, lower with a negative element 314, lower with an element past a factor 2 313, findings 314.

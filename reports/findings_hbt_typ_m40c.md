@@ -6,48 +6,59 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | rule | element | points | worst | at | regions to avoid |
 | --- | --- | --- | --- | --- | --- |
-| negative element | cce | 216 | cce -4249 fF, uncertainty 0.0168 fF | 2 V, 1 uA | Vce 0.4 to 0.95 V, Ic 1 to 237.1 uA<br>Vce 0.4 to 0.45 V, Ic 1540 to 2054 uA<br>Vce 0.45 to 0.525 V, Ic 2054 to 2738 uA<br>Vce 0.525 to 0.625 V, Ic 2738 to 3652 uA<br>Vce 0.95 to 1.55 V, Ic 1 to 7.499 uA<br>Vce 0.95 to 1.05 V, Ic 13.34 to 237.1 uA<br>and 18 more |
-| negative element | go | 1 | go -0.3704 uS, uncertainty 4.076e-08 uS | 2.1 V, 1.778 uA | Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
-| negative element | rbe | 84 | rbe -6.097 kohm where Ib is -4116 nA | 2.2 V, 1334 uA | Vce 1.55 to 2.2 V, Ic 1 to 7.499 uA<br>Vce 1.65 to 2.2 V, Ic 7.499 to 237.1 uA<br>Vce 1.75 to 2.2 V, Ic 237.1 to 749.9 uA<br>Vce 1.85 to 2.2 V, Ic 749.9 to 1155 uA<br>Vce 1.95 to 2.2 V, Ic 1155 to 1540 uA<br>Vce 2.05 to 2.2 V, Ic 1540 to 2054 uA<br>and 1 more |
-| non-monotonic element | cbe | 1 | cbe falls 22.2% from 3.433 fF at 1.778 uA to 2.671 fF at 3.162 uA, combined uncertainty 0.008188 fF | 2.1 V, 3.162 uA | Vce 2.05 to 2.15 V, Ic 1.334 to 4.217 uA |
-| non-monotonic element | cce | 230 | cce falls 5.95e+04% from -0.0107 fF at 1 uA to -6.381 fF at 1.778 uA, combined uncertainty 0.007144 fF | 2.1 V, 1.778 uA | Vce 0.4 to 1.05 V, Ic 1 to 133.4 uA<br>Vce 0.4 to 0.45 V, Ic 1155 to 2054 uA<br>Vce 0.45 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 0.45 to 0.525 V, Ic 1540 to 2738 uA<br>Vce 0.525 to 0.625 V, Ic 2054 to 3652 uA<br>Vce 0.575 to 1.45 V, Ic 1155 to 2054 uA<br>and 21 more |
-| non-monotonic element | go | 3 | go falls 1.58e+04% from 0.002361 uS at 1 uA to -0.3704 uS at 1.778 uA, combined uncertainty 4.079e-08 uS | 2.1 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1 to 2.371 uA<br>Vce 1.95 to 2.15 V, Ic 1 to 2.371 uA |
-| approximation limit | (1) | 103 | (1) off by 5.43% from 10.02 GHz; 5.43% at 10.02 GHz | 0.4 V, 100 uA | Vce 0.4 to 0.75 V, Ic 74.99 to 133.4 uA from 10.02 GHz<br>Vce 0.4 to 0.45 V, Ic 749.9 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 1.25 V, Ic 133.4 to 237.1 uA from 10.02 GHz<br>Vce 0.45 to 0.525 V, Ic 1540 to 3652 uA from 10.02 GHz<br>Vce 0.525 to 0.575 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.575 to 0.675 V, Ic 2738 to 3652 uA from 10.02 GHz<br>and 12 more |
-| approximation limit | (2) | 144 | (2) off by 27.2% from 10.02 GHz; 27.2% at 10.02 GHz | 0.4 V, 2371 uA | Vce 0.4 to 1.65 V, Ic 1 to 42.17 uA from 31.69 GHz<br>Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 0.575 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.675 to 0.75 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.65 to 2.15 V, Ic 1.334 to 42.17 uA from 10.02 GHz<br>Vce 2.15 to 2.2 V, Ic 2.371 to 42.17 uA from 63.24 GHz |
-| approximation limit | (3) | 357 | (3) off by 1.11e+03% from 10.02 GHz; 1.11e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.45 V, Ic 1 to 1540 uA from 10.02 GHz<br>Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 2.2 V, Ic 1540 to 2054 uA from 10.02 GHz<br>Vce 0.45 to 0.575 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.525 to 1.55 V, Ic 2054 to 2738 uA from 158.9 GHz<br>Vce 0.625 to 1.65 V, Ic 2738 to 3652 uA from 150 GHz<br>and 7 more |
-| approximation limit | (4) | 247 | (4) off by 9.14% from 10.02 GHz; 9.14% at 10.02 GHz | 0.4 V, 1.778 uA | Vce 0.4 to 0.525 V, Ic 1.334 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.525 to 0.95 V, Ic 1.334 to 1540 uA from 10.02 GHz<br>Vce 0.525 to 0.575 V, Ic 2054 to 2738 uA from 70.95 GHz<br>Vce 0.575 to 0.675 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>and 18 more |
-| avalanche onset (Re Y12) | gbc | 128 | gbc carries 98.7% of Re Y12; gbc carries 93.4% of output conductance | 2.2 V, 1334 uA | Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA<br>Vce 0.45 to 0.575 V, Ic 2738 to 3652 uA<br>Vce 0.675 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 1.05 to 2.2 V, Ic 74.99 to 421.7 uA<br>Vce 1.15 to 2.2 V, Ic 42.17 to 74.99 uA<br>Vce 1.15 to 2.2 V, Ic 421.7 to 1540 uA<br>and 5 more |
-| avalanche onset (output conductance) | gbc | 60 | gbc carries 517% of output conductance | 2.1 V, 1.778 uA | Vce 1.15 to 1.25 V, Ic 1 to 42.17 uA<br>Vce 1.25 to 1.65 V, Ic 1 to 23.71 uA<br>Vce 1.65 to 2.15 V, Ic 1.334 to 23.71 uA<br>Vce 2.15 to 2.2 V, Ic 2.371 to 23.71 uA |
-| unstable or missing window (not closed) | cbc | 2 | cbc reading p2 not matched by the Fig. 1 circuit (closure 102.95%) | 1.7 V, 1 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cbc | 4 | cbc moves +8.56% when its window (p2, 1 kHz to 1.68 kHz, flat) is widened to 1 kHz to 2.11 kHz | 2.1 V, 1.778 uA | Vce 1.35 to 1.45 V, Ic 421.7 to 749.9 uA<br>Vce 1.55 to 1.65 V, Ic 237.1 to 421.7 uA<br>Vce 1.85 to 1.95 V, Ic 237.1 to 421.7 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (not closed) | cbe | 5 | cbe reading p3 not matched by the Fig. 1 circuit (closure 430057.57%) | 2.2 V, 1.778 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 2.371 uA |
-| unstable or missing window (unstable window) | cbe | 1 | cbe moves -39.32% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | cc | 2 | cc reading p4 not matched by the Fig. 1 circuit (closure 185.34%) | 1.8 V, 1 uA | Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cc | 5 | cc moves -10.63% when its window (p4, 28.2 GHz to 42.3 GHz, flat) is widened to 23.8 GHz to 50.2 GHz | 1.4 V, 562.3 uA | Vce 1.35 to 1.45 V, Ic 74.99 to 133.4 uA<br>Vce 1.35 to 1.45 V, Ic 421.7 to 749.9 uA<br>Vce 1.55 to 1.65 V, Ic 237.1 to 421.7 uA<br>Vce 1.85 to 1.95 V, Ic 237.1 to 421.7 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (no flat window) | cce | 2 | cce no flat window (best spread 4.29% over 1.34e+11 to 2e+11 Hz) | 0.6 V, 4217 uA | Vce 0.575 to 0.675 V, Ic 3652 to 4217 uA |
-| unstable or missing window (not closed) | cce | 3 | cce reading cce not matched by the Fig. 1 circuit (closure 569.19%) | 1.7 V, 1 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (unstable window) | cce | 15 | cce moves +103.03% when its window (cce, 26.7 GHz to 39.9 GHz, flat) is widened to 22.4 GHz to 47.4 GHz | 1.6 V, 316.2 uA | Vce 1.35 to 1.45 V, Ic 74.99 to 133.4 uA<br>Vce 1.35 to 1.45 V, Ic 421.7 to 749.9 uA<br>Vce 1.45 to 1.65 V, Ic 1540 to 2054 uA<br>Vce 1.55 to 1.65 V, Ic 42.17 to 74.99 uA<br>Vce 1.55 to 1.65 V, Ic 237.1 to 749.9 uA<br>Vce 1.65 to 1.75 V, Ic 133.4 to 237.1 uA<br>and 3 more |
-| unstable or missing window (unstable window) | go | 2 | go moves -542.86% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 2.2 V, 1.778 uA | Vce 2.15 to 2.2 V, Ic 1 to 2.371 uA |
-| unstable or missing window (no flat window) | rbb | 2 | rbb no flat window (best spread 174.12% over 6.7e+10 to 1e+11 Hz) | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | rbb | 2 | rbb reading rbb not matched by the Fig. 1 circuit (closure 7428.68%) | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | rbb | 3 | rbb moves -17.76% when its window (rbb, 67 GHz to 100 GHz, not flat) is widened to 56.4 GHz to 119 GHz | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (no flat window) | tau_d | 2 | tau_d no flat window (best spread 19.25% over 1.12e+11 to 1.89e+11 Hz) | 2.2 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | tau_d | 3 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 7408.89%) | 1.8 V, 1 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA |
-| self-heating (thermal residue) | Y22 | 7 | thermal residue of Y22 19.9% at 5.03 GHz | 0.7 V, 4217 uA | Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA<br>Vce 0.45 to 0.575 V, Ic 2738 to 3652 uA<br>Vce 0.625 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 2.15 to 2.2 V, Ic 2738 to 4217 uA |
-| self-heating (DC gm) | gm | 200 | DC gm with self-heating +97.9% from the isothermal one | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 421.7 to 2738 uA<br>Vce 0.4 to 2.2 V, Ic 3652 to 4217 uA<br>Vce 0.45 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.45 to 2.2 V, Ic 2738 to 3652 uA<br>Vce 0.675 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 1.05 to 2.2 V, Ic 74.99 to 133.4 uA<br>and 1 more |
-| unreachable bias (Gummel sweep) | Vbe | 4 | only 0 Gummel points within 5 mV of 0.9500 V | 0.4 V, 3162 uA | Vce 0.4 to 0.45 V, Ic 2738 to 4217 uA<br>Vce 0.45 to 0.575 V, Ic 3652 to 4217 uA |
-| optimiser hides a non-physical circuit | cc | 1 | fit residual 0.001231 below the closed form's 0.027, with cc 4.917e-16 against 3.164e-17, cce -1.075e-16 (negative) against 5.051e-16, gav 5.603e-06 against -1.039e-06 | 1.5 V, 562.3 uA | Vce 1.45 to 1.55 V, Ic 421.7 to 749.9 uA |
-| optimiser hides a non-physical circuit | cce | 27 | fit residual 0.002412 below the closed form's 1.8, with rbb 65.69 against 1.138e+05, rbe 2.431e+05 against -1.925e+06, tau_d 3.921e-14 against 3.754e-13, go 7.172e-09 against -3.704e-07, cce -1.201e-18 (negative) against -6.381e-15, gav 4.67e-06 against 8.357e-09 | 2.1 V, 1.778 uA | Vce 0.45 to 0.525 V, Ic 1540 to 2054 uA<br>Vce 0.75 to 1.65 V, Ic 2738 to 3652 uA<br>Vce 1.25 to 1.35 V, Ic 1540 to 2054 uA<br>Vce 1.45 to 1.55 V, Ic 2054 to 2738 uA<br>Vce 1.55 to 1.65 V, Ic 749.9 to 1540 uA<br>Vce 1.65 to 2.05 V, Ic 133.4 to 237.1 uA<br>and 5 more |
-| optimiser hides a non-physical circuit | gav | 306 | fit residual 0.002637 below the closed form's 0.00309, with rbe 2.249e+05 against 2.967e+06, cce -6.626e-18 (negative) against -6.842e-18, gav 4.109e-06 against -2.058e-12 | 0.7 V, 10 uA | Vce 0.4 to 0.45 V, Ic 1 to 2738 uA<br>Vce 0.45 to 1.45 V, Ic 1 to 1540 uA<br>Vce 0.45 to 0.75 V, Ic 2054 to 3652 uA<br>Vce 0.525 to 1.25 V, Ic 1540 to 2054 uA<br>Vce 0.75 to 1.45 V, Ic 2054 to 2738 uA<br>Vce 1.35 to 1.95 V, Ic 1540 to 2054 uA<br>and 16 more |
-| optimiser hides a non-physical circuit | rbe | 31 | fit residual 0.001997 below the closed form's 0.01259, with rbe -4.918e+07 (negative) against 1758, cce -1.484e-16 (negative) against 1.368e-17, gbc -2.137e-09 (negative) against -2.138e-09, gav -0.0005773 (negative) against -8.342e-06 | 1.5 V, 4217 uA | Vce 0.675 to 2.2 V, Ic 3652 to 4217 uA<br>Vce 1.55 to 1.65 V, Ic 2.371 to 13.34 uA<br>Vce 1.65 to 1.75 V, Ic 237.1 to 421.7 uA<br>Vce 1.85 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.95 to 2.2 V, Ic 749.9 to 1155 uA<br>Vce 1.95 to 2.05 V, Ic 1540 to 2054 uA<br>and 2 more |
+| negative element | cce | 200 | cce -7527 fF, uncertainty 0.1353 fF | 2.2 V, 1.778 uA | Vce 0.4 to 0.45 V, Ic 1 to 237.1 uA<br>Vce 0.4 to 0.45 V, Ic 1540 to 2054 uA<br>Vce 0.45 to 0.95 V, Ic 1 to 133.4 uA<br>Vce 0.45 to 0.525 V, Ic 2054 to 2738 uA<br>Vce 0.525 to 0.625 V, Ic 2738 to 3652 uA<br>Vce 0.675 to 1.35 V, Ic 421.7 to 749.9 uA<br>and 17 more |
+| negative element | go | 2 | go -0.1472 uS, uncertainty 3.355e-10 uS | 2.1 V, 1.778 uA | Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
+| negative element | rbe | 85 | rbe -5.925 kohm where Ib is -4118 nA | 2.2 V, 1334 uA | Vce 1.55 to 2.2 V, Ic 1 to 7.499 uA<br>Vce 1.65 to 2.2 V, Ic 7.499 to 237.1 uA<br>Vce 1.75 to 2.2 V, Ic 237.1 to 749.9 uA<br>Vce 1.85 to 2.2 V, Ic 749.9 to 1155 uA<br>Vce 1.95 to 2.2 V, Ic 1155 to 2054 uA<br>Vce 2.15 to 2.2 V, Ic 2054 to 2738 uA |
+| non-monotonic element | cbe | 1 | cbe falls 92% from 33.63 fF at 1 uA to 2.681 fF at 1.778 uA, combined uncertainty 0.02941 fF | 2.1 V, 1.778 uA | Vce 2.05 to 2.15 V, Ic 1 to 2.371 uA |
+| non-monotonic element | cce | 214 | cce falls 7.45e+04% from -1.048e-05 fF at 56.23 uA to -0.00781 fF at 100 uA, combined uncertainty 2.438e-05 fF | 1.6 V, 100 uA | Vce 0.4 to 0.45 V, Ic 1 to 237.1 uA<br>Vce 0.4 to 0.525 V, Ic 1155 to 2054 uA<br>Vce 0.45 to 0.85 V, Ic 1 to 133.4 uA<br>Vce 0.45 to 1.35 V, Ic 749.9 to 1155 uA<br>Vce 0.45 to 2.2 V, Ic 2054 to 2738 uA<br>Vce 0.525 to 2.2 V, Ic 1155 to 1540 uA<br>and 23 more |
+| non-monotonic element | go | 4 | go falls 856% from 0.01947 uS at 1 uA to -0.1472 uS at 1.778 uA, combined uncertainty 0.02701 uS | 2.1 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1 to 2.371 uA<br>Vce 1.95 to 2.2 V, Ic 1 to 2.371 uA |
+| approximation limit | (1) | 89 | (1) off by 5.12% from 10.02 GHz; 5.12% at 10.02 GHz | 0.4 V, 100 uA | Vce 0.4 to 0.45 V, Ic 74.99 to 237.1 uA from 10.02 GHz<br>Vce 0.4 to 0.45 V, Ic 1155 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 0.85 V, Ic 74.99 to 133.4 uA from 10.02 GHz<br>Vce 0.45 to 0.525 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.525 to 0.575 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.575 to 0.675 V, Ic 2738 to 3652 uA from 10.02 GHz<br>and 12 more |
+| approximation limit | (2) | 143 | (2) off by 27.1% from 10.02 GHz; 27.1% at 10.02 GHz | 0.4 V, 2371 uA | Vce 0.4 to 1.65 V, Ic 1 to 42.17 uA from 31.69 GHz<br>Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 0.575 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.675 to 0.75 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.65 to 2.05 V, Ic 1.334 to 42.17 uA from 44.77 GHz<br>Vce 2.05 to 2.2 V, Ic 2.371 to 42.17 uA from 59.7 GHz |
+| approximation limit | (3) | 354 | (3) off by 1.11e+03% from 10.02 GHz; 1.11e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 0.75 V, Ic 1 to 1540 uA from 10.02 GHz<br>Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 1.55 V, Ic 1540 to 2054 uA from 150 GHz<br>Vce 0.45 to 0.575 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.525 to 1.55 V, Ic 2054 to 2738 uA from 158.9 GHz<br>Vce 0.625 to 1.55 V, Ic 2738 to 3652 uA from 141.6 GHz<br>and 10 more |
+| approximation limit | (4) | 221 | (4) off by 9.14% from 10.02 GHz; 9.14% at 10.02 GHz | 0.4 V, 1.778 uA | Vce 0.4 to 0.45 V, Ic 1.334 to 2738 uA from 10.02 GHz<br>Vce 0.45 to 0.95 V, Ic 1.334 to 133.4 uA from 10.02 GHz<br>Vce 0.45 to 1.35 V, Ic 237.1 to 1155 uA from 10.02 GHz<br>Vce 0.45 to 0.575 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.575 to 0.675 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>and 17 more |
+| avalanche onset (Re Y12) | gbc | 128 | gbc carries 99.1% of Re Y12; gbc carries 96% of output conductance | 2.2 V, 2371 uA | Vce 1.05 to 2.2 V, Ic 74.99 to 749.9 uA<br>Vce 1.15 to 2.2 V, Ic 23.71 to 74.99 uA<br>Vce 1.15 to 2.2 V, Ic 749.9 to 1540 uA<br>Vce 1.25 to 2.2 V, Ic 1540 to 2738 uA<br>Vce 1.35 to 2.2 V, Ic 2738 to 3652 uA<br>Vce 1.55 to 2.2 V, Ic 3652 to 4217 uA |
+| avalanche onset (output conductance) | gbc | 58 | gbc carries 73.5% of Re Y12; gbc carries 90.1% of output conductance | 2.2 V, 5.623 uA | Vce 1.15 to 1.65 V, Ic 1 to 23.71 uA<br>Vce 1.65 to 2.05 V, Ic 1.334 to 23.71 uA<br>Vce 2.05 to 2.2 V, Ic 2.371 to 23.71 uA |
+| unstable or missing window (not closed) | cbc | 3 | cbc reading p2 not matched by the Fig. 1 circuit (closure 102.91%) | 1.7 V, 1 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | cbc | 6 | cbc moves +11.85% when its window (p2, 11.9 kHz to 892 kHz, flat) is widened to 1.41 kHz to 7.51 MHz | 1.7 V, 177.8 uA | Vce 1.35 to 1.55 V, Ic 421.7 to 749.9 uA<br>Vce 1.45 to 1.65 V, Ic 749.9 to 1155 uA<br>Vce 1.65 to 1.75 V, Ic 133.4 to 237.1 uA<br>Vce 1.75 to 1.85 V, Ic 237.1 to 421.7 uA |
+| unstable or missing window (no flat window) | cbe | 1 | cbe no flat window (best spread 4.40% over 1.06e+10 to 1.59e+10 Hz) | 0.6 V, 4217 uA | Vce 0.575 to 0.625 V, Ic 3652 to 4217 uA |
+| unstable or missing window (not closed) | cbe | 5 | cbe reading p3 not matched by the Fig. 1 circuit (closure 483551.02%) | 1.7 V, 1 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 2.371 uA |
+| unstable or missing window (unstable window) | cbe | 1 | cbe moves -18.46% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | cc | 1 | cc reading p4 not matched by the Fig. 1 circuit (closure 224.57%) | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | cc | 6 | cc moves -26.87% when its window (p4, 6.32 GHz to 9.46 GHz, flat) is widened to 5.32 GHz to 11.2 GHz | 1.7 V, 177.8 uA | Vce 1.35 to 1.55 V, Ic 421.7 to 749.9 uA<br>Vce 1.45 to 1.65 V, Ic 749.9 to 1155 uA<br>Vce 1.65 to 1.75 V, Ic 133.4 to 237.1 uA<br>Vce 1.75 to 1.85 V, Ic 237.1 to 421.7 uA |
+| unstable or missing window (no flat window) | cce | 2 | cce no flat window (best spread 3.48% over 1.06e+10 to 1.59e+10 Hz) | 0.6 V, 4217 uA | Vce 0.575 to 0.675 V, Ic 3652 to 4217 uA |
+| unstable or missing window (not closed) | cce | 4 | cce reading cce not matched by the Fig. 1 circuit (closure 20728.58%) | 2.2 V, 1 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.2 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | cce | 28 | cce moves +7255.42% when its window (cce, 9.46 GHz to 14.2 GHz, flat) is widened to 7.96 GHz to 16.8 GHz | 1.6 V, 1000 uA | Vce 1.25 to 1.55 V, Ic 133.4 to 237.1 uA<br>Vce 1.35 to 1.65 V, Ic 421.7 to 749.9 uA<br>Vce 1.45 to 1.65 V, Ic 749.9 to 1155 uA<br>Vce 1.55 to 1.65 V, Ic 42.17 to 74.99 uA<br>Vce 1.55 to 1.65 V, Ic 1540 to 2054 uA<br>Vce 1.55 to 1.95 V, Ic 2738 to 3652 uA<br>and 8 more |
+| unstable or missing window (unstable window) | go | 2 | go moves -138.73% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 2.1 V, 1 uA | Vce 1.75 to 1.85 V, Ic 237.1 to 421.7 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | rbb | 2 | rbb no flat window (best spread 195.07% over 6.7e+10 to 1e+11 Hz) | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (not closed) | rbb | 2 | rbb reading rbb not matched by the Fig. 1 circuit (closure 7852.16%) | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
+| unstable or missing window (unstable window) | rbb | 1 | rbb moves -7.89% when its window (rbb, 67 GHz to 100 GHz, not flat) is widened to 56.4 GHz to 119 GHz | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | tau_d | 3 | tau_d no flat window (best spread 2.63% over 1.12e+11 to 1.68e+11 Hz) | 2.1 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (not closed) | tau_d | 5 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 7455.82%) | 1.8 V, 1 uA | Vce 1.65 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.2 V, Ic 1 to 1.334 uA |
+| self-heating (DC gm) | gm | 199 | DC gm with self-heating +96.5% from the frozen device's | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 421.7 to 4217 uA<br>Vce 0.525 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.75 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 1.05 to 2.2 V, Ic 74.99 to 133.4 uA<br>Vce 1.65 to 2.2 V, Ic 42.17 to 74.99 uA |
+| unreachable bias (Gummel sweep) | Vbe | 4 | only 0 Gummel points within 5 mV of 0.9522 V | 0.4 V, 3162 uA | Vce 0.4 to 0.45 V, Ic 2738 to 4217 uA<br>Vce 0.45 to 0.575 V, Ic 3652 to 4217 uA |
+| optimiser hides a non-physical circuit | cce | 30 | fit residual 0.002028 below the closed form's 0.005594, with rbe 1.809e+05 against 3.167e+06, cce -2.864e-17 (negative) against -1.048e-20, gav 5.237e-06 against 2.31e-08 | 1.6 V, 56.23 uA | Vce 0.525 to 0.575 V, Ic 133.4 to 237.1 uA<br>Vce 0.625 to 0.675 V, Ic 2738 to 3652 uA<br>Vce 0.75 to 0.85 V, Ic 133.4 to 237.1 uA<br>Vce 1.05 to 1.15 V, Ic 133.4 to 237.1 uA<br>Vce 1.25 to 1.45 V, Ic 3652 to 4217 uA<br>Vce 1.35 to 1.55 V, Ic 133.4 to 237.1 uA<br>and 7 more |
+| optimiser hides a non-physical circuit | gav | 311 | fit residual 0.002635 below the closed form's 0.003088, with rbe 2.615e+05 against 2.967e+06, cce -6.624e-18 (negative) against -6.843e-18, gav 3.486e-06 against -2.05e-12 | 0.7 V, 10 uA | Vce 0.4 to 0.525 V, Ic 1 to 2738 uA<br>Vce 0.45 to 0.625 V, Ic 2738 to 3652 uA<br>Vce 0.525 to 1.55 V, Ic 1 to 133.4 uA<br>Vce 0.525 to 1.35 V, Ic 237.1 to 2738 uA<br>Vce 0.575 to 0.75 V, Ic 133.4 to 237.1 uA<br>Vce 0.675 to 1.25 V, Ic 2738 to 4217 uA<br>and 25 more |
+| optimiser hides a non-physical circuit | rbe | 22 | fit residual 0.002452 below the closed form's 0.002998, with rbe 1.645e+05 against -6.03e+08, cce -3.33e-18 (negative) against -3.569e-18, gav 6.092e-06 against 1.08e-08 | 1.6 V, 5.623 uA | Vce 1.55 to 1.65 V, Ic 2.371 to 13.34 uA<br>Vce 1.65 to 1.75 V, Ic 237.1 to 421.7 uA<br>Vce 1.65 to 1.85 V, Ic 3652 to 4217 uA<br>Vce 1.75 to 1.85 V, Ic 749.9 to 1155 uA<br>Vce 1.85 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.95 to 2.2 V, Ic 749.9 to 1155 uA<br>and 6 more |
 
 ## Unresolved
 
-1 points lie within the uncertainty of what they compare and stand in signoff/pending.
+13 points lie within the uncertainty of what they compare and stand in signoff/pending.
 
 | rule | element | at | measured |
 | --- | --- | --- | --- |
-| negative element | cce | 1.6 V, 316.2 uA | cce -0.03023 fF, uncertainty 0.03115 fF; within its uncertainty, unresolved |
+| negative element | cce | 1.4 V, 177.8 uA | cce -0.002741 fF, uncertainty 0.003129 fF; within its uncertainty, unresolved |
+| negative element | cce | 1.5 V, 177.8 uA | cce -0.006738 fF, uncertainty 0.008758 fF; within its uncertainty, unresolved |
+| negative element | cce | 1.5 V, 562.3 uA | cce -0.01131 fF, uncertainty 0.0975 fF; within its uncertainty, unresolved |
+| negative element | cce | 1.6 V, 1000 uA | cce -0.001542 fF, uncertainty 0.1119 fF; within its uncertainty, unresolved |
+| negative element | cce | 1.8 V, 316.2 uA | cce -0.01982 fF, uncertainty 0.04144 fF; within its uncertainty, unresolved |
+| non-monotonic element | cce | 1.4 V, 562.3 uA | cce falls 84.6% from 0.04214 fF at 316.2 uA to 0.006497 fF at 562.3 uA, combined uncertainty 0.05046 fF; within it, unresolved |
+| non-monotonic element | cce | 1.5 V, 177.8 uA | cce falls 758% from 0.001025 fF at 100 uA to -0.006738 fF at 177.8 uA, combined uncertainty 0.008758 fF; within it, unresolved |
+| non-monotonic element | cce | 1.5 V, 562.3 uA | cce falls 123% from 0.04924 fF at 316.2 uA to -0.01131 fF at 562.3 uA, combined uncertainty 0.09752 fF; within it, unresolved |
+| non-monotonic element | cce | 1.5 V, 1000 uA | cce falls 897% from -0.01131 fF at 562.3 uA to -0.1127 fF at 1000 uA, combined uncertainty 0.1302 fF; within it, unresolved |
+| non-monotonic element | cce | 1.7 V, 2371 uA | cce falls 5.63% from -0.1008 fF at 1778 uA to -0.1065 fF at 2371 uA, combined uncertainty 0.006577 fF; within it, unresolved |
+| non-monotonic element | cce | 1.8 V, 316.2 uA | cce falls 667% from -0.002582 fF at 177.8 uA to -0.01982 fF at 316.2 uA, combined uncertainty 0.04144 fF; within it, unresolved |
+| non-monotonic element | cce | 1.8 V, 562.3 uA | cce falls 162% from -0.01982 fF at 316.2 uA to -0.05193 fF at 562.3 uA, combined uncertainty 0.04145 fF; within it, unresolved |
+| non-monotonic element | cce | 1.9 V, 4217 uA | cce falls 6.46% from -0.1011 fF at 3162 uA to -0.1076 fF at 4217 uA, combined uncertainty 0.01126 fF; within it, unresolved |
 
 ## Left-out cells
 
@@ -55,24 +66,24 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | cell | rule | finding |
 | --- | --- | --- |
-| 0.4 to 0.5 V, 1778 to 2371 uA | negative element | cce -0.3096 fF, uncertainty 2.574e-05 fF at 0.4 V, 1778 uA |
-| 0.4 to 0.5 V, 2371 to 3162 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9500 V at 0.4 V, 3162 uA |
-| 0.4 to 0.5 V, 3162 to 4217 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9500 V at 0.4 V, 3162 uA |
-| 0.5 to 0.55 V, 2371 to 3162 uA | negative element | cce -0.7154 fF, uncertainty 9.912e-05 fF at 0.5 V, 2371 uA |
-| 0.5 to 0.55 V, 3162 to 4217 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9582 V at 0.5 V, 4217 uA |
-| 0.55 to 0.6 V, 2371 to 3162 uA | negative element | cce -0.02469 fF, uncertainty 0.0006058 fF at 0.55 V, 3162 uA |
-| 0.55 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 4.29% over 1.34e+11 to 2e+11 Hz) at 0.6 V, 4217 uA |
-| 0.6 to 0.65 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 4.29% over 1.34e+11 to 2e+11 Hz) at 0.6 V, 4217 uA |
-| 0.65 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.77% over 1.06e+10 to 1.59e+10 Hz) at 0.65 V, 4217 uA |
-| 0.7 to 0.8 V, 3162 to 4217 uA | non-monotonic element | cce falls 8.43% from 0.03883 fF at 2371 uA to 0.03556 fF at 3162 uA, combined uncertainty 1.28e-05 fF at 0.8 V, 3162 uA |
-| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 401870.47%) at 1.7 V, 1 uA |
-| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 401870.47%) at 1.7 V, 1 uA |
-| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 372923.92%) at 1.8 V, 1 uA |
-| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | rbb no flat window (best spread 174.12% over 6.7e+10 to 1e+11 Hz) at 1.9 V, 1 uA |
-| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1252.24%) at 2 V, 1 uA |
-| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | cbc moves +8.56% when its window (p2, 1 kHz to 1.68 kHz, flat) is widened to 1 kHz to 2.11 kHz at 2.1 V, 1.778 uA |
-| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | rbb no flat window (best spread 6.86% over 1.34e+11 to 2e+11 Hz) at 2.1 V, 1 uA |
-| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 430057.57%) at 2.2 V, 1.778 uA |
+| 0.4 to 0.5 V, 1778 to 2371 uA | negative element | cce -0.3363 fF, uncertainty 3.394e-05 fF at 0.4 V, 1778 uA |
+| 0.4 to 0.5 V, 2371 to 3162 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9522 V at 0.4 V, 3162 uA |
+| 0.4 to 0.5 V, 3162 to 4217 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9522 V at 0.4 V, 3162 uA |
+| 0.5 to 0.55 V, 2371 to 3162 uA | negative element | cce -0.6348 fF, uncertainty 8.138e-05 fF at 0.5 V, 2371 uA |
+| 0.5 to 0.55 V, 3162 to 4217 uA | unreachable bias | only 0 Gummel points within 5 mV of 0.9632 V at 0.5 V, 4217 uA |
+| 0.55 to 0.6 V, 2371 to 3162 uA | negative element | cce -0.03926 fF, uncertainty 0.0004429 fF at 0.55 V, 3162 uA |
+| 0.55 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cbe no flat window (best spread 4.40% over 1.06e+10 to 1.59e+10 Hz) at 0.6 V, 4217 uA |
+| 0.6 to 0.65 V, 3162 to 4217 uA | unstable or missing window | cbe no flat window (best spread 4.40% over 1.06e+10 to 1.59e+10 Hz) at 0.6 V, 4217 uA |
+| 0.65 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.48% over 1.06e+10 to 1.59e+10 Hz) at 0.65 V, 4217 uA |
+| 0.7 to 0.8 V, 3162 to 4217 uA | non-monotonic element | cce falls 20.2% from 0.03884 fF at 2371 uA to 0.03098 fF at 3162 uA, combined uncertainty 1.086e-05 fF at 0.8 V, 3162 uA |
+| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 483551.02%) at 1.7 V, 1 uA |
+| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 483551.02%) at 1.7 V, 1 uA |
+| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 374225.05%) at 1.8 V, 1 uA |
+| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | rbb no flat window (best spread 195.07% over 6.7e+10 to 1e+11 Hz) at 1.9 V, 1 uA |
+| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1096.53%) at 2 V, 1 uA |
+| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | rbb no flat window (best spread 8.83% over 1.34e+11 to 2e+11 Hz) at 2.1 V, 1.778 uA |
+| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | go moves -138.73% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz at 2.1 V, 1 uA |
+| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | rbb no flat window (best spread 8.83% over 1.34e+11 to 2e+11 Hz) at 2.1 V, 1.778 uA |
 
 ## Extrinsic ratios
 
@@ -80,4 +91,4 @@ Flyback and hot-Z values over the card's at -40 C: re 1.002, rb/rbx 0.867, rc/rc
 
 ## Optimiser comparison
 
-Points counted over the model's grid: points fitted 378, fit's residual lower 365, lower with a negative element 365, lower with an element past a factor 2 364, findings 365.
+Points counted over the model's grid: points fitted 378, fit's residual lower 363, lower with a negative element 363, lower with an element past a factor 2 363, findings 363.

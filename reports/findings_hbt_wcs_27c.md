@@ -6,123 +6,111 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | rule | element | points | worst | at | regions to avoid |
 | --- | --- | --- | --- | --- | --- |
-| negative element | cbe | 1 | cbe -64.02 fF, uncertainty 0.1438 fF | 1.9 V, 3.162 uA | Vce 1.85 to 1.95 V, Ic 2.371 to 4.217 uA |
-| negative element | cce | 177 | cce -1103 fF, uncertainty 0.03056 fF | 2.1 V, 1 uA | Vce 0.4 to 0.55 V, Ic 1 to 237.1 uA<br>Vce 0.4 to 0.425 V, Ic 1155 to 2054 uA<br>Vce 0.425 to 0.475 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.55 to 0.95 V, Ic 1 to 133.4 uA<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA<br>and 27 more |
-| negative element | go | 2 | go -0.1111 uS, uncertainty 4.169e-08 uS | 1.9 V, 1 uA | Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA |
-| negative element | rbe | 63 | rbe -8.342 kohm where Ib is -3466 nA | 2.2 V, 1000 uA | Vce 1.65 to 2.2 V, Ic 1 to 4.217 uA<br>Vce 1.75 to 2.2 V, Ic 4.217 to 133.4 uA<br>Vce 1.85 to 2.2 V, Ic 133.4 to 421.7 uA<br>Vce 1.95 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 2.05 to 2.2 V, Ic 749.9 to 1155 uA<br>Vce 2.15 to 2.2 V, Ic 1155 to 2054 uA |
-| non-monotonic element | cbe | 1 | cbe falls 1.17e+05% from -0.05469 fF at 1.778 uA to -64.02 fF at 3.162 uA, combined uncertainty 0.2067 fF | 1.9 V, 3.162 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 4.217 uA |
-| non-monotonic element | cce | 199 | cce falls 1.25e+04% from 0.01413 fF at 2371 uA to -1.759 fF at 3162 uA, combined uncertainty 4.823e-05 fF | 0.7 V, 3162 uA | Vce 0.4 to 0.85 V, Ic 1 to 133.4 uA<br>Vce 0.4 to 0.425 V, Ic 749.9 to 1540 uA<br>Vce 0.425 to 0.475 V, Ic 1155 to 2054 uA<br>Vce 0.475 to 1.65 V, Ic 421.7 to 1155 uA<br>Vce 0.475 to 0.55 V, Ic 1540 to 2738 uA<br>Vce 0.55 to 1.35 V, Ic 133.4 to 421.7 uA<br>and 26 more |
-| non-monotonic element | go | 3 | go falls 60% from 0.05673 uS at 3.162 uA to 0.02267 uS at 5.623 uA, combined uncertainty 9.993e-07 uS | 1.9 V, 5.623 uA | Vce 1.85 to 1.95 V, Ic 2.371 to 7.499 uA<br>Vce 2.05 to 2.2 V, Ic 2738 to 4217 uA |
-| inverted corner order | cbc | 8 | cbc at 27 C, 0.7 V, 3162 uA: hbt_bcs 8.1872e-16, hbt_typ 9.9318e-16, hbt_wcs 5.4493e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_wcs deviates | 0.7 V, 3162 uA | Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA<br>Vce 1.15 to 1.25 V, Ic 1 to 1.334 uA<br>Vce 1.55 to 1.65 V, Ic 1540 to 2738 uA<br>Vce 1.85 to 1.95 V, Ic 2738 to 3652 uA<br>Vce 1.95 to 2.05 V, Ic 2054 to 2738 uA<br>Vce 2.05 to 2.2 V, Ic 2738 to 3652 uA |
-| inverted corner order | cc | 20 | cc at 27 C, 1.8 V, 1778 uA: hbt_bcs 4.3893e-16, hbt_typ 5.3946e-16, hbt_wcs 1.8085e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_wcs deviates | 1.8 V, 1778 uA | Vce 0.4 to 0.425 V, Ic 133.4 to 421.7 uA<br>Vce 0.475 to 0.65 V, Ic 133.4 to 237.1 uA<br>Vce 0.75 to 0.85 V, Ic 7.499 to 13.34 uA<br>Vce 0.85 to 1.25 V, Ic 133.4 to 237.1 uA<br>Vce 0.95 to 1.05 V, Ic 13.34 to 23.71 uA<br>Vce 1.35 to 1.45 V, Ic 7.499 to 13.34 uA<br>and 8 more |
-| approximation limit | (1) | 63 | (1) off by 6.81% from 10.02 GHz; 6.81% at 10.02 GHz | 0.4 V, 1000 uA | Vce 0.4 to 0.425 V, Ic 749.9 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 0.475 V, Ic 1155 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.55 V, Ic 1540 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 1.25 V, Ic 133.4 to 237.1 uA from 10.02 GHz<br>Vce 0.55 to 0.65 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>and 12 more |
-| approximation limit | (2) | 147 | (2) off by 8.42% from 10.02 GHz; 8.42% at 10.02 GHz | 0.4 V, 1778 uA | Vce 0.4 to 0.55 V, Ic 1 to 133.4 uA from 22.43 GHz<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 1.55 V, Ic 1 to 74.99 uA from 23.76 GHz<br>Vce 1.55 to 1.85 V, Ic 2.371 to 74.99 uA from 42.26 GHz<br>Vce 1.85 to 2.2 V, Ic 4.217 to 74.99 uA from 59.7 GHz |
-| approximation limit | (3) | 316 | (3) off by 2.48e+03% from 10.02 GHz; 2.48e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.55 V, Ic 1 to 1155 uA from 10.02 GHz<br>Vce 0.4 to 1.55 V, Ic 1540 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 2.2 V, Ic 1155 to 1540 uA from 10.02 GHz<br>Vce 0.475 to 1.65 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.75 to 1.65 V, Ic 2738 to 3652 uA from 112.5 GHz<br>Vce 0.85 to 1.95 V, Ic 3652 to 4217 uA from 100.2 GHz<br>and 11 more |
-| approximation limit | (4) | 159 | (4) off by 11.5% from 10.02 GHz; 11.5% at 10.02 GHz | 0.4 V, 3.162 uA | Vce 0.4 to 0.425 V, Ic 2.371 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 0.475 V, Ic 2.371 to 749.9 uA from 10.02 GHz<br>Vce 0.425 to 0.475 V, Ic 1155 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.95 V, Ic 2.371 to 133.4 uA from 10.02 GHz<br>Vce 0.475 to 0.65 V, Ic 237.1 to 749.9 uA from 10.02 GHz<br>Vce 0.475 to 0.55 V, Ic 1540 to 2738 uA from 10.02 GHz<br>and 19 more |
-| avalanche onset (Re Y12) | gbc | 103 | gbc carries 98.7% of Re Y12; gbc carries 94.7% of output conductance | 2.2 V, 1334 uA | Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.85 to 0.95 V, Ic 3652 to 4217 uA<br>Vce 1.05 to 1.75 V, Ic 42.17 to 421.7 uA<br>Vce 1.15 to 1.65 V, Ic 421.7 to 1155 uA<br>Vce 1.25 to 2.2 V, Ic 1155 to 2054 uA<br>and 12 more |
-| avalanche onset (output conductance) | gbc | 64 | gbc carries 76.4% of Re Y12; gbc carries 92% of output conductance | 2.2 V, 5.623 uA | Vce 1.05 to 1.55 V, Ic 1 to 13.34 uA<br>Vce 1.15 to 2.2 V, Ic 13.34 to 42.17 uA<br>Vce 1.55 to 1.85 V, Ic 2.371 to 13.34 uA<br>Vce 1.85 to 2.2 V, Ic 4.217 to 13.34 uA |
-| unstable or missing window (not closed) | cbc | 10 | cbc reading p2 not matched by the Fig. 1 circuit (closure 1255.29%) | 2 V, 3.162 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA<br>Vce 1.65 to 1.85 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1.334 to 4.217 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (unstable window) | cbc | 9 | cbc moves -97.47% when its window (p2, 1.33 kHz to 4.47 kHz, flat) is widened to 1 kHz to 7.95 kHz | 1.9 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1540 to 2054 uA<br>Vce 1.75 to 1.85 V, Ic 1540 to 2054 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.85 to 1.95 V, Ic 2054 to 2738 uA<br>Vce 1.95 to 2.05 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.15 V, Ic 2738 to 3652 uA<br>and 1 more |
-| unstable or missing window (no flat window) | cbe | 2 | cbe no flat window (best spread 3.13% over 2.12e+10 to 3.17e+10 Hz) | 0.5 V, 3162 uA | Vce 0.475 to 0.55 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.75 V, Ic 3652 to 4217 uA |
-| unstable or missing window (not closed) | cbe | 16 | cbe reading p3 not matched by the Fig. 1 circuit (closure 76754144.37%) | 1.8 V, 1 uA | Vce 1.55 to 1.85 V, Ic 1 to 2.371 uA<br>Vce 1.85 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 4.217 uA |
-| unstable or missing window (unstable window) | cbe | 6 | cbe moves -271.44% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz | 1.9 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.15 V, Ic 2.371 to 7.499 uA<br>Vce 2.15 to 2.2 V, Ic 4.217 to 7.499 uA |
-| unstable or missing window (no flat window) | cc | 2 | cc no flat window (best spread 6.52% over 2.12e+10 to 3.17e+10 Hz) | 0.5 V, 3162 uA | Vce 0.475 to 0.55 V, Ic 2738 to 3652 uA<br>Vce 1.85 to 1.95 V, Ic 2054 to 2738 uA |
-| unstable or missing window (not closed) | cc | 3 | cc reading p4 not matched by the Fig. 1 circuit (closure 653.49%) | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 2.371 to 4.217 uA |
-| unstable or missing window (unstable window) | cc | 13 | cc moves +130.71% when its window (p4, 134 GHz to 200 GHz, not flat) is widened to 112 GHz to 200 GHz | 2 V, 3.162 uA | Vce 0.4 to 0.425 V, Ic 2054 to 2738 uA<br>Vce 1.25 to 1.55 V, Ic 133.4 to 237.1 uA<br>Vce 1.55 to 1.65 V, Ic 749.9 to 1155 uA<br>Vce 1.55 to 1.65 V, Ic 1540 to 2054 uA<br>Vce 1.75 to 1.85 V, Ic 1540 to 2054 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>and 4 more |
-| unstable or missing window (no flat window) | cce | 16 | cce no flat window (best spread 11.43% over 2.12e+10 to 3.17e+10 Hz) | 0.7 V, 4217 uA | Vce 0.4 to 0.475 V, Ic 2054 to 2738 uA<br>Vce 0.475 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 1.65 to 1.75 V, Ic 749.9 to 1155 uA<br>Vce 1.65 to 1.75 V, Ic 2054 to 3652 uA<br>Vce 1.75 to 1.85 V, Ic 133.4 to 237.1 uA<br>and 3 more |
-| unstable or missing window (not closed) | cce | 11 | cce reading cce not matched by the Fig. 1 circuit (closure 32803.62%) | 2.2 V, 1.778 uA | Vce 1.55 to 1.75 V, Ic 1 to 2.371 uA<br>Vce 1.85 to 1.95 V, Ic 1 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 1.334 to 4.217 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 2.371 to 4.217 uA |
-| unstable or missing window (unstable window) | cce | 43 | cce moves -142.67% when its window (cce, 159 MHz to 238 MHz, flat) is widened to 134 MHz to 282 MHz | 1.9 V, 1.778 uA | Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 0.85 to 0.95 V, Ic 2738 to 3652 uA<br>Vce 1.25 to 1.85 V, Ic 133.4 to 237.1 uA<br>Vce 1.45 to 1.85 V, Ic 749.9 to 1155 uA<br>Vce 1.55 to 1.65 V, Ic 1155 to 2054 uA<br>Vce 1.65 to 1.75 V, Ic 7.499 to 13.34 uA<br>and 14 more |
-| unstable or missing window (not closed) | go | 7 | go reading p1 not matched by the Fig. 1 circuit (closure 139.95%) | 1.6 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1.334 to 4.217 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (unstable window) | go | 2 | go moves +7334.59% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 2.1 V, 3.162 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 2.05 to 2.15 V, Ic 2.371 to 4.217 uA |
-| unstable or missing window (no flat window) | rbb | 2 | rbb no flat window (best spread 6.58% over 1.34e+11 to 2e+11 Hz) | 2.2 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (not closed) | rbb | 11 | rbb reading rbb not matched by the Fig. 1 circuit (closure 5732.70%) | 1.7 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.65 to 1.85 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.2 V, Ic 2.371 to 4.217 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | rbb | 2 | rbb moves +156.43% when its window (rbb, 134 GHz to 200 GHz, not flat) is widened to 112 GHz to 200 GHz | 1.9 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 2.371 to 4.217 uA |
-| unstable or missing window (no flat window) | tau_d | 1 | tau_d no flat window (best spread 2.09% over 7.1e+10 to 1.06e+11 Hz) | 2.1 V, 3.162 uA | Vce 2.05 to 2.15 V, Ic 2.371 to 4.217 uA |
-| unstable or missing window (not closed) | tau_d | 16 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 1813357.71%) | 2.2 V, 3.162 uA | Vce 1.55 to 2.2 V, Ic 1.334 to 2.371 uA<br>Vce 1.65 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 2.05 V, Ic 2.371 to 4.217 uA<br>Vce 2.15 to 2.2 V, Ic 2.371 to 4.217 uA |
-| self-heating (DC gm) | gm | 172 | DC gm with self-heating +62.4% from the isothermal one | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 749.9 to 2054 uA<br>Vce 0.425 to 2.2 V, Ic 2054 to 2738 uA<br>Vce 0.475 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.475 to 2.2 V, Ic 2738 to 4217 uA<br>Vce 0.65 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.95 to 2.2 V, Ic 133.4 to 237.1 uA<br>and 2 more |
+| negative element | cce | 171 | cce -2330 fF, uncertainty 0.02277 fF | 1.9 V, 1 uA | Vce 0.4 to 0.55 V, Ic 1 to 237.1 uA<br>Vce 0.4 to 0.425 V, Ic 1155 to 2054 uA<br>Vce 0.425 to 0.475 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.55 to 0.65 V, Ic 1 to 133.4 uA<br>Vce 0.65 to 1.25 V, Ic 1 to 7.499 uA<br>and 25 more |
+| negative element | go | 1 | go -0.008134 uS, uncertainty 3.837e-06 uS | 2.1 V, 3.162 uA | Vce 2.05 to 2.15 V, Ic 2.371 to 4.217 uA |
+| negative element | rbe | 63 | rbe -8.601 kohm where Ib is -3467 nA | 2.2 V, 1000 uA | Vce 1.65 to 2.2 V, Ic 1 to 4.217 uA<br>Vce 1.75 to 2.2 V, Ic 4.217 to 133.4 uA<br>Vce 1.85 to 2.2 V, Ic 133.4 to 421.7 uA<br>Vce 1.95 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 2.05 to 2.2 V, Ic 749.9 to 1155 uA<br>Vce 2.15 to 2.2 V, Ic 1155 to 2054 uA |
+| non-monotonic element | cce | 203 | cce falls 7.11e+03% from 4.943e-05 fF at 3.162 uA to -0.003463 fF at 5.623 uA, combined uncertainty 3.529e-07 fF | 1.8 V, 5.623 uA | Vce 0.4 to 0.95 V, Ic 1 to 133.4 uA<br>Vce 0.4 to 0.475 V, Ic 749.9 to 1540 uA<br>Vce 0.425 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.425 to 0.55 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 1.65 V, Ic 749.9 to 1155 uA<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA<br>and 25 more |
+| non-monotonic element | go | 3 | go falls 57% from 0.05271 uS at 3.162 uA to 0.02267 uS at 5.623 uA, combined uncertainty 9.571e-07 uS | 1.9 V, 5.623 uA | Vce 1.85 to 1.95 V, Ic 2.371 to 7.499 uA<br>Vce 1.95 to 2.05 V, Ic 1540 to 2738 uA<br>Vce 2.15 to 2.2 V, Ic 2738 to 4217 uA |
+| inverted corner order | cbc | 7 | cbc at 27 C, 1.2 V, 1 uA: hbt_bcs 6.8275e-16, hbt_typ 7.8198e-16, hbt_wcs 6.6372e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_wcs deviates | 1.2 V, 1 uA | Vce 0.75 to 0.85 V, Ic 237.1 to 421.7 uA<br>Vce 1.15 to 1.25 V, Ic 1 to 1.334 uA<br>Vce 1.45 to 1.55 V, Ic 1540 to 2054 uA<br>Vce 1.65 to 1.75 V, Ic 749.9 to 1155 uA<br>Vce 1.75 to 1.85 V, Ic 421.7 to 749.9 uA<br>Vce 1.75 to 1.85 V, Ic 2054 to 2738 uA<br>and 1 more |
+| inverted corner order | cc | 30 | cc at 27 C, 2 V, 2371 uA: hbt_bcs 3.8605e-16, hbt_typ 4.6919e-16, hbt_wcs 7.8578e-17; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_wcs deviates | 2 V, 2371 uA | Vce 0.4 to 0.425 V, Ic 133.4 to 237.1 uA<br>Vce 0.475 to 1.45 V, Ic 133.4 to 237.1 uA<br>Vce 0.55 to 0.85 V, Ic 237.1 to 421.7 uA<br>Vce 0.65 to 0.85 V, Ic 7.499 to 13.34 uA<br>Vce 0.95 to 1.05 V, Ic 13.34 to 23.71 uA<br>Vce 0.95 to 1.05 V, Ic 42.17 to 133.4 uA<br>and 9 more |
+| approximation limit | (1) | 63 | (1) off by 5.25% from 10.02 GHz; 5.25% at 10.02 GHz | 0.4 V, 1000 uA | Vce 0.4 to 0.425 V, Ic 749.9 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 0.475 V, Ic 1155 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.55 V, Ic 1540 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 0.65 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.85 to 0.95 V, Ic 3652 to 4217 uA from 10.02 GHz<br>and 13 more |
+| approximation limit | (2) | 146 | (2) off by 8.21% from 10.02 GHz; 8.21% at 10.02 GHz | 0.4 V, 1778 uA | Vce 0.4 to 0.55 V, Ic 1 to 133.4 uA from 22.43 GHz<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.55 to 1.55 V, Ic 1 to 74.99 uA from 23.76 GHz<br>Vce 1.55 to 1.85 V, Ic 2.371 to 74.99 uA from 42.26 GHz<br>Vce 1.85 to 2.15 V, Ic 4.217 to 74.99 uA from 59.7 GHz<br>and 2 more |
+| approximation limit | (3) | 323 | (3) off by 2.48e+03% from 10.02 GHz; 2.48e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.55 V, Ic 1 to 1155 uA from 10.02 GHz<br>Vce 0.4 to 2.2 V, Ic 1540 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 2.2 V, Ic 1155 to 1540 uA from 10.02 GHz<br>Vce 0.475 to 2.2 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.65 to 1.85 V, Ic 2738 to 3652 uA from 112.5 GHz<br>Vce 0.85 to 2.2 V, Ic 3652 to 4217 uA from 10.02 GHz<br>and 7 more |
+| approximation limit | (4) | 148 | (4) off by 11.5% from 10.02 GHz; 11.5% at 10.02 GHz | 0.4 V, 3.162 uA | Vce 0.4 to 0.425 V, Ic 2.371 to 2054 uA from 10.02 GHz<br>Vce 0.425 to 0.475 V, Ic 2.371 to 749.9 uA from 10.02 GHz<br>Vce 0.425 to 0.475 V, Ic 1155 to 2054 uA from 10.02 GHz<br>Vce 0.475 to 0.65 V, Ic 2.371 to 133.4 uA from 10.02 GHz<br>Vce 0.475 to 1.65 V, Ic 237.1 to 421.7 uA from 10.02 GHz<br>Vce 0.475 to 0.55 V, Ic 1540 to 2738 uA from 10.02 GHz<br>and 19 more |
+| avalanche onset (Re Y12) | gbc | 111 | gbc carries 99.6% of Re Y12; gbc carries 93.1% of output conductance | 2 V, 2371 uA | Vce 0.4 to 0.475 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.95 to 2.15 V, Ic 74.99 to 133.4 uA<br>Vce 1.05 to 2.2 V, Ic 42.17 to 74.99 uA<br>Vce 1.05 to 1.55 V, Ic 133.4 to 421.7 uA<br>Vce 1.15 to 2.2 V, Ic 421.7 to 1155 uA<br>and 7 more |
+| avalanche onset (output conductance) | gbc | 63 | gbc carries 76.4% of Re Y12; gbc carries 92% of output conductance | 2.2 V, 5.623 uA | Vce 1.05 to 1.55 V, Ic 1 to 13.34 uA<br>Vce 1.15 to 2.15 V, Ic 13.34 to 42.17 uA<br>Vce 1.55 to 1.85 V, Ic 2.371 to 13.34 uA<br>Vce 1.85 to 2.2 V, Ic 4.217 to 13.34 uA<br>Vce 2.15 to 2.2 V, Ic 13.34 to 23.71 uA |
+| unstable or missing window (not closed) | cbc | 11 | cbc reading p2 not matched by the Fig. 1 circuit (closure 2300.98%) | 2 V, 3.162 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA<br>Vce 1.65 to 1.85 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 2.05 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (unstable window) | cbc | 4 | cbc moves -738.51% when its window (p2, 1 kHz to 1.19 MHz, flat) is widened to 1 kHz to 39.9 MHz | 0.7 V, 3162 uA | Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA<br>Vce 1.75 to 1.85 V, Ic 1155 to 1540 uA<br>Vce 1.95 to 2.05 V, Ic 2054 to 2738 uA<br>Vce 1.95 to 2.05 V, Ic 3652 to 4217 uA |
+| unstable or missing window (no flat window) | cbe | 1 | cbe no flat window (best spread 2.55% over 2.12e+10 to 3.17e+10 Hz) | 0.5 V, 3162 uA | Vce 0.475 to 0.55 V, Ic 2738 to 3652 uA |
+| unstable or missing window (not closed) | cbe | 17 | cbe reading p3 not matched by the Fig. 1 circuit (closure 76462420.30%) | 1.8 V, 1 uA | Vce 1.55 to 1.85 V, Ic 1 to 2.371 uA<br>Vce 1.85 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 2.2 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (unstable window) | cbe | 4 | cbe moves -26.04% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz | 1.9 V, 1.778 uA | Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA<br>Vce 1.95 to 2.2 V, Ic 4.217 to 7.499 uA |
+| unstable or missing window (not closed) | cc | 4 | cc reading p4 not matched by the Fig. 1 circuit (closure 5250.60%) | 2 V, 3.162 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 2.371 uA<br>Vce 1.95 to 2.05 V, Ic 2.371 to 4.217 uA |
+| unstable or missing window (unstable window) | cc | 5 | cc moves -79.92% when its window (p4, 21.2 GHz to 31.7 GHz, flat) is widened to 17.8 GHz to 37.7 GHz | 2 V, 2371 uA | Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA<br>Vce 1.75 to 1.85 V, Ic 1155 to 1540 uA<br>Vce 1.95 to 2.05 V, Ic 2054 to 2738 uA<br>Vce 1.95 to 2.05 V, Ic 3652 to 4217 uA<br>Vce 2.15 to 2.2 V, Ic 2738 to 3652 uA |
+| unstable or missing window (no flat window) | cce | 12 | cce no flat window (best spread 22.81% over 1.34e+11 to 2e+11 Hz) | 1.9 V, 3162 uA | Vce 0.4 to 0.475 V, Ic 2054 to 2738 uA<br>Vce 0.475 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 1.55 to 1.65 V, Ic 133.4 to 237.1 uA<br>Vce 1.85 to 2.15 V, Ic 2738 to 3652 uA<br>Vce 2.15 to 2.2 V, Ic 23.71 to 42.17 uA<br>and 1 more |
+| unstable or missing window (not closed) | cce | 9 | cce reading cce not matched by the Fig. 1 circuit (closure 31173.07%) | 2.1 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA<br>Vce 1.65 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 1.85 to 2.05 V, Ic 2.371 to 4.217 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 1.334 to 4.217 uA |
+| unstable or missing window (unstable window) | cce | 40 | cce moves +230.16% when its window (cce, 5.02 GHz to 7.51 GHz, not flat) is widened to 4.22 GHz to 8.93 GHz | 2.2 V, 31.62 uA | Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA<br>Vce 0.95 to 1.05 V, Ic 2738 to 3652 uA<br>Vce 1.45 to 1.95 V, Ic 749.9 to 1155 uA<br>Vce 1.55 to 1.65 V, Ic 133.4 to 237.1 uA<br>Vce 1.55 to 1.65 V, Ic 421.7 to 749.9 uA<br>Vce 1.55 to 1.95 V, Ic 1155 to 2054 uA<br>and 11 more |
+| unstable or missing window (not closed) | go | 8 | go reading p1 not matched by the Fig. 1 circuit (closure 109.10%) | 2 V, 1.778 uA | Vce 1.55 to 1.75 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1.334 to 4.217 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (unstable window) | go | 1 | go moves -14.65% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | rbb | 2 | rbb no flat window (best spread 208.58% over 6.7e+10 to 1e+11 Hz) | 1.9 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (not closed) | rbb | 10 | rbb reading rbb not matched by the Fig. 1 circuit (closure 2397.83%) | 1.8 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 2.371 uA<br>Vce 1.85 to 2.2 V, Ic 2.371 to 4.217 uA<br>Vce 2.05 to 2.15 V, Ic 1 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | tau_d | 2 | tau_d no flat window (best spread 2.89% over 1.26e+11 to 1.89e+11 Hz) | 1.9 V, 1.778 uA | Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 1.95 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (not closed) | tau_d | 16 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 1813059.32%) | 2.2 V, 3.162 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA<br>Vce 1.65 to 1.85 V, Ic 1.334 to 2.371 uA<br>Vce 1.75 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 1.85 to 2.2 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (unstable window) | tau_d | 1 | tau_d moves -5.93% when its window (tau_d, 126 GHz to 189 GHz, not flat) is widened to 106 GHz to 200 GHz | 1.9 V, 1 uA | Vce 1.85 to 1.95 V, Ic 1 to 1.334 uA |
+| self-heating (DC gm) | gm | 173 | DC gm with self-heating +62.6% from the frozen device's | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 749.9 to 2054 uA<br>Vce 0.425 to 2.2 V, Ic 2054 to 3652 uA<br>Vce 0.475 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.475 to 2.2 V, Ic 3652 to 4217 uA<br>Vce 0.65 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.95 to 2.2 V, Ic 133.4 to 237.1 uA<br>and 2 more |
 | unreachable bias (bias search) | Ic | 2 | the search stopped at Ic 3299 uA after 4 steps (bias search) | 0.4 V, 4217 uA | Vce 0.4 to 0.475 V, Ic 3652 to 4217 uA |
 | unreachable bias (saturation) | Ic/Ib | 2 | forced gain 1.7, beyond the saturation boundary (0 < Ic/Ib < 10) | 0.45 V, 4217 uA | Vce 0.4 to 0.475 V, Ic 3652 to 4217 uA |
-| unreachable bias (Gummel sweep) | Vbe | 4 | only 0 Gummel points within 5 mV of 0.9337 V | 0.4 V, 3162 uA | Vce 0.4 to 0.475 V, Ic 2738 to 3652 uA<br>Vce 0.475 to 0.65 V, Ic 3652 to 4217 uA |
-| optimiser hides a non-physical circuit | cce | 56 | fit residual 0.002807 below the closed form's 0.00673, with rbe 1.87e+05 against 1.181e+07, cce -5.106e-18 (negative) against -1.348e-21, gav 5.29e-06 against 2.887e-08 | 1.7 V, 10 uA | Vce 0.4 to 0.425 V, Ic 1155 to 1540 uA<br>Vce 0.425 to 0.475 V, Ic 1540 to 2054 uA<br>Vce 0.55 to 0.95 V, Ic 1540 to 2054 uA<br>Vce 0.65 to 0.75 V, Ic 749.9 to 1540 uA<br>Vce 0.65 to 0.85 V, Ic 2054 to 2738 uA<br>Vce 0.75 to 0.85 V, Ic 421.7 to 749.9 uA<br>and 17 more |
-| optimiser hides a non-physical circuit | gav | 226 | fit residual 0.003227 below the closed form's 0.004091, with rbe 1.937e+05 against 3.557e+06, tau_d 6.118e-14 against 2.982e-14, cce -2.136e-18 (negative) against -2.24e-18, gav 4.883e-06 against 1.901e-12 | 0.6 V, 3.162 uA | Vce 0.4 to 0.65 V, Ic 1 to 1155 uA<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA<br>Vce 0.425 to 0.65 V, Ic 1155 to 1540 uA<br>Vce 0.475 to 0.55 V, Ic 1540 to 2738 uA<br>Vce 0.55 to 0.65 V, Ic 2054 to 2738 uA<br>Vce 0.65 to 0.75 V, Ic 1 to 749.9 uA<br>and 25 more |
-| optimiser hides a non-physical circuit | rbe | 37 | fit residual 0.002458 below the closed form's 0.01945, with rbe -8.556e+08 (negative) against 1539, cce -1.481e-16 (negative) against -6.048e-18, gav -0.0006673 (negative) against -1.753e-05 | 1.5 V, 3162 uA | Vce 0.65 to 1.65 V, Ic 2738 to 3652 uA<br>Vce 0.85 to 1.95 V, Ic 3652 to 4217 uA<br>Vce 1.35 to 1.65 V, Ic 2054 to 2738 uA<br>Vce 1.65 to 1.75 V, Ic 2.371 to 4.217 uA<br>Vce 1.75 to 1.95 V, Ic 2738 to 3652 uA<br>Vce 1.95 to 2.2 V, Ic 421.7 to 749.9 uA<br>and 5 more |
+| unreachable bias (Gummel sweep) | Vbe | 4 | only 0 Gummel points within 5 mV of 0.9357 V | 0.4 V, 3162 uA | Vce 0.4 to 0.475 V, Ic 2738 to 3652 uA<br>Vce 0.475 to 0.65 V, Ic 3652 to 4217 uA |
+| optimiser hides a non-physical circuit | cce | 64 | fit residual 0.002802 below the closed form's 0.006715, with rbe 1.756e+05 against 1.181e+07, cce -5.099e-18 (negative) against -4.605e-21, gav 5.638e-06 against 2.887e-08 | 1.7 V, 10 uA | Vce 0.475 to 0.55 V, Ic 749.9 to 1155 uA<br>Vce 0.475 to 1.75 V, Ic 1540 to 2054 uA<br>Vce 0.65 to 0.75 V, Ic 1155 to 1540 uA<br>Vce 0.65 to 1.45 V, Ic 2054 to 2738 uA<br>Vce 0.75 to 1.15 V, Ic 749.9 to 1155 uA<br>Vce 0.85 to 1.45 V, Ic 1155 to 1540 uA<br>and 13 more |
+| optimiser hides a non-physical circuit | gav | 223 | fit residual 0.003225 below the closed form's 0.004088, with rbe 1.779e+05 against 3.557e+06, tau_d 6.138e-14 against 2.98e-14, cce -2.135e-18 (negative) against -2.238e-18, gav 5.34e-06 against 9.828e-13 | 0.6 V, 3.162 uA | Vce 0.4 to 0.475 V, Ic 1 to 2054 uA<br>Vce 0.475 to 1.45 V, Ic 1 to 749.9 uA<br>Vce 0.475 to 0.65 V, Ic 1155 to 1540 uA<br>Vce 0.475 to 0.65 V, Ic 2054 to 2738 uA<br>Vce 0.55 to 0.75 V, Ic 749.9 to 1155 uA<br>Vce 0.75 to 0.85 V, Ic 1155 to 1540 uA<br>and 19 more |
+| optimiser hides a non-physical circuit | rbe | 37 | fit residual 0.002581 below the closed form's 0.02035, with rbe 1.945e+08 against 1185, cce -1.669e-16 (negative) against -3.179e-18, gav -0.0008677 (negative) against -2.408e-05 | 1 V, 4217 uA | Vce 0.65 to 0.95 V, Ic 2738 to 3652 uA<br>Vce 0.85 to 1.95 V, Ic 3652 to 4217 uA<br>Vce 1.05 to 1.85 V, Ic 2738 to 3652 uA<br>Vce 1.45 to 1.65 V, Ic 2054 to 2738 uA<br>Vce 1.65 to 1.75 V, Ic 2.371 to 4.217 uA<br>Vce 1.95 to 2.05 V, Ic 421.7 to 1155 uA<br>and 6 more |
 
 ## Unresolved
 
-4 points lie within the uncertainty of what they compare and stand in signoff/pending.
+2 points lie within the uncertainty of what they compare and stand in signoff/pending.
 
 | rule | element | at | measured |
 | --- | --- | --- | --- |
-| negative element | cbe | 1.9 V, 1.778 uA | cbe -0.05469 fF, uncertainty 0.1485 fF; within its uncertainty, unresolved |
-| negative element | go | 2.1 V, 3.162 uA | go -0.008157 uS, uncertainty 0.5982 uS; within its uncertainty, unresolved |
-| non-monotonic element | go | 1.7 V, 1.778 uA | go falls 405% from 0.001291 uS at 1 uA to -0.003937 uS at 1.778 uA, combined uncertainty 0.2579 uS; within it, unresolved |
-| non-monotonic element | cce | 1.8 V, 1334 uA | cce falls 6.64% from -0.2212 fF at 1000 uA to -0.2359 fF at 1334 uA, combined uncertainty 0.03266 fF; within it, unresolved |
+| negative element | go | 1.6 V, 1 uA | go -0.00013 uS, uncertainty 0.0001508 uS; within its uncertainty, unresolved |
+| negative element | go | 1.7 V, 1 uA | go -0.001278 uS, uncertainty 0.2324 uS; within its uncertainty, unresolved |
 
 ## Left-out cells
 
-59 cells of models/left_out.csv, each under the rule that explains it.
+52 cells of models/left_out.csv, each under the rule that explains it.
 
 | cell | rule | finding |
 | --- | --- | --- |
-| 0.4 to 0.45 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 6.56% over 2.12e+10 to 3.17e+10 Hz) at 0.4 V, 2371 uA |
-| 0.4 to 0.45 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 6.56% over 2.12e+10 to 3.17e+10 Hz) at 0.4 V, 2371 uA |
+| 0.4 to 0.45 V, 1334 to 1778 uA | negative element | cce -0.7568 fF, uncertainty 0.0002691 fF at 0.4 V, 1334 uA |
+| 0.4 to 0.45 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 6.33% over 2.12e+10 to 3.17e+10 Hz) at 0.4 V, 2371 uA |
+| 0.4 to 0.45 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 6.33% over 2.12e+10 to 3.17e+10 Hz) at 0.4 V, 2371 uA |
 | 0.4 to 0.45 V, 3162 to 4217 uA | unreachable bias | no model at 0.425 V 3652 uA: beyond the saturation boundary |
-| 0.45 to 0.5 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 3.91% over 1.89e+10 to 2.82e+10 Hz) at 0.45 V, 2371 uA |
-| 0.45 to 0.5 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 3.91% over 1.89e+10 to 2.82e+10 Hz) at 0.45 V, 2371 uA |
+| 0.45 to 0.5 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 3.82% over 1.89e+10 to 2.82e+10 Hz) at 0.45 V, 2371 uA |
+| 0.45 to 0.5 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 3.82% over 1.89e+10 to 2.82e+10 Hz) at 0.45 V, 2371 uA |
 | 0.45 to 0.5 V, 3162 to 4217 uA | unreachable bias | no model at 0.475 V 3652 uA: beyond the saturation boundary |
-| 0.5 to 0.6 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 10.28% over 2.12e+10 to 3.17e+10 Hz) at 0.5 V, 3162 uA |
-| 0.5 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 10.28% over 2.12e+10 to 3.17e+10 Hz) at 0.5 V, 3162 uA |
-| 0.6 to 0.7 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 4.96% over 1.68e+10 to 2.52e+10 Hz) at 0.6 V, 3162 uA |
-| 0.6 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 4.96% over 1.68e+10 to 2.52e+10 Hz) at 0.6 V, 3162 uA |
-| 0.7 to 0.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 11.43% over 2.12e+10 to 3.17e+10 Hz) at 0.7 V, 4217 uA |
-| 0.8 to 0.9 V, 3162 to 4217 uA | unstable or missing window | cce moves -10.85% when its window (cce, 14.2 GHz to 21.2 GHz, not flat) is widened to 11.9 GHz to 25.2 GHz at 0.8 V, 4217 uA |
-| 1.5 to 1.6 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1141.28%) at 1.6 V, 1 uA |
-| 1.5 to 1.6 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 484385.84%) at 1.6 V, 1.778 uA |
-| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1141.28%) at 1.6 V, 1 uA |
-| 1.6 to 1.7 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 484385.84%) at 1.6 V, 1.778 uA |
-| 1.6 to 1.7 V, 562.3 to 1000 uA | unstable or missing window | cce moves +5.64% when its window (cce, 31.7 GHz to 47.4 GHz, not flat) is widened to 26.7 GHz to 56.4 GHz at 1.7 V, 1000 uA |
-| 1.6 to 1.7 V, 1000 to 1334 uA | unstable or missing window | cce moves +5.64% when its window (cce, 31.7 GHz to 47.4 GHz, not flat) is widened to 26.7 GHz to 56.4 GHz at 1.7 V, 1000 uA |
-| 1.6 to 1.7 V, 1778 to 2371 uA | unstable or missing window | cce moves +5.97% when its window (cce, 5.97 GHz to 8.93 GHz, not flat) is widened to 5.02 GHz to 10.6 GHz at 1.7 V, 2371 uA |
-| 1.6 to 1.7 V, 2371 to 3162 uA | unstable or missing window | cce moves +5.97% when its window (cce, 5.97 GHz to 8.93 GHz, not flat) is widened to 5.02 GHz to 10.6 GHz at 1.7 V, 2371 uA |
-| 1.6 to 1.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 9.78% over 2.12e+09 to 3.17e+09 Hz) at 1.7 V, 3162 uA |
-| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 27598.89%) at 1.7 V, 1 uA |
-| 1.7 to 1.8 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 303114.40%) at 1.7 V, 1.778 uA |
-| 1.7 to 1.8 V, 100 to 177.8 uA | unstable or missing window | cce moves +37.74% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 1.8 V, 177.8 uA |
-| 1.7 to 1.8 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +37.74% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 1.8 V, 177.8 uA |
-| 1.7 to 1.8 V, 562.3 to 1000 uA | unstable or missing window | cce moves +5.64% when its window (cce, 31.7 GHz to 47.4 GHz, not flat) is widened to 26.7 GHz to 56.4 GHz at 1.7 V, 1000 uA |
-| 1.7 to 1.8 V, 1000 to 1334 uA | unstable or missing window | cce moves +5.64% when its window (cce, 31.7 GHz to 47.4 GHz, not flat) is widened to 26.7 GHz to 56.4 GHz at 1.7 V, 1000 uA |
-| 1.7 to 1.8 V, 1778 to 2371 uA | unstable or missing window | cce moves +5.97% when its window (cce, 5.97 GHz to 8.93 GHz, not flat) is widened to 5.02 GHz to 10.6 GHz at 1.7 V, 2371 uA |
-| 1.7 to 1.8 V, 2371 to 3162 uA | unstable or missing window | cce moves +5.97% when its window (cce, 5.97 GHz to 8.93 GHz, not flat) is widened to 5.02 GHz to 10.6 GHz at 1.7 V, 2371 uA |
-| 1.7 to 1.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 9.78% over 2.12e+09 to 3.17e+09 Hz) at 1.7 V, 3162 uA |
-| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 76754144.37%) at 1.8 V, 1 uA |
-| 1.8 to 1.9 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 32226629.53%) at 1.8 V, 1.778 uA |
-| 1.8 to 1.9 V, 3.162 to 5.623 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 2.88%) at 1.9 V, 3.162 uA |
-| 1.8 to 1.9 V, 100 to 177.8 uA | unstable or missing window | cce moves +37.74% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 1.8 V, 177.8 uA |
-| 1.8 to 1.9 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +37.74% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 1.8 V, 177.8 uA |
-| 1.8 to 1.9 V, 1778 to 2371 uA | unstable or missing window | cc moves -101.71% when its window (p4, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 2371 uA |
-| 1.8 to 1.9 V, 2371 to 3162 uA | unstable or missing window | cc moves -101.71% when its window (p4, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 2371 uA |
-| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 5139201.07%) at 1.9 V, 1 uA |
-| 1.9 to 2 V, 1.778 to 3.162 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 1016.79%) at 1.9 V, 1.778 uA |
-| 1.9 to 2 V, 3.162 to 5.623 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 2.88%) at 1.9 V, 3.162 uA |
+| 0.5 to 0.6 V, 1778 to 2371 uA | negative element | cce -0.1331 fF, uncertainty 0.0009609 fF at 0.5 V, 2371 uA |
+| 0.5 to 0.6 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 9.72% over 2.12e+10 to 3.17e+10 Hz) at 0.5 V, 3162 uA |
+| 0.5 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 9.72% over 2.12e+10 to 3.17e+10 Hz) at 0.5 V, 3162 uA |
+| 0.6 to 0.7 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 5.54% over 1.68e+10 to 2.52e+10 Hz) at 0.6 V, 3162 uA |
+| 0.6 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 5.54% over 1.68e+10 to 2.52e+10 Hz) at 0.6 V, 3162 uA |
+| 0.7 to 0.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 10.10% over 2.12e+10 to 3.17e+10 Hz) at 0.7 V, 4217 uA |
+| 0.8 to 0.9 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 4.83% over 1.42e+10 to 2.12e+10 Hz) at 0.8 V, 4217 uA |
+| 1.5 to 1.6 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 4110374.84%) at 1.6 V, 1 uA |
+| 1.5 to 1.6 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3813510.71%) at 1.6 V, 1.778 uA |
+| 1.5 to 1.6 V, 100 to 177.8 uA | unstable or missing window | cce moves +22.52% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 1.6 V, 177.8 uA |
+| 1.5 to 1.6 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +22.52% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 1.6 V, 177.8 uA |
+| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 4110374.84%) at 1.6 V, 1 uA |
+| 1.6 to 1.7 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3813510.71%) at 1.6 V, 1.778 uA |
+| 1.6 to 1.7 V, 100 to 177.8 uA | unstable or missing window | cce moves +22.52% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 1.6 V, 177.8 uA |
+| 1.6 to 1.7 V, 177.8 to 316.2 uA | unstable or missing window | cce moves +22.52% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 1.6 V, 177.8 uA |
+| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 27870.14%) at 1.7 V, 1 uA |
+| 1.7 to 1.8 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 3667.07%) at 1.7 V, 1.778 uA |
+| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 76462420.30%) at 1.8 V, 1 uA |
+| 1.8 to 1.9 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 32820452.07%) at 1.8 V, 1.778 uA |
+| 1.8 to 1.9 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1173978.86%) at 1.9 V, 3.162 uA |
+| 1.8 to 1.9 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 22.81% over 1.34e+11 to 2e+11 Hz) at 1.9 V, 3162 uA |
+| 1.8 to 1.9 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 22.81% over 1.34e+11 to 2e+11 Hz) at 1.9 V, 3162 uA |
+| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1463.14%) at 1.9 V, 1 uA |
+| 1.9 to 2 V, 1.778 to 3.162 uA | unstable or missing window | rbb no flat window (best spread 208.58% over 6.7e+10 to 1e+11 Hz) at 1.9 V, 1.778 uA |
+| 1.9 to 2 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1173978.86%) at 1.9 V, 3.162 uA |
 | 1.9 to 2 V, 5.623 to 10 uA | unstable or missing window | cce moves -14.96% when its window (cce, 632 MHz to 946 MHz, flat) is widened to 532 MHz to 1.12 GHz at 2 V, 5.623 uA |
-| 1.9 to 2 V, 1778 to 2371 uA | unstable or missing window | cc moves -101.71% when its window (p4, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 2371 uA |
-| 1.9 to 2 V, 2371 to 3162 uA | unstable or missing window | cc moves -101.71% when its window (p4, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 1.9 V, 2371 uA |
-| 1.9 to 2 V, 3162 to 4217 uA | unstable or missing window | cc moves -29.29% when its window (p4, 21.2 GHz to 31.7 GHz, flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 3162 uA |
-| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 309923.94%) at 2 V, 1 uA |
-| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 81770.69%) at 2 V, 1.778 uA |
-| 2 to 2.1 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 4864.16%) at 2 V, 3.162 uA |
+| 1.9 to 2 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 22.81% over 1.34e+11 to 2e+11 Hz) at 1.9 V, 3162 uA |
+| 1.9 to 2 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 22.81% over 1.34e+11 to 2e+11 Hz) at 1.9 V, 3162 uA |
+| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 309848.05%) at 2 V, 1 uA |
+| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 87597.28%) at 2 V, 1.778 uA |
+| 2 to 2.1 V, 3.162 to 5.623 uA | unstable or missing window | cc reading p4 not matched by the Fig. 1 circuit (closure 5250.60%) at 2 V, 3.162 uA |
 | 2 to 2.1 V, 5.623 to 10 uA | unstable or missing window | cce moves -14.96% when its window (cce, 632 MHz to 946 MHz, flat) is widened to 532 MHz to 1.12 GHz at 2 V, 5.623 uA |
-| 2 to 2.1 V, 2371 to 3162 uA | unstable or missing window | cc moves -29.29% when its window (p4, 21.2 GHz to 31.7 GHz, flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 3162 uA |
-| 2 to 2.1 V, 3162 to 4217 uA | unstable or missing window | cc moves -29.29% when its window (p4, 21.2 GHz to 31.7 GHz, flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 3162 uA |
-| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 4490.53%) at 2.1 V, 1 uA |
-| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 133094.09%) at 2.1 V, 1.778 uA |
-| 2.1 to 2.2 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 27655.59%) at 2.1 V, 3.162 uA |
+| 2 to 2.1 V, 2371 to 3162 uA | unstable or missing window | cce moves +65.91% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 3162 uA |
+| 2 to 2.1 V, 3162 to 4217 uA | unstable or missing window | cce moves +65.91% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2 V, 3162 uA |
+| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1353662.12%) at 2.1 V, 1 uA |
+| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 122686.90%) at 2.1 V, 1.778 uA |
+| 2.1 to 2.2 V, 3.162 to 5.623 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 63622.12%) at 2.1 V, 3.162 uA |
 | 2.1 to 2.2 V, 5.623 to 10 uA | unstable or missing window | cbe moves +6.85% when its window (p3, 134 GHz to 200 GHz, flat) is widened to 112 GHz to 200 GHz at 2.1 V, 5.623 uA |
-| 2.1 to 2.2 V, 56.23 to 100 uA | unstable or missing window | cce moves +5.90% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 2.2 V, 100 uA |
-| 2.1 to 2.2 V, 100 to 177.8 uA | unstable or missing window | cce moves +5.90% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 2.2 V, 100 uA |
-| 2.1 to 2.2 V, 177.8 to 316.2 uA | unstable or missing window | cce no flat window (best spread 2.80% over 2.12e+10 to 3.17e+10 Hz) at 2.2 V, 177.8 uA |
-| 2.1 to 2.2 V, 3162 to 4217 uA | unstable or missing window | cce moves +32.19% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 4217 uA |
-| 2.1 to 2.2 V, 10 to 17.78 uA | inverted corner order | card order: transit at vce=2.2 ic=1e-05 inverted (hbt_bcs 5.9749e-12, hbt_typ 7.2087e-12, hbt_wcs 6.4277e-12); hbt_wcs deviates |
+| 2.1 to 2.2 V, 10 to 17.78 uA | unstable or missing window | cce moves -9.97% when its window (cce, 1.78 GHz to 2.67 GHz, flat) is widened to 1.5 GHz to 3.17 GHz at 2.2 V, 10 uA |
+| 2.1 to 2.2 V, 17.78 to 31.62 uA | unstable or missing window | cce moves +230.16% when its window (cce, 5.02 GHz to 7.51 GHz, not flat) is widened to 4.22 GHz to 8.93 GHz at 2.2 V, 31.62 uA |
+| 2.1 to 2.2 V, 31.62 to 56.23 uA | unstable or missing window | cce moves +230.16% when its window (cce, 5.02 GHz to 7.51 GHz, not flat) is widened to 4.22 GHz to 8.93 GHz at 2.2 V, 31.62 uA |
+| 2.1 to 2.2 V, 56.23 to 100 uA | unstable or missing window | cce moves +10.34% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 2.2 V, 100 uA |
+| 2.1 to 2.2 V, 100 to 177.8 uA | unstable or missing window | cce moves +10.34% when its window (cce, 15 GHz to 22.4 GHz, not flat) is widened to 12.6 GHz to 26.7 GHz at 2.2 V, 100 uA |
+| 2.1 to 2.2 V, 2371 to 3162 uA | unstable or missing window | cce moves +13.99% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 3162 uA |
+| 2.1 to 2.2 V, 3162 to 4217 uA | unstable or missing window | cce moves +13.99% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 3162 uA |
 
 ## Extrinsic ratios
 
@@ -130,4 +118,4 @@ Flyback and hot-Z values over the card's at 27 C: re 1.005, rb/rbx 0.878, rc/rcx
 
 ## Optimiser comparison
 
-Points counted over the model's grid: points fitted 358, fit's residual lower 319, lower with a negative element 319, lower with an element past a factor 2 316, findings 319.
+Points counted over the model's grid: points fitted 358, fit's residual lower 324, lower with a negative element 324, lower with an element past a factor 2 324, findings 324.

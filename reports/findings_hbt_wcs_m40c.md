@@ -6,83 +6,85 @@ Every finding of the rules of the method (section Findings) on the model as `the
 
 | rule | element | points | worst | at | regions to avoid |
 | --- | --- | --- | --- | --- | --- |
-| negative element | cbe | 4 | cbe -2.323e+04 fF, uncertainty 1.401 fF | 1.6 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 2.371 uA |
-| negative element | cce | 170 | cce -562.7 fF, uncertainty 0.007833 fF | 2.1 V, 1.778 uA | Vce 0.4 to 0.75 V, Ic 1 to 133.4 uA<br>Vce 0.4 to 0.45 V, Ic 1334 to 2054 uA<br>Vce 0.45 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.75 to 1.05 V, Ic 1 to 74.99 uA<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 0.95 to 2.05 V, Ic 3652 to 4217 uA<br>and 20 more |
-| negative element | rbe | 62 | rbe -9.329 kohm where Ib is -2655 nA | 2.2 V, 1000 uA | Vce 1.65 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 2.2 V, Ic 1.334 to 237.1 uA<br>Vce 1.85 to 2.2 V, Ic 237.1 to 749.9 uA<br>Vce 2.05 to 2.2 V, Ic 749.9 to 1334 uA<br>Vce 2.15 to 2.2 V, Ic 1334 to 2054 uA |
-| non-monotonic element | cbe | 2 | cbe falls 1.12e+03% from -193.5 fF at 1 uA to -2353 fF at 1.778 uA, combined uncertainty 2.967 fF | 2.2 V, 1.778 uA | Vce 2.15 to 2.2 V, Ic 1 to 7.499 uA |
-| non-monotonic element | cce | 182 | cce falls 8.55e+03% from 0.001467 fF at 100 uA to -0.124 fF at 177.8 uA, combined uncertainty 1.298e-05 fF | 1.2 V, 177.8 uA | Vce 0.4 to 0.85 V, Ic 1 to 74.99 uA<br>Vce 0.4 to 0.45 V, Ic 749.9 to 2054 uA<br>Vce 0.45 to 0.55 V, Ic 1334 to 2738 uA<br>Vce 0.55 to 1.55 V, Ic 749.9 to 2054 uA<br>Vce 0.65 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.65 to 1.65 V, Ic 2054 to 2738 uA<br>and 24 more |
-| non-monotonic element | go | 2 | go falls 95.1% from 0.2575 uS at 1.778 uA to 0.01264 uS at 3.162 uA, combined uncertainty 7.413e-06 uS | 2.2 V, 3.162 uA | Vce 2.05 to 2.2 V, Ic 1.334 to 4.217 uA |
-| inverted corner order | cbc | 7 | cbc at -40 C, 1.5 V, 562.3 uA: hbt_bcs 7.2259e-16, hbt_typ 1.1233e-15, hbt_wcs 5.6638e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_wcs deviates | 1.5 V, 562.3 uA | Vce 0.45 to 0.55 V, Ic 74.99 to 133.4 uA<br>Vce 0.65 to 0.75 V, Ic 74.99 to 133.4 uA<br>Vce 0.95 to 1.15 V, Ic 421.7 to 749.9 uA<br>Vce 1.45 to 1.65 V, Ic 421.7 to 749.9 uA<br>Vce 1.65 to 1.75 V, Ic 1334 to 2054 uA |
-| inverted corner order | cc | 32 | cc at -40 C, 1.5 V, 562.3 uA: hbt_bcs 2.812e-16, hbt_typ 3.1636e-17, hbt_wcs 7.421e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_wcs deviates | 1.5 V, 562.3 uA | Vce 0.4 to 0.45 V, Ic 74.99 to 133.4 uA<br>Vce 0.65 to 1.05 V, Ic 74.99 to 133.4 uA<br>Vce 0.75 to 0.85 V, Ic 237.1 to 421.7 uA<br>Vce 0.85 to 0.95 V, Ic 42.17 to 74.99 uA<br>Vce 0.95 to 1.05 V, Ic 7.499 to 13.34 uA<br>Vce 0.95 to 1.75 V, Ic 421.7 to 749.9 uA<br>and 9 more |
-| approximation limit | (1) | 56 | (1) off by 17.2% from 10.02 GHz; 17.2% at 10.02 GHz | 0.4 V, 1778 uA | Vce 0.4 to 0.45 V, Ic 1334 to 2054 uA from 10.02 GHz<br>Vce 0.45 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 237.1 to 421.7 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.15 to 1.65 V, Ic 133.4 to 237.1 uA from 10.02 GHz<br>and 12 more |
-| approximation limit | (2) | 147 | (2) off by 6.78% from 10.02 GHz; 6.78% at 10.02 GHz | 0.8 V, 4217 uA | Vce 0.4 to 1.75 V, Ic 1 to 74.99 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.75 to 2.05 V, Ic 1.334 to 74.99 uA from 35.56 GHz<br>Vce 2.05 to 2.2 V, Ic 2.371 to 74.99 uA from 53.21 GHz<br>Vce 2.15 to 2.2 V, Ic 1.334 to 2.371 uA from 10.02 GHz |
-| approximation limit | (3) | 300 | (3) off by 1.53e+03% from 10.02 GHz; 1.53e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.55 V, Ic 1 to 1334 uA from 10.02 GHz<br>Vce 0.45 to 1.65 V, Ic 1334 to 2054 uA from 141.6 GHz<br>Vce 0.55 to 1.75 V, Ic 2054 to 2738 uA from 141.6 GHz<br>Vce 0.65 to 2.2 V, Ic 2738 to 3652 uA from 133.7 GHz<br>Vce 0.75 to 2.05 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.55 to 1.75 V, Ic 1 to 749.9 uA from 10.02 GHz<br>and 6 more |
-| approximation limit | (4) | 156 | (4) off by 6.84% from 10.02 GHz; 6.84% at 10.02 GHz | 0.4 V, 1.778 uA | Vce 0.4 to 1.05 V, Ic 1.334 to 133.4 uA from 10.02 GHz<br>Vce 0.4 to 2.2 V, Ic 237.1 to 421.7 uA from 10.02 GHz<br>Vce 0.4 to 0.45 V, Ic 1334 to 2054 uA from 10.02 GHz<br>Vce 0.45 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 25.17 GHz<br>Vce 1.05 to 1.95 V, Ic 1.334 to 7.499 uA from 10.02 GHz<br>and 15 more |
-| avalanche onset (Re Y12) | gbc | 94 | gbc carries 97.9% of Re Y12; gbc carries 93.4% of output conductance | 2.2 V, 1000 uA | Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 1.05 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 1.15 to 2.2 V, Ic 42.17 to 237.1 uA<br>Vce 1.15 to 2.2 V, Ic 421.7 to 1334 uA<br>Vce 1.25 to 1.75 V, Ic 1334 to 2054 uA<br>Vce 1.35 to 2.2 V, Ic 2054 to 2738 uA<br>and 3 more |
-| avalanche onset (output conductance) | gbc | 73 | gbc carries 108% of output conductance; gav carries 6.04% of output conductance | 2.2 V, 1.778 uA | Vce 1.15 to 1.75 V, Ic 1 to 42.17 uA<br>Vce 1.75 to 2.05 V, Ic 1.334 to 42.17 uA<br>Vce 1.75 to 1.95 V, Ic 3652 to 4217 uA<br>Vce 2.05 to 2.2 V, Ic 2.371 to 42.17 uA<br>Vce 2.15 to 2.2 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (not closed) | cbc | 3 | cbc reading p2 not matched by the Fig. 1 circuit (closure 142.93%) | 1.9 V, 1 uA | Vce 1.85 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cbc | 2 | cbc moves -6.10% when its window (p2, 11.9 kHz to 945 kHz, flat) is widened to 1.33 kHz to 8.42 MHz | 0.8 V, 316.2 uA | Vce 0.75 to 0.85 V, Ic 237.1 to 421.7 uA<br>Vce 1.45 to 1.55 V, Ic 237.1 to 421.7 uA |
-| unstable or missing window (no flat window) | cbe | 2 | cbe no flat window (best spread 7.74% over 2e+10 to 2.99e+10 Hz) | 0.7 V, 4217 uA | Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA<br>Vce 0.65 to 0.75 V, Ic 3652 to 4217 uA |
-| unstable or missing window (not closed) | cbe | 5 | cbe reading p3 not matched by the Fig. 1 circuit (closure 42526820.70%) | 2.1 V, 1 uA | Vce 0.45 to 0.55 V, Ic 2738 to 3652 uA<br>Vce 1.85 to 2.15 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
-| unstable or missing window (not closed) | cc | 3 | cc reading p4 not matched by the Fig. 1 circuit (closure 174503.84%) | 0.5 V, 3162 uA | Vce 0.45 to 0.55 V, Ic 2738 to 3652 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cc | 2 | cc moves +55.46% when its window (p4, 189 MHz to 282 MHz, flat) is widened to 159 MHz to 335 MHz | 0.8 V, 316.2 uA | Vce 0.75 to 0.85 V, Ic 237.1 to 421.7 uA<br>Vce 1.45 to 1.55 V, Ic 237.1 to 421.7 uA |
-| unstable or missing window (no flat window) | cce | 6 | cce no flat window (best spread 14.00% over 2e+10 to 2.99e+10 Hz) | 0.7 V, 4217 uA | Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA<br>Vce 0.55 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 1.75 to 1.85 V, Ic 1334 to 2054 uA<br>Vce 2.05 to 2.2 V, Ic 3652 to 4217 uA |
-| unstable or missing window (not closed) | cce | 4 | cce reading cce not matched by the Fig. 1 circuit (closure 58.21%) | 2.1 V, 1 uA | Vce 0.45 to 0.55 V, Ic 2738 to 3652 uA<br>Vce 1.85 to 2.15 V, Ic 1 to 1.334 uA |
-| unstable or missing window (unstable window) | cce | 27 | cce moves +229.09% when its window (cce, 14.2 GHz to 21.2 GHz, flat) is widened to 11.9 GHz to 25.2 GHz | 1.9 V, 3162 uA | Vce 0.75 to 0.85 V, Ic 237.1 to 421.7 uA<br>Vce 1.45 to 1.55 V, Ic 237.1 to 749.9 uA<br>Vce 1.55 to 1.85 V, Ic 749.9 to 2054 uA<br>Vce 1.65 to 1.75 V, Ic 42.17 to 237.1 uA<br>Vce 1.65 to 1.95 V, Ic 2054 to 2738 uA<br>Vce 1.75 to 2.05 V, Ic 2738 to 3652 uA<br>and 4 more |
-| unstable or missing window (not closed) | go | 2 | go reading p1 not matched by the Fig. 1 circuit (closure 151.68%) | 1.9 V, 1 uA | Vce 1.85 to 2.05 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | rbb | 5 | rbb reading rbb not matched by the Fig. 1 circuit (closure 65067.36%) | 0.5 V, 3162 uA | Vce 0.45 to 0.55 V, Ic 2738 to 3652 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA |
-| unstable or missing window (not closed) | tau_d | 5 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 2853.05%) | 2.1 V, 1 uA | Vce 1.85 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
-| self-heating (thermal residue) | Y22 | 3 | thermal residue of Y22 12.4% at 5.03 GHz | 0.8 V, 4217 uA | Vce 0.55 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.85 V, Ic 3652 to 4217 uA |
-| self-heating (DC gm) | gm | 159 | DC gm with self-heating +71.6% from the isothermal one | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 749.9 to 2054 uA<br>Vce 0.45 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.45 to 2.2 V, Ic 2054 to 2738 uA<br>Vce 0.45 to 2.2 V, Ic 3652 to 4217 uA<br>Vce 0.55 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.55 to 2.2 V, Ic 2738 to 3652 uA<br>and 3 more |
+| negative element | cbe | 1 | cbe -0.08525 fF, uncertainty 0.001182 fF | 2.1 V, 1.778 uA | Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
+| negative element | cce | 155 | cce -1650 fF, uncertainty 0.02026 fF | 2.2 V, 1 uA | Vce 0.4 to 1.05 V, Ic 1 to 74.99 uA<br>Vce 0.4 to 0.45 V, Ic 1334 to 2054 uA<br>Vce 0.45 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA<br>Vce 1.05 to 1.75 V, Ic 1 to 7.499 uA<br>Vce 1.05 to 1.25 V, Ic 13.34 to 74.99 uA<br>and 19 more |
+| negative element | rbe | 63 | rbe -8.925 kohm where Ib is -2655 nA | 2.2 V, 1000 uA | Vce 1.65 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 2.2 V, Ic 1.334 to 237.1 uA<br>Vce 1.85 to 2.2 V, Ic 237.1 to 749.9 uA<br>Vce 1.95 to 2.2 V, Ic 749.9 to 1334 uA<br>Vce 2.15 to 2.2 V, Ic 1334 to 2054 uA |
+| non-monotonic element | cbe | 1 | cbe falls 25.6% from 3.135 fF at 3.162 uA to 2.333 fF at 5.623 uA, combined uncertainty 0.1066 fF | 2.2 V, 5.623 uA | Vce 2.15 to 2.2 V, Ic 2.371 to 7.499 uA |
+| non-monotonic element | cce | 186 | cce falls 8.29e+03% from 3.047e-05 fF at 1.778 uA to -0.002495 fF at 3.162 uA, combined uncertainty 2.381e-07 fF | 2 V, 3.162 uA | Vce 0.4 to 0.95 V, Ic 1 to 74.99 uA<br>Vce 0.4 to 0.55 V, Ic 133.4 to 2054 uA<br>Vce 0.45 to 0.55 V, Ic 2054 to 2738 uA<br>Vce 0.55 to 1.25 V, Ic 133.4 to 1334 uA<br>Vce 0.65 to 1.65 V, Ic 1334 to 2738 uA<br>Vce 0.75 to 0.85 V, Ic 2738 to 4217 uA<br>and 24 more |
+| non-monotonic element | go | 1 | go falls 30% from 0.0106 uS at 1 uA to 0.007415 uS at 1.778 uA, combined uncertainty 0.0007701 uS | 1.6 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1 to 2.371 uA |
+| inverted corner order | cbc | 6 | cbc at -40 C, 1.2 V, 562.3 uA: hbt_bcs 6.1425e-16, hbt_typ 4.8602e-16, hbt_wcs 9.3511e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_wcs deviates | 1.2 V, 562.3 uA | Vce 0.4 to 0.45 V, Ic 133.4 to 237.1 uA<br>Vce 0.75 to 0.85 V, Ic 421.7 to 749.9 uA<br>Vce 1.15 to 1.35 V, Ic 421.7 to 749.9 uA<br>Vce 1.45 to 1.65 V, Ic 421.7 to 749.9 uA |
+| inverted corner order | cc | 39 | cc at -40 C, 1.2 V, 562.3 uA: hbt_bcs 4.2271e-16, hbt_typ 7.0849e-16, hbt_wcs 4.1715e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_wcs deviates | 1.2 V, 562.3 uA | Vce 0.4 to 0.95 V, Ic 74.99 to 237.1 uA<br>Vce 0.75 to 1.35 V, Ic 421.7 to 749.9 uA<br>Vce 0.95 to 1.05 V, Ic 7.499 to 13.34 uA<br>Vce 0.95 to 1.05 V, Ic 42.17 to 74.99 uA<br>Vce 0.95 to 1.25 V, Ic 133.4 to 237.1 uA<br>Vce 1.05 to 1.15 V, Ic 23.71 to 42.17 uA<br>and 6 more |
+| approximation limit | (1) | 62 | (1) off by 5.81% from 10.02 GHz; 5.81% at 10.02 GHz | 0.4 V, 177.8 uA | Vce 0.4 to 1.25 V, Ic 133.4 to 237.1 uA from 10.02 GHz<br>Vce 0.4 to 0.45 V, Ic 1334 to 2054 uA from 10.02 GHz<br>Vce 0.45 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.05 to 2.2 V, Ic 421.7 to 749.9 uA from 10.02 GHz<br>and 12 more |
+| approximation limit | (2) | 145 | (2) off by 6.16% from 10.02 GHz; 6.16% at 10.02 GHz | 0.8 V, 4217 uA | Vce 0.4 to 1.55 V, Ic 1 to 74.99 uA from 25.17 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.55 to 2.05 V, Ic 1.334 to 74.99 uA from 35.56 GHz<br>Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA from 10.02 GHz<br>Vce 2.05 to 2.2 V, Ic 2.371 to 74.99 uA from 53.21 GHz |
+| approximation limit | (3) | 299 | (3) off by 1.53e+03% from 10.02 GHz; 1.53e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 1.55 V, Ic 1 to 1334 uA from 10.02 GHz<br>Vce 0.45 to 1.75 V, Ic 1334 to 2054 uA from 133.7 GHz<br>Vce 0.55 to 1.65 V, Ic 2054 to 2738 uA from 141.6 GHz<br>Vce 0.65 to 1.85 V, Ic 2738 to 3652 uA from 133.7 GHz<br>Vce 0.75 to 1.75 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.55 to 2.05 V, Ic 1.334 to 1334 uA from 10.02 GHz<br>and 5 more |
+| approximation limit | (4) | 166 | (4) off by 6.84% from 10.02 GHz; 6.84% at 10.02 GHz | 0.4 V, 1.778 uA | Vce 0.4 to 0.65 V, Ic 1.334 to 421.7 uA from 10.02 GHz<br>Vce 0.4 to 0.45 V, Ic 1334 to 2054 uA from 10.02 GHz<br>Vce 0.45 to 0.55 V, Ic 2054 to 2738 uA from 10.02 GHz<br>Vce 0.65 to 1.05 V, Ic 1.334 to 74.99 uA from 10.02 GHz<br>Vce 0.65 to 1.25 V, Ic 133.4 to 421.7 uA from 10.02 GHz<br>Vce 0.75 to 0.85 V, Ic 3652 to 4217 uA from 12.61 GHz<br>and 18 more |
+| avalanche onset (Re Y12) | gbc | 95 | gbc carries 98.5% of Re Y12; gbc carries 95.8% of output conductance | 2.2 V, 1778 uA | Vce 1.05 to 2.2 V, Ic 133.4 to 421.7 uA<br>Vce 1.15 to 2.2 V, Ic 42.17 to 133.4 uA<br>Vce 1.15 to 2.2 V, Ic 421.7 to 1334 uA<br>Vce 1.25 to 1.75 V, Ic 1334 to 2054 uA<br>Vce 1.35 to 1.65 V, Ic 2054 to 2738 uA<br>Vce 1.45 to 1.85 V, Ic 2738 to 3652 uA<br>and 4 more |
+| avalanche onset (output conductance) | gbc | 69 | gbc carries 77.2% of Re Y12; gbc carries 87.9% of output conductance | 2.2 V, 5.623 uA | Vce 1.15 to 1.55 V, Ic 1 to 42.17 uA<br>Vce 1.55 to 2.05 V, Ic 1.334 to 42.17 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.2 V, Ic 2.371 to 42.17 uA |
+| unstable or missing window (not closed) | cbc | 6 | cbc reading p2 not matched by the Fig. 1 circuit (closure 703.76%) | 2.2 V, 1.778 uA | Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.15 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (no flat window) | cbe | 1 | cbe no flat window (best spread 4.11% over 1.89e+10 to 2.82e+10 Hz) | 0.7 V, 4217 uA | Vce 0.65 to 0.75 V, Ic 3652 to 4217 uA |
+| unstable or missing window (not closed) | cbe | 7 | cbe reading p3 not matched by the Fig. 1 circuit (closure 42896473.03%) | 2.1 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.75 to 2.2 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (unstable window) | cbe | 1 | cbe moves +6264.41% when its window (p3, 63.2 MHz to 94.5 MHz, flat) is widened to 53.2 MHz to 112 MHz | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | cc | 2 | cc reading p4 not matched by the Fig. 1 circuit (closure 28.01%) | 2 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | cce | 10 | cce no flat window (best spread 10.93% over 1.89e+10 to 2.82e+10 Hz) | 0.7 V, 4217 uA | Vce 0.4 to 0.45 V, Ic 2054 to 2738 uA<br>Vce 0.45 to 0.65 V, Ic 2738 to 3652 uA<br>Vce 0.65 to 0.75 V, Ic 3652 to 4217 uA<br>Vce 1.65 to 1.85 V, Ic 2054 to 2738 uA<br>Vce 1.75 to 1.85 V, Ic 1334 to 2054 uA<br>Vce 1.75 to 1.85 V, Ic 3652 to 4217 uA<br>and 2 more |
+| unstable or missing window (not closed) | cce | 4 | cce reading cce not matched by the Fig. 1 circuit (closure 7552.12%) | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.15 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (unstable window) | cce | 29 | cce moves -302061.41% when its window (cce, 39.9 MHz to 59.6 MHz, flat) is widened to 33.5 MHz to 70.9 MHz | 1.8 V, 1 uA | Vce 1.35 to 1.45 V, Ic 3652 to 4217 uA<br>Vce 1.45 to 1.55 V, Ic 237.1 to 749.9 uA<br>Vce 1.55 to 1.65 V, Ic 749.9 to 1334 uA<br>Vce 1.55 to 2.05 V, Ic 2054 to 2738 uA<br>Vce 1.65 to 1.75 V, Ic 42.17 to 74.99 uA<br>Vce 1.65 to 1.75 V, Ic 133.4 to 237.1 uA<br>and 8 more |
+| unstable or missing window (not closed) | go | 4 | go reading p1 not matched by the Fig. 1 circuit (closure 101.29%) | 2.2 V, 1.778 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 2.371 uA |
+| unstable or missing window (unstable window) | go | 1 | go moves -66.68% when its window (p1, 1 kHz to 1.5 kHz, flat) is widened to 1 kHz to 1.78 kHz | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
+| unstable or missing window (no flat window) | rbb | 2 | rbb no flat window (best spread 12.96% over 1.19e+11 to 1.89e+11 Hz) | 1.9 V, 1 uA | Vce 1.75 to 1.95 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | rbb | 3 | rbb reading rbb not matched by the Fig. 1 circuit (closure 17.97%) | 2 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA<br>Vce 1.95 to 2.05 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.15 V, Ic 1.334 to 2.371 uA |
+| unstable or missing window (unstable window) | rbb | 1 | rbb moves +675.05% when its window (rbb, 126 GHz to 200 GHz, not flat) is widened to 100 GHz to 200 GHz | 1.8 V, 1 uA | Vce 1.75 to 1.85 V, Ic 1 to 1.334 uA |
+| unstable or missing window (not closed) | tau_d | 6 | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 3679.61%) | 1.9 V, 1 uA | Vce 1.75 to 2.15 V, Ic 1 to 1.334 uA<br>Vce 2.05 to 2.2 V, Ic 1.334 to 2.371 uA |
+| self-heating (DC gm) | gm | 158 | DC gm with self-heating +70.6% from the frozen device's | 2.2 V, 4217 uA | Vce 0.4 to 2.2 V, Ic 749.9 to 2054 uA<br>Vce 0.45 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 0.45 to 2.2 V, Ic 2054 to 4217 uA<br>Vce 0.55 to 2.2 V, Ic 237.1 to 421.7 uA<br>Vce 0.75 to 2.2 V, Ic 133.4 to 237.1 uA<br>Vce 1.15 to 2.2 V, Ic 74.99 to 133.4 uA<br>and 1 more |
 | unreachable bias (bias search) | Ic | 1 | the search stopped at Ic 3243 uA after 4 steps (bias search) | 0.4 V, 4217 uA | Vce 0.4 to 0.45 V, Ic 3652 to 4217 uA |
 | unreachable bias (saturation) | Ic/Ib | 1 | forced gain 1.72, beyond the saturation boundary (0 < Ic/Ib < 10) | 0.4 V, 4217 uA | Vce 0.4 to 0.45 V, Ic 3652 to 4217 uA |
-| unreachable bias (Gummel sweep) | Vbe | 3 | only 0 Gummel points within 5 mV of 0.9695 V | 0.4 V, 3162 uA | Vce 0.4 to 0.45 V, Ic 2738 to 3652 uA<br>Vce 0.45 to 0.65 V, Ic 3652 to 4217 uA |
-| optimiser hides a non-physical circuit | cbe | 1 | fit residual 0.002916 below the closed form's 1282, with cbc 6.413e-16 against 3.027e-15, cc 6.327e-16 against 3.027e-15, cbe 3.065e-15 against -2.323e-11, rbe 2.072e+05 against 3.871e+07, tau_d 6.343e-14 against -4.001e-11, cce -1.045e-18 (negative) against -1.039e-17, gav 4.804e-06 against 2.454e-09 | 1.6 V, 1 uA | Vce 1.55 to 1.65 V, Ic 1 to 1.334 uA |
-| optimiser hides a non-physical circuit | cce | 34 | fit residual 0.00281 below the closed form's 110.2, with rbb 75.49 against -1.389e+06, cbc 6.285e-16 against 1.029e-14, cc 5.969e-16 against 2.955e-15, cbe 3.094e-15 against -2.353e-12, rbe 4.686e+05 against -1.481e+06, tau_d 4.794e-14 against -3.92e-10, go 7.115e-09 against 2.575e-07, cce -1.501e-18 (negative) against 3.559e-13, gav 2.856e-06 against 7.471e-08 | 2.2 V, 1.778 uA | Vce 0.65 to 0.85 V, Ic 2738 to 3652 uA<br>Vce 0.75 to 1.65 V, Ic 2054 to 2738 uA<br>Vce 0.85 to 0.95 V, Ic 749.9 to 1334 uA<br>Vce 1.15 to 1.25 V, Ic 1334 to 2054 uA<br>Vce 1.25 to 1.35 V, Ic 23.71 to 42.17 uA<br>Vce 1.35 to 1.55 V, Ic 1334 to 2054 uA<br>and 9 more |
-| optimiser hides a non-physical circuit | gav | 234 | fit residual 0.003065 below the closed form's 0.004067, with rbe 1.964e+05 against 8.689e+06, tau_d 5.925e-14 against 2.705e-14, cce -1.528e-18 (negative) against -1.522e-18, gav 4.977e-06 against -4.082e-14 | 1 V, 1.778 uA | Vce 0.4 to 0.85 V, Ic 1 to 2054 uA<br>Vce 0.45 to 0.75 V, Ic 2054 to 2738 uA<br>Vce 0.85 to 1.25 V, Ic 1 to 749.9 uA<br>Vce 0.85 to 1.15 V, Ic 1334 to 2054 uA<br>Vce 0.95 to 1.65 V, Ic 749.9 to 1334 uA<br>Vce 1.25 to 1.55 V, Ic 1 to 23.71 uA<br>and 20 more |
-| optimiser hides a non-physical circuit | rbe | 37 | fit residual 0.00266 below the closed form's 0.0343, with rbe 1.734e+08 against 800.5, cce -1.746e-16 (negative) against -1.547e-17, gav -0.001314 (negative) against -6.536e-05 | 1.7 V, 4217 uA | Vce 0.75 to 2.05 V, Ic 3652 to 4217 uA<br>Vce 0.85 to 2.2 V, Ic 2738 to 3652 uA<br>Vce 1.65 to 1.75 V, Ic 1 to 4.217 uA<br>Vce 1.85 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.95 to 2.2 V, Ic 749.9 to 1334 uA |
+| unreachable bias (Gummel sweep) | Vbe | 3 | only 0 Gummel points within 5 mV of 0.9724 V | 0.4 V, 3162 uA | Vce 0.4 to 0.45 V, Ic 2738 to 3652 uA<br>Vce 0.45 to 0.65 V, Ic 3652 to 4217 uA |
+| optimiser hides a non-physical circuit | cce | 35 | fit residual 0.002303 below the closed form's 0.005746, with rbe 2.447e+05 against 1.497e+06, cce -3.143e-17 (negative) against 5.682e-21, gav 3.461e-06 against 4.196e-08 | 1.7 V, 56.23 uA | Vce 0.75 to 1.45 V, Ic 2738 to 3652 uA<br>Vce 0.95 to 1.15 V, Ic 2054 to 2738 uA<br>Vce 1.25 to 1.35 V, Ic 23.71 to 42.17 uA<br>Vce 1.35 to 1.65 V, Ic 133.4 to 237.1 uA<br>Vce 1.45 to 1.55 V, Ic 749.9 to 1334 uA<br>Vce 1.45 to 1.55 V, Ic 2054 to 2738 uA<br>and 6 more |
+| optimiser hides a non-physical circuit | gav | 239 | fit residual 0.003063 below the closed form's 0.004066, with rbe 3.399e+05 against 8.689e+06, tau_d 5.776e-14 against 2.703e-14, cce -1.527e-18 (negative) against -1.521e-18, gav 2.827e-06 against -3.765e-14 | 1 V, 1.778 uA | Vce 0.4 to 1.25 V, Ic 1 to 2054 uA<br>Vce 0.45 to 0.95 V, Ic 2054 to 2738 uA<br>Vce 0.65 to 0.75 V, Ic 2738 to 3652 uA<br>Vce 1.15 to 1.45 V, Ic 2054 to 2738 uA<br>Vce 1.25 to 1.55 V, Ic 1 to 23.71 uA<br>Vce 1.25 to 1.35 V, Ic 42.17 to 2054 uA<br>and 19 more |
+| optimiser hides a non-physical circuit | rbe | 27 | fit residual 0.002777 below the closed form's 0.01504, with rbe 7.464e+07 against 1770, cce -1.872e-16 (negative) against 4.085e-17, gav -0.0005757 (negative) against -1.078e-05 | 0.9 V, 4217 uA | Vce 0.75 to 1.75 V, Ic 3652 to 4217 uA<br>Vce 1.55 to 1.85 V, Ic 2738 to 3652 uA<br>Vce 1.65 to 1.75 V, Ic 1.334 to 4.217 uA<br>Vce 1.85 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.85 to 2.15 V, Ic 3652 to 4217 uA<br>Vce 1.95 to 2.2 V, Ic 749.9 to 1334 uA<br>and 1 more |
 
 ## Unresolved
 
-2 points lie within the uncertainty of what they compare and stand in signoff/pending.
-
-| rule | element | at | measured |
-| --- | --- | --- | --- |
-| negative element | go | 1.8 V, 1 uA | go -0.0001696 uS, uncertainty 0.001716 uS; within its uncertainty, unresolved |
-| negative element | cce | 1.9 V, 3162 uA | cce -0.01158 fF, uncertainty 0.02653 fF; within its uncertainty, unresolved |
+0 points lie within the uncertainty of what they compare and stand in signoff/pending.
 
 ## Left-out cells
 
-26 cells of models/left_out.csv, each under the rule that explains it.
+33 cells of models/left_out.csv, each under the rule that explains it.
 
 | cell | rule | finding |
 | --- | --- | --- |
-| 0.4 to 0.5 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 4.39% over 1.42e+10 to 2.12e+10 Hz) at 0.4 V, 2371 uA |
-| 0.4 to 0.5 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 4.39% over 1.42e+10 to 2.12e+10 Hz) at 0.4 V, 2371 uA |
+| 0.4 to 0.5 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 3.78% over 1.34e+10 to 2e+10 Hz) at 0.4 V, 2371 uA |
+| 0.4 to 0.5 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 3.78% over 1.34e+10 to 2e+10 Hz) at 0.4 V, 2371 uA |
 | 0.4 to 0.5 V, 3162 to 4217 uA | unreachable bias | no model at 0.45 V 3652 uA: beyond the saturation boundary |
-| 0.5 to 0.6 V, 2371 to 3162 uA | unstable or missing window | cc reading p4 not matched by the Fig. 1 circuit (closure 174503.84%) at 0.5 V, 3162 uA |
-| 0.5 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cc reading p4 not matched by the Fig. 1 circuit (closure 174503.84%) at 0.5 V, 3162 uA |
-| 0.6 to 0.7 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 2.24% over 6.7e+09 to 1e+10 Hz) at 0.6 V, 3162 uA |
-| 0.6 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 2.24% over 6.7e+09 to 1e+10 Hz) at 0.6 V, 3162 uA |
-| 0.7 to 0.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 14.00% over 2e+10 to 2.99e+10 Hz) at 0.7 V, 4217 uA |
-| 0.8 to 0.9 V, 3162 to 4217 uA | negative element | cce -0.2714 fF, uncertainty 0.001125 fF at 0.8 V, 4217 uA |
-| 1.5 to 1.6 V, 1 to 1.778 uA | negative element | cce -0.0008223 fF, uncertainty 5.124e-09 fF at 1.5 V, 1 uA |
-| 1.6 to 1.7 V, 1 to 1.778 uA | negative element | cbe -2.323e+04 fF, uncertainty 1.401 fF at 1.6 V, 1 uA |
-| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cc reading p4 not matched by the Fig. 1 circuit (closure 4.50%) at 1.8 V, 1 uA |
-| 1.7 to 1.8 V, 1000 to 1778 uA | unstable or missing window | cce moves +42.61% when its window (cce, 12.6 GHz to 18.9 GHz, not flat) is widened to 10.6 GHz to 22.4 GHz at 1.8 V, 1778 uA |
-| 1.7 to 1.8 V, 1778 to 2371 uA | unstable or missing window | cce moves +42.61% when its window (cce, 12.6 GHz to 18.9 GHz, not flat) is widened to 10.6 GHz to 22.4 GHz at 1.8 V, 1778 uA |
-| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cc reading p4 not matched by the Fig. 1 circuit (closure 4.50%) at 1.8 V, 1 uA |
-| 1.8 to 1.9 V, 1000 to 1778 uA | unstable or missing window | cce moves +42.61% when its window (cce, 12.6 GHz to 18.9 GHz, not flat) is widened to 10.6 GHz to 22.4 GHz at 1.8 V, 1778 uA |
-| 1.8 to 1.9 V, 1778 to 2371 uA | unstable or missing window | cce moves +42.61% when its window (cce, 12.6 GHz to 18.9 GHz, not flat) is widened to 10.6 GHz to 22.4 GHz at 1.8 V, 1778 uA |
-| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 135988.65%) at 1.9 V, 1 uA |
-| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 7170016.22%) at 2 V, 1 uA |
-| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1601.91%) at 2.1 V, 1.778 uA |
-| 2 to 2.1 V, 3162 to 4217 uA | unstable or missing window | cce moves +8.01% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 4217 uA |
-| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 42526820.70%) at 2.1 V, 1 uA |
-| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 1601.91%) at 2.1 V, 1.778 uA |
-| 2.1 to 2.2 V, 3162 to 4217 uA | unstable or missing window | cce moves +8.01% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.1 V, 4217 uA |
-| 2.1 to 2.2 V, 3.162 to 5.623 uA | inverted corner order | card order: transit at vce=2.2 ic=5.62341e-06 inverted (hbt_bcs 8.1528e-12, hbt_typ 9.8363e-12, hbt_wcs 8.4571e-12); hbt_wcs deviates |
-| 2.1 to 2.2 V, 5.623 to 10 uA | inverted corner order | card order: transit at vce=2.2 ic=5.62341e-06 inverted (hbt_bcs 8.1528e-12, hbt_typ 9.8363e-12, hbt_wcs 8.4571e-12); hbt_wcs deviates |
+| 0.5 to 0.6 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 4.67% over 1.34e+11 to 2e+11 Hz) at 0.5 V, 3162 uA |
+| 0.5 to 0.6 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 4.67% over 1.34e+11 to 2e+11 Hz) at 0.5 V, 3162 uA |
+| 0.6 to 0.7 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 3.41% over 7.09e+09 to 1.06e+10 Hz) at 0.6 V, 3162 uA |
+| 0.6 to 0.7 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 3.41% over 7.09e+09 to 1.06e+10 Hz) at 0.6 V, 3162 uA |
+| 0.7 to 0.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 10.93% over 1.89e+10 to 2.82e+10 Hz) at 0.7 V, 4217 uA |
+| 0.8 to 0.9 V, 3162 to 4217 uA | negative element | cce -0.2185 fF, uncertainty 0.0005507 fF at 0.8 V, 4217 uA |
+| 1.5 to 1.6 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 902.30%) at 1.6 V, 1 uA |
+| 1.6 to 1.7 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 902.30%) at 1.6 V, 1 uA |
+| 1.6 to 1.7 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 8.10% over 4.74e+09 to 7.09e+09 Hz) at 1.7 V, 2371 uA |
+| 1.6 to 1.7 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 8.10% over 4.74e+09 to 7.09e+09 Hz) at 1.7 V, 2371 uA |
+| 1.7 to 1.8 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 342700.01%) at 1.8 V, 1 uA |
+| 1.7 to 1.8 V, 1000 to 1778 uA | unstable or missing window | cce moves +19.15% when its window (cce, 13.4 GHz to 20 GHz, not flat) is widened to 11.2 GHz to 23.8 GHz at 1.8 V, 1778 uA |
+| 1.7 to 1.8 V, 1778 to 2371 uA | unstable or missing window | cce no flat window (best spread 8.10% over 4.74e+09 to 7.09e+09 Hz) at 1.7 V, 2371 uA |
+| 1.7 to 1.8 V, 2371 to 3162 uA | unstable or missing window | cce no flat window (best spread 8.10% over 4.74e+09 to 7.09e+09 Hz) at 1.7 V, 2371 uA |
+| 1.7 to 1.8 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 7.09% over 1.34e+09 to 2e+09 Hz) at 1.8 V, 4217 uA |
+| 1.8 to 1.9 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 342700.01%) at 1.8 V, 1 uA |
+| 1.8 to 1.9 V, 1000 to 1778 uA | unstable or missing window | cce moves +19.15% when its window (cce, 13.4 GHz to 20 GHz, not flat) is widened to 11.2 GHz to 23.8 GHz at 1.8 V, 1778 uA |
+| 1.8 to 1.9 V, 1778 to 2371 uA | unstable or missing window | cce moves +19.15% when its window (cce, 13.4 GHz to 20 GHz, not flat) is widened to 11.2 GHz to 23.8 GHz at 1.8 V, 1778 uA |
+| 1.8 to 1.9 V, 2371 to 3162 uA | unstable or missing window | cce moves +9.34% when its window (cce, 10.6 GHz to 15.9 GHz, not flat) is widened to 8.93 GHz to 18.9 GHz at 1.8 V, 2371 uA |
+| 1.8 to 1.9 V, 3162 to 4217 uA | unstable or missing window | cce no flat window (best spread 7.09% over 1.34e+09 to 2e+09 Hz) at 1.8 V, 4217 uA |
+| 1.9 to 2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 487765.85%) at 1.9 V, 1 uA |
+| 1.9 to 2 V, 2371 to 3162 uA | unstable or missing window | cce moves +15.96% when its window (cce, 13.4 GHz to 20 GHz, not flat) is widened to 11.2 GHz to 23.8 GHz at 1.9 V, 3162 uA |
+| 1.9 to 2 V, 3162 to 4217 uA | unstable or missing window | cce moves +15.96% when its window (cce, 13.4 GHz to 20 GHz, not flat) is widened to 11.2 GHz to 23.8 GHz at 1.9 V, 3162 uA |
+| 2 to 2.1 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 7910493.21%) at 2 V, 1 uA |
+| 2 to 2.1 V, 1.778 to 3.162 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 235.49%) at 2.1 V, 1.778 uA |
+| 2.1 to 2.2 V, 1 to 1.778 uA | unstable or missing window | cbe reading p3 not matched by the Fig. 1 circuit (closure 42896473.03%) at 2.1 V, 1 uA |
+| 2.1 to 2.2 V, 1.778 to 3.162 uA | unstable or missing window | tau_d reading tau_d not matched by the Fig. 1 circuit (closure 235.49%) at 2.1 V, 1.778 uA |
+| 2.1 to 2.2 V, 3.162 to 5.623 uA | unstable or missing window | cce moves -5.58% when its window (cce, 632 MHz to 946 MHz, flat) is widened to 532 MHz to 1.12 GHz at 2.2 V, 5.623 uA |
+| 2.1 to 2.2 V, 5.623 to 10 uA | unstable or missing window | cce moves -5.58% when its window (cce, 632 MHz to 946 MHz, flat) is widened to 532 MHz to 1.12 GHz at 2.2 V, 5.623 uA |
+| 2.1 to 2.2 V, 3162 to 4217 uA | unstable or missing window | cce moves +80.85% when its window (cce, 21.2 GHz to 31.7 GHz, not flat) is widened to 17.8 GHz to 37.7 GHz at 2.2 V, 4217 uA |
 
 ## Extrinsic ratios
 
@@ -90,4 +92,4 @@ Flyback and hot-Z values over the card's at -40 C: re 1.002, rb/rbx 0.851, rc/rc
 
 ## Optimiser comparison
 
-Points counted over the model's grid: points fitted 322, fit's residual lower 306, lower with a negative element 306, lower with an element past a factor 2 305, findings 306.
+Points counted over the model's grid: points fitted 322, fit's residual lower 301, lower with a negative element 301, lower with an element past a factor 2 300, findings 301.

@@ -23,8 +23,8 @@ The branch is taken off as its measured admittance at each bias point's collecto
 | element | fitted | card | ratio |
 | --- | --- | --- | --- |
 | junction | 1.4376 fF | cjcp at 0.1 V 1.4377 fF | 1.0000 |
-| series resistance | 35.6 ohm | rbp + rs 23 ohm | 1.5478 |
+| series resistance | 35.6 ohm | rbp + rs 23 ohm | 1.5477 |
 | parallel resistance | 398.7 ohm | Rsub 400 ohm | 0.9968 |
 | parallel capacitance | 21.47 fF | Csub 21.5 fF | 0.9986 |
 
-The series resistance is larger than rbp + rs because the card's rbp also feeds the extrinsic base-collector junction (cjep), whose share rbp cjep/cjcp adds to the branch seen from the collector. The fit's worst error over its band is 0.0587% at this voltage and 0.0559% over the 336 bias points of the table, where the junction runs from 1.0047 fF to 1.3508 fF.
+The series resistance is larger than rbp + rs because the card's rbp also feeds the extrinsic base-collector junction (cjep), whose share rbp cjep/cjcp adds to the branch seen from the collector. The fit's worst error over its band is 0.0587% at this voltage and 0.056% over the 336 bias points of the table, where the junction runs from 1.0047 fF to 1.3512 fF.
