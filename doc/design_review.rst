@@ -4,7 +4,9 @@ Design review
 The plan's review found nine failing cases, a second reading of the plan and the specification
 added three, a reading of the revised plan (parasitics, avalanche elements, full grid and corners)
 added five, a reading of the findings and cell sections added four (row 19 built so far), a probe
-of the nine models at the third review added one, and a trial of CI on a second machine added one. Each row gives the case, its severity
+of the nine models at the third review added one, a trial of CI on a second machine added one, and
+checks of the self-heated device against ngspice's own DC and transient runs added eight. Each row
+gives the case, its severity
 as the review set it, what the design does about it, and the test or run that covers it. Parts not
 built yet say so; their rows stand in signoff/pending.
 
@@ -32,12 +34,13 @@ First review
      - With self-heating on, \|Y22\| differs from the isothermal device by 8% to 24% at 1 GHz, which no
        Fig. 1 element can follow.
      - high
-     - Extraction from an isothermal circuit at the junction's rise; playback against the self-heated
-       device from 4.88 GHz. The thermal residue finding below 5 GHz is not built yet.
-     - tests/test_benches.py (isothermal Ic within 1e-4 of the self-heated one);
+     - Extraction from a device held at the junction's rise, first the isothermal card with
+       ``dtemp``, now the frozen device (case 25); playback against the self-heated reference from
+       4.88 GHz (case 24); the thermal residue is a finding at every bias point.
+     - tests/test_benches.py (frozen Ic within 1e-9 of the self-heated one);
        tests/test_extraction.py at (1.2 V, 1 mA), 27 C, and tests/test_hot_corners.py at (1.2 V, 1 mA)
        and (1.6 V, 2.37 mA), 125 C: P1 window spread at most 2%, every \|Y\| within 5% of the
-       self-heated device at 5 GHz.
+       self-heated reference at 5 GHz.
    * - 3
      - At low current the omega squared term of (1) dominates P1 from 10 MHz, so a constant window
        gives a negative go.
@@ -305,11 +308,113 @@ Fourth review
        (Arithmetic). The playback store's key also covers the OSDI files and the ngspice binary.
      - tests/test_session_archive.py: ``../outside``, ``/absolute``, a symbolic and a hard link
        each fail. tests/test_arithmetic.py: the committed point hbt_typ, -40 C, 1.9 V, 1 uA gives
-       all 143 numbers of its row bit for bit, in process and with numpy's AVX-512 targets turned
-       off, while the x86-64-v2 setting moves 56 of them; numpy imported first, other dispatch
+       all 144 numbers of its row bit for bit, in process and with numpy's AVX-512 targets turned
+       off, while the x86-64-v2 setting moves 50 of them; numpy imported first, other dispatch
        targets, another BLAS core or thread count each fail. tests/test_playback_store.py: a
        changed OSDI copy and another ngspice binary each run afresh. ``.ci/run`` on a clean clone
        with the distribution's Python 3.11.2 and again with 3.11.7 first on the path.
+
+Fifth review
+------------
+
+Two checks of the findings with decks of their own and sinusoidal transients found cases 24 and
+25, a targeted playback probe case 26, and a reading of the changed Benches and Playback sections
+the rest. The runs below are ``make models``, the surveys and ``signoff run
+signoff/hybrid_pi.toml`` of the commit that closed them (doc/method.rst, Self-heating and The nine
+models).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 24
+     - ngspice 45's AC of the self-heated npn13G2 closes the thermal loop with the wrong sign. At
+       hbt_typ, 27 C, 2.2 V, 4.22 mA Re Y21 below the pole reads 17.13 mS against 46.34 mS from
+       operating points and a settled transient step (25.01 mS isothermal). Above the pole
+       \|Y22\| is off by 2.45% to 2.57% at 5.03 GHz, half the playback's bound.
+     - high
+     - The self-heated reference is the frozen device's three-port with the thermal loop closed in
+       numpy, the device's part of the thermal row turned back to its right sign. The playback gate
+       uses it; ngspice's AC is recorded and its errors printed beside the gate's, gating nothing
+       (stretch rows). The sign error stands in signoff/pending (thex:ngspice:self_heated_ac).
+     - tests/test_thermal.py: with ngspice's sign the closure reproduces ngspice's self-heated AC to
+       1e-9; with the right sign Re Y21 at 1 kHz lies within 1e-4 of the DC gm (46.34 mS, loop gain
+       0.4605); ngspice's AC against the DC gm is a strict expected failure. ``thex transient``
+       (case 29) confirms the reference within 0.009% at three points. Against the reference the
+       models of the release before missed Y22 by 5.14% to 5.70% in four models that ngspice's AC
+       had passed.
+   * - 25
+     - With self-heating off and ``dtemp`` set to the rise the card is another device away from
+       27 C: at hbt_bcs, 125 C, 2.2 V it carries 4.370 mA at the heated Vbe against 4.217 mA, and
+       its Y22 lies 23% from the self-heated device's, so the thermal-residue findings at 125 C and
+       -40 C measured this mismatch.
+     - high
+     - The extraction reads the frozen device, ``npn13G2_5t`` with its thermal terminal held at the
+       rise, whose Ic must match the bias search's to 1e-9 or the point fails. The dtemp device's
+       mismatch stands in signoff/pending (thex:ngspice:dtemp_device).
+     - tests/test_thermal.py: at that point the frozen device matches to 1e-9, and the dtemp device,
+       at 4.3691 mA against 4.2165 mA, is a strict expected failure. The thermal residue findings
+       fell from 79 (up to 23%) to none; the largest residue over the band is now 2.82% (hbt_bcs,
+       -40 C, 1.9 V, 4.22 mA, 5.02 GHz).
+   * - 26
+     - One quarter point per cell, taken in turn, missed a cell whose error grows towards one corner:
+       at hbt_typ, 125 C, the served cell 2.0 V to 2.1 V, 1.78 mA to 2.37 mA read Y22 5.82% and Y12
+       5.63% at (2.075 V, 2.2 mA) and Y22 5.68% at (2.09 V, 2.0 mA) against ngspice's AC.
+     - medium
+     - All four quarter points and the centre in every cell; the two points played by name in the
+       hbt_typ, 125 C model.
+     - tests/test_grid.py and tests/test_playback.py: the rule, the named points and a list without
+       them failing. The two points play at 0.68% and 0.70% in Y22 and 0.85% and 0.83% in Y12
+       against the reference, so the cell stays served. The held-out points grew from 547 to 736
+       per model to 1161 to 1686; 62 cells left the models and 96 came back.
+   * - 27
+     - Rb and RE came from ambient benches but were taken off a junction 105 K hotter: at hbt_typ,
+       27 C, 2.2 V, 4.22 mA NF came out 1.29 and gmo 30% above the card's intrinsic gm.
+     - high
+     - The flyback and hot-Z benches run on the frozen device at rises of 0 K to 125 K, and each
+       point takes Rb, Rc and RE at its own rise, linearly between them; the card comparison keeps
+       the 0 K values.
+     - tests/test_extrinsic_rise.py: gmo within 3% of VBIC's own gm at the frozen device's
+       operating point (2.1%, 2.4% and 0.4% at hbt_typ 27 C and 125 C, 2.2 V, 4.22 mA, and -40 C,
+       0.6 V, 3.16 mA), against 32%, 15% and 12% with the ambient values; the interpolation off the
+       benches' rises, in the last interval and outside them.
+   * - 28
+     - The 1e-9 Ic match failed at ordinary points with ngspice's default tolerances (4 of 10, up to
+       4.4e-8) and with a rise rounded to six digits (8 of 10, up to 1.6e-6).
+     - medium
+     - ``reltol=1e-9``, ``vntol=1e-12``, ``abstol=1e-15`` in the frozen circuit and the bias search's,
+       and the rise handed over as the operating point's own vector.
+     - tests/test_thermal.py: ten trial points over the sections and temperatures match to 1e-9; a
+       rise rounded to six digits (1.3e-7 at hbt_typ, 27 C, 2.2 V, 4.22 mA) fails the point with
+       both currents in its reason; a missing holding-source current, a garbled line, a renamed
+       column and a missing file each fail the run. No point of the nine models failed the match.
+   * - 29
+     - A 1 mV sinusoid reads \|Y11\| 0.110% off the frozen device's own AC at hbt_bcs, -40 C,
+       0.6 V, 4.22 mA, 5.03 GHz, so a 0.1% transient check would fail a correct reference.
+     - medium
+     - A 0.25 mV drive; the fundamental fitted with an offset and a slope over ten periods after
+       five, at 400 points a period.
+     - tests/test_transient.py: the frozen device against its own AC within 0.0083% at 5.02 GHz
+       (1 mV read 0.1045%).
+   * - 30
+     - The transient check at 5 GHz and 40 GHz, both drives, at one point per temperature, was
+       estimated at 3.5 core-minutes, which the nine-models stage cannot hold.
+     - medium
+     - 5 GHz in CI, 40 GHz under ``make report``. Counting the run in periods rather than thermal
+       time constants, with the slow tail fitted, cut a point to under a second.
+     - ``thex transient``: 2.6 s to 2.9 s for the three points at 5 GHz and 3.7 s to 4.0 s at
+       40 GHz on one core; the CI stage time is in doc/method.rst (Budgets).
+   * - 31
+     - Base and collector drives with the holding source's current give only the power terms; the
+       closure also needs dIb/dT, dIc/dT and the thermal node's own term.
+     - low
+     - A third drive on the holding source in the frozen AC.
+     - The closure tests of case 24.
 
 Found while building
 --------------------
@@ -340,9 +445,9 @@ Found while building
 * The Cbc/Cc/Cce split is not fixed by the readings to better than the path of the Gauss-Newton
   steps: the truncated pseudo-inverse never steps along the near-null direction, so where a step
   lands on it depends on the Jacobian. Finite differences and exact derivatives agree to 1e-8 of a
-  row's largest entry (tests/test_readings.py), yet of the 2305 solved element values of the
-  hbt_typ 27 C table 652 differ beyond 1e-9 and 39 gain or lose a value (pending:
-  thex:solve:reference), and at hbt_bcs, 27 C,
+  row's largest entry (tests/test_readings.py), yet with the finite-difference solve run on the
+  same readings, of the 2295 solved element values of the hbt_typ 27 C table 652 differ beyond 1e-9
+  and 20 gain or lose a value (pending: thex:solve:reference), and at hbt_bcs, 27 C,
   (0.6 V, 178 uA) the split moved onto its flipped form (Cc -1.16 fF, Rbb 96 ohm against -0.26 fF
   and 70 ohm), so the cell from 0.6 V to 0.65 V and 100 uA to 178 uA missed Y22 by 6.0% and was
   left out until the split was carried (case 22).

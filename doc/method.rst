@@ -16,8 +16,10 @@ Device and benches
 ------------------
 
 The device is ``cells/npn13g2_1.sp`` with ports c, b, e, s, and every instance carries
-``le=0.9u we=0.07u``. Each run folder gets the kit's ``.spiceinit``, ``PDK=ihp-sg13g2`` and the
-corner by section name; ngspice runs with one thread.
+``le=0.9u we=0.07u``. The same file holds the frozen device ``npn13g2_1_5t`` (ports c, b, e, s, t),
+the kit's ``npn13G2_5t`` with its thermal terminal brought out, so that a source can hold the
+junction at a given rise above the ambient. Each run folder gets the kit's ``.spiceinit``,
+``PDK=ihp-sg13g2`` and the corner by section name; ngspice runs with one thread.
 
 ========================  ====================================================================
 bench                     what it does
@@ -34,13 +36,17 @@ bench                     what it does
                           same again with the substrate tied to the collector
                           (``cold_tied.sp``); the overlaps Cbep and Cbcp, the junctions and the
                           substrate branch (see Parasitics)
-``session.sp``            self-heated device: bias search, self-heated AC from 1 GHz to
-                          60 GHz; isothermal device (``iso.cir``, loaded as a second circuit):
-                          AC from 1 kHz to 200 GHz and the forward Gummel sweep
+``session.sp``            self-heated device: bias search and ngspice's self-heated AC from
+                          1 GHz to 60 GHz, which is recorded and gates nothing; frozen device
+                          (``frozen.cir``, loaded as a second circuit) at the point's rise: AC
+                          from 1 kHz to 200 GHz with the base, the collector and the thermal
+                          source driven in turn, and the forward Gummel sweep
 ========================  ====================================================================
 
-The flyback, hot-Z and cold benches run with self-heating off, so the resistances belong to the
-ambient temperature at which the card is compared.
+The flyback and hot-Z benches run on the frozen device with its thermal terminal held at 0, 25, 50,
+75, 100 and 125 K in turn, so that each bias point's Rb, Rc and RE can be taken at its own junction
+temperature (Self-heating). At 0 K the frozen device is the ambient one, and those values are the
+ones compared with the card. The cold bench runs with self-heating off, at zero bias.
 
 The open-collector flyback does not give RE as a plain slope. About a fifth of the base current
 leaves through the substrate (0.193 at hbt_typ), and the intrinsic saturation voltage moves by
@@ -50,14 +56,18 @@ about 14 mV per e-fold of current, which a straight line reads as 1.1 ohm. We th
 =========  ============  ===========  =================
 section    flyback RE    card ``re``  hot-Z Rb / ``rbx``
 =========  ============  ===========  =================
-hbt_typ    28.67 ohm     28.52 ohm    23.15 / 25.86 ohm
-hbt_bcs    20.96 ohm     20.82 ohm    20.90 / 22.76 ohm
-hbt_wcs    36.40 ohm     36.22 ohm    25.42 / 28.97 ohm
+hbt_typ    28.69 ohm     28.52 ohm    23.15 / 25.86 ohm
+hbt_bcs    20.98 ohm     20.82 ohm    20.90 / 22.76 ohm
+hbt_wcs    36.41 ohm     36.22 ohm    25.42 / 28.97 ohm
 =========  ============  ===========  =================
 
-(tests/test_benches.py runs the same benches.) Rc comes out at 52.8 ohm against ``rcx`` = 52.0 ohm
-at hbt_typ. The card's values are read from the kit's files at run time and never written into a
-model.
+The flyback has an offset of its own. With the collector open, ``rci`` carries the parasitic
+transistor's base current, and on a copy of the card with ``re`` set to 1 micro-ohm the same bench
+reads 0.180 ohm at hbt_typ, 27 C. That is the whole of the 0.170 ohm by which the kit's card reads
+high, and of the 0.21% to 1.92% (0.07 ohm to 0.44 ohm, growing with temperature) that the findings
+report over the nine models. Rc comes out at 52.8 ohm against ``rcx`` = 52.0 ohm at hbt_typ
+(tests/test_benches.py runs the same benches). The card's values are read from the kit's files at
+run time and never written into a model.
 
 Corners and temperatures
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -137,8 +147,8 @@ error over the band is 0.056% over the whole table (336 points). The series resi
 from the collector the branch carries ``rbp cjep/cjcp`` (13.3 ohm at 0.1 V) beside it; the test
 compares the fit with that hand value.
 
-Taking the parasitics off changes the elements materially. The same ``make model`` run, against
-the run of the release before, gives (before / after)
+Taking the parasitics off changes the elements materially. The ``make model`` run of commit
+c3294dc, which added this step, against the run of the release before, gave (before / after)
 
 ==============  ===================  =================  ===============  ==================
 bias point      Rbb                  Cbc                Cc               Cce
@@ -183,9 +193,71 @@ Self-heating
 ~~~~~~~~~~~~
 
 The bias search runs with the kit's self-heating, and gives the junction's rise from the thermal
-node. The extraction reads an isothermal device at that rise (``selft=0`` and ``dtemp`` set by
-``alter`` on the instance), in a circuit of its own, so that no Fig. 1 element has to follow the
-thermal pole. The isothermal device reproduces the self-heated Ic to within 1e-4.
+node. No Fig. 1 element can follow the thermal pole, so the extraction reads the frozen device:
+``npn13G2_5t`` with its thermal terminal held by a source at that rise, in a circuit of its own. It
+is the self-heated device at its own operating point, and its Ic must equal the bias search's to
+1e-9, or the point fails with the two currents as its reason. That holds only with tight
+tolerances (``reltol=1e-9``, ``vntol=1e-12``, ``abstol=1e-15`` in both circuits) and with the rise
+handed over as the operating point's own vector. ngspice's ``$&`` writes six digits, and a rise
+rounded to six digits moved Ic by 1.3e-7 at hbt_typ, 27 C, 2.2 V, 4.22 mA (and by 3.6e-9 at
+hbt_bcs, -40 C, 0.6 V, 4.22 mA). The frozen AC drives the
+base, then the collector, then the holding source, and records the three ports' currents each time,
+so the session has the frozen device's three-port Y with the thermal node as the third port.
+
+ngspice 45 gets the self-heated device wrong in two ways, both measured against its own DC and
+transient runs (tests/test_thermal.py, each an expected failure with its row in signoff/pending):
+
+* Its AC stamps the device's part of the thermal node's row (dP/dVbe, dP/dVce and dP/dT) with the
+  opposite sign, while rth, cth and the subcircuit's Rt are stamped right. The self-heated AC then
+  closes the loop as gm/(1 + L) where the device gives gm/(1 - L). At hbt_typ, 27 C, 2.2 V, 4.22 mA
+  Re Y21 at 1 kHz reads 17.13 mS, against 46.34 mS from operating points 0.1 mV either side and
+  25.01 mS frozen, with a loop gain L of 0.4605. Above the pole the thermal part keeps its size and
+  flips its sign, so at 5.02 GHz the AC misses the reference's \|Y22\| by 2.5% at hbt_typ, 27 C,
+  1.6 V, 3 mA (``thex transient``).
+* With self-heating off and ``dtemp`` set to the rise, the device maps ``nf`` and ``avc2`` once from
+  ``tnom``, while the self-heated device maps them from the ambient, so the two differ away from
+  27 C. At hbt_bcs, 125 C, 2.2 V, 4.22 mA and the heated Vbe the dtemp device carries 4.3691 mA
+  against 4.2165 mA. The extraction read that device until this release, and the thermal residues of
+  up to 23% that the findings reported at 125 C and -40 C were this mismatch.
+
+The self-heated reference is the frozen device's three-port closed in numpy (thex/thermal.py). The
+thermal node's own admittance is the device's power over its rise at the bias point, which is 1/rth
+with the subcircuit's Rt beside it, plus j omega cth, where cth is read from the imaginary part of
+the holding source's own entry. ngspice raises cth to 1 pF whenever rth is set, so rth cth is
+11.35 ns at Nx = 1 (a pole at 14 MHz), and the reference follows ngspice's transient. The device's
+part of the thermal row is turned back to its right sign, and the thermal port is left open. The
+loop gain is dP/dT over the node's conductance; at 1 or more the device runs away and the point
+fails. On the nine models the largest is 0.597 (hbt_bcs, -40 C, 2.2 V, 4.22 mA). Closed with
+ngspice's sign, the same three-port reproduces ngspice's self-heated AC to 1e-9, and closed with
+the right sign it gives Re Y21 at 1 kHz within 1e-4 of the DC gm (tests/test_thermal.py).
+
+``thex transient`` is the second simulation that checks the reference. At one bias point per
+temperature it runs a transient of the self-heated device as the kit ships it, with a 0.25 mV
+sinusoid on the base and then on the collector at the frozen sweep's frequency nearest 5 GHz
+(5.02 GHz), reads the fundamental of both currents over ten periods after five, and compares each
+\|Y\| with the reference's. A 1 mV drive already reads \|Y11\| 0.10% high at hbt_bcs, -40 C, 0.6 V,
+4.22 mA. CI runs it at 5 GHz, and ``make report`` at 39.9 GHz. The check's own case, the same
+transient on the frozen device against its own AC at hbt_bcs, -40 C, 0.6 V, 4.22 mA, lies within
+0.0083% (tests/test_transient.py). ``thex transient`` gave, as Y11 / Y12 / Y21 / Y22 in %:
+
+=====================================  =====================================  =====================================
+bias point                             5.02 GHz                               39.9 GHz
+=====================================  =====================================  =====================================
+hbt_bcs, -40 C, 0.6 V, 4.22 mA         +0.0089 / +0.0025 / -0.0014 / +0.0063  +0.0032 / -0.0007 / -0.0039 / +0.0029
+hbt_typ, 27 C, 1.6 V, 3 mA             +0.0019 / +0.0021 / +0.0000 / +0.0021  +0.0020 / +0.0020 / -0.0000 / +0.0020
+hbt_bcs, 125 C, 2.2 V, 4.22 mA         +0.0011 / +0.0006 / +0.0001 / +0.0005  +0.0020 / +0.0019 / -0.0000 / +0.0019
+=====================================  =====================================  =====================================
+
+against a bound of 0.1%. At hbt_typ, 27 C, 1.6 V, 3 mA ngspice's self-heated AC misses the same
+transient by 2.5% in Y22.
+
+The access resistances follow the junction too. Each bias point takes Rb, Rc and RE at its own rise,
+linearly between the benches' rises; a rise outside them is a miss, never an extrapolation. With
+the ambient values taken off a junction 105 K above them, gmo came out 32% above VBIC's own
+small-signal gm at the frozen device's operating point (hbt_typ, 27 C, 2.2 V, 4.22 mA, NF 1.27),
+and with the junction's values 2.1% above it. At hbt_typ, 125 C, 2.2 V, 4.22 mA the two give 15%
+and 2.4%, and at hbt_typ, -40 C, 0.6 V, 3.16 mA 12% and 0.4% (tests/test_extrinsic_rise.py). The
+table's ``gm_card`` column holds VBIC's gm at every point.
 
 Grid
 ~~~~
@@ -215,8 +287,8 @@ not played. The boundary is reported in the metadata (``saturation``); on hbt_ty
 is saturated (the least forced gain is 34, at 0.4 V, 4.22 mA). A point that the bias search does
 not reach is recorded with its last Ic (``unreachable``); on this corner every point is reached.
 
-Held-out bias points are the centres of the grid's cells (Vce midway, Ic at the geometric mean)
-and two more points, one inside the last interval of each axis and off the grid in the other. The
+Held-out bias points lie inside every cell of the grid: its centre (Vce midway, Ic at the geometric
+mean) and four more points (Playback), with one point inside the last interval of each axis. The
 held-out frequencies are the geometric midpoints of the self-heated sweep, from the last one at or
 below 5 GHz to the first one at or above 40 GHz: 38 frequencies from 4.88 GHz to 41.24 GHz. The
 model's metadata lists every bias point and frequency the extraction read, and the playback stops
@@ -429,7 +501,7 @@ Widening
 A flat window says nothing about the sweep just outside it, so every window that the chooser picks
 is widened by half its width on each side in log frequency, clipped to the sweep, and the seven
 elements are solved again from the widened readings, starting from the extracted ones. On the
-40 points per decade of the isothermal sweep an 8-point window gains 3 points on each side. The
+40 points per decade of the frozen sweep an 8-point window gains 3 points on each side. The
 movement is the signed change over the element's value (for tau_d over the transit time, as for
 its spread). An element that moves by more than 5% is unstable. It keeps its value, because the
 playback judges the model as a whole, but it stands on the miss list with its bias point and
@@ -440,29 +512,28 @@ element table holds, for each reading, the widened window's edges (``*_wide_f_lo
 ``*_wide_f_hi``) beside the chosen one's, and for each element its movement (``*_move``). The
 first pass's windows, which only start the solve, are widened too (``*_first_move``).
 
-``make model`` and then ``make report`` on hbt_typ at 27 C over the full grid
-(reports/windows_hbt_typ_27c.md, which also maps every element's movement over the grid) gave 36
+``make models`` and then ``thex report --out reports`` on hbt_typ at 27 C over the full grid
+(reports/windows_hbt_typ_27c.md, which also maps every element's movement over the grid) gave 42
 unstable elements out of 2352 (336 points with readings):
 
 =======  ========  ================  =====================
 element  unstable  worst movement    at
 =======  ========  ================  =====================
-go       2         -268%             1.7 V, 1.78 uA
-Cbe      2         +5.6%             2.2 V, 5.62 uA
-Cbc      2         +8.4%             1.7 V, 1.78 mA
-Cc       2         +6.5%             1.6 V, 100 uA
-Rbb      0         -0.6%             1.6 V, 100 uA
-Cce      28        -185%             1.6 V, 100 uA
-tau_d    0         -3.5%             2.0 V, 1.78 uA
+go       2         +1805%            1.7 V, 1.78 uA
+Cbe      5         +84%              1.7 V, 1.78 uA
+Cbc      4         -13.8%            1.6 V, 2.37 mA
+Cc       5         +20.6%            1.6 V, 2.37 mA
+Rbb      0         +2.2%             1.9 V, 1.78 uA
+Cce      26        -215%             1.6 V, 2.37 mA
+tau_d    0         +0.2%             2.1 V, 3.16 uA
 =======  ========  ================  =====================
 
-Every unstable element lies at 1.3 V or above, 33 of them have a value in the table, and all 36 sit
+Every unstable element lies at 1.5 V or above, 37 of them have a value in the table, and all 42 sit
 on windows that met the flat rule. Most are Cce, whose value is a few hundredths of a fF against
-Cbc + Cc of about 1.2 fF; go moves at 1.78 uA (1.7 V and 2.0 V), Cbe at 5.62 uA (2.1 V and
-2.2 V), and Cbc and Cc by 5.7% to 8.4% at 1.6 V to 2.0 V and 100 uA to 4.22 mA. Below 1.3 V the largest movement of
-any element is 0.8% (Cc at 0.6 V, 4.22 mA). The first pass, read on the expressions as printed,
-moves by at most 9.1% (tau_d at 2.2 V, 3.16 uA); before the parasitics were taken off its Rbb moved
-by up to 10.6%.
+Cbc + Cc of about 1.2 fF; go and Cbe move at 1.78 uA to 5.62 uA from 1.7 V, and Cbc and Cc by 5% to
+21% at 1.5 V to 1.8 V and 316 uA to 3.16 mA. Below 1.3 V the largest movement of any element is
+1.5% (Cc at 0.6 V, 4.22 mA). The first pass, read on the expressions as printed, moves by at most
+9.1% (tau_d at 2.2 V, 3.16 uA); before the parasitics were taken off its Rbb moved by up to 10.6%.
 
 Sensitivity study
 ~~~~~~~~~~~~~~~~~
@@ -470,21 +541,21 @@ Sensitivity study
 The paper's Tables 4 and 5 repeat its extraction over wider, non-optimum regions. ``thex report``
 does the same at 1.0 V, 1 mA: every reading is taken over its whole search range instead of its
 chosen window, the seven elements are solved again, and both sets are played back in ngspice
-against the self-heated VBIC run at that point, at the 36 frequencies of the session's sweep from
-5.03 GHz to 37.8 GHz. That point and those frequencies were read by the extraction, so the errors
+against the self-heated reference at that point, at the 37 frequencies of the frozen sweep from
+5.02 GHz to 39.9 GHz. That point and those frequencies were read by the extraction, so the errors
 compare the two sets and are not playback figures. The run above gave
 
 ===========  ===============  ===============  ==============
 element      optimum windows  far-off windows  change
 ===========  ===============  ===============  ==============
-go           2.578 uS         2.617 uS         +1.5%
-Cbe          9.503 fF         9.453 fF         -0.5%
-Cbc          0.831 fF         0.725 fF         -12.8%
-Cc           0.432 fF         0.541 fF         +25.2%
-Rbb          53.47 ohm        52.78 ohm        -1.3%
-Cce          0.033 fF         -0.124 fF        sign
-tau_d        22.2 fs          112.1 fs         +27% of Re Cbe
-worst \|Y\|  0.36% (Y22)      0.40% (Y11)
+go           2.549 uS         2.586 uS         +1.5%
+Cbe          9.377 fF         9.328 fF         -0.5%
+Cbc          0.847 fF         0.744 fF         -12.2%
+Cc           0.417 fF         0.522 fF         +25.3%
+Rbb          52.93 ohm        52.25 ohm        -1.3%
+Cce          0.030 fF         -0.119 fF        sign
+tau_d        20.9 fs          112.2 fs         +28% of Re Cbe
+worst \|Y\|  0.28% (Y22)      0.40% (Y11)
 ===========  ===============  ===============  ==============
 
 As in the paper, the far-off windows hardly change the fit while they move the elements. With the
@@ -501,56 +572,55 @@ at all. Moving capacitance from Cc to Cbc, with Rbb and Cce following, changes t
 a few parts in 1e5, and the truncated pseudo-inverse of the solve never steps along that direction.
 Where the first steps land on it decides the split, so at some grid points the solve ends on a
 flipped form that fits its own readings as well as the usual one. At hbt_bcs, 125 C, (0.9 V,
-177.8 uA) it ended at Cbc 2.43 fF, Cc -1.32 fF, Rbb 106 ohm and Cce 0.75 fF, beside 0.57 fF,
-0.54 fF, 57 ohm and -0.02 fF at 100 uA. Interpolating each element on its own then builds, between
-such a point and its neighbours, circuits that no extraction produced. Halfway to 100 uA on the 0.9 V
-line the playback missed Y22 by 5.68%, and at hbt_wcs, 125 C, (0.401 V, 421.7 uA), next to the
-flipped (0.4 V, 316.2 uA), by 6.58%, while both cells' centres played within the bound (design review
-case 22).
+177.8 uA) it ends at Cbc 1.52 fF, Cc -0.40 fF, Rbb 73 ohm and Cce 0.24 fF, beside 0.57 fF, 0.54 fF,
+57 ohm and -0.02 fF at 100 uA (2.43 fF, -1.32 fF, 106 ohm and 0.75 fF when the extraction read the
+dtemp device). Interpolating each element on its own then builds, between such a point and its
+neighbours, circuits that no extraction produced. Halfway to 100 uA on the 0.9 V line the playback
+missed Y22 by 5.68%, and at hbt_wcs, 125 C, (0.401 V, 421.7 uA), next to the flipped (0.4 V,
+316.2 uA), by 6.58%, while both cells' centres played within the bound (design review case 22,
+against the reference of that time).
 
 As our extension to the method, the split is carried from the neighbours. A grid point whose
 extracted Cbc or Cc is negative takes Cbc/(Cbc + Cc) as the mean over its neighbours one grid step
 away in Vce and in Ic whose Cbc and Cc are both positive. With that share held, go, Cbe, Cbc + Cc,
 Rbb, Cce and tau_d are solved again by Gauss-Newton steps on the seven readings over the extraction's
 final windows, in the least-squares sense. The result is kept when every reading closes within 2%,
-the rule by which the extraction accepts a Fig. 1 match. At the point above, the held share 0.536
-gives Cbc 0.60 fF, Cc 0.52 fF, Rbb 56 ohm and Cce -0.04 fF, the sum moves by 0.1%, and the worst
-reading closes to 2.4e-5. A point without such a neighbour, or whose readings do not close with the
+the rule by which the extraction accepts a Fig. 1 match. At the point above, the held share 0.605
+gives Cbc 0.67 fF, Cc 0.44 fF, Rbb 57 ohm and Cce -0.02 fF. A point without such a neighbour, or whose readings do not close with the
 split held, keeps its extracted values.
 
 The element table holds the carried elements. The extraction's own seven stay in the columns
 ``cbc_extracted`` to ``tau_d_extracted``, ``split_carried`` and ``split_held`` mark the carried
 points, and the model's metadata (``split``) lists every carried point with its worst closure and
-every kept point with its reason. The held-out rule reads the extracted values, so the cells around
-a carried point are played at all four quarter points (Playback). ``make models`` gave:
+every kept point with its reason. Every cell is played at all four quarter points, so the cells
+around a carried point are played on every side (Playback). ``make models`` gave:
 
 ============  ==============  =======  ====  ===================
 model         negative split  carried  kept  worst closure, in %
 ============  ==============  =======  ====  ===================
-hbt_typ -40   10              10       0     0.023
-hbt_typ 27    8               7        1     0.027
-hbt_typ 125   18              10       8     0.17
-hbt_bcs -40   10              8        2     0.19
-hbt_bcs 27    14              12       2     0.011
-hbt_bcs 125   18              17       1     0.026
-hbt_wcs -40   9               8        1     0.11
-hbt_wcs 27    6               6        0     0.0025
-hbt_wcs 125   12              10       2     1.9
+hbt_typ -40   3               3        0     0.023
+hbt_typ 27    6               6        0     0.94
+hbt_typ 125   13              11       2     1.1
+hbt_bcs -40   9               7        2     1.4
+hbt_bcs 27    8               5        3     0.0095
+hbt_bcs 125   19              11       8     0.026
+hbt_wcs -40   6               5        1     0.001
+hbt_wcs 27    7               7        0     0.14
+hbt_wcs 125   15              9        6     0.18
 ============  ==============  =======  ====  ===================
 
-Of the 17 points kept, 12 lie in clusters with no positive neighbour (the two 0.4 V points of
-hbt_typ, 125 C at 178 uA and 316 uA, and ten points at 1 uA to 3.2 uA from 1.5 V), and 5 do not
-close with the split held (5.7% to 16.5%, at 0.4 V to 0.55 V above 3 mA, at 1.7 V and 1 uA, and at
-2 V and 3.2 uA).
+Of the 22 points kept, 17 have no positive neighbour (two 0.4 V and 0.5 V points of hbt_bcs, 125 C
+at 316 uA, and fifteen points at 1 uA to 3.2 uA from 1.4 V), and 5 do not close with the split held
+(7.3% to 20%, at 0.4 V and 0.5 V above 3 mA, and at 1.7 V and 1 uA). There were 105 flipped
+points when the extraction read the dtemp device, and 86 now.
 tests/test_split_cases.py plays the two points of case 22 from the committed readings of their
-flipped corners: 0.42% and 0.60% with the split carried, against Y22 5.68% and 6.58% with the
-corners as extracted. The carry brought back into the models 7 cells that had been left out for Y22
-misses of 5.0% to 6.5%, each with a flipped corner.
+flipped corners. With the split carried they play at 0.39% and 0.58%. With the corners as extracted
+the hbt_wcs point misses Y22 by 7.3%, while the hbt_bcs corner, extracted from the frozen device,
+flips less and its point plays at 1.5% (5.68% before).
 
 A split can also lie far from its neighbours with both elements positive, for example
 Cbc/(Cbc + Cc) = 0.98 at hbt_wcs, 125 C, (0.4 V, 100 uA) against 0.52 to 0.79 beside it. The rule
-leaves such points as they are, and their cells are played at one quarter point like every other
-cell.
+leaves such points as they are.
 
 Model views
 -----------
@@ -571,9 +641,10 @@ access resistances are the same at every point and are kept as they are. A query
 in a cell with a corner that has no value, or in a left-out region is an error.
 
 Beside the table, ``thex extract`` writes Touchstone v1 files (S at 50 ohm, GHz, MA) into
-build/models/npn13g2_1/hbt_typ_27c_s2p/: ``vbic_*.s2p`` from the self-heated AC run at every
-reached grid point (1 GHz to 60 GHz), and ``hpi_*.s2p``, the hybrid-pi of the table at the same
-frequencies, at every grid point whose elements are complete (313 of 340 on the typical run).
+build/models/npn13g2_1/hbt_typ_27c_s2p/: ``vbic_*.s2p``, the self-heated reference at every reached
+grid point over the frozen sweep from 1 GHz to 200 GHz, and ``hpi_*.s2p``, the hybrid-pi of the
+table at the same frequencies, at every grid point whose elements are complete (314 of 340 on
+the typical run).
 The hybrid-pi's S is computed in closed form. tests/test_views.py compares it with an ngspice run
 of the written subcircuit, and the VBIC file's S21 and S12 with the textbook conversion from Y.
 ``thex report`` draws each expression (1) to (4) and (7) to (9) against frequency, as measured and
@@ -584,55 +655,61 @@ build/plots/npn13g2_1/hbt_typ_27c/, for 1.0 V, 1 mA and for every point given wi
 Playback
 --------
 
-The playback runs under signoff as the ``playback`` bench of signoff/hybrid_pi.toml. It biases the
-VBIC device from ``$SIGNOFF_NETLIST`` with the self-heating the kit ships at every held-out point, by
-the same bias search, runs its AC at the held-out frequencies, and compares it with the
-interpolated hybrid-pi in a second deck:
+The playback runs under signoff as the ``playback`` bench of signoff/hybrid_pi.toml. At every
+held-out point it biases the VBIC device from ``$SIGNOFF_NETLIST`` with the self-heating the kit
+ships, by the same bias search and tolerances as the session, and runs the frozen device at that
+point's rise with its three drives at the held-out frequencies. The self-heated reference closed
+from them (Self-heating) is compared with the interpolated hybrid-pi, run in a second deck:
 
-``error = | |Y_hybrid| - |Y_vbic| | / max(|Y_vbic|, A/0.05)``
+``error = | |Y_hybrid| - |Y_ref| | / max(|Y_ref|, A/0.05)``
 
 with A = 1e-9 S in every class. The hybrid deck against the closed form agrees to 4e-13
-(tests/test_playback.py), so A only covers numerical noise; it is 0.0003% to 0.002% of the
-smallest \|Y\| of each class at the lowest-current grid points.
+(tests/test_playback.py), so A only covers numerical noise; it is 0.0007% to 0.002% of the
+smallest \|Y\| of each class at the lowest-current grid points. The same deck records ngspice's own
+self-heated AC at every point, and the playback prints the four errors against it as well
+(``y11_ngspice_ac_error_pct`` and so on, stretch rows of signoff/hybrid_pi.toml that gate nothing).
+A point whose frozen Ic misses the bias search's by more than 1e-9, or whose loop gain reaches 1,
+fails the playback with that reason.
 
-The held-out points lie inside every cell of the final grid. Each cell holds its centre and one
-point halfway from the centre to a corner, a quarter or three quarters of the way across the cell in
-Vce and in ln Ic. Cell (i, j) looks towards corner (i mod 2, j mod 2), so every two by two block of
-cells covers the four directions. A cell with a corner whose extracted Cbc or Cc is negative holds
-all four such points, so the cells around a carried split are played on every side (Split of Cbc and
-Cc). One more point lies in the last interval of each axis. Before it runs, the playback checks that
-no point lies on a grid line or among the points that the extraction read, and that the list is
-exactly the rule's for the model's grid and table. A model built under the earlier rule fails with a
-request to extract it again.
+The held-out points lie inside every cell of the final grid. Each cell holds its centre and the four
+points halfway from the centre to its corners, a quarter or three quarters of the way across the
+cell in Vce and in ln Ic. One quarter point per cell, taken in turn, missed a cell whose error grows
+towards one corner (design review case 26), and the four points also play the cells around a
+carried split on every side (Split of Cbc and Cc). One more point lies in the last interval of the
+Ic axis; the last interval of the Vce axis already holds quarter points. The hbt_typ, 125 C model
+also plays (2.075 V, 2.2 mA) and (2.09 V, 2.0 mA) by name, the two points of case 26. Before it runs,
+the playback checks that no point lies on a grid line or among the points that the extraction read,
+and that the list is exactly the rule's for the model's grid and named points. A model built under
+an earlier rule fails with a request to extract it again.
 
 A held-out point in a committed left-out region (models/left_out.csv) is played and reported but
 does not enter the figures. A held-out point outside every left-out region that the model cannot
 serve is played with no model at all (\|Y\| = 0), so a broken extraction fails the error rows with a
 value.
 
-``make model``, a survey (``python -m thex.playback npn13g2_1 --corner hbt_typ --temp 27 --survey
---write-left-out``, which rewrote models/left_out.csv to 39 of the full grid's 304 cells), ``make
-model`` again and ``signoff run signoff/hybrid_pi.toml`` printed:
+At hbt_typ, 27 C, ``make models``, a survey of each corner (``python -m thex.playback npn13g2_1
+--corner SECTION --temp T --survey --write-left-out``, which left 35 of the grid's 304 cells out of
+this model), ``make models`` again and ``signoff run signoff/hybrid_pi.toml`` printed:
 
-=======================  =============  ======================  =============================
-figure                   value          bound                   first grid (0.6 V to 1.6 V)
-=======================  =============  ======================  =============================
-playback.y11_error_pct   4.65           at most 5               0.90
-playback.y12_error_pct   2.37           at most 5               1.79
-playback.y21_error_pct   0.75           at most 5               1.37
-playback.y22_error_pct   2.77           at most 5               3.83
-playback.holdout_points  266            at least 30             44
-holdout_frequencies      38             at least 30             38
-band (GHz)               4.88 to 41.24                          4.88 to 41.24
-coverage_pct             87.5           at least 100 (pending)  16.5
-=======================  =============  ======================  =============================
+=================================  =============  ======================  ====================
+figure                             value          bound                   against ngspice's AC
+=================================  =============  ======================  ====================
+playback.y11_error_pct             2.32           at most 5               2.32
+playback.y12_error_pct             2.55           at most 5               2.55
+playback.y21_error_pct             0.52           at most 5               0.52
+playback.y22_error_pct             3.85           at most 5               2.92
+playback.holdout_points            1346           at least 30
+playback.holdout_frequencies       38             at least 30
+band (GHz)                         4.88 to 41.24
+playback.coverage_pct              88.9           at least 100 (pending)
+=================================  =============  ======================  ====================
 
-The worst Y11 point, 2.05 V at 7.5 uA, lies where the base current has reversed: Re Y11 passes
-through zero there, and a small error in gbe' is a large share of \|Y11\|. The left-out cells are
-quasi-saturation at 0.4 V to 0.8 V above 1.78 mA (Y22 by 6.2% at 0.45 V, 1.33 mA, and no DC Rbe
-and gmo where the bias point's intrinsic Vbe lies beyond what the Vbc = 0 Gummel sweep reaches),
-the lowest currents (1 uA to 5.6 uA) from 1.5 V, where the readings have no flat window, and cells
-from 1.8 V to 2.2 V where Cce has no flat window or Y11 misses (9.1% at 2.15 V, 7.5 uA).
+The left-out cells are quasi-saturation at 0.4 V to 0.8 V above 1.78 mA (Y22 by up to 21.5% at
+0.475 V, 2.74 mA, and no DC Rbe and gmo where the bias point's intrinsic Vbe lies beyond what the
+Vbc = 0 Gummel sweep reaches), the lowest currents (1 uA to 5.6 uA) from 1.5 V, where the readings
+have no flat window, cells from 1.8 V to 2.2 V where Cce has no flat window, and cells at 5.6 uA to
+17.8 uA from 1.9 V where the base current has reversed and Y11 misses (up to 10.0% at 2.075 V,
+6.5 uA): Re Y11 passes through zero there, and a small error in gbe' is a large share of \|Y11\|.
 
 The three planted extraction faults (tests/faults/) are each caught by the playback rows:
 Z12 and Z21 exchanged fails y21_error (100%), Cbe written in pF as fF fails y11_error (67.3%), and
@@ -641,27 +718,33 @@ played with no model); the named point (0.95 V, 1.334 mA), where the fault is pr
 \|Y21\| by 12.4%, plays back at 11.8%.
 
 The VBIC side of a playback can be read from a stored result instead of being simulated again.
-The key is a sha256 over the rendered VBIC deck, the text of every file that the deck, the header
-and the netlist reach through ``.include`` and ``.lib`` (the whole file and the section name for
-``.lib FILE SECTION``, relative paths taken from the including file's folder), the run folder's
-``.spiceinit``, the ``ngspice -v`` version line, the section and temperature, and the store's
+The key is a sha256 over the rendered VBIC deck and the frozen circuit that its control block
+sources, the text of every file that they, the header and the netlist reach through ``.include``
+and ``.lib`` (the whole file and the section name for ``.lib FILE SECTION``, relative paths taken
+from the including file's folder), the run folder's ``.spiceinit``, the OSDI files it loads, the
+``ngspice -v`` version line and the binary's bytes, the section and temperature, and the store's
 format number. Each path in these files is replaced by the digest of the file it names, so the
 per-run folders of signoff leave the key as it is while any change of content gives a new one.
 The header also carries the corner and temperature (``.lib cornerHBT.lib hbt_typ``, ``.temp 27``)
 and the deck carries the points and the sweep. Each entry is one uncompressed tar archive,
 playback_store/KEY.tar under the build folder that the playback uses (build/ of the project under
-signoff). It contains exactly ngspice's ``op_K``, ``vbic_b_K`` and ``vbic_c_K`` files and its log
-as members, with a member ``manifest.json`` that names the key, the format and the checksum of
-every other member. An entry is written only after a fresh run has parsed cleanly, into a file
-beside it that is then renamed. On a match the members are parsed from memory by the same reader
-as a fresh run's files, with the same checks, and only the log is written to the run folder.
-Messages name a member as ``KEY.tar/vbic_c_2``. An archive that cannot be read, a manifest that
-does not match, a member that is missing, unlisted, repeated, fails its checksum or does not parse,
-or a log with an error line discards the entry, and ngspice runs afresh. A file of the key that
-cannot be read fails the playback. The playback prints one line on the VBIC side, ``VBIC
-reference: simulated`` or ``VBIC reference: read from the store, key`` with the key's first 12 hex
-digits, and ``--no-store`` leaves the store alone. For the nine models the store holds nine files
-(34 MB), where format 1 held 8,340 files in one folder per key.
+signoff). It contains exactly ngspice's ``op_K``, ``vbic_b_K``, ``vbic_c_K``, ``frozen_op_K`` and
+``frozen_b_K``, ``frozen_c_K``, ``frozen_t_K`` files and the deck's log as members, with a member
+``manifest.json`` that names the key, the format and the checksum of every other member. An entry is
+written only after a fresh run has parsed cleanly, into a file beside it that is then renamed. On a
+match the members are parsed from memory by the same reader as a fresh run's files, with the same
+checks, and only the log is written to the run folder. Messages name a member as
+``KEY.tar/vbic_c_2``. An archive that cannot be read, a manifest that does not match, a member that
+is missing, unlisted, repeated, fails its checksum or does not parse, or a log with an error line
+discards the entry, and ngspice runs afresh. A file of the key that cannot be read fails the
+playback. ``--no-store`` leaves the store alone.
+
+ngspice 45 drops the values of a control-block list on a line of more than about 10,000 characters
+(a list of 1000 currents came back empty, 700 were read), and the held-out points of one model now
+number up to 1700. The VBIC side therefore runs in decks of whole Vce rows of at most 240 points,
+one after another, each with its own store entry and log (``playback_vbic_K.sp``), and prints one
+line per deck, ``VBIC reference, deck K: simulated`` or ``read from the store, key`` with the key's
+first 12 hex digits.
 
 The hybrid-pi deck is always simulated. Each deck writes one table per excited port
 (``hybrid_K_b``, ``hybrid_K_c``) with the base and collector current of each of its points, and the
@@ -669,39 +752,47 @@ reader checks the header by name against the deck's point order, so a missing, e
 garbled column fails the playback and names the column. ngspice 45 wrote such a table from a
 ``wrdata`` line of 3000 points (63,790 characters), but the time of ``wrdata`` grows with the square
 of a deck's points: the 601 served points of hbt_typ at 27 C took 6.2 s in one deck and 1.5 s in
-decks of 50, which the playback now runs one after another. The largest of the nine playbacks
-serves 756 points. Pinned to one core, beside a CI run on two others, the whole playback of each
-model took 6.6 s to 11.9 s with the VBIC side simulated and 2.9 s to 4.1 s with it read from the
-store.
+decks of 50, which the playback runs one after another. With the frozen device's three drives and
+ngspice's own AC at every point, the VBIC side of hbt_typ at 27 C (1406 points in seven decks) took
+20 s of the playback's 25 s on one core with nothing stored.
 
 The nine models
 ~~~~~~~~~~~~~~~
 
 ``make models``, a survey of each corner (``python -m thex.playback npn13g2_1 --corner SECTION --temp
 T --survey --write-left-out``), ``python -m thex.corners --write-left-out``, ``make models`` again and
-``signoff run signoff/hybrid_pi.toml`` gave, in % (worst over the held-out points of each model):
+``signoff run signoff/hybrid_pi.toml`` gave, in % (worst over the held-out points of each model,
+against the self-heated reference):
 
 ============  ========  =====  =====  =====  =====  ========  ==========================================
 model         coverage  Y11    Y12    Y21    Y22    held out  left out, worst playback of those played
 ============  ========  =====  =====  =====  =====  ========  ==========================================
-hbt_typ -40   95.6      1.23   2.51   0.97   4.47   708       18, 68.7% at 2.0-2.1 V, 1.78-3.16 uA
-hbt_typ 27    87.9      4.65   2.53   0.50   2.92   587       38, 1260% at 1.9-2.0 V, 3.16-5.62 uA
-hbt_typ 125   75.6      3.40   4.46   0.95   4.58   592       79, 64.1% at 1.3-1.4 V, 1.78-3.16 uA
-hbt_bcs -40   95.8      2.36   2.67   1.22   4.71   736       20, 96.9% at 0.4-0.45 V, 2.37-3.16 mA
-hbt_bcs 27    90.8      3.42   2.24   0.33   3.09   681       28, 7.3% at 0.4-0.5 V, 1.78-2.37 mA
-hbt_bcs 125   77.6      3.43   4.18   1.26   4.50   625       70, 16.7% at 2.1-2.2 V, 3.16-4.22 mA
-hbt_wcs -40   92.7      2.49   1.85   1.24   2.49   574       26 (2 by the corner order), 4390% at
-                                                              1.5-1.6 V, 1-1.78 uA
-hbt_wcs 27    83.5      3.55   3.57   0.96   4.62   577       59 (1 by the corner order), 14.9% at
-                                                              2.1-2.2 V, 5.6-10 uA
-hbt_wcs 125   74.2      2.88   4.13   1.07   3.90   547       83, 14.0% at 1.9-2.0 V, 10-17.8 uA
+hbt_typ -40   95.6      1.32   1.45   0.41   2.82   1611      18, 37% at 0.5-0.55 V, 2.37-3.16 mA
+hbt_typ 27    88.9      2.32   2.55   0.52   3.85   1346      35, 22% at 0.4-0.5 V, 1.78-2.37 mA
+hbt_typ 125   79.6      3.38   3.01   0.98   4.97   1393      62, 11.9% at 1.6-1.7 V, 5.62-10 uA
+hbt_bcs -40   96.0      1.25   1.18   0.42   3.64   1686      20, 150% at 0.5-0.55 V, 3.16-4.22 mA
+hbt_bcs 27    90.0      2.54   2.51   0.42   4.90   1616      34, 49.7% at 0.5-0.55 V, 3.16-4.22 mA
+hbt_bcs 125   78.7      1.71   2.93   0.51   3.94   1236      59, 14.2% at 1.7-1.8 V, 5.62-10 uA
+hbt_wcs -40   91.4      3.12   3.37   0.49   4.30   1276      33, 10.2% at 0.8-0.9 V, 3.16-4.22 mA
+hbt_wcs 27    85.1      1.76   1.99   0.90   2.72   1356      52, 18.8% at 2.1-2.2 V, 5.62-10 uA
+hbt_wcs 125   75.8      2.87   3.47   1.87   3.50   1161      74, 13.9% at 1.9-2.0 V, 10-17.8 uA
 ============  ========  =====  =====  =====  =====  ========  ==========================================
 
-The quarter points of the held-out rule (Playback) left out seven cells that the centres had
-passed: Y11 by 5.7% and 8.2% at about 11.5 uA from 1.6 V (hbt_bcs and hbt_typ at 125 C), and Y12 or
-Y22 by 5.0% to 6.0% from 1.3 mA at 1.9 V to 2.1 V (hbt_bcs, 125 C) and at 0.5 V and 0.8 V near 3 mA
-(hbt_bcs and hbt_wcs at -40 C). The carry of the split (Split of Cbc and Cc) brought seven others
-back.
+The same playback against ngspice's self-heated AC gives, in the same order, Y22 of 2.38, 2.92, 4.38,
+2.83, 3.11, 4.04, 3.46, 1.69 and 2.63%, and Y11, Y12 and Y21 within 0.06 points of the gate's. The
+models of the release before, which read the dtemp device, played against the self-heated reference
+miss Y22 by 5.57% (hbt_typ, 125 C), 5.14% (hbt_bcs, -40 C), 5.70% (hbt_bcs, 125 C) and 5.22%
+(hbt_wcs, 27 C), where ngspice's AC had passed them at 4.58%, 4.71%, 4.50% and 4.62%.
+
+With all four quarter points in every cell and the frozen device, 62 cells left the models and 96
+came back against the list of the release before. Of those left out now, 45 have no model (a
+corner without a flat window or a closed reading) and 17 miss, mostly quasi-saturation above 1.3 mA
+at 0.4 V to 0.9 V (Y22 or Y12 by 5.3% to 44%) and cells from 1.9 V at 5.6 uA to 17.8 uA where the
+base current has reversed (Y11 by 6.2% to 10.0%). The cell of case 26 (hbt_typ, 125 C, 2.0 V to
+2.1 V, 1.78 mA to 2.37 mA) is served: its named points play at 0.68% and 0.70% in Y22 and 0.85% and
+0.83% in Y12, where the earlier reference read 5.82% and 5.68%. No card-order row stands: the three cells that the corner order had left out of hbt_wcs at -40 C
+and 27 C (2.1 V to 2.2 V, 3.2 uA to 17.8 uA) are now left out by the survey, for Y11 misses of 8.5%
+to 9.6% where the base current has reversed.
 
 Most left-out cells have no model at all (a corner of the cell has an element without a flat
 window): at 125 C mostly Cce and Cbe, from 1.6 V at low current and in quasi-saturation. Every point
@@ -728,10 +819,10 @@ at two points, (2.2 V, 5.6 uA) at -40 C and (2.2 V, 10 uA) at 27 C, both where t
 reversed; there the hbt_wcs solve had moved Cbe from its printed 3.1 fF to 2.4 fF on a P3 window at
 134 GHz to 200 GHz, below the 2.7 fF of hbt_typ. ``--write-left-out`` leaves the cells at such a point
 out of the model that lies farther from the typical value scaled by the card's factor (three cells of
-hbt_wcs), and thex.pending checks that each such row still inverts. The inversions of the intrinsic
-elements are findings about the kit and gate nothing: 312 at served points, Cc (181), Cbc (101) and
-Rbb (30) at all three temperatures, mostly the split of Cbc + Cc and Rbb at low Vce; Cbe inverted
-only at the two points now left out.
+hbt_wcs), and thex.pending checks that each such row still inverts. Extracted from the frozen
+device, those cells miss Y11 by 8.5% to 9.6% and the survey leaves them out, so no card-order row
+stands now. The inversions of the intrinsic elements are findings about the kit and gate nothing:
+243 at served points, Cc (180), Cbc (62) and Rbb (1), mostly the split of Cbc + Cc at low Vce.
 
 The same sign-off run applies the flipped-corner fault (tests/faults/wcs_125c_from_bcs.patch, which
 builds the hbt_wcs model at 125 C from hbt_bcs) twice. The corner-order row counts 411 card-ordered
@@ -748,8 +839,8 @@ point, and prints each finding with the device, corner, temperature, rule, eleme
 value. It writes a page per model (``--out``; the committed copies under reports/ come from ``make
 findings``) and a map per model under build/findings/, one panel per rule over the planned region
 with the served and the left-out cells. The finder runs no simulation of its own; the one second
-simulation it needed, the DC gm with and without self-heating, is a part of the session
-(``gm_*``).
+simulation it needed, the DC gm of the self-heated and of the frozen device, is a part of the
+session (``gm_*``).
 
 Every element that a sign or a fall is judged on carries an absolute uncertainty, the larger of its
 window's spread and its movement when the window is widened (Widening), both in the element's own
@@ -775,7 +866,7 @@ avalanche onset          gbc or gav carries more than 5% of Re Y12 over the band
 unstable or missing      an element moves by more than 5% when its window is widened, has no
 window                   flat window, or its reading is not closed by the Fig. 1 circuit
 self-heating             the thermal residue of Y22 above 5% over the band, or the DC gm with
-                         self-heating more than 5% from the isothermal one
+                         self-heating more than 5% from the frozen device's
 unreachable bias         the bias search stops short, the point lies beyond the saturation
                          boundary, or the Gummel sweep does not reach the point's Vbe
 extrinsic mismatch       the flyback RE more than 10% from the card's re at the section and
@@ -805,18 +896,13 @@ expression, the lowest frequency past 5%, and the band above it is the one to av
 gbc is read from Re Y12 at the sweep's bottom, so there Re Y12 is all gbc; the avalanche rule
 therefore judges Re Y12 over the band (the held-out frequencies, 5 GHz to 40 GHz), where Cc and Rbb
 give it a part of their own. Each share is the change of the quantity when the element is set to
-zero, over its value. The thermal residue compares the self-heated Y22 with the isothermal one taken
-between its own sweep points in log frequency. The DC gm of each device is dIc/dVbe from two
-operating points 1 mV either side of the point's Vbe at fixed Vce, run in the session. We first took
-it from an AC run of the self-heated device at 1 kHz, far below the card's thermal pole (rth cth is
-about 5 ns at Nx = 1), but ngspice 45's AC of the self-heated card does not agree with its own DC
-there: at hbt_typ 27 C, 2.2 V, 4.22 mA the AC gives 17.13 mS from 1 Hz to 1 MHz, while operating
-points and a transient step of Vbe both give 46.35 mS against 25.01 mS isothermal
-(tests/test_findings_checks.py). The AC behaves as if the thermal feedback had the other sign. At
-that point the self-heated and isothermal Y21 differ by 0.65% at 1 GHz and 0.14% at 5 GHz, so the
-playback, which starts at 5 GHz, is little touched. The thermal residue of Y22 is the magnitude of
-the difference, which to first order in the small loop gain above the pole does not depend on that
-sign.
+zero, over its value. The thermal residue compares the self-heated reference's Y22 with the frozen
+device's, at the frozen sweep's frequencies in the band. The DC gm of each device is dIc/dVbe from
+two operating points 1 mV either side of the point's Vbe at fixed Vce, run in the session with its
+tight tolerances; with ngspice's default reltol the thermal node stops up to 0.15 K short, and the
+offset at hbt_typ, 27 C, 2.2 V, 4.22 mA reads +84.9% where it is +85.3%
+(tests/test_findings_checks.py). ngspice's own self-heated AC is not used, because it closes the
+thermal loop with the wrong sign (Self-heating).
 
 Every cell of models/left_out.csv is listed under the rule that explains it: a card-order row
 under the corner order, a saturated corner under unreachable bias, and otherwise the first of the
@@ -841,38 +927,38 @@ The approximation and avalanche rules need the whole circuit. At a reachable poi
 has no value they cannot be decided; the finder counts such points as undecided, and the element
 stands on the model's miss list (``thex misses``) with its reason.
 
-On the nine models (``thex findings --counts``, commit 5bcad41) the rules give, as counts of
-resolved findings (the approximation limit counts each expression at each point; the optimiser
-column comes from ``--optimiser-all``):
+On the nine models extracted from the frozen device (``thex findings --counts --optimiser-all``,
+the run of the closing commit of the frozen-device repair) the rules give, as counts of resolved
+findings (the approximation limit counts each expression at each point):
 
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
 model           negative  monotonic  corner  approx  avalanche  window  heating  unreachable  optimiser  unresolved
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
-hbt_typ -40 C   301       234        0       851     188        53      207      4            365        1
-hbt_typ 27 C    246       203        0       707     171        109     159      4            313        7
-hbt_typ 125 C   281       199        0       761     184        167     194      4            331        4
-hbt_bcs -40 C   374       247        68      970     198        75      222      2            387        4
-hbt_bcs 27 C    315       213        53      832     193        102     185      1            340        13
-hbt_bcs 125 C   314       202        48      810     193        192     205      1            334        14
-hbt_wcs -40 C   236       186        39      659     167        66      162      5            306        2
-hbt_wcs 27 C    243       203        28      685     167        172     172      8            319        4
-hbt_wcs 125 C   247       194        32      646     164        241     177      6            300        2
+hbt_typ -40 C   287       219        0       807     186        72      199      4            363        13
+hbt_typ 27 C    244       208        0       712     173        113     160      4            314        2
+hbt_typ 125 C   269       207        0       742     185        200     176      4            332        9
+hbt_bcs -40 C   361       228        44      970     193        60      208      2            388        4
+hbt_bcs 27 C    334       231        44      920     198        103     201      2            378        7
+hbt_bcs 125 C   287       174        36      735     194        175     168      1            304        14
+hbt_wcs -40 C   219       188        45      672     164        77      158      5            301        0
+hbt_wcs 27 C    235       206        37      680     174        147     173      8            324        2
+hbt_wcs 125 C   234       190        37      635     168        204     159      5            291        5
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
 
-No model has an extrinsic mismatch (RE lies 0.19% to 1.79% above the card's re; Rb/rbx is 0.85 to
-0.96 and Rc/rcx 1.013 to 1.018) and no left-out cell is unexplained. Most negative findings are Cce
-of a few aF at low current and in quasi-saturation, and Rbe where the base current has reversed (81
-points at hbt_typ 27 C). The self-heating findings are mostly the DC gm, at 159 to 211 points per
-model and worst at 2.2 V, 4.22 mA (+55% to +151%), where the thermal feedback raises dIc/dVbe by
-that much. The thermal residue of Y22 passes 5% in six models (3 to 25 points, always at 5.03 GHz,
-the band's bottom, and up to 23% at hbt_bcs 125 C, 2.2 V, 4.22 mA); the typical section at 27 C has
-none. At hbt_typ 27 C the optimiser's residual is lower than the closed form's at 313 of the 313
-points that have a closed form (median 0.0021 against 0.0052), and at every one of them a fitted
-element is negative (Cce at all 313) and at 310 one lies more than a factor 2 from the closed form's
-(gav at 307, Rbe at 196, Cce at 183): the circuit sees Rbe and gav almost only as 1/Rbe - gav, and
-the fit trades them. ``thex findings --counts`` over the nine models takes 68 s on one core
-(``taskset -c 1``), pages and maps included; with the optimiser at all nine models (``make
-findings``) it took 252 s and 286 s in two runs on one core.
+No model has an extrinsic mismatch (RE lies 0.21% to 1.92% above the card's re, the flyback's own
+offset; Rb/rbx is 0.85 to 0.96 and Rc/rcx 1.013 to 1.018) and no left-out cell is unexplained. Most
+negative findings are Cce of a few aF at low current and in quasi-saturation, and Rbe where the
+base current has reversed. The self-heating findings are all the DC gm, at 158 to 208 points per
+model and worst at 2.2 V, 4.22 mA (+56% to +148%), where the thermal feedback raises dIc/dVbe by
+that much. The thermal residue of Y22 passes 5% nowhere: its largest over the band is 2.82%
+(hbt_bcs, -40 C, 1.9 V, 4.22 mA, 5.02 GHz) and 1.90% at hbt_typ, 27 C. Against the dtemp device the
+residue had passed 5% at 79 points in six models, up to 23% (Self-heating). At hbt_typ 27 C the
+optimiser's residual is lower than the closed form's at 314 of the 340 points, and at every one of
+them a fitted element is negative and at 313 one lies more than a factor 2 from the closed form's:
+the circuit sees Rbe and gav almost only as 1/Rbe - gav, and the fit trades them. ``thex findings
+--counts`` over the nine models took 68 s on one core (``taskset -c 1``, commit 5bcad41), pages and
+maps included; with the optimiser at all nine models (``make findings``) it took 252 s and 286 s in
+two runs on one core.
 
 These results of the earlier runs belong here as well:
 
@@ -925,13 +1011,15 @@ dispatch targets change between releases. Every model's metadata records the set
 with.
 
 We chose x86-64-v3 because the hosts that CI lands on have it, with or without AVX-512, and
-because it is the arithmetic that made the committed lists. On a host without AVX-512 (the machine
-of this work, an AMD EPYC with AVX2) numpy enables X86_V3 and OpenBLAS picks Haswell by itself, and
-the nine tables built there with and without the pin are byte-identical. A host below x86-64-v3
+because it is the arithmetic that made the committed lists. On a host without AVX-512 (an AMD EPYC
+with AVX2, where the pin was first built) numpy enables X86_V3 and OpenBLAS picks Haswell by itself,
+and the nine tables built there with and without the pin were byte-identical. The tables of the
+frozen device were built under the pin on an Intel Xeon with AVX-512, where the committed case gives
+the same bits with numpy's AVX-512 targets turned off (tests/test_arithmetic.py). A host below x86-64-v3
 fails at import rather than computing other numbers. glibc's ``libm``, which Python, numpy's scalar
 loops and numba call, also chooses forms of its scalar functions by the CPU, among SSE2, AVX, FMA
 and FMA4 forms, so every x86-64-v3 host takes the FMA form whether or not it has AVX-512. The
-baseline setting, x86-64-v2, would run on older hosts as well, but it would have renewed 63 rows
+baseline setting, x86-64-v2, would run on older hosts as well, but it would have renewed 109 rows
 of signoff/pending for no gain on the hosts that CI uses.
 
 Numerically undetermined points
@@ -944,35 +1032,35 @@ kernels) and compare the tables (``make undetermined``). The machine of this wor
 the pair here is x86-64-v3 against x86-64-v2, not AVX-512 against AVX2. An element is undetermined
 at a point where it moves by more than 1e-6 of its value between the two, or has a value in one
 build only. The table holds the carried split where one was carried (Split of Cbc and Cc) and the
-extracted elements beside it, and both are compared. reports/undetermined.md lists all 131 such
+extracted elements beside it, and both are compared. reports/undetermined.md lists all 139 such
 points with every element and both values.
-Of them, 115 lie at 1 uA to 10 uA and 1.1 V or more, where the card's weak avalanche acts and the
-base current is a few nA or has reversed. The other 16 lie in quasi-saturation (0.4 V to 0.7 V
-above 1.3 mA), at 1.1 V to 1.8 V and 32 uA to 316 uA, and at 1.1 V, 1.33 mA (hbt_bcs, 125 C) and
-1.8 V, 3.16 mA (hbt_bcs, -40 C). The worst element of each model:
+Of them, 110 lie at 1 uA to 10 uA and 1.1 V or more, where the card's weak avalanche acts and the
+base current is a few nA or has reversed. The other 29 lie in quasi-saturation (0.4 V to 0.9 V
+above 1.3 mA), at 1.1 V to 2.0 V and 32 uA to 1 mA (mostly Cce alone), and at a few points from
+1.3 mA at 1.3 V to 2.0 V. The worst element of each model:
 
 ==============  ==================  ======  =========================================================
 model           entries differing   points  worst element (x86-64-v3 / x86-64-v2)
 ==============  ==================  ======  =========================================================
-hbt_typ -40 C   18,297 of 58,212    6       2.1 V, 1 uA, Rbb none / 8831 ohm
-hbt_typ 27 C    13,984 of 52,360    10      1.9 V, 1.78 uA, Cce -0.0612 / -0.0543 fF
-hbt_typ 125 C   20,010 of 58,212    22      2.2 V, 5.62 uA, Cbc 22.3 fF / none
-hbt_bcs -40 C   10,759 of 60,984    6       2.2 V, 1 uA, Cbe -1715 / -1691 fF
-hbt_bcs 27 C    9,555 of 55,440     7       1.7 V, 1.78 uA, Cbc none / -136 fF
-hbt_bcs 125 C   22,614 of 58,212    27      1.9 V, 3.16 uA, Cbe -60.6 / -92.9 fF
-hbt_wcs -40 C   9,474 of 49,742     8       1.8 V, 1 uA, Cc none / 2295 fF
-hbt_wcs 27 C    18,529 of 55,440    11      1.6 V, 1 uA, Rbb none / -4441 ohm
-hbt_wcs 125 C   21,850 of 55,440    34      2.1 V, 1.78 uA, Cc -89.2 fF / none
+hbt_typ -40 C   18,417 of 58,590    6       2.1 V, 1 uA, Cce none / -0.456 fF
+hbt_typ 27 C    14,113 of 52,700    11      1.8 V, 1.78 uA, Cbc none / 93.2 fF
+hbt_typ 125 C   20,051 of 58,590    24      1.4 V, 1.78 uA, Rbb none / -315 kohm
+hbt_bcs -40 C   10,576 of 61,380    4       2.2 V, 1 uA, Cc 0.211 / 0.387 fF
+hbt_bcs 27 C    10,620 of 61,380    8       2.0 V, 1.78 uA, Cc -14.84 / -14.88 fF
+hbt_bcs 125 C   20,493 of 53,010    30      1.6 V, 3.16 uA, go none / 13.9 nS
+hbt_wcs -40 C   9,542 of 50,065     9       1.6 V, 1 uA, go 10.6 / 4.16 nS
+hbt_wcs 27 C    18,592 of 55,800    12      1.7 V, 1.78 uA, go none / 2.10 uS
+hbt_wcs 125 C   20,811 of 53,010    35      1.9 V, 3.16 uA, go 5.42 uS / none
 ==============  ==================  ======  =========================================================
 
-With the study setting, ``python -m thex.pending`` finds 63 rows of signoff/pending false (unstable
+With the study setting, ``python -m thex.pending`` finds 109 rows of signoff/pending false (unstable
 elements gained, lost or moved by more than 0.01 points), against none with the pinned one. Whether
 these points become a finding rule is left to the findings. tests/test_arithmetic.py extracts the
 committed point hbt_typ, -40 C, 1.9 V, 1 uA (tests/cases/arithmetic_case.json, written by
-tests/cases/make_arithmetic_case.py from the model's own run folders) and compares all 143 numbers
+tests/cases/make_arithmetic_case.py from the model's own run folders) and compares all 144 numbers
 of its row with the committed ones as ``float.hex``, in the test's process and again in a process
-with numpy's AVX-512 targets turned off. The study setting moves 56 of them, Cbe by 4.9% and Cce by
-12%, so a change of kernels cannot pass that test unseen.
+with numpy's AVX-512 targets turned off. The study setting moves 50 of them, Cbe by 38% and Cce by
+69%, so a change of kernels cannot pass that test unseen.
 
 Budgets
 -------
