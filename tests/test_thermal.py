@@ -251,3 +251,30 @@ def test_a_missing_or_garbled_frozen_output_fails_the_run(unpacked, tmp_path, na
     session.read_frozen(outputs, 0, again)
     assert again.reachable and np.array_equal(again.reference_y, point.reference_y)
     assert re.fullmatch(r"frozen_[bct]_0|frozen_op_0", name)
+
+
+@pytest.mark.spice
+def test_an_unmatched_frozen_ic_marks_the_point_unreached(unpacked, tmp_path):
+    point, outputs = unpacked
+    copy = tmp_path / "outputs"
+    shutil.copytree(outputs, copy)
+    names, row = (copy / "frozen_op_0").read_text().splitlines()
+    fields = row.split()
+    fields[1] = repr(float(fields[1]) * (1 + 2e-9))
+    (copy / "frozen_op_0").write_text(f"{names}\n {' '.join(fields)}\n")
+    again = session.BiasPoint(0, point.vce, point.ic_target, True, point.steps, point.vbe, point.ic, point.ib,
+                              point.ie, point.isub, point.rise, point.power)
+    session.read_frozen(copy, 0, again)
+    assert not again.reachable and "frozen device carries" in again.reason
+
+
+@pytest.mark.spice
+def test_a_runaway_loop_marks_the_point_unreached(unpacked):
+    """The same readings with the thermal conductance (power over rise) cut to a tenth: dP/dT is then
+    more than the node's own conductance."""
+    point, outputs = unpacked
+    assert 0.1 < point.thermal["loop_gain"] < 1
+    again = session.BiasPoint(0, point.vce, point.ic_target, True, point.steps, point.vbe, point.ic, point.ib,
+                              point.ie, point.isub, point.rise, point.power / 10)
+    session.read_frozen(outputs, 0, again)
+    assert not again.reachable and "runs away" in again.reason
