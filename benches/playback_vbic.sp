@@ -46,9 +46,10 @@ while $n <= {count}
   let rise = v({thermal_node})
   let power = @{instance}[p]
   set opplot = $curplot
-  wrdata op_$k vce_now tgt vbe_now ic rise power
   echo THEX point $k ok $ok steps $steps
 
+  * Each reached point writes two files: its operating points, and every sweep side by side, read
+  * from their plots by name. Seven files a point took a quarter of the deck's time in writing.
   if $ok = 1
     if $first = 1
       set vguess = $vbe
@@ -57,11 +58,11 @@ while $n <= {count}
     * ngspice's self-heated AC, base then collector excited
     alter vb ac = 1
     ac dec {points_per_decade} {start} {stop}
-    wrdata vbic_b_$k i(vb) i(vc)
+    set vbic_b = $curplot
     alter vb ac = 0
     alter vc ac = 1
     ac dec {points_per_decade} {start} {stop}
-    wrdata vbic_c_$k i(vb) i(vc)
+    set vbic_c = $curplot
     alter vc ac = 0
 
     * the frozen device at the junction's rise: base, collector and holding source excited
@@ -72,21 +73,24 @@ while $n <= {count}
     op
     let ic_frozen = -vc#branch
     let it_frozen = vt#branch
-    wrdata frozen_op_$k ic_frozen it_frozen
+    set frozenplot = $curplot
     alter vb ac = 1
     ac dec {points_per_decade} {start} {stop}
-    wrdata frozen_b_$k i(vb) i(vc) i(vt)
+    set frozen_b = $curplot
     alter vb ac = 0
     alter vc ac = 1
     ac dec {points_per_decade} {start} {stop}
-    wrdata frozen_c_$k i(vb) i(vc) i(vt)
+    set frozen_c = $curplot
     alter vc ac = 0
     alter vt ac = 1
     ac dec {points_per_decade} {start} {stop}
-    wrdata frozen_t_$k i(vb) i(vc) i(vt)
+    set frozen_t = $curplot
     alter vt ac = 0
     setcirc 2
+    wrdata op_$k {{$opplot}}.vce_now {{$opplot}}.tgt {{$opplot}}.vbe_now {{$opplot}}.ic {{$opplot}}.rise {{$opplot}}.power {{$frozenplot}}.ic_frozen {{$frozenplot}}.it_frozen
+    wrdata ac_$k {{$vbic_b}}.i(vb) {{$vbic_b}}.i(vc) {{$vbic_c}}.i(vb) {{$vbic_c}}.i(vc) {{$frozen_b}}.i(vb) {{$frozen_b}}.i(vc) {{$frozen_b}}.i(vt) {{$frozen_c}}.i(vb) {{$frozen_c}}.i(vc) {{$frozen_c}}.i(vt) {{$frozen_t}}.i(vb) {{$frozen_t}}.i(vc) {{$frozen_t}}.i(vt)
   else
+    wrdata op_$k vce_now tgt vbe_now ic rise power
     set vbe = $vguess
   end
   let nnext = $n + 1

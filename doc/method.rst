@@ -728,9 +728,13 @@ per-run folders of signoff leave the key as it is while any change of content gi
 The header also carries the corner and temperature (``.lib cornerHBT.lib hbt_typ``, ``.temp 27``)
 and the deck carries the points and the sweep. Each entry is one uncompressed tar archive,
 playback_store/KEY.tar under the build folder that the playback uses (build/ of the project under
-signoff). It contains exactly ngspice's ``op_K``, ``vbic_b_K``, ``vbic_c_K``, ``frozen_op_K`` and
-``frozen_b_K``, ``frozen_c_K``, ``frozen_t_K`` files and the deck's log as members, with a member
-``manifest.json`` that names the key, the format and the checksum of every other member. An entry is
+signoff). It contains exactly ngspice's ``op_K`` and ``ac_K`` files and the deck's log as members,
+with a member ``manifest.json`` that names the key, the format and the checksum of every other
+member. ``op_K`` holds the bias search's operating point and the frozen device's, and ``ac_K`` the
+five sweeps of a reached point side by side (ngspice's self-heated AC with the base and then the
+collector driven, and the frozen device's three drives), each column named by its plot, so that
+the reader checks that every sweep comes from a plot of its own. The deck wrote seven files a point
+at first, and one of its decks of 214 points took 4.1 s where it takes 3.2 s with two. An entry is
 written only after a fresh run has parsed cleanly, into a file beside it that is then renamed. On a
 match the members are parsed from memory by the same reader as a fresh run's files, with the same
 checks, and only the log is written to the run folder. Messages name a member as
@@ -746,15 +750,18 @@ one after another, each with its own store entry and log (``playback_vbic_K.sp``
 line per deck, ``VBIC reference, deck K: simulated`` or ``read from the store, key`` with the key's
 first 12 hex digits.
 
-The hybrid-pi deck is always simulated. Each deck writes one table per excited port
-(``hybrid_K_b``, ``hybrid_K_c``) with the base and collector current of each of its points, and the
-reader checks the header by name against the deck's point order, so a missing, extra, reordered or
-garbled column fails the playback and names the column. ngspice 45 wrote such a table from a
-``wrdata`` line of 3000 points (63,790 characters), but the time of ``wrdata`` grows with the square
-of a deck's points: the 601 served points of hbt_typ at 27 C took 6.2 s in one deck and 1.5 s in
-decks of 50, which the playback runs one after another. With the frozen device's three drives and
-ngspice's own AC at every point, the VBIC side of hbt_typ at 27 C (1406 points in seven decks) took
-20 s of the playback's 25 s on one core with nothing stored.
+Each hybrid-pi deck writes one table per excited port (``hybrid_K_b``, ``hybrid_K_c``) with the base
+and collector current of each of its points, and the reader checks the header by name against the
+deck's point order, so a missing, extra, reordered or garbled column fails the playback and names
+the column. ngspice 45 wrote such a table from a ``wrdata`` line of 3000 points (63,790 characters),
+but the time of ``wrdata`` grows with the square of a deck's points: the 601 served points of
+hbt_typ at 27 C took 6.2 s in one deck and 1.5 s in decks of 50, which the playback runs one after
+another. One deck of all 1366 served points of hbt_typ at 27 C, writing a binary raw file instead,
+took 11 s. The hybrid-pi decks go into the same store under their own keys: a deck holds every
+element of its subcircuits, so a changed model gives a new key, and a planted fault that leaves a
+model as it was reads that model's decks back. With the frozen device's three drives and ngspice's
+own AC at every point, the VBIC side of hbt_typ at 27 C (1406 points in seven decks) took about 22 s
+of the playback's 27 s on one core with nothing stored.
 
 The nine models
 ~~~~~~~~~~~~~~~

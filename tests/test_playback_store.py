@@ -1,4 +1,4 @@
-"""Tests of the stored VBIC results of the playback: the key, the entries and their checks."""
+"""Tests of the stored VBIC and hybrid-pi results of the playback: the key, the entries and their checks."""
 
 import io
 import json
@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import test_playback
 from test_model import grid_table
 from thex import grid, kit, playback, session, spice, store
 
@@ -37,24 +38,25 @@ def fake_ngspice(calls, unreached=(1,)):
         lines = []
         for index, vce, target in zip(*lists):
             ok = 0 if int(index) in unreached else 1
-            (folder / f"op_{index}").write_text(f" c vce_now tgt vbe_now ic rise power\n"
-                                                f" 0 {vce} {target} 0.8 {target} 10.0 1e-3\n")
+            header, values = " c vce_now tgt vbe_now ic rise power", f" 0 {vce} {target} 0.8 {target} 10.0 1e-3"
             if ok:
-                for port, scale in (("b", 1.0), ("c", -2.0)):
-                    rows = [f" {frequency!r} {scale * 1e-3} {frequency * 1e-14} {scale * int(index) * 1e-4} 1e-05"
-                            for frequency in map(float, FREQUENCIES)]
-                    (folder / f"vbic_{port}_{index}").write_text(" frequency i(vb) i(vb) i(vc) i(vc)\n"
-                                                                 + "\n".join(rows) + "\n")
-                (folder / f"frozen_op_{index}").write_text(f" c ic_frozen it_frozen\n 0 {target} 1e-15\n")
-                for port, scale in (("b", 1.0), ("c", -2.0), ("t", 0.5)):
-                    rows = []
-                    for frequency in map(float, FREQUENCIES):
-                        own = -(1.5e-4 if port == "t" else 0.0)
-                        thermal = -2 * np.pi * frequency * 1e-12 if port == "t" else 0.0
-                        rows.append(f" {frequency!r} {scale * 1e-3} {frequency * 1e-14} {scale * int(index) * 1e-4} "
-                                    f"1e-05 {scale * 1e-6 + own} {thermal}")
-                    (folder / f"frozen_{port}_{index}").write_text(" frequency i(vb) i(vb) i(vc) i(vc) i(vt) i(vt)\n"
-                                                                   + "\n".join(rows) + "\n")
+                header += " ic_frozen it_frozen"
+                values += f" {target} 1e-15"
+                names, rows = ["frequency"], []
+                for plot, (device, port, currents) in enumerate(playback.SWEEPS):
+                    names += [f"ac{plot + 1}.{current}" for current in currents for _ in range(2)]
+                for frequency in map(float, FREQUENCIES):
+                    row = [repr(frequency)]
+                    for device, port, currents in playback.SWEEPS:
+                        scale = {"b": 1.0, "c": -2.0, "t": 0.5}[port]
+                        row += [f"{scale * 1e-3}", f"{frequency * 1e-14}", f"{scale * int(index) * 1e-4}", "1e-05"]
+                        if device == "frozen":
+                            own = -1.5e-4 if port == "t" else 0.0
+                            thermal = -2 * np.pi * frequency * 1e-12 if port == "t" else 0.0
+                            row += [f"{scale * 1e-6 + own}", f"{thermal}"]
+                    rows.append(" " + " ".join(row))
+                (folder / f"ac_{index}").write_text(" " + " ".join(names) + "\n" + "\n".join(rows) + "\n")
+            (folder / f"op_{index}").write_text(header + "\n" + values + "\n")
             lines.append(f"THEX point {index} ok {ok} steps 2")
         stdout = "\n".join(lines + [f"THEX playback done {len(lists[0])}"]) + "\n"
         (folder / f"{Path(deck).stem}.out").write_text(stdout + spice.STDERR_MARK)
@@ -139,9 +141,7 @@ def test_matching_key_reads_the_stored_files(tmp_path, calls, capsys):
     assert f"VBIC reference, deck 0: read from the store, key {name}" in capsys.readouterr().out
     entry, = (root / store.FOLDER).iterdir()
     assert entry.name.startswith(name) and entry.name.endswith(".tar") and entry.is_file()
-    assert sorted(members(entry)) == sorted(
-        ["manifest.json", "playback_vbic_0.out", "op_0", "op_1", "op_2", "vbic_b_0", "vbic_c_0", "vbic_b_2", "vbic_c_2",
-         "frozen_op_0", "frozen_op_2"] + [f"frozen_{port}_{index}" for port in "bct" for index in (0, 2)])
+    assert sorted(members(entry)) == sorted(["manifest.json", "playback_vbic_0.out", "op_0", "op_1", "op_2", "ac_0", "ac_2"])
     assert sorted(path.name for path in corner.folder.iterdir()) == [
         ".spiceinit", "header.sp", "netlist.sp", "playback_frozen.cir", "playback_vbic_0.out", "playback_vbic_0.sp"]
     assert (corner.folder / "playback_vbic_0.out").read_bytes() == members(entry)["playback_vbic_0.out"]
@@ -299,7 +299,7 @@ def test_missing_section_fails(tmp_path, calls):
 
 
 def _garble_number(contents):
-    contents["vbic_c_2"] = contents["vbic_c_2"].replace(b" 1e-05", b" 1.0x0e-05", 1)
+    contents["ac_2"] = contents["ac_2"].replace(b" 1e-05", b" 1.0x0e-05", 1)
 
 
 def _set_manifest(field, value):
@@ -311,11 +311,11 @@ def _set_manifest(field, value):
 
 
 def _list_unreached_sweep(contents):
-    contents["vbic_b_1"] = contents["vbic_b_0"]
+    contents["ac_1"] = contents["ac_0"]
 
 
 def _not_text(contents):
-    contents["vbic_c_2"] = b"\xff frequency\n"
+    contents["ac_2"] = b"\xff frequency\n"
 
 
 def _truncate(entry):
@@ -326,12 +326,12 @@ def _truncate(entry):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda entry: change_members(entry, _garble_number), "vbic_c_2 does not match its checksum"),
-    (lambda entry: change_members(entry, _garble_number, checksums=True), r"\.tar/vbic_c_2:2: unparsed line"),
-    (lambda entry: change_members(entry, lambda contents: contents.pop("vbic_c_2")),
-     r"\.tar/vbic_c_2 is missing from the archive"),
-    (lambda entry: change_members(entry, lambda contents: contents.update(vbic_b_1=contents["vbic_b_0"])),
-     "holds vbic_b_1, which its manifest does not list"),
+    (lambda entry: change_members(entry, _garble_number), "ac_2 does not match its checksum"),
+    (lambda entry: change_members(entry, _garble_number, checksums=True), r"\.tar/ac_2:2: unparsed line"),
+    (lambda entry: change_members(entry, lambda contents: contents.pop("ac_2")),
+     r"\.tar/ac_2 is missing from the archive"),
+    (lambda entry: change_members(entry, lambda contents: contents.update(ac_1=contents["ac_0"])),
+     "holds ac_1, which its manifest does not list"),
     (lambda entry: change_members(entry, _list_unreached_sweep, checksums=True), "not those that the deck writes"),
     (lambda entry: write_members(entry, list(members(entry).items()) + [("op_0", b"0\n")]),
      "holds op_0 twice or not as a plain file"),
@@ -355,7 +355,7 @@ def test_bad_stored_entry_runs_afresh(tmp_path, calls, capsys, change, message):
 
     assert calls == ["playback_vbic_0.sp"] * 2
     assert same_results(first, second)
-    assert re.search(rf"stored VBIC result {entry.name[:12]} discarded, simulating: .*{message}", capsys.readouterr().err)
+    assert re.search(rf"stored result {entry.name[:12]} discarded, simulating: .*{message}", capsys.readouterr().err)
     stored = store.fetch(root, entry.name.removesuffix(".tar"))
     assert sorted(stored) == sorted(members(entry).keys() - {store.MANIFEST})
 
@@ -400,10 +400,45 @@ def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch
         outputs.append(capsys.readouterr().out.splitlines())
         errors.append([point.errors for point in points])
 
-    assert decks == ["playback_vbic_0.sp", "playback_hybrid_0.sp"] * 2 + ["playback_hybrid_0.sp"]
+    # both sides ran fresh twice, and came from the store the third time
+    assert decks == ["playback_vbic_0.sp", "playback_hybrid_0.sp"] * 2
     assert outputs[1][0].startswith("VBIC reference, deck 0: simulated, stored under key ")
     assert outputs[2][0].startswith("VBIC reference, deck 0: read from the store, key ")
     assert outputs[0][0] == "VBIC reference, deck 0: simulated"
-    assert outputs[0][1:] == outputs[1][1:] == outputs[2][1:]
+    assert outputs[1][1] == "hybrid-pi: 1 decks simulated, 0 read from the store"
+    assert outputs[2][1] == "hybrid-pi: 0 decks simulated, 1 read from the store"
+    assert outputs[0][1:] == outputs[1][2:] == outputs[2][2:]
     assert any(line.startswith("y21_error_pct = ") for line in outputs[2])
     assert errors[0] == errors[1] == errors[2]
+
+
+@pytest.mark.spice
+def test_hybrid_decks_of_another_model_run_afresh(tmp_path, capsys):
+    """A changed element changes the deck and its key; an entry that fails a check is discarded."""
+    frequencies = 5e9 * 10 ** (np.arange(3) / 40)
+
+    def held(cbe_scale=1.0):
+        return [playback.Point(index, 1.2, 1e-3, elements=dict(test_playback.ELEMENTS, gmo=0.03 + index * 1e-3,
+                                                               cbe=test_playback.ELEMENTS["cbe"] * cbe_scale))
+                for index in range(3)]
+
+    points = held()
+    root = tmp_path / "build"
+    corner = corner_at(tmp_path / "a")
+    first = playback.run_hybrid("npn13g2_1", "test", corner.folder, points, frequencies, root, corner)
+    again = playback.run_hybrid("npn13g2_1", "test", corner_at(tmp_path / "b").folder, points, frequencies, root, corner)
+    assert capsys.readouterr().out.splitlines() == ["hybrid-pi: 1 decks simulated, 0 read from the store",
+                                                    "hybrid-pi: 0 decks simulated, 1 read from the store"]
+    assert all(np.array_equal(first[index], again[index]) for index in first)
+
+    playback.run_hybrid("npn13g2_1", "test", corner_at(tmp_path / "c").folder, held(1.001), frequencies, root, corner)
+    assert capsys.readouterr().out.splitlines() == ["hybrid-pi: 1 decks simulated, 0 read from the store"]
+    assert len(list((root / store.FOLDER).iterdir())) == 2
+
+    entry = sorted((root / store.FOLDER).iterdir(), key=lambda path: path.stat().st_mtime)[0]
+    change_members(entry, lambda contents: contents.update(
+        hybrid_0_c=contents["hybrid_0_c"].replace(b"frequency", b"freq", 1)), checksums=True)
+    again = playback.run_hybrid("npn13g2_1", "test", corner_at(tmp_path / "d").folder, held(), frequencies, root, corner)
+    assert re.search(r"stored result \w{12} discarded, simulating: .*hybrid_0_c: column 1 is freq where frequency",
+                     capsys.readouterr().err)
+    assert all(np.array_equal(first[index], again[index]) for index in first)

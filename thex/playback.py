@@ -186,10 +186,6 @@ def _sweep(frequencies):
             "start": repr(float(frequencies[0])), "stop": repr(float(frequencies[0]) * ratio ** steps)}
 
 
-def _first(frequency, y, count):
-    return frequency[:count], y[:count]
-
-
 def _vbic_fields(device, corner):
     info = session.DEVICES[device]
     return dict(device=device, corner=corner.label, header=corner.header, netlist=corner.netlist,
@@ -248,9 +244,10 @@ class Reference:
 
 
 def read_vbic(folder, points, frequencies, log, source=None):
-    """The VBIC side by point index of a finished run, None where unreached, with the reasons of the
-    unreached points; the points are left as they are until every file has been read. source, when
-    given, turns a file name into what spice.read_table reads in place of the file in folder."""
+    """The VBIC side by point index of a finished run, None where unreached or where the frozen device
+    is not the self-heated one, with the reasons, and the indices that the bias search reached; the
+    points are left as they are until every file has been read. source, when given, turns a file
+    name into what spice.read_table reads in place of the file in folder."""
     source = source or (lambda name: Path(folder) / name)
     status = {int(index): ok == "1" for index, ok in re.findall(r"THEX point (\d+) ok (\d) steps \d+", log)}
     if f"THEX playback done {len(points)}" not in log or set(status) != {point.index for point in points}:
@@ -258,26 +255,23 @@ def read_vbic(folder, points, frequencies, log, source=None):
 
     results, reasons = {}, {}
     for point in points:
-        _, op = spice.read_table(source(f"op_{point.index}"), columns=7)
-        vce, target, vbe, ic, rise, power = op[0, 1:]
+        reached = status[point.index]
+        _, op = spice.read_table(source(f"op_{point.index}"), columns=9 if reached else 7)
+        vce, target, vbe, ic, rise, power = op[0, 1:7]
         if not (same(vce, point.vce) and abs(target / point.ic - 1) < 1e-6):
             raise PlaybackError(f"{folder}/op_{point.index}: bias ({vce:g} V, {target:g} A) where "
                                 f"{point.label} was expected")
-        if not status[point.index]:
+        if not reached:
             results[point.index] = None
             reasons[point.index] = f"the VBIC bias search did not reach it (last Vbe {vbe:.4f} V, Ic {ic:.4g} A)"
             continue
-        frequency, ngspice_y = _first(*session.read_two_port(folder, "vbic", point.index, source), len(frequencies))
+        frequency, ngspice_y, y3 = read_sweeps(source(f"ac_{point.index}"), f"{folder}/ac_{point.index}")
+        frequency, ngspice_y, y3 = frequency[:len(frequencies)], ngspice_y[:len(frequencies)], y3[:len(frequencies)]
         check_frequencies(frequency, frequencies, f"VBIC at {point.label}")
-        names, frozen = spice.read_table(source(f"frozen_op_{point.index}"), columns=3)
-        session.check_names(names[1:], ("ic_frozen", "it_frozen"), f"{folder}/frozen_op_{point.index}")
-        frequency3, y3 = session.read_three_port(folder, "frozen", point.index, source)
-        frequency3, y3 = _first(frequency3, y3, len(frequencies))
-        check_frequencies(frequency3, frequencies, f"frozen VBIC at {point.label}")
-        problem = session.frozen_mismatch(ic, frozen[0, 1])
+        problem = session.frozen_mismatch(ic, op[0, 7])
         if problem is None:
             try:
-                closure = _closure(frequency3, y3, rise, power)
+                closure = _closure(frequency, y3, rise, power)
             except thermal.ThermalError as error:
                 problem = str(error)
         if problem is not None:
@@ -285,7 +279,48 @@ def read_vbic(folder, points, frequencies, log, source=None):
             reasons[point.index] = problem
             continue
         results[point.index] = Reference(closure.y, ngspice_y, closure.loop_gain)
-    return results, reasons
+    return results, reasons, {index for index, ok in status.items() if ok}
+
+
+# the sweeps of a point's ac_K table, each an excited port and the currents that it records
+SWEEPS = (("ngspice", "b", ("i(vb)", "i(vc)")), ("ngspice", "c", ("i(vb)", "i(vc)")),
+          ("frozen", "b", ("i(vb)", "i(vc)", "i(vt)")), ("frozen", "c", ("i(vb)", "i(vc)", "i(vt)")),
+          ("frozen", "t", ("i(vb)", "i(vc)", "i(vt)")))
+
+
+def read_sweeps(source, where):
+    """ngspice's self-heated Y and the frozen device's three-port Y from one ac_K table.
+
+    Each column is named PLOT.CURRENT, real part and then imaginary part; every sweep must come from
+    a plot of its own, in the order of SWEEPS."""
+    expected = [current for _, _, currents in SWEEPS for current in currents]
+    names, data = spice.read_table(source, columns=1 + 2 * len(expected))
+    plots, currents = [], []
+    for real, imaginary in zip(names[1::2], names[2::2]):
+        plot, _, current = real.partition(".")
+        if real != imaginary or not current:
+            raise PlaybackError(f"{where}: columns {real} and {imaginary} are not one complex current of a plot")
+        plots.append(plot)
+        currents.append(current)
+    if currents != expected:
+        raise PlaybackError(f"{where}: currents {' '.join(currents)} where {' '.join(expected)} were expected")
+    starts = [0]
+    for _, _, recorded in SWEEPS:
+        starts.append(starts[-1] + len(recorded))
+    sweep_plots = [plots[start:stop] for start, stop in zip(starts, starts[1:])]
+    if any(len(set(group)) != 1 for group in sweep_plots) or len({group[0] for group in sweep_plots}) != len(SWEEPS):
+        raise PlaybackError(f"{where}: the sweeps do not each come from a plot of their own ({' '.join(plots)})")
+
+    values = data[:, 1::2] + 1j * data[:, 2::2]
+    column = dict(zip(((device, port, current) for device, port, recorded in SWEEPS for current in recorded),
+                      values.T))
+    ngspice_y = twoport.y_from_excitations((-column[("ngspice", "b", "i(vb)")], -column[("ngspice", "c", "i(vb)")]),
+                                           (-column[("ngspice", "b", "i(vc)")], -column[("ngspice", "c", "i(vc)")]))
+    y3 = np.empty((data.shape[0], 3, 3), dtype=complex)
+    for index, port in enumerate("bct"):
+        for row, current in enumerate(("i(vb)", "i(vc)", "i(vt)")):
+            y3[:, row, index] = -column[("frozen", port, current)]
+    return data[:, 0], ngspice_y, y3
 
 
 def _closure(frequency, y3, rise, power):
@@ -295,39 +330,49 @@ def _closure(frequency, y3, rise, power):
     return thermal.close(y3, frequency, power / rise, capacitance)
 
 
-def vbic_outputs(results, log):
-    """Files that a VBIC deck writes: every point's bias, the sweeps of a reached one, and its log."""
-    names = [f"op_{index}" for index in results]
-    names += [f"vbic_{port}_{index}" for index, y in results.items() if y is not None for port in "bc"]
-    names += [f"frozen_op_{index}" for index, y in results.items() if y is not None]
-    names += [f"frozen_{port}_{index}" for index, y in results.items() if y is not None for port in "bct"]
-    return names + [log]
+def vbic_outputs(indices, reached, log):
+    """Files that a VBIC deck writes: every point's operating points, the sweeps of a reached one,
+    and its log."""
+    return [f"op_{index}" for index in indices] + [f"ac_{index}" for index in indices if index in reached] + [log]
+
+
+def _fetch(root, name, log):
+    """A stored entry's members as readable texts, after its log is found complete and clean."""
+    archive = store.entry(root, name)
+    members = store.fetch(root, name)
+
+    def source(file):
+        if file not in members:
+            raise store.StoreError(f"{archive} has no {file}")
+        return spice.Text(members[file], f"{archive}/{file}")
+
+    stdout, mark, stderr = source(log).read().partition(spice.STDERR_MARK)
+    problems = spice.problem_lines(stdout + "\n" + stderr)
+    if not mark or problems:
+        raise store.StoreError(f"stored log {log} is cut short or has error lines: {'; '.join(problems[:5])}")
+    return archive, members, source, stdout
+
+
+STORE_FAILURES = (store.StoreError, PlaybackError, spice.SpiceError, OSError, ValueError, IndexError, KeyError)
+
+
+def _discard(root, name, error):
+    print(f"stored result {name[:12]} discarded, simulating: {error}", file=sys.stderr)
+    store.discard(root, name)
 
 
 def _read_stored(root, name, corner, points, frequencies, log):
     """A stored result, parsed and checked exactly as a fresh run's; None where there is none.
     An entry that fails any check is discarded, so the caller runs ngspice."""
-    archive = store.entry(root, name)
-    if not archive.is_file():
+    if not store.entry(root, name).is_file():
         return None
     try:
-        members = store.fetch(root, name)
-
-        def source(file):
-            if file not in members:
-                raise store.StoreError(f"{archive} has no {file}")
-            return spice.Text(members[file], f"{archive}/{file}")
-
-        stdout, mark, stderr = source(log).read().partition(spice.STDERR_MARK)
-        problems = spice.problem_lines(stdout + "\n" + stderr)
-        if not mark or problems:
-            raise store.StoreError(f"stored log {log} is cut short or has error lines: {'; '.join(problems[:5])}")
-        results, reasons = read_vbic(archive, points, frequencies, stdout, source)
-        if sorted(members) != sorted(vbic_outputs(results, log)):
+        archive, members, source, stdout = _fetch(root, name, log)
+        results, reasons, reached = read_vbic(archive, points, frequencies, stdout, source)
+        if sorted(members) != sorted(vbic_outputs(results, reached, log)):
             raise store.StoreError("the stored files are not those that the deck writes")
-    except (store.StoreError, PlaybackError, spice.SpiceError, OSError, ValueError, IndexError, KeyError) as error:
-        print(f"stored VBIC result {name[:12]} discarded, simulating: {error}", file=sys.stderr)
-        store.discard(root, name)
+    except STORE_FAILURES as error:
+        _discard(root, name, error)
         return None
 
     # the stored log stands in the run folder where a fresh run leaves its own
@@ -380,11 +425,11 @@ def run_vbic(device, corner, points, frequencies, store_root=None):
             found, why = stored
             print(f"VBIC reference, deck {number}: read from the store, key {name[:12]}")
         else:
-            found, why = read_vbic(corner.folder, chunk, frequencies, spice.run(corner.folder, deck.name))
+            found, why, reached = read_vbic(corner.folder, chunk, frequencies, spice.run(corner.folder, deck.name))
             note = ""
             if name is not None:
                 try:
-                    store.save(store_root, name, vbic_outputs(found, log), corner.folder)
+                    store.save(store_root, name, vbic_outputs(found, reached, log), corner.folder)
                     note = f", stored under key {name[:12]}"
                 except OSError as error:
                     print(f"VBIC result not stored: {error}", file=sys.stderr)
@@ -410,13 +455,15 @@ def check_hybrid_columns(path, names, points):
         raise PlaybackError(f"{path}: column {len(expected) + 1} ({names[len(expected)]}) is none of the deck's")
 
 
-def read_hybrid(folder, points, frequencies, table="hybrid"):
-    """Y by point index from the two tables of a hybrid deck, one per excited port."""
+def read_hybrid(folder, points, frequencies, table="hybrid", source=None):
+    """Y by point index from the two tables of a hybrid deck, one per excited port. source, when
+    given, turns a file name into what spice.read_table reads in place of the file in folder."""
+    source = source or (lambda name: Path(folder) / name)
     currents, scales = {}, {}
     for port in "bc":
-        path = Path(folder) / f"{table}_{port}"
+        path = source(f"{table}_{port}")
         names, data = spice.read_table(path)
-        check_hybrid_columns(path, names, points)
+        check_hybrid_columns(getattr(path, "name", path), names, points)
         scales[port] = data[:, 0]
         currents[port] = data[:, 1::2] + 1j * data[:, 2::2]
     if scales["b"].shape != scales["c"].shape or np.any(scales["b"] != scales["c"]):
@@ -437,14 +484,54 @@ def read_hybrid(folder, points, frequencies, table="hybrid"):
 HYBRID_POINTS = 50
 
 
-def run_hybrid(device, corner_label, folder, points, frequencies):
-    results = {}
+def hybrid_outputs(table, log):
+    return [f"{table}_b", f"{table}_c", log]
+
+
+def _read_stored_hybrid(root, name, folder, points, frequencies, table, log):
+    """A stored hybrid-pi result, parsed and checked as a fresh run's; None where there is none."""
+    if not store.entry(root, name).is_file():
+        return None
+    try:
+        archive, members, source, _ = _fetch(root, name, log)
+        if sorted(members) != sorted(hybrid_outputs(table, log)):
+            raise store.StoreError("the stored files are not those that the deck writes")
+        results = read_hybrid(archive, points, frequencies, table, source)
+    except STORE_FAILURES as error:
+        _discard(root, name, error)
+        return None
+    (Path(folder) / log).write_text(members[log])
+    return results
+
+
+def run_hybrid(device, corner_label, folder, points, frequencies, store_root=None, corner=None):
+    """Y of the hybrid-pi at each point, in decks of HYBRID_POINTS. With store_root, a deck that ran
+    before under the same key (the deck holds every element of its subcircuits) is read from the
+    store, and a fresh run is stored there; corner gives the key its section and temperature."""
+    results, counts = {}, {"simulated": 0, "stored": 0}
     for number, start in enumerate(range(0, len(points), HYBRID_POINTS)):
         chunk = points[start:start + HYBRID_POINTS]
         table, deck = f"hybrid_{number}", f"playback_hybrid_{number}.sp"
+        log = f"playback_hybrid_{number}.out"
         (Path(folder) / deck).write_text(hybrid_deck(device, corner_label, chunk, frequencies, table))
-        spice.run(folder, deck)
-        results.update(read_hybrid(folder, chunk, frequencies, table))
+        name = found = None
+        if store_root is not None:
+            name = store.key(Path(folder) / deck, corner.section, corner.temp_c)
+            found = _read_stored_hybrid(store_root, name, folder, chunk, frequencies, table, log)
+        if found is None:
+            spice.run(folder, deck)
+            found = read_hybrid(folder, chunk, frequencies, table)
+            counts["simulated"] += 1
+            if name is not None:
+                try:
+                    store.save(store_root, name, hybrid_outputs(table, log), folder)
+                except OSError as error:
+                    print(f"hybrid-pi result not stored: {error}", file=sys.stderr)
+        else:
+            counts["stored"] += 1
+        results.update(found)
+    if store_root is not None:
+        print(f"hybrid-pi: {counts['simulated']} decks simulated, {counts['stored']} read from the store")
     return results
 
 
@@ -554,7 +641,7 @@ def playback(device, corner, table, metadata, survey=False, store_root=None):
         raise PlaybackError("\n".join(f"{point.label}: {point.reason}" for point in unreached))
     played = [point for point in played if vbic[point.index] is not None]
     served = [point for point in played if not point.unserved]
-    y_hybrid = run_hybrid(device, corner.label, corner.folder, served, frequencies) if served else {}
+    y_hybrid = run_hybrid(device, corner.label, corner.folder, served, frequencies, store_root, corner) if served else {}
     for point in played:
         reference = vbic[point.index]
         hybrid = y_hybrid[point.index] if not point.unserved else np.zeros_like(reference.y)

@@ -41,7 +41,7 @@ signoff/pending with its reason.
 | `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`, which also runs the findings with the optimiser at all nine models and the transient check at 40 GHz; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
 | `thex findings` | prints every finding of the nine built models by rule (negative and non-monotonic elements beyond their uncertainty, inverted corner order, approximation limit, avalanche onset, unstable or missing windows, self-heating, unreachable bias, extrinsic mismatch, each left-out cell's explanation), with the regions to avoid; writes a page per model to build/reports/ and a map per model to build/findings/; `--model hbt_typ:27` prints one model's findings and the counts of all nine, `--optimiser` fits every point of `--corner`/`--temp` with lmfit beside the closed form, `--check-pending signoff/pending` fails when the list does not hold the unresolved points |
 | `make findings` | refreshes the committed pages reports/findings_*.md, with the optimiser comparison at all nine models |
-| `thex playback` | plays the model back at the held-out points (the centre and the four quarter points of every cell, and the points a model names) against the self-heated reference, the frozen VBIC device's AC with its thermal loop closed with the right sign, and prints the same errors against ngspice's own self-heated AC beside them; the VBIC side is read from build/playback_store where the same deck ran before (`--no-store` simulates it afresh) |
+| `thex playback` | plays the model back at the held-out points (the centre and the four quarter points of every cell, and the points a model names) against the self-heated reference, the frozen VBIC device's AC with its thermal loop closed with the right sign, and prints the same errors against ngspice's own self-heated AC beside them; either side is read from build/playback_store where the same deck ran before (`--no-store` simulates both afresh) |
 | `thex benchmark` | times three extractions on one core against bare ngspice on the same decks, and prints the median ratio (`make benchmark`) |
 | `thex transient` | checks the self-heated reference against sinusoidal transients of the self-heated device at one bias point per temperature, at 5 GHz (`make transient`, in CI) or at `--frequency 40e9` (`make report`) |
 | `make undetermined` | extracts the nine models again with the study's x86-64-v2 arithmetic into build/x86-64-v2 and writes reports/undetermined.md, the points whose elements follow the arithmetic |
