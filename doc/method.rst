@@ -725,7 +725,9 @@ from the including file's folder), the run folder's ``.spiceinit``, the OSDI fil
 ``ngspice -v`` version line and the binary's bytes, the section and temperature, and the store's
 format number. Each path in these files is replaced by the digest of the file it names, so the
 per-run folders of signoff leave the key as it is while any change of content gives a new one.
-The header also carries the corner and temperature (``.lib cornerHBT.lib hbt_typ``, ``.temp 27``)
+A playback keys some forty decks that reach the same kit files, so each file's digest is kept for
+the process with the size and time of change of every file it reaches, and worked out again when
+one of them changes. The header also carries the corner and temperature (``.lib cornerHBT.lib hbt_typ``, ``.temp 27``)
 and the deck carries the points and the sweep. Each entry is one uncompressed tar archive,
 playback_store/KEY.tar under the build folder that the playback uses (build/ of the project under
 signoff). It contains exactly ngspice's ``op_K`` and ``ac_K`` files and the deck's log as members,

@@ -150,6 +150,17 @@ def test_ngspice_error_fails_the_run(tmp_path, deck):
     assert (tmp_path / deck).with_suffix(".out").is_file()
 
 
+@pytest.mark.parametrize("line", [
+    "Error: no such vector ic", "  error in line 3", "ERROR: fatal error in ngspice, exit(1)",
+    "Warning from checkvalid: vector vt#branch is not available", "Timestep too small", "singular matrix",
+    "Iteration limit reached", "Warning: No convergence", "simulation ABORTED", "Interrupted",
+])
+def test_every_error_word_is_found_in_a_long_log(line):
+    clean = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 41\n" * 5000
+    assert spice.problem_lines(clean) == []
+    assert spice.problem_lines(clean + line + "\n" + clean) == [line.strip()]
+
+
 @pytest.mark.spice
 def test_clean_deck_returns_log(tmp_path):
     kit.prepare_run_folder(tmp_path, extra_files=[CASES / "bench_clean.sp"])

@@ -28,6 +28,10 @@ ERROR_PATTERNS = [
 # any of the patterns anywhere in a log; only a log that holds one is read line by line
 ANY_ERROR = re.compile("|".join(f"(?:{pattern.pattern})" for pattern in ERROR_PATTERNS),
                        re.IGNORECASE | re.MULTILINE)
+# Every pattern holds one of these words. A case-blind regular expression over a playback deck's log
+# of a megabyte took 20 ms; a look for the words in the lowered text comes first.
+KEYWORDS = ("error", "fatal", "checkvalid", "no such vector", "timestep too small", "singular matrix",
+            "iteration limit reached", "no convergence", "aborted", "interrupted")
 STDERR_MARK = "\n---- stderr\n"
 
 
@@ -43,7 +47,8 @@ def ngspice():
 
 
 def problem_lines(text):
-    if not ANY_ERROR.search(text):
+    lowered = text.lower()
+    if not any(word in lowered for word in KEYWORDS) or not ANY_ERROR.search(text):
         return []
     return [line.strip() for line in text.splitlines() if any(pattern.search(line) for pattern in ERROR_PATTERNS)]
 

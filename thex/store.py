@@ -86,9 +86,10 @@ def _reference(text, folder, where):
     return None
 
 
-def _digest(data, folder, section, where, cache, stack):
+def _digest(data, folder, section, where, cache, stack, files):
     """Digest of one file's text: each line it reaches that names a file is replaced by the
-    digest of that file, so a path never enters the key and a content always does."""
+    digest of that file, so a path never enters the key and a content always does. files gains
+    every file that the text reaches, with its size and time of change."""
     hasher = hashlib.sha256()
     _feed(hasher, "section", section or "")
     lines = data.split(b"\n")
@@ -98,22 +99,44 @@ def _digest(data, folder, section, where, cache, stack):
             _feed(hasher, "line", raw)
             continue
         kind, path, child_section = reference
-        _feed(hasher, kind, f"{child_section or ''} {_file_digest(path, child_section, cache, stack)}")
+        _feed(hasher, kind, f"{child_section or ''} {_file_digest(path, child_section, cache, stack, files)}")
     return hasher.hexdigest()
 
 
-def _file_digest(path, section, cache, stack):
+def _stamp(path):
+    status = path.stat()
+    return status.st_size, status.st_mtime_ns
+
+
+def _unchanged(files):
+    try:
+        return all(_stamp(file) == stamp for file, stamp in files)
+    except OSError:
+        return False
+
+
+# Digests kept for the process, each with the size and time of change of every file it reached: a
+# playback keys some forty decks that reach the same kit files.
+_FILE_DIGESTS = {}
+
+
+def _file_digest(path, section, cache, stack, files):
     path = Path(os.path.abspath(path))
     node = (path, (section or "").lower())
     if node in stack:
         raise StoreError(f"{path} reaches itself through .include or .lib")
     if node not in cache:
         try:
-            data = path.read_bytes()
+            kept = _FILE_DIGESTS.get(node)
+            if kept is None or not _unchanged(kept[1]):
+                reached = {(path, _stamp(path))}
+                digest = _digest(path.read_bytes(), path.parent, section, path, cache, stack | {node}, reached)
+                kept = _FILE_DIGESTS[node] = (digest, frozenset(reached))
         except OSError as error:
             raise StoreError(f"cannot read {path} for the VBIC store key: {error.strerror or error}") from None
-        cache[node] = _digest(data, path.parent, section, path, cache, stack | {node})
-    return cache[node]
+        cache[node] = kept
+    files |= cache[node][1]
+    return cache[node][0]
 
 
 _BYTES_DIGESTS = {}
@@ -158,6 +181,17 @@ def osdi_files(spiceinit, environment):
     return files
 
 
+_VERSIONS = {}
+
+
+def _version():
+    """ngspice's version line, asked once per binary."""
+    binary = spice.ngspice()
+    if binary not in _VERSIONS:
+        _VERSIONS[binary] = spice.version()
+    return _VERSIONS[binary]
+
+
 def key(deck, section, temp_c, environment=None, sourced=()):
     """Key of the VBIC deck at path deck, run in its own folder, for a corner section at temp_c;
     environment is the one that ngspice runs in, the kit's by default. sourced are the circuit files
@@ -167,7 +201,7 @@ def key(deck, section, temp_c, environment=None, sourced=()):
     environment = kit.spice_env() if environment is None else environment
     hasher = hashlib.sha256()
     _feed(hasher, "format", str(FORMAT))
-    _feed(hasher, "ngspice", spice.version())
+    _feed(hasher, "ngspice", _version())
     _feed(hasher, "ngspice binary", _bytes_digest(spice.ngspice()))
     spiceinit = deck.parent / ".spiceinit"
     try:
@@ -177,10 +211,10 @@ def key(deck, section, temp_c, environment=None, sourced=()):
     for path in osdi_files(spiceinit, environment):
         _feed(hasher, "osdi", _bytes_digest(path))
     _feed(hasher, "corner", f"{section} {float(temp_c)!r}")
-    cache = {}
-    _feed(hasher, "deck", _file_digest(deck, None, cache, frozenset()))
+    cache, files = {}, set()
+    _feed(hasher, "deck", _file_digest(deck, None, cache, frozenset(), files))
     for path in sourced:
-        _feed(hasher, "sourced", _file_digest(path, None, cache, frozenset()))
+        _feed(hasher, "sourced", _file_digest(path, None, cache, frozenset(), files))
     return hasher.hexdigest()
 
 
