@@ -214,11 +214,13 @@ transient runs (tests/test_thermal.py, each an expected failure with its row in 
   25.01 mS frozen, with a loop gain L of 0.4605. Above the pole the thermal part keeps its size and
   flips its sign, so at 5.02 GHz the AC misses the reference's \|Y22\| by 2.5% at hbt_typ, 27 C,
   1.6 V, 3 mA (``thex transient``).
-* With self-heating off and ``dtemp`` set to the rise, the device maps ``nf`` and ``avc2`` once from
-  ``tnom``, while the self-heated device maps them from the ambient, so the two differ away from
-  27 C. At hbt_bcs, 125 C, 2.2 V, 4.22 mA and the heated Vbe the dtemp device carries 4.3691 mA
-  against 4.2165 mA. The extraction read that device until this release, and the thermal residues of
-  up to 23% that the findings reported at 125 C and -40 C were this mismatch.
+* With self-heating off and ``dtemp`` set to the rise, the card is another device away from 27 C. At
+  2.2 V, 4.22 mA and the heated Vbe it carries 4.3691 mA against the self-heated device's 4.2165 mA
+  at hbt_bcs, 125 C (+3.6%), 4.1% less at hbt_bcs, -40 C, and the same current to the last digit at
+  hbt_typ, 27 C, where ``tnom`` is the ambient. The THEX architecture (Benches) traces it to ``nf``
+  and ``avc2``, which the self-heated device maps from the ambient and the dtemp device once from
+  ``tnom``. The extraction read that device until this release, and the thermal residues of up to
+  23% that the findings reported at 125 C and -40 C were this mismatch.
 
 The self-heated reference is the frozen device's three-port closed in numpy (thex/thermal.py). The
 thermal node's own admittance is the device's power over its rise at the bias point, which is 1/rth
