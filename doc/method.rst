@@ -1106,26 +1106,35 @@ that extracts loads them from there (about 1 s with numba's own import), and the
 inherit them from the process that forked them.
 
 CI prints the start and end of each stage. On two cores (``taskset -c 0,1``, a clean clone, an
-empty HOME) one run at commit c46e071 took:
+empty HOME, Debian's Python 3.11.2) three runs of the frozen device's release took, in seconds, at
+commits 564fb10 (seven VBIC files a point, hybrid-pi always simulated), a4a7002 and 6cb8b29 (two
+files a point, hybrid-pi decks stored, store keys kept for the process):
 
-==========================================  =========
-stage                                       seconds
-==========================================  =========
-install (virtual environment, numba build)  60
-tests                                       54
-nine models                                 75
-typical corner's reports                    8
-findings, with the optimiser at hbt_typ 27  93
-sign-off without faults (spec)              47
-sign-off faults (5)                         190
-whole CI                                    529
-==========================================  =========
+==========================================  =======  =======  =======  ======
+stage                                       564fb10  a4a7002  6cb8b29  target
+==========================================  =======  =======  =======  ======
+install (virtual environment, numba build)  84       82       101
+tests                                       120      116      138      240
+nine models                                 156      160      173      180
+transient check of the reference            4        4        4
+typical corner's reports                    13       16       14
+findings, with the optimiser at hbt_typ 27  138      166      161
+sign-off without faults (spec)              195      196      188      180
+sign-off faults (5)                         506      446      498      360
+whole CI                                    1220     1199     1280     3000
+==========================================  =======  =======  =======  ======
 
-The findings stage is new with this run; the other stages took, in the order of the table, 54, 59,
-72, 9, 56, 250 and 503 s at commit 50881ea, and 29 s (spec) and 197 s (faults) at commit a0a2c11,
-before the held-out points grew from 240 to 340 per model to 547 to 736. Without the decks of 50
-points the hybrid-pi side alone would have taken about four times as long (Playback).
+The host's speed moved by about 10% between the runs (the tests stage, which none of the changes
+touched, took 116 s to 138 s). At commit c46e071, before the frozen device, the same stages took
+60, 54, 75, 8, 93, 47, 190 and 529 s.
 
-The fault stage gained most from the playback: the grid of an element table is built once, the
-VBIC side of a model that a fault does not rebuild comes from the store, and the project that
-signoff copies for every fault holds far fewer files.
+The hybrid-pi sign-off grew with the held-out points (from 547 to 736 per model to 1161 to 1686,
+all four quarter points in every cell) and with five AC sweeps a point where there were two (the
+frozen device's three drives, and ngspice's own AC, which is recorded). Signoff plays two corners
+at a time on two cores, each about 30 s on one core with nothing stored, and runs two faults at a
+time, so five faults take three rounds. A fault's build (``make model`` of one corner) took 64 s
+to 82 s beside another, and its spec run, which reads every VBIC deck and all but its own model's
+hybrid-pi decks from the store, 45 s to 100 s. With the VBIC deck writing two files a point in place
+of seven, the hybrid-pi store and the kept key digests, the fault stage took 446 s and 498 s against
+506 s before them. It stands over its target of 6 minutes, and the spec stage over its 3, both in
+signoff/pending (``thex:budget:``).
