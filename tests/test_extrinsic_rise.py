@@ -40,7 +40,7 @@ def test_a_garbled_bench_table_fails(rises, by_rise, message):
         extrinsic.at_rise(rises, by_rise, 30.0)
 
 
-# gmo against VBIC's own small-signal gm at the frozen device's operating point
+# gmo against VBIC's gm
 
 JUNCTION_POINTS = [("hbt_typ", 27.0, 2.2, 4.21697e-3), ("hbt_typ", 125.0, 2.2, 4.21697e-3),
                    ("hbt_typ", -40.0, 0.6, 3.16228e-3)]

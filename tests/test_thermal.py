@@ -66,7 +66,7 @@ def hot(tmp_path_factory):
     return point
 
 
-# the closure on a made-up three-port
+# closure, made-up three-port
 
 def three_port(loop_gain, conductance=1e-4, capacitance=1e-12, frequency=(1e3, 1e9)):
     """A frozen Y as ngspice's AC gives it, with dP/dT set for the loop gain given: the device's part
@@ -121,7 +121,7 @@ def test_capacitance_from_the_holding_source():
     assert thermal.capacitance_of(frequency, y3[:, 2, 2]) == pytest.approx(0.7e-12, rel=1e-12)
 
 
-# the closure on the kit's device
+# closure, kit device
 
 @pytest.mark.spice
 def test_closure_with_ngspice_sign_reproduces_its_self_heated_ac(hot):
@@ -171,7 +171,7 @@ def test_dtemp_device_carries_the_self_heated_ic(tmp_path):
     assert dtemp == pytest.approx(point.ic, rel=1e-6)
 
 
-# the frozen match
+# frozen match
 
 TRIAL_POINTS = [
     ("hbt_typ", 27.0, 1.2, 1e-3), ("hbt_typ", 27.0, 2.2, 4.21697e-3), ("hbt_typ", -40.0, 0.6, 3.16228e-3),

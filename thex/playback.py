@@ -282,7 +282,7 @@ def read_vbic(folder, points, frequencies, log, source=None):
     return results, reasons, {index for index, ok in status.items() if ok}
 
 
-# the sweeps of a point's ac_K table, each an excited port and the currents that it records
+# sweeps of an ac_K table
 SWEEPS = (("ngspice", "b", ("i(vb)", "i(vc)")), ("ngspice", "c", ("i(vb)", "i(vc)")),
           ("frozen", "b", ("i(vb)", "i(vc)", "i(vt)")), ("frozen", "c", ("i(vb)", "i(vc)", "i(vt)")),
           ("frozen", "t", ("i(vb)", "i(vc)", "i(vt)")))
@@ -548,7 +548,7 @@ def figures(points, y_floor, frequencies, table, metadata, element_grid=None):
     if not counted:
         raise PlaybackError("no held-out point was played back outside the left-out regions")
     result = {f"{name}_error_pct": 100 * max(point.errors[name] for point in counted) for name in CLASSES}
-    # against ngspice's own AC, gating nothing
+    # ngspice's AC, gating nothing
     result.update({f"{name}_ngspice_ac_error_pct": 100 * max(point.ngspice_errors[name] for point in counted)
                    for name in CLASSES})
     result.update({f"{name}_floor_pct": value for name, value in floor_pct(y_floor).items()})

@@ -45,7 +45,7 @@ SETTINGS = {
     "abstol": 1e-15,
 }
 
-# frozen Ic match, as a share
+# frozen Ic match
 FROZEN_MATCH = 1e-9
 
 

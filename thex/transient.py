@@ -16,9 +16,9 @@ from . import kit, run, session, spice
 
 DEVICE = "npn13g2_1"
 
-# each |Y| of the transient against the reference's, as a share
+# transient against reference
 LIMIT = 1e-3
-# the frozen device's transient against its own AC
+# frozen device against its AC
 OWN_LIMIT = 2e-4
 
 # 1 mV already reads |Y11| 0.1% high at hbt_bcs, -40 C, 0.6 V, 4.22 mA
