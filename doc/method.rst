@@ -1106,26 +1106,26 @@ that extracts loads them from there (about 1 s with numba's own import), and the
 inherit them from the process that forked them.
 
 CI prints the start and end of each stage. On two cores (``taskset -c 0,1``, a clean clone, an
-empty HOME, Debian's Python 3.11.2) three runs of the frozen device's release took, in seconds, at
+empty HOME, Debian's Python 3.11.2) four runs of the frozen device's release took, in seconds, at
 commits 564fb10 (seven VBIC files a point, hybrid-pi always simulated), a4a7002 and 6cb8b29 (two
-files a point, hybrid-pi decks stored, store keys kept for the process):
+files a point, hybrid-pi decks stored, store keys kept for the process) and 68ed8b8 (the same code):
 
-==========================================  =======  =======  =======  ======
-stage                                       564fb10  a4a7002  6cb8b29  target
-==========================================  =======  =======  =======  ======
-install (virtual environment, numba build)  84       82       101
-tests                                       120      116      138      240
-nine models                                 156      160      173      180
-transient check of the reference            4        4        4
-typical corner's reports                    13       16       14
-findings, with the optimiser at hbt_typ 27  138      166      161
-sign-off without faults (spec)              195      196      188      180
-sign-off faults (5)                         506      446      498      360
-whole CI                                    1220     1199     1280     3000
-==========================================  =======  =======  =======  ======
+==========================================  =======  =======  =======  =======  ======
+stage                                       564fb10  a4a7002  6cb8b29  68ed8b8  target
+==========================================  =======  =======  =======  =======  ======
+install (virtual environment, numba build)  84       82       101      104
+tests                                       120      116      138      145      240
+nine models                                 156      160      173      178      180
+transient check of the reference            4        4        4        3
+typical corner's reports                    13       16       14       15
+findings, with the optimiser at hbt_typ 27  138      166      161      133
+sign-off without faults (spec)              195      196      188      177      180
+sign-off faults (5)                         506      446      498      394      360
+whole CI                                    1220     1199     1280     1152     3000
+==========================================  =======  =======  =======  =======  ======
 
-The host's speed moved by about 10% between the runs (the tests stage, which none of the changes
-touched, took 116 s to 138 s). At commit c46e071, before the frozen device, the same stages took
+The host's speed moved by about 20% between the runs (the tests stage, which none of the changes
+touched, took 116 s to 145 s). At commit c46e071, before the frozen device, the same stages took
 60, 54, 75, 8, 93, 47, 190 and 529 s.
 
 The hybrid-pi sign-off grew with the held-out points (from 547 to 736 per model to 1161 to 1686,
@@ -1135,6 +1135,6 @@ at a time on two cores, each about 30 s on one core with nothing stored, and run
 time, so five faults take three rounds. A fault's build (``make model`` of one corner) took 64 s
 to 82 s beside another, and its spec run, which reads every VBIC deck and all but its own model's
 hybrid-pi decks from the store, 45 s to 100 s. With the VBIC deck writing two files a point in place
-of seven, the hybrid-pi store and the kept key digests, the fault stage took 446 s and 498 s against
-506 s before them. It stands over its target of 6 minutes, and the spec stage over its 3, both in
-signoff/pending (``thex:budget:``).
+of seven, the hybrid-pi store and the kept key digests, the fault stage took 394 s to 498 s against
+506 s before them. It stands over its target of 6 minutes, and the spec stage met its 3 minutes in
+one run of four; both stand in signoff/pending (``thex:budget:``).
