@@ -274,7 +274,9 @@ Probe at the third review
        (hbt_bcs, 125 C, 1.6 V to 1.7 V, 10 uA to 17.8 uA) has a carried corner, and it misses Y11
        by 5.65% at the same point with that corner as extracted.
      - tests/test_split_cases.py plays the two points from the committed readings of their flipped
-       corners, 0.42% and 0.60% with the split carried against Y22 5.68% and 6.58% as extracted.
+       corners, 0.42% and 0.60% with the split carried against Y22 5.68% and 6.58% as extracted;
+       since the frozen device (case 25), 0.39% and 0.58% against 1.5% and 7.3%, the hbt_bcs corner
+       flipping less.
        tests/test_split.py: the rule on a 3 x 3 table with the flipped corner in each of the four
        positions of the last cell, off the grid in both axes, a closure just inside and just past
        2%, and the solve with the split held on a known circuit. tests/test_grid.py and
