@@ -8,7 +8,7 @@ import pytest
 from thex import extraction, extrinsic, session
 
 RISES = (0.0, 25.0, 50.0, 75.0, 100.0, 125.0)
-# every value differs, and no column is a straight line in the rise
+# all values differ
 BY_RISE = {"rb": [23.0, 24.1, 25.5, 26.6, 28.2, 29.0], "rc": [52.0, 53.3, 54.1, 55.6, 56.2, 57.9],
            "re": [28.5, 27.9, 27.1, 26.6, 25.8, 25.5]}
 

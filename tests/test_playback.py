@@ -99,11 +99,11 @@ def test_held_out_point_off_the_cells_fails(point, message):
 
 
 def test_held_out_list_of_another_rule_fails():
-    # a named point where the model names none
+    # a stray named point
     with pytest.raises(playback.PlaybackError, match="0 of its 21 points missing, 1 others"):
         playback.check_holdout(ruled([(0.85, 1.2e-4)]))
 
-    # a list without the two named points of hbt_typ at 125 C
+    # named points missing
     hot = grid.Grid((1.9, 2.0, 2.1, 2.2), (1e-3, 1.77828e-3, 2.37137e-3, 3.16228e-3))
     data = {"section": "hbt_typ", "temp_c": 125.0, "grid": {"vce": list(hot.vce), "ic": list(hot.ic)},
             "holdout_points": [list(point) for point in grid.holdout_points(hot)]}
@@ -129,7 +129,7 @@ def test_vbic_decks_hold_whole_rows_where_they_fit(size):
     ordered = [(point.vce, point.ic) for chunk in chunks for point in chunk]
     assert ordered == sorted(ordered)
     if size >= 3:
-        # no row is cut where it fits in a deck
+        # whole rows
         for chunk in chunks:
             for vce in {point.vce for point in chunk}:
                 assert sum(point.vce == vce for point in chunk) == 3

@@ -400,7 +400,7 @@ def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch
         outputs.append(capsys.readouterr().out.splitlines())
         errors.append([point.errors for point in points])
 
-    # both sides ran fresh twice, and came from the store the third time
+    # third run from the store
     assert decks == ["playback_vbic_0.sp", "playback_hybrid_0.sp"] * 2
     assert outputs[1][0].startswith("VBIC reference, deck 0: simulated, stored under key ")
     assert outputs[2][0].startswith("VBIC reference, deck 0: read from the store, key ")

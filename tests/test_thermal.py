@@ -116,6 +116,20 @@ def test_a_garbled_three_port_fails(change, message):
         thermal.close(change(y3), frequency, 1e-4, 1e-12)
 
 
+@pytest.mark.parametrize("rise, power", [(0.0, 1e-3), (10.0, 0.0), (-1.0, 1e-3)])
+def test_a_reference_needs_a_rise_and_a_power(rise, power):
+    frequency, y3 = three_port(0.4)
+    with pytest.raises(thermal.ThermalError, match="do not give a thermal conductance"):
+        thermal.reference(y3, frequency, rise, power)
+
+
+def test_reference_takes_power_over_rise():
+    frequency, y3 = three_port(0.4, conductance=1e-4, frequency=np.geomspace(1e3, 2e11, 50))
+    closure = thermal.reference(y3, frequency, 10.0, 1e-3)
+    assert closure.conductance == 1e-4 and closure.capacitance == pytest.approx(1e-12, rel=1e-12)
+    assert closure.loop_gain == pytest.approx(0.4, rel=1e-12)
+
+
 def test_capacitance_from_the_holding_source():
     frequency, y3 = three_port(0.4, capacitance=0.7e-12, frequency=np.geomspace(1e3, 2e11, 50))
     assert thermal.capacitance_of(frequency, y3[:, 2, 2]) == pytest.approx(0.7e-12, rel=1e-12)
@@ -142,7 +156,7 @@ def test_right_sign_gives_the_dc_gm(hot, tmp_path):
     gm = (ic[1] - ic[0]) / (2 * step)
     assert hot.reference_y[0, 1, 0].real == pytest.approx(gm, rel=1e-4)
     assert hot.thermal["loop_gain"] == pytest.approx(0.4605, abs=1e-3)
-    # the frozen device's own gm, and ngspice's AC, which closes the loop with the other sign
+    # frozen gm and ngspice's AC
     assert hot.frozen_y[0, 1, 0].real == pytest.approx(25.01e-3, rel=1e-3)
     assert hot.sh_y[0, 1, 0].real == pytest.approx(17.13e-3, rel=1e-3)
 

@@ -83,8 +83,7 @@ def quarter_points(grid):
     return points
 
 
-# Held-out points played by name at one model, each where a cell's error grew towards a corner
-# that the rule's points did not reach.
+# points played by name
 NAMED = {
     ("hbt_typ", 125.0): ((2.075, 2.2e-3), (2.09, 2.0e-3)),
 }

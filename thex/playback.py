@@ -271,7 +271,7 @@ def read_vbic(folder, points, frequencies, log, source=None):
         problem = session.frozen_mismatch(ic, op[0, 7])
         if problem is None:
             try:
-                closure = _closure(frequency, y3, rise, power)
+                closure = thermal.reference(y3, frequency, rise, power)
             except thermal.ThermalError as error:
                 problem = str(error)
         if problem is not None:
@@ -321,13 +321,6 @@ def read_sweeps(source, where):
         for row, current in enumerate(("i(vb)", "i(vc)", "i(vt)")):
             y3[:, row, index] = -column[("frozen", port, current)]
     return data[:, 0], ngspice_y, y3
-
-
-def _closure(frequency, y3, rise, power):
-    if not (rise > 0 and power > 0):
-        raise thermal.ThermalError(f"rise {rise:g} K and power {power:g} W do not give a thermal conductance")
-    capacitance = thermal.capacitance_of(frequency, y3[:, 2, 2])
-    return thermal.close(y3, frequency, power / rise, capacitance)
 
 
 def vbic_outputs(indices, reached, log):

@@ -359,7 +359,10 @@ def read_frozen(folder, index, point, source=None):
     problem = frozen_mismatch(point.ic, point.frozen_op["ic"])
     if problem is None:
         try:
-            reference(point)
+            closure = thermal.reference(point.frozen_y3, point.frozen_frequency, point.rise, point.power)
+            point.reference_y = closure.y
+            point.thermal = {"conductance": closure.conductance, "capacitance": closure.capacitance,
+                             "loop_gain": closure.loop_gain}
         except thermal.ThermalError as error:
             problem = str(error)
     if problem is not None:
@@ -375,23 +378,6 @@ def frozen_mismatch(ic_search, ic_frozen, limit=FROZEN_MATCH):
         return None
     return (f"the frozen device carries Ic = {ic_frozen:.12g} A against the bias search's {ic_search:.12g} A, "
             f"{mismatch:.3g} apart where at most {limit:g} is allowed; its rise is not the self-heated device's")
-
-
-def reference(point):
-    """The self-heated reference: the frozen Y with the thermal loop closed with the right sign.
-
-    The thermal node's conductance is the device's power over its rise at the bias search's
-    operating point (rth parallel to Rt), and its capacitance the effective cth of the frozen run.
-    """
-    if not (point.rise > 0 and point.power > 0):
-        raise thermal.ThermalError(f"rise {point.rise:g} K and power {point.power:g} W do not give a thermal "
-                                   f"conductance")
-    conductance = point.power / point.rise
-    capacitance = thermal.capacitance_of(point.frozen_frequency, point.frozen_y3[:, 2, 2])
-    closure = thermal.close(point.frozen_y3, point.frozen_frequency, conductance, capacitance)
-    point.reference_y = closure.y
-    point.thermal = {"conductance": conductance, "capacitance": capacitance, "loop_gain": closure.loop_gain}
-    return closure
 
 
 def check_names(names, expected, where):

@@ -17,6 +17,8 @@ class ThermalError(ValueError):
 class Closure:
     y: np.ndarray
     loop_gain: float
+    conductance: float = None
+    capacitance: float = None
 
 
 def own_admittance(frequency, conductance, capacitance):
@@ -69,3 +71,18 @@ def close(y3, frequency, conductance, capacitance, sign=RIGHT, limit=LOOP_LIMIT)
     row[:, 2] += own
     y = y3[:, :2, :2] - y3[:, :2, 2:3] * row[:, None, :2] / row[:, 2, None, None]
     return Closure(y, loop_gain)
+
+
+def reference(y3, frequency, rise, power):
+    """The self-heated reference at a bias point: the frozen three-port closed with the right sign.
+
+    The thermal node's conductance is the device's power over its rise at the bias search's
+    operating point (rth parallel to Rt), and its capacitance the effective cth of the frozen run.
+    """
+    if not (rise > 0 and power > 0):
+        raise ThermalError(f"rise {rise:g} K and power {power:g} W do not give a thermal conductance")
+    conductance = power / rise
+    capacitance = capacitance_of(frequency, np.asarray(y3)[:, 2, 2])
+    closure = close(y3, frequency, conductance, capacitance)
+    closure.conductance, closure.capacitance = conductance, capacitance
+    return closure

@@ -64,7 +64,7 @@ class Target:
         return f"transient_{run.corner_name(self.section, self.temp_c)}"
 
 
-# one point per temperature; 3 mA is no grid current, and the session takes it all the same
+# one point per temperature
 POINTS = (Target("hbt_bcs", -40.0, 0.6, 4.21697e-3),
           Target("hbt_typ", 27.0, 1.6, 3e-3),
           Target("hbt_bcs", 125.0, 2.2, 4.21697e-3))
