@@ -57,7 +57,17 @@ def test_the_two_named_points_of_hbt_typ_at_125c():
     for vce, ic in named:
         assert 2.0 < vce < 2.1 and 1.77828e-3 < ic < 2.37137e-3
         assert not grid.on_grid_line(grid.FULL_GRID, vce, ic)
-    assert grid.named_points("hbt_typ", 27.0) == grid.named_points("hbt_bcs", 125.0) == []
+    assert grid.named_points("hbt_bcs", 125.0) == []
+
+
+@pytest.mark.parametrize("section, temp_c", [("hbt_typ", 27.0), ("hbt_wcs", -40.0), ("hbt_wcs", 27.0)])
+def test_the_point_near_the_0p4v_edge(section, temp_c):
+    # 1 mV above the planned region's edge, in the interval 1 mA to 1.78 mA and off every refined line
+    (vce, ic), = grid.named_points(section, temp_c)
+    assert (vce, ic) == (0.401, 1.603e-3)
+    assert grid.PLANNED_REGION["vce"][0] < vce < 0.45 and 1e-3 < ic < 1.77828e-3
+    every = grid.refined(grid.FULL_GRID, grid.REFINE_VCE, grid.REFINE_IC)
+    assert not grid.on_grid_line(every, vce, ic)
 
 
 def test_a_point_is_listed_once():

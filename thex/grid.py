@@ -83,9 +83,14 @@ def quarter_points(grid):
     return points
 
 
-# points played by name
+# points played by name: a cell's error that grows towards one corner (hbt_typ 125 C), and the
+# 0.4 V edge in quasi-saturation, which no quarter point comes near (hbt_typ 27 C, hbt_wcs -40 C and 27 C)
+EDGE = (0.401, 1.603e-3)
 NAMED = {
     ("hbt_typ", 125.0): ((2.075, 2.2e-3), (2.09, 2.0e-3)),
+    ("hbt_typ", 27.0): (EDGE,),
+    ("hbt_wcs", -40.0): (EDGE,),
+    ("hbt_wcs", 27.0): (EDGE,),
 }
 
 
