@@ -1,5 +1,5 @@
 """The avalanche elements and the edges of the forward region on the kit's device (design review
-cases 7, 12 and 16, run at hbt_typ, 27 C)."""
+cases 7, 12 and 16, and the refinement along the 0.4 V edge, run at hbt_typ, 27 C)."""
 
 import math
 
@@ -7,7 +7,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from thex import extraction, grid, kit, model, playback, session, split
+from thex import extraction, grid, kit, model, playback, refine, session, split
 
 pytestmark = pytest.mark.spice
 
@@ -57,7 +57,7 @@ def left_out(key):
 
 @pytest.mark.parametrize("vce, ic", [
     (0.45, 1.33352e-3),
-    pytest.param(0.45, 2.05353e-3, marks=left_out("thex:left_out:hbt_typ_27c:v0p4-0p5_i1p78e+03u-2p37e+03u")),
+    pytest.param(0.45, 2.05353e-3, marks=left_out("thex:left_out:hbt_typ_27c:v0p4-0p45_i1p78e+03u-2p37e+03u")),
     (0.525, 1.33352e-3),
     (0.525, 2.05353e-3),
 ])
@@ -107,3 +107,36 @@ def test_gav_from_y11_and_the_check_from_y21(typical_extrinsic, tmp_path):
     from_y21 = row["gm_y21"] - row["gmo"]
     assert np.sign(from_y21) != np.sign(row["gav"])
     assert row["re_y11"] > 0 > 1 / row["rbe"] - from_y21
+
+
+EDGE = (0.401, 1.603e-3)
+
+
+def test_the_0p4v_edge_is_refined_in_a_second_pass(typical_extrinsic, tmp_path):
+    """Along 0.4 V the bend from 1 mA to 1.78 mA shows only once 2.37 mA is on the grid. One pass
+    left the 1.33 mA column out and (0.401 V, 1.603 mA) missed Y22; the second pass adds it."""
+    measured, _ = typical_extrinsic
+    base = grid.Grid(vce=(0.4, 0.5, 0.6, 2.1, 2.2), ic=(5.62341e-4, 1e-3, 1.77828e-3, 3.16228e-3, 4.21697e-3))
+    points = session.run_session(DEVICE, "hbt_typ", 27.0, base.vce, base.ic, tmp_path / "session")
+
+    def add(coarse, wider, step):
+        columns = tuple(ic for ic in wider.ic if ic not in coarse.ic)
+        added = session.run_session(DEVICE, "hbt_typ", 27.0, wider.vce, columns, tmp_path / f"columns_{step}")
+        points.extend(added)
+        return [extraction.extract_point(point, measured, 27.0).row for point in added]
+
+    rows = [extraction.extract_point(point, measured, 27.0).row for point in points]
+    frequencies = grid.holdout_frequencies(points[0].sh_frequency)
+    final, record = refine.passes(rows, base, frequencies, add,
+                                  candidates={"vce": (), "ic": (1.33352e-3, 2.37137e-3)})
+    decided = {(entry["step"], entry["value"]): entry for entry in record}
+    assert not decided[(1, 1.33352e-3)]["refined"] and decided[(1, 2.37137e-3)]["refined"]
+    assert decided[(2, 1.33352e-3)]["refined"] and decided[(2, 1.33352e-3)]["at"] == 0.4
+    assert final.ic == (5.62341e-4, 1e-3, 1.33352e-3, 1.77828e-3, 2.37137e-3, 3.16228e-3, 4.21697e-3)
+
+    by_bias = {(point.vce, point.ic_target): point for point in points}
+    table = pd.DataFrame([extraction.extract_point(by_bias[key], measured, 27.0).row for key in sorted(by_bias)])
+    table, _ = split.carry(table, lambda vce, ic: extraction.extract_point(by_bias[(vce, ic)], measured, 27.0))
+    one_pass = table[table["ic_target"] != 1.33352e-3]
+    assert play(table, points, tmp_path / "two_passes", [EDGE])[EDGE] <= 0.05
+    assert play(one_pass, points, tmp_path / "one_pass", [EDGE])[EDGE] > 0.05

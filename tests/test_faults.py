@@ -12,7 +12,7 @@ from thex import extraction, extrinsic, faults, grid, model, session
 HERE = Path(__file__).parent
 ROOT = HERE.parent
 FAULTS = sorted((HERE / "faults").glob("*.patch"))
-NAMED_POINT = (0.95, 1.33352e-3)
+NAMED_POINT = (0.95, 1.53993e-3)
 
 
 def corner_table(tmp_path, vces, ics):
@@ -30,7 +30,7 @@ def change_at(table, vce, ic):
 
 @pytest.mark.spice
 def test_named_point_is_a_target(tmp_path):
-    table = corner_table(tmp_path, (0.9, 1.0), (1e-3, 1.77828e-3))
+    table = corner_table(tmp_path, (0.9, 1.0), (1.33352e-3, 1.77828e-3))
     assert change_at(table, *NAMED_POINT) >= 0.10
 
 

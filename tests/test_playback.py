@@ -70,7 +70,8 @@ def test_held_out_frequency_among_extraction_frequencies_fails():
         playback.check_disjoint(data)
 
 
-RULED = {"section": "hbt_typ", "temp_c": 27.0, "grid": {"vce": [0.8, 0.9, 1.0], "ic": [1e-4, 1.77828e-4, 3.16228e-4]}}
+# a corner without named points
+RULED = {"section": "hbt_bcs", "temp_c": 27.0, "grid": {"vce": [0.8, 0.9, 1.0], "ic": [1e-4, 1.77828e-4, 3.16228e-4]}}
 
 
 def ruled(named=(), **changes):

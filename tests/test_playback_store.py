@@ -384,7 +384,8 @@ def test_version_line_of_ngspice():
 def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch):
     table = grid_table(vce=(1.0, 1.4), ic=(1e-4, 1e-3))
     rule = grid.holdout_points(grid.Grid(vce=(1.0, 1.4), ic=(1e-4, 1e-3)))
-    metadata = {"section": "hbt_typ", "temp_c": 27.0,
+    # a corner without named points, which would lie outside this grid
+    metadata = {"section": "hbt_bcs", "temp_c": 27.0,
                 "holdout_points": [list(point) for point in rule], "extraction_bias": [[1.0, 1e-4]],
                 "holdout_frequencies": list(FREQUENCIES), "extraction_frequencies": [1e9], "left_out": [],
                 "grid": {"vce": [1.0, 1.4], "ic": [1e-4, 1e-3]},
@@ -395,7 +396,7 @@ def test_stored_playback_figures_match_a_fresh_run(tmp_path, capsys, monkeypatch
     root = tmp_path / "build"
     outputs, errors = [], []
     for label, store_root in (("fresh", None), ("first", root), ("stored", root)):
-        points = playback.playback("npn13g2_1", playback.local_corner("hbt_typ", 27.0, tmp_path / label), table,
+        points = playback.playback("npn13g2_1", playback.local_corner("hbt_bcs", 27.0, tmp_path / label), table,
                                    metadata, store_root=store_root)
         outputs.append(capsys.readouterr().out.splitlines())
         errors.append([point.errors for point in points])

@@ -109,3 +109,47 @@ def test_decide_without_three_complete_points():
     table = table_on(bias_grid.vce, bias_grid.ic)
     vces, ics, record = refine.decide(table, bias_grid, FREQUENCY, candidates={"vce": (0.45,), "ic": ()})
     assert vces == [] and "no three complete grid points" in record[0]["reason"]
+
+
+# passes
+
+BEND_GRID = grid.Grid(vce=(0.4, 0.5, 0.6), ic=(5.62341e-4, 1e-3, 1.77828e-3, 3.16228e-3, 5.62341e-3))
+BEND_CANDIDATES = {"vce": (), "ic": (1.33352e-3, 2.37137e-3)}
+
+
+def bent(vce, ic, strength=1.0):
+    """Cbe that steps up around 2 mA along the 0.4 V row, and is flat elsewhere."""
+    step = strength * (1 + math.tanh(math.log(ic / 2e-3) / 0.2)) / 2 if vce < 0.45 else 0.0
+    return dict(ELEMENTS, vce=vce, ic_target=ic, reachable=True, saturated=False, cbe=ELEMENTS["cbe"] * (1 + step))
+
+
+def run_passes(strength):
+    calls = []
+
+    def add(coarse, wider, step):
+        new = [point for point in wider.points() if point not in coarse.points()]
+        calls.append((step, sorted({ic for _, ic in new}), len(new)))
+        return [bent(vce, ic, strength) for vce, ic in new]
+
+    rows = [bent(vce, ic, strength) for vce, ic in BEND_GRID.points()]
+    final, record = refine.passes(rows, BEND_GRID, FREQUENCY, add, candidates=BEND_CANDIDATES)
+    return final, record, calls
+
+
+def test_a_later_pass_adds_the_column_that_the_first_missed():
+    final, record, calls = run_passes(1.0)
+    first = {entry["value"]: entry for entry in record if entry["step"] == 1}
+    # through 1 mA, 1.78 mA and 3.16 mA the step hardly shows; with 2.37 mA in, it does
+    assert first[1.33352e-3]["predicted_error"] < 0.025 < first[2.37137e-3]["predicted_error"]
+    second = [entry for entry in record if entry["step"] == 2]
+    assert [entry["value"] for entry in second] == [1.33352e-3] and second[0]["refined"]
+    assert second[0]["at"] == 0.4
+    assert calls == [(1, [2.37137e-3], 3), (2, [1.33352e-3], 3)]
+    assert 1.33352e-3 in final.ic and 2.37137e-3 in final.ic
+    assert [entry["step"] for entry in record][-1] == 2
+
+
+def test_passes_end_when_one_adds_nothing():
+    final, record, calls = run_passes(0.0)
+    assert final == BEND_GRID and calls == []
+    assert {entry["step"] for entry in record} == {1} and not any(entry["refined"] for entry in record)

@@ -55,7 +55,7 @@ def test_solved_elements_match_the_finite_difference_solve(tmp_path):
     final = grid.Grid(vce=tuple(sorted({row["vce"] for row in reference})),
                       ic=tuple(sorted({row["ic_target"] for row in reference})))
     measured, points, _ = run.simulate("npn13g2_1", "hbt_typ", 27.0, grid.FULL_GRID, build=tmp_path)
-    added, _ = run.simulate_refined("npn13g2_1", "hbt_typ", 27.0, grid.FULL_GRID, final, build=tmp_path)
+    added, _, _ = run.simulate_refined("npn13g2_1", "hbt_typ", 27.0, grid.FULL_GRID, final, build=tmp_path)
     results = run.extract_points(points + added, measured, 27.0, jobs=run.cores())
 
     compared, beyond, changed = differences(reference, [result.row for result in results])

@@ -141,10 +141,10 @@ def command_findings(arguments):
 def bare_ngspice_seconds(device, section, temp_c):
     """Wall time of ngspice alone on the decks that the last extraction wrote."""
     folders = run.session_folders(device, section, temp_c)
+    _, metadata = run.load(device, section, temp_c)
     decks = [(folders["extrinsic"], deck) for deck in ("flyback_re.sp", "flyback_rc.sp", "hotz_rb.sp")]
     decks += [(folders["extrinsic"] / "cold", deck) for deck in ("cold.sp", "cold_tied.sp")]
-    decks += [(folders[kind], "session.sp") for kind in ("session", "rows", "columns")
-              if (folders[kind] / "session.sp").is_file()]
+    decks += [(folder, "session.sp") for folder, _, _ in run.session_runs(device, metadata)]
     # each deck runs in a copy of its folder, so that the extraction's outputs stay as they are
     seconds = 0.0
     for folder, deck in decks:

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+import pandas as pd
 
 from . import accuracy, grid, hybrid, model
 
@@ -103,3 +104,25 @@ def decide(table, bias_grid, frequency, candidates=None, bound=BOUND, share=SHAR
                     added[axis].append(value)
             record.append(entry)
     return added["vce"], added["ic"], record
+
+
+def passes(rows, bias_grid, frequency, add, candidates=None, bound=BOUND, share=SHARE):
+    """Refinement passes, each on the grid and the rows so far, until one adds nothing.
+
+    add(grid, wider, step) runs the points that wider has beyond grid and returns their rows. A
+    column that a pass adds can show a bend that the coarser stencils missed, so the candidates
+    left are decided again. Returns the final grid and every pass's record, each entry with its step.
+    """
+    candidates = dict(candidates or {"vce": grid.REFINE_VCE, "ic": grid.REFINE_IC})
+    rows, final, record = list(rows), bias_grid, []
+    for step in range(1, sum(len(values) for values in candidates.values()) + 2):
+        vces, ics, entries = decide(pd.DataFrame(rows), final, frequency, candidates, bound, share)
+        record += [dict(entry, step=step) for entry in entries]
+        if not vces and not ics:
+            break
+        wider = grid.refined(final, vces, ics)
+        rows += add(final, wider, step)
+        final = wider
+        candidates = {"vce": [value for value in candidates["vce"] if value not in final.vce],
+                      "ic": [value for value in candidates["ic"] if value not in final.ic]}
+    return final, record

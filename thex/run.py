@@ -148,24 +148,49 @@ def simulate(device, section, temp_c, bias_grid, jobs=None, build=BUILD):
             {key[0]: value for key, value in seconds.items()})
 
 
-def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUILD):
-    """Sessions for the points that refinement adds: the new rows across the final currents, and the
-    old rows across the new currents."""
-    folders = session_folders(device, section, temp_c, build)
+def refined_folder(device, section, temp_c, kind, step, build=BUILD):
+    """Run folder of a refinement pass's new rows or new columns."""
+    folder = session_folders(device, section, temp_c, build)[kind]
+    return folder if step == 1 else folder.with_name(f"{folder.name}_{step}")
+
+
+def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUILD, step=1):
+    """Sessions for the points that a refinement pass adds: the new rows across the final currents,
+    and the old rows across the new currents. Returns the points, the seconds and the sessions run,
+    each as its folder's name with its rows and columns."""
     rows = [vce for vce in final.vce if vce not in base.vce]
     columns = [ic for ic in final.ic if ic not in base.ic]
-    work = []
+    sessions = []
     if rows:
-        work.append((("rows",), device, section, temp_c, folders["rows"], tuple(rows), final.ic))
+        sessions.append(("rows", tuple(rows), final.ic))
     if columns:
-        work.append((("columns",), device, section, temp_c, folders["columns"], base.vce, tuple(columns)))
+        sessions.append(("columns", base.vce, tuple(columns)))
     # a folder that an earlier run refined into would pass for this run's
-    for kind in ("rows", "columns"):
-        if not any(item[0][0] == kind for item in work):
-            shutil.rmtree(folders[kind], ignore_errors=True)
+    if step == 1:
+        first = session_folders(device, section, temp_c, build)
+        for kind in ("rows", "columns"):
+            for stale in first[kind].parent.glob(f"{first[kind].name}*"):
+                shutil.rmtree(stale, ignore_errors=True)
+    work = [((kind,), device, section, temp_c, refined_folder(device, section, temp_c, kind, step, build), vces, ics)
+            for kind, vces, ics in sessions]
     results, seconds = run_jobs(work, jobs or cores())
     points = [point for kind in ("rows", "columns") for point in results.get((kind,), [])]
-    return points, {key[0]: value for key, value in seconds.items()}
+    record = [{"folder": refined_folder(device, section, temp_c, kind, step, build).name, "vce": list(vces),
+               "ic": list(ics)} for kind, vces, ics in sessions]
+    return points, {f"{key[0]}_{step}" if step > 1 else key[0]: value for key, value in seconds.items()}, record
+
+
+def session_runs(device, metadata, build=BUILD):
+    """Folder, rows and columns of every session of a corner's last extraction."""
+    section, temp_c = metadata["section"], metadata["temp_c"]
+    folders = session_folders(device, section, temp_c, build)
+    if "sessions" not in metadata.get("refinement", {}):
+        raise FileNotFoundError(f"the model of {section} at {temp_c:g} C does not list its sessions; extract it again")
+    base = metadata["base_grid"]
+    runs = [(folders["session"], base["vce"], base["ic"])]
+    runs += [(folders["session"].parent / entry["folder"], entry["vce"], entry["ic"])
+             for entry in metadata["refinement"]["sessions"]]
+    return runs
 
 
 _SHARED = {}
@@ -238,13 +263,19 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     # refinement where the elements curve, read at the grid points
     self_heated = sorted({float(f) for point in points if point.reachable for f in point.sh_frequency})
     band = grid.holdout_frequencies(self_heated)
-    table = pd.DataFrame([result.row for result in results])
-    vces, ics, refinement = refine.decide(table, bias_grid, band)
-    final = grid.refined(bias_grid, vces, ics)
-    added, refined_seconds = simulate_refined(device, section, temp_c, bias_grid, final, jobs, build)
-    seconds.update(refined_seconds)
-    points += added
-    results += extract_points(added, measured, temp_c, jobs)
+    sessions = []
+
+    def add(coarse, wider, step):
+        added, refined_seconds, ran = simulate_refined(device, section, temp_c, coarse, wider, jobs, build, step)
+        extracted = extract_points(added, measured, temp_c, jobs)
+        seconds.update(refined_seconds)
+        sessions.extend(ran)
+        points.extend(added)
+        results.extend(extracted)
+        return [result.row for result in extracted]
+
+    final, refinement = refine.passes([result.row for result in results], bias_grid, band, add)
+
     order = sorted(range(len(points)), key=lambda number: (points[number].vce, points[number].ic_target))
     points = [points[number] for number in order]
     results = [results[number] for number in order]
@@ -274,7 +305,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
         "temp_c": temp_c,
         "grid": {"vce": list(final.vce), "ic": list(final.ic)},
         "base_grid": {"vce": list(bias_grid.vce), "ic": list(bias_grid.ic)},
-        "refinement": {"bound": refine.BOUND, "share": refine.SHARE, "candidates": refinement},
+        "refinement": {"bound": refine.BOUND, "share": refine.SHARE, "candidates": refinement, "sessions": sessions},
         "saturation": {"rule": f"0 < Ic/Ib < {grid.SATURATION_GAIN:g}", "points": saturation},
         "unreachable": [[point.vce, point.ic_target, point.ic, point.steps, point.reason or "bias search"]
                         for point in points if not point.reachable],

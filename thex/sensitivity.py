@@ -35,17 +35,15 @@ def session_points(device, metadata, build=run.BUILD):
     if "base_grid" not in metadata or "cold" not in metadata:
         raise StudyError(f"the model of {section} at {temp_c:g} C is older than its run folders; extract it again")
     folders = run.session_folders(device, section, temp_c, build)
-    base, final = metadata["base_grid"], metadata["grid"]
-    rows = [vce for vce in final["vce"] if vce not in base["vce"]]
-    columns = [ic for ic in final["ic"] if ic not in base["ic"]]
-    sessions = [("session", base["vce"], base["ic"]), ("rows", rows, final["ic"]), ("columns", base["vce"], columns)]
+    try:
+        sessions = run.session_runs(device, metadata, build)
+    except FileNotFoundError as error:
+        raise StudyError(str(error)) from error
     points = []
-    for kind, vces, ics in sessions:
-        if not vces or not ics:
-            continue
-        if not (folders[kind] / "parts.json").is_file():
-            raise StudyError(f"no session in {folders[kind]}; run 'thex extract' for {section} at {temp_c:g} C")
-        points += session.read_session(folders[kind], vces, ics)
+    for folder, vces, ics in sessions:
+        if not (folder / "parts.json").is_file():
+            raise StudyError(f"no session in {folder}; run 'thex extract' for {section} at {temp_c:g} C")
+        points += session.read_session(folder, vces, ics)
     extrinsics = metadata["extrinsic"]
     if "by_rise" not in extrinsics:
         raise StudyError(f"the model of {section} at {temp_c:g} C has no resistances by junction rise; extract it again")

@@ -92,7 +92,7 @@ def readings(build):
     _, metadata, _ = run.extract(DEVICE, SECTION, TEMP, build=build / "extract")
     final = grid.Grid(vce=tuple(sorted(metadata["grid"]["vce"])), ic=tuple(sorted(metadata["grid"]["ic"])))
     measured, points, _ = run.simulate(DEVICE, SECTION, TEMP, grid.FULL_GRID, build=build / "readings")
-    added, _ = run.simulate_refined(DEVICE, SECTION, TEMP, grid.FULL_GRID, final, build=build / "readings")
+    added, _, _ = run.simulate_refined(DEVICE, SECTION, TEMP, grid.FULL_GRID, final, build=build / "readings")
     points = sorted(points + added, key=lambda point: (point.vce, point.ic_target))
     return {"device": DEVICE, "section": SECTION, "temp_c": TEMP, "top": max(grid.FULL_GRID.vce),
             "columns": ("vce", "ic_target") + ELEMENTS, "rc": measured.rc, "cbep": measured.cold.cbep,

@@ -12,8 +12,8 @@ Every finding of the rules of the method (section Findings) on the model as `the
 | negative element | rbe | 104 | rbe -3.733 kohm where Ib is -8414 nA | 2.2 V, 1778 uA | Vce 1.45 to 2.2 V, Ic 1 to 13.34 uA<br>Vce 1.55 to 2.2 V, Ic 13.34 to 237.1 uA<br>Vce 1.65 to 2.2 V, Ic 237.1 to 749.9 uA<br>Vce 1.75 to 2.2 V, Ic 749.9 to 1155 uA<br>Vce 1.85 to 2.2 V, Ic 1155 to 2054 uA<br>Vce 1.95 to 2.2 V, Ic 2054 to 2738 uA<br>and 1 more |
 | non-monotonic element | cce | 229 | cce falls 1.37e+04% from 0.001056 fF at 177.8 uA to -0.1436 fF at 316.2 uA, combined uncertainty 1.613e-05 fF | 0.9 V, 316.2 uA | Vce 0.4 to 0.475 V, Ic 1 to 421.7 uA<br>Vce 0.4 to 0.75 V, Ic 1155 to 2054 uA<br>Vce 0.475 to 0.675 V, Ic 1 to 237.1 uA<br>Vce 0.525 to 0.625 V, Ic 2054 to 3652 uA<br>Vce 0.625 to 0.75 V, Ic 2738 to 4217 uA<br>Vce 0.675 to 0.95 V, Ic 1 to 133.4 uA<br>and 27 more |
 | non-monotonic element | go | 2 | go falls 693% from 0.2136 uS at 1 uA to -1.267 uS at 1.778 uA, combined uncertainty 0.00111 uS | 2.2 V, 1.778 uA | Vce 1.95 to 2.05 V, Ic 1.334 to 4.217 uA<br>Vce 2.15 to 2.2 V, Ic 1 to 2.371 uA |
-| inverted corner order | cbc | 14 | cbc at 27 C, 1.4 V, 562.3 uA: hbt_bcs 3.6634e-16, hbt_typ 9.4993e-16, hbt_wcs 8.941e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.4 V, 562.3 uA | Vce 0.575 to 0.625 V, Ic 237.1 to 421.7 uA<br>Vce 0.675 to 0.75 V, Ic 237.1 to 421.7 uA<br>Vce 0.75 to 0.95 V, Ic 7.499 to 13.34 uA<br>Vce 0.85 to 1.25 V, Ic 237.1 to 421.7 uA<br>Vce 1.05 to 1.15 V, Ic 23.71 to 42.17 uA<br>Vce 1.25 to 1.45 V, Ic 421.7 to 749.9 uA<br>and 3 more |
-| inverted corner order | cc | 30 | cc at 27 C, 1.2 V, 316.2 uA: hbt_bcs 4.9685e-16, hbt_typ 1.2246e-16, hbt_wcs 4.3659e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.2 V, 316.2 uA | Vce 0.4 to 0.425 V, Ic 237.1 to 421.7 uA<br>Vce 0.475 to 0.525 V, Ic 237.1 to 421.7 uA<br>Vce 0.475 to 0.525 V, Ic 1540 to 2054 uA<br>Vce 0.575 to 0.625 V, Ic 1540 to 2054 uA<br>Vce 0.675 to 0.75 V, Ic 1540 to 2054 uA<br>Vce 0.85 to 1.55 V, Ic 237.1 to 421.7 uA<br>and 13 more |
+| inverted corner order | cbc | 18 | cbc at 27 C, 0.4 V, 1334 uA: hbt_bcs 1.4853e-15, hbt_typ 3.8913e-16, hbt_wcs 9.3861e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 0.4 V, 1334 uA | Vce 0.4 to 0.425 V, Ic 749.9 to 1540 uA<br>Vce 0.575 to 0.625 V, Ic 237.1 to 421.7 uA<br>Vce 0.675 to 0.75 V, Ic 237.1 to 421.7 uA<br>Vce 0.75 to 0.95 V, Ic 7.499 to 13.34 uA<br>Vce 0.85 to 1.25 V, Ic 237.1 to 421.7 uA<br>Vce 1.05 to 1.15 V, Ic 23.71 to 42.17 uA<br>and 5 more |
+| inverted corner order | cc | 36 | cc at 27 C, 0.4 V, 1334 uA: hbt_bcs 4.5886e-17, hbt_typ 1.4318e-15, hbt_wcs 1.1929e-15; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 0.4 V, 1334 uA | Vce 0.4 to 0.525 V, Ic 237.1 to 421.7 uA<br>Vce 0.4 to 0.425 V, Ic 749.9 to 1540 uA<br>Vce 0.425 to 0.625 V, Ic 1540 to 2054 uA<br>Vce 0.675 to 0.75 V, Ic 1540 to 2054 uA<br>Vce 0.85 to 1.55 V, Ic 237.1 to 421.7 uA<br>Vce 1.05 to 1.15 V, Ic 23.71 to 42.17 uA<br>and 12 more |
 | approximation limit | (1) | 137 | (1) off by 5.82% from 10.02 GHz; 5.82% at 10.02 GHz | 0.4 V, 177.8 uA | Vce 0.4 to 0.475 V, Ic 133.4 to 421.7 uA from 10.02 GHz<br>Vce 0.4 to 0.475 V, Ic 749.9 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.625 V, Ic 133.4 to 237.1 uA from 10.02 GHz<br>Vce 0.475 to 0.575 V, Ic 1155 to 4217 uA from 10.02 GHz<br>Vce 0.525 to 0.575 V, Ic 749.9 to 1155 uA from 10.02 GHz<br>Vce 0.575 to 0.625 V, Ic 1540 to 4217 uA from 10.02 GHz<br>and 14 more |
 | approximation limit | (2) | 148 | (2) off by 12.1% from 10.02 GHz; 12.1% at 10.02 GHz | 0.4 V, 2371 uA | Vce 0.4 to 1.15 V, Ic 1 to 42.17 uA from 33.57 GHz<br>Vce 0.4 to 0.425 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.425 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.675 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.15 to 1.55 V, Ic 1 to 23.71 uA from 39.9 GHz<br>Vce 1.25 to 2.2 V, Ic 23.71 to 42.17 uA from 188.8 GHz<br>and 4 more |
 | approximation limit | (3) | 361 | (3) off by 1.23e+03% from 10.02 GHz; 1.23e+03% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 0.425 V, Ic 1 to 3652 uA from 10.02 GHz<br>Vce 0.425 to 1.35 V, Ic 1 to 1540 uA from 10.02 GHz<br>Vce 0.425 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 1.65 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 0.525 to 1.45 V, Ic 2054 to 2738 uA from 133.7 GHz<br>Vce 0.625 to 1.55 V, Ic 2738 to 3652 uA from 119.1 GHz<br>and 14 more |

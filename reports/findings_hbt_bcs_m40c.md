@@ -12,8 +12,8 @@ Every finding of the rules of the method (section Findings) on the model as `the
 | negative element | rbe | 107 | rbe -4.233 kohm where Ib is -5992 nA | 2.2 V, 1778 uA | Vce 1.45 to 2.2 V, Ic 1 to 13.34 uA<br>Vce 1.55 to 2.2 V, Ic 13.34 to 421.7 uA<br>Vce 1.65 to 2.2 V, Ic 421.7 to 749.9 uA<br>Vce 1.75 to 2.2 V, Ic 749.9 to 1540 uA<br>Vce 1.85 to 2.2 V, Ic 1540 to 2054 uA<br>Vce 1.95 to 2.2 V, Ic 2054 to 2738 uA<br>and 1 more |
 | non-monotonic element | cbe | 1 | cbe falls 99.7% from 762.9 fF at 1 uA to 2.185 fF at 1.778 uA, combined uncertainty 0.3423 fF | 1.8 V, 1.778 uA | Vce 1.75 to 1.85 V, Ic 1 to 2.371 uA |
 | non-monotonic element | cce | 227 | cce falls 5.7e+03% from 2.662e-05 fF at 1.778 uA to -0.001491 fF at 3.162 uA, combined uncertainty 3.14e-07 fF | 2 V, 3.162 uA | Vce 0.4 to 0.425 V, Ic 1 to 2054 uA<br>Vce 0.425 to 0.675 V, Ic 1 to 1155 uA<br>Vce 0.425 to 0.475 V, Ic 1540 to 2738 uA<br>Vce 0.475 to 0.675 V, Ic 1155 to 1540 uA<br>Vce 0.475 to 0.575 V, Ic 2054 to 3652 uA<br>Vce 0.525 to 1.35 V, Ic 1540 to 2054 uA<br>and 30 more |
-| inverted corner order | cbc | 7 | cbc at -40 C, 1.7 V, 316.2 uA: hbt_bcs 5.9127e-16, hbt_typ 1.0515e-15, hbt_wcs 8.1291e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.7 V, 316.2 uA | Vce 0.475 to 0.525 V, Ic 421.7 to 749.9 uA<br>Vce 0.475 to 0.525 V, Ic 2054 to 2738 uA<br>Vce 0.575 to 0.625 V, Ic 421.7 to 749.9 uA<br>Vce 0.95 to 1.05 V, Ic 7.499 to 13.34 uA<br>Vce 1.55 to 1.65 V, Ic 133.4 to 421.7 uA<br>Vce 1.65 to 1.75 V, Ic 237.1 to 421.7 uA |
-| inverted corner order | cc | 37 | cc at -40 C, 1.7 V, 316.2 uA: hbt_bcs 3.9196e-16, hbt_typ 7.9674e-17, hbt_wcs 4.6672e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.7 V, 316.2 uA | Vce 0.4 to 0.425 V, Ic 421.7 to 1155 uA<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA<br>Vce 0.675 to 0.75 V, Ic 237.1 to 1155 uA<br>Vce 0.75 to 1.75 V, Ic 237.1 to 421.7 uA<br>Vce 0.75 to 1.25 V, Ic 749.9 to 1155 uA<br>Vce 0.95 to 1.05 V, Ic 74.99 to 133.4 uA<br>and 12 more |
+| inverted corner order | cbc | 8 | cbc at -40 C, 1.6 V, 1334 uA: hbt_bcs 6.3685e-16, hbt_typ 2.2763e-16, hbt_wcs 7.9076e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.6 V, 1334 uA | Vce 0.475 to 0.525 V, Ic 421.7 to 749.9 uA<br>Vce 0.475 to 0.525 V, Ic 2054 to 2738 uA<br>Vce 0.575 to 0.625 V, Ic 421.7 to 749.9 uA<br>Vce 0.95 to 1.05 V, Ic 7.499 to 13.34 uA<br>Vce 1.55 to 1.65 V, Ic 133.4 to 421.7 uA<br>Vce 1.55 to 1.65 V, Ic 1155 to 1540 uA<br>and 1 more |
+| inverted corner order | cc | 42 | cc at -40 C, 1.7 V, 316.2 uA: hbt_bcs 3.9196e-16, hbt_typ 7.9674e-17, hbt_wcs 4.6672e-16; the card orders hbt_bcs < hbt_typ < hbt_wcs; hbt_bcs deviates | 1.7 V, 316.2 uA | Vce 0.4 to 0.425 V, Ic 421.7 to 1155 uA<br>Vce 0.4 to 0.425 V, Ic 1540 to 2054 uA<br>Vce 0.475 to 0.525 V, Ic 1155 to 1540 uA<br>Vce 0.575 to 0.625 V, Ic 1155 to 1540 uA<br>Vce 0.675 to 0.75 V, Ic 237.1 to 1155 uA<br>Vce 0.75 to 1.75 V, Ic 237.1 to 421.7 uA<br>and 15 more |
 | approximation limit | (1) | 161 | (1) off by 7.34% from 10.02 GHz; 7.34% at 10.02 GHz | 0.4 V, 562.3 uA | Vce 0.4 to 1.05 V, Ic 421.7 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.85 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 0.625 to 1.45 V, Ic 237.1 to 421.7 uA from 10.02 GHz<br>Vce 1.05 to 1.25 V, Ic 421.7 to 2738 uA from 10.02 GHz<br>Vce 1.25 to 1.35 V, Ic 749.9 to 2738 uA from 10.02 GHz<br>Vce 1.35 to 2.2 V, Ic 421.7 to 1540 uA from 10.02 GHz<br>and 8 more |
 | approximation limit | (2) | 134 | (2) off by 5.31% from 10.02 GHz; 5.31% at 10.02 GHz | 0.4 V, 2371 uA | Vce 0.4 to 1.65 V, Ic 1 to 23.71 uA from 39.9 GHz<br>Vce 0.4 to 0.425 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.425 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.625 V, Ic 3652 to 4217 uA from 10.02 GHz<br>Vce 1.65 to 2.2 V, Ic 1.334 to 23.71 uA from 56.36 GHz<br>Vce 2.15 to 2.2 V, Ic 1 to 1.334 uA from 10.02 GHz |
 | approximation limit | (3) | 360 | (3) off by 764% from 10.02 GHz; 764% at 10.02 GHz | 0.4 V, 1 uA | Vce 0.4 to 0.625 V, Ic 1 to 749.9 uA from 10.02 GHz<br>Vce 0.4 to 0.425 V, Ic 1155 to 1540 uA from 158.9 GHz<br>Vce 0.4 to 0.425 V, Ic 2054 to 3652 uA from 10.02 GHz<br>Vce 0.425 to 0.95 V, Ic 1540 to 2054 uA from 158.9 GHz<br>Vce 0.425 to 0.525 V, Ic 2738 to 3652 uA from 10.02 GHz<br>Vce 0.475 to 0.75 V, Ic 749.9 to 1155 uA from 158.9 GHz<br>and 14 more |

@@ -27,4 +27,4 @@ The branch is taken off as its measured admittance at each bias point's collecto
 | parallel resistance | 398.7 ohm | Rsub 400 ohm | 0.9968 |
 | parallel capacitance | 21.47 fF | Csub 21.5 fF | 0.9986 |
 
-The series resistance is larger than rbp + rs because the card's rbp also feeds the extrinsic base-collector junction (cjep), whose share rbp cjep/cjcp adds to the branch seen from the collector. The fit's worst error over its band is 0.0587% at this voltage and 0.056% over the 336 bias points of the table, where the junction runs from 1.0047 fF to 1.3512 fF.
+The series resistance is larger than rbp + rs because the card's rbp also feeds the extrinsic base-collector junction (cjep), whose share rbp cjep/cjcp adds to the branch seen from the collector. The fit's worst error over its band is 0.0587% at this voltage and 0.056% over the 373 bias points of the table, where the junction runs from 1.0047 fF to 1.3512 fF.
