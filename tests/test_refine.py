@@ -153,3 +153,22 @@ def test_passes_end_when_one_adds_nothing():
     final, record, calls = run_passes(0.0)
     assert final == BEND_GRID and calls == []
     assert {entry["step"] for entry in record} == {1} and not any(entry["refined"] for entry in record)
+
+
+def test_session_runs_lists_every_pass(tmp_path):
+    metadata = {"section": "hbt_typ", "temp_c": 27.0, "base_grid": {"vce": [0.4, 0.5], "ic": [1e-3, 3.16228e-3]},
+                "refinement": {"sessions": [
+                    {"folder": "npn13g2_1_hbt_typ_27c_refined_columns", "vce": [0.4, 0.5], "ic": [2.37137e-3]},
+                    {"folder": "npn13g2_1_hbt_typ_27c_refined_columns_2", "vce": [0.4, 0.5], "ic": [1.33352e-3]}]}}
+    runs = run.session_runs("npn13g2_1", metadata, tmp_path)
+    assert [(folder.name, ics) for folder, _, ics in runs] == [
+        ("npn13g2_1_hbt_typ_27c_session", [1e-3, 3.16228e-3]),
+        ("npn13g2_1_hbt_typ_27c_refined_columns", [2.37137e-3]),
+        ("npn13g2_1_hbt_typ_27c_refined_columns_2", [1.33352e-3])]
+    assert all(folder.parent == tmp_path / "runs" for folder, _, _ in runs)
+    assert run.refined_folder("npn13g2_1", "hbt_typ", 27.0, "columns", 2, tmp_path) == runs[2][0]
+
+    # a model of the single-pass refinement does not list its sessions
+    del metadata["refinement"]["sessions"]
+    with pytest.raises(FileNotFoundError, match="does not list its sessions"):
+        run.session_runs("npn13g2_1", metadata, tmp_path)

@@ -165,12 +165,6 @@ def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUIL
         sessions.append(("rows", tuple(rows), final.ic))
     if columns:
         sessions.append(("columns", base.vce, tuple(columns)))
-    # a folder that an earlier run refined into would pass for this run's
-    if step == 1:
-        first = session_folders(device, section, temp_c, build)
-        for kind in ("rows", "columns"):
-            for stale in first[kind].parent.glob(f"{first[kind].name}*"):
-                shutil.rmtree(stale, ignore_errors=True)
     work = [((kind,), device, section, temp_c, refined_folder(device, section, temp_c, kind, step, build), vces, ics)
             for kind, vces, ics in sessions]
     results, seconds = run_jobs(work, jobs or cores())
@@ -178,6 +172,14 @@ def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUIL
     record = [{"folder": refined_folder(device, section, temp_c, kind, step, build).name, "vce": list(vces),
                "ic": list(ics)} for kind, vces, ics in sessions]
     return points, {f"{key[0]}_{step}" if step > 1 else key[0]: value for key, value in seconds.items()}, record
+
+
+def clear_refined(device, section, temp_c, build=BUILD):
+    """Remove the refinement folders of an earlier run, which could pass for this run's."""
+    folders = session_folders(device, section, temp_c, build)
+    for kind in ("rows", "columns"):
+        for stale in folders[kind].parent.glob(f"{folders[kind].name}*"):
+            shutil.rmtree(stale, ignore_errors=True)
 
 
 def session_runs(device, metadata, build=BUILD):
@@ -264,6 +266,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     self_heated = sorted({float(f) for point in points if point.reachable for f in point.sh_frequency})
     band = grid.holdout_frequencies(self_heated)
     sessions = []
+    clear_refined(device, section, temp_c, build)
 
     def add(coarse, wider, step):
         added, refined_seconds, ran = simulate_refined(device, section, temp_c, coarse, wider, jobs, build, step)
