@@ -5,7 +5,8 @@ The plan's review found nine failing cases, a second reading of the plan and the
 added three, a reading of the revised plan (parasitics, avalanche elements, full grid and corners)
 added five, a reading of the findings and cell sections added four (row 19 built so far), a probe
 of the nine models at the third review added one, a trial of CI on a second machine added one, and
-checks of the self-heated device against ngspice's own DC and transient runs added eight. Each row
+checks of the self-heated device against ngspice's own DC and transient runs added eight, and a
+playback probe of the 0.4 V edge added one. Each row
 gives the case, its severity
 as the review set it, what the design does about it, and the test or run that covers it. Parts not
 built yet say so; their rows stand in signoff/pending.
@@ -87,10 +88,10 @@ First review
    * - 8
      - A 5% gap between NE and NF moves \|Y21\| by only 4.8%, so the NE-for-NF fault may not be caught.
      - medium
-     - The fault entry names the held-out point (0.95 V, 1.334 mA), inside the model, where the
-       predicted change is 12.3%.
+     - The fault entry names the held-out point (0.95 V, 1.54 mA), inside the model, where the
+       predicted change is 12.9%.
      - tests/test_faults.py (the named point is a target; 1.33 uA is not, at 2.3%); the fault plays
-       the named point back at 11.9%.
+       the named point back at 12.4%.
    * - 9
      - Each statistical instance draws its own area, so benches on separate instances de-embed
        another device.
@@ -417,6 +418,25 @@ models).
      - low
      - A third drive on the holding source in the frozen AC.
      - The closure tests of case 24.
+
+Probe of the 0.4 V edge
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 32
+     - (0.401 V, 1.603 mA) missed Y22 by 5.1% at hbt_typ 27 C: refinement skipped 1.33 mA before
+       its own 2.37 mA column showed the bend.
+     - low
+     - Refinement repeats until a pass adds nothing; the point is played by name.
+     - tests/test_avalanche.py, tests/test_refine.py
 
 Found while building
 --------------------

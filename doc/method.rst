@@ -142,7 +142,7 @@ voltage ``Vce - Ic Rc`` by linear interpolation. A voltage outside the sweep is 
 model, a junction, a series resistance and a parallel R and C are fitted to that admittance over
 1 to 200 GHz at every bias point. At Vcs = 0.1 V the fit gives 1.4376 fF, 35.6 ohm, 398.7 ohm and
 21.47 fF, against the card's 1.4377 fF, 23 ohm (``rbp + rs``), 400 ohm and 21.5 fF, and its worst
-error over the band is 0.056% over the whole table (336 points). The series resistance is not the card's
+error over the band is 0.056% over the whole table (373 points). The series resistance is not the card's
 ``rbp + rs``, because ``rbp`` also feeds the extrinsic base-collector junction ``cjep``, and seen
 from the collector the branch carries ``rbp cjep/cjcp`` (13.3 ohm at 0.1 V) beside it; the test
 compares the fit with that hand value.
@@ -278,9 +278,14 @@ may add, and at each point of the other axis, it takes the elements at the inter
 twice, linearly between the two grid points around it and from a parabola through three grid
 points (each element in the space the model interpolates it in), and computes the playback's
 error between the two over the playback's 38 frequencies. Where that predicted interpolation error
-exceeds half the 5% bound, the row or column is added and run in its own session. On hbt_typ at 27 C
-``make model`` added 0.55 V (predicted 3.0% at 1 mA) and 2.37 mA (4.2% at 2.2 V), which made 340
-points (``refinement`` in the model's metadata lists every candidate with its prediction).
+exceeds half the 5% bound, the row or column is added and run in its own session. The candidates
+left are then decided again on the refined grid, until a pass adds nothing, because a row or column
+that a pass adds can show a bend that the coarser stencils step over. On hbt_typ at 27 C ``make
+model`` added 0.55 V (predicted 3.0% at 1 mA) and 2.37 mA (4.0% at 2.2 V) in the first pass, and
+0.45 V (8.4% at 2.37 mA) and 1.33 mA (28% at 0.4 V) in the second, which made 378 points. Decided
+once on the base grid, the 1.33 mA column read 2.2% (at 0.6 V), and the 0.4 V edge from 1 mA to
+1.78 mA then missed Y22 by 5.1% at (0.401 V, 1.603 mA). ``refinement`` in the model's metadata lists
+every candidate of every pass with its prediction, and the sessions that each pass ran.
 
 Saturation is not the forward region. A point is saturated when its forced gain Ic/Ib is positive
 and below 10, a rule fixed before any run; a reversed base current is not saturation. A cell with a
@@ -515,25 +520,26 @@ element table holds, for each reading, the widened window's edges (``*_wide_f_lo
 first pass's windows, which only start the solve, are widened too (``*_first_move``).
 
 ``make models`` and then ``thex report --out reports`` on hbt_typ at 27 C over the full grid
-(reports/windows_hbt_typ_27c.md, which also maps every element's movement over the grid) gave 42
-unstable elements out of 2352 (336 points with readings):
+(reports/windows_hbt_typ_27c.md, which also maps every element's movement over the grid) gave 49
+unstable elements out of 2611 (373 points with readings):
 
 =======  ========  ================  =====================
 element  unstable  worst movement    at
 =======  ========  ================  =====================
 go       2         +1805%            1.7 V, 1.78 uA
 Cbe      5         +84%              1.7 V, 1.78 uA
-Cbc      4         -13.8%            1.6 V, 2.37 mA
-Cc       5         +20.6%            1.6 V, 2.37 mA
-Rbb      0         +2.2%             1.9 V, 1.78 uA
-Cce      26        -215%             1.6 V, 2.37 mA
+Cbc      6         +39.4%            1.4 V, 1.33 mA
+Cc       7         +20.6%            1.6 V, 2.37 mA
+Rbb      0         +2.4%             1.4 V, 1.33 mA
+Cce      29        -215%             1.6 V, 2.37 mA
 tau_d    0         +0.2%             2.1 V, 3.16 uA
 =======  ========  ================  =====================
 
-Every unstable element lies at 1.5 V or above, 37 of them have a value in the table, and all 42 sit
-on windows that met the flat rule. Most are Cce, whose value is a few hundredths of a fF against
-Cbc + Cc of about 1.2 fF; go and Cbe move at 1.78 uA to 5.62 uA from 1.7 V, and Cbc and Cc by 5% to
-21% at 1.5 V to 1.8 V and 316 uA to 3.16 mA. Below 1.3 V the largest movement of any element is
+Every unstable element lies at 1.4 V or above. 44 of them have a value in the table, all on windows
+that met the flat rule, and the three on windows that did not (go at 1.7 V, 1.78 uA, and Cce at
+1.7 V, 178 uA and at 2.2 V, 100 uA) have none. Most are Cce, whose value is a few hundredths of a fF
+against Cbc + Cc of about 1.2 fF; go and Cbe move at 1.78 uA to 5.62 uA from 1.7 V, and Cbc and Cc by
+5% to 39% at 1.4 V to 1.8 V and 316 uA to 3.16 mA. Below 1.3 V the largest movement of any element is
 1.5% (Cc at 0.6 V, 4.22 mA). The first pass, read on the expressions as printed, moves by at most
 9.1% (tau_d at 2.2 V, 3.16 uA); before the parasitics were taken off its Rbb moved by up to 10.6%.
 
@@ -645,7 +651,7 @@ in a cell with a corner that has no value, or in a left-out region is an error.
 Beside the table, ``thex extract`` writes Touchstone v1 files (S at 50 ohm, GHz, MA) into
 build/models/npn13g2_1/hbt_typ_27c_s2p/: ``vbic_*.s2p``, the self-heated reference at every reached
 grid point over the frozen sweep from 1 GHz to 200 GHz, and ``hpi_*.s2p``, the hybrid-pi of the
-table at the same frequencies, at every grid point whose elements are complete (314 of 340 on
+table at the same frequencies, at every grid point whose elements are complete (350 of 378 on
 the typical run).
 The hybrid-pi's S is computed in closed form. tests/test_views.py compares it with an ngspice run
 of the written subcircuit, and the VBIC file's S21 and S12 with the textbook conversion from Y.
@@ -679,7 +685,9 @@ cell in Vce and in ln Ic. One quarter point per cell, taken in turn, missed a ce
 towards one corner (design review case 26), and the four points also play the cells around a
 carried split on every side (Split of Cbc and Cc). One more point lies in the last interval of the
 Ic axis; the last interval of the Vce axis already holds quarter points. The hbt_typ, 125 C model
-also plays (2.075 V, 2.2 mA) and (2.09 V, 2.0 mA) by name, the two points of case 26. Before it runs,
+also plays (2.075 V, 2.2 mA) and (2.09 V, 2.0 mA) by name, the two points of case 26, and the
+hbt_typ 27 C, hbt_wcs -40 C and hbt_wcs 27 C models play (0.401 V, 1.603 mA), 1 mV inside the 0.4 V
+edge of the planned region, where no quarter point comes nearer than a quarter of a cell. Before it runs,
 the playback checks that no point lies on a grid line or among the points that the extraction read,
 and that the list is exactly the rule's for the model's grid and named points. A model built under
 an earlier rule fails with a request to extract it again.
@@ -690,34 +698,36 @@ serve is played with no model at all (\|Y\| = 0), so a broken extraction fails t
 value.
 
 At hbt_typ, 27 C, ``make models``, a survey of each corner (``python -m thex.playback npn13g2_1
---corner SECTION --temp T --survey --write-left-out``, which left 35 of the grid's 304 cells out of
+--corner SECTION --temp T --survey --write-left-out``, which left 38 of the grid's 340 cells out of
 this model), ``make models`` again and ``signoff run signoff/hybrid_pi.toml`` printed:
 
 =================================  =============  ======================  ====================
 figure                             value          bound                   against ngspice's AC
 =================================  =============  ======================  ====================
-playback.y11_error_pct             2.32           at most 5               2.32
-playback.y12_error_pct             2.55           at most 5               2.55
+playback.y11_error_pct             1.60           at most 5               1.60
+playback.y12_error_pct             2.15           at most 5               2.20
 playback.y21_error_pct             0.52           at most 5               0.52
-playback.y22_error_pct             3.85           at most 5               2.92
-playback.holdout_points            1346           at least 30
+playback.y22_error_pct             3.64           at most 5               2.79
+playback.holdout_points            1512           at least 30
 playback.holdout_frequencies       38             at least 30
 band (GHz)                         4.88 to 41.24
 playback.coverage_pct              88.9           at least 100 (pending)
 =================================  =============  ======================  ====================
 
-The left-out cells are quasi-saturation at 0.4 V to 0.8 V above 1.78 mA (Y22 by up to 21.5% at
-0.475 V, 2.74 mA, and no DC Rbe and gmo where the bias point's intrinsic Vbe lies beyond what the
-Vbc = 0 Gummel sweep reaches), the lowest currents (1 uA to 5.6 uA) from 1.5 V, where the readings
-have no flat window, cells from 1.8 V to 2.2 V where Cce has no flat window, and cells at 5.6 uA to
-17.8 uA from 1.9 V where the base current has reversed and Y11 misses (up to 10.0% at 2.075 V,
-6.5 uA): Re Y11 passes through zero there, and a small error in gbe' is a large share of \|Y11\|.
+The left-out cells are quasi-saturation at 0.4 V to 0.8 V above 1.78 mA (Y22 by up to 14.3% at
+0.425 V, 2.05 mA and Y11 by up to 16.9% at 0.4125 V, 2.21 mA, and no DC Rbe and gmo where the bias
+point's intrinsic Vbe lies beyond what the Vbc = 0 Gummel sweep reaches), the lowest currents (1 uA
+to 5.6 uA) from 1.5 V, where the readings do not close on the Fig. 1 circuit, cells at 1.6 V to 1.8 V
+and 2.1 V to 2.2 V (56 uA to 316 uA) where Cce has no flat window, and cells at 5.6 uA to 10 uA from
+2.0 V where the base current has reversed and Y11 misses (up to 13.1% at 2.175 V, 6.5 uA): Re Y11
+passes through zero there, and a small error in gbe' is a large share of \|Y11\|.
 
 The three planted extraction faults (tests/faults/) are each caught by the playback rows:
-Z12 and Z21 exchanged fails y21_error (100%), Cbe written in pF as fF fails y11_error (67.3%), and
+Z12 and Z21 exchanged fails y21_error (100%), Cbe written in pF as fF fails y11_error (66.9%), and
 NE used for NF fails y21_error (100%, at cells that lose an element under the fault and are then
-played with no model); the named point (0.95 V, 1.334 mA), where the fault is predicted to move
-\|Y21\| by 12.4%, plays back at 11.8%.
+played with no model); the named point (0.95 V, 1.54 mA), the centre of the refined cell 0.9 V to
+1.0 V, 1.33 mA to 1.78 mA, where the fault is predicted to move \|Y21\| by 12.9%, plays back at
+12.4% (the CI run of commit 1915d3a).
 
 The VBIC side of a playback can be read from a stored result instead of being simulated again.
 The key is a sha256 over the rendered VBIC deck and the frozen circuit that its control block
@@ -764,8 +774,9 @@ another. One deck of all 1366 served points of hbt_typ at 27 C, writing a binary
 took 11 s. The hybrid-pi decks go into the same store under their own keys: a deck holds every
 element of its subcircuits, so a changed model gives a new key, and a planted fault that leaves a
 model as it was reads that model's decks back. With the frozen device's three drives and ngspice's
-own AC at every point, the VBIC side of hbt_typ at 27 C (1406 points in seven decks) took about 22 s
-of the playback's 27 s on one core with nothing stored.
+own AC at every point, the playback of hbt_typ at 27 C (1533 VBIC points in seven decks, the held-out
+and the floor points) took 23 s on one core with nothing stored (``thex playback --no-store`` under
+``taskset -c 7`` at commit 1915d3a).
 
 The nine models
 ~~~~~~~~~~~~~~~
@@ -778,30 +789,29 @@ against the self-heated reference):
 ============  ========  =====  =====  =====  =====  ========  ==========================================
 model         coverage  Y11    Y12    Y21    Y22    held out  left out, worst playback of those played
 ============  ========  =====  =====  =====  =====  ========  ==========================================
-hbt_typ -40   95.6      1.32   1.45   0.41   2.82   1611      18, 37% at 0.5-0.55 V, 2.37-3.16 mA
-hbt_typ 27    88.9      2.32   2.55   0.52   3.85   1346      35, 22% at 0.4-0.5 V, 1.78-2.37 mA
-hbt_typ 125   79.6      3.38   3.01   0.98   4.97   1393      62, 11.9% at 1.6-1.7 V, 5.62-10 uA
+hbt_typ -40   95.6      1.32   1.45   0.41   2.82   1681      21, 37% at 0.5-0.55 V, 2.37-3.16 mA
+hbt_typ 27    88.9      1.60   2.15   0.52   3.64   1512      38, 16.9% at 0.4-0.45 V, 1.78-2.37 mA
+hbt_typ 125   79.6      3.38   2.98   0.98   4.09   1468      64, 11.9% at 1.6-1.7 V, 5.62-10 uA
 hbt_bcs -40   96.0      1.25   1.18   0.42   3.64   1686      20, 150% at 0.5-0.55 V, 3.16-4.22 mA
 hbt_bcs 27    90.0      2.54   2.51   0.42   4.90   1616      34, 49.7% at 0.5-0.55 V, 3.16-4.22 mA
 hbt_bcs 125   78.7      1.71   2.93   0.51   3.94   1236      59, 14.2% at 1.7-1.8 V, 5.62-10 uA
-hbt_wcs -40   91.4      3.12   3.37   0.49   4.30   1276      33, 10.2% at 0.8-0.9 V, 3.16-4.22 mA
-hbt_wcs 27    85.1      1.76   1.99   0.90   2.72   1356      52, 18.8% at 2.1-2.2 V, 5.62-10 uA
+hbt_wcs -40   91.2      2.85   3.20   0.49   4.30   1352      36, 10.2% at 0.8-0.9 V, 3.16-4.22 mA
+hbt_wcs 27    85.2      1.76   1.99   0.90   2.72   1506      56, 18.8% at 2.1-2.2 V, 5.62-10 uA
 hbt_wcs 125   75.8      2.87   3.47   1.87   3.50   1161      74, 13.9% at 1.9-2.0 V, 10-17.8 uA
 ============  ========  =====  =====  =====  =====  ========  ==========================================
 
-The same playback against ngspice's self-heated AC gives, in the same order, Y22 of 2.38, 2.92, 4.38,
-2.83, 3.11, 4.04, 3.46, 1.69 and 2.63%, and Y11, Y12 and Y21 within 0.06 points of the gate's. The
+The same playback against ngspice's self-heated AC gives, in the same order, Y22 of 2.38, 2.79, 4.38,
+2.83, 3.11, 4.04, 3.33, 1.69 and 2.63%, and Y11, Y12 and Y21 within 0.06 points of the gate's. The
 models of the release before, which read the dtemp device, played against the self-heated reference
 miss Y22 by 5.57% (hbt_typ, 125 C), 5.14% (hbt_bcs, -40 C), 5.70% (hbt_bcs, 125 C) and 5.22%
 (hbt_wcs, 27 C), where ngspice's AC had passed them at 4.58%, 4.71%, 4.50% and 4.62%.
 
-With all four quarter points in every cell and the frozen device, 62 cells left the models and 96
-came back against the list of the release before. Of those left out now, 45 have no model (a
-corner without a flat window or a closed reading) and 17 miss, mostly quasi-saturation above 1.3 mA
-at 0.4 V to 0.9 V (Y22 or Y12 by 5.3% to 44%) and cells from 1.9 V at 5.6 uA to 17.8 uA where the
-base current has reversed (Y11 by 6.2% to 10.0%). The cell of case 26 (hbt_typ, 125 C, 2.0 V to
-2.1 V, 1.78 mA to 2.37 mA) is served: its named points play at 0.68% and 0.70% in Y22 and 0.85% and
-0.83% in Y12, where the earlier reference read 5.82% and 5.68%. No card-order row stands: the three cells that the corner order had left out of hbt_wcs at -40 C
+models/left_out.csv holds 402 cells. Of them, 346 have no model (a corner without a flat window or a closed
+reading) and 56 miss, in quasi-saturation above 1.3 mA at 0.4 V to 0.9 V (Y22, Y12 or Y11 by 5.3% to
+150%) and in cells from 1.6 V at 3.2 uA to 17.8 uA where the base current has reversed (Y11 by 5.2% to
+14.9%). The cell of case 26 (hbt_typ, 125 C, 2.0 V to 2.1 V, 1.78 mA to 2.37 mA) is served: its
+named points play at 0.68% and 0.70% in Y22 and 0.84% and 0.83% in Y12, where the earlier reference
+read 5.82% and 5.68%. No card-order row stands: the three cells that the corner order had left out of hbt_wcs at -40 C
 and 27 C (2.1 V to 2.2 V, 3.2 uA to 17.8 uA) are now left out by the survey, for Y11 misses of 8.5%
 to 9.6% where the base current has reversed.
 
@@ -833,14 +843,15 @@ out of the model that lies farther from the typical value scaled by the card's f
 hbt_wcs), and thex.pending checks that each such row still inverts. Extracted from the frozen
 device, those cells miss Y11 by 8.5% to 9.6% and the survey leaves them out, so no card-order row
 stands now. The inversions of the intrinsic elements are findings about the kit and gate nothing:
-243 at served points, Cc (180), Cbc (62) and Rbb (1), mostly the split of Cbc + Cc at low Vce.
+267 at served points, Cc (196), Cbc (70) and Rbb (1), almost all the split of Cbc + Cc, over the
+whole Vce range.
 
 The same sign-off run applies the flipped-corner fault (tests/faults/wcs_125c_from_bcs.patch, which
-builds the hbt_wcs model at 125 C from hbt_bcs) twice. The corner-order row counts 411 card-ordered
-inversions under it, and the playback of hbt_wcs 125 C misses at served points (Y21 by 44.5% at
-1.15 V, 3.92 mA; Y11 by 16.8% at 2.15 V, 422 uA) and plays with no model at points whose cells the
+builds the hbt_wcs model at 125 C from hbt_bcs) twice. The corner-order row counts 415 card-ordered
+inversions under it, and the playback of hbt_wcs 125 C misses at served points (Y21 by 45.4% at
+0.925 V, 3.92 mA; Y11 by 24.0% at 2.075 V, 20.5 uA) and plays with no model at points whose cells the
 fault leaves without an element (100%). Cbe written in pF as fF fails y11_error at every corner
-(61.0% to 73.1%).
+(60.7% to 73.3%).
 
 Findings
 --------
@@ -938,34 +949,34 @@ The approximation and avalanche rules need the whole circuit. At a reachable poi
 has no value they cannot be decided; the finder counts such points as undecided, and the element
 stands on the model's miss list (``thex misses``) with its reason.
 
-On the nine models extracted from the frozen device (``thex findings --counts --optimiser-all``,
-the run of the closing commit of the frozen-device repair) the rules give, as counts of resolved
+On the nine models extracted from the frozen device (``make findings``, which runs ``thex findings
+--counts --optimiser-all``, at commit 1915d3a) the rules give, as counts of resolved
 findings (the approximation limit counts each expression at each point):
 
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
 model           negative  monotonic  corner  approx  avalanche  window  heating  unreachable  optimiser  unresolved
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
-hbt_typ -40 C   287       219        0       807     186        72      199      4            363        13
-hbt_typ 27 C    244       208        0       712     173        113     160      4            314        2
-hbt_typ 125 C   269       207        0       742     185        200     176      4            332        9
-hbt_bcs -40 C   361       228        44      970     193        60      208      2            388        4
-hbt_bcs 27 C    334       231        44      920     198        103     201      2            378        7
+hbt_typ -40 C   297       229        0       845     186        73      206      5            379        13
+hbt_typ 27 C    267       231        0       795     185        121     187      5            350        3
+hbt_typ 125 C   280       218        0       783     187        202     183      4            348        9
+hbt_bcs -40 C   361       228        50      970     193        60      208      2            388        4
+hbt_bcs 27 C    334       231        54      920     198        103     201      2            378        7
 hbt_bcs 125 C   287       174        36      735     194        175     168      1            304        14
-hbt_wcs -40 C   219       188        45      672     164        77      158      5            301        0
-hbt_wcs 27 C    235       206        37      680     174        147     173      8            324        2
+hbt_wcs -40 C   227       196        45      704     173        80      177      5            319        1
+hbt_wcs 27 C    257       230        45      751     174        150     188      9            357        2
 hbt_wcs 125 C   234       190        37      635     168        204     159      5            291        5
 ==============  ========  =========  ======  ======  =========  ======  =======  ===========  =========  ==========
 
 No model has an extrinsic mismatch (RE lies 0.21% to 1.92% above the card's re, the flyback's own
 offset; Rb/rbx is 0.85 to 0.96 and Rc/rcx 1.013 to 1.018) and no left-out cell is unexplained. Most
 negative findings are Cce of a few aF at low current and in quasi-saturation, and Rbe where the
-base current has reversed. The self-heating findings are all the DC gm, at 158 to 208 points per
+base current has reversed. The self-heating findings are all the DC gm, at 159 to 208 points per
 model and worst at 2.2 V, 4.22 mA (+56% to +148%), where the thermal feedback raises dIc/dVbe by
 that much. The thermal residue of Y22 passes 5% nowhere: its largest over the band is 2.82%
 (hbt_bcs, -40 C, 1.9 V, 4.22 mA, 5.02 GHz) and 1.90% at hbt_typ, 27 C. Against the dtemp device the
 residue had passed 5% at 79 points in six models, up to 23% (Self-heating). At hbt_typ 27 C the
-optimiser's residual is lower than the closed form's at 314 of the 340 points, and at every one of
-them a fitted element is negative and at 313 one lies more than a factor 2 from the closed form's:
+optimiser's residual is lower than the closed form's at 350 of the 378 points, and at every one of
+them a fitted element is negative and at 349 one lies more than a factor 2 from the closed form's:
 the circuit sees Rbe and gav almost only as 1/Rbe - gav, and the fit trades them. ``thex findings
 --counts`` over the nine models took 68 s on one core (``taskset -c 1``, commit 5bcad41), pages and
 maps included; with the optimiser at all nine models (``make findings``) it took 252 s and 286 s in
@@ -978,13 +989,13 @@ These results of the earlier runs belong here as well:
   carry it: gbc rises to 4e-5 S and gav to -2.5e-4 S at 2.2 V, 3.16 mA, and Re Y21 agrees with
   gmo + gav to 0.03% at the median point and within 5% everywhere except five quasi-saturation
   points at 0.4 V to 0.7 V from 2.37 mA (up to 40% at 0.6 V, 4.22 mA).
-* The base current reverses at 81 of the 340 points, from 1.6 V and up to 2.37 mA at 2.2 V. Rbe
+* The base current reverses at 84 of the 378 points, from 1.6 V and up to 2.37 mA at 2.2 V. Rbe
   and gbe' are negative there, written as they are and played back.
 * Quasi-saturation (0.4 V to 0.8 V above 1.78 mA) is not saturation by the rule (the least forced
   gain is 34), but the Vbc = 0 Gummel sweep does not represent it and the elements curve faster
   than refinement predicts, so those cells are left out.
 * Cc, Cbc and Cce are hardly separable below 200 GHz on npn13G2, and Cce is a few hundredths of a
-  fF: it is the element that most often moves when its window is widened (30 points from 1.3 V).
+  fF: it is the element that most often moves when its window is widened (29 points from 1.4 V).
 * The card's substrate branch is not a plain shunt at the collector. Its ``rbp`` node is shared with
   the extrinsic base-collector junction ``cjep``, so the branch also couples the collector to the
   base. Against a card copy without the substrate junction (``cjcp = 0``) at 1.2 V, 1 mA, the
@@ -1053,14 +1064,14 @@ above 1.3 mA), at 1.1 V to 2.0 V and 32 uA to 1 mA (mostly Cce alone), and at a 
 ==============  ==================  ======  =========================================================
 model           entries differing   points  worst element (x86-64-v3 / x86-64-v2)
 ==============  ==================  ======  =========================================================
-hbt_typ -40 C   18,417 of 58,590    6       2.1 V, 1 uA, Cce none / -0.456 fF
-hbt_typ 27 C    14,113 of 52,700    11      1.8 V, 1.78 uA, Cbc none / 93.2 fF
-hbt_typ 125 C   20,051 of 58,590    24      1.4 V, 1.78 uA, Rbb none / -315 kohm
+hbt_typ -40 C   19,240 of 61,380    6       2.1 V, 1 uA, Cce none / -0.456 fF
+hbt_typ 27 C    15,607 of 58,590    11      1.8 V, 1.78 uA, Cbc none / 93.2 fF
+hbt_typ 125 C   20,986 of 61,380    24      1.4 V, 1.78 uA, Rbb none / -315 kohm
 hbt_bcs -40 C   10,576 of 61,380    4       2.2 V, 1 uA, Cc 0.211 / 0.387 fF
 hbt_bcs 27 C    10,620 of 61,380    8       2.0 V, 1.78 uA, Cc -14.84 / -14.88 fF
 hbt_bcs 125 C   20,493 of 53,010    30      1.6 V, 3.16 uA, go none / 13.9 nS
-hbt_wcs -40 C   9,542 of 50,065     9       1.6 V, 1 uA, go 10.6 / 4.16 nS
-hbt_wcs 27 C    18,592 of 55,800    12      1.7 V, 1.78 uA, go none / 2.10 uS
+hbt_wcs -40 C   10,047 of 53,010    9       1.6 V, 1 uA, go 10.6 / 4.16 nS
+hbt_wcs 27 C    20,391 of 61,380    12      1.7 V, 1.78 uA, go none / 2.10 uS
 hbt_wcs 125 C   20,811 of 53,010    35      1.9 V, 3.16 uA, go 5.42 uS / none
 ==============  ==================  ======  =========================================================
 
@@ -1076,16 +1087,18 @@ with numpy's AVX-512 targets turned off. The study setting moves 50 of them, Cbe
 Budgets
 -------
 
-``make benchmark`` runs the extraction of hbt_typ at 27 C over the full grid (340 bias points,
+``make benchmark`` runs the extraction of hbt_typ at 27 C over the full grid (378 bias points,
 refinement included, with the cold bench, the avalanche elements, the widening and the Touchstone
 views) three times on one core, reruns ngspice alone on the same decks after each, and prints the
 median of the three ratios of the wall times. The benchmark keeps itself and its ngspice runs on one
 core. It also prints each run's own CPU time and the CPU time spent in ngspice, because the wall
-time of this machine moves by 20% from run to run and the split shows where a change went. Four
-runs of ``make benchmark`` on the final code gave medians of 1.77, 1.79, 1.91 and 1.77 (single runs
-from 1.47 to 2.36, the first run of each set the slowest, because it loads numba and scipy), against
-7.0 before this work. Before the benchmark kept to one core, three sets gave medians of 1.82, 2.03
-and 2.09.
+time of this machine moves by 20% from run to run and the split shows where a change went. At
+commit 1915d3a, on the 378 points of the refined grid, ``make benchmark`` gave a median of 1.86
+(single runs 1.73 to 1.87, under ``taskset -c 6`` beside a CI run on two other cores). Four runs on
+the 340 points of the grid before the second refinement pass gave medians of 1.77, 1.79, 1.91 and
+1.77 (single runs from 1.47 to 2.36, the first run of each set the slowest, because it loads numba
+and scipy), against 7.0 before the steps below. Before the benchmark kept to one core,
+three sets gave medians of 1.82, 2.03 and 2.09.
 
 The extraction's own time went down in these steps:
 
@@ -1108,25 +1121,27 @@ inherit them from the process that forked them.
 CI prints the start and end of each stage. On two cores (``taskset -c 0,1``, a clean clone, an
 empty HOME, Debian's Python 3.11.2) four runs of the frozen device's release took, in seconds, at
 commits 564fb10 (seven VBIC files a point, hybrid-pi always simulated), a4a7002 and 6cb8b29 (two
-files a point, hybrid-pi decks stored, store keys kept for the process) and 68ed8b8 (the same code):
+files a point, hybrid-pi decks stored, store keys kept for the process) and 68ed8b8 (the same code),
+and the run at 1915d3a (the second refinement pass) took the last column:
 
-==========================================  =======  =======  =======  =======  ======
-stage                                       564fb10  a4a7002  6cb8b29  68ed8b8  target
-==========================================  =======  =======  =======  =======  ======
-install (virtual environment, numba build)  84       82       101      104
-tests                                       120      116      138      145      240
-nine models                                 156      160      173      178      180
-transient check of the reference            4        4        4        3
-typical corner's reports                    13       16       14       15
-findings, with the optimiser at hbt_typ 27  138      166      161      133
-sign-off without faults (spec)              195      196      188      177      180
-sign-off faults (5)                         506      446      498      394      360
-whole CI                                    1220     1199     1280     1152     3000
-==========================================  =======  =======  =======  =======  ======
+==========================================  =======  =======  =======  =======  =======  ======
+stage                                       564fb10  a4a7002  6cb8b29  68ed8b8  1915d3a  target
+==========================================  =======  =======  =======  =======  =======  ======
+install (virtual environment, numba build)  84       82       101      104      57
+tests                                       120      116      138      145      73       240
+nine models                                 156      160      173      178      96       180
+transient check of the reference            4        4        4        3        3
+typical corner's reports                    13       16       14       15       9
+findings, with the optimiser at hbt_typ 27  138      166      161      133      95
+sign-off without faults (spec)              195      196      188      177      116      180
+sign-off faults (5)                         506      446      498      394      236      360
+whole CI                                    1220     1199     1280     1152     686      3000
+==========================================  =======  =======  =======  =======  =======  ======
 
-The host's speed moved by about 20% between the runs (the tests stage, which none of the changes
-touched, took 116 s to 145 s). At commit c46e071, before the frozen device, the same stages took
-60, 54, 75, 8, 93, 47, 190 and 529 s.
+The host's speed moved by about 20% between the first four runs (the tests stage, which none of the
+changes touched, took 116 s to 145 s). The run at 1915d3a landed on a faster host: its tests stage
+took 73 s, although it holds more tests, and every stage took 50% to 71% of its time at 68ed8b8. At
+commit c46e071, before the frozen device, the same stages took 60, 54, 75, 8, 93, 47, 190 and 529 s.
 
 The hybrid-pi sign-off grew with the held-out points (from 547 to 736 per model to 1161 to 1686,
 all four quarter points in every cell) and with five AC sweeps a point where there were two (the
@@ -1136,5 +1151,7 @@ time, so five faults take three rounds. A fault's build (``make model`` of one c
 to 82 s beside another, and its spec run, which reads every VBIC deck and all but its own model's
 hybrid-pi decks from the store, 45 s to 100 s. With the VBIC deck writing two files a point in place
 of seven, the hybrid-pi store and the kept key digests, the fault stage took 394 s to 498 s against
-506 s before them. It stands over its target of 6 minutes, and the spec stage met its 3 minutes in
-one run of four; both stand in signoff/pending (``thex:budget:``).
+506 s before them. It stood over its target of 6 minutes in all four runs of that release, and the
+spec stage met its 3 minutes in one of them. The run at 1915d3a met both on the faster host, with
+more held-out points (1512 at hbt_typ 27 C, where there were 1346), so both stay in signoff/pending
+(``thex:budget:``) until a run on a host of the earlier speed meets them.
