@@ -774,8 +774,8 @@ another. One deck of all 1366 served points of hbt_typ at 27 C, writing a binary
 took 11 s. The hybrid-pi decks go into the same store under their own keys: a deck holds every
 element of its subcircuits, so a changed model gives a new key, and a planted fault that leaves a
 model as it was reads that model's decks back. With the frozen device's three drives and ngspice's
-own AC at every point, the playback of hbt_typ at 27 C (1533 VBIC points in seven decks, the held-out
-and the floor points) took 23 s on one core with nothing stored (``thex playback --no-store`` under
+own AC at every point, the playback of hbt_typ at 27 C (1512 held-out points and 21 floor points in
+seven VBIC decks) took 23 s on one core with nothing stored (``thex playback --no-store`` under
 ``taskset -c 7`` at commit 1915d3a).
 
 The nine models

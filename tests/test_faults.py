@@ -28,6 +28,13 @@ def change_at(table, vce, ic):
     return faults.ne_for_nf_change(elements, ne, nf, frequency)
 
 
+def test_named_point_stays_off_every_refined_line():
+    # a grid point is never held out, so the fault's point must survive any refinement
+    every = grid.refined(grid.FULL_GRID, grid.REFINE_VCE, grid.REFINE_IC)
+    assert not grid.on_grid_line(every, *NAMED_POINT)
+    assert grid.on_grid_line(every, 0.95, 1.33352e-3)
+
+
 @pytest.mark.spice
 def test_named_point_is_a_target(tmp_path):
     table = corner_table(tmp_path, (0.9, 1.0), (1.33352e-3, 1.77828e-3))
