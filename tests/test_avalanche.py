@@ -119,15 +119,18 @@ def test_the_0p4v_edge_is_refined_in_a_second_pass(typical_extrinsic, tmp_path):
     base = grid.Grid(vce=(0.4, 0.5, 0.6, 2.1, 2.2), ic=(5.62341e-4, 1e-3, 1.77828e-3, 3.16228e-3, 4.21697e-3))
     points = session.run_session(DEVICE, "hbt_typ", 27.0, base.vce, base.ic, tmp_path / "session")
 
+    rows = [extraction.extract_point(point, measured, 27.0).row for point in points]
+
     def add(coarse, wider, step):
         columns = tuple(ic for ic in wider.ic if ic not in coarse.ic)
         added = session.run_session(DEVICE, "hbt_typ", 27.0, wider.vce, columns, tmp_path / f"columns_{step}")
+        extracted = [extraction.extract_point(point, measured, 27.0).row for point in added]
         points.extend(added)
-        return [extraction.extract_point(point, measured, 27.0).row for point in added]
+        rows.extend(extracted)
+        return extracted
 
-    rows = [extraction.extract_point(point, measured, 27.0).row for point in points]
     frequencies = grid.holdout_frequencies(points[0].sh_frequency)
-    final, record = refine.passes(rows, base, frequencies, add,
+    final, record = refine.passes(list(rows), base, frequencies, add,
                                   candidates={"vce": (), "ic": (1.33352e-3, 2.37137e-3)})
     decided = {(entry["step"], entry["value"]): entry for entry in record}
     assert not decided[(1, 1.33352e-3)]["refined"] and decided[(1, 2.37137e-3)]["refined"]
@@ -135,7 +138,7 @@ def test_the_0p4v_edge_is_refined_in_a_second_pass(typical_extrinsic, tmp_path):
     assert final.ic == (5.62341e-4, 1e-3, 1.33352e-3, 1.77828e-3, 2.37137e-3, 3.16228e-3, 4.21697e-3)
 
     by_bias = {(point.vce, point.ic_target): point for point in points}
-    table = pd.DataFrame([extraction.extract_point(by_bias[key], measured, 27.0).row for key in sorted(by_bias)])
+    table = pd.DataFrame(sorted(rows, key=lambda row: (row["vce"], row["ic_target"])))
     table, _ = split.carry(table, lambda vce, ic: extraction.extract_point(by_bias[(vce, ic)], measured, 27.0))
     one_pass = table[table["ic_target"] != 1.33352e-3]
     assert play(table, points, tmp_path / "two_passes", [EDGE])[EDGE] <= 0.05

@@ -29,9 +29,11 @@ def change_at(table, vce, ic):
 
 
 def test_named_point_stays_off_every_refined_line():
-    # a grid point is never held out, so the fault's point must survive any refinement
+    # every line refinement may add
     every = grid.refined(grid.FULL_GRID, grid.REFINE_VCE, grid.REFINE_IC)
     assert not grid.on_grid_line(every, *NAMED_POINT)
+
+    # the earlier point
     assert grid.on_grid_line(every, 0.95, 1.33352e-3)
 
 

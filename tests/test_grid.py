@@ -62,10 +62,12 @@ def test_the_two_named_points_of_hbt_typ_at_125c():
 
 @pytest.mark.parametrize("section, temp_c", [("hbt_typ", 27.0), ("hbt_wcs", -40.0), ("hbt_wcs", 27.0)])
 def test_the_point_near_the_0p4v_edge(section, temp_c):
-    # 1 mV above the planned region's edge, in the interval 1 mA to 1.78 mA and off every refined line
+    # inside the edge interval
     (vce, ic), = grid.named_points(section, temp_c)
     assert (vce, ic) == (0.401, 1.603e-3)
     assert grid.PLANNED_REGION["vce"][0] < vce < 0.45 and 1e-3 < ic < 1.77828e-3
+
+    # off every refined line
     every = grid.refined(grid.FULL_GRID, grid.REFINE_VCE, grid.REFINE_IC)
     assert not grid.on_grid_line(every, vce, ic)
 

@@ -168,7 +168,7 @@ def test_session_runs_lists_every_pass(tmp_path):
     assert all(folder.parent == tmp_path / "runs" for folder, _, _ in runs)
     assert run.refined_folder("npn13g2_1", "hbt_typ", 27.0, "columns", 2, tmp_path) == runs[2][0]
 
-    # a model of the single-pass refinement does not list its sessions
+    # single-pass metadata
     del metadata["refinement"]["sessions"]
     with pytest.raises(FileNotFoundError, match="does not list its sessions"):
         run.session_runs("npn13g2_1", metadata, tmp_path)

@@ -165,12 +165,11 @@ def simulate_refined(device, section, temp_c, base, final, jobs=None, build=BUIL
         sessions.append(("rows", tuple(rows), final.ic))
     if columns:
         sessions.append(("columns", base.vce, tuple(columns)))
-    work = [((kind,), device, section, temp_c, refined_folder(device, section, temp_c, kind, step, build), vces, ics)
-            for kind, vces, ics in sessions]
+    folders = {kind: refined_folder(device, section, temp_c, kind, step, build) for kind, _, _ in sessions}
+    work = [((kind,), device, section, temp_c, folders[kind], vces, ics) for kind, vces, ics in sessions]
     results, seconds = run_jobs(work, jobs or cores())
     points = [point for kind in ("rows", "columns") for point in results.get((kind,), [])]
-    record = [{"folder": refined_folder(device, section, temp_c, kind, step, build).name, "vce": list(vces),
-               "ic": list(ics)} for kind, vces, ics in sessions]
+    record = [{"folder": folders[kind].name, "vce": list(vces), "ic": list(ics)} for kind, vces, ics in sessions]
     return points, {f"{key[0]}_{step}" if step > 1 else key[0]: value for key, value in seconds.items()}, record
 
 
