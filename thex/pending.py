@@ -11,7 +11,7 @@ from pathlib import Path
 from . import corners, model, run
 
 ACCURACY_ROWS = ("y11_error", "y12_error", "y21_error", "y22_error", "y11_floor", "y12_floor", "y21_floor",
-                 "y22_floor", "band_low", "band_high", "holdout_points", "holdout_frequencies")
+                 "y22_floor", "band_low", "band_high", "holdout_points", "holdout_frequencies", "own_point_misses")
 BOUND_PCT = 5.0
 
 

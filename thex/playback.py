@@ -16,6 +16,7 @@ from . import arithmetic, grid, kit, model, run, session, spice, store, thermal,
 from .accuracy import CLASSES, FLOOR_SHARE, FLOOR_SIEMENS, class_errors, worst_errors
 
 MATCH = 1e-9
+BOUND = 0.05
 FROZEN_CIRCUIT = "playback_frozen.cir"
 METADATA_KEYS = ("section", "temp_c", "grid", "extraction_bias", "extraction_frequencies", "holdout_points", "holdout_frequencies",
                  "left_out", "planned_region")
@@ -48,6 +49,7 @@ class Point:
     beyond: bool = False
     errors: dict = field(default_factory=dict)
     ngspice_errors: dict = field(default_factory=dict)
+    subcircuit: tuple = None
 
     @property
     def label(self):
@@ -171,6 +173,98 @@ def floor_points(metadata, start):
     return [Point(start + number, float(vce), float(lowest)) for number, vce in enumerate(vces)]
 
 
+
+# written subcircuits, each at its own bias point
+
+SUBCKT_LINE = re.compile(r"^\.subckt\s", re.M)
+BLOCK = re.compile(r"^\.subckt (\S+) c b e\n.*?^\.ends (\S+)\n", re.M | re.S)
+
+
+def library_blocks(path):
+    """The subcircuits of a written library by name, each as its text from .subckt to .ends."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlaybackError(f"no library at {path}")
+    text = path.read_text()
+    blocks = {}
+    for match in BLOCK.finditer(text):
+        name, end = match.groups()
+        if end != name:
+            raise PlaybackError(f"{path}: subcircuit {name} ends as {end}")
+        if name in blocks:
+            raise PlaybackError(f"{path}: subcircuit {name} is written twice")
+        blocks[name] = match.group(0)
+    opened = len(SUBCKT_LINE.findall(text))
+    if opened != len(blocks):
+        raise PlaybackError(f"{path}: {opened} .subckt lines, of which {len(blocks)} read as whole subcircuits (c b e)")
+    return blocks
+
+
+def row_points(table, prefix, start, names=None):
+    """A point at each complete row's bias point, playing the subcircuit that the library writer
+    writes for it; with names, the rows of those subcircuits only, in their order."""
+    rows = {model.subckt_name(prefix, row["vce"], row["ic_target"]): row for row in table.to_dict("records")}
+    names = [name for name, row in rows.items() if model.complete(row)] if names is None else list(names)
+    points = []
+    for number, name in enumerate(names):
+        if name not in rows:
+            raise PlaybackError(f"subcircuit {name} names no bias point of the element table")
+        row = rows[name]
+        points.append(Point(start + number, float(row["vce"]), float(row["ic_target"]),
+                            subcircuit=(name, model.subckt_text(name, row))))
+    return points
+
+
+def written_points(table, prefix, library, touchstone, start):
+    """A point at each subcircuit of the library, playing the library's own text. The hybrid-pi
+    Touchstone views must stand for exactly the same bias points."""
+    blocks = library_blocks(library)
+    points = row_points(table, prefix, start, blocks)
+    for point in points:
+        point.subcircuit = (point.subcircuit[0], blocks[point.subcircuit[0]])
+    views = {path.stem for path in Path(touchstone).glob("hpi_*.s2p")}
+    wanted = {model.subckt_name("hpi", point.vce, point.ic) for point in points}
+    if views != wanted:
+        extra, missing = sorted(views - wanted), sorted(wanted - views)
+        raise PlaybackError(f"{touchstone}: the hybrid-pi Touchstone views and {library} differ: "
+                            f"{len(extra)} views without a subcircuit ({', '.join(extra[:3]) or 'none'}), "
+                            f"{len(missing)} subcircuits without a view ({', '.join(missing[:3]) or 'none'})")
+    return points
+
+
+def play_own(device, corner, points, frequencies, store_root=None):
+    """Each point's subcircuit against the self-heated reference at its own bias point; a point the
+    VBIC side cannot reach keeps its reason and no errors."""
+    vbic = run_vbic(device, corner, points, frequencies, store_root)
+    played = [point for point in points if vbic[point.index] is not None]
+    y_hybrid = run_hybrid(device, corner.label, corner.folder, played, frequencies, store_root, corner) if played else {}
+    for point in played:
+        point.errors = worst_errors(y_hybrid[point.index], vbic[point.index].y)
+        point.ngspice_errors = worst_errors(y_hybrid[point.index], vbic[point.index].ngspice)
+    return points
+
+
+def misses(point, bound=BOUND):
+    """A subcircuit misses where it could not be played or any class passes the bound."""
+    return not point.errors or max(point.errors.values()) > bound
+
+
+def own_figures(points):
+    return {"own_point_subcircuits": len(points), "own_point_misses": sum(misses(point) for point in points)}
+
+
+def write_own_csv(path, points):
+    """Every written subcircuit at its own bias point: its errors, or why it was not played."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["subcircuit", "vce", "ic"] + [f"{name}_error_pct" for name in CLASSES]
+                        + ["misses", "reason"])
+        for point in points:
+            errors = [f"{100 * point.errors[name]:.6g}" if point.errors else "" for name in CLASSES]
+            writer.writerow([point.subcircuit[0], f"{point.vce:g}", f"{point.ic:.6g}"] + errors
+                            + ["true" if misses(point) else "false", point.reason or ""])
+
+
 # decks
 
 def _sweep(frequencies):
@@ -211,11 +305,16 @@ def frozen_deck(device, corner):
 
 
 def hybrid_deck(device, corner_label, points, frequencies, table="hybrid"):
+    """A point with a subcircuit plays that text under its own name; any other point plays its
+    interpolated elements."""
     subcircuits, fixtures = [], []
     for point in points:
-        name = f"hpi_{point.index}"
-        row = dict(point.elements, vce=point.vce, ic_target=point.ic)
-        subcircuits.append(model.subckt_text(name, row))
+        if point.subcircuit is not None:
+            name, text = point.subcircuit
+        else:
+            name = f"hpi_{point.index}"
+            text = model.subckt_text(name, dict(point.elements, vce=point.vce, ic_target=point.ic))
+        subcircuits.append(text)
         fixtures += [f"vb_{point.index} b_{point.index} 0 dc 0 ac 0",
                      f"vc_{point.index} c_{point.index} 0 dc 0 ac 0",
                      f"x_{point.index} c_{point.index} b_{point.index} 0 {name}"]
@@ -596,7 +695,11 @@ def write_csv(path, points):
                             + [point.reason or ""])
 
 
-def report(points, values, survey=False):
+def report(points, values, survey=False, own=()):
+    for point in own:
+        if misses(point):
+            detail = error_text(point) if point.errors else f"not played: {point.reason}"
+            print(f"written subcircuit {point.subcircuit[0]} at its own {point.label}: {detail}")
     for point in points:
         mark = " left out" if point.left_out else ""
         if survey:
@@ -614,7 +717,9 @@ def report(points, values, survey=False):
 
 # main
 
-def playback(device, corner, table, metadata, survey=False, store_root=None):
+def playback(device, corner, table, metadata, survey=False, store_root=None, views=None):
+    """views, outside a survey, is the library's prefix, its path and the Touchstone folder: each of
+    its subcircuits is played at its own bias point too."""
     check_disjoint(metadata)
     check_holdout(metadata)
     frequencies = np.array(metadata["holdout_frequencies"], dtype=float)
@@ -626,29 +731,36 @@ def playback(device, corner, table, metadata, survey=False, store_root=None):
 
     played = [point for point in points if point.reason is None or point.unserved]
     floors = [] if survey else floor_points(metadata, len(points))
+    own = written_points(table, *views, len(points) + len(floors)) if views and not survey else []
     kit.prepare_run_folder(corner.folder)
-    vbic = run_vbic(device, corner, played + floors, frequencies, store_root)
+    vbic = run_vbic(device, corner, played + floors + own, frequencies, store_root)
 
     unreached = [point for point in played + floors if vbic[point.index] is None]
     if unreached and not survey:
         raise PlaybackError("\n".join(f"{point.label}: {point.reason}" for point in unreached))
     played = [point for point in played if vbic[point.index] is not None]
     served = [point for point in played if not point.unserved]
-    y_hybrid = run_hybrid(device, corner.label, corner.folder, served, frequencies, store_root, corner) if served else {}
-    for point in played:
+    own_played = [point for point in own if vbic[point.index] is not None]
+    y_hybrid = (run_hybrid(device, corner.label, corner.folder, served + own_played, frequencies, store_root, corner)
+                if served or own_played else {})
+    for point in played + own_played:
         reference = vbic[point.index]
         hybrid = y_hybrid[point.index] if not point.unserved else np.zeros_like(reference.y)
         point.errors = worst_errors(hybrid, reference.y)
         point.ngspice_errors = worst_errors(hybrid, reference.ngspice)
 
     write_csv(corner.folder / "playback.csv", points)
-    values = None if survey else figures(points, [vbic[point.index].y for point in floors], frequencies,
-                                         table, metadata, element_grid)
-    report(points, values, survey)
+    values = None
+    if not survey:
+        values = figures(points, [vbic[point.index].y for point in floors], frequencies, table, metadata, element_grid)
+    if views and not survey:
+        write_own_csv(corner.folder / "own_points.csv", own)
+        values.update(own_figures(own))
+    report(points, values, survey, own)
     return points
 
 
-def left_out_cells(points, bound=0.05):
+def left_out_cells(points, bound=BOUND):
     """Cells whose held-out points miss the bound or cannot be played, one row each."""
     rows = {}
     for point in points:
@@ -690,11 +802,11 @@ def write_left_out(points, section, temp_c, path=run.LEFT_OUT):
     return len(buffer)
 
 
-def local_corner(section, temp_c, build=run.BUILD):
-    """Header and netlist of a run without signoff, in build/playback/CORNER."""
+def local_corner(section, temp_c, build=run.BUILD, folder=None):
+    """Header and netlist of a run without signoff, in folder, by default build/playback/CORNER."""
     kit.check_section(section)
     name = run.corner_name(section, temp_c)
-    folder = Path(build) / "playback" / name
+    folder = Path(folder or Path(build) / "playback" / name)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -749,7 +861,9 @@ def main(argv=None):
         else:
             corner = signoff_corner(section, temp_c)
         store_root = None if options.no_store else options.build
-        points = playback(options.device, corner, table, metadata, options.survey, store_root)
+        paths = run.model_paths(options.device, section, temp_c, options.build)
+        views = (run.library_prefix(section, temp_c), paths["lib"], paths["touchstone"])
+        points = playback(options.device, corner, table, metadata, options.survey, store_root, views)
         if options.corner:
             print(f"playback report: {corner.folder / 'playback.csv'}")
         if options.survey and options.write_left_out:

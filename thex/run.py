@@ -24,6 +24,10 @@ def corner_name(section, temp_c):
     return f"{section}_{temp_c:g}c".replace("-", "m")
 
 
+def library_prefix(section, temp_c):
+    return f"hpi_{corner_name(section, temp_c)}"
+
+
 def model_paths(device, section, temp_c, build=BUILD):
     base = Path(build) / "models" / device / corner_name(section, temp_c)
     paths = {kind: base.with_suffix(f".{kind}") for kind in ("csv", "json", "lib")}
@@ -292,7 +296,7 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     paths = model_paths(device, section, temp_c, build)
     paths["csv"].parent.mkdir(parents=True, exist_ok=True)
     model.write_table(table, paths["csv"])
-    prefix = f"hpi_{corner_name(section, temp_c)}"
+    prefix = library_prefix(section, temp_c)
     model.write_library(table, paths["lib"], prefix)
     write_touchstone(paths["touchstone"], points, table, device, section, temp_c)
 
