@@ -149,6 +149,32 @@ def test_library_leaves_out_unusable_points(tmp_path):
     assert "left out" in text.splitlines()[1] and "ic_target=0.0001" in text.splitlines()[1]
 
 
+def test_library_leaves_out_points_that_miss_at_their_own_bias(tmp_path):
+    table = grid_table()
+    misses = [{"name": "npn_v1200mv_i0p001a", "vce": 1.2, "ic_target": 1e-3, "reason": "",
+               "errors_pct": {"y11": 16.91, "y12": 0.1842, "y21": 0.2794, "y22": 2534.2}},
+              {"name": "npn_v2000mv_i0p0001a", "vce": 2.0, "ic_target": 1e-4, "errors_pct": None,
+               "reason": "the VBIC bias search did not reach it"}]
+    path = tmp_path / "hybrid.lib"
+    model.write_library(table, path, "npn", misses, 5)
+    text = path.read_text()
+
+    assert text.count(".subckt ") == 7
+    assert "npn_v1200mv_i0p001a c b e" not in text and "npn_v2000mv_i0p0001a c b e" not in text
+    assert ".subckt npn_v1200mv_i0p01a c b e" in text
+    lines = text.splitlines()
+    assert lines[2].startswith("* left out, missing the self-heated device by more than 5% in a class")
+    assert lines[3] == "*   npn_v1200mv_i0p001a at (vce=1.2 V, ic_target=0.001 A): Y11 16.91%, Y12 0.1842%, Y21 0.2794%, Y22 2534%"
+    assert lines[4] == ("*   npn_v2000mv_i0p0001a at (vce=2 V, ic_target=0.0001 A): not played, the VBIC bias search did "
+                        "not reach it")
+
+
+def test_library_without_misses_says_none(tmp_path):
+    path = tmp_path / "hybrid.lib"
+    model.write_library(grid_table(), path, "npn")
+    assert path.read_text().splitlines()[2].endswith("held-out frequencies): none")
+
+
 # CSV
 
 def test_csv_round_trip(tmp_path):
@@ -227,3 +253,9 @@ def test_subckt_matches_closed_form(tmp_path, tau_d, bound):
     ratio = y[picks] / hybrid.device_y(frequency[picks], **elements)
     assert np.all(np.abs(np.abs(ratio) - 1) < bound)
     assert np.all(np.abs(np.angle(ratio)) < bound)
+
+
+@pytest.mark.parametrize("value, text", [(7.9403, "7.94%"), (2534.203, "2534%"), (9999.4, "9999%"),
+                                         (18258.754, "18259%")])
+def test_percent_has_no_exponent(value, text):
+    assert model.percent(value) == text

@@ -1,10 +1,11 @@
 """Tests of the playback of every written subcircuit at its own bias point."""
 
 import numpy as np
+import pandas as pd
 import pytest
 
 import test_model
-from thex import grid, hybrid, model, playback
+from thex import grid, hybrid, model, playback, run
 
 PREFIX = "hpi_test"
 
@@ -144,3 +145,24 @@ def test_playback_counts_the_written_subcircuits_that_miss(tmp_path, capsys):
     rows = (corner.folder / "own_points.csv").read_text().splitlines()
     assert rows[0] == "subcircuit,vce,ic,y11_error_pct,y12_error_pct,y21_error_pct,y22_error_pct,misses,reason"
     assert len(rows) == 5 and all(row.split(",")[7] == "true" for row in rows[1:])
+
+
+# the writer's decision
+
+@pytest.mark.spice
+def test_writer_leaves_out_a_subcircuit_that_misses_at_its_own_point(one_milliamp, tmp_path):
+    point, _, result = one_milliamp
+    band = grid.holdout_frequencies(sorted(point.sh_frequency))
+    as_extracted = pd.DataFrame([result.row])
+    doubled = as_extracted.assign(cbe=2 * as_extracted.cbe)
+
+    kept = run.own_points("npn13g2_1", "hbt_typ", 27.0, as_extracted, PREFIX, band, tmp_path / "a")
+    left = run.own_points("npn13g2_1", "hbt_typ", 27.0, doubled, PREFIX, band, tmp_path / "b")
+
+    assert kept == {"bound": 0.05, "played": 1, "misses": []}
+    miss, = left["misses"]
+    assert miss["name"] == "hpi_test_v1200mv_i0p001a" and (miss["vce"], miss["ic_target"]) == (1.2, 1e-3)
+    assert miss["errors_pct"]["y11"] > 20
+    library = tmp_path / "doubled.lib"
+    model.write_library(doubled, library, PREFIX, left["misses"])
+    assert playback.library_blocks(library) == {}

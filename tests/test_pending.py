@@ -1,6 +1,7 @@
 """The pending list's own checks, the left-out list, coverage and the floor figure."""
 
 import csv
+import json
 import math
 
 import numpy as np
@@ -135,3 +136,60 @@ def test_corner_names(label, corner):
 def test_garbled_corner_name_fails(label):
     with pytest.raises(ValueError):
         pending.corner_of(label)
+
+
+# subcircuits left out for their own bias point
+
+OWN = {"section": "hbt_typ", "temp_c": 27.0, "misses": [], "widening": {},
+       "own_points": {"bound": 0.05, "played": 3, "misses": [
+           {"name": "hpi_hbt_typ_27c_v2100mv_i3p162em06a", "vce": 2.1, "ic_target": 3.16228e-6, "reason": "",
+            "errors_pct": {"y11": 758.871, "y12": 2195.02, "y21": 1608.503, "y22": 2534.2}},
+           {"name": "hpi_hbt_typ_27c_v400mv_i0p002371a", "vce": 0.4, "ic_target": 2.37137e-3,
+            "errors_pct": None, "reason": "the VBIC bias search did not reach it"}]}}
+OWN_KEY = "thex:own_point:hpi_hbt_typ_27c_v2100mv_i3p162em06a"
+
+
+def own_check(tmp_path, rows, metadata=OWN):
+    pending_path, left_out = files(tmp_path, [(KEY, "left out")] + rows)
+    model_path = tmp_path / "hbt_typ_27c.json"
+    model_path.write_text(json.dumps(metadata))
+    return pending.check(pending_path, left_out, models=[model_path])
+
+
+def test_own_point_rows_give_the_measured_errors():
+    rows = pending.own_point_rows(OWN)
+    assert rows[OWN_KEY] == ("left out of the hbt_typ 27 C library and Touchstone views, it misses the self-heated "
+                             "device at its own bias point (2.1 V, 3.162 uA) by Y11 758.9%, Y12 2195%, Y21 1609%, "
+                             "Y22 2534% (bound 5%); thex extract --corner hbt_typ --temp 27")
+    assert "cannot be played at its own bias point (0.4 V, 2371 uA): the VBIC bias search" in \
+        rows["thex:own_point:hpi_hbt_typ_27c_v400mv_i0p002371a"]
+
+
+def test_own_point_rows_pass_as_printed(tmp_path):
+    assert own_check(tmp_path, list(pending.own_point_rows(OWN).items())) == []
+
+
+def test_own_point_miss_needs_its_row_and_the_row_its_miss(tmp_path):
+    rows = list(pending.own_point_rows(OWN).items())[1:]
+    rows.append(("thex:own_point:hpi_hbt_typ_27c_v1000mv_i0p001a", "stale"))
+    problems = own_check(tmp_path, rows)
+    assert any(f"{OWN_KEY} has no pending row" in problem for problem in problems)
+    assert any("v1000mv_i0p001a meets the bound" in problem for problem in problems)
+    assert len(problems) == 2
+
+
+def test_own_point_row_with_other_errors_fails(tmp_path):
+    rows = pending.own_point_rows(OWN)
+    rows[OWN_KEY] = rows[OWN_KEY].replace("Y22 2534%", "Y22 2533%")
+    problems = own_check(tmp_path, list(rows.items()))
+    assert len(problems) == 1 and "gives other errors than the measured" in problems[0]
+
+
+def test_model_without_own_points_fails(tmp_path):
+    metadata = {key: value for key, value in OWN.items() if key != "own_points"}
+    assert any("played no subcircuit at its own bias point" in problem for problem in own_check(tmp_path, [], metadata))
+
+
+def test_rows_of_another_corner_are_not_this_models(tmp_path):
+    other = ("thex:own_point:hpi_hbt_typ_125c_v2100mv_i3p162em06a", "a row of another model")
+    assert own_check(tmp_path, list(pending.own_point_rows(OWN).items()) + [other]) == []

@@ -35,6 +35,16 @@ def test_both_files_are_written(views):
 
 
 @pytest.mark.spice
+def test_a_left_out_point_keeps_its_vbic_file_only(one_milliamp, tmp_path):
+    point, _, result = one_milliamp
+    folder = tmp_path / "s2p"
+    written = run.write_touchstone(folder, [point], pd.DataFrame([result.row]), "npn13g2_1", "hbt_typ", 27.0,
+                                   {(point.vce, point.ic_target)})
+    assert written == 0
+    assert [path.name for path in folder.iterdir()] == ["vbic_v1200mv_i0p001a.s2p"]
+
+
+@pytest.mark.spice
 def test_vbic_file_against_hand_conversion(views):
     point, _, folder, _ = views
     sweep = touchstone.read(folder / "vbic_v1200mv_i0p001a.s2p")

@@ -257,18 +257,39 @@ def complete(row):
     return bool(row["reachable"]) and all(math.isfinite(float(row[name])) for name in MODEL_ELEMENTS)
 
 
-def write_library(table, path, prefix):
+def percent(value):
+    """Four digits, and no exponent for errors of 10000% and more."""
+    return f"{value:.4g}%" if abs(value) < 1e4 else f"{value:.0f}%"
+
+
+def miss_text(record):
+    """A subcircuit left out for its own bias point: its name, the point and the errors in %."""
+    where = f"{record['name']} at {_point(dict(vce=record['vce'], ic_target=record['ic_target']))}"
+    if record["errors_pct"] is None:
+        return f"{where}: not played, {record['reason']}"
+    return where + ": " + ", ".join(f"{name.upper()} {percent(value)}" for name, value in record["errors_pct"].items())
+
+
+def write_library(table, path, prefix, misses=(), bound_pct=5):
+    """One subcircuit per complete row, less the rows of misses, which the header names with their
+    errors at their own bias point."""
     _check_columns(table.columns, path)
+    leave = {(record["vce"], record["ic_target"]) for record in misses}
     blocks = []
     left_out = []
     for row in table.to_dict("records"):
         if not complete(row):
             left_out.append(_point(row))
             continue
+        if (row["vce"], row["ic_target"]) in leave:
+            continue
         blocks.append(subckt_text(subckt_name(prefix, row["vce"], row["ic_target"]), row))
 
     header = [f"* {prefix}: npn13G2 hybrid-pi subcircuits (c b e), one per bias point",
-              "* left out (unreachable or incomplete): " + (", ".join(left_out) or "none")]
+              "* left out (unreachable or incomplete): " + (", ".join(left_out) or "none"),
+              f"* left out, missing the self-heated device by more than {bound_pct:g}% in a class at its own bias "
+              f"point (the playback's errors over its held-out frequencies):" + ("" if misses else " none")]
+    header += [f"*   {miss_text(record)}" for record in misses]
     text = "\n".join(header) + "\n\n" + "\n".join(blocks)
     write_atomic(path, text)
 

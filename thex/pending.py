@@ -1,4 +1,4 @@
-"""Checks of signoff/pending: no accuracy row on it, and the left-out regions and unstable elements true to the last runs."""
+"""Checks of signoff/pending: no accuracy row on it, and the rows of the last runs' left-out regions, unstable elements and subcircuits."""
 
 import argparse
 import csv
@@ -85,6 +85,45 @@ def check_unstable(rows, metadata, pending_path):
     return problems
 
 
+def own_point_rows(metadata):
+    """Pending rows of the subcircuits left out for missing at their own bias point, by key."""
+    section, temp_c = metadata["section"], metadata["temp_c"]
+    bound = 100 * metadata["own_points"]["bound"]
+    rows = {}
+    for miss in metadata["own_points"]["misses"]:
+        where = f"({miss['vce']:g} V, {miss['ic_target'] * 1e6:.4g} uA)"
+        if miss["errors_pct"] is None:
+            found = f"cannot be played at its own bias point {where}: {miss['reason']}"
+        else:
+            errors = ", ".join(f"{name.upper()} {model.percent(value)}" for name, value in miss["errors_pct"].items())
+            found = f"misses the self-heated device at its own bias point {where} by {errors} (bound {bound:g}%)"
+        rows[f"thex:own_point:{miss['name']}"] = (f"left out of the {section} {temp_c:g} C library and Touchstone "
+                                                  f"views, it {found}; thex extract --corner {section} "
+                                                  f"--temp {temp_c:g}")
+    return rows
+
+
+def check_own_points(rows, metadata, pending_path):
+    """The subcircuits that a model leaves out for their own bias point against the pending rows of
+    its library, both ways, each with the measured errors."""
+    prefix = run.library_prefix(metadata["section"], metadata["temp_c"])
+    if "own_points" not in metadata:
+        return [f"the model of {prefix} played no subcircuit at its own bias point; extract it again"]
+    problems = []
+    measured = own_point_rows(metadata)
+    listed = {key: (reason, number) for key, reason, number in rows if key.startswith(f"thex:own_point:{prefix}_")}
+    for key in measured:
+        if key not in listed:
+            problems.append(f"subcircuit left out for its own bias point {key} has no pending row")
+    for key, (reason, number) in listed.items():
+        if key not in measured:
+            problems.append(f"{pending_path}:{number}: {key} meets the bound at its own bias point now, or is not "
+                            f"a subcircuit of the model; take it off the list")
+        elif reason != measured[key]:
+            problems.append(f"{pending_path}:{number}: {key} gives other errors than the measured: {measured[key]}")
+    return problems
+
+
 def left_out_cells(path=run.LEFT_OUT):
     cells = {}
     lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
@@ -142,7 +181,9 @@ def check(pending_path, left_out_path=run.LEFT_OUT, playback_csv=None, models=()
         if not path.is_file():
             problems.append(f"no model metadata at {path}; its unstable elements cannot be checked")
             continue
-        problems += check_unstable(rows, json.loads(path.read_text()), pending_path)
+        metadata = json.loads(path.read_text())
+        problems += check_unstable(rows, metadata, pending_path)
+        problems += check_own_points(rows, metadata, pending_path)
     keys = {key for key, _, _ in rows}
     for key, reason, number in rows:
         parts = key.split(":")
@@ -192,6 +233,9 @@ def main(argv=None):
     parser.add_argument("pending", type=Path)
     parser.add_argument("--left-out-rows", action="store_true",
                         help="print the pending rows of models/left_out.csv and check nothing")
+    parser.add_argument("--own-point-rows", action="store_true",
+                        help="print the pending rows of the subcircuits that each --model leaves out for their own "
+                             "bias point, and check nothing")
     parser.add_argument("--playback", type=Path, help="playback.csv of the typical 27 C corner")
     parser.add_argument("--playback-folder", type=Path,
                         help="the sign-off run's playback folder, with a playback.csv for each corner")
@@ -200,6 +244,11 @@ def main(argv=None):
     options = parser.parse_args(argv)
     if options.left_out_rows:
         print("\n".join(left_out_rows()))
+        return 0
+    if options.own_point_rows:
+        for path in options.model:
+            for key, reason in own_point_rows(json.loads(path.read_text())).items():
+                print(f"{key}  {reason}")
         return 0
     try:
         problems = check(options.pending, playback_csv=options.playback, models=options.model,

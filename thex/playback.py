@@ -235,6 +235,7 @@ def written_points(table, prefix, library, touchstone, start):
 def play_own(device, corner, points, frequencies, store_root=None):
     """Each point's subcircuit against the self-heated reference at its own bias point; a point the
     VBIC side cannot reach keeps its reason and no errors."""
+    kit.prepare_run_folder(corner.folder)
     vbic = run_vbic(device, corner, points, frequencies, store_root)
     played = [point for point in points if vbic[point.index] is not None]
     y_hybrid = run_hybrid(device, corner.label, corner.folder, played, frequencies, store_root, corner) if played else {}

@@ -39,9 +39,9 @@ def model_paths(device, section, temp_c, build=BUILD):
 TOUCHSTONE_START = 1e9
 
 
-def write_touchstone(folder, points, table, device, section, temp_c):
-    """S at 50 ohm of the self-heated reference and of the hybrid-pi at every reached grid point, at the
-    frozen sweep's frequencies from 1 GHz.
+def write_touchstone(folder, points, table, device, section, temp_c, leave=()):
+    """S at 50 ohm of the self-heated reference at every reached grid point, and of the hybrid-pi at
+    every complete one that is not in leave, at the frozen sweep's frequencies from 1 GHz.
 
     The files are written into a fresh folder beside the old one, which then takes its place.
     """
@@ -65,7 +65,7 @@ def write_touchstone(folder, points, table, device, section, temp_c):
                 frequency, s_device, comments=[f"{where}: kit VBIC model with self-heating, the frozen device's "
                                                f"AC with the thermal loop closed", origin]))
             row = rows[(point.vce, point.ic_target)]
-            if not model.complete(row):
+            if not model.complete(row) or (point.vce, point.ic_target) in leave:
                 continue
             elements = {name: float(row[name]) for name in model.MODEL_ELEMENTS}
             s_model = twoport.s_from_z(hybrid.device_z(frequency, **elements))
@@ -297,8 +297,12 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
     paths["csv"].parent.mkdir(parents=True, exist_ok=True)
     model.write_table(table, paths["csv"])
     prefix = library_prefix(section, temp_c)
-    model.write_library(table, paths["lib"], prefix)
-    write_touchstone(paths["touchstone"], points, table, device, section, temp_c)
+    played = time.perf_counter()
+    own = own_points(device, section, temp_c, table, prefix, band, build)
+    seconds["own_points"] = time.perf_counter() - played
+    model.write_library(table, paths["lib"], prefix, own["misses"], 100 * own["bound"])
+    write_touchstone(paths["touchstone"], points, table, device, section, temp_c,
+                     {(miss["vce"], miss["ic_target"]) for miss in own["misses"]})
 
     frequencies = sorted({float(f) for point in points if point.reachable for f in point.frozen_frequency})
     saturation = [[point.vce, point.ic_target, point.ic / point.ib] for point in points
@@ -329,10 +333,29 @@ def extract(device="npn13g2_1", section="hbt_typ", temp_c=27.0, bias_grid=grid.F
                      network_worst_error=worst_network_error(table)),
         "widening": {"share": windows.WIDENING, "unstable_limit": extraction.UNSTABLE_LIMIT},
         "misses": misses,
+        "own_points": own,
         "seconds": {"simulation": seconds, "total": time.perf_counter() - started},
     }
     _write_json(paths["json"], metadata)
     return table, metadata, paths
+
+
+def own_point_folder(device, section, temp_c, build=BUILD):
+    return Path(build) / "runs" / f"{device}_{corner_name(section, temp_c)}_own_points"
+
+
+def own_points(device, section, temp_c, table, prefix, frequencies, build=BUILD):
+    """Every complete row's subcircuit, as the library writes it, played as the playback plays it at
+    its own bias point; the record lists those that miss the bound in a class or cannot be played."""
+    from . import playback  # which imports this module
+
+    corner = playback.local_corner(section, temp_c, build, own_point_folder(device, section, temp_c, build))
+    points = playback.play_own(device, corner, playback.row_points(table, prefix, 0), frequencies, build)
+    misses = [{"name": point.subcircuit[0], "vce": point.vce, "ic_target": point.ic,
+               "errors_pct": {name: 100 * value for name, value in point.errors.items()} if point.errors else None,
+               "reason": point.reason or ""}
+              for point in points if playback.misses(point)]
+    return {"bound": playback.BOUND, "played": len(points), "misses": misses}
 
 
 def cold_frequencies(measured):
