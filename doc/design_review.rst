@@ -5,8 +5,9 @@ The plan's review found nine failing cases, a second reading of the plan and the
 added three, a reading of the revised plan (parasitics, avalanche elements, full grid and corners)
 added five, a reading of the findings and cell sections added four (row 19 built so far), a probe
 of the nine models at the third review added one, a trial of CI on a second machine added one, and
-checks of the self-heated device against ngspice's own DC and transient runs added eight, and a
-playback probe of the 0.4 V edge added one. Each row
+checks of the self-heated device against ngspice's own DC and transient runs added eight, a
+playback probe of the 0.4 V edge added one, and a playback of the written subcircuits at their own
+bias points added one. Each row
 gives the case, its severity
 as the review set it, what the design does about it, and the test or run that covers it. Parts not
 built yet say so; their rows stand in signoff/pending.
@@ -437,6 +438,24 @@ Probe of the 0.4 V edge
      - low
      - Refinement repeats until a pass adds nothing; the point is played by name.
      - tests/test_avalanche.py, tests/test_refine.py
+
+Subcircuits at their own bias point
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 33
+     - Four hbt_typ 27 C subcircuits missed at their own point (Y22 2534% at 2.1 V, 3.16 uA).
+     - low
+     - The writer plays each, leaving out misses.
+     - Row own_point_misses; tests/test_own_points.py
 
 Found while building
 --------------------

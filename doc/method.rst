@@ -648,10 +648,23 @@ as ``gmo (1 - j omega tau_d)`` with a derivative branch, and says so in the subc
 access resistances are the same at every point and are kept as they are. A query outside the grid,
 in a cell with a corner that has no value, or in a left-out region is an error.
 
+Before the views are written, ``thex extract`` plays the subcircuit of every complete row at its
+own bias point, as the playback plays a held-out point (Playback), with its runs in
+build/runs/npn13g2_1_CORNER_own_points. A subcircuit that misses the self-heated reference by more
+than 5% in a class there, or that cannot be played, is left out of the .lib and of the
+``hpi_*.s2p`` views. The library's header names it with its four errors, and it stands in
+signoff/pending as ``thex:own_point:NAME`` until it passes. The ``make models`` run of commit
+4635e9c left out 4, 2 and 9 subcircuits at hbt_typ 27 C, -40 C and 125 C, 7, 5 and 14 at hbt_bcs,
+and 4, 2 and 10 at hbt_wcs. At hbt_typ 27 C they are (2.1 V, 3.16 uA), where the extraction has
+Rbb = -8.48 kohm and Rbe = -835 kohm and the subcircuit misses Y22 by 2534%, (2.1 V, 5.62 uA) and
+(2.2 V, 5.62 uA), where Y11 misses by 16.7% and 16.9%, and (0.4 V, 2.37 mA), where Y21 misses by
+7.94%. Each of the 57 lies only in cells that models/left_out.csv already leaves out, so the
+left-out list and the coverage are the same as before.
+
 Beside the table, ``thex extract`` writes Touchstone v1 files (S at 50 ohm, GHz, MA) into
 build/models/npn13g2_1/hbt_typ_27c_s2p/: ``vbic_*.s2p``, the self-heated reference at every reached
 grid point over the frozen sweep from 1 GHz to 200 GHz, and ``hpi_*.s2p``, the hybrid-pi of the
-table at the same frequencies, at every grid point whose elements are complete (350 of 378 on
+table at the same frequencies, at every grid point whose subcircuit the library holds (346 of 378 on
 the typical run).
 The hybrid-pi's S is computed in closed form. tests/test_views.py compares it with an ngspice run
 of the written subcircuit, and the VBIC file's S21 and S12 with the textbook conversion from Y.
@@ -696,6 +709,12 @@ A held-out point in a committed left-out region (models/left_out.csv) is played 
 does not enter the figures. A held-out point outside every left-out region that the model cannot
 serve is played with no model at all (\|Y\| = 0), so a broken extraction fails the error rows with a
 value.
+
+The playback also plays every subcircuit of the model's library at its own grid point, from the
+library's own text, with the same reference, frequencies, error and bound. It prints
+``own_point_subcircuits`` and ``own_point_misses`` and writes own_points.csv beside playback.csv,
+and the row ``own_point_misses`` of signoff/hybrid_pi.toml allows none. The ``hpi_*.s2p`` views must
+stand for exactly the library's subcircuits, or the playback fails.
 
 At hbt_typ, 27 C, ``make models``, a survey of each corner (``python -m thex.playback npn13g2_1
 --corner SECTION --temp T --survey --write-left-out``, which left 38 of the grid's 340 cells out of

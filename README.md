@@ -33,7 +33,7 @@ signoff/pending with its reason.
 
 | command | does |
 | --- | --- |
-| `thex extract --corner hbt_typ --temp 27` | runs the benches (flybacks and hot Z on the frozen device at junction rises of 0 K to 125 K, the cold bench for the overlaps and the substrate branch, the extraction session with the self-heated bias search and the frozen device at each point's rise) and writes the element table, metadata and subcircuits; where the extraction flips the Cbc/Cc split, the table carries it from the neighbouring points and keeps the extracted values beside it |
+| `thex extract --corner hbt_typ --temp 27` | runs the benches (flybacks and hot Z on the frozen device at junction rises of 0 K to 125 K, the cold bench for the overlaps and the substrate branch, the extraction session with the self-heated bias search and the frozen device at each point's rise) and writes the element table, metadata, subcircuits and Touchstone views; a subcircuit that misses the self-heated device by more than 5% in a class at its own bias point is left out of the library and the hybrid-pi Touchstone views and named in the library's header; where the extraction flips the Cbc/Cc split, the table carries it from the neighbouring points and keeps the extracted values beside it |
 | `thex extract --all` | extracts the nine models (hbt_typ, hbt_bcs and hbt_wcs at -40, 27 and 125 C), all benches and sessions side by side up to the core count, one thread each (`make models`) |
 | `python -m thex.corners npn13g2_1` | the corner-order check: compares the three sections at each temperature and bias point, prints the card-ordered inversions (which fail) and the intrinsic ones (findings); `--write-left-out` writes the cells whose card-ordered quantities stay inverted |
 | `thex misses` | prints the miss list of the last extraction: elements with no value and why, and unstable elements with their movement when their windows are widened (`--pending` prints their signoff/pending rows) |
@@ -41,7 +41,7 @@ signoff/pending with its reason.
 | `thex report` | writes the parasitics report (the cold bench against the card) and the windows report (widening and sensitivity study) to build/reports/, and the plots of 1.0 V, 1 mA to build/plots/ (`make report`, which also runs the findings with the optimiser at all nine models and the transient check at 40 GHz; `--out reports` refreshes the committed copies, `--at VCE IC` plots more points) |
 | `thex findings` | prints every finding of the nine built models by rule (negative and non-monotonic elements beyond their uncertainty, inverted corner order, approximation limit, avalanche onset, unstable or missing windows, self-heating, unreachable bias, extrinsic mismatch, each left-out cell's explanation), with the regions to avoid; writes a page per model to build/reports/ and a map per model to build/findings/; `--model hbt_typ:27` prints one model's findings and the counts of all nine, `--optimiser` fits every point of `--corner`/`--temp` with lmfit beside the closed form, `--check-pending signoff/pending` fails when the list does not hold the unresolved points |
 | `make findings` | refreshes the committed pages reports/findings_*.md, with the optimiser comparison at all nine models |
-| `thex playback` | plays the model back at the held-out points (the centre and the four quarter points of every cell, and the points a model names) against the self-heated reference, the frozen VBIC device's AC with its thermal loop closed with the right sign, and prints the same errors against ngspice's own self-heated AC beside them; either side is read from build/playback_store where the same deck ran before (`--no-store` simulates both afresh) |
+| `thex playback` | plays the model back at the held-out points (the centre and the four quarter points of every cell, and the points a model names), and every subcircuit of the library at its own bias point, against the self-heated reference, the frozen VBIC device's AC with its thermal loop closed with the right sign, and prints the same errors against ngspice's own self-heated AC beside them; either side is read from build/playback_store where the same deck ran before (`--no-store` simulates both afresh) |
 | `thex benchmark` | times three extractions on one core against bare ngspice on the same decks, and prints the median ratio (`make benchmark`) |
 | `thex transient` | checks the self-heated reference against sinusoidal transients of the self-heated device at one bias point per temperature, at 5 GHz (`make transient`, in CI) or at `--frequency 40e9` (`make report`) |
 | `make undetermined` | extracts the nine models again with the study's x86-64-v2 arithmetic into build/x86-64-v2 and writes reports/undetermined.md, the points whose elements follow the arithmetic |
