@@ -658,8 +658,7 @@ signoff/pending as ``thex:own_point:NAME`` until it passes. The ``make models`` 
 and 4, 2 and 10 at hbt_wcs. At hbt_typ 27 C they are (2.1 V, 3.16 uA), where the extraction has
 Rbb = -8.48 kohm and Rbe = -835 kohm and the subcircuit misses Y22 by 2534%, (2.1 V, 5.62 uA) and
 (2.2 V, 5.62 uA), where Y11 misses by 16.7% and 16.9%, and (0.4 V, 2.37 mA), where Y21 misses by
-7.94%. Each of the 57 lies only in cells that models/left_out.csv already leaves out, so the
-left-out list and the coverage are the same as before.
+7.94%. Each of the 57 lies only in cells that models/left_out.csv leaves out.
 
 Beside the table, ``thex extract`` writes Touchstone v1 files (S at 50 ohm, GHz, MA) into
 build/models/npn13g2_1/hbt_typ_27c_s2p/: ``vbic_*.s2p``, the self-heated reference at every reached
