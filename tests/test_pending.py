@@ -138,7 +138,7 @@ def test_garbled_corner_name_fails(label):
         pending.corner_of(label)
 
 
-# subcircuits left out for their own bias point
+# own-point rows
 
 OWN = {"section": "hbt_typ", "temp_c": 27.0, "misses": [], "widening": {},
        "own_points": {"bound": 0.05, "played": 3, "misses": [

@@ -62,27 +62,34 @@ def unstable_rows(metadata):
 MOVEMENT = re.compile(r" moves ([+-]\d+\.\d+)% ")
 
 
+def both_ways(rows, prefix, measured, pending_path, absent, gone, differs):
+    """Measured keys against the pending rows under prefix: a key without a row, a row without its
+    key, and a row whose reason differs (differs gives the problem, or None)."""
+    listed = {key: (reason, number) for key, reason, number in rows if key.startswith(prefix)}
+    problems = [f"{absent} {key} has no pending row" for key in measured if key not in listed]
+    for key, (reason, number) in listed.items():
+        problem = gone if key not in measured else differs(key, reason)
+        if problem:
+            problems.append(f"{pending_path}:{number}: {key} {problem}")
+    return problems
+
+
 def check_unstable(rows, metadata, pending_path):
     """The model's unstable elements against the pending rows of its corner, both ways."""
     corner = run.corner_name(metadata["section"], metadata["temp_c"])
     if "widening" not in metadata:
         return [f"the model of {corner} has no widening study; extract it again"]
-    problems = []
     measured = unstable_rows(metadata)
-    listed = {key: (reason, number) for key, reason, number in rows if key.startswith(f"thex:unstable:{corner}:")}
-    for key in measured:
-        if key not in listed:
-            problems.append(f"unstable element {key} has no pending row")
-    for key, (reason, number) in listed.items():
-        if key not in measured:
-            problems.append(f"{pending_path}:{number}: {key} is stable now; take it off the list")
-            continue
+
+    def differs(key, reason):
         found = MOVEMENT.search(f" {reason} ")
         move = measured[key][1]
         if math.isfinite(move) and (not found or abs(float(found.group(1)) - move) > 0.01):
-            problems.append(f"{pending_path}:{number}: {key} gives a movement other than the measured "
-                            f"{move:+.2f}%")
-    return problems
+            return f"gives a movement other than the measured {move:+.2f}%"
+        return None
+
+    return both_ways(rows, f"thex:unstable:{corner}:", measured, pending_path, "unstable element",
+                     "is stable now; take it off the list", differs)
 
 
 def own_point_rows(metadata):
@@ -109,19 +116,13 @@ def check_own_points(rows, metadata, pending_path):
     prefix = run.library_prefix(metadata["section"], metadata["temp_c"])
     if "own_points" not in metadata:
         return [f"the model of {prefix} played no subcircuit at its own bias point; extract it again"]
-    problems = []
     measured = own_point_rows(metadata)
-    listed = {key: (reason, number) for key, reason, number in rows if key.startswith(f"thex:own_point:{prefix}_")}
-    for key in measured:
-        if key not in listed:
-            problems.append(f"subcircuit left out for its own bias point {key} has no pending row")
-    for key, (reason, number) in listed.items():
-        if key not in measured:
-            problems.append(f"{pending_path}:{number}: {key} meets the bound at its own bias point now, or is not "
-                            f"a subcircuit of the model; take it off the list")
-        elif reason != measured[key]:
-            problems.append(f"{pending_path}:{number}: {key} gives other errors than the measured: {measured[key]}")
-    return problems
+    return both_ways(rows, f"thex:own_point:{prefix}_", measured, pending_path,
+                     "subcircuit left out for its own bias point",
+                     "meets the bound at its own bias point now, or is not a subcircuit of the model; "
+                     "take it off the list",
+                     lambda key, reason: None if reason == measured[key]
+                     else f"gives other errors than the measured: {measured[key]}")
 
 
 def left_out_cells(path=run.LEFT_OUT):

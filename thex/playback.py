@@ -173,8 +173,7 @@ def floor_points(metadata, start):
     return [Point(start + number, float(vce), float(lowest)) for number, vce in enumerate(vces)]
 
 
-
-# written subcircuits, each at its own bias point
+# own bias points
 
 SUBCKT_LINE = re.compile(r"^\.subckt\s", re.M)
 BLOCK = re.compile(r"^\.subckt (\S+) c b e\n.*?^\.ends (\S+)\n", re.M | re.S)
@@ -241,12 +240,11 @@ def play_own(device, corner, points, frequencies, store_root=None):
     y_hybrid = run_hybrid(device, corner.label, corner.folder, played, frequencies, store_root, corner) if played else {}
     for point in played:
         point.errors = worst_errors(y_hybrid[point.index], vbic[point.index].y)
-        point.ngspice_errors = worst_errors(y_hybrid[point.index], vbic[point.index].ngspice)
     return points
 
 
 def misses(point, bound=BOUND):
-    """A subcircuit misses where it could not be played or any class passes the bound."""
+    """A subcircuit misses where it could not be played or any class exceeds the bound."""
     return not point.errors or max(point.errors.values()) > bound
 
 
