@@ -262,12 +262,16 @@ def percent(value):
     return f"{value:.4g}%" if abs(value) < 1e4 else f"{value:.0f}%"
 
 
+def errors_text(errors_pct):
+    return ", ".join(f"{name.upper()} {percent(value)}" for name, value in errors_pct.items())
+
+
 def miss_text(record):
     """A subcircuit left out for its own bias point: its name, the point and the errors in %."""
     where = f"{record['name']} at {_point(dict(vce=record['vce'], ic_target=record['ic_target']))}"
     if record["errors_pct"] is None:
         return f"{where}: not played, {record['reason']}"
-    return where + ": " + ", ".join(f"{name.upper()} {percent(value)}" for name, value in record["errors_pct"].items())
+    return f"{where}: {errors_text(record['errors_pct'])}"
 
 
 def write_library(table, path, prefix, misses=(), bound_pct=5):

@@ -102,8 +102,8 @@ def own_point_rows(metadata):
         if miss["errors_pct"] is None:
             found = f"cannot be played at its own bias point {where}: {miss['reason']}"
         else:
-            errors = ", ".join(f"{name.upper()} {model.percent(value)}" for name, value in miss["errors_pct"].items())
-            found = f"misses the self-heated device at its own bias point {where} by {errors} (bound {bound:g}%)"
+            found = (f"misses the self-heated device at its own bias point {where} by "
+                     f"{model.errors_text(miss['errors_pct'])} (bound {bound:g}%)")
         rows[f"thex:own_point:{miss['name']}"] = (f"left out of the {section} {temp_c:g} C library and Touchstone "
                                                   f"views, it {found}; thex extract --corner {section} "
                                                   f"--temp {temp_c:g}")
