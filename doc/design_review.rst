@@ -6,11 +6,11 @@ added three, a reading of the revised plan (parasitics, avalanche elements, full
 added five, a reading of the findings and cell sections added four (row 19 built so far), a probe
 of the nine models at the third review added one, a trial of CI on a second machine added one, and
 checks of the self-heated device against ngspice's own DC and transient runs added eight, a
-playback probe of the 0.4 V edge added one, and a playback of the written subcircuits at their own
-bias points added one. Each row
-gives the case, its severity
-as the review set it, what the design does about it, and the test or run that covers it. Parts not
-built yet say so; their rows stand in signoff/pending.
+playback probe of the 0.4 V edge added one, a playback of the written subcircuits at their own
+bias points added one, and a reading of the documents for the subcircuits' band and stage added
+one. Each row gives the case, its severity as the review set it, what the design does about it,
+and the test or run that covers it. Parts not built yet say so; their rows stand in
+signoff/pending.
 
 First review
 ------------
@@ -456,6 +456,25 @@ Subcircuits at their own bias point
      - low
      - The writer plays each, leaving out misses.
      - Row own_point_misses; tests/test_own_points.py
+
+The subcircuits' band and stage
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - no.
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - 34
+     - The documents gave 4.88 GHz to 41.24 GHz only as the playback's band, and did not say that
+       the substrate network ends on the emitter.
+     - low
+     - README and Model views state both.
+     - None; documents only.
 
 Found while building
 --------------------

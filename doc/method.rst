@@ -639,14 +639,21 @@ resistances, the cold bench's fits with their ratios to the card, the miss list)
 subcircuit per bias point). The subcircuit carries ``Gbc`` (1/Rbc, from bi to ci) and ``Ggav``
 (from ci into bi, controlled by v(bi, ei)), and Cbep (b to e) and Cbcp (b to c) at the outer
 terminals and the fitted substrate network from the collector inside Rc to the outer emitter
-(``Csj``, ``Rss``, then ``Rsp`` parallel to ``Csp``), so the playback compares like with like. An
-overlap that the cold bench could not resolve is zero and is left out of the subcircuit. gm reads v(bi, ei) through a
+(``Csj``, ``Rss``, then ``Rsp`` parallel to ``Csp``), so the playback compares like with like.
+Because that network ends on the emitter, a subcircuit stands for the device only where the
+substrate is at the emitter's AC potential, as in the playback's common-emitter two-port. In a
+common-base or common-collector stage it misses the device. An overlap that the cold bench could
+not resolve is zero and is left out of the subcircuit. gm reads v(bi, ei) through a
 matched ideal delay line of tau_d; a negative tau_d cannot be a line, and is written to first order
 as ``gmo (1 - j omega tau_d)`` with a derivative branch, and says so in the subcircuit.
 ``thex model --at VCE IC`` interpolates bilinearly in (ln Ic, Vce), on the logarithm of gmo, go,
 1/Rbe, Cbe, gbc and gav where all four corners are positive and linearly otherwise; the overlaps and the
 access resistances are the same at every point and are kept as they are. A query outside the grid,
 in a cell with a corner that has no value, or in a left-out region is an error.
+
+The subcircuits hold from 4.88 GHz to 41.24 GHz, the band that the playback judges. Below 4.88 GHz
+they miss the self-heated device by more than 5%, most in Y22 at high current, because its
+self-heating still moves \|Y22\| there (8% to 24% at 1 GHz, design review case 2).
 
 Before the views are written, ``thex extract`` plays the subcircuit of every complete row at its
 own bias point, as the playback plays a held-out point (Playback), with its runs in

@@ -4,8 +4,11 @@ THEX (Transistor Hybrid-pi EXtraction) checks the npn13G2 HBT of the IHP SG13G2 
 kit's VBIC model in ngspice as if it were a device on a probe station, extracts the hybrid-pi
 equivalent circuit of Dousset et al. with its closed-form expressions at every bias point, writes
 the element table and SPICE subcircuits, and plays the model back against the full VBIC model at
-bias points and frequencies that the extraction never read. doc/method.rst describes the method as
-built, and doc/design_review.rst the faults found in the plan and how each is covered.
+bias points and frequencies that the extraction never read. The subcircuits hold from 4.88 GHz to
+41.24 GHz, the band that the playback judges. Below 4.88 GHz they miss the self-heated device by
+more than 5%, most in Y22 at high current, because its self-heating still moves \|Y22\| there (8%
+to 24% at 1 GHz, design review case 2). doc/method.rst describes the method as built, and
+doc/design_review.rst the faults found in the plan and how each is covered.
 
 ## Set-up
 
