@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from thex import model, pending, playback, run
+from thex import pending, playback, run
 
 LEFT_OUT_HEADER = "# corner,temp_c,vce_lo,vce_hi,ic_lo,ic_hi,reason\n"
 CELL = ("hbt_typ", "27", "0.9", "1", "1e-05", "1.77828e-05")

@@ -1,7 +1,6 @@
 """The thex command."""
 
 import argparse
-import math
 import os
 import shutil
 import statistics
@@ -10,7 +9,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import arithmetic, grid, kit, model, pending, run, session, spice
+from . import arithmetic, kit, model, pending, run, session, spice
 
 
 def _corner_arguments(parser):

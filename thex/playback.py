@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arithmetic, grid, kit, model, run, session, spice, store, thermal, twoport
-from .accuracy import CLASSES, FLOOR_SHARE, FLOOR_SIEMENS, class_errors, worst_errors
+from .accuracy import CLASSES, FLOOR_SIEMENS, worst_errors
 
 MATCH = 1e-9
 BOUND = 0.05
